@@ -1,0 +1,25 @@
+# Egtam: `make` builds the default tile, `make test` runs what CI runs.
+PYTHON ?= python3
+TILE   ?= designs/spine.toml
+# CI and a laptop both: one ngspice/DRC process per core
+WORKERS ?= $(shell nproc)
+
+.PHONY: all build test deps clean
+
+all: build
+
+deps:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+# netlists, layout, DRC, LVS, extraction, benches (full form), spec table
+build: deps
+	$(PYTHON) -m egtam build $(TILE) --workers $(WORKERS) --full
+
+# unit tests, then the short form of the whole flow on the spine, the
+# planted faults, and the spec table with the unmet list (printed even on a failure)
+test: deps
+	status=0; $(PYTHON) -m pytest -v -rA tests || status=$$?; \
+	$(PYTHON) -m egtam report build/ci/spine || status=1; exit $$status
+
+clean:
+	rm -rf build runs
