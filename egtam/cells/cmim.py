@@ -1,0 +1,61 @@
+"""MIM capacitor leaf cell: the kit's cmim PCell plus a TopMetal1 tab to a Metal5 island.
+
+PLUS (TopMetal1 plate) leaves the cell as a Metal5 island above the plate, where
+the tiler lands a Via4; MINUS is the Metal5 bottom plate, which the tiler ties
+down to the VSS rail underneath.
+"""
+import klayout.db as db
+
+from egtam import netlist
+from egtam.cells import common as cm
+
+ISLAND = 620        # Metal5 island: TopVia1 + 0.10 each side
+
+
+def geometry(w_um, l_um):
+    """Key coordinates (nm) of a unit with the MIM at (0, 0)..(w, l)."""
+    w, l = cm.nm(w_um), cm.nm(l_um)
+    plate = (-cm.MIM_M5_ENC, -cm.MIM_M5_ENC, w + cm.MIM_M5_ENC, l + cm.MIM_M5_ENC)
+    cx = (w // 2) - (w // 2) % cm.GRID_NM
+    iy0 = plate[3] + cm.MN_SP
+    island = (cx - ISLAND // 2, iy0, cx + ISLAND // 2, iy0 + ISLAND)
+    iyc = iy0 + ISLAND // 2
+    tv = (cx - cm.TV1 // 2, iyc - cm.TV1 // 2, cx + cm.TV1 // 2, iyc + cm.TV1 // 2)
+    tab = (cx - cm.TM1_W // 2, l // 2, cx + cm.TM1_W // 2, tv[3] + cm.TV1_TM1_ENC)
+    return dict(w=w, l=l, plate=plate, island=island, island_c=(cx, iyc), topvia=tv, tab=tab,
+                bbox=(plate[0], plate[1], plate[2], tab[3]))
+
+
+def draw(layout, sub):
+    """Cell `sub.name` for a netlist.cmim Subckt."""
+    if sub.kind != "cmim":
+        raise ValueError(f"{sub.name} is not a cmim")
+    existing = layout.cell(sub.name)
+    if existing is not None:
+        return existing
+    p = sub.params
+    g = geometry(p["w_um"], p["l_um"])
+    cell = layout.create_cell(sub.name)
+    d = cm.Drawer(layout, cell)
+    pc = layout.create_cell("cmim", "SG13_dev",
+                            dict(w=netlist.fmt_um(p["w_um"]), l=netlist.fmt_um(p["l_um"]), m="1"))
+    if pc is None:
+        raise RuntimeError("SG13_dev cmim PCell not available (KLAYOUT_PATH?)")
+    mim = pc.bbox_per_layer(layout.layer(*cm.L["mim"]))
+    if (mim.width(), mim.height()) != (g["w"], g["l"]):
+        raise RuntimeError(f"cmim PCell drew {mim.width()} x {mim.height()} nm, wanted {g['w']} x {g['l']}")
+    cm.place(cell, pc, -mim.left, -mim.bottom)
+    d.rect("metal5", *g["island"])
+    d.rect("topvia1", *g["topvia"])
+    # On a small unit the PCell's TopMetal1 plate is narrower than TM1.a (1.64 um):
+    # running the tab down over the whole plate widens it.
+    tm1 = pc.bbox_per_layer(layout.layer(*cm.L["topmetal1"])).moved(-mim.left, -mim.bottom)
+    tab = list(g["tab"])
+    tab[1] = min(tab[1], tm1.bottom)
+    d.rect("topmetal1", *tab)
+    cx, cy = g["island_c"]
+    d.label("topmetal1", "PLUS", cx, (g["tab"][1] + g["topvia"][1]) // 2, g["tab"])
+    d.label("metal5", "PLUS", cx, cy, g["island"])
+    pl = g["plate"]
+    d.label("metal5", "MINUS", pl[0] + 300, pl[1] + 300, (pl[0], pl[1], pl[0] + 600, pl[1] + 600))
+    return cell

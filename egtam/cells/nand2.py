@@ -1,0 +1,31 @@
+"""Two-input NAND leaf cell.
+
+Gate order left to right is B then A, in both rows, so the poly runs straight.
+nMOS: NB (VSS / X strips) then NA (X / Y strips), sharing one X strip; the
+stack node X is joined over NB in the high band and under NA in the low band,
+which also gives it the Metal1 area (M1.d) a lone 0.5 um strip lacks.
+pMOS: PB then PA, strips alternating VDD / Y.
+"""
+from egtam.cells import common
+
+
+def _alternate(first, second, n):
+    return [first if k % 2 == 0 else second for k in range(n)]
+
+
+def draw(layout, sub, tpl=common.DEFAULT_TEMPLATE):
+    """Cell `sub.name` for a netlist.nand2 Subckt (A drives the nMOS at the output)."""
+    if sub.kind != "nand2":
+        raise ValueError(f"{sub.name} is not a nand2")
+    p = sub.params
+    g = common.fingers(p["wn_um"], p["wp_um"], tpl)
+    # NB must end on X: start on VSS when g is odd, on X when even.
+    nb = _alternate("VSS", "X", g + 1) if g % 2 else _alternate("X", "VSS", g + 1)
+    na = _alternate("X", "Y", g + 1)
+    pb = _alternate("VDD", "Y", g + 1)
+    pa = _alternate(pb[-1], "Y" if pb[-1] == "VDD" else "VDD", g + 1)
+    n = [common.Dev("nmos", p["wn_um"], p["l_um"], g, "B", nb),
+         common.Dev("nmos", p["wn_um"], p["l_um"], g, "A", na)]
+    pp = [common.Dev("pmos", p["wp_um"], p["l_um"], g, "B", pb),
+          common.Dev("pmos", p["wp_um"], p["l_um"], g, "A", pa)]
+    return common.mos_cell(layout, sub.name, tpl, n, pp, "Y")

@@ -1,0 +1,415 @@
+"""Place and route the time-amplifier core from the netlister's object model.
+
+Floorplan: one row of abutted leaf cells (Metal1 rails shared by abutment),
+mirror-symmetric about its centre:
+  ibuf_a, toff_a | latch 1 | latch 2 | toff_b, ibuf_b   (b side mirrored)
+  latch k = out_ka, td_ka chain, nand_ka | nand_kb, td_kb chain, out_kb (mirrored)
+Routing: every pin gets a Metal2 stub at its own x (cells keep pins >= one
+Metal2 pitch apart, also across abutted cells), rising or falling to a Metal3
+track over the row; tracks are shared by the left-edge algorithm. With all
+stubs at distinct x there are no vertical constraints, so left-edge is optimal.
+The cmim units sit over the row on Metal5/TopMetal1: their plates cover the VSS
+rail and drop to it by a via stack; their PLUS island drops on Metal4 to the
+track of its latch output.
+
+build_layout() is the entry for Python callers: it runs KLayout in a
+subprocess on egtam/layout_main.py, which calls build() here.
+"""
+import os
+import subprocess
+import tempfile
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from egtam import description, kit, netlist
+
+REPO = Path(__file__).resolve().parent.parent
+VARIANTS = (None, "missize", "open", "spacing")
+
+TRACK_PITCH_NM = 420        # Metal3 0.20 wide + 0.21 space, 10 nm to spare
+TRACK_Y0_NM = 1000          # lowest track: clear of the VSS via stacks on the rail
+STUB_MIN_NM = 720           # Metal2/3 segment length for Mn.d (0.144 um^2 at 0.20 wide)
+
+
+# ---------------------------------------------------------------- placement
+def row_order(top, desc):
+    """Instance names left to right and whether each is mirrored."""
+    insts = {i.name for i in top.insts}
+    n_ib = desc["input_buffer"]["stages"]
+    n_off = desc["t_off_chain"]["stages"]
+    n_td = desc["t_d_chain"]["stages"]
+
+    def chain(lat, side):
+        out = []
+        for k in range(n_td):
+            out += [f"td{lat}{side}_drv{k}", f"td{lat}{side}_load{k}"]
+        return out
+
+    left = [f"ibuf_a{k}" for k in range(n_ib)] + [f"toff_a{k}" for k in range(n_off)]
+    right = [f"toff_b{k}" for k in range(n_off)][::-1] + [f"ibuf_b{k}" for k in range(n_ib)][::-1]
+    order = [(n, False) for n in left]
+    for lat in "12":
+        order += [(n, False) for n in [f"out{lat}a"] + chain(lat, "a") + [f"nand{lat}a"]]
+        order += [(n, True) for n in [f"nand{lat}b"] + chain(lat, "b")[::-1] + [f"out{lat}b"]]
+    order += [(n, True) for n in right]
+    names = [n for n, _ in order]
+    logic = {i.name for i in top.insts if i.cell.kind != "cmim"}
+    if set(names) != logic or len(names) != len(set(names)):
+        raise RuntimeError(f"row order does not cover the netlist: "
+                           f"missing {sorted(logic - set(names))}, extra {sorted(set(names) - logic)}")
+    assert set(names) <= insts
+    return order
+
+
+# ---------------------------------------------------------------- routing
+@dataclass
+class Net:
+    name: str
+    stubs: list = field(default_factory=list)      # (x, y): Via1 on a cell pin, Metal2 to the track
+    drops: list = field(default_factory=list)      # (x, y, on_island): Metal4 down to the track,
+                                                   # from a Via4 on a cmim island when on_island
+    track: int = -1
+    span: tuple = (0, 0)
+
+
+def left_edge(nets, row_w=None):
+    """Assign tracks, left-edge order: each net on the lowest track where it fits.
+
+    With row_w, a net and its mirror image about the row centre (same pins
+    mirrored) are placed as one item on one track, so the two latches and the
+    two sides of each latch get the same wiring; a pair whose spans overlap
+    (nets crossing the centre) cannot share a track and falls back to two.
+    """
+    from egtam.cells import common as cm
+    items, done = [], set()
+    if row_w is not None:
+        key = {}
+        def pts(n):
+            return [p[:2] for p in n.stubs + n.drops]
+
+        for n in nets:
+            key[tuple(sorted(pts(n)))] = n
+        for n in nets:
+            if n.name in done:
+                continue
+            mirror = tuple(sorted((row_w - x, y) for x, y in pts(n)))
+            m = key.get(mirror)
+            pair = [n] if m is None or m is n else [n, m]
+            if len(pair) == 2 and _dist(*pair[0].span, *pair[1].span) < cm.MN_SP:
+                items += [[n], [m]]
+            else:
+                items.append(pair)
+            done.update(p.name for p in pair)
+    else:
+        items = [[n] for n in nets]
+    tracks = []
+
+    def fits(k, spans):
+        return all(_dist(*sp, *o) >= cm.MN_SP for sp in spans for o in tracks[k])
+
+    for it in sorted(items, key=lambda it: min((n.span[0], n.span[1], n.name) for n in it)):
+        spans = [n.span for n in it]
+        k = next((k for k in range(len(tracks)) if fits(k, spans)), None)
+        if k is None:
+            k = len(tracks)
+            tracks.append([])
+        tracks[k] += spans
+        for n in it:
+            n.track = k
+    return len(tracks)
+
+
+def _dist(a0, a1, b0, b1):
+    return max(b0 - a1, a0 - b1)
+
+
+def _span(xs):
+    from egtam.cells import common as cm
+    h = cm.VIA // 2 + cm.VIA_END
+    x0, x1 = min(xs) - h, max(xs) + h
+    if x1 - x0 < STUB_MIN_NM:
+        grow = STUB_MIN_NM - (x1 - x0)
+        x0 -= grow // 2 + grow % 2
+        x1 += grow // 2
+    return (cm.up5(x0) - (5 if cm.up5(x0) != x0 else 0), cm.up5(x1))
+
+
+def pack_symmetric(targets, width, pitch, row_w):
+    """Left x of an even number of units (sorted by target), near their targets.
+
+    The right half is packed outwards from the centre, each unit as near its
+    target as the pitch allows; the left half is its exact mirror image, so the
+    two latches and the two sides of a latch see the same capacitor wiring.
+    """
+    from egtam.cells import common as cm
+    n = len(targets)
+    if n % 2:
+        raise ValueError("cmim units come in mirror pairs")
+    xs = [0] * n
+    lim = cm.up5(-(-(row_w + pitch - width) // 2))
+    for k in range(n // 2, n):
+        xs[k] = max(lim, cm.up5(targets[k] - width // 2))
+        lim = xs[k] + pitch
+        xs[n - 1 - k] = row_w - xs[k] - width
+    return xs
+
+
+def place_caps(layout, top, d, caps, cells, nets, row_w, tpl):
+    """Put the cmim units over the row and wire them; adds their drops to `nets`.
+
+    One row of units when they fit over the logic row, packed symmetrically
+    near their latch outputs. Otherwise a grid of rows (same x slots): row 0
+    plates drop to the VSS rail by via stacks, upper plates reach the plate
+    below by a Metal5 bridge at their left edge, and an upper unit's Metal4
+    drop jogs right by 0.62 um per row to pass the islands below it.
+    """
+    import klayout.db as db
+    from egtam.cells import cmim, common as cm
+
+    g = cmim.geometry(caps[0].cell.params["w_um"], caps[0].cell.params["l_um"])
+    pitch = g["w"] + cm.TM1_SP - 2 * 110 + 20      # PCell TopMetal1 plates 1.64 apart
+    pl = g["plate"]
+    ix, iy = g["island_c"]
+    groups = {}
+    for i in caps:
+        groups.setdefault(i.nets["PLUS"], []).append(i)
+    # target: the mean x of the latch output's pins
+    target = {q: sum(p[0] for p in nets[q].stubs) // len(nets[q].stubs) for q in groups}
+    units = [u for q in sorted(groups, key=lambda q: (target[q], q)) for u in groups[q]]
+    per_row = max(1, min(len(units), (row_w - (pl[2] - pl[0] - g["w"])) // pitch))
+    n_rows = -(-len(units) // per_row)
+    row_pitch_y = (g["bbox"][3] - g["bbox"][1]) + cm.TM1_SP
+    y_mim0 = cm.MIM_M5_ENC                          # row 0 plates start on the row's bottom edge
+    if n_rows == 1 and len(units) % 2 == 0:
+        slots = pack_symmetric([target[u.nets["PLUS"]] for u in units], g["w"], pitch, row_w)
+    else:
+        x0 = cm.up5((row_w - (per_row * pitch - (pitch - g["w"]))) // 2)
+        slots = [x0 + k * pitch for k in range(per_row)]
+    jog = 620
+    if n_rows > 1 and ix + jog * (n_rows - 1) + cm.MN_W > g["w"] + 600:
+        raise RuntimeError(f"too many rows of cmim units ({n_rows}) for their width")
+    for r in range(n_rows):
+        yb = y_mim0 + r * row_pitch_y
+        for k, u in enumerate(units[r * per_row:(r + 1) * per_row]):
+            x = slots[k]
+            top.insert(db.CellInstArray(cells[u.cell.name].cell_index(), db.Trans(x, yb)))
+            if r == 0:
+                nets[u.nets["PLUS"]].drops.append((x + ix, yb + iy, True))
+                # MINUS: plate -> Via4..Via1 -> VSS rail, near both plate corners
+                stacks = [sx for sx in (x + pl[0] + 400, x + pl[2] - 400)
+                          if cm.PAD_MN < sx < row_w - cm.PAD_MN]
+                if not stacks:
+                    raise RuntimeError(f"{u.name}: its plate misses the VSS rail")
+                for sx in stacks:
+                    for v in (1, 2, 3):
+                        d.via(v, sx, tpl.rail // 2, lo_pad=False, hi_pad=True)
+                    d.via(4, sx, tpl.rail // 2, lo_pad=False, hi_pad=False)
+            else:
+                d.rect("metal5", x + pl[0], yb - row_pitch_y + pl[3] - 10, x + pl[0] + 1000, yb + pl[1] + 10)
+                # island -> Metal4 down into this unit's plate area, jog right, then on down
+                xj, yj = x + ix + jog * r, yb + 300
+                hv = cm.VIA // 2 + cm.VIA_END
+                d.via(4, x + ix, yb + iy, lo_pad=True, hi_pad=False)
+                d.rect("metal4", x + ix - cm.MN_W // 2, yj - cm.MN_W // 2, x + ix + cm.MN_W // 2, yb + iy + hv)
+                d.rect("metal4", x + ix - cm.MN_W // 2, yj - cm.MN_W // 2, xj + cm.MN_W // 2, yj + cm.MN_W // 2)
+                nets[u.nets["PLUS"]].drops.append((xj, yj, False))
+    return n_rows
+
+
+# ---------------------------------------------------------------- build (inside KLayout)
+def build(layout, desc, variant=None):
+    """Draw the core into `layout`; return (top cell, report dict)."""
+    import klayout.db as db
+    from egtam.cells import cmim, common as cm, inverter, nand2
+
+    if variant not in VARIANTS:
+        raise ValueError(f"unknown variant {variant!r} (one of {VARIANTS[1:]})")
+    top_sub = netlist.ta_core(desc)
+    byname = {i.name: i for i in top_sub.insts}
+    leaves = top_sub.cells()
+
+    # fault (a): one latch NAND drawn with wider nMOS than the schematic says
+    cell_of = {i.name: i.cell for i in top_sub.insts}
+    if variant == "missize":
+        c = cell_of["nand1a"]
+        wrong = netlist.nand2(round(c.params["wn_um"] + 0.2, 3), c.params["wp_um"], c.params["l_um"])
+        cell_of["nand1a"] = wrong
+        leaves = leaves + [wrong]
+    tpl = cm.template_for(leaves)
+
+    def draw_leaf(sub):
+        if sub.kind == "inv":
+            return inverter.draw(layout, sub, tpl)
+        if sub.kind == "nand2":
+            return nand2.draw(layout, sub, tpl)
+        return cmim.draw(layout, sub)
+
+    cells = {s.name: draw_leaf(s) for s in leaves}
+    top = layout.create_cell(top_sub.name)
+    d = cm.Drawer(layout, top)
+
+    # ---- the row
+    x = 0
+    place = {}
+    nets = {}
+
+    def net(name):
+        return nets.setdefault(name, Net(name))
+
+    for name, mirror in row_order(top_sub, desc):
+        sub = cell_of[name]
+        c = cells[sub.name]
+        w = cm.cell_width(c)
+        t = db.Trans(x + w, 0) * db.Trans.M90 if mirror else db.Trans(x, 0)
+        top.insert(db.CellInstArray(c.cell_index(), t))
+        place[name] = (x, w, mirror)
+        for pin, pts in cm.pins(layout, c).items():
+            if pin in ("VDD", "VSS"):
+                continue
+            px, py, _ = pts[0]
+            p = t * db.Point(px, py)
+            net(byname[name].nets[pin]).stubs.append((p.x, p.y))
+        x += w
+    row_w = x
+    h = tpl.height
+    d.rect("metal1", 0, 0, row_w, tpl.rail)
+    d.rect("metal1", 0, h - tpl.rail, row_w, h)
+    d.label("metal1", "VSS", 150, tpl.rail // 2)
+    d.label("metal1", "VDD", 150, h - tpl.rail // 2)
+
+    # ---- cmim units over the row
+    caps = [i for i in top_sub.insts if i.cell.kind == "cmim"]
+    if caps:
+        place_caps(layout, top, d, caps, cells, nets, row_w, tpl)
+
+    # ---- top pins get a track even when their net has a single pin
+    pin_nets = ["A", "B", "OUTA", "OUTB"]
+    routed = [n for n in nets.values() if len(n.stubs) + len(n.drops) >= 2 or n.name in pin_nets]
+    for n in routed:
+        n.span = _span([p[0] for p in n.stubs + n.drops])
+    n_tracks = left_edge(routed, row_w)
+
+    def track_y(k):
+        return TRACK_Y0_NM + k * TRACK_PITCH_NM
+
+    cut = None
+    if variant == "open":
+        # fault (b): the feedback stub into one latch NAND is left out
+        fb = byname["nand1a"].nets["A"]
+        cut = (fb, min(nets[fb].stubs, key=lambda p: abs(p[0] - place["nand1a"][0])))
+
+    hv = cm.VIA // 2 + cm.VIA_END
+    for n in routed:
+        ty = track_y(n.track)
+        x0, x1 = n.span
+        d.rect("metal3", x0, ty - cm.MN_W // 2, x1, ty + cm.MN_W // 2)
+        if n.name in pin_nets:
+            d.label("metal3", n.name, (x0 + x1) // 2, ty, (x0, ty - cm.MN_W // 2, x1, ty + cm.MN_W // 2))
+        for px, py in n.stubs:
+            if cut and cut[0] == n.name and cut[1] == (px, py):
+                continue
+            y0, y1 = min(py, ty) - hv, max(py, ty) + hv
+            if y1 - y0 < STUB_MIN_NM:
+                y1 = y0 + STUB_MIN_NM if py >= ty else y1
+                y0 = y1 - STUB_MIN_NM
+            d.rect("metal2", px - cm.MN_W // 2, y0, px + cm.MN_W // 2, y1)
+            d.via(1, px, py, lo_pad=False, hi_pad=False)
+            d.via(2, px, ty, lo_pad=False, hi_pad=False)
+        for px, py, on_island in n.drops:
+            y0, y1 = min(py, ty) - hv, max(py, ty) + hv
+            d.rect("metal4", px - cm.MN_W // 2, y0, px + cm.MN_W // 2, y1)
+            d.via(3, px, ty, lo_pad=False, hi_pad=False)
+            if on_island:
+                d.via(4, px, py, lo_pad=False, hi_pad=False)
+
+    if variant == "spacing":
+        # fault (c): one track's Metal3 edge moved to 0.09 um of the track above it
+        by_track = {}
+        for n in routed:
+            by_track.setdefault(n.track, []).append(n)
+        for n in sorted(routed, key=lambda n: (n.track, n.span)):
+            above = [m for m in by_track.get(n.track + 1, [])
+                     if min(n.span[1], m.span[1]) - max(n.span[0], m.span[0]) > 0]
+            if above:
+                ty = track_y(n.track)
+                a0 = max(n.span[0], above[0].span[0])
+                a1 = min(n.span[1], above[0].span[1])
+                gap = 90
+                d.rect("metal3", a0, ty + cm.MN_W // 2, a1, ty + TRACK_PITCH_NM - cm.MN_W // 2 - gap)
+                break
+        else:
+            raise RuntimeError("spacing fault: no two overlapping tracks")
+
+    bbox = top.bbox()
+    report = dict(top=top_sub.name, cell_height_um=h / 1000, row_length_um=row_w / 1000,
+                  tracks=n_tracks, template=dict(wn_max_um=tpl.wn_max / 1000, wp_max_um=tpl.wp_max / 1000),
+                  bbox_um=(bbox.left / 1000, bbox.bottom / 1000, bbox.right / 1000, bbox.top / 1000),
+                  area_um2=round(bbox.width() * bbox.height() / 1e6, 1),
+                  cells={n: (p[0] / 1000, p[1] / 1000, p[2]) for n, p in place.items()})
+    return top, report
+
+
+def build_leaf(layout, desc, name):
+    """One leaf cell of the design alone, as its own top (cell-level DRC/LVS)."""
+    from egtam.cells import cmim, common as cm, inverter, nand2
+    subs = {c.name: c for c in netlist.ta_core(desc).cells()}
+    if name not in subs:
+        raise ValueError(f"no leaf cell {name}; the design has {sorted(subs)}")
+    tpl = cm.template_for(list(subs.values()))
+    sub = subs[name]
+    if sub.kind == "inv":
+        return inverter.draw(layout, sub, tpl), sub
+    if sub.kind == "nand2":
+        return nand2.draw(layout, sub, tpl), sub
+    return cmim.draw(layout, sub), sub
+
+
+# ---------------------------------------------------------------- entry for Python callers
+def output_names(top_name, variant=None, leaf=None):
+    stem = leaf if leaf else top_name + (f"_{variant}" if variant else "")
+    return stem
+
+
+def build_layout(desc_path, out_dir, variant=None, leaf=None):
+    """Run KLayout on the description; return the GDS path.
+
+    Writes <out>/<top>.gds (or <top>_<variant>.gds for a planted fault, whose
+    top cell keeps the name <top>), plus <top>.cdl and <top>.spice from the
+    netlister. leaf=NAME writes that leaf cell alone as <NAME>.gds/.cdl.
+    Raises RuntimeError with KLayout's output when it fails; a failed run leaves
+    no GDS behind.
+    """
+    desc_path, out_dir = Path(desc_path).resolve(), Path(out_dir).resolve()
+    desc = description.load(desc_path)
+    if variant not in VARIANTS:
+        raise ValueError(f"unknown variant {variant!r} (one of {VARIANTS[1:]})")
+    out_dir.mkdir(parents=True, exist_ok=True)
+    top = netlist.ta_core(desc)
+    stem = output_names(top.name, variant, leaf)
+    gds = out_dir / f"{stem}.gds"
+    if gds.exists():
+        gds.unlink()        # a failed run must not leave an older layout looking current
+    cmd = [kit.tool("klayout"), "-zz", "-r", str(REPO / "egtam" / "layout_main.py"),
+           "-rd", f"desc={desc_path}", "-rd", f"out={out_dir}"]
+    if variant:
+        cmd += ["-rd", f"variant={variant}"]
+    if leaf:
+        cmd += ["-rd", f"leaf={leaf}"]
+    proc = subprocess.run(cmd, capture_output=True, text=True, env=kit.env())
+    if proc.returncode != 0 or not gds.exists():
+        raise RuntimeError(f"layout failed (klayout exit {proc.returncode}):\n"
+                           f"{proc.stdout[-3000:]}\n{proc.stderr[-3000:]}")
+    if leaf:
+        sub = {c.name: c for c in top.cells()}[leaf]
+        _write_atomic(out_dir / f"{stem}.cdl", netlist.write(sub, "cdl"))
+    else:
+        _write_atomic(out_dir / f"{top.name}.cdl", netlist.write(top, "cdl"))
+        _write_atomic(out_dir / f"{top.name}.spice", netlist.write(top, "spice"))
+    return gds
+
+
+def _write_atomic(path, text):
+    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
+    with os.fdopen(fd, "w") as f:
+        f.write(text)
+    os.replace(tmp, path)
