@@ -14,6 +14,7 @@ MOS_MAX_W_UM = 10.0
 MOS_MAX_L_UM = 10.0
 CMIM_MIN_SIDE_UM = 1.14  # rule Mim.a
 CMIM_MAX_SIDE_UM = 75.0  # keeps one unit under rule Mim.g (5625 um^2)
+CMIM_MIN_AREA_UM2 = 1.3  # rule Mim.f: 1.14 x 1.14 fails it
 
 
 class DescriptionError(ValueError):
@@ -108,6 +109,11 @@ def _check(section, schema, data, faults):
 def validate(desc, source="<description>"):
     faults = []
     _check("", SCHEMA, desc, faults)
+    cl = desc.get("c_load") if isinstance(desc, dict) else None
+    if not faults and cl["unit_w_um"] * cl["unit_l_um"] < CMIM_MIN_AREA_UM2 - 1e-9:
+        faults.append(("c_load.unit_w_um", cl["unit_w_um"],
+                       f"unit area {cl['unit_w_um'] * cl['unit_l_um']:.3f} um^2 is below "
+                       f"rule Mim.f ({CMIM_MIN_AREA_UM2} um^2)"))
     # The root has no section prefix: strip the leading dot from names.
     faults = [(f.lstrip("."), v, r) for f, v, r in faults]
     if faults:
