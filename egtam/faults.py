@@ -3,6 +3,7 @@
 missize: one latch NAND nMOS drawn wider than the schematic -> LVS mismatch
 open:    one routed wire cut                                 -> LVS mismatch
 spacing: two shapes pulled under minimum spacing             -> DRC violation
+narrow:  two nMOS drawn below the kit's minimum width         -> DRC violation
 The layouts come from the tiler's `variant=` argument, from the same
 description as the clean tile, so only the planted fault differs.
 """
@@ -10,7 +11,7 @@ from pathlib import Path
 
 from egtam import description, netlist
 
-CHECK = {"missize": "lvs", "open": "lvs", "spacing": "drc"}
+CHECK = {"missize": "lvs", "open": "lvs", "spacing": "drc", "narrow": "drc"}
 
 
 def run(desc_path, out):

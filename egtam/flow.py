@@ -66,7 +66,7 @@ def _step(log, name, fn, *a, **kw):
 
 def build(desc_path, out=None, workers=None, short=True):
     from egtam import tiler
-    from egtam.bench import core as bench
+    from egtam.bench import core as bench, mismatch
     from egtam.signoff import drc, lvs, pex
 
     desc = description.load(desc_path)          # raises before anything is written
@@ -89,10 +89,14 @@ def build(desc_path, out=None, workers=None, short=True):
     with ThreadPoolExecutor(3) as ex:
         f_drc = ex.submit(_step, times, "drc", drc.run, gds, name, part / "drc")
         f_lvs = ex.submit(_step, times, "lvs", lvs.run, gds, cdl, name, part / "lvs")
+        # Full form: the offset budget too, mismatch on the latch NANDs alone and on
+        # the T_d chains alone (the short form keeps the whole-core Monte Carlo).
+        split = None if short else mismatch.split(spice, name, part / "mc_split",
+                                                  {g: mismatch.GROUPS[g] for g in ("nand", "tdchain")})
         pre = _step(times, "bench_pre", bench.run_all,
                     {"td": spice, "notd": part / f"{notd.name}.spice"},
                     {"td": name, "notd": notd.name}, part / "bench_pre",
-                    workers=max(1, workers - 1), short=short)
+                    workers=max(1, workers - 1), short=short, desc=desc, mc_extra=split)
         d, l = f_drc.result(), f_lvs.result()
     pex_net, counts = _step(times, "pex", pex.extract, gds, name, netlist.TOP_PINS, part / "pex")
     post = _step(times, "bench_post", bench.run_all, {"td": pex_net}, {"td": f"{name}_pex"},
@@ -104,7 +108,8 @@ def build(desc_path, out=None, workers=None, short=True):
                    drc=dict(clean=d.clean, violations=d.violations),
                    lvs=dict(match=l.match, summary=l.summary),
                    pex=counts, area=dict(um2=a_um2, w_um=w_um, h_um=h_um),
-                   devices=netlist.device_count(core), measurements=m)
+                   devices=netlist.device_count(core), measurements=m,
+                   bench=dict(pre=pre["summary"], post=post["summary"]))
     (part / "measurements.json").write_text(json.dumps(m, indent=1))
     (part / "summary.json").write_text(json.dumps(summary, indent=1, default=str))
     problems = []
@@ -122,6 +127,30 @@ def build(desc_path, out=None, workers=None, short=True):
     return summary
 
 
+def gain_table(bench):
+    """Measured gain beside the log-law fit and the operating-point hand analysis."""
+    def f(v, p=2):
+        return "-" if v is None or v != v else f"{v:.{p}f}"
+    lines = ["## Gain: measured, log-law fit, hand analysis\n",
+             "| layout | corner | T_d chain | gain_ss | gain_fit = 2 tau/T_off | tau_fit_ps | t_off_ps "
+             "| tau_hand_ps (C/gm + T_d) | gain_hand | range_ps (>= : sweep edge) | i_avg_ua |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for tag, rows in bench.items():
+        for r in rows:
+            if "gain_ss" not in r:
+                continue
+            t_off = r.get("t_off_direct_ps")
+            fit = None
+            if r.get("tau_fit_ps") and r.get("t_off_fit_ps"):
+                fit = 2 * r["tau_fit_ps"] / r["t_off_fit_ps"]
+            lines.append(f"| {tag} | {r['corner']} | {'bypassed' if r['variant'] == 'notd' else 'in loop'} "
+                         f"| {f(r['gain_ss'])} | {f(fit)} | {f(r.get('tau_fit_ps'), 1)} | {f(t_off, 1)} "
+                         f"| {f(r.get('tau_hand_ps'), 1)} | {f(r.get('gain_hand'))} "
+                         f"| {'>= ' if r.get('range_at_sweep_edge') else ''}{f(r.get('range_secant_ps'), 1)} "
+                         f"| {f(r.get('i_avg_ua'), 0)} |")
+    return "\n".join(lines) + "\n"
+
+
 def report(out):
     """Print the spec table and unmet list for a finished build; return CI problems."""
     out = Path(out)
@@ -134,4 +163,5 @@ def report(out):
           f"LVS {'match' if s['lvs']['match'] else 'MISMATCH'}, extraction R={s['pex']['r']} C={s['pex']['c']}, "
           f"area {s['area']['w_um']:.2f} x {s['area']['h_um']:.2f} um")
     print("[egtam] step times (s): " + ", ".join(f"{k} {v}" for k, v in s["times_s"].items()))
+    print(gain_table(s.get("bench", {})))
     return spec.report(json.loads(mfile.read_text()), out / "spec_table.md")

@@ -1,5 +1,5 @@
 """KLayout entry: klayout -zz -r egtam/layout_main.py -rd desc=DESC.toml -rd out=DIR
-[-rd variant=missize|open|spacing] [-rd leaf=CELLNAME]
+[-rd variant=missize|open|spacing|narrow] [-rd leaf=CELLNAME]
 
 Runs inside KLayout's embedded Python (the system Python, not the project's
 virtualenv), so the repo root goes on sys.path from this file's own location.

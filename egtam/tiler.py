@@ -24,7 +24,7 @@ from pathlib import Path
 from egtam import description, kit, netlist
 
 REPO = Path(__file__).resolve().parent.parent
-VARIANTS = (None, "missize", "open", "spacing")
+VARIANTS = (None, "missize", "open", "spacing", "narrow")
 
 TRACK_PITCH_NM = 420        # Metal3 0.20 wide + 0.21 space, 10 nm to spare
 TRACK_Y0_NM = 1000          # lowest track: clear of the VSS via stacks on the rail
@@ -235,6 +235,14 @@ def build(layout, desc, variant=None):
         wrong = netlist.nand2(round(c.params["wn_um"] + 0.2, 3), c.params["wp_um"], c.params["l_um"])
         cell_of["nand1a"] = wrong
         leaves = leaves + [wrong]
+    # fault (d), the mission's own: two devices narrowed to 0.10 um, under the kit
+    # minimum of 0.15 um (the nMOS of the first T_off inverter on side a, the pMOS
+    # on side b: two distinct cells, so DRC reports both); DRC must refuse them
+    if variant == "narrow":
+        c = cell_of["toff_a0"].params
+        cell_of["toff_a0"] = netlist.inv(0.1, c["wp_um"], c["l_um"])
+        cell_of["toff_b0"] = netlist.inv(c["wn_um"], 0.1, c["l_um"])
+        leaves = leaves + [cell_of["toff_a0"], cell_of["toff_b0"]]
     tpl = cm.template_for(leaves)
 
     def draw_leaf(sub):
@@ -274,8 +282,9 @@ def build(layout, desc, variant=None):
     h = tpl.height
     d.rect("metal1", 0, 0, row_w, tpl.rail)
     d.rect("metal1", 0, h - tpl.rail, row_w, h)
-    d.label("metal1", "VSS", 150, tpl.rail // 2)
-    d.label("metal1", "VDD", 150, h - tpl.rail // 2)
+    # Pin shapes under the rail labels: Magic makes a port only of a label on a pin shape.
+    d.label("metal1", "VSS", 150, tpl.rail // 2, (0, 0, row_w, tpl.rail))
+    d.label("metal1", "VDD", 150, h - tpl.rail // 2, (0, h - tpl.rail, row_w, h))
 
     # ---- cmim units over the row
     caps = [i for i in top_sub.insts if i.cell.kind == "cmim"]

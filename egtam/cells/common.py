@@ -157,7 +157,9 @@ def fingers(wn_um, wp_um, tpl):
         fn, fp = wn / g, wp / g
         if fn > tpl.wn_max or fp > tpl.wp_max:
             continue
-        if fn < 150 or fp < 150:
+        # One finger draws whatever width it is given (the description has already
+        # refused sub-minimum sizes; a planted fault relies on DRC seeing them).
+        if g > 1 and (fn < 150 or fp < 150):
             break
         if g > 1 and (fn < DOGBONE_W) != (fp < DOGBONE_W):
             continue
@@ -325,6 +327,11 @@ class Dev:
     ng: int
     gate: str
     cols: list           # ng + 1 nets, left to right
+
+
+def alternate(first, second, n):
+    """Nets of n source/drain strips that alternate, starting with `first`."""
+    return [first if k % 2 == 0 else second for k in range(n)]
 
 
 def _dist(a0, a1, b0, b1):

@@ -2,16 +2,12 @@
 from egtam.cells import common
 
 
-def _alternate(first, second, n):
-    return [first if k % 2 == 0 else second for k in range(n)]
-
-
 def draw(layout, sub, tpl=common.DEFAULT_TEMPLATE):
     """Cell `sub.name` for a netlist.inv Subckt: g fingers each side, source strips on the rails."""
     if sub.kind != "inv":
         raise ValueError(f"{sub.name} is not an inverter")
     p = sub.params
     g = common.fingers(p["wn_um"], p["wp_um"], tpl)
-    n = [common.Dev("nmos", p["wn_um"], p["l_um"], g, "A", _alternate("VSS", "Y", g + 1))]
-    pp = [common.Dev("pmos", p["wp_um"], p["l_um"], g, "A", _alternate("VDD", "Y", g + 1))]
+    n = [common.Dev("nmos", p["wn_um"], p["l_um"], g, "A", common.alternate("VSS", "Y", g + 1))]
+    pp = [common.Dev("pmos", p["wp_um"], p["l_um"], g, "A", common.alternate("VDD", "Y", g + 1))]
     return common.mos_cell(layout, sub.name, tpl, n, pp, "Y")

@@ -9,10 +9,6 @@ pMOS: PB then PA, strips alternating VDD / Y.
 from egtam.cells import common
 
 
-def _alternate(first, second, n):
-    return [first if k % 2 == 0 else second for k in range(n)]
-
-
 def draw(layout, sub, tpl=common.DEFAULT_TEMPLATE):
     """Cell `sub.name` for a netlist.nand2 Subckt (A drives the nMOS at the output)."""
     if sub.kind != "nand2":
@@ -20,10 +16,10 @@ def draw(layout, sub, tpl=common.DEFAULT_TEMPLATE):
     p = sub.params
     g = common.fingers(p["wn_um"], p["wp_um"], tpl)
     # NB must end on X: start on VSS when g is odd, on X when even.
-    nb = _alternate("VSS", "X", g + 1) if g % 2 else _alternate("X", "VSS", g + 1)
-    na = _alternate("X", "Y", g + 1)
-    pb = _alternate("VDD", "Y", g + 1)
-    pa = _alternate(pb[-1], "Y" if pb[-1] == "VDD" else "VDD", g + 1)
+    nb = common.alternate("VSS", "X", g + 1) if g % 2 else common.alternate("X", "VSS", g + 1)
+    na = common.alternate("X", "Y", g + 1)
+    pb = common.alternate("VDD", "Y", g + 1)
+    pa = common.alternate(pb[-1], "Y" if pb[-1] == "VDD" else "VDD", g + 1)
     n = [common.Dev("nmos", p["wn_um"], p["l_um"], g, "B", nb),
          common.Dev("nmos", p["wn_um"], p["l_um"], g, "A", na)]
     pp = [common.Dev("pmos", p["wp_um"], p["l_um"], g, "B", pb),

@@ -1,0 +1,179 @@
+"""Edges, T_out, checks and fits from the sweep waveforms (numpy, scipy)."""
+import math
+
+import numpy as np
+from scipy.optimize import curve_fit
+
+
+def crossings(t, v, level, direction):
+    """Interpolated times where v crosses level; direction +1 rise, -1 fall."""
+    s = np.sign(v - level)
+    s[s == 0] = 1
+    idx = np.nonzero(np.diff(s) == 2 * direction)[0]
+    out = []
+    for i in idx:
+        # Cubic through four points about the crossing: the solver's points are
+        # a few ps apart on edges of a few tens of ps, where a chord errs.
+        j = min(max(i - 1, 0), len(t) - 4)
+        tt, vv = t[j:j + 4], v[j:j + 4]
+        tl = t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+        if len(tt) == 4 and np.all(np.diff(tt) > 0):
+            c = np.polyfit(tt - t[i], vv, 3)
+            c[-1] -= level
+            r = np.roots(c)
+            r = r[np.isreal(r)].real + t[i]
+            r = r[(r >= t[i]) & (r <= t[i + 1])]
+            if len(r):
+                tl = r[0]
+        out.append(tl)
+    return np.array(out)
+
+
+def events(w, starts, period_s, vdd=1.2, probes=()):
+    """Per event: T_in, T_out (ps), edge counts on each output, and loser dips.
+
+    The window of an event is its whole period; a clean event has one rise and
+    one fall on OUTA and on OUTB. A probe (latch output) that crosses mid-supply
+    more than twice in a window marks the common-mode ring.
+    """
+    t = w["time"]
+    half = vdd / 2
+    out = []
+    for k, t0 in enumerate(starts):
+        lo, hi = t0 - 0.05 * period_s, t0 + 0.95 * period_s
+        m = (t >= lo) & (t <= hi)
+        tt = t[m]
+        ev = dict(k=k)
+        r = {}
+        for n in ("v(a)", "v(b)", "v(outa)", "v(outb)"):
+            r[n] = crossings(tt, w[n][m], half, +1)
+            ev[f"n_rise_{n[2:-1]}"] = len(r[n])
+            ev[f"n_fall_{n[2:-1]}"] = len(crossings(tt, w[n][m], half, -1))
+        ev["t_in_ps"] = (r["v(b)"][0] - r["v(a)"][0]) * 1e12 if len(r["v(a)"]) and len(r["v(b)"]) else None
+        ok = ev["n_rise_outa"] == 1 and ev["n_rise_outb"] == 1
+        ev["t_out_ps"] = (r["v(outb)"][0] - r["v(outa)"][0]) * 1e12 if ok else None
+        if ok:
+            ev["delay_a_ps"] = (r["v(outa)"][0] - r["v(a)"][0]) * 1e12
+            ev["delay_b_ps"] = (r["v(outb)"][0] - r["v(b)"][0]) * 1e12
+        ring = 0
+        for p in probes:
+            key = p.lower()
+            if key in w:
+                ring = max(ring, len(crossings(tt, w[key][m], half, -1)))
+        ev["max_probe_falls"] = ring
+        ev["one_edge"] = (ev["n_rise_outa"] == 1 and ev["n_fall_outa"] == 1
+                          and ev["n_rise_outb"] == 1 and ev["n_fall_outb"] == 1)
+        out.append(ev)
+    return out
+
+
+def check(evs):
+    """Failures found in a sweep, as text lines; empty means clean."""
+    bad = []
+    for e in evs:
+        if not e["one_edge"]:
+            bad.append(f"T_in={e['t_in_ps']:.2f} ps: edges OUTA rise/fall {e['n_rise_outa']}/"
+                       f"{e['n_fall_outa']}, OUTB {e['n_rise_outb']}/{e['n_fall_outb']}")
+        if e["max_probe_falls"] > 1:
+            bad.append(f"T_in={e['t_in_ps']:.2f} ps: a latch output crossed mid-supply "
+                       f"{e['max_probe_falls']} times falling (common-mode ring)")
+    good = sorted((e["t_in_ps"], e["t_out_ps"]) for e in evs if e["t_out_ps"] is not None)
+    for (x0, y0), (x1, y1) in zip(good, good[1:]):
+        if y1 <= y0:
+            bad.append(f"not monotonic: T_out {y0:.2f} ps at T_in {x0:.2f} ps, "
+                       f"{y1:.2f} ps at {x1:.2f} ps")
+    return bad
+
+
+def model(t_in, tau, t_off, t_os=0.0):
+    return tau * (np.log(t_off + t_in) - np.log(t_off - t_in)) + t_os
+
+
+def fit(t_in_ps, t_out_ps, small_ps=10.0):
+    """Small-signal gain, log-law fit and range of a clean sweep (ps in, ps out).
+
+    Small-signal gain: slope of a straight line through the points with
+    |T_in| <= small_ps. Range: largest |T_in| up to which, on both sides, the
+    secant gain (T_out - T_out(0))/T_in stays within 10 % of it; the local
+    (point-to-point) gain gives a second, stricter range.
+    """
+    x = np.asarray(t_in_ps, float)
+    y = np.asarray(t_out_ps, float)
+    o = np.argsort(x)
+    x, y = x[o], y[o]
+    res = {}
+    sm = np.abs(x) <= small_ps + 1e-9
+    if sm.sum() < 2:
+        return dict(error="fewer than two points near T_in = 0")
+    g0, y0 = np.polyfit(x[sm], y[sm], 1)
+    res["gain_ss"] = float(g0)
+    res["t_out_at_0_ps"] = float(y0)
+    res["offset_ps"] = float(-y0 / g0)
+    # Secant gain about the line's own zero, so an offset does not read as gain error.
+    xs = x + y0 / g0
+    # The point at the zero itself has no secant (0/0): leave it out.
+    nz = np.abs(xs) > 0.5
+    sec = np.full_like(x, np.nan)
+    sec[nz] = y[nz] / xs[nz]
+    loc_x = 0.5 * (x[1:] + x[:-1])
+    loc = np.diff(y) / np.diff(x)
+    res["secant"] = dict(t_in_ps=x.tolist(), gain=[None if math.isnan(g) else float(g) for g in sec])
+    res["local"] = dict(t_in_ps=loc_x.tolist(), gain=loc.tolist())
+
+    def reach(px, pg):
+        r = {}
+        for side in (+1, -1):
+            lim = 0.0
+            prev = None          # (|T_in|, gain error) of the last point inside
+            for xi, gi in sorted(zip(px, pg), key=lambda p: abs(p[0])):
+                if np.sign(xi) != side or not np.isfinite(gi):
+                    continue
+                e = abs(gi / g0 - 1)
+                if e <= 0.10:
+                    lim, prev = abs(xi), (abs(xi), e)
+                else:
+                    # Between grid points, the edge where the error reaches 10 %.
+                    if prev is not None:
+                        lim = prev[0] + (0.10 - prev[1]) * (abs(xi) - prev[0]) / (e - prev[1])
+                    break
+            r[side] = lim
+        return min(r.values())
+    res["range_secant_ps"] = float(reach(x, sec))
+    res["range_local_ps"] = float(reach(loc_x, loc))
+    try:
+        # T_off starts just past the largest |T_in| so the logs stay defined.
+        p0 = [g0 * max(abs(x).max() * 1.5, 20) / 2, max(abs(x).max() * 1.5, 20), y0]
+        lo = [0, abs(x).max() + 1e-3, -np.inf]
+        p, cov = curve_fit(model, x, y, p0=p0, bounds=(lo, np.inf), maxfev=20000)
+        err = np.sqrt(np.diag(cov))
+        res["fit"] = dict(tau_ps=float(p[0]), t_off_ps=float(p[1]), t_os_ps=float(p[2]),
+                          tau_sd_ps=float(err[0]), t_off_sd_ps=float(err[1]),
+                          gain_fit=float(2 * p[0] / p[1]),
+                          rms_residual_ps=float(np.sqrt(np.mean((model(x, *p) - y) ** 2))))
+    except (RuntimeError, ValueError) as e:
+        res["fit"] = dict(error=str(e))
+    return res
+
+
+def zero_crossing(t_in_ps, t_out_ps):
+    """T_in where T_out = 0, by linear interpolation between the bracketing points."""
+    pts = sorted((a, b) for a, b in zip(t_in_ps, t_out_ps) if b is not None)
+    for (x0, y0), (x1, y1) in zip(pts, pts[1:]):
+        if y0 <= 0 <= y1 and y1 > y0:
+            return x0 - y0 * (x1 - x0) / (y1 - y0)
+    return None
+
+
+def zero_estimate(t_in_ps, t_out_ps):
+    """Bracketed zero if there is one, else the line through the two points
+    nearest T_out = 0 extended (an offset beyond the coarse points)."""
+    z = zero_crossing(t_in_ps, t_out_ps)
+    if z is not None:
+        return z
+    pts = sorted((abs(b), a, b) for a, b in zip(t_in_ps, t_out_ps) if b is not None)
+    if len(pts) < 2:
+        return None
+    (_, x0, y0), (_, x1, y1) = pts[:2]
+    if (y1 - y0) * (x1 - x0) <= 0:
+        return None
+    return x0 - y0 * (x1 - x0) / (y1 - y0)

@@ -1,0 +1,90 @@
+"""Hand analysis as code: tau = C/gm + T_d from the latch's operating point.
+
+One latch half at its common-mode balance (both NAND set inputs high, q at the
+point where the fed-back voltage equals itself) gives:
+  gm   NAND transconductance from its feedback input,
+  C    total capacitance at q (cmim, NAND drains, chain and output-stage gates),
+  A_c  chain small-signal gain q -> fb, T_d its group delay.
+tau_paper = C/gm + T_d (reference 000, eq. 4); tau_loop = C/(gm A_c) + T_d
+(KIT_NOTES: the chain gain scales the NAND term). Gain = 2 tau / T_off.
+"""
+import math
+from pathlib import Path
+
+from egtam import netlist
+from egtam.netlist import cmim, inv, nand2
+
+from . import decks, runner
+
+F1_HZ, F2_HZ = 20e6, 100e6
+
+
+def _cells_and_half(desc, bypass_td):
+    nd = nand2(desc["latch_nand"]["wn_um"], desc["latch_nand"]["wp_um"], desc["latch_nand"]["l_um"])
+    td = desc["t_d_chain"]
+    drv = inv(td["driver"]["wn_um"], td["driver"]["wp_um"], td["driver"]["l_um"])
+    load = inv(td["load"]["wn_um"], td["load"]["wp_um"], td["load"]["l_um"])
+    o = desc["output_stage"]
+    ost = inv(o["wn_um"], o["wp_um"], o["l_um"])
+    cl = desc["c_load"]
+    cap = cmim(cl["unit_w_um"], cl["unit_l_um"]) if cl["units"] else None
+    top = netlist.Subckt("hand_cells", ["VDD", "VSS"])
+    for i, c in enumerate([nd, drv, load, ost] + ([cap] if cap else [])):
+        top.add(f"u{i}", c, **{p: "VSS" for p in c.pins})   # only to list the cells
+    cells = "\n".join(ln for ln in netlist.write(top, "spice").splitlines()
+                      if not ln.startswith(("Xu", ".subckt hand_cells", ".ends hand_cells")))
+    n = 0 if bypass_td else td["stages"]
+    lines = [f"XNAND fbin vdd q vdd 0 {nd.name}",
+             f"XOUT q outq vdd 0 {ost.name}"]
+    lines += [f"XC{u} q 0 {cap.name}" for u in range(cl["units"])]
+    nodes = ["q"] + [f"t{k}" for k in range(1, n)] + ["fbout"]
+    for k in range(n):
+        lines.append(f"XDRV{k} {nodes[k]} {nodes[k + 1]} vdd 0 {drv.name}")
+        lines.append(f"XLOAD{k} {nodes[k + 1]} {nodes[k + 1]} vdd 0 {load.name}")
+    if n == 0:
+        lines.append("VSHORT q fbout 0")       # chain bypassed: fed back straight from q
+    # The fed-back node drives the other NAND's feedback input, as in the latch;
+    # that NAND's output sits at the same balance voltage.
+    lines.append(f"XNAND2 fbout vdd qd vdd 0 {nd.name}")
+    lines.append("XOUT2 qd outqd vdd 0 " + ost.name)
+    lines += [f"XCD{u} qd 0 {cap.name}" for u in range(cl["units"])]
+    return cells, "\n".join(lines)
+
+
+def hand_tau(desc, crn, folder, bypass_td=False, t_off_ps=None, vdd=1.2):
+    """Both steps, run in folder; dict of gm_us, c_ff, a_c, t_d_ps, tau_*_ps (and gain if T_off given)."""
+    folder = Path(folder)
+    cells, half = _cells_and_half(desc, bypass_td)
+    crn = decks.corner(crn)
+    common = dict(mos=crn["mos"], cap=crn["cap"], temp_c=crn["temp_c"], vdd_v=vdd)
+    f1 = folder / "balance"
+    f1.mkdir(parents=True, exist_ok=True)
+    (f1 / "cells.spice").write_text(cells)
+    # The dummy NAND's output needs a level here too: left free it finds its own.
+    r1 = runner.run_one(decks.fill("hand_balance.cir", half_latch=half, **common), f1)
+    m = r1["meas"]
+    if "v_bal_v" not in m or "v_q_v" not in m:
+        return dict(error=f"no balance point found ({f1})")
+    half2 = half.replace(f"XOUT2", "VQD qd 0 DC {:.6f}\nXOUT2".format(m["v_q_v"]), 1)
+    f2 = folder / "smallsignal"
+    f2.mkdir(parents=True, exist_ok=True)
+    (f2 / "cells.spice").write_text(cells)
+    r2 = runner.run_one(decks.fill("hand_smallsignal.cir", half_latch=half2, v_bal_v=m["v_bal_v"],
+                                   v_q_v=m["v_q_v"], f1_hz=F1_HZ, f2_hz=F2_HZ, **common), f2)
+    s = r2["meas"]
+    need = ("gm_s", "c_f1", "ac_mag", "ph1", "ph2")
+    if any(k not in s for k in need):
+        return dict(error=f"small-signal step failed ({f2}): {' | '.join(r2['errors'])}")
+    gm, c = s["gm_s"], s["c_f1"]
+    a_c = 1.0 if bypass_td else s["ac_mag"]
+    # Group delay from the phase slope between the two frequencies.
+    t_d = 0.0 if bypass_td else -(s["ph2"] - s["ph1"]) / (2 * math.pi * (F2_HZ - F1_HZ))
+    out = dict(v_balance_fb_v=m["v_bal_v"], v_balance_q_v=m["v_q_v"], gm_us=gm * 1e6,
+               c_ff=c * 1e15, g_out_us=s.get("g_out_s", float("nan")) * 1e6, a_c=a_c,
+               t_d_ps=t_d * 1e12, tau0_ps=c / gm * 1e12,
+               tau_paper_ps=(c / gm + t_d) * 1e12, tau_loop_ps=(c / (gm * a_c) + t_d) * 1e12)
+    if t_off_ps:
+        out["t_off_ps"] = t_off_ps
+        out["gain_paper"] = 2 * out["tau_paper_ps"] / t_off_ps
+        out["gain_loop"] = 2 * out["tau_loop_ps"] / t_off_ps
+    return out

@@ -1,0 +1,73 @@
+"""Figures a designer reads: T_out(T_in) with the log-law fit, and gain against T_in."""
+from pathlib import Path
+
+import numpy as np
+
+from .analysis import model
+
+
+def plot_all(res, run_dir):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    fig, (ax1, ax2) = plt.subplots(1, 2, figsize=(12, 5))
+    styles = {"td": "-", "notd": "--"}
+    for ci, (ck, cv) in enumerate(res["corners"].items()):
+        col = f"C{ci}"
+        for v, b in cv.items():
+            s = b.get("sweep", {})
+            pts = [(p["t_in_ps"], p["t_out_ps"]) for p in s.get("points", []) if p["t_out_ps"] is not None]
+            if not pts:
+                continue
+            x, y = np.array(sorted(pts)).T
+            ls = styles.get(v, ":")
+            lab = f"{ck} {v}" + ("" if s.get("clean") else " (FAILS)")
+            ax1.plot(x, y, "o" if v == "td" else "s", color=col, ms=4, mfc="none" if v != "td" else col)
+            f = s.get("fit", {})
+            if "tau_ps" in f:
+                xf = np.linspace(x.min(), x.max(), 200)
+                ax1.plot(xf, model(xf, f["tau_ps"], f["t_off_ps"], f["t_os_ps"]), ls, color=col,
+                         label=f"{lab}: tau {f['tau_ps']:.0f} ps, T_off {f['t_off_ps']:.0f} ps")
+            else:
+                ax1.plot(x, y, ls, color=col, label=lab)
+            sec = s.get("secant", {})
+            if sec:
+                gx = np.array(sec["t_in_ps"], float)
+                gy = np.array([np.nan if g is None else g for g in sec["gain"]], float)
+                ax2.plot(gx, gy, "o" + ls, color=col, ms=3,
+                         label=f"{lab} secant, small-signal {s['gain_ss']:.2f}")
+                lx, ly = s["local"]["t_in_ps"], s["local"]["gain"]
+                ax2.plot(lx, ly, "x:", color=col, ms=4, alpha=0.6)
+    ax1.set_xlabel("t_in_ps")
+    ax1.set_ylabel("t_out_ps")
+    ax1.set_title("T_out(T_in), points and log-law fit")
+    ax1.grid(alpha=0.3)
+    ax1.legend(fontsize=7)
+    ax2.set_xlabel("t_in_ps")
+    ax2.set_ylabel("gain (ps/ps): secant o, local x")
+    ax2.set_title("Gain against T_in")
+    ax2.grid(alpha=0.3)
+    ax2.legend(fontsize=7)
+    fig.tight_layout()
+    out = Path(run_dir) / "t_out_vs_t_in.png"
+    fig.savefig(out, dpi=110)
+    plt.close(fig)
+
+    figs = [str(out)]
+    mc = res.get("offset_mc", {})
+    if mc:
+        fig, ax = plt.subplots(figsize=(6, 4))
+        for i, (v, o) in enumerate(mc.items()):
+            z = [d["offset_ps"] for d in o["samples"].values() if d.get("offset_ps") is not None]
+            ax.plot(z, np.full(len(z), i), "o", label=f"{v}: sigma {o['sigma_ps'] or float('nan'):.2f} ps, n={o['n']}")
+        ax.set_xlabel("offset_ps (T_in at T_out = 0)")
+        ax.set_yticks([])
+        ax.legend(fontsize=8)
+        ax.grid(alpha=0.3)
+        fig.tight_layout()
+        out = Path(run_dir) / "offset_mc.png"
+        fig.savefig(out, dpi=110)
+        plt.close(fig)
+        figs.append(str(out))
+    return figs

@@ -25,9 +25,14 @@ the kit under `$PDK_ROOT/ihp-sg13g2` and ngspice 45, KLayout 0.30 and Magic 8.3
 on PATH (`$PYTHON_EXE` for the kit's run_drc.py/run_lvs.py, else python3).
 A missing kit or tool fails with a message naming `nokit`.
 
-`make` runs the full bench form; `make test` runs the short form (typical and two
-extreme corners, an 8-sample fixed-seed Monte Carlo), the three planted layout
-faults, and prints the specification table and the list of unmet rows.
+`make` runs the full bench form (five corners, a finer sweep, a 32-sample Monte
+Carlo and the offset budget: mismatch on the latch NANDs alone and on the T_d
+chains alone); `make test` runs the short form (typical and two extreme corners,
+an 8-sample fixed-seed Monte Carlo), the four planted layout faults (a latch
+nMOS mis-sized and a feedback wire opened: LVS; a Metal3 spacing cut and two
+devices narrowed under the kit minimum: DRC), and prints the gain table
+(measured, log-law fit, operating-point hand analysis), the specification table
+and the list of unmet rows.
 
 ## Where things are
 
