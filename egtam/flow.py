@@ -133,8 +133,9 @@ def gain_table(bench):
         return "-" if v is None or v != v else f"{v:.{p}f}"
     lines = ["## Gain: measured, log-law fit, hand analysis\n",
              "| layout | corner | T_d chain | gain_ss | gain_fit = 2 tau/T_off | tau_fit_ps | t_off_ps "
-             "| tau_hand_ps (C/gm + T_d) | gain_hand | range_ps (>= : sweep edge) | i_avg_ua |",
-             "|---|---|---|---|---|---|---|---|---|---|---|"]
+             "| tau_hand_ps (C/gm + T_d) | gain_hand | range_ps (>= : sweep edge) | offset_ps (systematic) "
+             "| i_avg_ua |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for tag, rows in bench.items():
         for r in rows:
             if "gain_ss" not in r:
@@ -147,7 +148,7 @@ def gain_table(bench):
                          f"| {f(r['gain_ss'])} | {f(fit)} | {f(r.get('tau_fit_ps'), 1)} | {f(t_off, 1)} "
                          f"| {f(r.get('tau_hand_ps'), 1)} | {f(r.get('gain_hand'))} "
                          f"| {'>= ' if r.get('range_at_sweep_edge') else ''}{f(r.get('range_secant_ps'), 1)} "
-                         f"| {f(r.get('i_avg_ua'), 0)} |")
+                         f"| {f(r.get('offset_ps'))} | {f(r.get('i_avg_ua'), 0)} |")
     return "\n".join(lines) + "\n"
 
 

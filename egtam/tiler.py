@@ -8,6 +8,12 @@ Routing: every pin gets a Metal2 stub at its own x (cells keep pins >= one
 Metal2 pitch apart, also across abutted cells), rising or falling to a Metal3
 track over the row; tracks are shared by the left-edge algorithm. With all
 stubs at distinct x there are no vertical constraints, so left-edge is optimal.
+A net and its mirror image that both cross the row centre cannot share a track;
+such a pair is twisted in a spacer cell at the centre: each net runs on track k
+on its own side and on track k+1 on the other, so each sees the mirror image of
+the other's wiring (a Metal4 jumper for one, Metal2 for the other). Untwisted,
+the pair's two tracks see different cells below (measured on the spine: 5.3 fF
+apart on the T_off chain ends, a 27 ps systematic offset post-layout).
 The cmim units sit over the row on Metal5/TopMetal1: their plates cover the VSS
 rail and drop to it by a via stack; their PLUS island drops on Metal4 to the
 track of its latch output.
@@ -29,6 +35,8 @@ VARIANTS = (None, "missize", "open", "spacing", "narrow")
 TRACK_PITCH_NM = 420        # Metal3 0.20 wide + 0.21 space, 10 nm to spare
 TRACK_Y0_NM = 1000          # lowest track: clear of the VSS via stacks on the rail
 STUB_MIN_NM = 720           # Metal2/3 segment length for Mn.d (0.144 um^2 at 0.20 wide)
+TWIST_G0_NM = 300           # twist jumpers at centre +-g: Metal3 gap 2g - 0.29 >= 0.21 um
+TWIST_DG_NM = 600           # the next twisted pair's jumpers one via pad and a space further out
 
 
 # ---------------------------------------------------------------- placement
@@ -70,6 +78,12 @@ class Net:
                                                    # from a Via4 on a cmim island when on_island
     track: int = -1
     span: tuple = (0, 0)
+    segs: list = field(default_factory=list)       # (x0, x1, track) Metal3 pieces
+    twist: tuple = None                            # (g, jumper layer) of a twisted net
+
+    def track_at(self, x):
+        """Track of the Metal3 piece over x (a twisted net has one each side)."""
+        return next(t for x0, x1, t in self.segs if x0 <= x <= x1)
 
 
 def left_edge(nets, row_w=None):
@@ -79,9 +93,14 @@ def left_edge(nets, row_w=None):
     mirrored) are placed as one item on one track, so the two latches and the
     two sides of each latch get the same wiring; a pair whose spans overlap
     (nets crossing the centre) cannot share a track and falls back to two.
+    Such a crossing pair is placed first, on two tracks k, k+1 of its own
+    about the centre, and twisted there (see the module text): pair p has its
+    jumpers at centre +- (TWIST_G0_NM + p TWIST_DG_NM).
+    Returns the number of tracks; sets each net's segs (and twist).
     """
     from egtam.cells import common as cm
-    items, done = [], set()
+    items, crossing, done = [], [], set()
+    hv = cm.VIA // 2 + cm.VIA_END
     if row_w is not None:
         key = {}
         def pts(n):
@@ -96,7 +115,7 @@ def left_edge(nets, row_w=None):
             m = key.get(mirror)
             pair = [n] if m is None or m is n else [n, m]
             if len(pair) == 2 and _dist(*pair[0].span, *pair[1].span) < cm.MN_SP:
-                items += [[n], [m]]
+                crossing.append(sorted([n, m], key=lambda q: q.span))
             else:
                 items.append(pair)
             done.update(p.name for p in pair)
@@ -107,6 +126,21 @@ def left_edge(nets, row_w=None):
     def fits(k, spans):
         return all(_dist(*sp, *o) >= cm.MN_SP for sp in spans for o in tracks[k])
 
+    c = (row_w or 0) // 2
+    for p, (n, m) in enumerate(crossing):
+        g = TWIST_G0_NM + p * TWIST_DG_NM
+        k = len(tracks)
+        tracks += [[], []]
+        # n starts left: track k on its side, k+1 past the jumper; m is its mirror image
+        n.segs = [(n.span[0], c - g + hv, k), (c + g - hv, n.span[1], k + 1)]
+        m.segs = [(c + g - hv, m.span[1], k), (m.span[0], c - g + hv, k + 1)]
+        n.twist, m.twist = (g, "metal4"), (g, "metal2")
+        for q in (n, m):
+            q.track = q.segs[0][2]
+            for x0, x1, t in q.segs:
+                if x1 - x0 < STUB_MIN_NM:
+                    raise RuntimeError(f"twisted net {q.name}: a {x1 - x0} nm piece; widen the spacer")
+                tracks[t].append((x0, x1))
     for it in sorted(items, key=lambda it: min((n.span[0], n.span[1], n.name) for n in it)):
         spans = [n.span for n in it]
         k = next((k for k in range(len(tracks)) if fits(k, spans)), None)
@@ -116,7 +150,36 @@ def left_edge(nets, row_w=None):
         tracks[k] += spans
         for n in it:
             n.track = k
+            n.segs = [(n.span[0], n.span[1], k)]
     return len(tracks)
+
+
+def crossing_nets(top, order):
+    """Nets with pins in both halves of the row (the centre cell of an odd row counts as neither)."""
+    names = [n for n, _ in order]
+    half = len(names) // 2
+    side = {n: 0 for n in names[:half]}
+    side.update({n: 1 for n in names[len(names) - half:]})
+    seen = {}
+    for i in top.insts:
+        if i.name not in side:
+            continue
+        for pin, net in i.nets.items():
+            if pin not in ("VDD", "VSS"):
+                seen.setdefault(net, set()).add(side[i.name])
+    return sorted(n for n, s in seen.items() if len(s) == 2)
+
+
+def spacer(layout, tpl, width):
+    """A cell of rails, taps and wells only: room at the row centre for the twists."""
+    from egtam.cells import common as cm
+    name = f"spacer_w{width}"
+    cell = layout.cell(name)
+    if cell is None:
+        cell = layout.create_cell(name)
+        cm.rails_and_wells(cm.Drawer(layout, cell), tpl, width)
+        cell.set_property("width_nm", width)
+    return cell
 
 
 def _dist(a0, a1, b0, b1):
@@ -264,7 +327,21 @@ def build(layout, desc, variant=None):
     def net(name):
         return nets.setdefault(name, Net(name))
 
-    for name, mirror in row_order(top_sub, desc):
+    order = row_order(top_sub, desc)
+    # Twisted pairs need the centre clear of pins: Metal2/4 jumpers reach g + 0.145,
+    # a neighbour's stub edge sits 0.25 in from its cell edge, 0.21 apart.
+    pairs = len(crossing_nets(top_sub, order)) // 2
+    sp = None
+    if pairs:
+        g_max = TWIST_G0_NM + (pairs - 1) * TWIST_DG_NM
+        sp_half = cm.up5(g_max + cm.VIA // 2 + cm.VIA_END + cm.MN_SP - (cm.PIN_EDGE - cm.MN_W // 2))
+        # and 1.0 um at least: its own tap Activ (width - 0.48) x 0.3 meets Act.d (0.122 um^2)
+        sp = spacer(layout, tpl, max(2 * sp_half, 1000))
+    for idx, (name, mirror) in enumerate(order):
+        if sp is not None and idx == len(order) // 2:
+            top.insert(db.CellInstArray(sp.cell_index(), db.Trans(x, 0)))
+            place["spacer"] = (x, cm.cell_width(sp), False)
+            x += cm.cell_width(sp)
         sub = cell_of[name]
         c = cells[sub.name]
         w = cm.cell_width(c)
@@ -308,15 +385,31 @@ def build(layout, desc, variant=None):
         cut = (fb, min(nets[fb].stubs, key=lambda p: abs(p[0] - place["nand1a"][0])))
 
     hv = cm.VIA // 2 + cm.VIA_END
+    cx = row_w // 2
     for n in routed:
-        ty = track_y(n.track)
-        x0, x1 = n.span
-        d.rect("metal3", x0, ty - cm.MN_W // 2, x1, ty + cm.MN_W // 2)
+        for x0, x1, t in n.segs:
+            ty = track_y(t)
+            d.rect("metal3", x0, ty - cm.MN_W // 2, x1, ty + cm.MN_W // 2)
         if n.name in pin_nets:
+            x0, x1, t = n.segs[0]
+            ty = track_y(t)
             d.label("metal3", n.name, (x0 + x1) // 2, ty, (x0, ty - cm.MN_W // 2, x1, ty + cm.MN_W // 2))
+        if n.twist:
+            # jumper: up (or down) at the left piece's end, along the upper track to the right piece
+            g, layer = n.twist
+            v = 3 if layer == "metal4" else 2
+            xa, xb = cx - g, cx + g
+            ya, yb = track_y(n.track_at(xa - hv)), track_y(n.track_at(xb + hv))
+            xv = xa if ya < yb else xb          # the vertical leg sits at the lower track's end
+            y_lo, y_hi = min(ya, yb), max(ya, yb)
+            d.rect(layer, xv - cm.MN_W // 2, y_lo - hv, xv + cm.MN_W // 2, y_hi + hv)
+            d.rect(layer, xa - hv, y_hi - cm.MN_W // 2, xb + hv, y_hi + cm.MN_W // 2)
+            d.via(v, xa, ya, lo_pad=False, hi_pad=False)
+            d.via(v, xb, yb, lo_pad=False, hi_pad=False)
         for px, py in n.stubs:
             if cut and cut[0] == n.name and cut[1] == (px, py):
                 continue
+            ty = track_y(n.track_at(px))
             y0, y1 = min(py, ty) - hv, max(py, ty) + hv
             if y1 - y0 < STUB_MIN_NM:
                 y1 = y0 + STUB_MIN_NM if py >= ty else y1
@@ -325,6 +418,7 @@ def build(layout, desc, variant=None):
             d.via(1, px, py, lo_pad=False, hi_pad=False)
             d.via(2, px, ty, lo_pad=False, hi_pad=False)
         for px, py, on_island in n.drops:
+            ty = track_y(n.track_at(px))
             y0, y1 = min(py, ty) - hv, max(py, ty) + hv
             d.rect("metal4", px - cm.MN_W // 2, y0, px + cm.MN_W // 2, y1)
             d.via(3, px, ty, lo_pad=False, hi_pad=False)
@@ -336,8 +430,8 @@ def build(layout, desc, variant=None):
         by_track = {}
         for n in routed:
             by_track.setdefault(n.track, []).append(n)
-        for n in sorted(routed, key=lambda n: (n.track, n.span)):
-            above = [m for m in by_track.get(n.track + 1, [])
+        for n in sorted((n for n in routed if not n.twist), key=lambda n: (n.track, n.span)):
+            above = [m for m in by_track.get(n.track + 1, []) if not m.twist
                      if min(n.span[1], m.span[1]) - max(n.span[0], m.span[0]) > 0]
             if above:
                 ty = track_y(n.track)
@@ -354,7 +448,9 @@ def build(layout, desc, variant=None):
                   tracks=n_tracks, template=dict(wn_max_um=tpl.wn_max / 1000, wp_max_um=tpl.wp_max / 1000),
                   bbox_um=(bbox.left / 1000, bbox.bottom / 1000, bbox.right / 1000, bbox.top / 1000),
                   area_um2=round(bbox.width() * bbox.height() / 1e6, 1),
-                  cells={n: (p[0] / 1000, p[1] / 1000, p[2]) for n, p in place.items()})
+                  cells={n: (p[0] / 1000, p[1] / 1000, p[2]) for n, p in place.items()},
+                  routes={n.name: [dict(track=t, x0_um=x0 / 1000, x1_um=x1 / 1000) for x0, x1, t in n.segs]
+                          for n in routed})
     return top, report
 
 

@@ -65,6 +65,13 @@ def test_post_layout_gain_measured(built):
     print(f"gain tt: pre {g['tt_27_pre']:.2f}, post {g['tt_27_post']:.2f}")
 
 
+def test_post_layout_systematic_offset_small(built):
+    """The layout is mirror-symmetric, crossing nets twisted: no offset of its own."""
+    res = json.loads((OUT / "spine" / "bench_post" / "results.json").read_text())
+    off = res["corners"]["tt_27"]["td"]["sweep"]["offset_ps"]
+    assert abs(off) < 1.0, f"post-layout systematic offset {off:.2f} ps: the layout is not symmetric"
+
+
 def test_spec_table_and_unmet_list_agree(built):
     assert flow.report(OUT / "spine") == []
 

@@ -85,6 +85,9 @@ def check(evs):
     return bad
 
 
+NEAR_ZERO_PS = 2.5
+
+
 def model(t_in, tau, t_off, t_os=0.0):
     return tau * (np.log(t_off + t_in) - np.log(t_off - t_in)) + t_os
 
@@ -111,8 +114,9 @@ def fit(t_in_ps, t_out_ps, small_ps=10.0):
     res["offset_ps"] = float(-y0 / g0)
     # Secant gain about the line's own zero, so an offset does not read as gain error.
     xs = x + y0 / g0
-    # The point at the zero itself has no secant (0/0): leave it out.
-    nz = np.abs(xs) > 0.5
+    # Near the zero the secant is a ratio of two small numbers (0/0 at the zero):
+    # points within NEAR_ZERO_PS of it take no part; the local gain covers them.
+    nz = np.abs(xs) > NEAR_ZERO_PS
     sec = np.full_like(x, np.nan)
     sec[nz] = y[nz] / xs[nz]
     loc_x = 0.5 * (x[1:] + x[:-1])

@@ -295,6 +295,7 @@ def summary(res, main="td"):
             f = s.get("fit", {})
             rows.append(dict(
                 corner=ck, variant=v, clean=s.get("clean"), gain_ss=s.get("gain_ss"),
+                offset_ps=s.get("offset_ps"),
                 range_secant_ps=s.get("range_secant_ps"), range_local_ps=s.get("range_local_ps"),
                 # the error stayed within 10 % up to the last point swept: a lower bound
                 range_at_sweep_edge=_at_edge(s),
