@@ -51,6 +51,18 @@ and the list of unmet rows.
 | `egtam/flow.py`, `egtam/cli.py` | the build: `python3 -m egtam build|faults|report|netlist` |
 | `tests/` | tests; `tests/cases/` inputs we write, `tests/fixtures/` files from elsewhere |
 
+## The layout, in one paragraph
+
+One row of abutted leaf cells, mirror-symmetric about its centre
+(`ibuf_a, toff_a | latch 1 | spacer | latch 2 | toff_b, ibuf_b`), routed on
+Metal3 tracks by left-edge with each net and its mirror image on one track; the
+cmim units sit over the row on Metal5/TopMetal1. The T_off chain ends (a_d to
+latch 2, b_d to latch 1) cross the centre and cannot share a track: they are
+twisted in the spacer cell, so each runs the mirror image of the other's wiring.
+Without the twist the two ends saw 5.3 fF apart and the extracted core had a
+27 ps systematic offset; with it, 0.01 ps (`make test` checks it stays under
+1 ps).
+
 ## Packages
 
 numpy, scipy, klayout, gdstk, pytest as the brief names them, plus matplotlib
