@@ -49,8 +49,9 @@ ring, no steps.
   fitted: the log law only holds once T_off is short enough that the later
   input arrives near the balance point. That is the sizing question of the
   full-size core.
-- Post-layout the gain falls from 1.38 to 1.06: each latch output gains about
-  10 fF of wiring (26 fF drawn) and the T_off chain nodes about 2-5 fF each.
+- Post-layout the gain falls from 1.38 to 1.06: Magic gives each latch output
+  6.7-7.3 fF of wiring (coupling included; 36.5 fF at the node pre-layout) and
+  the T_off chain nodes 1.6-2.0 fF each, the chain ends 9.1 fF.
 - Offset, Monte Carlo at tt (full form, 32 seeds): sigma 18.6 ps; mismatch on
   the latch NANDs alone 11.2 ps, on the T_d chains alone 11.2 ps. Their RSS is
   15.9 ps, leaving about 9.7 ps to the T_off chains, buffers and output
@@ -62,7 +63,7 @@ ring, no steps.
 
 Before the twist of the crossing T_off pair (see the README), the extracted
 core had a 27 ps systematic offset: the two chain ends ran on different tracks
-and saw 9.4 fF and 4.1 fF of wiring. With the twist both see 9.1 fF and the
+and saw 10.9 fF and 5.6 fF of wiring (Magic, C only). With the twist both see 9.1 fF and the
 post-layout offset is 0.01 ps.
 
 ## Run times
