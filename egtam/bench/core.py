@@ -112,13 +112,6 @@ def current_result(r):
                 period_ns=20.0)
 
 
-def _timed(label, timings, fn, *a):
-    t = time.monotonic()
-    out = fn(*a)
-    timings[label] = timings.get(label, 0.0) + time.monotonic() - t
-    return out
-
-
 def run_all(netlist_by_variant, top_names, run_dir, workers=3, short=True, corners=None,
             mc_variants=("td",), plot=True, mc_extra=None, seeds=None, desc=None):
     """Every bench on every variant and corner; a json-able dict.
@@ -135,7 +128,7 @@ def run_all(netlist_by_variant, top_names, run_dir, workers=3, short=True, corne
     run_dir = Path(run_dir)
     corners = [decks.corner(c) for c in (cfg["corners"] if corners is None else corners)]
     main = "td" if "td" in netlist_by_variant else next(iter(netlist_by_variant))
-    timings, runt = {}, {}
+    runt = {}
     res = dict(form="short" if short else "full", corners={}, config=dict(
         t_in_ps=cfg["t_in_ps"], event_period_ns=EVENT_PERIOD_NS, mc_seeds=cfg["mc_seeds"],
         corners=corners))
@@ -161,7 +154,8 @@ def run_all(netlist_by_variant, top_names, run_dir, workers=3, short=True, corne
                                   run_dir / "mc" / f"{v}_seed{s}" / "pass1", 99, seed=s, mismatch=True)
             tasks.append(("mc1", v, s, len(jobs), len(j), parts))
             jobs += j
-    runs = _run_timed(jobs, workers, runt)
+    runs = runner.run_many(jobs, workers)
+    runt = {i: r["wall_s"] for i, r in enumerate(runs)}
 
     for kind, v, key, i0, n, parts in tasks:
         if kind == "sweep":
@@ -194,7 +188,8 @@ def run_all(netlist_by_variant, top_names, run_dir, workers=3, short=True, corne
                                run_dir / "mc" / f"{v}_seed{s}" / "pass2", 99, seed=s, mismatch=True)
         tasks2.append((v, s, len(jobs2), parts2))
         jobs2 += j
-    runs2 = _run_timed(jobs2, workers, run2 := {})
+    runs2 = runner.run_many(jobs2, workers)
+    run2 = {i: r["wall_s"] for i, r in enumerate(runs2)}
     for v, s, i0, parts2 in tasks2:
         r = sweep_result(parts2, runs2[i0:i0 + 1])
         z = analysis.zero_crossing([p["t_in_ps"] for p in r["points"]],
@@ -260,21 +255,6 @@ def _hand_all(desc, res, corners, variants, run_dir, workers):
         b["hand"] = r
     with ThreadPoolExecutor(runner.workers_allowed(workers)) as ex:
         list(ex.map(one, todo))
-
-
-def _run_timed(jobs, workers, runt):
-    """run_many, with each deck's wall time as its cost (one thread each, so CPU-like)."""
-    def one(j):
-        t = time.monotonic()
-        r = runner.run_one(*j)
-        r["wall_s"] = time.monotonic() - t
-        return r
-    from concurrent.futures import ThreadPoolExecutor
-    with ThreadPoolExecutor(runner.workers_allowed(workers)) as ex:
-        runs = list(ex.map(one, jobs))
-    for i, r in enumerate(runs):
-        runt[i] = r["wall_s"]
-    return runs
 
 
 def _at_edge(sweep):

@@ -65,7 +65,7 @@ def hand_tau(desc, crn, folder, bypass_td=False, t_off_ps=None, vdd=1.2):
     m = r1["meas"]
     if "v_bal_v" not in m or "v_q_v" not in m:
         return dict(error=f"no balance point found ({f1})")
-    half2 = half.replace(f"XOUT2", "VQD qd 0 DC {:.6f}\nXOUT2".format(m["v_q_v"]), 1)
+    half2 = half.replace("XOUT2", "VQD qd 0 DC {:.6f}\nXOUT2".format(m["v_q_v"]), 1)
     f2 = folder / "smallsignal"
     f2.mkdir(parents=True, exist_ok=True)
     (f2 / "cells.spice").write_text(cells)

@@ -6,6 +6,14 @@ import numpy as np
 from .analysis import model
 
 
+def _save(fig, path):
+    import matplotlib.pyplot as plt
+    fig.tight_layout()
+    fig.savefig(path, dpi=110)
+    plt.close(fig)
+    return str(path)
+
+
 def plot_all(res, run_dir):
     import matplotlib
     matplotlib.use("Agg")
@@ -49,12 +57,7 @@ def plot_all(res, run_dir):
     ax2.set_title("Gain against T_in")
     ax2.grid(alpha=0.3)
     ax2.legend(fontsize=7)
-    fig.tight_layout()
-    out = Path(run_dir) / "t_out_vs_t_in.png"
-    fig.savefig(out, dpi=110)
-    plt.close(fig)
-
-    figs = [str(out)]
+    figs = [_save(fig, Path(run_dir) / "t_out_vs_t_in.png")]
     mc = res.get("offset_mc", {})
     if mc:
         fig, ax = plt.subplots(figsize=(6, 4))
@@ -65,9 +68,5 @@ def plot_all(res, run_dir):
         ax.set_yticks([])
         ax.legend(fontsize=8)
         ax.grid(alpha=0.3)
-        fig.tight_layout()
-        out = Path(run_dir) / "offset_mc.png"
-        fig.savefig(out, dpi=110)
-        plt.close(fig)
-        figs.append(str(out))
+        figs.append(_save(fig, Path(run_dir) / "offset_mc.png"))
     return figs

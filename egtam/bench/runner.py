@@ -2,6 +2,7 @@
 import re
 import shutil
 import subprocess
+import time
 import warnings
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -21,9 +22,11 @@ def workers_allowed(n):
 def run_one(deck_text, folder):
     """Write deck.cir and the kit's .spiceinit in folder, run ngspice in batch.
 
-    Returns dict(folder, rc, log, meas): meas holds every `name = value`
-    line that a .control meas printed.
+    Returns dict(folder, rc, meas, errors, wall_s): meas holds every
+    `name = value` line that a .control meas printed; wall_s is the run's wall
+    time, its cost (one thread per run, so close to CPU time).
     """
+    t0 = time.monotonic()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(kit.ngspice_dir() / ".spiceinit", folder / ".spiceinit")
@@ -41,7 +44,8 @@ def run_one(deck_text, folder):
     err = [ln for ln in log.splitlines()
            if re.search(r"timestep too small|singular matrix|error", ln, re.I)
            and "warning" not in ln.lower()]
-    return dict(folder=str(folder), rc=p.returncode, meas=meas, errors=err[:5])
+    return dict(folder=str(folder), rc=p.returncode, meas=meas, errors=err[:5],
+                wall_s=time.monotonic() - t0)
 
 
 def run_many(jobs, workers):

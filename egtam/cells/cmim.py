@@ -4,8 +4,6 @@ PLUS (TopMetal1 plate) leaves the cell as a Metal5 island above the plate, where
 the tiler lands a Via4; MINUS is the Metal5 bottom plate, which the tiler ties
 down to the VSS rail underneath.
 """
-import klayout.db as db
-
 from egtam import netlist
 from egtam.cells import common as cm
 
