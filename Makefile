@@ -1,6 +1,6 @@
 # Egtam: `make` builds the default tile, `make test` runs what CI runs.
 PYTHON ?= python3
-TILE   ?= designs/spine.toml
+TILE   ?= designs/core.toml
 # CI and a laptop both: one ngspice/DRC process per core
 WORKERS ?= $(shell nproc)
 
@@ -15,11 +15,11 @@ deps:
 build: deps
 	$(PYTHON) -m egtam build $(TILE) --workers $(WORKERS) --full
 
-# unit tests, then the short form of the whole flow on the spine, the
+# unit tests, then the short form of the whole flow on the core, the
 # planted faults, and the spec table with the unmet list (printed even on a failure)
 test: deps
 	status=0; $(PYTHON) -m pytest -v -rA tests || status=$$?; \
-	$(PYTHON) -m egtam report build/ci/spine || status=1; exit $$status
+	$(PYTHON) -m egtam report build/ci/core || status=1; exit $$status
 
 clean:
 	rm -rf build runs

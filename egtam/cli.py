@@ -36,8 +36,8 @@ def main(argv):
             desc = description.load(a.desc)
             out = Path(a.out)
             out.mkdir(parents=True, exist_ok=True)
-            for bypass in (False, True):
-                top = netlist.ta_core(desc, bypass)
+            for variant in netlist.VARIANTS:
+                top = netlist.ta_core(desc, variant)
                 (out / f"{top.name}.spice").write_text(netlist.write(top, "spice"))
                 (out / f"{top.name}.cdl").write_text(netlist.write(top, "cdl"))
             return 0

@@ -1,8 +1,10 @@
 """Tile description: read a TOML file, check every field, return a plain dict.
 
 A bad description stops here, before anything is written, with one line per
-fault naming the field, the value and the rule it breaks.
+fault naming the field, the value and the rule it breaks. Optional fields get
+their default filled in, so the rest of the compiler reads one complete dict.
 """
+import copy
 import math
 import tomllib
 from pathlib import Path
@@ -11,10 +13,12 @@ GRID_UM = 0.005          # SG13G2 manufacturing grid
 MOS_MIN_W_UM = 0.15      # sg13_lv nmos/pmos PCell minimum width
 MOS_MIN_L_UM = 0.13      # sg13_lv minimum gate length
 MOS_MAX_W_UM = 10.0
-MOS_MAX_L_UM = 10.0
+MOS_MAX_L_UM = 2.0       # longer gates are no delay element we want in a TA core
 CMIM_MIN_SIDE_UM = 1.14  # rule Mim.a
 CMIM_MAX_SIDE_UM = 75.0  # keeps one unit under rule Mim.g (5625 um^2)
 CMIM_MIN_AREA_UM2 = 1.3  # rule Mim.f: 1.14 x 1.14 fails it
+MAX_STAGES = 8           # any chain; more is a delay line, not a TA stage
+MAX_UNITS = 8            # cmim units on one node
 
 
 class DescriptionError(ValueError):
@@ -27,24 +31,52 @@ class DescriptionError(ValueError):
         super().__init__("bad tile description\n" + "\n".join(lines))
 
 
-# Field kinds: ("w"|"l") MOS sizes, "side" cmim side, "int>=1", "even>=0", "str", "volt".
+class Opt:
+    """An optional field: `kind` when given, `default` filled in when not."""
+
+    def __init__(self, kind, default):
+        self.kind, self.default = kind, default
+
+
+# Field kinds: "w"/"l" MOS sizes, "side" cmim side, "int>=a<=b", "even>=a<=b",
+# "odd>=a<=b", "name", "volt", and "one of a|b|c" for a word from a list.
 MOS = {"wn_um": "w", "wp_um": "w", "l_um": "l"}
+CMIM = {"w_um": "side", "l_um": "side"}
 
 SCHEMA = {
     "tile": {"name": "name", "vdd_v": "volt"},
-    # Buffers that give A and B the same drive into the latches and chains.
-    "input_buffer": {"stages": "even>=2", **MOS},
-    # Delay between the two latches' inputs: sets the range +-T_off.
-    "t_off_chain": {"stages": "even>=2", **MOS},
-    # Delay inside each latch loop; each stage is a driver inverter loaded by a
-    # diode-connected inverter so that its gain stays near -1 (see KIT_NOTES).
-    "t_d_chain": {"stages": "even>=0",
+    # Buffers that give A and B the same drive into the latches and the T_off paths.
+    "input_buffer": {"stages": f"even>=2<={MAX_STAGES}", **MOS},
+    # Delay between the two latches' inputs: sets where on the latch's transfer
+    # the amplifier works (range +-T_off for the log law, mid-plateau for the
+    # one-sided chain). "inverters": a plain chain (even stages). "replica": a
+    # NAND2 like the latch's ramping `ramp_cap`, then `stages` inverters (odd,
+    # so the path does not invert): it tracks the latch's own timing over PVT,
+    # and ramp_cap is the knob that centres T_off (egtam.centre).
+    "t_off_chain": {"kind": Opt("one of inverters|replica", "inverters"),
+                    "stages": f"int>=1<={MAX_STAGES}", **MOS,
+                    "nand": Opt({"wn_um": "w", "wp_um": "w", "ln_um": "l", "lp_um": "l"}, None),
+                    "ramp_cap": Opt(CMIM, None)},
+    # Delay inside the latch loop. placement "both": a chain in each cross path;
+    # "one_sided": only from the output fed by the early input to the other
+    # NAND (latch 2 mirrored), the other cross path a wire (KIT_NOTES).
+    # kind "diode_loaded": each driver loaded by a diode-connected inverter
+    # (stage gain near -1); "plain": inverters alone.
+    "t_d_chain": {"placement": Opt("one of both|one_sided", "both"),
+                  "kind": Opt("one of diode_loaded|plain", "diode_loaded"),
+                  "stages": f"even>=0<={MAX_STAGES}",
                   "driver": dict(MOS),
-                  "load": dict(MOS)},
-    "latch_nand": dict(MOS),
-    "c_load": {"units": "int>=0", "unit_w_um": "side", "unit_l_um": "side"},
-    # Skewed inverter on every latch output: low threshold, so the half-supply
-    # dip of a losing output does not fire it.
+                  "load": Opt(dict(MOS), None)},
+    # l_um sets both gate lengths; ln_um / lp_um set them apart (a long nMOS
+    # for matching, a short pMOS for a fast reset).
+    "latch_nand": {"wn_um": "w", "wp_um": "w", "l_um": Opt("l", None),
+                   "ln_um": Opt("l", None), "lp_um": Opt("l", None)},
+    "c_load": {"units": f"int>=0<={MAX_UNITS}", "unit_w_um": "side", "unit_l_um": "side"},
+    # Metastability filter between each latch's outputs and its output stage:
+    # "none", or "seitz" (each output's filter pulls up from the other output,
+    # so a half-supply dip on a near tie does not pass).
+    "output_filter": Opt({"kind": "one of none|seitz", **{k: Opt(v, None) for k, v in MOS.items()}},
+                         {"kind": "none", "wn_um": None, "wp_um": None, "l_um": None}),
     "output_stage": dict(MOS),
 }
 
@@ -53,24 +85,42 @@ def _on_grid(v):
     return abs(v / GRID_UM - round(v / GRID_UM)) < 1e-6
 
 
+def _bounds(kind):
+    """'even>=2<=8' -> (2, 8)."""
+    lo, _, hi = kind.split(">=")[1].partition("<=")
+    return int(lo), int(hi)
+
+
+def _check_int(field, kind, v, faults):
+    if not isinstance(v, int) or isinstance(v, bool):
+        faults.append((field, v, "must be an integer"))
+        return
+    lo, hi = _bounds(kind)
+    if v < lo:
+        faults.append((field, v, f"must be >= {lo}"))
+    elif v > hi:
+        faults.append((field, v, f"must be <= {hi}"))
+    elif kind.startswith("even") and v % 2:
+        faults.append((field, v, "must be even: an odd chain inverts the signal "
+                                 "(an odd T_d chain flips the latch loop and it never decides)"))
+    elif kind.startswith("odd") and not v % 2:
+        faults.append((field, v, "must be odd: with the NAND in front, an even count inverts the path"))
+
+
 def _check_value(field, kind, v, faults):
-    is_num = isinstance(v, (int, float)) and not isinstance(v, bool)
     if kind == "name":
         if not isinstance(v, str) or not v.isidentifier():
             faults.append((field, v, "must be a string usable as a cell name (letters, digits, _)"))
         return
-    if kind.startswith(("int", "even")):
-        if not isinstance(v, int) or isinstance(v, bool):
-            faults.append((field, v, "must be an integer"))
-            return
-        lo = int(kind.split(">=")[1])
-        if v < lo:
-            faults.append((field, v, f"must be >= {lo}"))
-        elif kind.startswith("even") and v % 2:
-            faults.append((field, v, "must be even: an odd chain inverts the signal "
-                                     "(an odd T_d chain flips the latch loop and it never decides)"))
+    if kind.startswith("one of "):
+        words = kind[len("one of "):].split("|")
+        if v not in words:
+            faults.append((field, v, f"must be one of {', '.join(words)}"))
         return
-    if not is_num or math.isnan(v):
+    if kind.startswith(("int", "even", "odd")):
+        _check_int(field, kind, v, faults)
+        return
+    if not isinstance(v, (int, float)) or isinstance(v, bool) or math.isnan(v):
         faults.append((field, v, "must be a number"))
         return
     if kind == "volt":
@@ -90,35 +140,90 @@ def _check_value(field, kind, v, faults):
 
 
 def _check(section, schema, data, faults):
+    """Check `data` against `schema`; return it with optional fields filled in."""
     if not isinstance(data, dict):
         faults.append((section, data, "must be a table"))
-        return
+        return data
+    out = dict(data)
     for key in data:
         if key not in schema:
             faults.append((f"{section}.{key}", data[key], f"unknown key (allowed: {', '.join(schema)})"))
     for key, kind in schema.items():
         field = f"{section}.{key}" if section else key
+        if isinstance(kind, Opt):
+            if key not in data or data[key] is None:
+                out[key] = copy.deepcopy(kind.default)
+                continue
+            kind = kind.kind
         if key not in data:
             faults.append((field, None, "missing"))
         elif isinstance(kind, dict):
-            _check(field, kind, data[key], faults)
+            out[key] = _check(field, kind, data[key], faults)
         else:
             _check_value(field, kind, data[key], faults)
+    return out
+
+
+def _need(faults, section, key, value, why):
+    faults.append((f"{section}.{key}", value, why))
+
+
+def _cross_check(d, faults):
+    """Rules between fields, once every field alone is right."""
+    cl = d["c_load"]
+    if cl["unit_w_um"] * cl["unit_l_um"] < CMIM_MIN_AREA_UM2 - 1e-9:
+        _need(faults, "c_load", "unit_w_um", cl["unit_w_um"],
+              f"unit area {cl['unit_w_um'] * cl['unit_l_um']:.3f} um^2 is below rule Mim.f ({CMIM_MIN_AREA_UM2} um^2)")
+    t = d["t_off_chain"]
+    if t["kind"] == "inverters":
+        if t["stages"] % 2:
+            _need(faults, "t_off_chain", "stages", t["stages"], "must be even: an odd inverter chain inverts")
+        for k in ("nand", "ramp_cap"):
+            if t[k] is not None:
+                _need(faults, "t_off_chain", k, t[k], "only a replica T_off path has it (kind = \"replica\")")
+    else:
+        if not t["stages"] % 2:
+            _need(faults, "t_off_chain", "stages", t["stages"],
+                  "must be odd: with the NAND in front, an even count inverts the path")
+        for k in ("nand", "ramp_cap"):
+            if t[k] is None:
+                _need(faults, "t_off_chain", k, None, "missing: a replica T_off path needs it")
+        rc = t["ramp_cap"]
+        if rc is not None and rc["w_um"] * rc["l_um"] < CMIM_MIN_AREA_UM2 - 1e-9:
+            _need(faults, "t_off_chain", "ramp_cap.w_um", rc["w_um"], f"area below rule Mim.f ({CMIM_MIN_AREA_UM2} um^2)")
+    td = d["t_d_chain"]
+    if (td["kind"] == "diode_loaded") != (td["load"] is not None):
+        _need(faults, "t_d_chain", "load", td["load"],
+              "a diode_loaded chain needs it" if td["load"] is None else "a plain chain has no load")
+    ln = d["latch_nand"]
+    if ln["l_um"] is not None and (ln["ln_um"] is not None or ln["lp_um"] is not None):
+        _need(faults, "latch_nand", "l_um", ln["l_um"], "give l_um or ln_um and lp_um, not both")
+    elif ln["l_um"] is None and (ln["ln_um"] is None or ln["lp_um"] is None):
+        _need(faults, "latch_nand", "ln_um" if ln["ln_um"] is None else "lp_um", None,
+              "missing: give l_um, or ln_um and lp_um")
+    else:
+        # downstream reads ln_um / lp_um only; l_um goes so a second validation agrees
+        ln["ln_um"] = ln["ln_um"] or ln["l_um"]
+        ln["lp_um"] = ln["lp_um"] or ln["l_um"]
+        ln["l_um"] = None
+    f = d["output_filter"]
+    sized = [f[k] is not None for k in MOS]
+    if f["kind"] == "seitz" and not all(sized):
+        _need(faults, "output_filter", next(k for k in MOS if f[k] is None), None, "missing: a seitz filter needs it")
+    if f["kind"] == "none" and any(sized):
+        _need(faults, "output_filter", next(k for k in MOS if f[k] is not None), "set", "no filter (kind none) has no sizes")
 
 
 def validate(desc, source="<description>"):
     faults = []
-    _check("", SCHEMA, desc, faults)
-    cl = desc.get("c_load") if isinstance(desc, dict) else None
-    if not faults and cl["unit_w_um"] * cl["unit_l_um"] < CMIM_MIN_AREA_UM2 - 1e-9:
-        faults.append(("c_load.unit_w_um", cl["unit_w_um"],
-                       f"unit area {cl['unit_w_um'] * cl['unit_l_um']:.3f} um^2 is below "
-                       f"rule Mim.f ({CMIM_MIN_AREA_UM2} um^2)"))
+    out = _check("", SCHEMA, desc, faults)
+    if not faults:
+        _cross_check(out, faults)
     # The root has no section prefix: strip the leading dot from names.
     faults = [(f.lstrip("."), v, r) for f, v, r in faults]
     if faults:
         raise DescriptionError(source, faults)
-    return desc
+    return out
 
 
 def load(path):
@@ -131,3 +236,24 @@ def load(path):
     except OSError as e:
         raise DescriptionError(path, [("<file>", str(path), e.strerror)]) from None
     return validate(desc, path)
+
+
+def _toml_value(v):
+    if isinstance(v, bool):
+        return "true" if v else "false"
+    if isinstance(v, str):
+        return '"' + v.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    if isinstance(v, dict):
+        return "{ " + ", ".join(f"{k} = {_toml_value(x)}" for k, x in v.items() if x is not None) + " }"
+    return repr(v)
+
+
+def dumps(desc):
+    """TOML text of a validated description (unset optional fields left out),
+    so a build can record the description its layout was drawn from."""
+    lines = []
+    for section, fields in desc.items():
+        lines.append(f"[{section}]")
+        lines += [f"{k} = {_toml_value(v)}" for k, v in fields.items() if v is not None]
+        lines.append("")
+    return "\n".join(lines)

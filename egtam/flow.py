@@ -1,13 +1,17 @@
-"""The build: description -> netlists -> layout -> DRC, LVS, extraction -> benches -> spec.
+"""The build: description -> netlists -> layout -> DRC, LVS, extraction -> benches -> centring -> spec.
 
 Everything goes into <out>.partial/ and is renamed to <out>/ only when every
-sign-off step passed, so a build folder never holds a half-made tile. A bad
-description stops before any folder is made.
+sign-off step passed, so a build folder never holds a half-made tile (a
+failed one is kept as <out>.failed/). A bad description stops before any
+folder is made. The description the layout was finally drawn from (with the
+centred T_off knob) is written to <out>/<tile>.toml.
 
 Figures for the spec table are gathered in measurements.json as
-{measure: {column: value}}, columns named <corner>_<pre|post> (spec/table.toml).
+{measure: {column: value}}, columns <corner>_<pre|post>[_<variant>] (spec/table.toml).
 """
+import copy
 import json
+import os
 import shutil
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -16,6 +20,8 @@ from pathlib import Path
 from egtam import description, kit, netlist, spec
 
 ROOT = Path(__file__).resolve().parent.parent
+POST_MC = {"tt_27": 8}
+CENTRE_ITERATIONS = 2
 
 
 class SignoffError(RuntimeError):
@@ -30,44 +36,81 @@ def area_um2(gds, top):
     return box.width() * box.height(), box.width(), box.height()
 
 
-def measurements(pre, post, area):
-    """The spec table's figures from the bench results (bench.run_all dicts)."""
-    m = {"gain": {}, "range_ps": {}, "offset_sigma_ps": {}, "i_avg_ua": {},
-         "area_um2": {"layout": area}, "gain_err_after_trim_pct": {}}
-    for tag, res in (("pre", pre), ("post", post)):
-        for ck, variants in res["corners"].items():
-            for v, b in variants.items():
-                col = f"{ck}_{tag}" + ("" if v == "td" else f"_{v}")
-                s = b.get("sweep", {})
-                # A transfer that is not monotonic or fires twice has no gain to speak of.
-                ok = s.get("clean")
-                m["gain"][col] = s.get("gain_ss") if ok else float("nan")
-                m["range_ps"][col] = s.get("range_secant_ps") if ok else float("nan")
-                if "current" in b:
-                    m["i_avg_ua"][col] = b["current"].get("i_avg_ua")
-        for v, o in res.get("offset_mc", {}).items():
-            m["offset_sigma_ps"][f"tt_27_{tag}" + ("" if v == "td" else f"_{v}")] = o.get("sigma_ps")
-    # No trim exists yet: print the untrimmed spread about the typical gain as
-    # information; the binding columns stay unmeasured until trim lands.
-    g0 = m["gain"].get("tt_27_pre")
-    for col, g in list(m["gain"].items()):
-        if col.endswith("_pre") and g0 and g == g:
-            m["gain_err_after_trim_pct"][col.replace("_pre", "_untrimmed")] = 100 * (g / g0 - 1)
-    return m
-
-
 def _step(log, name, fn, *a, **kw):
     t0 = time.monotonic()
     out = fn(*a, **kw)
-    log[name] = round(time.monotonic() - t0, 1)
-    print(f"[egtam] {name}: {log[name]} s", flush=True)
+    log[name] = round(log.get(name, 0) + time.monotonic() - t0, 1)
+    print(f"[egtam] {name}: {round(time.monotonic() - t0, 1)} s", flush=True)
     return out
 
 
-def build(desc_path, out=None, workers=None, short=True):
+def signoff(desc, folder, times, workers, post_short=True):
+    """Layout, DRC, LVS, R+C extraction, mirrored-pair C and the post-layout
+    benches of one description, DRC and LVS beside the extraction and the
+    benches. Returns a dict of their results."""
     from egtam import tiler
-    from egtam.bench import core as bench, mismatch
+    from egtam.bench import core as bench
     from egtam.signoff import drc, lvs, pex
+    folder.mkdir(parents=True, exist_ok=True)
+    dpath = folder / f"{desc['tile']['name']}.toml"
+    dpath.write_text(description.dumps(desc))
+    name = desc["tile"]["name"]
+    gds = _step(times, "layout", tiler.build_layout, dpath, folder)
+    with ThreadPoolExecutor(2) as ex:
+        f_drc = ex.submit(_step, times, "drc", drc.run, gds, name, folder / "drc")
+        f_lvs = ex.submit(_step, times, "lvs", lvs.run, gds, folder / f"{name}.cdl", name, folder / "lvs")
+        pex_net, counts = _step(times, "pex", pex.extract, gds, name, netlist.TOP_PINS, folder / "pex")
+        caps = _step(times, "pex_c", pex.net_caps, gds, name, folder / "pex_c")
+        post = _step(times, "bench_post", bench.run_all, {"td": (pex_net, f"{name}_pex")},
+                     folder / "bench_post", workers, short=post_short,
+                     mc=POST_MC, out_edge=netlist.out_edge(desc))
+        d, l = f_drc.result(), f_lvs.result()
+    pairs = netlist.mirror_pairs(netlist.ta_core(desc))
+    mirror = [dict(net=a, mirror=b, c_ff=caps.get(a), c_mirror_ff=caps.get(b))
+              for a, b in sorted(pairs.items()) if a < b]
+    return dict(desc=desc, gds=gds, drc=d, lvs=l, pex=counts, post=post, mirror_c=mirror,
+                area=area_um2(gds, name), folder=folder)
+
+
+def knob_sensitivity(desc, pre, folder, workers):
+    """T_off per um^2 of the replica's ramp cmim at each corner: the schematic
+    with the cmim 30 % larger in area against the pre-layout sweep's T_off."""
+    from egtam.bench import core as bench, decks, runner
+    rc = desc["t_off_chain"]["ramp_cap"]
+    area = rc["w_um"] * rc["l_um"]
+    d2 = copy.deepcopy(desc)
+    side = round((1.3 * area) ** 0.5 / 0.005) * 0.005
+    d2["t_off_chain"]["ramp_cap"] = dict(w_um=side, l_um=side)
+    top = netlist.ta_core(d2)
+    folder.mkdir(parents=True, exist_ok=True)
+    dut = folder / "knob.spice"
+    dut.write_text(netlist.write(top, "spice"))
+    jobs, parts = [], {}
+    for c in pre["corners"]:
+        j, p = bench.sweep_jobs(dut, top.name, decks.corner(c), [0.0], folder / c, 9)
+        parts[c] = (len(jobs), p)
+        jobs += j
+    runs = runner.run_many(jobs, workers)
+    out = {}
+    for c, (i, p) in parts.items():
+        r = bench.sweep_result(p, runs[i:i + 1], netlist.out_edge(desc))
+        t0 = pre["corners"][c]["td"]["sweep"]["t_off_ps"]
+        out[c] = (r["t_off_ps"] - t0) / (side * side - area) if r["t_off_ps"] and t0 else None
+    return out
+
+
+def centre(desc, so, sens):
+    """The centring choice (egtam.centre) from the extracted core's latch delays."""
+    from egtam import centre as cn
+    rc = desc["t_off_chain"]["ramp_cap"]
+    corners = {c: dict(points=b["td"]["latch"], t_off_ps=b["td"]["sweep"]["t_off_ps"],
+                       b_ps_per_um2=sens[c])
+               for c, b in so["post"]["corners"].items()}
+    return cn.choose(corners, rc["w_um"] * rc["l_um"])
+
+
+def build(desc_path, out=None, workers=None, short=True):
+    from egtam.bench import core as bench, netlists_from_description, runner
 
     desc = description.load(desc_path)          # raises before anything is written
     kit.root()                                   # nokit before anything is written
@@ -76,40 +119,55 @@ def build(desc_path, out=None, workers=None, short=True):
     part = out.with_name(out.name + ".partial")
     shutil.rmtree(part, ignore_errors=True)
     part.mkdir(parents=True)
-    workers = max(1, workers or 2)
+    workers = max(1, workers or os.cpu_count())
+    runner.set_slots(workers)       # the pre- and post-layout benches share the cores
     times = {}
+    replica = desc["t_off_chain"]["kind"] == "replica"
 
-    core = netlist.ta_core(desc)
-    notd = netlist.ta_core(desc, bypass_td=True)
-    (part / f"{notd.name}.spice").write_text(netlist.write(notd, "spice"))
-    gds = _step(times, "layout", tiler.build_layout, desc_path, part)
-    spice, cdl = part / f"{name}.spice", part / f"{name}.cdl"
+    duts = netlists_from_description(desc, part / "netlists")
+    with ThreadPoolExecutor(2) as ex:
+        f_pre = ex.submit(_step, times, "bench_pre", bench.run_all, duts, part / "bench_pre",
+                          workers, short=short, out_edge=netlist.out_edge(desc), desc=desc)
+        so = signoff(desc, part / "layout", times, workers)
+        pre = f_pre.result()
+    centring = []
+    if replica:
+        sens = _step(times, "knob", knob_sensitivity, desc, pre, part / "knob", workers)
+        # each pass judges the layout it was given; the last entry is the final layout's
+        for k in range(CENTRE_ITERATIONS + 1):
+            c = centre(so["desc"], so, sens)
+            centring.append(c)
+            side = so["desc"]["t_off_chain"]["ramp_cap"]["w_um"]
+            print(f"[egtam] centring {k}: ramp cmim {side} -> {c['side_um']} um, worst predicted range "
+                  f"{c['score_before_ps']:.0f} -> {c['score_after_ps']:.0f} ps", flush=True)
+            if abs(c["side_um"] - side) < 1e-9 or k == CENTRE_ITERATIONS:
+                break
+            d2 = copy.deepcopy(so["desc"])
+            d2["t_off_chain"]["ramp_cap"] = dict(w_um=c["side_um"], l_um=c["side_um"])
+            so = signoff(d2, part / f"layout_centred{k + 1}", times, workers)
+    faults = _step(times, "faults_spec", spec_faults, desc, part / "faults_spec", workers)
+    return _finish(part, out, name, short, times, pre, so, centring, faults)
 
-    # DRC on one core while the other cores run the pre-layout benches.
-    with ThreadPoolExecutor(3) as ex:
-        f_drc = ex.submit(_step, times, "drc", drc.run, gds, name, part / "drc")
-        f_lvs = ex.submit(_step, times, "lvs", lvs.run, gds, cdl, name, part / "lvs")
-        # Full form: the offset budget too, mismatch on the latch NANDs alone and on
-        # the T_d chains alone (the short form keeps the whole-core Monte Carlo).
-        split = None if short else mismatch.split(spice, name, part / "mc_split",
-                                                  {g: mismatch.GROUPS[g] for g in ("nand", "tdchain")})
-        pre = _step(times, "bench_pre", bench.run_all,
-                    {"td": spice, "notd": part / f"{notd.name}.spice"},
-                    {"td": name, "notd": notd.name}, part / "bench_pre",
-                    workers=max(1, workers - 1), short=short, desc=desc, mc_extra=split)
-        d, l = f_drc.result(), f_lvs.result()
-    pex_net, counts = _step(times, "pex", pex.extract, gds, name, netlist.TOP_PINS, part / "pex")
-    post = _step(times, "bench_post", bench.run_all, {"td": pex_net}, {"td": f"{name}_pex"},
-                 part / "bench_post", workers=workers, short=short, corners=["tt_27"],
-                 mc_variants=())
-    a_um2, w_um, h_um = area_um2(gds, name)
-    m = measurements(pre, post, a_um2)
+
+def spec_faults(desc, folder, workers):
+    from egtam import faults
+    return faults.spec_benches(desc, folder, workers)
+
+
+def _finish(part, out, name, short, times, pre, so, centring, faults):
+    (part / f"{name}.toml").write_text(description.dumps(so["desc"]))
+    a_um2, w_um, h_um = so["area"]
+    m = measurements(pre, so["post"], a_um2, faults)
+    d, l = so["drc"], so["lvs"]
     summary = dict(tile=name, form="short" if short else "full", times_s=times,
                    drc=dict(clean=d.clean, violations=d.violations),
-                   lvs=dict(match=l.match, summary=l.summary),
-                   pex=counts, area=dict(um2=a_um2, w_um=w_um, h_um=h_um),
-                   devices=netlist.device_count(core), measurements=m,
-                   bench=dict(pre=pre["summary"], post=post["summary"]))
+                   lvs=dict(match=l.match, summary=l.summary), pex=so["pex"],
+                   area=dict(um2=a_um2, w_um=w_um, h_um=h_um), mirror_c=so["mirror_c"],
+                   devices=netlist.device_count(netlist.ta_core(so["desc"])),
+                   gate_width_um=netlist.gate_width(netlist.ta_core(so["desc"])), measurements=m,
+                   ramp_cap=so["desc"]["t_off_chain"].get("ramp_cap"), centring=centring,
+                   faults_spec=faults, layout_dir=so["folder"].name,
+                   bench=dict(pre=pre["summary"], post=so["post"]["summary"]))
     (part / "measurements.json").write_text(json.dumps(m, indent=1))
     (part / "summary.json").write_text(json.dumps(summary, indent=1, default=str))
     problems = []
@@ -127,29 +185,78 @@ def build(desc_path, out=None, workers=None, short=True):
     return summary
 
 
+def measurements(pre, post, area, faults=None):
+    """The spec table's figures from the bench results (bench.run_all dicts)."""
+    m = {k: {} for k in ("gain", "range_ps", "offset_rms_ps", "offset_sigma_ps", "offset_mean_ps",
+                         "i_avg_ua", "gain_err_after_trim_pct")}
+    m["area_um2"] = {"layout": area}
+    for tag, res in (("pre", pre), ("post", post)):
+        for ck, variants in res["corners"].items():
+            for v, b in variants.items():
+                col = f"{ck}_{tag}" + ("" if v == "td" else f"_{v}")
+                s = b.get("sweep", {})
+                # A transfer that is not monotonic or fires twice has no gain to speak of.
+                ok = s.get("clean")
+                m["gain"][col] = s.get("gain_ss") if ok else float("nan")
+                m["range_ps"][col] = s.get("range_secant_ps") if ok else float("nan")
+                if "current" in b:
+                    m["i_avg_ua"][col] = b["current"].get("i_avg_ua")
+        for v, by_c in res.get("offset_mc", {}).items():
+            for ck, o in by_c.items():
+                col = f"{ck}_{tag}" + ("" if v == "td" else f"_{v}")
+                m["offset_rms_ps"][col] = o["rms_ps"]
+                m["offset_sigma_ps"][col] = o["sigma_ps"]
+                m["offset_mean_ps"][col] = o["mean_ps"]
+    for f, fm in (faults or {}).get("measurements", {}).items():
+        for measure, cols in fm.items():
+            m[measure].update({f"{c}_{f}": v for c, v in cols.items()})
+    # No trim exists yet: print the untrimmed spread about the typical gain as
+    # information; the binding columns stay unmeasured until trim lands.
+    g0 = m["gain"].get("tt_27_pre")
+    for col, g in list(m["gain"].items()):
+        if col.endswith("_pre") and g0 and g == g:
+            m["gain_err_after_trim_pct"][col.replace("_pre", "_untrimmed")] = 100 * (g / g0 - 1)
+    return m
+
+
 def gain_table(bench):
     """Measured gain beside the log-law fit and the operating-point hand analysis."""
     def f(v, p=2):
         return "-" if v is None or v != v else f"{v:.{p}f}"
+    names = {"td": "in loop", "notd": "bypassed", "cut": "cut to 1 stage"}
     lines = ["## Gain: measured, log-law fit, hand analysis\n",
              "| layout | corner | T_d chain | gain_ss | gain_fit = 2 tau/T_off | tau_fit_ps | t_off_ps "
              "| tau_hand_ps (C/gm + T_d) | gain_hand | range_ps (>= : sweep edge) | offset_ps (systematic) "
-             "| i_avg_ua |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+             "| repeat_delta_ps | i_avg_ua | failures |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for tag, rows in bench.items():
         for r in rows:
             if "gain_ss" not in r:
                 continue
-            t_off = r.get("t_off_direct_ps")
             fit = None
             if r.get("tau_fit_ps") and r.get("t_off_fit_ps"):
                 fit = 2 * r["tau_fit_ps"] / r["t_off_fit_ps"]
-            lines.append(f"| {tag} | {r['corner']} | {'bypassed' if r['variant'] == 'notd' else 'in loop'} "
-                         f"| {f(r['gain_ss'])} | {f(fit)} | {f(r.get('tau_fit_ps'), 1)} | {f(t_off, 1)} "
+            lines.append(f"| {tag} | {r['corner']} | {names.get(r['variant'], r['variant'])} "
+                         f"| {f(r['gain_ss'])} | {f(fit)} | {f(r.get('tau_fit_ps'), 1)} | {f(r.get('t_off_ps'), 1)} "
                          f"| {f(r.get('tau_hand_ps'), 1)} | {f(r.get('gain_hand'))} "
                          f"| {'>= ' if r.get('range_at_sweep_edge') else ''}{f(r.get('range_secant_ps'), 1)} "
-                         f"| {f(r.get('offset_ps'))} | {f(r.get('i_avg_ua'), 0)} |")
+                         f"| {f(r.get('offset_ps'))} | {f(r.get('repeat_delta_ps'), 3)} "
+                         f"| {f(r.get('i_avg_ua'), 0)} | {r.get('failures')} |")
+    lines += ["", "## Offset Monte Carlo (RMS about zero holds the row)\n",
+              "| layout | corner | variant | n | mean_ps | sigma_ps (95 %) | rms_ps |", "|---|---|---|---|---|---|---|"]
+    for tag, rows in bench.items():
+        for r in rows:
+            if "rms_ps" in r:
+                lines.append(f"| {tag} | {r['corner']} | {r['variant']} | {r['n']} | {f(r['mean_ps'])} "
+                             f"| {f(r['sigma_ps'])} ({f(r['sigma_lo_ps'])}-{f(r['sigma_hi_ps'])}) | {f(r['rms_ps'])} |")
     return "\n".join(lines) + "\n"
+
+
+def _ps(v, below=None):
+    """A time for the report; a tie point the widest point did not reach reads '< h'."""
+    if v is None:
+        return f"< {below:.0f}" if below is not None else "-"
+    return f"{v:.0f}"
 
 
 def report(out):
@@ -164,5 +271,14 @@ def report(out):
           f"LVS {'match' if s['lvs']['match'] else 'MISMATCH'}, extraction R={s['pex']['r']} C={s['pex']['c']}, "
           f"area {s['area']['w_um']:.2f} x {s['area']['h_um']:.2f} um")
     print("[egtam] step times (s): " + ", ".join(f"{k} {v}" for k, v in s["times_s"].items()))
+    worst = max((abs(p["c_ff"] - p["c_mirror_ff"]) for p in s["mirror_c"]
+                 if p["c_ff"] is not None and p["c_mirror_ff"] is not None), default=None)
+    print(f"[egtam] mirrored nets: {len(s['mirror_c'])} pairs, largest C difference "
+          f"{'-' if worst is None else f'{worst:.3f}'} fF")
+    for c in s.get("centring", []):
+        print(f"[egtam] centring: ramp cmim side {c['side_um']} um; " + "; ".join(
+            f"{k}: T_off {v['t_off_ps']:.0f} ps, tie {_ps(v['tie_ps'], v['t_off_ps'] - (v['margin_tie_ps'] or 0))}, "
+            f"plateau centre {_ps(v['centre_ps'])}, cliff {_ps(v['cliff_ps'])}, shift {v['shift_ps']:+.1f}"
+            for k, v in c["corners"].items()))
     print(gain_table(s.get("bench", {})))
     return spec.report(json.loads(mfile.read_text()), out / "spec_table.md")

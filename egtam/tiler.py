@@ -41,31 +41,43 @@ TWIST_DG_NM = 600           # the next twisted pair's jumpers one via pad and a 
 
 # ---------------------------------------------------------------- placement
 def row_order(top, desc):
-    """Instance names left to right and whether each is mirrored."""
+    """Instance names left to right and whether each is mirrored.
+
+    The left half is the A side and latch 1; the right half is its mirror
+    image (netlist.mirror_name), drawn mirrored, so the two latches and the
+    two T_off paths see the same wiring. Latch 1 runs from its output stage
+    inwards: out1a, filter, NAND 1a, then the chain between the two NANDs when
+    it is one-sided (so it runs from q1a to NAND 1b's feedback input), and
+    NAND 1b, filter, out1b; with a chain in both paths each sits beside its NAND.
+    """
     insts = {i.name for i in top.insts}
-    n_ib = desc["input_buffer"]["stages"]
-    n_off = desc["t_off_chain"]["stages"]
-    n_td = desc["t_d_chain"]["stages"]
+    n_td = max([int(n.rsplit("drv", 1)[1]) + 1 for n in insts if "_drv" in n] or [0])
 
     def chain(lat, side):
         out = []
         for k in range(n_td):
-            out += [f"td{lat}{side}_drv{k}", f"td{lat}{side}_load{k}"]
+            out += [n for n in (f"td{lat}{side}_drv{k}", f"td{lat}{side}_load{k}") if n in insts]
         return out
 
-    left = [f"ibuf_a{k}" for k in range(n_ib)] + [f"toff_a{k}" for k in range(n_off)]
-    right = [f"toff_b{k}" for k in range(n_off)][::-1] + [f"ibuf_b{k}" for k in range(n_ib)][::-1]
-    order = [(n, False) for n in left]
-    for lat in "12":
-        order += [(n, False) for n in [f"out{lat}a"] + chain(lat, "a") + [f"nand{lat}a"]]
-        order += [(n, True) for n in [f"nand{lat}b"] + chain(lat, "b")[::-1] + [f"out{lat}b"]]
-    order += [(n, True) for n in right]
+    def have(*names):
+        return [n for n in names if n in insts]
+
+    left = sorted((n for n in insts if n.startswith("ibuf_a")), key=lambda n: int(n[len("ibuf_a"):]))
+    left += have("toff_a_nand")
+    left += sorted((n for n in insts if n.startswith("toff_a") and n[len("toff_a"):].isdigit()),
+                   key=lambda n: int(n[len("toff_a"):]))
+    one_sided = desc["t_d_chain"]["placement"] == "one_sided"
+    latch = have("out1a", "seitz1a")
+    latch += ([] if one_sided else chain(1, "a")) + have("nand1a")
+    latch += chain(1, "a") if one_sided else []
+    latch += have("nand1b") + ([] if one_sided else chain(1, "b")) + have("seitz1b", "out1b")
+    half = left + latch
+    order = [(n, False) for n in half] + [(netlist.mirror_name(n), True) for n in half[::-1]]
     names = [n for n, _ in order]
     logic = {i.name for i in top.insts if i.cell.kind != "cmim"}
     if set(names) != logic or len(names) != len(set(names)):
         raise RuntimeError(f"row order does not cover the netlist: "
                            f"missing {sorted(logic - set(names))}, extra {sorted(set(names) - logic)}")
-    assert set(names) <= insts
     return order
 
 
@@ -197,107 +209,170 @@ def _span(xs):
     return (cm.up5(x0) - (5 if cm.up5(x0) != x0 else 0), cm.up5(x1))
 
 
-def pack_symmetric(targets, width, pitch, row_w):
+def pack_symmetric(targets, widths, gap, row_w):
     """Left x of an even number of units (sorted by target), near their targets.
 
     The right half is packed outwards from the centre, each unit as near its
-    target as the pitch allows; the left half is its exact mirror image, so the
-    two latches and the two sides of a latch see the same capacitor wiring.
+    target as `gap` to its neighbour allows; the left half is its exact mirror
+    image (unit k mirrors unit n-1-k, of the same width), so the two latches
+    and the two sides of a latch see the same capacitor wiring.
     """
     from egtam.cells import common as cm
     n = len(targets)
-    if n % 2:
+    if n % 2 or any(widths[k] != widths[n - 1 - k] for k in range(n)):
         raise ValueError("cmim units come in mirror pairs")
     xs = [0] * n
-    lim = cm.up5(-(-(row_w + pitch - width) // 2))
+    lim = cm.up5(-(-(row_w + gap) // 2))
     for k in range(n // 2, n):
-        xs[k] = max(lim, cm.up5(targets[k] - width // 2))
-        lim = xs[k] + pitch
-        xs[n - 1 - k] = row_w - xs[k] - width
+        xs[k] = max(lim, cm.up5(targets[k] - widths[k] // 2))
+        lim = xs[k] + widths[k] + gap
+        xs[n - 1 - k] = row_w - xs[k] - widths[k]
     return xs
 
 
 def place_caps(layout, top, d, caps, cells, nets, row_w, tpl):
     """Put the cmim units over the row and wire them; adds their drops to `nets`.
 
-    One row of units when they fit over the logic row, packed symmetrically
-    near their latch outputs. Otherwise a grid of rows (same x slots): row 0
-    plates drop to the VSS rail by via stacks, upper plates reach the plate
-    below by a Metal5 bridge at their left edge, and an upper unit's Metal4
-    drop jogs right by 0.62 um per row to pass the islands below it.
+    One row of units, packed symmetrically near the nets they load, when they
+    fit over the logic row (units of any size). Otherwise, for units all of
+    one size, a grid of rows (same x slots): row 0 plates drop to the VSS rail
+    by via stacks, upper plates reach the plate below by a Metal5 bridge at
+    their left edge, and an upper unit's Metal4 drop jogs right by 0.62 um per
+    row to pass the islands below it.
     """
-    import klayout.db as db
     from egtam.cells import cmim, common as cm
 
-    g = cmim.geometry(caps[0].cell.params["w_um"], caps[0].cell.params["l_um"])
-    pitch = g["w"] + cm.TM1_SP - 2 * 110 + 20      # PCell TopMetal1 plates 1.64 apart
+    geo = {i.name: cmim.geometry(i.cell.params["w_um"], i.cell.params["l_um"]) for i in caps}
+    gap = cm.TM1_SP - 2 * 110 + 20                  # PCell TopMetal1 plates 1.64 apart
+    target = {q: sum(p[0] for p in nets[q].stubs) // len(nets[q].stubs)
+              for q in {i.nets["PLUS"] for i in caps}}
+    units = sorted(caps, key=lambda u: (target[u.nets["PLUS"]], u.name))
+    widths = [geo[u.name]["w"] for u in units]
+    span = sum(widths) + gap * (len(units) - 1) + 2 * cm.MIM_M5_ENC
+    if span <= row_w and len(units) % 2 == 0:
+        slots = pack_symmetric([target[u.nets["PLUS"]] for u in units], widths, gap, row_w)
+        for u, x in zip(units, slots):
+            _cap_unit(top, d, cells[u.cell.name], geo[u.name], x, nets[u.nets["PLUS"]], row_w, tpl)
+        return 1
+    if len({u.cell.name for u in units}) > 1:
+        raise RuntimeError(f"cmim units of several sizes ({span / 1000:.1f} um) do not fit over "
+                           f"the {row_w / 1000:.1f} um row")
+    return _cap_grid(top, d, units, cells, geo, nets, row_w, tpl, gap)
+
+
+def _cap_unit(top, d, cell, g, x, net, row_w, tpl):
+    """One unit on row 0: PLUS island drops to its net's track, MINUS plate to the VSS rail."""
+    import klayout.db as db
+    from egtam.cells import common as cm
+    yb = cm.MIM_M5_ENC                             # plates start on the row's bottom edge
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, yb)))
+    ix, iy = g["island_c"]
+    net.drops.append((x + ix, yb + iy, True))
+    pl = g["plate"]
+    stacks = [sx for sx in (x + pl[0] + 400, x + pl[2] - 400) if cm.PAD_MN < sx < row_w - cm.PAD_MN]
+    if not stacks:
+        raise RuntimeError(f"{cell.name}: its plate misses the VSS rail")
+    for sx in stacks:
+        for v in (1, 2, 3):
+            d.via(v, sx, tpl.rail // 2, lo_pad=False, hi_pad=True)
+        d.via(4, sx, tpl.rail // 2, lo_pad=False, hi_pad=False)
+
+
+def _cap_grid(top, d, units, cells, geo, nets, row_w, tpl, gap):
+    """Units of one size in rows over the logic row (see place_caps)."""
+    import klayout.db as db
+    from egtam.cells import common as cm
+    g = geo[units[0].name]
+    pitch = g["w"] + gap
     pl = g["plate"]
     ix, iy = g["island_c"]
-    groups = {}
-    for i in caps:
-        groups.setdefault(i.nets["PLUS"], []).append(i)
-    # target: the mean x of the latch output's pins
-    target = {q: sum(p[0] for p in nets[q].stubs) // len(nets[q].stubs) for q in groups}
-    units = [u for q in sorted(groups, key=lambda q: (target[q], q)) for u in groups[q]]
     per_row = max(1, min(len(units), (row_w - (pl[2] - pl[0] - g["w"])) // pitch))
     n_rows = -(-len(units) // per_row)
     row_pitch_y = (g["bbox"][3] - g["bbox"][1]) + cm.TM1_SP
-    y_mim0 = cm.MIM_M5_ENC                          # row 0 plates start on the row's bottom edge
-    if n_rows == 1 and len(units) % 2 == 0:
-        slots = pack_symmetric([target[u.nets["PLUS"]] for u in units], g["w"], pitch, row_w)
-    else:
-        x0 = cm.up5((row_w - (per_row * pitch - (pitch - g["w"]))) // 2)
-        slots = [x0 + k * pitch for k in range(per_row)]
+    x0 = cm.up5((row_w - (per_row * pitch - gap)) // 2)
+    slots = [x0 + k * pitch for k in range(per_row)]
     jog = 620
     if n_rows > 1 and ix + jog * (n_rows - 1) + cm.MN_W > g["w"] + 600:
         raise RuntimeError(f"too many rows of cmim units ({n_rows}) for their width")
+    hv = cm.VIA // 2 + cm.VIA_END
     for r in range(n_rows):
-        yb = y_mim0 + r * row_pitch_y
+        yb = cm.MIM_M5_ENC + r * row_pitch_y
         for k, u in enumerate(units[r * per_row:(r + 1) * per_row]):
             x = slots[k]
-            top.insert(db.CellInstArray(cells[u.cell.name].cell_index(), db.Trans(x, yb)))
             if r == 0:
-                nets[u.nets["PLUS"]].drops.append((x + ix, yb + iy, True))
-                # MINUS: plate -> Via4..Via1 -> VSS rail, near both plate corners
-                stacks = [sx for sx in (x + pl[0] + 400, x + pl[2] - 400)
-                          if cm.PAD_MN < sx < row_w - cm.PAD_MN]
-                if not stacks:
-                    raise RuntimeError(f"{u.name}: its plate misses the VSS rail")
-                for sx in stacks:
-                    for v in (1, 2, 3):
-                        d.via(v, sx, tpl.rail // 2, lo_pad=False, hi_pad=True)
-                    d.via(4, sx, tpl.rail // 2, lo_pad=False, hi_pad=False)
-            else:
-                d.rect("metal5", x + pl[0], yb - row_pitch_y + pl[3] - 10, x + pl[0] + 1000, yb + pl[1] + 10)
-                # island -> Metal4 down into this unit's plate area, jog right, then on down
-                xj, yj = x + ix + jog * r, yb + 300
-                hv = cm.VIA // 2 + cm.VIA_END
-                d.via(4, x + ix, yb + iy, lo_pad=True, hi_pad=False)
-                d.rect("metal4", x + ix - cm.MN_W // 2, yj - cm.MN_W // 2, x + ix + cm.MN_W // 2, yb + iy + hv)
-                d.rect("metal4", x + ix - cm.MN_W // 2, yj - cm.MN_W // 2, xj + cm.MN_W // 2, yj + cm.MN_W // 2)
-                nets[u.nets["PLUS"]].drops.append((xj, yj, False))
+                _cap_unit(top, d, cells[u.cell.name], g, x, nets[u.nets["PLUS"]], row_w, tpl)
+                continue
+            top.insert(db.CellInstArray(cells[u.cell.name].cell_index(), db.Trans(x, yb)))
+            d.rect("metal5", x + pl[0], yb - row_pitch_y + pl[3] - 10, x + pl[0] + 1000, yb + pl[1] + 10)
+            # island -> Metal4 down into this unit's plate area, jog right, then on down
+            xj, yj = x + ix + jog * r, yb + 300
+            d.via(4, x + ix, yb + iy, lo_pad=True, hi_pad=False)
+            d.rect("metal4", x + ix - cm.MN_W // 2, yj - cm.MN_W // 2, x + ix + cm.MN_W // 2, yb + iy + hv)
+            d.rect("metal4", x + ix - cm.MN_W // 2, yj - cm.MN_W // 2, xj + cm.MN_W // 2, yj + cm.MN_W // 2)
+            nets[u.nets["PLUS"]].drops.append((xj, yj, False))
     return n_rows
 
 
 # ---------------------------------------------------------------- build (inside KLayout)
 def build(layout, desc, variant=None):
     """Draw the core into `layout`; return (top cell, report dict)."""
-    import klayout.db as db
-    from egtam.cells import cmim, common as cm, inverter, nand2
+    from egtam.cells import common as cm
 
     if variant not in VARIANTS:
         raise ValueError(f"unknown variant {variant!r} (one of {VARIANTS[1:]})")
     top_sub = netlist.ta_core(desc)
-    byname = {i.name: i for i in top_sub.insts}
-    leaves = top_sub.cells()
+    cell_of, leaves = _leaf_cells(top_sub, variant)
+    tpl = cm.template_for(leaves)
+    cells = {s.name: draw_leaf(layout, s, tpl) for s in leaves}
+    top = layout.create_cell(top_sub.name)
+    d = cm.Drawer(layout, top)
+    place, nets, ties, row_w = _place_row(layout, top, top_sub, desc, cell_of, cells, tpl)
+    h = tpl.height
+    d.rect("metal1", 0, 0, row_w, tpl.rail)
+    d.rect("metal1", 0, h - tpl.rail, row_w, h)
+    # Pin shapes under the rail labels: Magic makes a port only of a label on a pin shape.
+    d.label("metal1", "VSS", 150, tpl.rail // 2, (0, 0, row_w, tpl.rail))
+    d.label("metal1", "VDD", 150, h - tpl.rail // 2, (0, h - tpl.rail, row_w, h))
+    caps = [i for i in top_sub.insts if i.cell.kind == "cmim"]
+    if caps:
+        place_caps(layout, top, d, caps, cells, nets, row_w, tpl)
+    # top pins get a track even when their net has a single pin
+    routed = [n for n in nets.values() if len(n.stubs) + len(n.drops) >= 2 or n.name in PIN_NETS]
+    for n in routed:
+        n.span = _span([p[0] for p in n.stubs + n.drops])
+    n_tracks = left_edge(routed, row_w)
+    cut = None
+    if variant == "open":
+        # fault (b): the feedback stub into one latch NAND is left out
+        fb = next(i for i in top_sub.insts if i.name == "nand1a").nets["A"]
+        cut = (fb, min(nets[fb].stubs, key=lambda p: abs(p[0] - place["nand1a"][0])))
+    _draw_routes(d, routed, row_w, cut)
+    _draw_ties(d, ties, tpl)
+    if variant == "spacing":
+        _plant_spacing(d, routed)
+    bbox = top.bbox()
+    report = dict(top=top_sub.name, cell_height_um=h / 1000, row_length_um=row_w / 1000,
+                  tracks=n_tracks, template=dict(wn_max_um=tpl.wn_max / 1000, wp_max_um=tpl.wp_max / 1000),
+                  bbox_um=(bbox.left / 1000, bbox.bottom / 1000, bbox.right / 1000, bbox.top / 1000),
+                  area_um2=round(bbox.width() * bbox.height() / 1e6, 1),
+                  cells={n: (p[0] / 1000, p[1] / 1000, p[2]) for n, p in place.items()},
+                  routes={n.name: [dict(track=t, x0_um=x0 / 1000, x1_um=x1 / 1000) for x0, x1, t in n.segs]
+                          for n in routed})
+    return top, report
 
-    # fault (a): one latch NAND drawn with wider nMOS than the schematic says
+
+PIN_NETS = ["A", "B", "OUTA", "OUTB"]
+
+
+def _leaf_cells(top_sub, variant):
+    """Cell of every instance, and the leaves to draw, with a layout fault planted."""
     cell_of = {i.name: i.cell for i in top_sub.insts}
+    leaves = top_sub.cells()
+    # fault (a): one latch NAND drawn with wider nMOS than the schematic says
     if variant == "missize":
-        c = cell_of["nand1a"]
-        wrong = netlist.nand2(round(c.params["wn_um"] + 0.2, 3), c.params["wp_um"], c.params["l_um"])
-        cell_of["nand1a"] = wrong
-        leaves = leaves + [wrong]
+        c = cell_of["nand1a"].params
+        cell_of["nand1a"] = netlist.nand2(round(c["wn_um"] + 0.2, 3), c["wp_um"], c["ln_um"], c["lp_um"])
+        leaves = leaves + [cell_of["nand1a"]]
     # fault (d), the mission's own: two devices narrowed to 0.10 um, under the kit
     # minimum of 0.15 um (the nMOS of the first T_off inverter on side a, the pMOS
     # on side b: two distinct cells, so DRC reports both); DRC must refuse them
@@ -306,27 +381,16 @@ def build(layout, desc, variant=None):
         cell_of["toff_a0"] = netlist.inv(0.1, c["wp_um"], c["l_um"])
         cell_of["toff_b0"] = netlist.inv(c["wn_um"], 0.1, c["l_um"])
         leaves = leaves + [cell_of["toff_a0"], cell_of["toff_b0"]]
-    tpl = cm.template_for(leaves)
+    return cell_of, leaves
 
-    def draw_leaf(sub):
-        if sub.kind == "inv":
-            return inverter.draw(layout, sub, tpl)
-        if sub.kind == "nand2":
-            return nand2.draw(layout, sub, tpl)
-        return cmim.draw(layout, sub)
 
-    cells = {s.name: draw_leaf(s) for s in leaves}
-    top = layout.create_cell(top_sub.name)
-    d = cm.Drawer(layout, top)
-
-    # ---- the row
-    x = 0
-    place = {}
-    nets = {}
-
-    def net(name):
-        return nets.setdefault(name, Net(name))
-
+def _place_row(layout, top, top_sub, desc, cell_of, cells, tpl):
+    """Abut the logic cells in row order (spacer at the centre when nets cross
+    it); returns placements, the nets with their pin points, the pins tied to
+    a rail, and the row length."""
+    import klayout.db as db
+    from egtam.cells import common as cm
+    byname = {i.name: i for i in top_sub.insts}
     order = row_order(top_sub, desc)
     # Twisted pairs need the centre clear of pins: Metal2/4 jumpers reach g + 0.145,
     # a neighbour's stub edge sits 0.25 in from its cell edge, 0.21 apart.
@@ -337,13 +401,13 @@ def build(layout, desc, variant=None):
         sp_half = cm.up5(g_max + cm.VIA // 2 + cm.VIA_END + cm.MN_SP - (cm.PIN_EDGE - cm.MN_W // 2))
         # and 1.0 um at least: its own tap Activ (width - 0.48) x 0.3 meets Act.d (0.122 um^2)
         sp = spacer(layout, tpl, max(2 * sp_half, 1000))
+    x, place, nets, ties = 0, {}, {}, []
     for idx, (name, mirror) in enumerate(order):
         if sp is not None and idx == len(order) // 2:
             top.insert(db.CellInstArray(sp.cell_index(), db.Trans(x, 0)))
             place["spacer"] = (x, cm.cell_width(sp), False)
             x += cm.cell_width(sp)
-        sub = cell_of[name]
-        c = cells[sub.name]
+        c = cells[cell_of[name].name]
         w = cm.cell_width(c)
         t = db.Trans(x + w, 0) * db.Trans.M90 if mirror else db.Trans(x, 0)
         top.insert(db.CellInstArray(c.cell_index(), t))
@@ -351,61 +415,37 @@ def build(layout, desc, variant=None):
         for pin, pts in cm.pins(layout, c).items():
             if pin in ("VDD", "VSS"):
                 continue
-            px, py, _ = pts[0]
-            p = t * db.Point(px, py)
-            net(byname[name].nets[pin]).stubs.append((p.x, p.y))
+            p = t * db.Point(*pts[0][:2])
+            n = byname[name].nets[pin]
+            if n in ("VDD", "VSS"):
+                ties.append((n, p.x, p.y))
+            else:
+                nets.setdefault(n, Net(n)).stubs.append((p.x, p.y))
         x += w
-    row_w = x
-    h = tpl.height
-    d.rect("metal1", 0, 0, row_w, tpl.rail)
-    d.rect("metal1", 0, h - tpl.rail, row_w, h)
-    # Pin shapes under the rail labels: Magic makes a port only of a label on a pin shape.
-    d.label("metal1", "VSS", 150, tpl.rail // 2, (0, 0, row_w, tpl.rail))
-    d.label("metal1", "VDD", 150, h - tpl.rail // 2, (0, h - tpl.rail, row_w, h))
+    return place, nets, ties, x
 
-    # ---- cmim units over the row
-    caps = [i for i in top_sub.insts if i.cell.kind == "cmim"]
-    if caps:
-        place_caps(layout, top, d, caps, cells, nets, row_w, tpl)
 
-    # ---- top pins get a track even when their net has a single pin
-    pin_nets = ["A", "B", "OUTA", "OUTB"]
-    routed = [n for n in nets.values() if len(n.stubs) + len(n.drops) >= 2 or n.name in pin_nets]
-    for n in routed:
-        n.span = _span([p[0] for p in n.stubs + n.drops])
-    n_tracks = left_edge(routed, row_w)
+def track_y(k):
+    return TRACK_Y0_NM + k * TRACK_PITCH_NM
 
-    def track_y(k):
-        return TRACK_Y0_NM + k * TRACK_PITCH_NM
 
-    cut = None
-    if variant == "open":
-        # fault (b): the feedback stub into one latch NAND is left out
-        fb = byname["nand1a"].nets["A"]
-        cut = (fb, min(nets[fb].stubs, key=lambda p: abs(p[0] - place["nand1a"][0])))
-
+def _draw_routes(d, routed, row_w, cut=None):
+    """Metal3 tracks (each net labelled with its name), Metal2 stubs to the
+    cell pins, Metal4 drops from the cmim islands, and the twist jumpers."""
+    from egtam.cells import common as cm
     hv = cm.VIA // 2 + cm.VIA_END
-    cx = row_w // 2
     for n in routed:
         for x0, x1, t in n.segs:
             ty = track_y(t)
             d.rect("metal3", x0, ty - cm.MN_W // 2, x1, ty + cm.MN_W // 2)
-        if n.name in pin_nets:
-            x0, x1, t = n.segs[0]
-            ty = track_y(t)
-            d.label("metal3", n.name, (x0 + x1) // 2, ty, (x0, ty - cm.MN_W // 2, x1, ty + cm.MN_W // 2))
+        # every routed net is named, so LVS and the extracted netlist know it;
+        # only the top pins get a pin shape (Magic makes a port of those alone)
+        x0, x1, t = n.segs[0]
+        ty = track_y(t)
+        box = (x0, ty - cm.MN_W // 2, x1, ty + cm.MN_W // 2)
+        d.label("metal3", n.name, (x0 + x1) // 2, ty, box if n.name in PIN_NETS else None)
         if n.twist:
-            # jumper: up (or down) at the left piece's end, along the upper track to the right piece
-            g, layer = n.twist
-            v = 3 if layer == "metal4" else 2
-            xa, xb = cx - g, cx + g
-            ya, yb = track_y(n.track_at(xa - hv)), track_y(n.track_at(xb + hv))
-            xv = xa if ya < yb else xb          # the vertical leg sits at the lower track's end
-            y_lo, y_hi = min(ya, yb), max(ya, yb)
-            d.rect(layer, xv - cm.MN_W // 2, y_lo - hv, xv + cm.MN_W // 2, y_hi + hv)
-            d.rect(layer, xa - hv, y_hi - cm.MN_W // 2, xb + hv, y_hi + cm.MN_W // 2)
-            d.via(v, xa, ya, lo_pad=False, hi_pad=False)
-            d.via(v, xb, yb, lo_pad=False, hi_pad=False)
+            _draw_twist(d, n, row_w // 2)
         for px, py in n.stubs:
             if cut and cut[0] == n.name and cut[1] == (px, py):
                 continue
@@ -425,48 +465,73 @@ def build(layout, desc, variant=None):
             if on_island:
                 d.via(4, px, py, lo_pad=False, hi_pad=False)
 
-    if variant == "spacing":
-        # fault (c): one track's Metal3 edge moved to 0.09 um of the track above it
-        by_track = {}
-        for n in routed:
-            by_track.setdefault(n.track, []).append(n)
-        for n in sorted((n for n in routed if not n.twist), key=lambda n: (n.track, n.span)):
-            above = [m for m in by_track.get(n.track + 1, []) if not m.twist
-                     if min(n.span[1], m.span[1]) - max(n.span[0], m.span[0]) > 0]
-            if above:
-                ty = track_y(n.track)
-                a0 = max(n.span[0], above[0].span[0])
-                a1 = min(n.span[1], above[0].span[1])
-                gap = 90
-                d.rect("metal3", a0, ty + cm.MN_W // 2, a1, ty + TRACK_PITCH_NM - cm.MN_W // 2 - gap)
-                break
-        else:
-            raise RuntimeError("spacing fault: no two overlapping tracks")
 
-    bbox = top.bbox()
-    report = dict(top=top_sub.name, cell_height_um=h / 1000, row_length_um=row_w / 1000,
-                  tracks=n_tracks, template=dict(wn_max_um=tpl.wn_max / 1000, wp_max_um=tpl.wp_max / 1000),
-                  bbox_um=(bbox.left / 1000, bbox.bottom / 1000, bbox.right / 1000, bbox.top / 1000),
-                  area_um2=round(bbox.width() * bbox.height() / 1e6, 1),
-                  cells={n: (p[0] / 1000, p[1] / 1000, p[2]) for n, p in place.items()},
-                  routes={n.name: [dict(track=t, x0_um=x0 / 1000, x1_um=x1 / 1000) for x0, x1, t in n.segs]
-                          for n in routed})
-    return top, report
+def _draw_twist(d, n, cx):
+    """Jumper of a twisted net: up (or down) at the left piece's end, along the upper track to the right piece."""
+    from egtam.cells import common as cm
+    hv = cm.VIA // 2 + cm.VIA_END
+    g, layer = n.twist
+    v = 3 if layer == "metal4" else 2
+    xa, xb = cx - g, cx + g
+    ya, yb = track_y(n.track_at(xa - hv)), track_y(n.track_at(xb + hv))
+    xv = xa if ya < yb else xb          # the vertical leg sits at the lower track's end
+    y_lo, y_hi = min(ya, yb), max(ya, yb)
+    d.rect(layer, xv - cm.MN_W // 2, y_lo - hv, xv + cm.MN_W // 2, y_hi + hv)
+    d.rect(layer, xa - hv, y_hi - cm.MN_W // 2, xb + hv, y_hi + cm.MN_W // 2)
+    d.via(v, xa, ya, lo_pad=False, hi_pad=False)
+    d.via(v, xb, yb, lo_pad=False, hi_pad=False)
+
+
+def _draw_ties(d, ties, tpl):
+    """A pin tied to a rail (the replica NAND's feedback input, held high as
+    the latch's is): a Metal2 strap from its pad straight to the rail."""
+    from egtam.cells import common as cm
+    for rail, px, py in ties:
+        ry = tpl.rail // 2 if rail == "VSS" else tpl.height - tpl.rail // 2
+        hv = cm.VIA // 2 + cm.VIA_END
+        d.rect("metal2", px - cm.MN_W // 2, min(py, ry) - hv, px + cm.MN_W // 2, max(py, ry) + hv)
+        d.via(1, px, py, lo_pad=False, hi_pad=False)
+        d.via(1, px, ry, lo_pad=False, hi_pad=False)
+
+
+def _plant_spacing(d, routed):
+    """Fault (c): one track's Metal3 edge moved to 0.09 um of the track above it."""
+    from egtam.cells import common as cm
+    by_track = {}
+    for n in routed:
+        by_track.setdefault(n.track, []).append(n)
+    for n in sorted((n for n in routed if not n.twist), key=lambda n: (n.track, n.span)):
+        above = [m for m in by_track.get(n.track + 1, []) if not m.twist
+                 if min(n.span[1], m.span[1]) - max(n.span[0], m.span[0]) > 0]
+        if above:
+            ty = track_y(n.track)
+            a0 = max(n.span[0], above[0].span[0])
+            a1 = min(n.span[1], above[0].span[1])
+            d.rect("metal3", a0, ty + cm.MN_W // 2, a1, ty + TRACK_PITCH_NM - cm.MN_W // 2 - 90)
+            return
+    raise RuntimeError("spacing fault: no two overlapping tracks")
+
+
+def draw_leaf(layout, sub, tpl):
+    """The leaf cell of a netlist Subckt, drawn by the module of its kind."""
+    from egtam.cells import cmim, inverter, nand2, seitz
+    if sub.kind == "cmim":
+        return cmim.draw(layout, sub)
+    draw = {"inv": inverter.draw, "nand2": nand2.draw, "seitz": seitz.draw}.get(sub.kind)
+    if draw is None:
+        raise ValueError(f"{sub.name}: no leaf cell of kind {sub.kind!r}")
+    return draw(layout, sub, tpl)
 
 
 def build_leaf(layout, desc, name):
     """One leaf cell of the design alone, as its own top (cell-level DRC/LVS)."""
-    from egtam.cells import cmim, common as cm, inverter, nand2
+    from egtam.cells import common as cm
     subs = {c.name: c for c in netlist.ta_core(desc).cells()}
     if name not in subs:
         raise ValueError(f"no leaf cell {name}; the design has {sorted(subs)}")
     tpl = cm.template_for(list(subs.values()))
     sub = subs[name]
-    if sub.kind == "inv":
-        return inverter.draw(layout, sub, tpl), sub
-    if sub.kind == "nand2":
-        return nand2.draw(layout, sub, tpl), sub
-    return cmim.draw(layout, sub), sub
+    return draw_leaf(layout, sub, tpl), sub
 
 
 # ---------------------------------------------------------------- entry for Python callers

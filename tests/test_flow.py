@@ -1,4 +1,4 @@
-"""The short form of the whole flow on the spine, and the planted faults.
+"""The short form of the whole flow on the default tile (designs/core.toml), and the planted faults.
 
 Needs the kit: without it every test here fails with a message naming nokit.
 """
@@ -10,24 +10,30 @@ from pathlib import Path
 
 import pytest
 
-from egtam import flow, kit
+from egtam import centre, faults as faults_mod, flow, kit
 
 ROOT = Path(__file__).resolve().parent.parent
-SPINE = ROOT / "designs" / "spine.toml"
+CORE = ROOT / "designs" / "core.toml"
 OUT = ROOT / "build" / "ci"
+CORNERS = ("tt_27", "ff_m40", "ss_125")
 
 
 @pytest.fixture(scope="session")
 def built():
     kit.root()          # NoKit('nokit: ...') fails every test of this file
-    return flow.build(SPINE, OUT / "spine", workers=os.cpu_count(), short=True)
+    return flow.build(CORE, OUT / "core", workers=os.cpu_count(), short=True)
 
 
 @pytest.fixture(scope="session")
-def faults():
+def results(built):
+    return dict(pre=json.loads((OUT / "core" / "bench_pre" / "results.json").read_text()),
+                post=json.loads((OUT / "core" / built["layout_dir"] / "bench_post" / "results.json").read_text()))
+
+
+@pytest.fixture(scope="session")
+def layout_faults():
     kit.root()
-    from egtam import faults as f
-    return f.run(SPINE, OUT / "faults")
+    return faults_mod.run(CORE, OUT / "faults")
 
 
 def test_drc_clean(built):
@@ -40,51 +46,107 @@ def test_lvs_match(built):
 
 def test_extraction_has_r_and_c(built):
     assert built["pex"]["r"] > 0 and built["pex"]["c"] > 0
-    assert built["pex"]["mos"] == sum(v for k, v in built["devices"].items() if "mos" in k)
+    # fingers are devices of their own after extraction: the gate width per model and L must agree
+    assert built["pex"]["w_um"] == built["gate_width_um"]
+    assert built["pex"]["cmim"] == built["devices"]["cap_cmim"]
 
 
-def test_transfer_clean_at_every_corner_pre_and_post(built):
-    """Monotonic, one output edge per event: no common-mode ring, no double firing."""
-    for tag in ("bench_pre", "bench_post"):
-        res = json.loads((OUT / "spine" / tag / "results.json").read_text())
+def test_transfer_clean_at_every_corner_pre_and_post(results):
+    """Monotonic, one output edge per event, latch outputs falling once: no common-mode ring."""
+    for tag, res in results.items():
+        assert set(res["corners"]) == set(CORNERS), tag
         for ck, variants in res["corners"].items():
-            for v, b in variants.items():
-                s = b["sweep"]
-                assert s["clean"], f"{tag} {ck} {v}: {s.get('failures')}"
+            s = variants["td"]["sweep"]
+            assert s["clean"], f"{tag} {ck}: {s['failures']}"
+            assert min(p["t_in_ps"] for p in s["points"]) <= -60 and max(p["t_in_ps"] for p in s["points"]) >= 60
+            assert all(p["max_probe_falls"] == 1 for p in s["points"]), f"{tag} {ck}: latch outputs not probed"
 
 
-def test_t_d_chain_adds_gain(built):
-    g = built["measurements"]["gain"]
-    for ck in ("tt_27", "ff_m40", "ss_125"):
-        assert g[f"{ck}_pre"] > g[f"{ck}_pre_notd"], (ck, g)
+def test_post_layout_benches_see_the_internal_nets(results):
+    """Labels survive extraction: T_off path ends and latch outputs are probed post-layout."""
+    for ck in CORNERS:
+        s = results["post"]["corners"][ck]["td"]["sweep"]
+        assert s["t_off_ps"] and all(p.get("h1_ps") is not None for p in s["points"]), ck
 
 
-def test_post_layout_gain_measured(built):
-    g = built["measurements"]["gain"]
-    assert g.get("tt_27_post") == g.get("tt_27_post"), "post-layout gain missing or failed"
-    print(f"gain tt: pre {g['tt_27_pre']:.2f}, post {g['tt_27_post']:.2f}")
+def test_events_do_not_depend_on_the_ones_before(results):
+    """T_in = 0 reads the same first and last in its deck, within 0.05 ps."""
+    for tag, res in results.items():
+        for ck, variants in res["corners"].items():
+            d = variants["td"]["sweep"]["repeat_delta_ps"]
+            assert d is not None and abs(d) < 0.05, (tag, ck, d)
 
 
-def test_post_layout_systematic_offset_small(built):
+def test_chain_adds_gain_and_cut_chain_breaks_the_latch(results):
+    for ck in CORNERS:
+        c = results["pre"]["corners"][ck]
+        assert c["td"]["sweep"]["gain_ss"] > 2 * c["notd"]["sweep"]["gain_ss"], ck
+        assert not c["cut"]["sweep"]["clean"], ck
+
+
+def test_gain_agrees_with_the_latch_delays(results):
+    """Two measurements of one gain: the slope of T_out(T_in) near zero, and
+    1 + 2 s from the latches' own decision delays d(h) at T_off (egtam.centre)."""
+    for tag, res in results.items():
+        for ck in CORNERS:
+            b = res["corners"][ck]["td"]
+            g_latch = centre.predict(centre.plateau(b["latch"])["d"], b["sweep"]["t_off_ps"])[0]
+            assert g_latch == pytest.approx(b["sweep"]["gain_ss"], rel=0.10), (tag, ck)
+
+
+def test_mirrored_nets_see_the_same_capacitance(built):
+    """Every mirrored net pair of the extracted core within 0.1 fF (C-only extraction)."""
+    # every net with two ends or more is routed and labelled (dum*: one end, no wire)
+    pairs = [p for p in built["mirror_c"] if not p["net"].startswith("dum")]
+    assert len(pairs) >= 12
+    bad = [p for p in pairs if p["c_ff"] is None or p["c_mirror_ff"] is None
+           or abs(p["c_ff"] - p["c_mirror_ff"]) > 0.1]
+    assert not bad, bad
+
+
+def test_post_layout_systematic_offset_small(results):
     """The layout is mirror-symmetric, crossing nets twisted: no offset of its own."""
-    res = json.loads((OUT / "spine" / "bench_post" / "results.json").read_text())
-    off = res["corners"]["tt_27"]["td"]["sweep"]["offset_ps"]
-    assert abs(off) < 1.0, f"post-layout systematic offset {off:.2f} ps: the layout is not symmetric"
+    for ck in CORNERS:
+        off = results["post"]["corners"][ck]["td"]["sweep"]["offset_ps"]
+        assert abs(off) < 1.0, f"{ck}: post-layout systematic offset {off:.2f} ps"
+
+
+def test_monte_carlo_sizes(built):
+    cols = built["measurements"]["offset_rms_ps"]
+    res = json.loads((OUT / "core" / "bench_pre" / "results.json").read_text())["offset_mc"]["td"]
+    assert {c: res[c]["n"] for c in CORNERS} == {"tt_27": 32, "ff_m40": 16, "ss_125": 16}
+    assert "tt_27_post" in cols
+
+
+def test_t_off_sits_mid_plateau_after_extraction(built):
+    """The last centring pass found nothing to move, and T_off lies between
+    tie and cliff with room for the range row at every CI corner."""
+    c = built["centring"][-1]
+    assert c["side_um"] == built["ramp_cap"]["w_um"]
+    for ck in CORNERS:
+        v = c["corners"][ck]
+        assert v["margin_tie_ps"] > 25 and v["margin_cliff_ps"] > 25, (ck, v)
 
 
 def test_spec_table_and_unmet_list_agree(built):
-    assert flow.report(OUT / "spine") == []
+    assert flow.report(OUT / "core") == []
+
+
+@pytest.mark.parametrize("fault", sorted(faults_mod.SPEC))
+def test_planted_spec_fault_caught(built, fault):
+    caught, said = faults_mod.spec_caught(built["measurements"])[fault]
+    assert caught, f"planted fault '{fault}' passed its row: {said}"
 
 
 @pytest.mark.parametrize("fault", ["missize", "open", "spacing", "narrow"])
-def test_planted_fault_caught(faults, fault):
-    caught, said = faults[fault]
+def test_planted_layout_fault_caught(layout_faults, fault):
+    caught, said = layout_faults[fault]
     assert caught, f"planted fault '{fault}' passed its check: {said}"
 
 
 def test_missing_kit_says_nokit(tmp_path):
     env = {k: v for k, v in os.environ.items() if k != "PDK_ROOT"}
-    p = subprocess.run([sys.executable, "-m", "egtam", "build", str(SPINE), "--out", str(tmp_path / "b")],
+    p = subprocess.run([sys.executable, "-m", "egtam", "build", str(CORE), "--out", str(tmp_path / "b")],
                        cwd=ROOT, env=env, capture_output=True, text=True)
     assert p.returncode == 3 and "nokit" in p.stderr, p.stderr
     assert not (tmp_path / "b").exists() and not (tmp_path / "b.partial").exists()

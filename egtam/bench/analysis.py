@@ -29,38 +29,52 @@ def crossings(t, v, level, direction):
     return np.array(out)
 
 
-def events(w, starts, period_s, vdd=1.2, probes=()):
-    """Per event: T_in, T_out (ps), edge counts on each output, and loser dips.
+def _first(t, v, level, direction):
+    c = crossings(t, v, level, direction)
+    return float(c[0]) if len(c) else None
+
+
+def events(w, starts, period_s, vdd=1.2, probes=None, out_edge=+1):
+    """Per event: T_in, T_out (ps), edge counts on each output, ring count, and
+    what each latch saw (head start h1/h2 and decision delay d1/d2, ps).
 
     The window of an event is its whole period; a clean event has one rise and
-    one fall on OUTA and on OUTB. A probe (latch output) that crosses mid-supply
-    more than twice in a window marks the common-mode ring.
+    one fall on OUTA and on OUTB (the decision and the reset; out_edge says
+    which is the decision). probes: {net: waveform key} of internal nets;
+    a latch output (q*) that falls through mid-supply more than once in a
+    window marks the common-mode ring. With the T_off path ends probed, h1 =
+    t(b_d) - t(a0) is latch 1's head start and d1 = t(OUTA) - t(A) its
+    decision (None when latch 1 went the wrong way); latch 2 mirrored.
     """
     t = w["time"]
     half = vdd / 2
+    probes = probes or {}
     out = []
-    for k, t0 in enumerate(starts):
-        lo, hi = t0 - 0.05 * period_s, t0 + 0.95 * period_s
-        m = (t >= lo) & (t <= hi)
+    for t0 in starts:
+        m = (t >= t0 - 0.05 * period_s) & (t <= t0 + 0.95 * period_s)
         tt = t[m]
-        ev = dict(k=k)
+        ev = {}
         r = {}
         for n in ("v(a)", "v(b)", "v(outa)", "v(outb)"):
-            r[n] = crossings(tt, w[n][m], half, +1)
-            ev[f"n_rise_{n[2:-1]}"] = len(r[n])
+            edge = out_edge if "out" in n else +1
+            r[n] = crossings(tt, w[n][m], half, edge)
+            ev[f"n_rise_{n[2:-1]}"] = len(crossings(tt, w[n][m], half, +1))
             ev[f"n_fall_{n[2:-1]}"] = len(crossings(tt, w[n][m], half, -1))
-        ev["t_in_ps"] = (r["v(b)"][0] - r["v(a)"][0]) * 1e12 if len(r["v(a)"]) and len(r["v(b)"]) else None
-        ok = ev["n_rise_outa"] == 1 and ev["n_rise_outb"] == 1
-        ev["t_out_ps"] = (r["v(outb)"][0] - r["v(outa)"][0]) * 1e12 if ok else None
-        if ok:
-            ev["delay_a_ps"] = (r["v(outa)"][0] - r["v(a)"][0]) * 1e12
-            ev["delay_b_ps"] = (r["v(outb)"][0] - r["v(b)"][0]) * 1e12
-        ring = 0
-        for p in probes:
-            key = p.lower()
-            if key in w:
-                ring = max(ring, len(crossings(tt, w[key][m], half, -1)))
-        ev["max_probe_falls"] = ring
+        ta = float(r["v(a)"][0]) if len(r["v(a)"]) else None
+        tb = float(r["v(b)"][0]) if len(r["v(b)"]) else None
+        ev["t_in_ps"] = (tb - ta) * 1e12 if ta is not None and tb is not None else None
+        ok = len(r["v(outa)"]) == 1 and len(r["v(outb)"]) == 1
+        ev["t_out_ps"] = float(r["v(outb)"][0] - r["v(outa)"][0]) * 1e12 if ok else None
+        ev["d1_ps"] = float(r["v(outa)"][0] - ta) * 1e12 if len(r["v(outa)"]) == 1 and ta is not None else None
+        ev["d2_ps"] = float(r["v(outb)"][0] - tb) * 1e12 if len(r["v(outb)"]) == 1 and tb is not None else None
+        ev["max_probe_falls"] = max([len(crossings(tt, w[k][m], half, -1))
+                                     for n, k in probes.items() if n.startswith("q")] or [0])
+        ends = {n: _first(tt, w[k][m], half, +1) for n, k in probes.items() if n in ("a0", "a_d", "b0", "b_d")}
+        if len(ends) == 4 and None not in ends.values():
+            ev["h1_ps"] = (ends["b_d"] - ends["a0"]) * 1e12
+            ev["h2_ps"] = (ends["a_d"] - ends["b0"]) * 1e12
+            ev["t_off_a_ps"] = (ends["a_d"] - ends["a0"]) * 1e12
+            ev["t_off_b_ps"] = (ends["b_d"] - ends["b0"]) * 1e12
         ev["one_edge"] = (ev["n_rise_outa"] == 1 and ev["n_fall_outa"] == 1
                           and ev["n_rise_outb"] == 1 and ev["n_fall_outb"] == 1)
         out.append(ev)

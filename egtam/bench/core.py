@@ -1,7 +1,12 @@
-"""The benches: T_in sweep (with and without T_d), T_off, offset Monte Carlo, current.
+"""The benches: T_in sweep, latch plateau, offset Monte Carlo, current.
 
-Every bench writes decks from benches/ into its own folder under run_dir and
-runs them with runner.run_many; nothing here simulates by itself.
+Every deck is a train of edge pairs (decks.edge_pairs). Its first event is a
+warm-up whose figures are dropped, so every measured event starts from the
+same history: one event, then EVENT_PERIOD_NS - EVENT_HIGH_NS of reset. The
+deck that holds T_in = 0 repeats it as its last event; the difference
+(repeat_delta_ps) shows that an event does not depend on the ones before it.
+Every bench writes its decks into its own folder under run_dir and runs them
+with runner.run_many; nothing here simulates by itself.
 """
 import json
 import re
@@ -10,35 +15,57 @@ from pathlib import Path
 
 import numpy as np
 
-from . import analysis, decks, runner
+from . import analysis, decks, runner, stats
 
 SHORT = dict(
-    t_in_ps=[-40, -30, -20, -10, -5, 0, 5, 10, 20, 30, 40],
+    t_in_ps=[-60, -45, -30, -20, -10, -5, 0, 5, 10, 20, 30, 45, 60],
+    # beyond the range: each latch alone, out to its tie point and its cliff
+    wide_ps=[-140, -120, -100, -80, 80, 100, 120, 140],
     corners=["tt_27", "ff_m40", "ss_125"],
-    mc_seeds=list(range(1, 9)),
-    mc_pass1_ps=[-36, -12, 12, 36],
-    events_per_deck=4,
+    mc_seeds={"tt_27": 32, "ff_m40": 16, "ss_125": 16},
+    events_per_deck=5,
 )
 FULL = dict(
-    t_in_ps=sorted(set(np.round(np.r_[np.linspace(-40, 40, 17), [-2.5, 2.5, -7.5, 7.5]], 3).tolist())),
+    t_in_ps=sorted(set(np.r_[np.arange(-60, 61, 5), [-2.5, 2.5]].tolist())),
+    wide_ps=[x for x in range(-200, 201, 10) if abs(x) > 60],
     corners=["tt_27", "ff_m40", "ss_125", "sf/27/cap_typ", "fs/27/cap_typ"],
-    mc_seeds=list(range(1, 33)),
-    mc_pass1_ps=[-40, -25, -15, -5, 5, 15, 25, 40],
-    events_per_deck=4,
+    mc_seeds={"tt_27": 96, "ff_m40": 48, "ss_125": 48},
+    events_per_deck=6,
 )
-MC_PASS2_STEP_PS = 1.0
-EVENT_PERIOD_NS = 3.0
-LATCH_NETS = ["q1a", "q1b", "q2a", "q2b"]
-CHAIN_NETS = ["a0", "a_d", "b0", "b_d"]
+# 3 ns high covers the slowest decision (about 1.9 ns at ss/125 next to the
+# tie point) and lets the losing node settle; 3 ns low resets the latch
+# (NAND pull-up of a cmim at ss/125). With 1.5 ns each, a +-60 ps event moved
+# the next one's zero by +-1 ps at ss/125; with 3 ns, by 0.003 ps.
+EVENT_PERIOD_NS = 6.0
+EVENT_HIGH_NS = 3.0
+# 5 ps max step: T_out within 0.3 % of a 2 ps run at +-60 ps, 2.6x faster.
+TMAX_PS = 5.0
+MC_PASS1_PS = [-12.0, 0.0, 12.0]
+MC_PASS2_STEP_PS = 2.0
+PROBE_NETS = ["q1a", "q1b", "q2a", "q2b", "a0", "a_d", "b0", "b_d"]
 
 
-def probes_for(dut, top):
-    """Internal nets to save, when the netlist has them (ours does; an extracted one may not)."""
+class ProbeError(RuntimeError):
+    pass
+
+
+def probes_for(dut, top, need=PROBE_NETS):
+    """{net: waveform key} for the internal nets the benches read.
+
+    Every net in `need` must be a node of the DUT subcircuit (the schematic
+    names them; an extracted netlist keeps them from the layout's labels): a
+    bench that cannot see a latch output or a T_off path end fails here.
+    """
     text = Path(dut).read_text().lower()
     m = re.search(rf"^\.subckt\s+{re.escape(top.lower())}\b(.*?)^\.ends", text, re.M | re.S)
-    body = m.group(1) if m else ""
-    have = [n for n in LATCH_NETS + CHAIN_NETS if re.search(rf"\s{n}\s", body)]
-    return [f"v(xdut.{n})" for n in have]
+    if not m:
+        raise ProbeError(f"{dut}: no subcircuit {top}")
+    nodes = set(re.findall(r"[\s]([^\s=]+)(?=\s)", m.group(1) + " "))
+    missing = [n for n in need if n.lower() not in nodes]
+    if missing:
+        raise ProbeError(f"{dut}: subcircuit {top} has no node {', '.join(missing)}: "
+                         "the benches need them (latch outputs, T_off path ends)")
+    return {n: f"v(xdut.{n.lower()})" for n in need}
 
 
 def _chunks(seq, n):
@@ -46,61 +73,79 @@ def _chunks(seq, n):
 
 
 def sweep_jobs(dut, top, crn, t_in_ps, folder, events_per_deck, seed=None, mismatch=False,
-               probes=None):
-    """Decks of one sweep, split so that workers share it; returns (jobs, parts)."""
+               probes=None, repeat_zero=False):
+    """Decks of one sweep, split so that workers share it; returns (jobs, parts).
+
+    Each deck starts with a warm-up event at its first point. With
+    repeat_zero, the deck holding T_in = 0 also ends with it.
+    """
     probes = probes_for(dut, top) if probes is None else probes
     jobs, parts = [], []
     for i, pts in enumerate(_chunks(list(t_in_ps), events_per_deck)):
+        pts = list(pts)
+        rep = repeat_zero and 0 in pts
+        if rep:
+            pts = [0] + [p for p in pts if p != 0] + [0]
         f = Path(folder) / f"part{i}"
-        text, starts = decks.sweep_deck(str(Path(dut).resolve()), top, crn, pts, EVENT_PERIOD_NS,
-                                        "wave.txt", seed=seed, probes=probes, mismatch=mismatch)
+        text, starts = decks.sweep_deck(str(Path(dut).resolve()), top, crn, [pts[0]] + pts,
+                                        EVENT_PERIOD_NS, "wave.txt", seed=seed,
+                                        probes=list(probes.values()), mismatch=mismatch,
+                                        tmax_ps=TMAX_PS, high_ns=EVENT_HIGH_NS)
         jobs.append((text, f))
-        parts.append(dict(folder=f, starts=starts, t_in_ps=pts, probes=probes))
+        parts.append(dict(folder=f, starts=starts[1:], t_in_ps=pts, probes=probes, repeat=rep))
     return jobs, parts
 
 
-def _t_off_ps(w, starts, period_s):
-    """Delay a0 -> a_d and b0 -> b_d (rising, mid-supply), mean over events."""
-    d = []
-    for x, y in (("v(xdut.a0)", "v(xdut.a_d)"), ("v(xdut.b0)", "v(xdut.b_d)")):
-        if x not in w or y not in w:
-            return None
-        for t0 in starts:
-            m = (w["time"] >= t0) & (w["time"] <= t0 + 0.5 * period_s)
-            cx = analysis.crossings(w["time"][m], w[x][m], 0.6, +1)
-            cy = analysis.crossings(w["time"][m], w[y][m], 0.6, +1)
-            if len(cx) and len(cy):
-                d.append((cy[0] - cx[0]) * 1e12)
-    return float(np.mean(d)) if d else None
-
-
-def sweep_result(parts, runs):
-    evs, errs, toff = [], [], []
+def read_events(parts, runs, out_edge):
+    """Events of every part, the repeated zero split off; (events, errors, repeat deltas)."""
+    evs, errs, reps = [], [], []
     for p, r in zip(parts, runs):
         wf = Path(p["folder"]) / "wave.txt"
         if r["rc"] != 0 or not wf.exists():
             errs.append(f"{p['folder']}: ngspice rc={r['rc']} {' | '.join(r['errors'])}")
             continue
-        w = runner.read_wave(wf)
-        lp = [q for q in p["probes"] if any(n in q for n in LATCH_NETS)]
-        evs += analysis.events(w, p["starts"], EVENT_PERIOD_NS * 1e-9, probes=lp)
-        t = _t_off_ps(w, p["starts"], EVENT_PERIOD_NS * 1e-9)
-        if t is not None:
-            toff.append(t)
-    for e in evs:
-        e.pop("k", None)
+        e = analysis.events(runner.read_wave(wf), p["starts"], EVENT_PERIOD_NS * 1e-9,
+                            probes=p["probes"], out_edge=out_edge)
+        if p["repeat"]:
+            first, last = e[0]["t_out_ps"], e[-1]["t_out_ps"]
+            reps.append(None if first is None or last is None else last - first)
+            e = e[:-1]
+        evs += e
+    evs = [{k: (float(v) if isinstance(v, (np.floating, float)) else v) for k, v in e.items()}
+           for e in evs]
+    return evs, errs, reps
+
+
+def sweep_result(parts, runs, out_edge):
+    evs, errs, reps = read_events(parts, runs, out_edge)
     fails = errs + analysis.check(evs)
-    res = dict(points=[{k: (float(v) if isinstance(v, (np.floating, float)) else v)
-                        for k, v in e.items()} for e in evs], failures=fails,
-               clean=not fails, t_off_direct_ps=float(np.mean(toff)) if toff else None)
+    toff = [e[k] for e in evs for k in ("t_off_a_ps", "t_off_b_ps") if e.get(k) is not None]
+    res = dict(points=evs, failures=fails, clean=not fails,
+               t_off_ps=float(np.mean(toff)) if toff else None,
+               repeat_delta_ps=reps[0] if reps else None)
     good = [e for e in evs if e["t_out_ps"] is not None]
     if len(good) >= 3:
         res.update(analysis.fit([e["t_in_ps"] for e in good], [e["t_out_ps"] for e in good]))
     return res
 
 
+def latch_points(*event_lists):
+    """(h_ps, d_ps) of each latch's decisions: latch 1 (h1, d1) and latch 2 (h2, d2).
+
+    The two latches are mirror images, so both trace the one delay curve d(h);
+    an h where the early input lost (wrong decision) has d = None.
+    """
+    pts = []
+    for evs in event_lists:
+        for e in evs:
+            for h, d in (("h1_ps", "d1_ps"), ("h2_ps", "d2_ps")):
+                if e.get(h) is not None:
+                    pts.append((e[h], e.get(d)))
+    return sorted(pts, key=lambda p: p[0])
+
+
 def current_job(dut, top, crn, folder):
-    return (decks.current_deck(str(Path(dut).resolve()), top, crn), Path(folder))
+    return (decks.current_deck(str(Path(dut).resolve()), top, crn, tmax_ps=TMAX_PS), Path(folder))
 
 
 def current_result(r):
@@ -112,119 +157,110 @@ def current_result(r):
                 period_ns=20.0)
 
 
-def run_all(netlist_by_variant, top_names, run_dir, workers=3, short=True, corners=None,
-            mc_variants=("td",), plot=True, mc_extra=None, seeds=None, desc=None):
+def _zero(evs):
+    """T_in at T_out = 0: straight line through the points (they lie within a few ps of it)."""
+    pts = [(e["t_in_ps"], e["t_out_ps"]) for e in evs if e["t_out_ps"] is not None]
+    if len(pts) < 2:
+        return None
+    x, y = np.array(pts).T
+    g, c = np.polyfit(x, y, 1)
+    return float(-c / g) if g > 0 else None
+
+
+def monte_carlo(duts, mc, run_dir, workers, out_edge, probes):
+    """Offset per seed at each corner: one deck at -12/0/+12 ps, and a second
+    deck at the estimate +-2 ps when it lies outside them. Returns
+    {variant: {corner: stats}} (stats.offset_stats of the samples)."""
+    jobs, tasks = [], []
+    for v, (dut, top) in duts.items():
+        for crn_name, seeds in mc.items():
+            crn = decks.corner(crn_name)
+            for s in range(1, seeds + 1):
+                j, parts = sweep_jobs(dut, top, crn, MC_PASS1_PS, run_dir / "mc" / f"{v}_{crn['name']}_seed{s}" / "pass1",
+                                      99, seed=s, mismatch=True, probes=probes[v])
+                tasks.append((v, crn["name"], s, len(jobs), parts))
+                jobs += j
+    runs = runner.run_many(jobs, workers)
+    samples, jobs2, tasks2 = {}, [], []
+    for v, c, s, i, parts in tasks:
+        evs, errs, _ = read_events(parts, runs[i:i + 1], out_edge)
+        z = _zero(evs)
+        d = samples.setdefault(v, {}).setdefault(c, {})[s] = dict(
+            offset_ps=z, failures=errs + analysis.check(evs), run_s=runs[i]["wall_s"])
+        if z is not None and abs(z) > max(MC_PASS1_PS):
+            dut, top = duts[v]
+            j, p2 = sweep_jobs(dut, top, decks.corner(c), [z - MC_PASS2_STEP_PS, z + MC_PASS2_STEP_PS],
+                               run_dir / "mc" / f"{v}_{c}_seed{s}" / "pass2", 99, seed=s,
+                               mismatch=True, probes=probes[v])
+            tasks2.append((d, len(jobs2), p2))
+            jobs2 += j
+    runs2 = runner.run_many(jobs2, workers)
+    for d, i, p2 in tasks2:
+        evs, errs, _ = read_events(p2, runs2[i:i + 1], out_edge)
+        d["offset_ps"], d["pass2"] = _zero(evs), True
+        d["failures"] += errs
+        d["run_s"] += runs2[i]["wall_s"]
+    return {v: {c: dict(stats.offset_stats([x["offset_ps"] for x in smp.values()]),
+                        seeds=list(smp), samples={str(k): x for k, x in smp.items()})
+                for c, smp in by_c.items()} for v, by_c in samples.items()}
+
+
+def run_all(duts, run_dir, workers, short=True, corners=None, mc=None, mc_variants=("td",),
+            wide_variants=("td",), current_variants=("td",), out_edge=+1, plot=True, desc=None):
     """Every bench on every variant and corner; a json-able dict.
 
-    netlist_by_variant: {"td": path, "notd": path} (any names; "td" is the main
-    one, measured for current and offset); top_names: same keys, subckt names
-    with pins A B OUTA OUTB VDD VSS. corners: names or dicts (decks.corner);
-    empty list runs the Monte Carlo alone. mc_extra: {name: (path, top)} more
-    netlists for the offset Monte Carlo only (e.g. mismatch.only() splits).
-    desc: the tile description (dict or TOML path) the netlists came from; with
-    it the hand analysis (hand.hand_tau) runs per corner, variant "notd" as bypassed.
+    duts: {variant: (netlist path, subckt name)}, "td" the design itself, the
+    subckts with pins A B OUTA OUTB VDD VSS. corners: names or dicts
+    (decks.corner). mc: {corner: seeds} for the offset Monte Carlo of the
+    mc_variants (default: the form's). desc: the tile description the netlists
+    came from; with it the hand analysis (hand.hand_tau) runs per corner.
     """
     cfg = SHORT if short else FULL
     run_dir = Path(run_dir)
     corners = [decks.corner(c) for c in (cfg["corners"] if corners is None else corners)]
-    main = "td" if "td" in netlist_by_variant else next(iter(netlist_by_variant))
-    runt = {}
+    mc = cfg["mc_seeds"] if mc is None else mc
+    probes = {v: probes_for(*d) for v, d in duts.items()}
     res = dict(form="short" if short else "full", corners={}, config=dict(
-        t_in_ps=cfg["t_in_ps"], event_period_ns=EVENT_PERIOD_NS, mc_seeds=cfg["mc_seeds"],
-        corners=corners))
-
-    # Phase 1: all sweeps, currents and the first MC pass in one pool.
+        t_in_ps=cfg["t_in_ps"], wide_ps=cfg["wide_ps"], event_period_ns=EVENT_PERIOD_NS,
+        event_high_ns=EVENT_HIGH_NS, tmax_ps=TMAX_PS, mc_seeds=mc, corners=corners, out_edge=out_edge))
     jobs, tasks = [], []
     for crn in corners:
-        for v, dut in netlist_by_variant.items():
-            j, parts = sweep_jobs(dut, top_names[v], crn, cfg["t_in_ps"],
-                                  run_dir / "sweep" / f"{v}_{crn['name']}", cfg["events_per_deck"])
+        for v, (dut, top) in duts.items():
+            folder = run_dir / "sweep" / f"{v}_{crn['name']}"
+            j, parts = sweep_jobs(dut, top, crn, cfg["t_in_ps"], folder, cfg["events_per_deck"],
+                                  probes=probes[v], repeat_zero=True)
             tasks.append(("sweep", v, crn["name"], len(jobs), len(j), parts))
             jobs += j
-        for v, dut in netlist_by_variant.items():
-            jobs.append(current_job(dut, top_names[v], crn, run_dir / "current" / f"{v}_{crn['name']}"))
-            tasks.append(("current", v, crn["name"], len(jobs) - 1, 1, None))
-    tt = decks.corner("tt_27")
-    mc_targets = {v: (netlist_by_variant[v], top_names[v]) for v in mc_variants
-                  if v in netlist_by_variant}
-    mc_targets.update(mc_extra or {})
-    for v, (dut, top) in mc_targets.items():
-        for s in (seeds or cfg["mc_seeds"]):
-            j, parts = sweep_jobs(dut, top, tt, cfg["mc_pass1_ps"],
-                                  run_dir / "mc" / f"{v}_seed{s}" / "pass1", 99, seed=s, mismatch=True)
-            tasks.append(("mc1", v, s, len(jobs), len(j), parts))
-            jobs += j
+            if v in wide_variants:
+                j, parts = sweep_jobs(dut, top, crn, cfg["wide_ps"], run_dir / "wide" / f"{v}_{crn['name']}",
+                                      cfg["events_per_deck"], probes=probes[v])
+                tasks.append(("wide", v, crn["name"], len(jobs), len(j), parts))
+                jobs += j
+            if v in current_variants:
+                jobs.append(current_job(dut, top, crn, run_dir / "current" / f"{v}_{crn['name']}"))
+                tasks.append(("current", v, crn["name"], len(jobs) - 1, 1, None))
+    t0 = time.monotonic()
     runs = runner.run_many(jobs, workers)
-    runt = {i: r["wall_s"] for i, r in enumerate(runs)}
-
-    for kind, v, key, i0, n, parts in tasks:
-        if kind == "sweep":
-            r = sweep_result(parts, runs[i0:i0 + n])
-            r["run_s"] = sum(runt[i] for i in range(i0, i0 + n))
-            res["corners"].setdefault(key, {}).setdefault(v, {})["sweep"] = r
-        elif kind == "current":
-            r = current_result(runs[i0])
-            r["run_s"] = runt[i0]
-            res["corners"].setdefault(key, {}).setdefault(v, {})["current"] = r
-
+    for kind, v, c, i0, n, parts in tasks:
+        b = res["corners"].setdefault(c, {}).setdefault(v, {})
+        if kind == "current":
+            b["current"] = current_result(runs[i0])
+        elif kind == "sweep":
+            b["sweep"] = sweep_result(parts, runs[i0:i0 + n], out_edge)
+        else:
+            evs, errs, _ = read_events(parts, runs[i0:i0 + n], out_edge)
+            b["wide"] = dict(points=evs, errors=errs)
+        b.setdefault("run_s", {})[kind] = sum(r["wall_s"] for r in runs[i0:i0 + n])
+    for c, by_v in res["corners"].items():
+        for v, b in by_v.items():
+            if "wide" in b:
+                b["latch"] = latch_points(b["wide"]["points"], b["sweep"]["points"])
+    mc_duts = {v: duts[v] for v in mc_variants if v in duts}
+    res["offset_mc"] = monte_carlo(mc_duts, mc, run_dir, workers, out_edge, probes) if mc else {}
+    res["wall_s"] = time.monotonic() - t0
     if desc is not None:
-        _hand_all(desc, res, corners, netlist_by_variant, run_dir, workers)
-
-    # Phase 2: per MC sample, two points about the first-pass zero.
-    mc = {}
-    jobs2, tasks2 = [], []
-    for kind, v, s, i0, n, parts in tasks:
-        if kind != "mc1":
-            continue
-        r = sweep_result(parts, runs[i0:i0 + n])
-        est = analysis.zero_estimate([p["t_in_ps"] for p in r["points"]],
-                                     [p["t_out_ps"] for p in r["points"]])
-        mc.setdefault(v, {})[s] = dict(pass1_failures=r["failures"], estimate_ps=est,
-                                       run_s=runt[i0])
-        if est is None:
-            continue
-        pts = [est - MC_PASS2_STEP_PS, est + MC_PASS2_STEP_PS]
-        j, parts2 = sweep_jobs(*mc_targets[v], tt, pts,
-                               run_dir / "mc" / f"{v}_seed{s}" / "pass2", 99, seed=s, mismatch=True)
-        tasks2.append((v, s, len(jobs2), parts2))
-        jobs2 += j
-    runs2 = runner.run_many(jobs2, workers)
-    run2 = {i: r["wall_s"] for i, r in enumerate(runs2)}
-    for v, s, i0, parts2 in tasks2:
-        r = sweep_result(parts2, runs2[i0:i0 + 1])
-        z = analysis.zero_crossing([p["t_in_ps"] for p in r["points"]],
-                                   [p["t_out_ps"] for p in r["points"]])
-        if z is None and len(r["points"]) == 2 and all(p["t_out_ps"] is not None for p in r["points"]):
-            # Both points on one side: extrapolate along their chord (one step at most).
-            (x0, y0), (x1, y1) = [(p["t_in_ps"], p["t_out_ps"]) for p in r["points"]]
-            if y1 != y0:
-                z = x0 - y0 * (x1 - x0) / (y1 - y0)
-        mc[v][s].update(offset_ps=z, pass2_failures=r["failures"])
-        mc[v][s]["run_s"] += run2[i0]
-    res["offset_mc"] = {}
-    for v, samples in mc.items():
-        z = [d["offset_ps"] for d in samples.values() if d.get("offset_ps") is not None]
-        # A sample without a zero is reported, never dropped silently: sigma is of n only.
-        lost = [k for k, d in samples.items() if d.get("offset_ps") is None]
-        res["offset_mc"][v] = dict(
-            corner="tt_27", seeds=list(samples), n=len(z), seeds_without_zero=lost,
-            sigma_ps=float(np.std(z, ddof=1)) if len(z) > 1 else None,
-            mean_ps=float(np.mean(z)) if z else None,
-            samples={str(k): d for k, d in samples.items()})
-
-    # Runtime as CPU seconds per bench, and as a ratio to one tt sweep of the main variant.
-    ref = res["corners"].get("tt_27", {}).get(main, {}).get("sweep", {}).get("run_s")
-    rt = {}
-    for ck, cv in res["corners"].items():
-        for v, b in cv.items():
-            for name, r in b.items():
-                rt[f"{name}/{v}/{ck}"] = r.get("run_s")
-    for v, o in res["offset_mc"].items():
-        rt[f"offset_mc/{v}"] = sum(d["run_s"] for d in o["samples"].values())
-    res["runtime_s"] = rt
-    if ref:
-        res["runtime_ratio_to_tt_sweep"] = {k: (x / ref if x else None) for k, x in rt.items()}
-    res["summary"] = summary(res, main)
+        _hand_all(desc, res, corners, duts, run_dir, workers)
+    res["summary"] = summary(res)
     (run_dir / "results.json").write_text(json.dumps(res, indent=1, default=str))
     if plot:
         from . import plots
@@ -242,9 +278,10 @@ def _hand_all(desc, res, corners, variants, run_dir, workers):
     todo = []
     for crn in corners:
         for v in variants:
+            if v not in ("td", "notd"):
+                continue
             b = res["corners"].setdefault(crn["name"], {}).setdefault(v, {})
-            t_off = b.get("sweep", {}).get("t_off_direct_ps")
-            todo.append((b, crn, v, t_off))
+            todo.append((b, crn, v, b.get("sweep", {}).get("t_off_ps")))
 
     def one(item):
         b, crn, v, t_off = item
@@ -253,7 +290,7 @@ def _hand_all(desc, res, corners, variants, run_dir, workers):
                           t_off_ps=t_off)
         r["run_s"] = time.monotonic() - t
         b["hand"] = r
-    with ThreadPoolExecutor(runner.workers_allowed(workers)) as ex:
+    with ThreadPoolExecutor(max(1, workers)) as ex:
         list(ex.map(one, todo))
 
 
@@ -266,7 +303,7 @@ def _at_edge(sweep):
     return r >= min(max(x), -min(x)) - 1e-6
 
 
-def summary(res, main="td"):
+def summary(res):
     """One line per corner and variant: what a designer reads first."""
     rows = []
     for ck, cv in res["corners"].items():
@@ -275,19 +312,19 @@ def summary(res, main="td"):
             f = s.get("fit", {})
             rows.append(dict(
                 corner=ck, variant=v, clean=s.get("clean"), gain_ss=s.get("gain_ss"),
-                offset_ps=s.get("offset_ps"),
+                offset_ps=s.get("offset_ps"), repeat_delta_ps=s.get("repeat_delta_ps"),
                 range_secant_ps=s.get("range_secant_ps"), range_local_ps=s.get("range_local_ps"),
                 # the error stayed within 10 % up to the last point swept: a lower bound
                 range_at_sweep_edge=_at_edge(s),
                 tau_fit_ps=f.get("tau_ps"), t_off_fit_ps=f.get("t_off_ps"),
-                t_off_direct_ps=s.get("t_off_direct_ps"),
+                t_off_ps=s.get("t_off_ps"),
                 i_avg_ua=b.get("current", {}).get("i_avg_ua"),
                 i_static_ua=b.get("current", {}).get("i_static_ua"),
                 tau_hand_ps=b.get("hand", {}).get("tau_paper_ps"),
-                tau_hand_loop_ps=b.get("hand", {}).get("tau_loop_ps"),
                 gain_hand=b.get("hand", {}).get("gain_paper"),
                 failures=len(s.get("failures", []))))
-    for v, o in res.get("offset_mc", {}).items():
-        rows.append(dict(corner="tt_27", variant=v, offset_sigma_ps=o["sigma_ps"], n=o["n"],
-                         seeds=o["seeds"]))
+    for v, by_c in res.get("offset_mc", {}).items():
+        for c, o in by_c.items():
+            rows.append(dict(corner=c, variant=v, **{k: o[k] for k in
+                             ("n", "mean_ps", "sigma_ps", "rms_ps", "sigma_lo_ps", "sigma_hi_ps")}))
     return rows

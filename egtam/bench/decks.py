@@ -34,15 +34,21 @@ def template(name):
     return Template((BENCHES / name).read_text())
 
 
-def edge_pairs(t_in_ps, period_ns, t0_ns=1.0, tr_ps=20.0, vdd=1.2):
-    """PWL point lists for A and B, and the event start times (s)."""
+def edge_pairs(t_in_ps, period_ns, t0_ns=1.0, tr_ps=20.0, vdd=1.2, high_ns=None):
+    """PWL point lists for A and B, and the event start times (s).
+
+    Both inputs stay high for high_ns (default half the period) from the
+    earlier edge: long enough for the slowest decision, the rest of the
+    period resets the latches."""
+    high_s = (period_ns / 2 if high_ns is None else high_ns) * 1e-9
     pa, pb, starts = ["0 0"], ["0 0"], []
     tr = tr_ps * 1e-12
     for k, tin in enumerate(t_in_ps):
         t = (t0_ns + k * period_ns) * 1e-9
-        # A at t, B at t + T_in; the later edge of the pair stays >= t0.
-        ta, tb = t, t + tin * 1e-12
-        tf = t + period_ns * 0.5e-9
+        # The earlier edge of the pair at t, the later one T_in after it.
+        ta = t + max(0.0, -tin) * 1e-12
+        tb = ta + tin * 1e-12
+        tf = t + high_s
         starts.append(t)
         for pts, te in ((pa, ta), (pb, tb)):
             pts += [f"{te:.6e} 0", f"{te + tr:.6e} {vdd}", f"{tf:.6e} {vdd}", f"{tf + tr:.6e} 0"]
@@ -54,8 +60,8 @@ def fill(tmpl, **kw):
 
 
 def sweep_deck(dut, top, crn, t_in_ps, period_ns, wave_file, seed=None, probes=(),
-               vdd=1.2, tmax_ps=2.0, title="", mismatch=False):
-    pa, pb, starts = edge_pairs(t_in_ps, period_ns, vdd=vdd)
+               vdd=1.2, tmax_ps=2.0, title="", mismatch=False, high_ns=None):
+    pa, pb, starts = edge_pairs(t_in_ps, period_ns, vdd=vdd, high_ns=high_ns)
     sfx = "_mismatch" if mismatch else ""
     text = fill("sweep.cir", title=title or f"{top} {crn['name']}",
                 mos=crn["mos"] + sfx, cap=crn["cap"] + sfx, dut=dut, top=top,

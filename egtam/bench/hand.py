@@ -12,7 +12,7 @@ import math
 from pathlib import Path
 
 from egtam import netlist
-from egtam.netlist import cmim, inv, nand2
+from egtam.netlist import cmim, nand2, seitz_half
 
 from . import decks, runner
 
@@ -20,33 +20,42 @@ F1_HZ, F2_HZ = 20e6, 100e6
 
 
 def _cells_and_half(desc, bypass_td):
-    nd = nand2(desc["latch_nand"]["wn_um"], desc["latch_nand"]["wp_um"], desc["latch_nand"]["l_um"])
+    ln = desc["latch_nand"]
+    nd = nand2(ln["wn_um"], ln["wp_um"], ln["ln_um"], ln["lp_um"])
     td = desc["t_d_chain"]
-    drv = inv(td["driver"]["wn_um"], td["driver"]["wp_um"], td["driver"]["l_um"])
-    load = inv(td["load"]["wn_um"], td["load"]["wp_um"], td["load"]["l_um"])
-    o = desc["output_stage"]
-    ost = inv(o["wn_um"], o["wp_um"], o["l_um"])
+    drv = netlist._inv_of(td["driver"])
+    load = netlist._inv_of(td["load"]) if td["load"] else None
+    ost = netlist._inv_of(desc["output_stage"])
+    f = desc["output_filter"]
+    flt = seitz_half(f["wn_um"], f["wp_um"], f["l_um"]) if f["kind"] == "seitz" else None
     cl = desc["c_load"]
     cap = cmim(cl["unit_w_um"], cl["unit_l_um"]) if cl["units"] else None
     top = netlist.Subckt("hand_cells", ["VDD", "VSS"])
-    for i, c in enumerate([nd, drv, load, ost] + ([cap] if cap else [])):
+    for i, c in enumerate(x for x in (nd, drv, load, ost, flt, cap) if x is not None):
         top.add(f"u{i}", c, **{p: "VSS" for p in c.pins})   # only to list the cells
     cells = "\n".join(ln for ln in netlist.write(top, "spice").splitlines()
                       if not ln.startswith(("Xu", ".subckt hand_cells", ".ends hand_cells")))
     n = 0 if bypass_td else td["stages"]
-    lines = [f"XNAND fbin vdd q vdd 0 {nd.name}",
-             f"XOUT q outq vdd 0 {ost.name}"]
+
+    def output(q, tag):
+        # at the balance both latch outputs sit at one voltage: the filter's S is q too
+        if flt is None:
+            return [f"XOUT{tag} {q} out{tag} vdd 0 {ost.name}"]
+        return [f"XSZ{tag} {q} {q} g{tag} vdd 0 {flt.name}", f"XOUT{tag} g{tag} out{tag} vdd 0 {ost.name}"]
+
+    lines = [f"XNAND fbin vdd q vdd 0 {nd.name}"] + output("q", "1")
     lines += [f"XC{u} q 0 {cap.name}" for u in range(cl["units"])]
     nodes = ["q"] + [f"t{k}" for k in range(1, n)] + ["fbout"]
     for k in range(n):
         lines.append(f"XDRV{k} {nodes[k]} {nodes[k + 1]} vdd 0 {drv.name}")
-        lines.append(f"XLOAD{k} {nodes[k + 1]} {nodes[k + 1]} vdd 0 {load.name}")
+        if load is not None:
+            lines.append(f"XLOAD{k} {nodes[k + 1]} {nodes[k + 1]} vdd 0 {load.name}")
     if n == 0:
         lines.append("VSHORT q fbout 0")       # chain bypassed: fed back straight from q
     # The fed-back node drives the other NAND's feedback input, as in the latch;
     # that NAND's output sits at the same balance voltage.
     lines.append(f"XNAND2 fbout vdd qd vdd 0 {nd.name}")
-    lines.append("XOUT2 qd outqd vdd 0 " + ost.name)
+    lines += output("qd", "2")
     lines += [f"XCD{u} qd 0 {cap.name}" for u in range(cl["units"])]
     return cells, "\n".join(lines)
 
@@ -65,7 +74,7 @@ def hand_tau(desc, crn, folder, bypass_td=False, t_off_ps=None, vdd=1.2):
     m = r1["meas"]
     if "v_bal_v" not in m or "v_q_v" not in m:
         return dict(error=f"no balance point found ({f1})")
-    half2 = half.replace("XOUT2", "VQD qd 0 DC {:.6f}\nXOUT2".format(m["v_q_v"]), 1)
+    half2 = half.replace("XNAND2", "VQD qd 0 DC {:.6f}\nXNAND2".format(m["v_q_v"]), 1)
     f2 = folder / "smallsignal"
     f2.mkdir(parents=True, exist_ok=True)
     (f2 / "cells.spice").write_text(cells)

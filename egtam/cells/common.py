@@ -7,7 +7,10 @@ Row template (y upwards, one cell height for every logic cell):
   VSS rail on a p+ substrate tap | low band (NAND stack node) | nMOS |
   high band (NAND stack node) | gate-pad band | Y bus | pMOS | VDD rail on an n-well tap.
 Gates are vertical; each input has one poly bar in the pad band with one
-contact pad, which is also where the tiler drops its Via1.
+contact pad, which is also where the tiler drops its Via1. A pMOS-only net
+(a Seitz half's source S) has its pin on its strip, over the pMOS; a
+template with p_bus adds room for a Metal1 bus between the pMOS and the VDD
+rail to join several such strips.
 """
 from dataclasses import dataclass
 
@@ -31,6 +34,8 @@ TEXT_DT = 25  # net names for LVS
 CNT = 160
 CNT_ACT_ENC = 70
 CNT_POLY_ENC = 70
+POLY_SP = 180       # Gat.b
+ACT_SP = 210        # Act.b
 M1_W = 160
 M1_SP = 180
 M1_AREA = 90000
@@ -53,6 +58,10 @@ PAD_MN = 380
 # it out of the "wide metal" spacing class (> 0.3 um).
 PAD_M1_W = 300
 PAD_M1_H = 310
+# A Metal1 spot where the tiler lands its Via1 with no pad: side enclosure
+# across, endcap enclosure along.
+PIN_M1_W = VIA + 2 * VIA_ENC
+PIN_M1_H = VIA + 2 * VIA_END
 
 DOGBONE_W = CNT + 2 * CNT_ACT_ENC   # narrower MOS fingers get dogbone contacts
 
@@ -82,6 +91,7 @@ class Template:
     wn_max: int = 1000
     wp_max: int = 1000
     rail: int = 300
+    p_bus: bool = False     # room for a Metal1 bus over the pMOS (see needs_p_bus)
 
     @property
     def yn0(self):          # nMOS Activ bottom: low band 0.22 (M1.e) over the rail, 0.18 under the strips
@@ -128,8 +138,10 @@ class Template:
         return self.pt0 + max(self.wp_max, 300)
 
     @property
-    def height(self):       # pSD of the pMOS (+0.30) then 0.20 to the n-tap Activ
-        return self.ptop + 300 + 200 + self.rail
+    def height(self):       # pSD of the pMOS (+0.30) then 0.20 to the n-tap Activ;
+        # with p_bus also a Metal1 bus, M1_SP clear of the strips and of the rail
+        top = max(300 + 200, 2 * M1_SP + M1_W if self.p_bus else 0)
+        return self.ptop + top + self.rail
 
     @property
     def nwell(self):        # NW.c 0.31 round the pMOS, NW.e 0.24 over the tap
@@ -144,7 +156,7 @@ DEFAULT_TEMPLATE = Template()
 
 
 def fingers(wn_um, wp_um, tpl):
-    """Finger count g shared by the n and p devices of a cell (their gates line up).
+    """Finger count g shared by the n and p devices of a cell.
 
     Smallest g with each finger within the template height, at least the
     kit minimum 0.15 um, and on the 5 nm grid so that g * finger == W exactly.
@@ -169,9 +181,15 @@ def fingers(wn_um, wp_um, tpl):
                      f"{tpl.wn_max / 1000}/{tpl.wp_max / 1000} um template")
 
 
+def needs_p_bus(sub, tpl):
+    """A Seitz half keeps its pMOS source S on one strip up to two fingers
+    (Y S Y); with more, its S strips need a bus above the pMOS."""
+    return sub.kind == "seitz" and fingers(sub.params["wn_um"], sub.params["wp_um"], tpl) > 2
+
+
 def template_for(subckts, base=DEFAULT_TEMPLATE):
     """Smallest template (finger heights grown in 0.25 um steps) that fits every MOS cell."""
-    mos = [c for c in subckts if c.kind in ("inv", "nand2")]
+    mos = [c for c in subckts if c.kind in ("inv", "nand2", "seitz")]
     wn_max, wp_max = base.wn_max, base.wp_max
     while True:
         tpl = Template(wn_max, wp_max, base.rail)
@@ -182,7 +200,8 @@ def template_for(subckts, base=DEFAULT_TEMPLATE):
             except ValueError:
                 bad.append(c)
         if not bad:
-            return tpl
+            p_bus = base.p_bus or any(needs_p_bus(c, tpl) for c in mos)
+            return Template(wn_max, wp_max, base.rail, p_bus)
         if wn_max >= 10000 and wp_max >= 10000:
             raise ValueError(f"no row template fits {[c.name for c in bad]}")
         wn_max, wp_max = min(wn_max + 250, 10000), min(wp_max + 250, 10000)
@@ -339,66 +358,109 @@ def _dist(a0, a1, b0, b1):
     return max(b0 - a1, a0 - b1)
 
 
-def mos_cell(layout, name, tpl, ndevs, pdevs, out, supplies=("VSS", "VDD")):
-    """Draw a static CMOS cell from its n row and p row; return the cell.
+def _snap(v):
+    """Down onto the 5 nm grid (negative v too)."""
+    return v - v % GRID_NM
 
-    Each row is a list of Dev drawn left to right, neighbours sharing their
-    boundary strip (same net, same diffusion). nMOS strips: the supply goes down
-    to its rail, the output `out` up to the Y bus, any other (stack) net to
-    both the low and the high band, where buses join its strips. pMOS strips:
-    supply up, output down to the Y bus. Inputs: one poly bar and one contact
-    pad each, at the first spot in the pad band clear of everything.
+
+def _abut(geoms):
+    """x offset of each PCell of a row so neighbours share their boundary strip."""
+    xs = [-geoms[0].activ.left]
+    for a, b in zip(geoms, geoms[1:]):
+        xs.append(xs[-1] + a.cols[-1][0] - b.cols[0][0])
+    return xs
+
+
+def _row_span(geoms, xs):
+    return geoms[-1].activ.right + xs[-1] - geoms[0].activ.left - xs[0]
+
+
+def _centred(devs, geoms, partners, partner_xs):
+    """x offset of each PCell centring it over its partner (same index) in the other row.
+
+    A device that would come closer than Act.b to its left neighbour shares
+    the neighbour's strip instead (same net), or else stands Act.b clear.
     """
-    vss, vdd = supplies
-    existing = layout.cell(name)
-    if existing is not None:
-        return existing
-    cell = layout.create_cell(name)
-    d = Drawer(layout, cell)
-    ox = CELL_MARGIN
+    xs = []
+    for k, (g, p, px) in enumerate(zip(geoms, partners, partner_xs)):
+        x = _snap(px + (p.activ.left + p.activ.right - g.activ.left - g.activ.right) // 2)
+        if k:
+            a = geoms[k - 1]
+            clear = xs[-1] + a.activ.right + ACT_SP - g.activ.left
+            if x < clear:
+                share = xs[-1] + a.cols[-1][0] - g.cols[0][0]
+                x = share if devs[k - 1].cols[-1] == devs[k].cols[0] else clear
+        xs.append(x)
+    return xs
 
-    def row(devs, y0):
-        cols, gates = [], []
-        for k, dv in enumerate(devs):
-            g = mos_pcell(layout, dv.kind, dv.w_um, dv.l_um, dv.ng)
-            if k and cols[-1][3] != dv.cols[0]:
+
+def _row_offsets(ndevs, pdevs, ngeo, pgeo):
+    """x offsets of the n and p PCells, the leftmost Activ at the cell margin.
+
+    The finger pitch follows the gate length: with one L per cell both rows
+    abut alike and their gates line up. With different n and p lengths
+    abutted rows drift apart and one input's gates slide under the next
+    input's; so when the rows pair up device by device (same gate), the
+    wider row abuts and each device of the narrower row is centred over its
+    partner, on its own Activ if it no longer reaches its neighbour.
+    """
+    nx, px = _abut(ngeo), _abut(pgeo)
+    paired = [n.gate for n in ndevs] == [p.gate for p in pdevs]
+    sn, sp = _row_span(ngeo, nx), _row_span(pgeo, px)
+    if paired and sn > sp:
+        px = _centred(pdevs, pgeo, ngeo, nx)
+    elif paired and sp > sn:
+        nx = _centred(ndevs, ngeo, pgeo, px)
+    left = min(g.activ.left + x for g, x in zip(ngeo + pgeo, nx + px))
+    return [x + CELL_MARGIN - left for x in nx], [x + CELL_MARGIN - left for x in px]
+
+
+def _place_row(cell, name, devs, geoms, xs, y0):
+    """Insert one row's PCells; return its strips [(x, y0, y1, net)] and gates [(x0, x1, y0, y1, net)].
+
+    A device whose first strip lands on its neighbour's last strip shares it
+    (one net, one diffusion); any other neighbour keeps Act.b clear.
+    """
+    cols, gates, prev = [], [], None
+    for dv, g, dx in zip(devs, geoms, xs):
+        dy = y0 - g.activ.bottom
+        place(cell, g.cell, dx, dy)
+        new = [(c[0] + dx, c[1] + dy, c[2] + dy, n) for c, n in zip(g.cols, dv.cols)]
+        act = g.activ.moved(dx, dy)
+        if prev is not None and new[0][0] == cols[-1][0]:
+            if new[0][3] != cols[-1][3]:
                 raise ValueError(f"{name}: shared strip nets differ")
-            # first device: Activ at the margin; later ones: on the shared strip
-            dx = cols[-1][0] - g.cols[0][0] if k else ox - g.activ.left
-            dy = y0 - g.activ.bottom
-            place(cell, g.cell, dx, dy)
-            new = [(c[0] + dx, c[1] + dy, c[2] + dy, n) for c, n in zip(g.cols, dv.cols)]
-            cols += new[1:] if k else new
-            gates += [(g0 + dx, g1 + dx, a + dy, b + dy, dv.gate) for g0, g1, a, b in g.gates]
-        return cols, gates
+            new = new[1:]
+        elif prev is not None and act.left - prev.right < ACT_SP:
+            raise ValueError(f"{name}: {dv.kind} Activs {act.left - prev.right} nm apart, "
+                             f"neither shared nor Act.b ({ACT_SP} nm) clear")
+        cols += new
+        gates += [(g0 + dx, g1 + dx, a + dy, b + dy, dv.gate) for g0, g1, a, b in g.gates]
+        prev = act
+    return cols, gates
 
-    ncols, ngates = row(ndevs, tpl.yn0)
-    pcols, pgates = row(pdevs, tpl.pt0)
+
+def _input_pads(name, ncols, pcols, ngates, pgates, out):
+    """Pad x and poly bar span of each input: (jog, {net: x}, {net: (x0, x1)}).
+
+    Each input takes the first spot, nearest the middle of its own gates,
+    where its pad clears the n output strips crossing the pad band and its
+    bar clears every other gate and bar. Failing that, the rightmost n output
+    strip jogs right (jog True) to free the pad band beside it.
+    """
     hw = M1_W // 2
-    lb0, lb1 = tpl.low_band
-    hb0, hb1 = tpl.high_band
-    yb0, yb1 = tpl.ybus
-    h = tpl.height
+    out_x = [c[0] for c in ncols if c[3] == out]
+    allg = ngates + pgates
+    inputs = list(dict.fromkeys(g[4] for g in allg))
 
-    # the rightmost n output strip may jog right, clearing the pad band beside it
-    def crossing(jog):
-        out_x = [c[0] for c in ncols if c[3] == out]
-        xs = [(x - hw, x + hw) for x in out_x]
+    def attempt(jog):
+        cross = [(x - hw, x + hw) for x in out_x]
         if jog:
-            xs[-1] = (out_x[-1] + hw, out_x[-1] + hw + M1_W)
-        return xs
-
-    inputs = []
-    for gt in ngates + pgates:
-        if gt[4] not in inputs:
-            inputs.append(gt[4])
-
-    def place_pads(jog):
-        cross = crossing(jog)
+            cross[-1] = (out_x[-1] + hw, out_x[-1] + hw + M1_W)
         pads, bars = {}, {}
         for net in inputs:
-            own = [(g0, g1) for g0, g1, _, _, n in ngates + pgates if n == net]
-            other = [(g0, g1) for g0, g1, _, _, n in ngates + pgates if n != net]
+            own = [(g0, g1) for g0, g1, _, _, n in allg if n == net]
+            other = [(g0, g1) for g0, g1, _, _, n in allg if n != net]
             hull = (min(a for a, _ in own), max(b for _, b in own))
             mid = (hull[0] + hull[1]) // 2
             cands = sorted({c[0] for c in ncols + pcols} | {(a + b) // 2 for a, b in own},
@@ -407,8 +469,8 @@ def mos_cell(layout, name, tpl, ndevs, pdevs, out, supplies=("VSS", "VDD")):
                 p0, p1 = x - PAD_M1_W // 2, x + PAD_M1_W // 2
                 bar = (min(hull[0], p0), max(hull[1], p1))
                 ok = all(_dist(p0, p1, a, b) >= M1_SP for a, b in cross)
-                ok &= all(_dist(*bar, a, b) >= 180 for a, b in other)
-                ok &= all(_dist(*bar, *bb) >= 180 for bb in bars.values())
+                ok &= all(_dist(*bar, a, b) >= POLY_SP for a, b in other)
+                ok &= all(_dist(*bar, *bb) >= POLY_SP for bb in bars.values())
                 ok &= all(abs(x - px) >= PIN_PITCH for px in pads.values())
                 if ok:
                     pads[net], bars[net] = x, bar
@@ -417,22 +479,28 @@ def mos_cell(layout, name, tpl, ndevs, pdevs, out, supplies=("VSS", "VDD")):
                 return None
         return pads, bars
 
-    jog = False
-    got = place_pads(False)
-    if got is None and ncols[-1][3] == out:
-        jog = True
-        got = place_pads(True)
+    got = attempt(False)
+    if got is not None:
+        return (False,) + got
+    got = attempt(True) if ncols[-1][3] == out else None
     if got is None:
         raise ValueError(f"{name}: no room for the input pads")
-    pads, bars = got
+    return (True,) + got
 
-    # ---- nMOS strips and buses
+
+def _n_strips(d, tpl, name, ncols, out, vss, jog):
+    """nMOS strips: supply down to its rail, output up to the Y bus, stack nets
+    over both bands, joined in the low band (or the high band past a VSS strip)."""
+    hw = M1_W // 2
+    lb0, lb1 = tpl.low_band
+    hb0, hb1 = tpl.high_band
+    yb1 = tpl.ybus[1]
     stack = {}
     for x, y0, y1, n in ncols:
         if n == vss:
             d.rect("metal1", x - hw, 0, x + hw, y1)
         elif n == out:
-            d.rect("metal1", x - hw, y0, x + hw, yb1 if not (jog and x == ncols[-1][0]) else hb1)
+            d.rect("metal1", x - hw, y0, x + hw, hb1 if jog and x == ncols[-1][0] else yb1)
         else:
             d.rect("metal1", x - hw, lb0, x + hw, hb1)
             stack.setdefault(n, []).append(x)
@@ -450,32 +518,77 @@ def mos_cell(layout, name, tpl, ndevs, pdevs, out, supplies=("VSS", "VDD")):
             else:
                 raise ValueError(f"{name}: cannot join stack net {n}")
 
-    # ---- pMOS strips
-    for x, y0, y1, n in pcols:
-        if n == vdd:
-            d.rect("metal1", x - hw, y0, x + hw, h)
-        elif n == out:
-            d.rect("metal1", x - hw, yb0, x + hw, y1)
-        else:
-            raise ValueError(f"{name}: pMOS stack nets are not supported ({n})")
 
-    # ---- output bus and its pin
+def _p_strips(d, tpl, pcols, out, vdd):
+    """pMOS strips: supply up to its rail, output down to the Y bus.
+    Returns {net: [strip]} of the other nets (a Seitz half's source S)."""
+    hw = M1_W // 2
+    other = {}
+    for c in pcols:
+        x, y0, y1, n = c
+        if n == vdd:
+            d.rect("metal1", x - hw, y0, x + hw, tpl.height)
+        elif n == out:
+            d.rect("metal1", x - hw, tpl.ybus[0], x + hw, y1)
+        else:
+            other.setdefault(n, []).append(c)
+    return other
+
+
+def _out_bus(d, tpl, ncols, pcols, out, jog, taken):
+    """The Y bus over every output strip and the output pin on it (its x).
+
+    The pin sits on the rightmost output strip PIN_PITCH clear of the pins
+    `taken` so far, or else on the bus stretched right past them."""
+    hw = M1_W // 2
+    yb0, yb1 = tpl.ybus
     ystrips = [c[0] for c in ncols + pcols if c[3] == out]
     if jog:
         ystrips.append(ncols[-1][0] + hw + M1_W // 2)
-    ypin = None
-    for x in sorted(set(ystrips), reverse=True):
-        if all(abs(x - px) >= PIN_PITCH for px in pads.values()):
-            ypin = x
-            break
+    ypin = next((x for x in sorted(set(ystrips), reverse=True)
+                 if all(abs(x - px) >= PIN_PITCH for px in taken)), None)
     if ypin is None:
-        ypin = max(pads.values()) + PIN_PITCH
+        ypin = max(taken) + PIN_PITCH
     vh = VIA // 2 + VIA_END
     spans = [(x - hw, x + hw) for x in ystrips] + [(ypin - vh, ypin + vh)]
-    bx0, bx1 = min(a for a, _ in spans), max(b for _, b in spans)
-    d.rect("metal1", bx0, yb0, bx1, yb1)
+    d.rect("metal1", min(a for a, _ in spans), yb0, max(b for _, b in spans), yb1)
+    d.label("metal1", out, ypin, (yb0 + yb1) // 2, (ypin - VIA // 2, yb0, ypin + VIA // 2, yb1))
+    return ypin
 
-    # ---- gates, bars, pads
+
+def _p_stack_pin(d, tpl, name, net, strips, pcols, out, taken):
+    """Join the pMOS strips of `net` and give it a pin; return the pin's x.
+
+    The pin is a Via1 landing (PIN_M1_W x PIN_M1_H) at mid-height of one of
+    its strips, PIN_PITCH clear of the pins `taken`. Several strips are joined
+    by a bus above the pMOS, crossing only output strips (they end at the
+    Activ); the band for it is the one a p_bus template adds (needs_p_bus).
+    """
+    hw = M1_W // 2
+    xs = [c[0] for c in strips]
+    if len(strips) > 1:
+        inside = [c for c in pcols if xs[0] <= c[0] <= xs[-1]]
+        b0 = max(c[2] for c in inside) + M1_SP
+        # only output strips (ending at the Activ) may pass under the bus
+        if b0 + M1_W + M1_SP > tpl.height - tpl.rail or \
+                any(c[3] not in (net, out) for c in inside):
+            raise ValueError(f"{name}: no room above the pMOS to join the {net} strips")
+        for x, y0, _, _ in strips:
+            d.rect("metal1", x - hw, y0, x + hw, b0 + M1_W)
+        d.rect("metal1", xs[0] - hw, b0, xs[-1] + hw, b0 + M1_W)
+    mid = sum(xs) // len(xs)
+    for x, y0, y1, _ in sorted(strips, key=lambda c: (abs(c[0] - mid), c[0])):
+        if all(abs(x - px) >= PIN_PITCH for px in taken):
+            yc = _snap((y0 + y1) // 2)
+            box = (x - PIN_M1_W // 2, yc - PIN_M1_H // 2, x + PIN_M1_W // 2, yc + PIN_M1_H // 2)
+            d.rect("metal1", *box)
+            d.label("metal1", net, x, yc, box)
+            return x
+    raise ValueError(f"{name}: no strip of {net} is {PIN_PITCH} nm clear of the other pins")
+
+
+def _gates_and_pads(d, tpl, ngates, pgates, pads, bars):
+    """Gate poly to the pad band, one poly bar and one contact pad (the pin) per input."""
     pb0, pb1 = tpl.poly_bar
     for g0, g1, y0, y1, n in ngates:
         d.rect("gatpoly", g0, y1 - 10, g1, pb1)
@@ -489,13 +602,46 @@ def mos_cell(layout, name, tpl, ndevs, pdevs, out, supplies=("VSS", "VDD")):
         box = (x - PAD_M1_W // 2, m0, x + PAD_M1_W // 2, m1)
         d.rect("metal1", *box)
         d.label("metal1", net, x, (m0 + m1) // 2, box)
-    d.label("metal1", out, ypin, (yb0 + yb1) // 2, (ypin - VIA // 2, yb0, ypin + VIA // 2, yb1))
 
-    # ---- width: symmetric margins so the cell may be mirrored
-    right = 0
-    for lname in ("activ", "gatpoly", "metal1"):
-        right = max(right, cell.bbox_per_layer(layout.layer(*L[lname])).right)
-    width = up5(max(right + CELL_MARGIN, max([ypin] + list(pads.values())) + PIN_EDGE))
+
+def mos_cell(layout, name, tpl, ndevs, pdevs, out, supplies=("VSS", "VDD")):
+    """Draw a static CMOS cell from its n row and p row; return the cell.
+
+    Each row is a list of Dev drawn left to right (see _row_offsets for how
+    the rows line up). nMOS strips: the supply goes down to its rail, the
+    output `out` up to the Y bus, any other (stack) net to both the low and
+    the high band, where buses join its strips. pMOS strips: supply up,
+    output down to the Y bus, any other net (a Seitz half's S) to a pin on
+    its strip. Inputs: one poly bar and one contact pad each, at the first
+    spot in the pad band clear of everything.
+    """
+    vss, vdd = supplies
+    existing = layout.cell(name)
+    if existing is not None:
+        return existing
+    cell = layout.create_cell(name)
+    d = Drawer(layout, cell)
+    ngeo = [mos_pcell(layout, dv.kind, dv.w_um, dv.l_um, dv.ng) for dv in ndevs]
+    pgeo = [mos_pcell(layout, dv.kind, dv.w_um, dv.l_um, dv.ng) for dv in pdevs]
+    nx, px = _row_offsets(ndevs, pdevs, ngeo, pgeo)
+    ncols, ngates = _place_row(cell, name, ndevs, ngeo, nx, tpl.yn0)
+    pcols, pgates = _place_row(cell, name, pdevs, pgeo, px, tpl.pt0)
+
+    jog, pads, bars = _input_pads(name, ncols, pcols, ngates, pgates, out)
+    _n_strips(d, tpl, name, ncols, out, vss, jog)
+    pstack = _p_strips(d, tpl, pcols, out, vdd)
+    pin_x = list(pads.values())
+    # a pMOS-only net has no other spot for its pin; the Y bus can stretch past it
+    for net, strips in pstack.items():
+        pin_x.append(_p_stack_pin(d, tpl, name, net, strips, pcols, out, pin_x))
+    pin_x.append(_out_bus(d, tpl, ncols, pcols, out, jog, pin_x))
+    _gates_and_pads(d, tpl, ngates, pgates, pads, bars)
+
+    # width: symmetric margins so the cell may be mirrored
+    if min(pin_x) < PIN_EDGE:
+        raise ValueError(f"{name}: a pin {min(pin_x)} nm from the left edge (< {PIN_EDGE})")
+    right = max(cell.bbox_per_layer(layout.layer(*L[n])).right for n in ("activ", "gatpoly", "metal1"))
+    width = up5(max(right + CELL_MARGIN, max(pin_x) + PIN_EDGE))
     rails_and_wells(d, tpl, width)
     cell.set_property("width_nm", width)
     return cell

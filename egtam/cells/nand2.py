@@ -4,7 +4,10 @@ Gate order left to right is B then A, in both rows, so the poly runs straight.
 nMOS: NB (VSS / X strips) then NA (X / Y strips), sharing one X strip; the
 stack node X is joined over NB in the high band and under NA in the low band,
 which also gives it the Metal1 area (M1.d) a lone 0.5 um strip lacks.
-pMOS: PB then PA, strips alternating VDD / Y.
+pMOS: PB then PA, strips alternating VDD / Y. With one gate length the two
+rows abut alike; with longer nMOS than pMOS gates (the core's 0.52 / 0.26)
+each pMOS stands centred over its nMOS partner on its own Activ, so the B
+and A gates of both rows stay apart (common._row_offsets).
 """
 from egtam.cells import common
 
@@ -20,8 +23,8 @@ def draw(layout, sub, tpl=common.DEFAULT_TEMPLATE):
     na = common.alternate("X", "Y", g + 1)
     pb = common.alternate("VDD", "Y", g + 1)
     pa = common.alternate(pb[-1], "Y" if pb[-1] == "VDD" else "VDD", g + 1)
-    n = [common.Dev("nmos", p["wn_um"], p["l_um"], g, "B", nb),
-         common.Dev("nmos", p["wn_um"], p["l_um"], g, "A", na)]
-    pp = [common.Dev("pmos", p["wp_um"], p["l_um"], g, "B", pb),
-          common.Dev("pmos", p["wp_um"], p["l_um"], g, "A", pa)]
+    n = [common.Dev("nmos", p["wn_um"], p["ln_um"], g, "B", nb),
+         common.Dev("nmos", p["wn_um"], p["ln_um"], g, "A", na)]
+    pp = [common.Dev("pmos", p["wp_um"], p["lp_um"], g, "B", pb),
+          common.Dev("pmos", p["wp_um"], p["lp_um"], g, "A", pa)]
     return common.mos_cell(layout, sub.name, tpl, n, pp, "Y")

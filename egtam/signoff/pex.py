@@ -2,8 +2,9 @@
 
 Thin wrapper around Magic with the kit's magicrc. The layout is flattened first
 (extresist only splits top-level nets) into a cell of its own name, so it never
-redefines a leaf subcircuit. The result is wrapped in `<top>_pex` with the
-pins in the netlister's order, so a bench swaps it for the schematic netlist.
+redefines a leaf subcircuit. The result is renamed `<top>_pex` with the pins
+in the netlister's order, so a bench swaps it for the schematic netlist and
+probes the labelled internal nets (latch outputs, T_off path ends) by name.
 
 Magic leaves pre_layout unset on MOS instances and the kit's models default to
 pre_layout=1, which adds an estimate of the gate-to-contact overlap that Magic
@@ -17,7 +18,7 @@ from pathlib import Path
 
 from egtam import kit
 
-TCL = """\
+FLATTEN = """\
 gds read {gds}
 load {top}
 select top cell
@@ -25,6 +26,8 @@ flatten {flat}
 load {flat}
 select top cell
 extract style ngspice()
+"""
+TCL = FLATTEN + """\
 extract do resistance
 extract all
 ext2sim labels on
@@ -38,33 +41,48 @@ ext2spice extresist on
 ext2spice -o {out}
 quit -noprompt
 """
+# Capacitance only, no resistance: one node per net, so a net's total is one sum.
+TCL_C = FLATTEN + """\
+extract all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice -o {out}
+quit -noprompt
+"""
 
 
 class PexError(RuntimeError):
     pass
 
 
-def extract(gds, top, pins, run_dir):
-    """Extract `top` from `gds`; return (path of <top>_pex netlist, counts of R, C, devices)."""
+def _magic(tcl, gds, top, run_dir, out_name):
     gds, run_dir = Path(gds).resolve(), Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     flat = f"{top}_flat"
-    raw = run_dir / f"{flat}.pex.spice"
+    raw = run_dir / out_name
     raw.unlink(missing_ok=True)
-    (run_dir / "pex.tcl").write_text(TCL.format(gds=gds, top=top, flat=flat, out=raw.name))
+    (run_dir / "pex.tcl").write_text(tcl.format(gds=gds, top=top, flat=flat, out=raw.name))
     rc = kit.root() / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
     p = subprocess.run([kit.tool("magic"), "-dnull", "-noconsole", "-rcfile", str(rc), "pex.tcl"],
                        cwd=run_dir, env=kit.env(), capture_output=True, text=True)
     (run_dir / "magic.log").write_text(p.stdout + p.stderr)
     if not raw.exists():
         raise PexError(f"Magic wrote no netlist for {top} (see {run_dir}/magic.log)")
+    return raw, flat
 
-    lines, counts = [], {"r": 0, "c": 0, "mos": 0, "cmim": 0}
+
+def extract(gds, top, pins, run_dir):
+    """Extract `top` from `gds`; return (path of <top>_pex netlist, counts of R, C, devices)."""
+    raw, flat = _magic(TCL, gds, top, run_dir, f"{top}_flat.pex.spice")
+    lines, counts = [], {"r": 0, "c": 0, "mos": 0, "cmim": 0, "w_um": {}}
     ports = None
     for ln in raw.read_text().splitlines():
         m = re.match(r"\.subckt\s+(\S+)\s+(.*)", ln, re.I)
         if m and m.group(1) == flat:
             ports = m.group(2).split()
+            ln = f".subckt {top}_pex {' '.join(pins)}"
+        elif re.match(rf"\.ends\s+{re.escape(flat)}\b", ln, re.I):
+            ln = f".ends {top}_pex"
         head = ln[:1].upper()
         if head == "R":
             counts["r"] += 1
@@ -72,26 +90,56 @@ def extract(gds, top, pins, run_dir):
             counts["c"] += 1
         elif head == "X" and re.search(r"\bsg13_lv_[np]mos\b", ln):
             counts["mos"] += 1
+            # fingers come out as devices of their own: total gate width per model and L
+            key = f"{re.search(r'(sg13_lv_[np]mos)', ln).group(1)} l={_param(ln, 'l'):g}"
+            counts["w_um"][key] = round(counts["w_um"].get(key, 0.0) + _param(ln, "w"), 4)
             ln += " pre_layout=0"
         elif head == "X" and "cap_cmim" in ln:
             counts["cmim"] += 1
         lines.append(ln)
     if ports is None:
         raise PexError(f"no .subckt {flat} in Magic's output {raw}")
-    missing = [p for p in pins if p not in ports]
-    if missing:
-        raise PexError(f"extracted {top} lacks pins {missing} (ports found: {ports}); "
+    # Ports keep their net names, so the header takes our pin order as it is;
+    # a port beyond ours would leave a node of that name unconnected.
+    if sorted(ports) != sorted(pins):
+        raise PexError(f"extracted {top} has ports {ports}, not the pins {pins}; "
                        "check the pin labels of the layout")
     if counts["r"] == 0 or counts["c"] == 0:
         raise PexError(f"extraction of {top} holds {counts['r']} R and {counts['c']} C: "
                        "an R+C netlist needs both (ext2spice cthresh/rthresh?)")
-    wrapper = [f".subckt {top}_pex {' '.join(pins)}",
-               f"Xflat {' '.join(ports)} {flat}",   # ports keep their own names
-               f".ends {top}_pex"]
-    out = run_dir / f"{top}_pex.spice"
-    out.write_text(f"* {top}: Magic R+C extraction, pre_layout=0 on MOS\n"
-                   + "\n".join(lines) + "\n\n" + "\n".join(wrapper) + "\n")
+    out = Path(run_dir) / f"{top}_pex.spice"
+    out.write_text(f"* {top}: Magic R+C extraction, pre_layout=0 on MOS\n" + "\n".join(lines) + "\n")
     return out, counts
+
+
+def _param(line, name):
+    """A device parameter in microns ('w=1.2u' -> 1.2)."""
+    return spice_number(re.search(rf"\b{name}=(\S+)", line).group(1)) * 1e6
+
+
+def spice_number(text):
+    """'0.0163f' -> 1.63e-17: a SPICE value with its scale suffix."""
+    m = re.fullmatch(r"([-+0-9.eE]+)(meg|[afpnumk])?.*", text.lower())
+    if not m:
+        raise PexError(f"not a SPICE number: {text!r}")
+    scale = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
+             "meg": 1e6, None: 1.0}
+    return float(m.group(1)) * scale[m.group(2)]
+
+
+def net_caps(gds, top, run_dir):
+    """{net: total capacitance in fF} of a C-only extraction: every capacitor
+    counts on both its nodes (a coupling cap loads each of its two nets)."""
+    raw, _ = _magic(TCL_C, gds, top, run_dir, f"{top}_flat.c.spice")
+    caps = {}
+    for ln in raw.read_text().splitlines():
+        f = ln.split()
+        if len(f) >= 4 and f[0][:1].upper() == "C":
+            for n in f[1:3]:
+                caps[n] = caps.get(n, 0.0) + spice_number(f[3]) * 1e15
+    if not caps:
+        raise PexError(f"C-only extraction of {top} holds no capacitor ({raw})")
+    return caps
 
 
 def main(argv):

@@ -1,0 +1,65 @@
+"""Centring T_off on the latch plateau (egtam.centre) on a latch of known d(h)."""
+import numpy as np
+import pytest
+from scipy.integrate import cumulative_trapezoid
+
+from egtam import centre
+from egtam.bench import analysis
+
+TIE, CLIFF = 100.0, 260.0
+
+
+def latch(h):
+    """Decision delay of a model latch: slope 3 on the plateau, steep at the
+    tie point, flat past the cliff (the shape measured on the core)."""
+    hs = np.linspace(TIE, 500, 4001)
+    s = (3 + 40 * np.exp(-(hs - TIE) / 15)) / (1 + np.exp((hs - CLIFF) / 8))
+    d = 1500 - cumulative_trapezoid(s, hs, initial=0)
+    return np.interp(h, hs, d)
+
+
+def points(step=10.0):
+    hs = np.arange(TIE - 40, 460, step)
+    return [(float(h), None if h < TIE else float(latch(h))) for h in hs]
+
+
+def test_plateau_finds_tie_and_cliff():
+    p = centre.plateau(points())
+    assert abs(p["tie_ps"] - TIE) <= 10
+    # local gain 1 + 2 s falls to 4 where s = 1.5: the logistic's half point
+    assert abs(p["cliff_ps"] - CLIFF) <= 10
+
+
+def test_prediction_agrees_with_the_sweep_analysis():
+    """predict() against analysis.fit on the transfer T_in + d(T-x) - d(T+x) itself."""
+    t_off = 200.0
+    f = centre.plateau(points(5.0))["d"]
+    g0, rs, _ = centre.predict(f, t_off)
+    x = np.r_[-100:101:2.5]
+    fit = analysis.fit(x, x + latch(t_off - x) - latch(t_off + x))
+    assert g0 == pytest.approx(fit["gain_ss"], rel=0.03)
+    assert abs(rs - fit["range_secant_ps"]) <= 5
+
+
+@pytest.mark.parametrize("t_off,sign", [(140.0, +1), (245.0, -1)])
+def test_choose_moves_t_off_towards_the_middle(t_off, sign):
+    corners = {"tt_27": dict(points=points(), t_off_ps=t_off, b_ps_per_um2=2.0)}
+    c = centre.choose(corners, 25.0)
+    shift = c["corners"]["tt_27"]["shift_ps"]
+    assert np.sign(shift) == sign and abs(shift) > centre.SHIFT_TOL_PS
+    assert c["score_after_ps"] > c["score_before_ps"]
+
+
+def test_choose_keeps_a_centred_knob():
+    best = max(np.arange(150, 240, 2.0), key=lambda t: sum(centre.predict(centre.plateau(points())["d"], t)[1:]))
+    corners = {"tt_27": dict(points=points(), t_off_ps=float(best), b_ps_per_um2=2.0)}
+    assert centre.choose(corners, 25.0)["side_um"] == 5.0
+
+
+def test_worst_corner_decides():
+    """Two corners pulling apart: the choice helps the worse one, within the other's plateau."""
+    corners = {"tt_27": dict(points=points(), t_off_ps=200.0, b_ps_per_um2=2.0),
+               "ff_m40": dict(points=points(), t_off_ps=135.0, b_ps_per_um2=2.0)}
+    c = centre.choose(corners, 25.0)
+    assert c["corners"]["ff_m40"]["shift_ps"] > 0
+    assert c["score_after_ps"] >= c["score_before_ps"]

@@ -3,20 +3,20 @@
 Egtam is an open Python compiler that builds a test tile on the IHP SG13G2 open
 PDK around one circuit: the SR-latch time amplifier (TA) with an inverter delay
 chain inside each latch loop (Lee et al., reference 000 in `../shared/reference/`).
-Its small-signal gain is A_T = 2C/(T_off·gm) + 2·T_d/T_off. The core runs on
-sg13_lv devices at 1.2 V with cap_cmim loads.
+The paper's small-signal gain is A_T = 2C/(T_off·gm) + 2·T_d/T_off. The core runs
+on sg13_lv devices at 1.2 V with cap_cmim loads.
 
 From a tile description (TOML) it writes the ngspice netlist and the KLayout LVS
 netlist from one object model, draws the layout from our own leaf cells
-(inverter, NAND2, cmim unit) with klayout.db and the kit's SG13_dev PCells,
-signs it off with the kit's own DRC and LVS decks and Magic R+C extraction,
-simulates it before and after extraction, and holds every figure against the
-specification table.
+(inverter, NAND2, Seitz filter half, cmim unit) with klayout.db and the kit's
+SG13_dev PCells, signs it off with the kit's own DRC and LVS decks and Magic R+C
+extraction, simulates it before and after extraction, centres T_off on the
+extracted latch, and holds every figure against the specification table.
 
 ## Two commands
 
 ```
-make          # build the default tile (designs/spine.toml) into build/egtam_spine/
+make          # build the default tile (designs/core.toml) into build/egtam_core/
 make test     # the tests: what CI (.ci/run) runs
 ```
 
@@ -25,43 +25,101 @@ the kit under `$PDK_ROOT/ihp-sg13g2` and ngspice 45, KLayout 0.30 and Magic 8.3
 on PATH (`$PYTHON_EXE` for the kit's run_drc.py/run_lvs.py, else python3).
 A missing kit or tool fails with a message naming `nokit`.
 
-`make` runs the full bench form (five corners, a finer sweep, a 32-sample Monte
-Carlo and the offset budget: mismatch on the latch NANDs alone and on the T_d
-chains alone); `make test` runs the short form (typical and two extreme corners,
-an 8-sample fixed-seed Monte Carlo), the four planted layout faults (a latch
-nMOS mis-sized and a feedback wire opened: LVS; a Metal3 spacing cut and two
-devices narrowed under the kit minimum: DRC), and prints the gain table
-(measured, log-law fit, operating-point hand analysis), the specification table
-and the list of unmet rows.
+`make test` runs the short form: typical and the two extreme corners (tt/27 °C
+cap_typ, ff/−40 °C cap_bcs, ss/125 °C cap_wcs) before and after extraction, a
+fixed-seed Monte Carlo at all three (32/16/16 seeds pre-layout, 8 at tt post),
+the chain bypassed and cut at the three corners, the planted faults (a latch
+NAND doubled in width: offset row; the in-loop chain cut to one stage: gain
+row; a latch nMOS mis-sized and a feedback wire opened: LVS; a Metal3 spacing
+cut and two devices narrowed under the kit minimum: DRC), and prints the gain
+table, the specification table and the list of unmet rows. `make` runs the
+full form: a finer sweep, five corners and 96/48/48 Monte Carlo seeds.
+
+## The design (designs/core.toml)
+
+One-sided, mirrored in-loop chain, as `../shared/KIT_NOTES.md` found it works:
+in latch 1 a chain of two plain inverters runs only from q1a (the output the
+early input A sets) to NAND 1b's feedback input; the other cross path is a
+wire. Latch 2 is the mirror image. A chain in both cross paths rings in common
+mode (NAND + two inverters is a three-stage ring). The gain does not come from
+the paper's small-signal regeneration: the losing NAND integrates open-loop
+until the chain fires, so each latch's decision delay d(h) falls with a slope
+of about 3 ps per ps of head start h, and the amplifier's gain is 1 + 2 s.
+That holds on a plateau of h between a tie point (the early input loses) and a
+cliff (the chain fired before the later input arrived). The paper's law is
+printed beside every measurement.
+
+T_off is a replica of the latch's own timing, not a plain inverter chain: a
+NAND2 like the latch's, its feedback input tied high, ramping a cmim of its own
+(`t_off_chain.ramp_cap`, the centring knob), then one inverter like the chain's.
+It tracks the plateau over PVT (pre-layout: T_off 199 / 140 / 303 ps at
+tt / ff−40 / ss125 against plateau centres near 240 / 150 / 355 ps).
+
+Sizes were set against the offset row: a Monte Carlo with mismatch on one
+device group at a time put the input buffer first (4.0 ps σ at 1/2 µm), then
+the chain (1.7), the NANDs (1.3) and the T_off path (1.0); the buffer went to
+4/8 µm, the chain and replica inverters to 2.4/3.6 µm, the Seitz filter and
+output stage to 1/2 µm. Figures, corner by corner, are in `reports/core/`.
+
+## Benches
+
+Each deck is a train of edge pairs, 6 ns apart, inputs high for 3 ns: the
+slowest decision (about 1.9 ns at ss/125 next to the tie point) is over and the
+latch is reset (a NAND pull-up of 110 fF at ss/125 takes about 2 ns) before the
+next pair. The first event of each deck is a warm-up whose figures are dropped,
+and the deck holding T_in = 0 repeats it last: the difference is printed and
+tested (< 0.05 ps; with 1.5 ns halves it was ±1 ps at ss/125). The sweep runs
+T_in over ±60 ps, and ±80…±160 ps beyond it, where each latch alone is read
+out to its tie point and its cliff. Maximum step 5 ps: within 0.3 % of a 2 ps
+run. Decks run one ngspice thread each, one process per core, shared by the
+pre- and post-layout benches that run side by side.
+
+## Centring T_off after extraction
+
+The replica path moves with wiring (about 20 ps per fF on its ramp node), and
+so does the plateau. After extraction the flow reads d(h) off both latches of
+the extracted core at each CI corner (latch 1 sees h = T_off + T_in, latch 2
+h = T_off − T_in), predicts the range for any T_off from
+T_out = T_in + d(T_off − T_in) − d(T_off + T_in), and sets the ramp cmim so that
+the worst corner's predicted range is widest (`egtam/centre.py`). T_off per µm²
+of ramp cmim is measured per corner on the schematic. When the move is more
+than 5 ps at tt the layout is redrawn, signed off and measured again (twice at
+most); the build's own description (`build/<tile>/<tile>.toml`) records the
+knob it was drawn with. The committed knob (5.22 µm) is the one the flow chose,
+so CI measures it and moves nothing.
 
 ## Where things are
 
 | folder / file | what |
 |---|---|
-| `designs/` | tile descriptions (`spine.toml`: the spine, smallest full flow) |
-| `egtam/description.py` | reading and validating a description (field, value, rule) |
-| `egtam/netlist.py` | the netlister: one Subckt model, ngspice and CDL writers |
-| `egtam/cells/` | leaf cells, one file each: inverter, NAND2, cmim unit |
+| `designs/` | tile descriptions: `core.toml` (the default tile), `spine.toml` (the first, smallest flow; its netlists are still written by a test) |
+| `egtam/description.py` | reading and validating a description (field, value, rule; bounds on every count and size) |
+| `egtam/netlist.py` | the netlister: one Subckt model, ngspice and CDL writers, variants, the mirror map |
+| `egtam/cells/` | leaf cells: inverter, NAND2 (n and p of their own size and length), Seitz half, cmim unit |
 | `egtam/tiler.py`, `egtam/layout_main.py` | placement and routing of the core (runs under `klayout -zz`) |
-| `egtam/signoff/` | DRC, LVS (kit decks) and Magic extraction, thin wrappers |
+| `egtam/signoff/` | DRC, LVS (kit decks) and Magic extraction (R+C, and C only for the mirrored-pair check) |
 | `benches/` | ngspice decks and control scripts (templates) |
-| `egtam/bench/` | deck writing, parallel runs, analysis (edges, fit, offset, current), plots |
-| `egtam/faults.py` | planted layout faults |
-| `spec/table.toml`, `spec/unmet.txt` | the specification table and the one list of unmet rows |
+| `egtam/bench/` | deck writing, parallel runs, analysis (edges, per-latch delays, fit, current), Monte Carlo statistics, plots |
+| `egtam/centre.py` | tie point, plateau, cliff and the T_off centring |
+| `egtam/faults.py` | planted faults: layout (DRC/LVS) and circuit (spec rows) |
+| `spec/table.toml`, `spec/unmet.txt` | the specification table (with its corner definitions) and the one list of unmet rows |
 | `egtam/flow.py`, `egtam/cli.py` | the build: `python3 -m egtam build|faults|report|netlist` |
+| `reports/` | what was measured, per design |
 | `tests/` | tests; `tests/cases/` inputs we write, `tests/fixtures/` files from elsewhere |
 
 ## The layout, in one paragraph
 
 One row of abutted leaf cells, mirror-symmetric about its centre
-(`ibuf_a, toff_a | latch 1 | spacer | latch 2 | toff_b, ibuf_b`), routed on
-Metal3 tracks by left-edge with each net and its mirror image on one track; the
-cmim units sit over the row on Metal5/TopMetal1. The T_off chain ends (a_d to
-latch 2, b_d to latch 1) cross the centre and cannot share a track: they are
-twisted in the spacer cell, so each runs the mirror image of the other's wiring.
-Without the twist the two ends saw 5.3 fF apart and the extracted core had a
-27 ps systematic offset; with it, 0.01 ps (`make test` checks it stays under
-1 ps).
+(`ibuf_a, T_off path a | latch 1 | spacer | latch 2 | T_off path b, ibuf_b`,
+the right half drawn mirrored), routed on Metal3 tracks by left-edge with each
+net and its mirror image on one track; the cmim units sit over the row on
+Metal5/TopMetal1, packed symmetrically near the nets they load. Every routed
+net carries its name on its track, so LVS and the extracted netlist know it and
+the post-layout benches probe latch outputs and T_off path ends by name. The
+T_off path ends (a_d to latch 2, b_d to latch 1) cross the centre and cannot
+share a track: they are twisted in the spacer cell, so each runs the mirror
+image of the other's wiring. A test holds every mirrored pair of the extracted
+core within 0.1 fF (largest difference: 0.043 fF, on that twisted pair).
 
 ## Packages
 
