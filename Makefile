@@ -16,9 +16,10 @@ build: deps
 	$(PYTHON) -m egtam build $(TILE) --workers $(WORKERS) --full
 
 # unit tests, then the short form of the whole flow on the core, the
-# planted faults, and the spec table with the unmet list (printed even on a failure)
+# planted faults, and the spec table with the unmet list (printed even on a failure);
+# -s: the flow's progress lines show while it runs
 test: deps
-	status=0; $(PYTHON) -m pytest -v -rA tests || status=$$?; \
+	status=0; $(PYTHON) -m pytest -v -s tests || status=$$?; \
 	$(PYTHON) -m egtam report build/ci/core || status=1; exit $$status
 
 clean:

@@ -20,7 +20,9 @@ from pathlib import Path
 from egtam import description, kit, netlist, spec
 
 ROOT = Path(__file__).resolve().parent.parent
-POST_MC = {"tt_27": 8}
+# post-layout: the three CI corners in either form; Monte Carlo at tt (short, full)
+POST_CORNERS = ["tt_27", "ff_m40", "ss_125"]
+POST_MC = ({"tt_27": 8}, {"tt_27": 32})
 CENTRE_ITERATIONS = 2
 
 
@@ -44,7 +46,7 @@ def _step(log, name, fn, *a, **kw):
     return out
 
 
-def signoff(desc, folder, times, workers, post_short=True):
+def signoff(desc, folder, times, workers, short=True):
     """Layout, DRC, LVS, R+C extraction, mirrored-pair C and the post-layout
     benches of one description, DRC and LVS beside the extraction and the
     benches. Returns a dict of their results."""
@@ -62,8 +64,8 @@ def signoff(desc, folder, times, workers, post_short=True):
         pex_net, counts = _step(times, "pex", pex.extract, gds, name, netlist.TOP_PINS, folder / "pex")
         caps = _step(times, "pex_c", pex.net_caps, gds, name, folder / "pex_c")
         post = _step(times, "bench_post", bench.run_all, {"td": (pex_net, f"{name}_pex")},
-                     folder / "bench_post", workers, short=post_short,
-                     mc=POST_MC, out_edge=netlist.out_edge(desc))
+                     folder / "bench_post", workers, short=short, corners=POST_CORNERS,
+                     mc=POST_MC[0 if short else 1], out_edge=netlist.out_edge(desc))
         d, l = f_drc.result(), f_lvs.result()
     pairs = netlist.mirror_pairs(netlist.ta_core(desc))
     mirror = [dict(net=a, mirror=b, c_ff=caps.get(a), c_mirror_ff=caps.get(b))
@@ -86,7 +88,7 @@ def knob_sensitivity(desc, pre, folder, workers):
     dut = folder / "knob.spice"
     dut.write_text(netlist.write(top, "spice"))
     jobs, parts = [], {}
-    for c in pre["corners"]:
+    for c in POST_CORNERS:
         j, p = bench.sweep_jobs(dut, top.name, decks.corner(c), [0.0], folder / c, 9)
         parts[c] = (len(jobs), p)
         jobs += j
@@ -128,7 +130,7 @@ def build(desc_path, out=None, workers=None, short=True):
     with ThreadPoolExecutor(2) as ex:
         f_pre = ex.submit(_step, times, "bench_pre", bench.run_all, duts, part / "bench_pre",
                           workers, short=short, out_edge=netlist.out_edge(desc), desc=desc)
-        so = signoff(desc, part / "layout", times, workers)
+        so = signoff(desc, part / "layout", times, workers, short)
         pre = f_pre.result()
     centring = []
     if replica:
@@ -144,7 +146,7 @@ def build(desc_path, out=None, workers=None, short=True):
                 break
             d2 = copy.deepcopy(so["desc"])
             d2["t_off_chain"]["ramp_cap"] = dict(w_um=c["side_um"], l_um=c["side_um"])
-            so = signoff(d2, part / f"layout_centred{k + 1}", times, workers)
+            so = signoff(d2, part / f"layout_centred{k + 1}", times, workers, short)
     faults = _step(times, "faults_spec", spec_faults, desc, part / "faults_spec", workers)
     return _finish(part, out, name, short, times, pre, so, centring, faults)
 

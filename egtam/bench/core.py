@@ -180,7 +180,7 @@ def monte_carlo(duts, mc, run_dir, workers, out_edge, probes):
                                       99, seed=s, mismatch=True, probes=probes[v])
                 tasks.append((v, crn["name"], s, len(jobs), parts))
                 jobs += j
-    runs = runner.run_many(jobs, workers)
+    runs = runner.run_many(jobs, workers, f"{run_dir.name}: Monte Carlo")
     samples, jobs2, tasks2 = {}, [], []
     for v, c, s, i, parts in tasks:
         evs, errs, _ = read_events(parts, runs[i:i + 1], out_edge)
@@ -194,7 +194,7 @@ def monte_carlo(duts, mc, run_dir, workers, out_edge, probes):
                                mismatch=True, probes=probes[v])
             tasks2.append((d, len(jobs2), p2))
             jobs2 += j
-    runs2 = runner.run_many(jobs2, workers)
+    runs2 = runner.run_many(jobs2, workers, f"{run_dir.name}: Monte Carlo, second pass")
     for d, i, p2 in tasks2:
         evs, errs, _ = read_events(p2, runs2[i:i + 1], out_edge)
         d["offset_ps"], d["pass2"] = _zero(evs), True
@@ -240,7 +240,7 @@ def run_all(duts, run_dir, workers, short=True, corners=None, mc=None, mc_varian
                 jobs.append(current_job(dut, top, crn, run_dir / "current" / f"{v}_{crn['name']}"))
                 tasks.append(("current", v, crn["name"], len(jobs) - 1, 1, None))
     t0 = time.monotonic()
-    runs = runner.run_many(jobs, workers)
+    runs = runner.run_many(jobs, workers, f"{run_dir.name}: sweeps and currents")
     for kind, v, c, i0, n, parts in tasks:
         b = res["corners"].setdefault(c, {}).setdefault(v, {})
         if kind == "current":

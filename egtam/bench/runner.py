@@ -52,12 +52,29 @@ def run_one(deck_text, folder):
                 wall_s=wall)
 
 
-def run_many(jobs, workers=None):
-    """jobs: list of (deck_text, folder). Results in the same order."""
+def run_many(jobs, workers=None, label=None):
+    """jobs: list of (deck_text, folder). Results in the same order.
+
+    A batch of more than a handful of decks prints a progress line at each
+    quarter done (label: what it is; default the first deck's folder)."""
     if not jobs:
         return []
+    label = label or str(Path(jobs[0][1]).parent)
+    done, lock = [0], threading.Lock()
+    marks = {max(1, round(len(jobs) * q / 4)) for q in (1, 2, 3, 4)} if len(jobs) > 8 else set()
+    t0 = time.monotonic()
+
+    def one(job):
+        r = run_one(*job)
+        with lock:
+            done[0] += 1
+            if done[0] in marks:
+                print(f"[egtam] {label}: {done[0]}/{len(jobs)} decks, {time.monotonic() - t0:.0f} s",
+                      flush=True)
+        return r
+
     with ThreadPoolExecutor(max(1, workers or os.cpu_count())) as ex:
-        return list(ex.map(lambda j: run_one(*j), jobs))
+        return list(ex.map(one, jobs))
 
 
 def read_wave(path):
