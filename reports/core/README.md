@@ -85,7 +85,17 @@ the flow, run again, keeps it.
 | post | tt 27 | 8 | −0.21 | 2.15 (1.42–4.37) | 2.02 |
 
 The upper end of the ss/125 interval (4.3 ps) is past the limit: 16 seeds do
-not prove σ ≤ 4 there; the full form (`make`, 48 seeds) narrows it.
+not prove σ ≤ 4 there. The full form (`make`) runs more seeds:
+
+| layout | corner | n | mean_ps | σ_ps (95 % interval) | RMS about zero |
+|---|---|---|---|---|---|
+| pre | tt 27 | 96 | −0.20 | 2.47 (2.16–2.88) | 2.46 |
+| pre | ff −40 | 48 | 0.19 | 1.96 (1.63–2.46) | 1.95 |
+| pre | ss 125 | 48 | 0.36 | 3.18 (2.64–3.98) | 3.16 |
+| post | tt 27 | 32 | −0.34 | 2.11 (1.70–2.81) | 2.11 |
+
+With 48 seeds the ss/125 interval closes under 4 ps (3.98).
+
 Offset budget at tt (24 seeds, mismatch on one group at a time, before the
 final sizes were set): input buffer 4.05 ps at 1/2 µm, 1.80 at 4/8 µm; chain
 1.70; NANDs 1.27; T_off path 1.02; output stage 0.67; Seitz filter 0.51.
@@ -128,6 +138,17 @@ buffers. The aim of 60 µA is missed by 2–12 µA.
 ## Aims beyond the brief (reported, not gating)
 
 gain ≥ 6 at every corner before trim: 7.06 / 7.71 / 5.98 pre, 6.21 / 6.68 / 5.33
-post (missed at ss/125). Range ±40 ps: met (≥ 60). Offset ≤ 3 ps: met pre at
-the three corners (2.60 / 2.02 / 2.85). Current ≤ 60 µA: missed (62–72).
+post (missed at ss/125). Range ±40 ps: met (≥ 60). Offset ≤ 3 ps: 2.60 / 2.02 / 2.85
+pre in the short form, met; the full form's 48 seeds put ss/125 at 3.16, missed. Current ≤ 60 µA: missed (62–72).
 Area ≤ 1500 µm²: met (1078).
+
+## Run times
+
+| run | cores | wall | steps (s) |
+|---|---|---|---|
+| `make test` (CI, fresh clone, empty HOME) | 2 (`taskset -c 0,1`) | 26 min 19 s for pytest, 27 min for `.ci/run` | DRC 233, LVS 33, bench_pre 1218, bench_post 1416, knob 5, faults_spec 49 |
+| `python3 -m egtam build designs/core.toml` (short) | 8 | 4 min 19 s | DRC 48, LVS 7, bench_pre 238, bench_post 234 |
+| `make` (full form) | 6 (`taskset -c 2-7`, beside the CI run) | about 21 min | DRC 69, LVS 9, bench_pre 1199, bench_post 1088, faults_spec 24 |
+
+DRC and LVS run beside the post-layout benches, and those beside the
+pre-layout ones, so the steps overlap and the wall is less than their sum.
