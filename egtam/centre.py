@@ -18,6 +18,8 @@ import math
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
+from egtam.description import GRID_UM
+
 GAIN_MIN = 4.0          # spec row gain_typ: no T_off where the local gain is below it
 CLIFF_FRACTION = 0.75   # past the plateau's centre, the cliff starts where the gain has lost a quarter
 RANGE_CAP_PS = 100.0    # no credit for range beyond it (the wide points reach +-160 ps)
@@ -86,7 +88,7 @@ def predict(f, t_off_ps, step_ps=1.0):
     return g0, float(rs), float(rl)
 
 
-def choose(corners, area_um2, grid_um=0.005):
+def choose(corners, area_um2, grid_um=GRID_UM):
     """The ramp-cap side that widens the worst corner's predicted range most.
 
     corners: {name: dict(points=[(h, d)], t_off_ps=measured T_off, b_ps_per_um2=

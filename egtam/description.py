@@ -168,12 +168,17 @@ def _need(faults, section, key, value, why):
     faults.append((f"{section}.{key}", value, why))
 
 
+def _cmim_area(faults, section, key, w_um, l_um):
+    """Each side may pass alone while their product fails rule Mim.f."""
+    if w_um * l_um < CMIM_MIN_AREA_UM2 - 1e-9:
+        _need(faults, section, key, w_um,
+              f"area {w_um * l_um:.3f} um^2 is below rule Mim.f ({CMIM_MIN_AREA_UM2} um^2)")
+
+
 def _cross_check(d, faults):
     """Rules between fields, once every field alone is right."""
     cl = d["c_load"]
-    if cl["unit_w_um"] * cl["unit_l_um"] < CMIM_MIN_AREA_UM2 - 1e-9:
-        _need(faults, "c_load", "unit_w_um", cl["unit_w_um"],
-              f"unit area {cl['unit_w_um'] * cl['unit_l_um']:.3f} um^2 is below rule Mim.f ({CMIM_MIN_AREA_UM2} um^2)")
+    _cmim_area(faults, "c_load", "unit_w_um", cl["unit_w_um"], cl["unit_l_um"])
     t = d["t_off_chain"]
     if t["kind"] == "inverters":
         if t["stages"] % 2:
@@ -188,9 +193,8 @@ def _cross_check(d, faults):
         for k in ("nand", "ramp_cap"):
             if t[k] is None:
                 _need(faults, "t_off_chain", k, None, "missing: a replica T_off path needs it")
-        rc = t["ramp_cap"]
-        if rc is not None and rc["w_um"] * rc["l_um"] < CMIM_MIN_AREA_UM2 - 1e-9:
-            _need(faults, "t_off_chain", "ramp_cap.w_um", rc["w_um"], f"area below rule Mim.f ({CMIM_MIN_AREA_UM2} um^2)")
+        if t["ramp_cap"] is not None:
+            _cmim_area(faults, "t_off_chain", "ramp_cap.w_um", t["ramp_cap"]["w_um"], t["ramp_cap"]["l_um"])
     td = d["t_d_chain"]
     if (td["kind"] == "diode_loaded") != (td["load"] is not None):
         _need(faults, "t_d_chain", "load", td["load"],

@@ -45,23 +45,20 @@ def run(desc_path, out):
     return verdicts
 
 
-# fault -> (spec row it must break, bench variant whose columns it brings)
+# fault -> the spec row it must break (its columns: <column>_<fault>)
 SPEC = {"nand_double": "offset", "cut": "gain_typ"}
 FAULT_MC = {"tt_27": 8}
 
 
 def spec_benches(desc, folder, workers):
     """The benches only a fault needs (the cut chain is swept with the design's
-    variants): the offset Monte Carlo of the doubled NAND at tt."""
+    variants): the offset Monte Carlo of the doubled NAND at tt, as a
+    pre-layout bench result (flow.measurements reads it like the design's)."""
     from egtam.bench import core as bench, netlists_from_description
     duts = netlists_from_description(desc, folder, {"nand_double": "nand_double"})
     mc = bench.monte_carlo(duts, FAULT_MC, Path(folder), workers, netlist.out_edge(desc),
                            {v: bench.probes_for(*d) for v, d in duts.items()})
-    o = mc["nand_double"]
-    return dict(measurements={"nand_double": {
-        "offset_rms_ps": {f"{c}_pre": x["rms_ps"] for c, x in o.items()},
-        "offset_sigma_ps": {f"{c}_pre": x["sigma_ps"] for c, x in o.items()},
-        "offset_mean_ps": {f"{c}_pre": x["mean_ps"] for c, x in o.items()}}})
+    return dict(corners={}, offset_mc=mc)
 
 
 def spec_caught(measurements, rows=None):

@@ -18,6 +18,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from egtam import description, kit, netlist, spec
+from egtam import faults as planted
 
 ROOT = Path(__file__).resolve().parent.parent
 # post-layout: the three CI corners in either form; Monte Carlo at tt (short, full)
@@ -81,7 +82,7 @@ def knob_sensitivity(desc, pre, folder, workers):
     rc = desc["t_off_chain"]["ramp_cap"]
     area = rc["w_um"] * rc["l_um"]
     d2 = copy.deepcopy(desc)
-    side = round((1.3 * area) ** 0.5 / 0.005) * 0.005
+    side = round((1.3 * area) ** 0.5 / description.GRID_UM) * description.GRID_UM
     d2["t_off_chain"]["ramp_cap"] = dict(w_um=side, l_um=side)
     top = netlist.ta_core(d2)
     folder.mkdir(parents=True, exist_ok=True)
@@ -147,13 +148,8 @@ def build(desc_path, out=None, workers=None, short=True):
             d2 = copy.deepcopy(so["desc"])
             d2["t_off_chain"]["ramp_cap"] = dict(w_um=c["side_um"], l_um=c["side_um"])
             so = signoff(d2, part / f"layout_centred{k + 1}", times, workers, short)
-    faults = _step(times, "faults_spec", spec_faults, desc, part / "faults_spec", workers)
+    faults = _step(times, "faults_spec", planted.spec_benches, desc, part / "faults_spec", workers)
     return _finish(part, out, name, short, times, pre, so, centring, faults)
-
-
-def spec_faults(desc, folder, workers):
-    from egtam import faults
-    return faults.spec_benches(desc, folder, workers)
 
 
 def _finish(part, out, name, short, times, pre, so, centring, faults):
@@ -187,15 +183,21 @@ def _finish(part, out, name, short, times, pre, so, centring, faults):
     return summary
 
 
+def _col(corner, tag, variant):
+    """Column of a figure: <corner>_<pre|post>, and _<variant> for any but the design."""
+    return f"{corner}_{tag}" + ("" if variant == "td" else f"_{variant}")
+
+
 def measurements(pre, post, area, faults=None):
-    """The spec table's figures from the bench results (bench.run_all dicts)."""
+    """The spec table's figures from the bench results (bench.run_all dicts;
+    faults: the planted faults' own pre-layout benches, planted.spec_benches)."""
     m = {k: {} for k in ("gain", "range_ps", "offset_rms_ps", "offset_sigma_ps", "offset_mean_ps",
                          "i_avg_ua", "gain_err_after_trim_pct")}
     m["area_um2"] = {"layout": area}
-    for tag, res in (("pre", pre), ("post", post)):
-        for ck, variants in res["corners"].items():
+    for tag, res in (("pre", pre), ("post", post), ("pre", faults or {})):
+        for ck, variants in res.get("corners", {}).items():
             for v, b in variants.items():
-                col = f"{ck}_{tag}" + ("" if v == "td" else f"_{v}")
+                col = _col(ck, tag, v)
                 s = b.get("sweep", {})
                 # A transfer that is not monotonic or fires twice has no gain to speak of.
                 ok = s.get("clean")
@@ -205,13 +207,10 @@ def measurements(pre, post, area, faults=None):
                     m["i_avg_ua"][col] = b["current"].get("i_avg_ua")
         for v, by_c in res.get("offset_mc", {}).items():
             for ck, o in by_c.items():
-                col = f"{ck}_{tag}" + ("" if v == "td" else f"_{v}")
+                col = _col(ck, tag, v)
                 m["offset_rms_ps"][col] = o["rms_ps"]
                 m["offset_sigma_ps"][col] = o["sigma_ps"]
                 m["offset_mean_ps"][col] = o["mean_ps"]
-    for f, fm in (faults or {}).get("measurements", {}).items():
-        for measure, cols in fm.items():
-            m[measure].update({f"{c}_{f}": v for c, v in cols.items()})
     # No trim exists yet: print the untrimmed spread about the typical gain as
     # information; the binding columns stay unmeasured until trim lands.
     g0 = m["gain"].get("tt_27_pre")

@@ -135,7 +135,7 @@ def cmim(w_um, l_um):
     return c
 
 
-def _inv_of(sec):
+def inv_of(sec):
     return inv(sec["wn_um"], sec["wp_um"], sec["l_um"])
 
 
@@ -189,7 +189,7 @@ def ta_core(desc, variant=None):
         for k in range(n):
             top.add(f"{prefix}{k}", cell, A=nodes[k], Y=nodes[k + 1], **pw)
 
-    ib = _inv_of(desc["input_buffer"])
+    ib = inv_of(desc["input_buffer"])
     for s in "ab":
         chain(f"ibuf_{s}", ib, desc["input_buffer"]["stages"], s.upper(), f"{s}0")
         _t_off_path(top, desc, s, chain, pw)
@@ -200,7 +200,7 @@ def ta_core(desc, variant=None):
 
 def _t_off_path(top, desc, s, chain, pw):
     t = desc["t_off_chain"]
-    cell = _inv_of(t)
+    cell = inv_of(t)
     if t["kind"] == "inverters":
         chain(f"toff_{s}", cell, t["stages"], f"{s}0", f"{s}_d")
         return
@@ -219,8 +219,8 @@ def _latch(top, desc, lat, variant, pw):
     ln = desc["latch_nand"]
     nd = nand2(ln["wn_um"], ln["wp_um"], ln["ln_um"], ln["lp_um"])
     td = desc["t_d_chain"]
-    drv = _inv_of(td["driver"])
-    load = _inv_of(td["load"]) if td["kind"] == "diode_loaded" else None
+    drv = inv_of(td["driver"])
+    load = inv_of(td["load"]) if td["kind"] == "diode_loaded" else None
     n_td = {None: td["stages"], "nand_double": td["stages"], "notd": 0, "cut": min(1, td["stages"])}[variant]
     early = "a" if lat == "1" else "b"
     cl = desc["c_load"]
@@ -252,7 +252,7 @@ def _latch(top, desc, lat, variant, pw):
             src = f"g{lat}{side}"
             top.add(f"seitz{lat}{side}", seitz_half(flt["wn_um"], flt["wp_um"], flt["l_um"]),
                     A=q, S=other, Y=src, **pw)
-        top.add(f"out{lat}{side}", _inv_of(desc["output_stage"]), A=src, Y=outs[f"{lat}{side}"], **pw)
+        top.add(f"out{lat}{side}", inv_of(desc["output_stage"]), A=src, Y=outs[f"{lat}{side}"], **pw)
 
 
 def out_edge(desc):

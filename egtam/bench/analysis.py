@@ -171,27 +171,3 @@ def fit(t_in_ps, t_out_ps, small_ps=10.0):
     except (RuntimeError, ValueError) as e:
         res["fit"] = dict(error=str(e))
     return res
-
-
-def zero_crossing(t_in_ps, t_out_ps):
-    """T_in where T_out = 0, by linear interpolation between the bracketing points."""
-    pts = sorted((a, b) for a, b in zip(t_in_ps, t_out_ps) if b is not None)
-    for (x0, y0), (x1, y1) in zip(pts, pts[1:]):
-        if y0 <= 0 <= y1 and y1 > y0:
-            return x0 - y0 * (x1 - x0) / (y1 - y0)
-    return None
-
-
-def zero_estimate(t_in_ps, t_out_ps):
-    """Bracketed zero if there is one, else the line through the two points
-    nearest T_out = 0 extended (an offset beyond the coarse points)."""
-    z = zero_crossing(t_in_ps, t_out_ps)
-    if z is not None:
-        return z
-    pts = sorted((abs(b), a, b) for a, b in zip(t_in_ps, t_out_ps) if b is not None)
-    if len(pts) < 2:
-        return None
-    (_, x0, y0), (_, x1, y1) = pts[:2]
-    if (y1 - y0) * (x1 - x0) <= 0:
-        return None
-    return x0 - y0 * (x1 - x0) / (y1 - y0)

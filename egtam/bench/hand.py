@@ -23,9 +23,9 @@ def _cells_and_half(desc, bypass_td):
     ln = desc["latch_nand"]
     nd = nand2(ln["wn_um"], ln["wp_um"], ln["ln_um"], ln["lp_um"])
     td = desc["t_d_chain"]
-    drv = netlist._inv_of(td["driver"])
-    load = netlist._inv_of(td["load"]) if td["load"] else None
-    ost = netlist._inv_of(desc["output_stage"])
+    drv = netlist.inv_of(td["driver"])
+    load = netlist.inv_of(td["load"]) if td["load"] else None
+    ost = netlist.inv_of(desc["output_stage"])
     f = desc["output_filter"]
     flt = seitz_half(f["wn_um"], f["wp_um"], f["l_um"]) if f["kind"] == "seitz" else None
     cl = desc["c_load"]
