@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from egtam import centre, faults as faults_mod, flow, kit, spec
+from egtam import checks, faults as faults_mod, flow, kit, spec
 
 ROOT = Path(__file__).resolve().parent.parent
 CORE = ROOT / "designs" / "core.toml"
@@ -52,16 +52,11 @@ def test_extraction_has_r_and_c(built):
 
 
 def test_transfer_clean_at_every_corner_pre_and_post(results):
-    """Monotonic, one output edge per event, latch outputs falling once: no common-mode ring."""
+    """Monotonic, one output edge per event, latch outputs falling once (no
+    common-mode ring), over +-60 ps."""
     for tag, res in results.items():
         assert set(res["corners"]) == set(CORNERS), tag
-        for ck, variants in res["corners"].items():
-            s = variants["td"]["sweep"]
-            assert s["clean"], f"{tag} {ck}: {s['failures']}"
-            # t_in is read off the input edges: 1 fs of rounding is not a narrower sweep
-            t_in = [p["t_in_ps"] for p in s["points"]]
-            assert min(t_in) <= -60 + 1e-3 and max(t_in) >= 60 - 1e-3, (tag, ck, min(t_in), max(t_in))
-            assert all(p["max_probe_falls"] == 1 for p in s["points"]), f"{tag} {ck}: latch outputs not probed"
+        assert checks.sweep_misses(res) == [], tag
 
 
 def test_post_layout_benches_see_the_internal_nets(results):
@@ -74,9 +69,7 @@ def test_post_layout_benches_see_the_internal_nets(results):
 def test_events_do_not_depend_on_the_ones_before(results):
     """T_in = 0 reads the same first and last in its deck, within 0.05 ps."""
     for tag, res in results.items():
-        for ck, variants in res["corners"].items():
-            d = variants["td"]["sweep"]["repeat_delta_ps"]
-            assert d is not None and abs(d) < 0.05, (tag, ck, d)
+        assert checks.repeat_misses(res) == [], tag
 
 
 def test_chain_adds_gain_and_cut_chain_breaks_the_latch(results):
@@ -84,21 +77,14 @@ def test_chain_adds_gain_and_cut_chain_breaks_the_latch(results):
     latch either loses a clean transfer (rings, fires twice) or falls below
     the gain row's limit: at ss/125 it still decides, with a gain of about 1.2."""
     g_min = next(r for r in spec.load_table() if r["id"] == "gain_typ")["min"]
-    for ck in CORNERS:
-        c = results["pre"]["corners"][ck]
-        assert c["td"]["sweep"]["gain_ss"] > 2 * c["notd"]["sweep"]["gain_ss"], ck
-        cut = c["cut"]["sweep"]
-        assert not cut["clean"] or cut["gain_ss"] < g_min, (ck, cut["gain_ss"])
+    assert checks.chain_misses(results["pre"], g_min) == []
 
 
 def test_gain_agrees_with_the_latch_delays(results):
     """Two measurements of one gain: the slope of T_out(T_in) near zero, and
     1 + 2 s from the latches' own decision delays d(h) at T_off (egtam.centre)."""
     for tag, res in results.items():
-        for ck in CORNERS:
-            b = res["corners"][ck]["td"]
-            g_latch = centre.predict(centre.plateau(b["latch"])["d"], b["sweep"]["t_off_ps"])[0]
-            assert g_latch == pytest.approx(b["sweep"]["gain_ss"], rel=0.10), (tag, ck)
+        assert checks.gain_agreement_misses(res) == [], tag
 
 
 def test_mirrored_nets_see_the_same_capacitance(built):
@@ -106,16 +92,12 @@ def test_mirrored_nets_see_the_same_capacitance(built):
     # every net with two ends or more is routed and labelled (dum*: one end, no wire)
     pairs = [p for p in built["mirror_c"] if not p["net"].startswith("dum")]
     assert len(pairs) >= 12
-    bad = [p for p in pairs if p["c_ff"] is None or p["c_mirror_ff"] is None
-           or abs(p["c_ff"] - p["c_mirror_ff"]) > 0.1]
-    assert not bad, bad
+    assert checks.mirror_misses(pairs) == []
 
 
 def test_post_layout_systematic_offset_small(results):
     """The layout is mirror-symmetric, crossing nets twisted: no offset of its own."""
-    for ck in CORNERS:
-        off = results["post"]["corners"][ck]["td"]["sweep"]["offset_ps"]
-        assert abs(off) < 1.0, f"{ck}: post-layout systematic offset {off:.2f} ps"
+    assert checks.offset_misses(results["post"]) == []
 
 
 def test_monte_carlo_sizes(built):
@@ -128,11 +110,8 @@ def test_monte_carlo_sizes(built):
 def test_t_off_sits_mid_plateau_after_extraction(built):
     """The last centring pass found nothing to move, and T_off lies between
     tie and cliff with room for the range row at every CI corner."""
-    c = built["centring"][-1]
-    assert c["side_um"] == built["ramp_cap"]["w_um"]
-    for ck in CORNERS:
-        v = c["corners"][ck]
-        assert v["margin_tie_ps"] > 25 and v["margin_cliff_ps"] > 25, (ck, v)
+    assert set(built["centring"][-1]["corners"]) == set(CORNERS)
+    assert checks.centring_misses(built) == []
 
 
 def test_spec_table_and_unmet_list_agree(built):

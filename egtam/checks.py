@@ -1,0 +1,109 @@
+"""The core's own gates beside the spec rows: the layout's symmetry, the
+benches' soundness, the chain's part and the centring.
+
+Each is a limit and a function that returns what misses it (empty: passed).
+tests/test_checks.py holds a case just past and one just inside each limit;
+tests/test_flow.py applies them to the built core. Results are the dicts of
+bench.core.run_all ("td": the design, "notd": chain bypassed, "cut": chain
+cut to one stage) and flow.build's summary.
+"""
+from egtam import centre
+
+# mirrored chain or T_off-path nodes: a fraction of a fF apart is a ps of offset
+MIRROR_C_TOL_FF = 0.1
+# T_in = 0 read first and last in one deck: events do not depend on the ones before
+REPEAT_TOL_PS = 0.05
+# every sweep covers +-SWEEP_SPAN_PS (t_in read off the input edges: 1 fs of rounding allowed)
+SWEEP_SPAN_PS = 60.0
+SWEEP_ROUND_PS = 1e-3
+# the layout is mirror-symmetric and its crossing nets twisted: no offset of its own
+SYSTEMATIC_OFFSET_TOL_PS = 1.0
+# T_off from the tie point and from the cliff at every CI corner (the range row is 25 ps)
+CENTRE_MARGIN_MIN_PS = 25.0
+# the sweep's slope and 1 + 2 s from the latches' own delays at T_off
+GAIN_AGREE_REL = 0.10
+# the chain in the loop against the chain bypassed
+CHAIN_GAIN_RATIO = 2.0
+
+
+def mirror_misses(pairs, tol_ff=MIRROR_C_TOL_FF):
+    """Mirrored net pairs (flow.signoff's mirror_c) whose extracted C differ by
+    more than tol_ff, or that extraction did not see."""
+    return [p for p in pairs if p["c_ff"] is None or p["c_mirror_ff"] is None
+            or abs(p["c_ff"] - p["c_mirror_ff"]) > tol_ff]
+
+
+def sweep_misses(res, span_ps=SWEEP_SPAN_PS):
+    """Per corner of the design: not clean (monotonic, one output edge per
+    event), narrower than +-span_ps, or a latch output not seen falling once."""
+    out = []
+    for ck, variants in res["corners"].items():
+        s = variants["td"]["sweep"]
+        t_in = [p["t_in_ps"] for p in s["points"]]
+        if not s["clean"]:
+            out.append((ck, f"not clean: {s['failures'][:3]}"))
+        elif not t_in or min(t_in) > -span_ps + SWEEP_ROUND_PS or max(t_in) < span_ps - SWEEP_ROUND_PS:
+            out.append((ck, f"swept {min(t_in, default=None)}..{max(t_in, default=None)} ps"))
+        elif any(p["max_probe_falls"] != 1 for p in s["points"]):
+            out.append((ck, "a latch output not probed or falling more than once"))
+    return out
+
+
+def repeat_misses(res, tol_ps=REPEAT_TOL_PS):
+    """(corner, delta) where T_in = 0 read first and last in its deck differ by tol_ps or more."""
+    out = []
+    for ck, variants in res["corners"].items():
+        d = variants["td"]["sweep"]["repeat_delta_ps"]
+        if d is None or abs(d) >= tol_ps:
+            out.append((ck, d))
+    return out
+
+
+def offset_misses(res, tol_ps=SYSTEMATIC_OFFSET_TOL_PS):
+    """(corner, offset) where the sweep's own offset is tol_ps or more."""
+    out = []
+    for ck, variants in res["corners"].items():
+        off = variants["td"]["sweep"].get("offset_ps")
+        if off is None or abs(off) >= tol_ps:
+            out.append((ck, off))
+    return out
+
+
+def chain_misses(res, gain_min, ratio=CHAIN_GAIN_RATIO):
+    """Per corner: the chain adds less than `ratio` times the bypassed gain,
+    or cut to one stage the latch still gives a clean transfer of gain_min or more."""
+    out = []
+    for ck, c in res["corners"].items():
+        g, g_notd = c["td"]["sweep"]["gain_ss"], c["notd"]["sweep"]["gain_ss"]
+        if not g > ratio * g_notd:
+            out.append((ck, f"gain {g:.2f} with the chain, {g_notd:.2f} bypassed"))
+        cut = c["cut"]["sweep"]
+        if cut["clean"] and not cut["gain_ss"] < gain_min:
+            out.append((ck, f"cut to one stage, still clean with gain {cut['gain_ss']:.2f}"))
+    return out
+
+
+def gain_agreement_misses(res, rel=GAIN_AGREE_REL):
+    """(corner, slope, 1 + 2 s) where the two readings of one gain differ by more than rel."""
+    out = []
+    for ck, variants in res["corners"].items():
+        b = variants["td"]
+        g = b["sweep"]["gain_ss"]
+        g_latch = centre.predict(centre.plateau(b["latch"])["d"], b["sweep"]["t_off_ps"])[0]
+        if not abs(g_latch - g) <= rel * abs(g):
+            out.append((ck, g, g_latch))
+    return out
+
+
+def centring_misses(summary, margin_ps=CENTRE_MARGIN_MIN_PS):
+    """The last centring pass wants another move, or T_off lies within
+    margin_ps of the tie point or the cliff at a corner."""
+    c = summary["centring"][-1]
+    out = []
+    if c["side_um"] != summary["ramp_cap"]["w_um"]:
+        out.append(("knob", f"last pass moves the ramp cmim to {c['side_um']} um"))
+    for ck, v in c["corners"].items():
+        m = (v["margin_tie_ps"], v["margin_cliff_ps"])
+        if any(x is None or not x > margin_ps for x in m):
+            out.append((ck, f"margins to tie / cliff {m} ps"))
+    return out
