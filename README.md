@@ -102,6 +102,7 @@ so CI measures it and moves nothing.
 | `egtam/bench/` | deck writing, parallel runs, analysis (edges, per-latch delays, fit, current), Monte Carlo statistics, plots |
 | `egtam/centre.py` | tie point, plateau, cliff and the T_off centring |
 | `egtam/faults.py` | planted faults: layout (DRC/LVS) and circuit (spec rows) |
+| `egtam/checks.py` | the core's own gates beside the spec rows (mirrored C within 0.1 fF, repeat within 0.05 ps, sweep span, systematic offset, chain, gain readings, centring margins) |
 | `spec/table.toml`, `spec/unmet.txt` | the specification table (with its corner definitions) and the one list of unmet rows |
 | `egtam/flow.py`, `egtam/cli.py` | the build: `python3 -m egtam build|faults|report|netlist` |
 | `reports/` | what was measured, per design |
