@@ -146,7 +146,7 @@ Area ≤ 1500 µm²: met (1078).
 
 | run | cores | wall | steps (s) |
 |---|---|---|---|
-| `make test` (CI, fresh clone, empty HOME) | 2 (`taskset -c 0,1`) | 22 min 18 s (`make test` 1338 s; pytest 1335 s) | DRC 166, LVS 34, bench_pre 934, bench_post 1147, knob 5, faults_spec 55 |
+| `make test` (CI, fresh clone, empty HOME) | 2 (`taskset -c 0,1`) | 20 min 52 s (`make test` 1252 s; 135 tests) | DRC 168, LVS 36, bench_pre 931, bench_post 1105, knob 6, faults_spec 45 |
 | `python3 -m egtam build designs/core.toml` (short) | 8 | 4 min 19 s | DRC 48, LVS 7, bench_pre 238, bench_post 234 |
 | `make` (full form) | 6 (`taskset -c 2-7`, beside the CI run) | about 21 min | DRC 69, LVS 9, bench_pre 1199, bench_post 1088, faults_spec 24 |
 
