@@ -11,9 +11,14 @@ all: build
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
-# netlists, layout, DRC, LVS, extraction, benches (full form), spec table
+OUT    ?= build/egtam_core
+REPORT ?= reports/core
+
+# netlists, layout, DRC, LVS, extraction, benches (full form), spec table,
+# then the characterisation report (markdown and PNG) in $(REPORT)
 build: deps
-	$(PYTHON) -m egtam build $(TILE) --workers $(WORKERS) --full
+	status=0; $(PYTHON) -m egtam build $(TILE) --out $(OUT) --workers $(WORKERS) --full || status=$$?; \
+	$(PYTHON) -m egtam report $(OUT) --write $(REPORT) || status=1; exit $$status
 
 # unit tests, then the short form of the whole flow on the core, the
 # planted faults, and the spec table with the unmet list (printed even on a failure);

@@ -21,6 +21,7 @@ def main(argv):
     f.add_argument("--out", required=True)
     r = sub.add_parser("report", help="print the spec table and the unmet list of a build")
     r.add_argument("build_dir")
+    r.add_argument("--write", metavar="DIR", help="also write the characterisation report (markdown, PNG) in DIR")
     n = sub.add_parser("netlist", help="write the ngspice and LVS netlists only")
     n.add_argument("desc")
     n.add_argument("--out", required=True)
@@ -29,7 +30,15 @@ def main(argv):
     try:
         if a.cmd == "report":
             from egtam import flow
-            return 1 if flow.report(a.build_dir) else 0
+            problems = flow.report(a.build_dir)
+            if a.write:
+                from egtam import report
+                try:
+                    print(f"[egtam] report: {report.write(a.build_dir, a.write)}")
+                except FileNotFoundError as e:
+                    print(f"[egtam] report: {e}", file=sys.stderr)
+                    return 1
+            return 1 if problems else 0
         description.load(a.desc)
         if a.cmd == "netlist":
             from egtam import netlist

@@ -64,9 +64,12 @@ def signoff(desc, folder, times, workers, short=True):
         f_lvs = ex.submit(_step, times, "lvs", lvs.run, gds, folder / f"{name}.cdl", name, folder / "lvs")
         pex_net, counts = _step(times, "pex", pex.extract, gds, name, netlist.TOP_PINS, folder / "pex")
         caps = _step(times, "pex_c", pex.net_caps, gds, name, folder / "pex_c")
+        # the extracted core at the CI corners in either form; its wide sweep
+        # (for the centring) is the short form's, a deck there costs 7x one pre-layout
         post = _step(times, "bench_post", bench.run_all, {"td": (pex_net, f"{name}_pex")},
                      folder / "bench_post", workers, short=short, corners=POST_CORNERS,
-                     mc=POST_MC[0 if short else 1], out_edge=netlist.out_edge(desc))
+                     mc=POST_MC[0 if short else 1], out_edge=netlist.out_edge(desc),
+                     supply=[], split={}, wide_ps=bench.SHORT["wide_ps"])
         d, l = f_drc.result(), f_lvs.result()
     pairs = netlist.mirror_pairs(netlist.ta_core(desc))
     mirror = [dict(net=a, mirror=b, c_ff=caps.get(a), c_mirror_ff=caps.get(b))
@@ -125,6 +128,8 @@ def build(desc_path, out=None, workers=None, short=True):
     workers = max(1, workers or os.cpu_count())
     runner.set_slots(workers)       # the pre- and post-layout benches share the cores
     times = {}
+    clock = (time.monotonic(), runner.cpu_used(), workers)
+    print(f"[egtam] {name}: {'short' if short else 'full'} form on {workers} workers", flush=True)
     replica = desc["t_off_chain"]["kind"] == "replica"
 
     duts = netlists_from_description(desc, part / "netlists")
@@ -149,10 +154,22 @@ def build(desc_path, out=None, workers=None, short=True):
             d2["t_off_chain"]["ramp_cap"] = dict(w_um=c["side_um"], l_um=c["side_um"])
             so = signoff(d2, part / f"layout_centred{k + 1}", times, workers, short)
     faults = _step(times, "faults_spec", planted.spec_benches, desc, part / "faults_spec", workers)
-    return _finish(part, out, name, short, times, pre, so, centring, faults)
+    return _finish(part, out, name, short, times, pre, so, centring, faults, clock)
 
 
-def _finish(part, out, name, short, times, pre, so, centring, faults):
+def runtime(clock):
+    """Wall time since the build started, ngspice CPU seconds in it, and the
+    parallel efficiency: CPU over wall times workers (1.0: every worker busy
+    with ngspice all the time)."""
+    from egtam.bench import runner
+    t0, (cpu0, n0), workers = clock
+    wall = time.monotonic() - t0
+    cpu, n = runner.cpu_used()
+    return dict(wall_s=round(wall, 1), ngspice_cpu_s=round(cpu - cpu0, 1), ngspice_runs=n - n0,
+                workers=workers, efficiency=round((cpu - cpu0) / (wall * workers), 3))
+
+
+def _finish(part, out, name, short, times, pre, so, centring, faults, clock):
     (part / f"{name}.toml").write_text(description.dumps(so["desc"]))
     a_um2, w_um, h_um = so["area"]
     m = measurements(pre, so["post"], a_um2, faults)
@@ -165,7 +182,7 @@ def _finish(part, out, name, short, times, pre, so, centring, faults):
                    gate_width_um=netlist.gate_width(netlist.ta_core(so["desc"])), measurements=m,
                    ramp_cap=so["desc"]["t_off_chain"].get("ramp_cap"), centring=centring,
                    faults_spec=faults, layout_dir=so["folder"].name,
-                   bench=dict(pre=pre["summary"], post=so["post"]["summary"]))
+                   bench=dict(pre=pre["summary"], post=so["post"]["summary"]), runtime=runtime(clock))
     (part / "measurements.json").write_text(json.dumps(m, indent=1))
     (part / "summary.json").write_text(json.dumps(summary, indent=1, default=str))
     problems = []
@@ -272,6 +289,11 @@ def report(out):
           f"LVS {'match' if s['lvs']['match'] else 'MISMATCH'}, extraction R={s['pex']['r']} C={s['pex']['c']}, "
           f"area {s['area']['w_um']:.2f} x {s['area']['h_um']:.2f} um")
     print("[egtam] step times (s): " + ", ".join(f"{k} {v}" for k, v in s["times_s"].items()))
+    r = s.get("runtime")
+    if r:
+        print(f"[egtam] {s['form']} form: {r['wall_s']:.0f} s wall on {r['workers']} workers, "
+              f"{r['ngspice_runs']} ngspice runs, {r['ngspice_cpu_s']:.0f} CPU s, "
+              f"parallel efficiency {r['efficiency']:.2f}")
     worst = max((abs(p["c_ff"] - p["c_mirror_ff"]) for p in s["mirror_c"]
                  if p["c_ff"] is not None and p["c_mirror_ff"] is not None), default=None)
     print(f"[egtam] mirrored nets: {len(s['mirror_c'])} pairs, largest C difference "
@@ -282,4 +304,4 @@ def report(out):
             f"plateau centre {_ps(v['centre_ps'])}, cliff {_ps(v['cliff_ps'])}, shift {v['shift_ps']:+.1f}"
             for k, v in c["corners"].items()))
     print(gain_table(s.get("bench", {})))
-    return spec.report(json.loads(mfile.read_text()), out / "spec_table.md")
+    return spec.report(json.loads(mfile.read_text()), out / "spec_table.md", form=s["form"])

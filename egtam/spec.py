@@ -51,13 +51,21 @@ def limit_text(row):
     return "?"
 
 
-def evaluate(measurements, rows=None):
-    """Per row: values at each required column, and met/unmet."""
+def columns(row, form="short"):
+    """The columns a row must be measured at: `at` in either form, and
+    `at_full` as well in the full form (`make`), which runs every corner."""
+    if form not in ("short", "full"):
+        raise ValueError(f"form '{form}': expected short or full")
+    return list(row["at"]) + (list(row.get("at_full", [])) if form == "full" else [])
+
+
+def evaluate(measurements, rows=None, form="short"):
+    """Per row: values at each required column of the form, and met/unmet."""
     rows = rows or load_table()
     out = []
     for r in rows:
         vals = measurements.get(r["measure"], {})
-        cols = {c: vals.get(c) for c in r["at"]}
+        cols = {c: vals.get(c) for c in columns(r, form)}
         extra = {c: v for c, v in vals.items() if c not in cols}  # measured, not binding
         met = all(_passes(r, v) for v in cols.values())
         out.append(dict(row=r, cols=cols, extra=extra, met=met))
@@ -107,15 +115,15 @@ def check(results, unmet, released):
     return problems
 
 
-def report(measurements, out_md=None):
+def report(measurements, out_md=None, form="short"):
     """Print the table and the unmet list; return the list of CI problems."""
-    results = evaluate(measurements)
+    results = evaluate(measurements, form=form)
     unmet = load_unmet()
     released = (SPEC_DIR / "RELEASED").exists()
     md = table_markdown(results)
     un = "\n".join(f"- {k}: {v}" for k, v in unmet.items()) or "- (none)"
     problems = check(results, unmet, released)
-    text = (f"## Specification table\n\n{md}\n## Unmet binding rows (spec/unmet.txt)\n\n{un}\n")
+    text = (f"## Specification table ({form} form)\n\n{md}\n## Unmet binding rows (spec/unmet.txt)\n\n{un}\n")
     if problems:
         text += "\n## Spec check problems\n\n" + "\n".join(f"- {p}" for p in problems) + "\n"
     print(text)

@@ -45,3 +45,31 @@ def test_edge_pairs_put_the_earlier_edge_first():
 def test_latch_points_pair_head_start_with_decision():
     ev = [dict(h1_ps=200.0, d1_ps=700.0, h2_ps=160.0, d2_ps=None)]
     assert core.latch_points(ev) == [(160.0, None), (200.0, 700.0)]
+
+
+@pytest.mark.parametrize("spec,name,cap,vdd", [
+    ("tt_27", "tt_27", "cap_typ", 1.2), ("sf/-40", "sf_m40", "cap_typ", 1.2),
+    ("ff/125", "ff_125", "cap_bcs", 1.2), ("ss/-40", "ss_m40", "cap_wcs", 1.2),
+    ("tt/27/cap_wcs", "tt_27_wcs", "cap_wcs", 1.2), ("ff/-40/cap_bcs/1.32", "ff_m40_1v32", "cap_bcs", 1.32),
+    ("tt/27/cap_typ/1.08", "tt_27_1v08", "cap_typ", 1.08)])
+def test_corner_names_say_cap_and_supply_when_not_the_default(spec, name, cap, vdd):
+    c = decks.corner(spec)
+    assert (c["name"], c["cap"], c["vdd"]) == (name, cap, vdd)
+
+
+def test_a_bad_corner_names_what_is_wrong():
+    with pytest.raises(ValueError, match="corner 'xx/27'.*tt, ff, ss, sf, fs"):
+        decks.corner("xx/27")
+
+
+def test_decks_follow_the_corner_supply(tmp_path):
+    p = netlist(tmp_path, core.PROBE_NETS)
+    jobs, parts = core.sweep_jobs(p, "dut", decks.corner("tt/27/cap_typ/1.08"), [0, 10], tmp_path / "s", 5)
+    assert "VDD vdd 0 1.08" in jobs[0][0] and " 1.08 " in jobs[0][0].split("PWL(")[1]
+    assert parts[0]["vdd"] == 1.08
+    assert "VDD vdd 0 1.08" in core.current_job(p, "dut", decks.corner("tt/27/cap_typ/1.08"), tmp_path)[0]
+
+
+def test_model_nets_probed_where_they_exist(tmp_path):
+    assert "fb1b" not in core.probes_for(netlist(tmp_path, core.PROBE_NETS), "dut")
+    assert core.probes_for(netlist(tmp_path, core.PROBE_NETS + ["fb1b", "fb2a"]), "dut")["fb2a"] == "v(xdut.fb2a)"

@@ -136,3 +136,55 @@ def test_missing_kit_says_nokit(tmp_path):
                        cwd=ROOT, env=env, capture_output=True, text=True)
     assert p.returncode == 3 and "nokit" in p.stderr, p.stderr
     assert not (tmp_path / "b").exists() and not (tmp_path / "b.partial").exists()
+
+
+def test_large_signal_model_read_on_both_latches(results):
+    """The model's gain 1 + 2 k_f/k_r read on latch 1 and on its mirror image,
+    latch 2 (other nets, other edges), agrees within 5 % at every CI corner,
+    pre and post; T_off lies on the plateau where the model holds; the
+    residual against the measured gain is reported (as it is, not gated)."""
+    for tag, res in results.items():
+        for ck in CORNERS:
+            s = res["corners"][ck]["td"]["sweep"]
+            l1, l2 = s["model"]["latch1"], s["model"]["latch2"]
+            assert l1["gain"] == pytest.approx(l2["gain"], rel=0.05), (tag, ck)
+            assert l1["gain"] == pytest.approx(1 + 2 * l1["k_f_v_per_ps"] / l1["k_r_v_per_ps"])
+            v = s["model_verdict"]
+            assert v["on_plateau"] and v["residual_pct"] is not None, (tag, ck, v)
+
+
+def test_log_law_fit_and_hand_analysis_beside_the_gain(results):
+    """The log law fitted with the measured T_off gives 2 tau/T_off within 10 %
+    of the slope at zero (a fit over +-60 ps against a slope over +-10 ps), and
+    the hand analysis' tau = C/gm + T_d within a factor of 2 of the fitted tau."""
+    for ck in CORNERS:
+        b = results["pre"]["corners"][ck]["td"]
+        fx, g = b["sweep"]["fit_t_off_measured"], b["sweep"]["gain_ss"]
+        assert fx["gain_fit"] == pytest.approx(g, rel=0.10), ck
+        assert 0.5 < b["hand"]["tau_paper_ps"] / fx["tau_ps"] < 2.0, ck
+
+
+def test_runtime_counts_the_ngspice_runs(built, results):
+    """CPU seconds from wait4 of every run: at least what the benches recorded,
+    at most every worker busy all the time."""
+    r = built["runtime"]
+    recorded = sum(sum(b.get("cpu_s", {}).values()) for res in results.values()
+                   for by_v in res["corners"].values() for b in by_v.values())
+    assert 0 < recorded <= r["ngspice_cpu_s"] <= r["wall_s"] * r["workers"] * 1.05
+    assert 0 < r["efficiency"] <= 1.05
+
+
+def test_report_written_from_the_build(built, results, tmp_path):
+    """The characterisation report (what `make` writes in reports/core) from the
+    CI build: every figure file, and the figures of the tables as the benches gave them."""
+    from egtam import report
+    md = report.write(OUT / "core", tmp_path / "rep").read_text()
+    for png in ("t_out_vs_t_in", "gain_vs_t_in", "offset_hist", "model_vs_measured", "latch_plateau_tt"):
+        assert (tmp_path / "rep" / f"{png}.png").stat().st_size > 10_000, png
+        assert f"({png}.png)" in md
+    for tag, res in results.items():
+        for ck in CORNERS:
+            assert f"| {ck} | {res['corners'][ck]['td']['sweep']['gain_ss']:.2f} |" in md, (tag, ck)
+        o = res["offset_mc"]["td"]["tt_27"]
+        assert f"{o['rms_ps']:.2f} ({o['rms_lo_ps']:.2f} – {o['rms_hi_ps']:.2f})" in md, tag
+    assert not list(tmp_path.glob(".rep.*"))          # no scratch folder left behind

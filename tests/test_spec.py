@@ -107,3 +107,70 @@ def test_corners_in_the_benches_are_the_tables():
     assert cols <= set(corners)
     temps = {c["temp_c"] for c in corners.values()}
     assert min(temps) == -40 and max(temps) == 125        # the brief's -40 to 125 C
+
+
+def test_full_form_holds_its_extra_columns():
+    """In the full form a row is held at `at` and `at_full`; a column of
+    at_full left unmeasured is a miss there, not in the short form."""
+    row = next(r for r in ROWS if r["id"] == "range")
+    assert spec.columns(row, "full") == row["at"] + row["at_full"]
+    m = {row["measure"]: {c: 30.0 for c in row["at"]}}
+    assert spec.evaluate(m, [row])[0]["met"]
+    assert not spec.evaluate(m, [row], form="full")[0]["met"]
+    m[row["measure"]].update({c: 30.0 for c in row["at_full"]})
+    assert spec.evaluate(m, [row], form="full")[0]["met"]
+    m[row["measure"]][row["at_full"][-1]] = 25.0 * (1 - 1e-3)
+    assert not spec.evaluate(m, [row], form="full")[0]["met"]
+    with pytest.raises(ValueError, match="form .long."):
+        spec.columns(row, "long")
+
+
+def test_full_form_runs_what_the_table_and_the_issue_ask():
+    from egtam import flow
+    from egtam.bench import core
+    with open(spec.SPEC_DIR / "table.toml", "rb") as f:
+        cap_of = tomllib.load(f)["cap_of"]
+    assert cap_of == decks.CAP_OF
+    full = {decks.corner(c)["name"]: decks.corner(c) for c in core.FULL["corners"]}
+    # five MOS corners at -40, 27 and 125 C, each with its own cap corner, and tt at both cap extremes
+    assert {(c["mos"], c["temp_c"]) for c in full.values()} == \
+        {(f"mos_{m}", t) for m in cap_of for t in (-40, 27, 125)}
+    assert {c["cap"] for c in full.values() if c["mos"] == "mos_tt" and c["temp_c"] == 27} == \
+        {"cap_typ", "cap_bcs", "cap_wcs"}
+    assert all(c["cap"] == cap_of[c["mos"][4:]] for n, c in full.items() if n.count("_") == 1)
+    for row in ROWS:
+        for col in row.get("at_full", []):
+            assert col.endswith("_pre") and col[:-4] in full, (row["id"], col)
+    supply = [decks.corner(c) for c in core.FULL["supply_corners"]]
+    for base in ("tt_27", "ff_m40"):
+        got = sorted(round(c["vdd"] / 1.2 - 1, 3) for c in supply if c["name"].startswith(base + "_"))
+        assert got == [-0.1, -0.05, 0.05, 0.1], base
+    mc = core.FULL["mc_seeds"]
+    assert mc["tt_27"] >= 120 and mc["ff_m40"] >= 60 and mc["ss_125"] >= 60
+    assert flow.POST_MC[1] == {"tt_27": 32} and core.FULL["split_seeds"]["tt_27"] >= 30
+
+
+# The table as frozen at release 0.1 characterisation (issue 6): each limit
+# confirmed from hand analysis, none revised. A changed limit fails here.
+FROZEN = {"gain_typ": ("min", 4.0), "gain_trim": ("max_abs", 10.0), "range": ("min", 25.0),
+          "offset": ("max", 4.0), "current": ("max", 600.0), "area": ("max", 4000.0)}
+
+
+def test_the_table_is_frozen():
+    assert {r["id"]: next((k, r[k]) for k in ("min", "max", "max_abs") if k in r) for r in ROWS} == FROZEN
+    for r in ROWS:
+        # confirmed or revised, once, with the reason on the row
+        assert bool(r.get("confirmed")) != bool(r.get("revised_because")), r["id"]
+        assert len(r.get("confirmed") or r.get("revised_because")) > 80, r["id"]
+
+
+@pytest.mark.parametrize("rid,kind,value", [("gain_typ", "min", 4.0 * 1.001), ("range", "min", 25.0 * 0.999),
+                                            ("offset", "max", 4.0 * 1.001), ("gain_trim", "max", 10.0)])
+def test_a_changed_limit_breaks_the_freeze(rid, kind, value):
+    """The freeze check itself: a limit moved by 0.1 %, or its kind changed, does not match."""
+    rows = [dict(r) for r in ROWS]
+    row = next(r for r in rows if r["id"] == rid)
+    for k in ("min", "max", "max_abs"):
+        row.pop(k, None)
+    row[kind] = value
+    assert {r["id"]: next((k, r[k]) for k in ("min", "max", "max_abs") if k in r) for r in rows} != FROZEN

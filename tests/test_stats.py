@@ -39,3 +39,17 @@ def test_sigma_interval_covers_about_95_percent():
 def test_a_lost_sample_leaves_the_figures_undefined():
     s = offset_stats([1.0, 2.0, None, -1.0])
     assert s["lost"] == 1 and s["rms_ps"] is None
+
+
+def test_rms_and_mean_intervals_cover_about_95_percent():
+    """Zero-mean samples: the RMS interval (chi-square, n dof) and the mean's
+    (Student t) each hold the true value in about 95 % of 400 draws."""
+    rng = np.random.default_rng(12)
+    rms_hits = mean_hits = 0
+    for _ in range(400):
+        s = offset_stats(list(rng.normal(0, 2.0, 20)))
+        assert s["rms_lo_ps"] < s["rms_ps"] < s["rms_hi_ps"]
+        rms_hits += s["rms_lo_ps"] <= 2.0 <= s["rms_hi_ps"]
+        mean_hits += s["mean_lo_ps"] <= 0.0 <= s["mean_hi_ps"]
+    assert 0.91 <= rms_hits / 400 <= 0.99
+    assert 0.91 <= mean_hits / 400 <= 0.99

@@ -69,6 +69,9 @@ def events(w, starts, period_s, vdd=1.2, probes=None, out_edge=+1):
         ev["d2_ps"] = float(r["v(outb)"][0] - tb) * 1e12 if len(r["v(outb)"]) == 1 and tb is not None else None
         ev["max_probe_falls"] = max([len(crossings(tt, w[k][m], half, -1))
                                      for n, k in probes.items() if n.startswith("q")] or [0])
+        for n, k in probes.items():
+            if n.startswith("q"):       # each latch output's lowest point (the loser's dip)
+                ev[f"{n}_min_v"] = float(w[k][m].min())
         ends = {n: _first(tt, w[k][m], half, +1) for n, k in probes.items() if n in ("a0", "a_d", "b0", "b_d")}
         if len(ends) == 4 and None not in ends.values():
             ev["h1_ps"] = (ends["b_d"] - ends["a0"]) * 1e12
@@ -171,3 +174,21 @@ def fit(t_in_ps, t_out_ps, small_ps=10.0):
     except (RuntimeError, ValueError) as e:
         res["fit"] = dict(error=str(e))
     return res
+
+
+def fit_fixed_t_off(t_in_ps, t_out_ps, t_off_ps):
+    """The log law with T_off the one measured on the T_off path: linear in
+    tau and the offset, so least squares has one answer (the fit with T_off
+    free is ill-conditioned on a transfer this straight). Points with
+    |T_in| >= T_off have no log and are left out."""
+    x = np.asarray(t_in_ps, float)
+    y = np.asarray(t_out_ps, float)
+    ok = np.abs(x) < t_off_ps
+    if ok.sum() < 3:
+        return dict(error="fewer than three points inside +-T_off")
+    lx = np.log((t_off_ps + x[ok]) / (t_off_ps - x[ok]))
+    tau, t_os = np.polyfit(lx, y[ok], 1)
+    r = tau * lx + t_os - y[ok]
+    return dict(tau_ps=float(tau), t_os_ps=float(t_os), t_off_ps=float(t_off_ps),
+                gain_fit=float(2 * tau / t_off_ps), rms_residual_ps=float(np.sqrt(np.mean(r ** 2))),
+                max_residual_ps=float(np.abs(r).max()))

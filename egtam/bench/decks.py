@@ -17,16 +17,42 @@ CORNERS = {
 }
 
 
+# The cap corner that goes with each MOS corner (the brief's extremes pair
+# fast devices with the smallest cmim, slow with the largest).
+CAP_OF = {"tt": "cap_typ", "ff": "cap_bcs", "ss": "cap_wcs", "sf": "cap_typ", "fs": "cap_typ"}
+VDD_V = 1.2
+
+
+def corner_name(mos, temp_c, cap, vdd=VDD_V):
+    """tt_27, ff_m40; a cap corner other than the MOS corner's own adds _bcs /
+    _wcs / _typ, a supply other than 1.2 V adds _1v08 (tt_27_wcs, ff_m40_1v32)."""
+    m = mos.replace("mos_", "")
+    name = f"{m}_{temp_c:g}".replace("-", "m")
+    if cap != CAP_OF[m]:
+        name += "_" + cap.replace("cap_", "")
+    if abs(vdd - VDD_V) > 1e-9:
+        name += f"_{vdd:.2f}".replace(".", "v")
+    return name
+
+
 def corner(spec):
-    """A corner by name ('tt_27') or as a dict(mos, temp_c, cap)."""
+    """A corner by name ('tt_27'), as 'mos/temp[/cap[/vdd]]' ('sf/-40',
+    'tt/27/cap_wcs', 'ff/-40/cap_bcs/1.32') or as a dict(mos, temp_c, cap[, vdd]).
+    The cap corner defaults to the MOS corner's (CAP_OF), the supply to 1.2 V."""
     if isinstance(spec, str):
         if spec in CORNERS:
-            return dict(name=spec, **CORNERS[spec])
-        mos, t, cap = spec.split("/")          # e.g. "sf/85/cap_typ"
-        return dict(name=f"{mos}_{t}".replace("-", "m"), mos=f"mos_{mos}",
-                    temp_c=float(t), cap=cap)
+            return dict(name=spec, vdd=VDD_V, **CORNERS[spec])
+        parts = spec.split("/")
+        if len(parts) < 2 or parts[0] not in CAP_OF:
+            raise ValueError(f"corner '{spec}': expected mos/temp[/cap[/vdd]] with mos one of "
+                             f"{', '.join(CAP_OF)}")
+        mos, t = parts[0], float(parts[1])
+        cap = parts[2] if len(parts) > 2 else CAP_OF[mos]
+        vdd = float(parts[3]) if len(parts) > 3 else VDD_V
+        return dict(name=corner_name(mos, t, cap, vdd), mos=f"mos_{mos}", temp_c=t, cap=cap, vdd=vdd)
     c = dict(spec)
-    c.setdefault("name", f"{c['mos'].replace('mos_', '')}_{c['temp_c']}".replace("-", "m"))
+    c.setdefault("vdd", VDD_V)
+    c.setdefault("name", corner_name(c["mos"], c["temp_c"], c["cap"], c["vdd"]))
     return c
 
 
@@ -60,7 +86,9 @@ def fill(tmpl, **kw):
 
 
 def sweep_deck(dut, top, crn, t_in_ps, period_ns, wave_file, seed=None, probes=(),
-               vdd=1.2, tmax_ps=2.0, title="", mismatch=False, high_ns=None):
+               tmax_ps=2.0, title="", mismatch=False, high_ns=None):
+    """The inputs swing to the corner's supply, as the logic that drives them would."""
+    vdd = crn.get("vdd", VDD_V)
     pa, pb, starts = edge_pairs(t_in_ps, period_ns, vdd=vdd, high_ns=high_ns)
     sfx = "_mismatch" if mismatch else ""
     text = fill("sweep.cir", title=title or f"{top} {crn['name']}",
@@ -72,7 +100,8 @@ def sweep_deck(dut, top, crn, t_in_ps, period_ns, wave_file, seed=None, probes=(
     return text, starts
 
 
-def current_deck(dut, top, crn, period_ns=20.0, periods=3, t_in_ps=10.0, vdd=1.2, tmax_ps=5.0):
+def current_deck(dut, top, crn, period_ns=20.0, periods=3, t_in_ps=10.0, tmax_ps=5.0):
+    vdd = crn.get("vdd", VDD_V)
     t0 = 1.0
     pa, pb, starts = edge_pairs([t_in_ps] * periods, period_ns, t0_ns=t0, vdd=vdd)
     tstop = t0 + periods * period_ns

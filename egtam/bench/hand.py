@@ -60,11 +60,13 @@ def _cells_and_half(desc, bypass_td):
     return cells, "\n".join(lines)
 
 
-def hand_tau(desc, crn, folder, bypass_td=False, t_off_ps=None, vdd=1.2):
-    """Both steps, run in folder; dict of gm_us, c_ff, a_c, t_d_ps, tau_*_ps (and gain if T_off given)."""
+def hand_tau(desc, crn, folder, bypass_td=False, t_off_ps=None):
+    """Both steps, run in folder, at the corner's supply; dict of gm_us, c_ff,
+    a_c, t_d_ps, tau_*_ps (and gain if T_off given)."""
     folder = Path(folder)
     cells, half = _cells_and_half(desc, bypass_td)
     crn = decks.corner(crn)
+    vdd = crn["vdd"]
     common = dict(mos=crn["mos"], cap=crn["cap"], temp_c=crn["temp_c"], vdd_v=vdd)
     f1 = folder / "balance"
     f1.mkdir(parents=True, exist_ok=True)

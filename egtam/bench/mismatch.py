@@ -18,6 +18,15 @@ GROUPS = {
     "cap": ["c1", "c2"],
     "outstage": ["out"],
 }
+# The budget the report gives: the in-loop chain, the latch NANDs, the input
+# and T_off path (buffers, replica NAND, ramp cmim, inverter), and the rest
+# (load cmim, Seitz filter, output inverters).
+BUDGET = {
+    "chain": ["td"],
+    "nand": ["nand"],
+    "t_off_path": ["ibuf_", "toff_"],
+    "rest": ["c1", "c2", "seitz", "out"],
+}
 
 
 def only(netlist_text, top, prefixes):

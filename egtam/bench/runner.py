@@ -13,6 +13,15 @@ from egtam import kit
 # ngspice processes at once over every bench of this process (benches run side
 # by side share it): one per core unless set_slots() says otherwise.
 _slots = threading.BoundedSemaphore(os.cpu_count() or 1)
+# CPU seconds of every ngspice run of this process (user + system, from wait4)
+_cpu = dict(s=0.0, runs=0)
+_cpu_lock = threading.Lock()
+
+
+def cpu_used():
+    """(CPU seconds, runs) of every ngspice run so far in this process."""
+    with _cpu_lock:
+        return _cpu["s"], _cpu["runs"]
 
 
 def set_slots(n):
@@ -24,9 +33,9 @@ def set_slots(n):
 def run_one(deck_text, folder):
     """Write deck.cir and the kit's .spiceinit in folder, run ngspice in batch.
 
-    Returns dict(folder, rc, meas, errors, wall_s): meas holds every
+    Returns dict(folder, rc, meas, errors, wall_s, cpu_s): meas holds every
     `name = value` line that a .control meas printed; wall_s is the run's wall
-    time, its cost (one thread per run, so close to CPU time).
+    time, cpu_s its CPU time (user + system of the ngspice process).
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -34,13 +43,22 @@ def run_one(deck_text, folder):
     (folder / "deck.cir").write_text(deck_text)
     with _slots:
         t0 = time.monotonic()      # the run's own time, not its wait for a slot
-        p = subprocess.run([kit.tool("ngspice"), "-b", "deck.cir"], cwd=folder, env=kit.env(),
-                           capture_output=True, text=True)
+        with open(folder / "stdout.txt", "w") as fo, open(folder / "stderr.txt", "w") as fe:
+            p = subprocess.Popen([kit.tool("ngspice"), "-b", "deck.cir"], cwd=folder, env=kit.env(),
+                                 stdout=fo, stderr=fe, text=True)
+            # wait4, not wait: the child's own CPU time, whatever else this process runs
+            _, status, ru = os.wait4(p.pid, 0)
+            p.returncode = os.waitstatus_to_exitcode(status)
         wall = time.monotonic() - t0
-    log = p.stdout + "\n--- stderr ---\n" + p.stderr
+    cpu = ru.ru_utime + ru.ru_stime
+    with _cpu_lock:
+        _cpu["s"] += cpu
+        _cpu["runs"] += 1
+    stdout, stderr = ((folder / f).read_text(errors="replace") for f in ("stdout.txt", "stderr.txt"))
+    log = stdout + "\n--- stderr ---\n" + stderr
     (folder / "ngspice.log").write_text(log)
     meas = {}
-    for m in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)", p.stdout, re.M):
+    for m in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)", stdout, re.M):
         try:
             meas[m.group(1).lower()] = float(m.group(2))
         except ValueError:
@@ -48,8 +66,10 @@ def run_one(deck_text, folder):
     err = [ln for ln in log.splitlines()
            if re.search(r"timestep too small|singular matrix|error", ln, re.I)
            and "warning" not in ln.lower()]
+    for f in ("stdout.txt", "stderr.txt"):
+        (folder / f).unlink()
     return dict(folder=str(folder), rc=p.returncode, meas=meas, errors=err[:5],
-                wall_s=wall)
+                wall_s=wall, cpu_s=cpu)
 
 
 def run_many(jobs, workers=None, label=None):

@@ -18,7 +18,7 @@ def offset_stats(samples):
     lost = len(samples) - len(z)
     out = dict(n=len(z), lost=lost, mean_ps=None, sigma_ps=None, rms_ps=None,
                sigma_lo_ps=None, sigma_hi_ps=None, mean_lo_ps=None, mean_hi_ps=None,
-               rms_hi_ps=None)
+               rms_lo_ps=None, rms_hi_ps=None)
     if len(z) < 2 or lost:
         return out
     n = len(z)
@@ -30,5 +30,6 @@ def offset_stats(samples):
                sigma_lo_ps=sd * math.sqrt((n - 1) / st.chi2.ppf(0.975, n - 1)),
                sigma_hi_ps=sd * math.sqrt((n - 1) / st.chi2.ppf(0.025, n - 1)),
                mean_lo_ps=mean - half_t, mean_hi_ps=mean + half_t,
+               rms_lo_ps=rms * math.sqrt(n / st.chi2.ppf(0.975, n)),
                rms_hi_ps=rms * math.sqrt(n / st.chi2.ppf(0.025, n)))
     return out

@@ -16,7 +16,8 @@ extracted latch, and holds every figure against the specification table.
 ## Two commands
 
 ```
-make          # build the default tile (designs/core.toml) into build/egtam_core/
+make          # build the default tile (designs/core.toml) into build/egtam_core/, full form,
+              # and write its characterisation report in reports/core/
 make test     # the tests: what CI (.ci/run) runs
 ```
 
@@ -32,8 +33,24 @@ the chain bypassed and cut at the three corners, the planted faults (a latch
 NAND doubled in width: offset row; the in-loop chain cut to one stage: gain
 row; a latch nMOS mis-sized and a feedback wire opened: LVS; a Metal3 spacing
 cut and two devices narrowed under the kit minimum: DRC), and prints the gain
-table, the specification table and the list of unmet rows. `make` runs the
-full form: a finer sweep, five corners and 96/48/48 Monte Carlo seeds.
+table, the specification table and the list of unmet rows.
+
+`make` runs the full form and writes `reports/core/characterisation.md` with
+its plots (`python3 -m egtam report build/egtam_core --write reports/core`
+rewrites it from a finished build): T_in over ±60 ps in 5 ps steps (and
+±2.5) at all 15 corners tt/ff/ss/sf/fs × −40/27/125 °C (ff with cap_bcs, ss
+with cap_wcs, tt/sf/fs with cap_typ) and at tt/27 °C with cap_bcs and cap_wcs;
+each latch read out to ±200 ps; the chain bypassed and cut, and the current,
+at each of those 17; VDD −10/−5/+5/+10 % at tt/27 and ff/−40 (sweep and
+current); the three CI corners post-layout; Monte Carlo 120 / 60 / 60 seeds
+at tt/27, ff/−40, ss/125 pre-layout and 32 at tt post-layout, with the offset
+budget at tt (40 seeds each with mismatch on the chain, the NANDs, the input
+and T_off path, the rest); the hand analysis and the large-signal model at
+every corner. The specification check then holds each row at its `at_full`
+columns as well (spec/table.toml). A progress line is printed at each quarter
+of every batch of decks, and at the end the wall time, the ngspice runs,
+their CPU seconds (wait4 of each run) and the parallel efficiency
+(CPU / (wall × workers)).
 
 ## The design (designs/core.toml)
 
@@ -70,9 +87,27 @@ next pair. The first event of each deck is a warm-up whose figures are dropped,
 and the deck holding T_in = 0 repeats it last: the difference is printed and
 tested (< 0.05 ps; with 1.5 ns halves it was ±1 ps at ss/125). The sweep runs
 T_in over ±60 ps, and ±80…±160 ps beyond it, where each latch alone is read
-out to its tie point and its cliff. Maximum step 5 ps: within 0.3 % of a 2 ps
-run. Decks run one ngspice thread each, one process per core, shared by the
-pre- and post-layout benches that run side by side.
+out to its tie point and its cliff. Maximum step 10 ps: T_out within 0.1–0.35 %
+of a 2 ps run at tt, ff/−40 and ss/125, at 3.4× its speed; the Monte Carlo,
+which only looks for a zero, runs at 20 ps (offsets of 20 seeds within 0.03 ps
+of a 5 ps run, 2.1× faster). Decks run one ngspice thread each, one process
+per core, shared by the pre- and post-layout benches that run side by side.
+The inputs and the output load swing to the corner's supply.
+
+## Hand analysis and the large-signal model
+
+`egtam/bench/hand.py` takes the paper's τ = C/gm + T_d from the operating
+point of one latch half at its balance (gm of the NAND from its feedback
+input, C at its output, the chain's small-signal gain and group delay) and
+prints 2τ/T_off beside the measured gain. `analysis.fit_fixed_t_off` fits
+T_out = τ·[ln(T_off+T_in) − ln(T_off−T_in)] to the sweep with the T_off
+measured on the T_off path (with T_off free the fit is ill-conditioned on a
+transfer this straight). The design works large-signal, so
+`egtam/bench/largesignal.py` puts its own model into code: on one latch at
+T_in = 0, the loser's fall slope k_f when the chain fires and its steepest
+recovery slope k_r give gain = 1 + 2·k_f/k_r, valid between the tie point and
+the cliff read off the latch's delay curve d(h). Both are reported at every
+corner with their residuals; neither gates anything.
 
 ## Centring T_off after extraction
 
@@ -99,7 +134,8 @@ so CI measures it and moves nothing.
 | `egtam/tiler.py`, `egtam/layout_main.py` | placement and routing of the core (runs under `klayout -zz`) |
 | `egtam/signoff/` | DRC, LVS (kit decks) and Magic extraction (R+C, and C only for the mirrored-pair check) |
 | `benches/` | ngspice decks and control scripts (templates) |
-| `egtam/bench/` | deck writing, parallel runs, analysis (edges, per-latch delays, fit, current), Monte Carlo statistics, plots |
+| `egtam/bench/` | deck writing, parallel runs, analysis (edges, per-latch delays, fit, current), Monte Carlo statistics, offset budget (`mismatch.py`), hand analysis (`hand.py`), large-signal model (`largesignal.py`), plots |
+| `egtam/report.py`, `egtam/reportplots.py` | the characterisation report of a build (markdown and PNG) |
 | `egtam/centre.py` | tie point, plateau, cliff and the T_off centring |
 | `egtam/faults.py` | planted faults: layout (DRC/LVS) and circuit (spec rows) |
 | `egtam/checks.py` | the core's own gates beside the spec rows (mirrored C within 0.1 fF, repeat within 0.05 ps, sweep span, systematic offset, chain, gain readings, centring margins) |

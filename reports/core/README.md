@@ -1,5 +1,14 @@
 # Core (designs/core.toml): what was measured
 
+**The characterisation at every corner** (15 corners and tt at both cap
+extremes, the supply at ±5/±10 %, Monte Carlo 120/60/60 and 32 post-layout,
+the offset budget, the hand analysis and the large-signal model against the
+measurement) is in [characterisation.md](characterisation.md), written by
+`make` (the full form). This page is the record of the release 0.1 core issue:
+its figures are the short form as it was then, at a 5 ps maximum time step
+(the benches now run at 10 ps, 20 ps for the Monte Carlo: gains within 0.3 %,
+offsets within 0.03 ps).
+
 Issue 5, release 0.1 core. Figures from the short form (`make test`, the same
 numbers as `python3 -m egtam build designs/core.toml`), at the three CI corners:
 tt/27 °C/cap_typ, ff/−40 °C/cap_bcs, ss/125 °C/cap_wcs. "post" is the core after
