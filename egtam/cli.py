@@ -1,6 +1,5 @@
 """python3 -m egtam build|faults|report|netlist ..."""
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -14,7 +13,7 @@ def main(argv):
     b = sub.add_parser("build", help="netlists, layout, DRC, LVS, extraction, benches, spec table")
     b.add_argument("desc")
     b.add_argument("--out", help="build folder (default build/<tile name>)")
-    b.add_argument("--workers", type=int, default=os.cpu_count())
+    b.add_argument("--workers", type=int, default=kit.cores())
     b.add_argument("--full", action="store_true", help="full bench form instead of the short CI form")
     f = sub.add_parser("faults", help="plant the layout faults and check that sign-off catches them")
     f.add_argument("desc")

@@ -11,7 +11,6 @@ Figures for the spec table are gathered in measurements.json as
 """
 import copy
 import json
-import os
 import shutil
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -125,7 +124,7 @@ def build(desc_path, out=None, workers=None, short=True):
     part = out.with_name(out.name + ".partial")
     shutil.rmtree(part, ignore_errors=True)
     part.mkdir(parents=True)
-    workers = max(1, workers or os.cpu_count())
+    workers = max(1, workers or kit.cores())
     runner.set_slots(workers)       # the pre- and post-layout benches share the cores
     times = {}
     clock = (time.monotonic(), runner.cpu_used(), workers)

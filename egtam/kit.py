@@ -21,6 +21,15 @@ def root():
     return p
 
 
+def cores():
+    """The cores this process may run on (what nproc says: a taskset or a CI
+    runner's limit counts, unlike os.cpu_count())."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:          # not on Linux
+        return os.cpu_count() or 1
+
+
 def tool(name):
     path = shutil.which(name)
     if not path:

@@ -120,6 +120,43 @@ def model_table(res, names):
                   "tie_ps", "t_off_ps", "cliff_ps", "T_off on the plateau"], rows)
 
 
+def _spread(pairs):
+    """'lo % (corner) to hi % (corner)' of [(corner, value)]."""
+    pairs = [(c, v) for c, v in pairs if v is not None]
+    if not pairs:
+        return "-"
+    lo, hi = min(pairs, key=lambda p: p[1]), max(pairs, key=lambda p: p[1])
+    return f"{lo[1]:+.1f} % ({lo[0]}) to {hi[1]:+.1f} % ({hi[0]})"
+
+
+def residual_summary(res):
+    """The model's and the paper's residuals in one paragraph: their spread,
+    their mean by temperature, and which of the model's readings misses."""
+    temps, model, paper, kf, kr = {}, [], [], [], []
+    for crn in res["config"]["corners"]:
+        c = crn["name"]
+        td = res["corners"].get(c, {}).get("td", {})
+        s = td.get("sweep", {})
+        g = s.get("gain_ss") if s.get("clean") else None
+        r = (s.get("model_verdict") or {}).get("residual_pct")
+        gp = td.get("hand", {}).get("gain_paper")
+        model.append((c, r))
+        paper.append((c, 100 * (gp / g - 1) if g and gp else None))
+        if r is not None:
+            temps.setdefault(crn["temp_c"], []).append(r)
+        m = s.get("model") or {}
+        l1, ef = m.get("latch1") or {}, m.get("effective") or {}
+        for out, k in ((kf, "k_f_v_per_ps"), (kr, "k_r_v_per_ps")):
+            if l1.get(k) and ef.get(k):
+                out.append((c, 100 * (l1[k] / ef[k] - 1)))
+    by_t = ", ".join(f"{t:g} °C {sum(v) / len(v):+.1f} %" for t, v in sorted(temps.items()))
+    return (f"Model residual over {len([r for _, r in model if r is not None])} corners: {_spread(model)}; "
+            f"mean by temperature: {by_t}. Read against the same two factors taken off three head starts "
+            f"(the effective columns), the waveform's open-loop fall k_f reads {_spread(kf)} and its RC "
+            f"recovery k_r {_spread(kr)}. The paper's 2(C/gm + T_d)/T_off against the measured gain: "
+            f"{_spread(paper)}.\n")
+
+
 def mc_table(rows_in):
     rows = []
     for tag, v, c, o in rows_in:
@@ -200,6 +237,7 @@ def _write(build, out_dir):
     md += [f"\n![Offset]({Path(figs['offset']).name})\n",
            "\n## Hand analysis: the paper's law\n", hand_table(pre, main + supply),
            "\n## The design's own large-signal model\n", model_table(pre, main),
+           "\n" + residual_summary(pre),
            "\nPost-layout:\n\n", model_table(post, posts),
            f"\n![Model against measurement]({Path(figs['model']).name})\n",
            f"\n![One latch's plateau]({Path(figs['plateau']).name})\n",

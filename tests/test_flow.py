@@ -21,7 +21,7 @@ CORNERS = ("tt_27", "ff_m40", "ss_125")
 @pytest.fixture(scope="session")
 def built():
     kit.root()          # NoKit('nokit: ...') fails every test of this file
-    return flow.build(CORE, OUT / "core", workers=os.cpu_count(), short=True)
+    return flow.build(CORE, OUT / "core", workers=kit.cores(), short=True)
 
 
 @pytest.fixture(scope="session")

@@ -4,10 +4,9 @@
 """
 import argparse
 import json
-import os
 import sys
 
-from egtam import description, netlist
+from egtam import description, kit, netlist
 
 from . import netlists_from_description, run_all
 
@@ -16,7 +15,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m egtam.bench")
     ap.add_argument("desc", help="tile description (TOML)")
     ap.add_argument("--run-dir", default="runs/bench/default")
-    ap.add_argument("--workers", type=int, default=os.cpu_count())
+    ap.add_argument("--workers", type=int, default=kit.cores())
     ap.add_argument("--full", action="store_true", help="finer sweep, more seeds and corners")
     ap.add_argument("--corners", nargs="*", help="e.g. tt_27 ff_m40 ss_125 sf/85/cap_typ")
     ap.add_argument("--mc", nargs="*", default=None, help="CORNER=SEEDS for the offset Monte Carlo")

@@ -12,7 +12,7 @@ from egtam import kit
 
 # ngspice processes at once over every bench of this process (benches run side
 # by side share it): one per core unless set_slots() says otherwise.
-_slots = threading.BoundedSemaphore(os.cpu_count() or 1)
+_slots = threading.BoundedSemaphore(kit.cores())
 # CPU seconds of every ngspice run of this process (user + system, from wait4)
 _cpu = dict(s=0.0, runs=0)
 _cpu_lock = threading.Lock()
@@ -93,7 +93,7 @@ def run_many(jobs, workers=None, label=None):
                       flush=True)
         return r
 
-    with ThreadPoolExecutor(max(1, workers or os.cpu_count())) as ex:
+    with ThreadPoolExecutor(max(1, workers or kit.cores())) as ex:
         return list(ex.map(one, jobs))
 
 

@@ -152,6 +152,9 @@ Root sum of squares of the groups: tt_27 2.68 ps against 2.45 ps all at once.
 | tt_27_wcs | 3.29 | 3.03 | 436 | 0.91 | 1.00 | 0.802 | 8.21 | 8.21 | 7.04 | 16.6 | 92 | 206 | 264 | yes |
 
 
+Model residual over 17 corners: -14.2 % (ss_m40) to +59.7 % (ff_125); mean by temperature: -40 °C -0.8 %, 27 °C +16.3 %, 125 °C +41.1 %. Read against the same two factors taken off three head starts (the effective columns), the waveform's open-loop fall k_f reads +1.2 % (ss_m40) to +18.1 % (ff_125) and its RC recovery k_r -32.6 % (ff_125) to +20.0 % (ss_m40). The paper's 2(C/gm + T_d)/T_off against the measured gain: -14.9 % (fs_27) to +161.5 % (sf_m40).
+
+
 Post-layout:
 
 
