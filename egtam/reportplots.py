@@ -78,9 +78,9 @@ def supply(pre, path):
     """Gain, T_off and current against VDD at each supply-swept corner."""
     import matplotlib.pyplot as plt
     groups = {}
+    from egtam.bench.decks import corner_name
     for c in pre["config"]["corners"] + pre["config"].get("supply", []):
-        base = f"{c['mos'][4:]}_{c['temp_c']:g}".replace("-", "m")
-        groups.setdefault(base, []).append((c["vdd"], c["name"]))
+        groups.setdefault(corner_name(c["mos"], c["temp_c"], c["cap"]), []).append((c["vdd"], c["name"]))
     fig, axs = plt.subplots(1, 3, figsize=(13, 4))
     for base, pts in groups.items():
         if len(pts) < 2:
@@ -121,7 +121,7 @@ def offset(pre, post, path):
 def model(pre, post, path):
     """Model and paper gain against the measured gain at every corner."""
     import matplotlib.pyplot as plt
-    fig, ax = plt.subplots(figsize=(6.5, 6))
+    fig, ax = plt.subplots(figsize=(7.5, 6.5))
     lo, hi = np.inf, 0
     for tag, res, mk in (("pre", pre, "o"), ("post", post, "s")):
         for c in [c["name"] for c in res["config"]["corners"]]:
@@ -144,8 +144,8 @@ def model(pre, post, path):
     for k in (0.9, 1.1):
         ax.plot(x, k * x, "k:", lw=0.8)
     ax.set(xlabel="measured gain (slope of T_out at T_in = 0)", ylabel="predicted gain",
-           title="Filled: large-signal model 1 + 2 k_f/k_r; open: paper 2(C/gm + T_d)/T_off\n"
-                 "circles pre-layout, squares post-layout; dotted +-10 %")
+           title="filled: large-signal model 1 + 2 k_f/k_r\nopen: paper 2(C/gm + T_d)/T_off\n"
+                 "circles pre-layout, squares post; dotted +-10 %")
     ax.grid(alpha=0.3)
     return _save(fig, path)
 
