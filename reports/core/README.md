@@ -158,6 +158,8 @@ Area ≤ 1500 µm²: met (1078).
 | `make test` (CI, fresh clone, empty HOME) | 2 (`taskset -c 0,1`) | 20 min 52 s (`make test` 1252 s; 135 tests) | DRC 168, LVS 36, bench_pre 931, bench_post 1105, knob 6, faults_spec 45 |
 | `python3 -m egtam build designs/core.toml` (short) | 8 | 4 min 19 s | DRC 48, LVS 7, bench_pre 238, bench_post 234 |
 | `make` (full form) | 6 (`taskset -c 2-7`, beside the CI run) | about 21 min | DRC 69, LVS 9, bench_pre 1199, bench_post 1088, faults_spec 24 |
+| `make test` after the characterisation issue (10 ps steps, 20 ps Monte Carlo) | 2 (`taskset -c 0,1`) | 10 min 48 s (`make test` 648 s; 167 tests) | DRC 53, LVS 11, bench_pre 550, bench_post 479, knob 3, faults_spec 18 |
+| `make` (full form) after it, fresh clone | 6 (`taskset -c 2-7`, beside that CI run) | 12 min 23 s (8.9 min on 8 cores alone) | DRC 54, LVS 8, bench_pre 717, bench_post 406, faults_spec 8 |
 
 DRC and LVS run beside the post-layout benches, and those beside the
 pre-layout ones, so the steps overlap and the wall is less than their sum.
