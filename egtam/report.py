@@ -41,6 +41,17 @@ def table(head, rows):
     return "\n".join(out) + "\n"
 
 
+def clean_gain(s):
+    """The sweep's slope at T_in = 0, or None when the transfer is not clean."""
+    return s.get("gain_ss") if s.get("clean") else None
+
+
+def paper_residual_pct(td):
+    """The paper's 2(C/gm + T_d)/T_off against the measured gain, in %."""
+    g, gp = clean_gain(td.get("sweep", {})), td.get("hand", {}).get("gain_paper")
+    return 100 * (gp / g - 1) if g and gp else None
+
+
 def _sweep_cell(b):
     """A variant's gain, or why it has none."""
     s = (b or {}).get("sweep")
@@ -87,13 +98,12 @@ def hand_table(res, names):
         s, h = td.get("sweep", {}), td.get("hand", {})
         fx = s.get("fit_t_off_measured", {})
         fr = s.get("fit", {})
-        g, gp = s.get("gain_ss") if s.get("clean") else None, h.get("gain_paper")
         rows.append([c, f(h.get("gm_us"), 0), f(h.get("c_ff"), 0), f(h.get("tau0_ps"), 0),
                      f(h.get("a_c"), 1), f(h.get("t_d_ps"), 0), f(h.get("tau_paper_ps"), 0),
                      f(fx.get("tau_ps"), 0), f(fx.get("rms_residual_ps"), 2),
                      f(fr.get("tau_ps"), 0) + " / " + f(fr.get("t_off_ps"), 0),
-                     f(s.get("t_off_ps"), 0), f(gp), f(g),
-                     f(100 * (gp / g - 1), 1) if g and gp else "-"])
+                     f(s.get("t_off_ps"), 0), f(h.get("gain_paper")), f(clean_gain(s)),
+                     f(paper_residual_pct(td), 1)])
     return table(["corner", "gm_us", "c_ff", "C/gm (ps)", "A_c chain", "T_d (ps)",
                   "tau_hand_ps = C/gm + T_d", "tau_fit_ps (T_off measured)", "fit rms residual (ps)",
                   "tau / T_off fit free (ps)", "t_off_ps", "gain paper 2 tau_hand/T_off",
@@ -137,11 +147,9 @@ def residual_summary(res):
         c = crn["name"]
         td = res["corners"].get(c, {}).get("td", {})
         s = td.get("sweep", {})
-        g = s.get("gain_ss") if s.get("clean") else None
         r = (s.get("model_verdict") or {}).get("residual_pct")
-        gp = td.get("hand", {}).get("gain_paper")
         model.append((c, r))
-        paper.append((c, 100 * (gp / g - 1) if g and gp else None))
+        paper.append((c, paper_residual_pct(td)))
         if r is not None:
             temps.setdefault(crn["temp_c"], []).append(r)
         m = s.get("model") or {}

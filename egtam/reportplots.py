@@ -4,6 +4,8 @@ from pathlib import Path
 import numpy as np
 
 from egtam import centre
+from egtam.bench.decks import corner_name
+from egtam.report import clean_gain
 
 MOS_COLOUR = {"tt": "k", "ff": "C0", "ss": "C3", "sf": "C2", "fs": "C1"}
 TEMP_STYLE = {"m40": ":", "27": "-", "125": "--"}
@@ -78,7 +80,6 @@ def supply(pre, path):
     """Gain, T_off and current against VDD at each supply-swept corner."""
     import matplotlib.pyplot as plt
     groups = {}
-    from egtam.bench.decks import corner_name
     for c in pre["config"]["corners"] + pre["config"].get("supply", []):
         groups.setdefault(corner_name(c["mos"], c["temp_c"], c["cap"]), []).append((c["vdd"], c["name"]))
     fig, axs = plt.subplots(1, 3, figsize=(13, 4))
@@ -127,7 +128,7 @@ def model(pre, post, path):
         for c in [c["name"] for c in res["config"]["corners"]]:
             td = res["corners"][c]["td"]
             s = td["sweep"]
-            g = s.get("gain_ss") if s.get("clean") else None
+            g = clean_gain(s)
             gm = (s.get("model_verdict") or {}).get("gain_model")
             gp = td.get("hand", {}).get("gain_paper")
             if not g:
