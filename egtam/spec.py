@@ -8,17 +8,80 @@ list must be empty and any miss fails.
 """
 import json
 import math
+import re
 import sys
 import tomllib
 from pathlib import Path
 
 SPEC_DIR = Path(__file__).resolve().parent.parent / "spec"
+# the brief, beside the clone as CI has it
+MISSION = SPEC_DIR.parent.parent / "shared" / "mission.md"
+# brief unit -> row unit: the factor between them
+UNIT_SCALE = {("", ""): 1.0, ("%", "%"): 1.0, ("ps", "ps"): 1.0, ("mA", "uA"): 1e3, ("mm²", "um2"): 1e6}
+LIMIT_KINDS = ("min", "max", "max_abs")
 
 
 def load_table(path=SPEC_DIR / "table.toml"):
     with open(path, "rb") as f:
         rows = tomllib.load(f)["row"]
     return rows
+
+
+def limit_of(row):
+    """(kind, value) of a row's one limit."""
+    kinds = [k for k in LIMIT_KINDS if k in row]
+    if len(kinds) != 1:
+        raise ValueError(f"row {row.get('id')}: needs exactly one of {', '.join(LIMIT_KINDS)}, has {kinds}")
+    return kinds[0], row[kinds[0]]
+
+
+# the brief's sign -> the limit kinds it can mean (a range "+-25 ps" is a minimum)
+KIND_OF_SIGN = {"≥": ("min",), "≤": ("max",), "±": ("min", "max_abs")}
+
+
+def brief_rows(text):
+    """The brief's binding rows as (line, figure, unit, sign): the figure is
+    the last one on its line ("gain error <= 10 %: +-25 ps" -> 25, ps, +-)."""
+    block = text.split("Binding rows", 1)[1].split("Release 0.1 passes", 1)[0]
+    out = []
+    for ln in block.splitlines():
+        ln = ln.lstrip("> ").strip()
+        m = re.findall(r"([≥≤±])\s*([0-9.]+)\s*(ps|mA|mm²|%)?", ln)
+        if ln.startswith("- ") and m:
+            out.append((ln, float(m[-1][1]), m[-1][2], m[-1][0]))
+    return out
+
+
+def brief_misses(rows, brief):
+    """Rows whose limit is not the brief's figure, or revised other than once
+    by at most 2x with the reason on the row and the brief's figure beside
+    it; brief lines no row holds. Rows without `brief_line` are design rows."""
+    out = []
+    for b in brief:
+        if not any(r.get("brief_line") and r["brief_line"] in b[0] for r in rows):
+            out.append(f"brief row '{b[0]}' is held by no row of the table")
+    for row in (r for r in rows if r.get("brief_line")):
+        hits = [b for b in brief if row["brief_line"] in b[0]]
+        if len(hits) != 1:
+            out.append(f"{row['id']}: brief_line '{row['brief_line']}' names {len(hits)} brief rows, not one")
+            continue
+        _, number, unit, sign = hits[0]
+        if limit_of(row)[0] not in KIND_OF_SIGN[sign]:
+            out.append(f"{row['id']}: a {limit_of(row)[0]} limit for the brief's '{sign}'")
+        scale = UNIT_SCALE.get((unit or "", row.get("unit", "")))
+        if scale is None:
+            out.append(f"{row['id']}: unit '{row.get('unit')}' against the brief's '{unit}'")
+            continue
+        want, (_, lim) = number * scale, limit_of(row)
+        if f"{number:g}" not in row.get("brief", ""):
+            out.append(f"{row['id']}: the brief's figure {number:g} is not printed beside it ({row.get('brief')!r})")
+        if math.isclose(lim, want, rel_tol=1e-9):
+            continue
+        if not row.get("revised_because") or row.get("confirmed"):
+            out.append(f"{row['id']}: limit {lim:g} is not the brief's {want:g} and no revision reason stands alone")
+        if not want / 2 <= lim <= want * 2:
+            out.append(f"{row['id']}: limit {lim:g} is more than 2x from the brief's {want:g}")
+    return out
 
 
 def load_unmet(path=SPEC_DIR / "unmet.txt"):
@@ -35,6 +98,7 @@ def load_unmet(path=SPEC_DIR / "unmet.txt"):
 def _passes(row, v):
     if v is None or (isinstance(v, float) and math.isnan(v)):
         return False
+    limit_of(row)
     if "min" in row and v < row["min"]:
         return False
     if "max" in row and v > row["max"]:
@@ -42,6 +106,22 @@ def _passes(row, v):
     if "max_abs" in row and abs(v) > row["max_abs"]:
         return False
     return True
+
+
+def worst(row, cols):
+    """(column, value) nearest to failing its limit: the smallest for a `min`
+    row, the largest for `max`, the largest magnitude for `max_abs`; a column
+    not measured or failed (None, NaN) is the worst of all."""
+    if not cols:
+        return None, None
+    bad = [(c, v) for c, v in cols.items() if v is None or (isinstance(v, float) and math.isnan(v))]
+    if bad:
+        return bad[0]
+    if "min" in row:
+        return min(cols.items(), key=lambda cv: cv[1])
+    if "max" in row:
+        return max(cols.items(), key=lambda cv: cv[1])
+    return max(cols.items(), key=lambda cv: abs(cv[1]))
 
 
 def limit_text(row):
@@ -68,7 +148,7 @@ def evaluate(measurements, rows=None, form="short"):
         cols = {c: vals.get(c) for c in columns(r, form)}
         extra = {c: v for c, v in vals.items() if c not in cols}  # measured, not binding
         met = all(_passes(r, v) for v in cols.values())
-        out.append(dict(row=r, cols=cols, extra=extra, met=met))
+        out.append(dict(row=r, cols=cols, extra=extra, met=met, worst=worst(r, cols)))
     return out
 
 
@@ -81,8 +161,8 @@ def _fmt(v):
 
 
 def table_markdown(results):
-    lines = ["| row | what | brief | limit | measured (column: value) | status |",
-             "|---|---|---|---|---|---|"]
+    lines = ["| row | what | brief | limit | worst (column) | measured (column: value) | status |",
+             "|---|---|---|---|---|---|---|"]
     for res in results:
         r = res["row"]
         cells = "; ".join(f"{c}: {_fmt(v)}{'' if _passes(r, v) else ' (miss)'}"
@@ -90,7 +170,8 @@ def table_markdown(results):
         if res["extra"]:
             cells += "; info " + "; ".join(f"{c}: {_fmt(v)}" for c, v in res["extra"].items())
         lim = limit_text(r)
-        lines.append(f"| {r['id']} | {r['what']} | {r['brief']} | {lim} | {cells} | "
+        wc, wv = res["worst"]
+        lines.append(f"| {r['id']} | {r['what']} | {r['brief']} | {lim} | {_fmt(wv)} ({wc}) | {cells} | "
                      f"{'met' if res['met'] else 'UNMET'} |")
     return "\n".join(lines) + "\n"
 

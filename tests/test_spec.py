@@ -11,7 +11,6 @@ from egtam.bench import decks
 
 ROOT = Path(__file__).resolve().parent.parent
 ROWS = spec.load_table()
-MISSION = ROOT.parent / "shared" / "mission.md"
 
 
 def one(row, value, col=None):
@@ -45,16 +44,41 @@ def test_missing_or_failed_measurement_fails(row):
     assert not one(row, float("nan"))["met"]
 
 
-def test_unmet_list_logic():
-    row = next(r for r in ROWS if r["id"] == "area")
-    miss, met = [one(row, 1e9)], [one(row, 1.0)]
-    assert spec.check(miss, {}, False)                       # a miss not listed
-    assert spec.check(met, {"area": "x"}, False)             # listed but met
-    assert not spec.check(miss, {"area": "x"}, False)        # listed and missing: fine before a release
-    assert spec.check(miss, {"area": "x"}, True)             # any miss after a release
-    assert spec.check(met, {"area": "x"}, True)              # a release with a listed row
-    assert not spec.check(met, {}, True)
+@pytest.mark.parametrize("row", ROWS, ids=lambda r: r["id"])
+def test_unmet_list_logic(row):
+    """An unlisted miss, a listed row now met, any miss after a release, and a
+    release with rows listed each fail CI; a listed miss before it does not."""
+    rid = row["id"]
+    _, lim = spec.limit_of(row)
+    past = next(v for v, ok in cases(row) if not ok)
+    miss, met = [one(row, past)], [one(row, lim)]
+    assert spec.check(miss, {}, False)
+    assert spec.check(met, {rid: "x"}, False)
+    assert not spec.check(miss, {rid: "x"}, False)
+    assert spec.check(miss, {rid: "x"}, True)
+    assert spec.check(miss, {}, True)
+    assert spec.check(met, {rid: "x"}, True)
+    assert not spec.check(met, {}, True) and not spec.check(met, {}, False)
     assert spec.check(met, {"nosuchrow": "x"}, False)
+
+
+@pytest.mark.parametrize("row", ROWS, ids=lambda r: r["id"])
+def test_worst_column_is_the_one_nearest_its_limit(row):
+    """The worst over the corners, by an independent reading (numpy): the
+    smallest of a min row, the largest of a max row, the largest magnitude of
+    a max_abs row; its verdict is the row's. A miss at any one column is the worst."""
+    import numpy as np
+    kind, lim = spec.limit_of(row)
+    vals = dict(zip(row["at"] + ["x1", "x2"], np.linspace(-0.9, 0.8, len(row["at"]) + 2) * lim))
+    if kind != "max_abs":
+        vals = {c: abs(v) for c, v in vals.items()}
+    x = np.array(list(vals.values()))
+    pick = {"min": x.min(), "max": x.max(), "max_abs": x[np.argmax(abs(x))]}[kind]
+    assert spec.worst(row, vals)[1] == pick
+    assert spec.worst(row, dict(vals, bad=float("nan")))[0] == "bad"
+    assert spec.worst(row, dict(vals, bad=None))[0] == "bad"
+    res = one(row, next(v for v, ok in cases(row) if not ok), row["at"][-1])
+    assert res["worst"] == (row["at"][-1], res["cols"][row["at"][-1]]) and not res["met"]
 
 
 def test_every_row_names_its_block_and_unmet_rows_exist():
@@ -63,50 +87,81 @@ def test_every_row_names_its_block_and_unmet_rows_exist():
     assert set(spec.load_unmet()) <= ids
 
 
-def brief_rows():
-    """The binding rows of the brief, as (words, number, unit) from ../shared/mission.md."""
-    text = MISSION.read_text()
-    block = text.split("Binding rows", 1)[1].split("Release 0.1 passes", 1)[0]
-    out = []
-    for ln in block.splitlines():
-        ln = ln.lstrip("> ").strip()
-        # the row's figure is the last one on its line ("gain error <= 10 %: +-25 ps")
-        m = re.findall(r"[≥≤±]\s*([0-9.]+)\s*(ps|mA|mm²|%)?", ln)
-        if ln.startswith("- ") and m:
-            out.append((ln, float(m[-1][0]), m[-1][1]))
-    return out
-
-
-# row id -> words of its brief line, and the factor from the brief's unit to the row's
-BRIEF = {"gain_typ": ("Small-signal gain", 1.0), "gain_trim": ("after trim", 1.0),
-         "range": ("Input range", 1.0), "offset": ("offset", 1.0),
-         "current": ("Average current", 1000.0), "area": ("Core area", 1e6)}
+BRIEF = spec.brief_rows(spec.MISSION.read_text())
 
 
 def test_table_holds_the_brief():
-    """Each limit equals the brief's figure, or is revised once by at most 2x with a reason."""
-    brief = brief_rows()
-    assert len(brief) == len(BRIEF) == len(ROWS)
-    for row in ROWS:
-        words, scale = BRIEF[row["id"]]
-        ln, number, _ = next(b for b in brief if words in b[0])
-        lim = next(row[k] for k in ("min", "max", "max_abs") if k in row)
-        want = number * scale
-        if math.isclose(lim, want, rel_tol=1e-9):
-            continue
-        assert row.get("revised_because"), f"{row['id']}: limit {lim} is not the brief's {want}"
-        assert want / 2 <= lim <= want * 2, row["id"]
-        assert str(number) in row["brief"] or f"{number:g}" in row["brief"], row["id"]
+    """Each limit equals the brief's figure, or is revised once by at most 2x
+    with a reason; every binding row of the brief is held by a row."""
+    assert len(BRIEF) == 6
+    assert spec.brief_misses(ROWS, BRIEF) == []
 
 
-def test_corners_in_the_benches_are_the_tables():
+def revised(rid, factor, reason=True, brief=None, kind=None):
+    rows = [dict(r) for r in ROWS]
+    row = next(r for r in rows if r["id"] == rid)
+    k, lim = spec.limit_of(row)
+    del row[k]
+    row[kind or k] = lim * factor
+    if reason:
+        row.pop("confirmed", None)
+        row["revised_because"] = "hand analysis: " + "x" * 80
+    if brief is not None:
+        row["brief"] = brief
+    return rows
+
+
+@pytest.mark.parametrize("rid", [r["id"] for r in ROWS])
+def test_a_revision_within_2x_with_reason_passes_past_it_fails(rid):
+    """Just inside: 2x (and 1/2) with the reason on the row; just past: 2.002x,
+    0.499x, or any change without a reason, or the brief's figure gone."""
+    assert spec.brief_misses(revised(rid, 2.0), BRIEF) == []
+    assert spec.brief_misses(revised(rid, 0.5), BRIEF) == []
+    assert spec.brief_misses(revised(rid, 2.002), BRIEF)
+    assert spec.brief_misses(revised(rid, 0.499), BRIEF)
+    assert spec.brief_misses(revised(rid, 1.001, reason=False), BRIEF)
+    assert spec.brief_misses(revised(rid, 1.5, brief="revised"), BRIEF)
+
+
+def test_a_limit_of_the_wrong_kind_or_a_brief_row_left_out_fails():
+    assert spec.brief_misses(revised("offset", 1.0, reason=False, kind="min"), BRIEF)
+    assert spec.brief_misses(revised("gain_typ", 1.0, reason=False, kind="max"), BRIEF)
+    assert spec.brief_misses([r for r in ROWS if r["id"] != "area"], BRIEF)
+    rows = [dict(r) for r in ROWS]
+    rows[0]["unit"] = "ps"
+    assert spec.brief_misses(rows, BRIEF)
+
+
+def deck_corner(text):
+    """(mos, temp_c, cap, vdd_v) as a deck reads them: its .lib lines, .temp and VDD."""
+    mos = re.search(r"^\.lib cornerMOSlv\.lib (\S+)", text, re.M).group(1)
+    cap = re.search(r"^\.lib cornerCAP\.lib (\S+)", text, re.M).group(1)
+    temp = float(re.search(r"^\.temp (\S+)", text, re.M).group(1))
+    vdd = float(re.search(r"^VDD vdd 0 (\S+)", text, re.M).group(1))
+    return dict(mos=mos, temp_c=temp, cap=cap, vdd_v=vdd)
+
+
+def test_corners_in_the_benches_are_the_tables(tmp_path):
+    """Each corner column of the table (MOS corner, cap corner, temperature,
+    supply) is what the sweep, current and Monte Carlo decks simulate."""
+    from egtam.bench import core
     with open(spec.SPEC_DIR / "table.toml", "rb") as f:
         corners = tomllib.load(f)["corners"]
-    assert {k: dict(v) for k, v in decks.CORNERS.items()} == corners
+    dut = tmp_path / "dut.spice"
+    dut.write_text(".subckt dut A B OUTA OUTB VDD VSS\n" + "\n".join(
+        f"R{k} {n} VSS 1k" for k, n in enumerate(core.PROBE_NETS)) + "\n.ends dut\n")
+    for name, want in corners.items():
+        crn = decks.corner(name)
+        sweep = core.sweep_jobs(dut, "dut", crn, [0, 5], tmp_path / name, 5)[0][0][0]
+        mc = core.sweep_jobs(dut, "dut", crn, [0], tmp_path / name, 5, seed=1, mismatch=True)[0][0][0]
+        cur = core.current_job(dut, "dut", crn, tmp_path / name)[0]
+        assert deck_corner(sweep) == deck_corner(cur) == want, name
+        assert deck_corner(mc) == dict(want, mos=want["mos"] + "_mismatch", cap=want["cap"] + "_mismatch")
     cols = {c.rsplit("_", 1)[0] for r in ROWS for c in r["at"] if c != "layout"}
     assert cols <= set(corners)
     temps = {c["temp_c"] for c in corners.values()}
     assert min(temps) == -40 and max(temps) == 125        # the brief's -40 to 125 C
+    assert {c["vdd_v"] for c in corners.values()} == {1.2}  # the binding rows are at 1.2 V
 
 
 def test_full_form_holds_its_extra_columns():
