@@ -1,13 +1,19 @@
 """Planted faults: each must make its check fail.
 
-Layout faults, caught by sign-off:
+Layout faults, caught by sign-off (each one grid step, 5 nm, past its limit
+where it has a size):
 
-missize: one latch NAND nMOS drawn wider than the schematic -> LVS mismatch
-open:    one routed wire cut                                 -> LVS mismatch
-spacing: two shapes pulled under minimum spacing             -> DRC violation
-narrow:  two nMOS drawn below the kit's minimum width         -> DRC violation
+missize:   one latch NAND nMOS finger drawn 5 nm wider (4.005 um) -> LVS mismatch
+cmim_area: one load cmim drawn 5 nm longer on one side              -> LVS mismatch
+extra:     one cmim unit more than the schematic, on latch output q1b -> LVS mismatch
+open:      one routed wire cut                                        -> LVS mismatch
+short:     a Metal3 bridge joining two tracks of two nets             -> LVS mismatch
+spacing:   two shapes pulled under minimum spacing                    -> DRC violation
+narrow:    two nMOS drawn below the kit's minimum width               -> DRC violation
 The layouts come from the tiler's `variant=` argument, from the same
-description as the clean tile, so only the planted fault differs.
+description as the clean tile, so only the planted fault differs; each is
+checked against the schematic beside it (tiler.fault_schematic). extra,
+open and short are drawn to the rules (DRC clean): only LVS can see them.
 
 The mission's circuit faults, caught by the specification check (netlist.VARIANTS):
 nand_double: latch NAND 1a twice as wide -> the offset row (RMS about zero)
@@ -16,33 +22,69 @@ Their figures stand in the measurements as columns <column>_<fault>;
 spec_caught() puts them in place of the design's and the row must miss.
 """
 import copy
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from egtam import description, netlist, spec
+from egtam import description, kit, netlist, spec
 
-CHECK = {"missize": "lvs", "open": "lvs", "spacing": "drc", "narrow": "drc"}
+CHECK = {"missize": "lvs", "cmim_area": "lvs", "extra": "lvs", "open": "lvs", "short": "lvs",
+         "spacing": "drc", "narrow": "drc"}
+# all that the kit's DRC finds on a DRC fault, rule -> count (tests/test_signoff_gates.py)
+DRC_EXPECTED = {"spacing": {"M3.b": 1}}
 
 
-def run(desc_path, out):
-    """Plant every fault; return {fault: (caught, what the check said)}."""
+class Verdict(tuple):
+    """(caught, said), as callers unpack it, plus what the check found:
+    .check ("drc" or "lvs"), .detail (DRC {rule: count}, or the LVS summary)
+    and .seconds (drawing and check, wall)."""
+
+    def __new__(cls, caught, said, check, detail, seconds):
+        v = super().__new__(cls, (caught, said))
+        v.check, v.detail, v.seconds = check, detail, seconds
+        return v
+
+    def __getnewargs__(self):           # copy and pickle rebuild all five fields
+        return (*self, self.check, self.detail, self.seconds)
+
+
+def plant(desc_path, out, fault):
+    """Draw one layout fault into `out` and run its check: one KLayout, then
+    one DRC or LVS process. Caught means the check ran and refused it (an LVS
+    run that gave no verdict is not a catch)."""
     from egtam import tiler
     from egtam.signoff import drc, lvs
 
-    desc = description.load(desc_path)
-    top = netlist.ta_core(desc).name
+    t0 = time.monotonic()
     out = Path(out)
+    top = netlist.ta_core(description.load(desc_path)).name
+    gds = tiler.build_layout(desc_path, out, variant=fault)
+    if CHECK[fault] == "lvs":
+        r = lvs.run(gds, gds.with_suffix(".cdl"), top, out / f"lvs_{fault}")
+        said = f"LVS {'match' if r.match else 'mismatch'}: {r.summary}"
+        return Verdict(r.summary.startswith(lvs.MISMATCH), said, "lvs", r.summary, time.monotonic() - t0)
+    r = drc.run(gds, top, out / f"drc_{fault}")
+    return Verdict(not r.clean, r.summary(), "drc", dict(r.violations), time.monotonic() - t0)
+
+
+def run(desc_path, out, workers=None):
+    """Plant every layout fault, `workers` (default: this process's cores) at
+    a time; print one line per fault as it ends; return {fault: Verdict} in
+    CHECK order."""
+    workers = workers or kit.cores()
+    t0 = time.monotonic()
     verdicts = {}
-    for fault, check in CHECK.items():
-        gds = tiler.build_layout(desc_path, out, variant=fault)
-        if check == "lvs":
-            r = lvs.run(gds, out / f"{top}.cdl", top, out / f"lvs_{fault}")
-            verdicts[fault] = (not r.match, f"LVS {'match' if r.match else 'mismatch'}: {r.summary}")
-        else:
-            r = drc.run(gds, top, out / f"drc_{fault}")
-            verdicts[fault] = (not r.clean, r.summary())
-        print(f"[egtam] fault {fault}: {'caught' if verdicts[fault][0] else 'NOT CAUGHT'} by {check} "
-              f"({verdicts[fault][1]})", flush=True)
-    return verdicts
+    with ThreadPoolExecutor(max_workers=min(workers, len(CHECK))) as ex:
+        jobs = {ex.submit(plant, desc_path, out, fault): fault for fault in CHECK}
+        for job in as_completed(jobs):
+            fault, v = jobs[job], job.result()
+            verdicts[fault] = v
+            print(f"[egtam] fault {fault}: {'caught' if v[0] else 'NOT CAUGHT'} by {v.check} "
+                  f"({v[1]}) [{v.seconds:.0f} s]", flush=True)
+    own_s = sum(v.seconds for v in verdicts.values())
+    print(f"[egtam] faults: {len(CHECK)} planted in {time.monotonic() - t0:.0f} s wall, "
+          f"{min(workers, len(CHECK))} at a time (their own wall times add up to {own_s:.0f} s)", flush=True)
+    return {fault: verdicts[fault] for fault in CHECK}
 
 
 # fault -> the spec row it must break (its columns: <column>_<fault>)

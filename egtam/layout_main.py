@@ -1,5 +1,5 @@
 """KLayout entry: klayout -zz -r egtam/layout_main.py -rd desc=DESC.toml -rd out=DIR
-[-rd variant=missize|open|spacing|narrow] [-rd leaf=CELLNAME]
+[-rd variant=missize|cmim_area|extra|open|short|spacing|narrow|renamed] [-rd leaf=CELLNAME]
 
 Runs inside KLayout's embedded Python (the system Python, not the project's
 virtualenv), so the repo root goes on sys.path from this file's own location.
@@ -45,6 +45,9 @@ def main():
     opt = db.SaveLayoutOptions()
     opt.format = "GDS2"
     opt.write_context_info = False
+    # BGNLIB/BGNSTR carry the write time unless told not to: the same
+    # description must give the same bytes (compared in test_reproducible)
+    opt.gds2_write_timestamps = False
     opt.select_cell(cell.cell_index())
     try:
         ly.write(str(tmp), opt)

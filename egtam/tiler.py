@@ -21,6 +21,7 @@ track of its latch output.
 build_layout() is the entry for Python callers: it runs KLayout in a
 subprocess on egtam/layout_main.py, which calls build() here.
 """
+import copy
 import os
 import subprocess
 import tempfile
@@ -30,7 +31,16 @@ from pathlib import Path
 from egtam import description, kit, netlist
 
 REPO = Path(__file__).resolve().parent.parent
-VARIANTS = (None, "missize", "open", "spacing", "narrow")
+# planted layout faults (egtam.faults), and "renamed": the clean tile with the
+# cells that missize and cmim_area redraw under their own names, which must
+# match its schematic (so those two are caught by their 5 nm, not by a name)
+VARIANTS = (None, "missize", "cmim_area", "extra", "open", "short", "spacing", "narrow", "renamed")
+# instances whose cell a variant redraws; its schematic (fault_schematic) names
+# that cell alike, since a layout cell without a schematic twin is flattened
+# by the kit's LVS and mismatches whatever it holds
+REDRAWN = {"missize": ("nand1a",), "cmim_area": ("c1a_0",), "renamed": ("nand1a", "c1a_0")}
+MISSIZE_NM = 5              # one grid step: LVS compares W exactly
+CMIM_AREA_NM = 5            # one grid step on one side of one cmim unit: LVS compares A and P exactly
 
 TRACK_PITCH_NM = 420        # Metal3 0.20 wide + 0.21 space, 10 nm to spare
 TRACK_Y0_NM = 1000          # lowest track: clear of the VSS via stacks on the rail
@@ -324,6 +334,8 @@ def build(layout, desc, variant=None):
     cell_of, leaves = _leaf_cells(top_sub, variant)
     tpl = cm.template_for(leaves)
     cells = {s.name: draw_leaf(layout, s, tpl) for s in leaves}
+    if variant == "missize":
+        _plant_missize(layout, cells[cell_of["nand1a"].name], tpl)
     top = layout.create_cell(top_sub.name)
     d = cm.Drawer(layout, top)
     place, nets, ties, row_w = _place_row(layout, top, top_sub, desc, cell_of, cells, tpl)
@@ -333,9 +345,11 @@ def build(layout, desc, variant=None):
     # Pin shapes under the rail labels: Magic makes a port only of a label on a pin shape.
     d.label("metal1", "VSS", 150, tpl.rail // 2, (0, 0, row_w, tpl.rail))
     d.label("metal1", "VDD", 150, h - tpl.rail // 2, (0, h - tpl.rail, row_w, h))
-    caps = [i for i in top_sub.insts if i.cell.kind == "cmim"]
+    caps = [netlist.Inst(i.name, cell_of[i.name], i.nets) for i in top_sub.insts if i.cell.kind == "cmim"]
     if caps:
         place_caps(layout, top, d, caps, cells, nets, row_w, tpl)
+    if variant == "extra":
+        _plant_extra(top, d, caps, cells, nets, row_w, tpl)
     # top pins get a track even when their net has a single pin
     routed = [n for n in nets.values() if len(n.stubs) + len(n.drops) >= 2 or n.name in PIN_NETS]
     for n in routed:
@@ -350,6 +364,8 @@ def build(layout, desc, variant=None):
     _draw_ties(d, ties, tpl)
     if variant == "spacing":
         _plant_spacing(d, routed)
+    if variant == "short":
+        _plant_short(d, routed)
     bbox = top.bbox()
     report = dict(top=top_sub.name, cell_height_um=h / 1000, row_length_um=row_w / 1000,
                   tracks=n_tracks, template=dict(wn_max_um=tpl.wn_max / 1000, wp_max_um=tpl.wp_max / 1000),
@@ -364,15 +380,33 @@ def build(layout, desc, variant=None):
 PIN_NETS = ["A", "B", "OUTA", "OUTB"]
 
 
+def fault_schematic(top_sub, variant):
+    """The schematic a variant's layout must match: the clean circuit, each
+    instance the variant redraws (REDRAWN) on a renamed twin of its clean cell."""
+    top = copy.copy(top_sub)
+    top.insts = [netlist.Inst(i.name, _renamed(i.cell, variant), i.nets)
+                 if i.name in REDRAWN.get(variant, ()) else i for i in top_sub.insts]
+    return top
+
+
+def _renamed(sub, variant):
+    twin = copy.copy(sub)
+    twin.name = f"{sub.name}_{variant}"
+    return twin
+
+
 def _leaf_cells(top_sub, variant):
     """Cell of every instance, and the leaves to draw, with a layout fault planted."""
-    cell_of = {i.name: i.cell for i in top_sub.insts}
-    leaves = top_sub.cells()
-    # fault (a): one latch NAND drawn with wider nMOS than the schematic says
-    if variant == "missize":
-        c = cell_of["nand1a"].params
-        cell_of["nand1a"] = netlist.nand2(round(c["wn_um"] + 0.2, 3), c["wp_um"], c["ln_um"], c["lp_um"])
-        leaves = leaves + [cell_of["nand1a"]]
+    cell_of = {i.name: i.cell for i in fault_schematic(top_sub, variant).insts}
+    leaves = list({c.name: c for c in cell_of.values()}.values())
+    # fault cmim_area: one load cmim drawn one grid step (5 nm) longer on one side
+    # than its schematic twin, the smallest change there is; LVS catches it
+    # (A and P off by 0.06 % and 0.03 % on the core's 8.5 um unit)
+    if variant == "cmim_area":
+        c = cell_of["c1a_0"]
+        cell_of["c1a_0"] = netlist.cmim(c.params["w_um"], round(c.params["l_um"] + CMIM_AREA_NM / 1000, 3))
+        cell_of["c1a_0"].name = c.name
+        leaves = [cell_of["c1a_0"] if s.name == c.name else s for s in leaves]
     # fault (d), the mission's own: two devices narrowed to 0.10 um, under the kit
     # minimum of 0.15 um (the nMOS of the first T_off inverter on side a, the pMOS
     # on side b: two distinct cells, so DRC reports both); DRC must refuse them
@@ -494,9 +528,9 @@ def _draw_ties(d, ties, tpl):
         d.via(1, px, ry, lo_pad=False, hi_pad=False)
 
 
-def _plant_spacing(d, routed):
-    """Fault (c): one track's Metal3 edge moved to 0.09 um of the track above it."""
-    from egtam.cells import common as cm
+def _tracks_side_by_side(routed):
+    """The lowest untwisted net with a net on the track above it over the same
+    x: (net, net above, x0, x1 of their common span)."""
     by_track = {}
     for n in routed:
         by_track.setdefault(n.track, []).append(n)
@@ -504,12 +538,57 @@ def _plant_spacing(d, routed):
         above = [m for m in by_track.get(n.track + 1, []) if not m.twist
                  if min(n.span[1], m.span[1]) - max(n.span[0], m.span[0]) > 0]
         if above:
-            ty = track_y(n.track)
-            a0 = max(n.span[0], above[0].span[0])
-            a1 = min(n.span[1], above[0].span[1])
-            d.rect("metal3", a0, ty + cm.MN_W // 2, a1, ty + TRACK_PITCH_NM - cm.MN_W // 2 - 90)
-            return
-    raise RuntimeError("spacing fault: no two overlapping tracks")
+            m = above[0]
+            return n, m, max(n.span[0], m.span[0]), min(n.span[1], m.span[1])
+    raise RuntimeError("no two overlapping tracks to plant a fault between")
+
+
+def _plant_spacing(d, routed):
+    """Fault (c): one track's Metal3 edge moved to 0.09 um of the track above it."""
+    from egtam.cells import common as cm
+    n, _, a0, a1 = _tracks_side_by_side(routed)
+    ty = track_y(n.track)
+    d.rect("metal3", a0, ty + cm.MN_W // 2, a1, ty + TRACK_PITCH_NM - cm.MN_W // 2 - 90)
+
+
+def _plant_short(d, routed):
+    """Fault: a Metal3 bridge of minimum width from one track to the track
+    above, two nets (ramp node a_r and input a0 on the core), at the middle of
+    their common span: drawn to the rules, so only LVS can see it."""
+    from egtam.cells import common as cm
+    n, _, a0, a1 = _tracks_side_by_side(routed)
+    ty, xc = track_y(n.track), cm.up5((a0 + a1) // 2)
+    d.rect("metal3", xc - cm.MN_W // 2, ty, xc + cm.MN_W // 2, ty + TRACK_PITCH_NM)
+
+
+def _plant_missize(layout, cell, tpl):
+    """Fault missize: NAND A's rightmost nMOS finger one grid step wider than
+    its schematic (through the PCell every finger grows: 20 nm at least on the core's 4).
+    Its Activ grows MISSIZE_NM past the gate's end, over the gate and 0.1 um
+    of source and drain, so the gate's edges on both sides touch diffusion
+    over the extra 5 nm: on the core, 4.005 um of nMOS against 4 um."""
+    import klayout.db as db
+    from egtam.cells import common as cm
+
+    def region(name):
+        return db.Region(cell.begin_shapes_rec(layout.layer(*cm.L[name])))
+
+    gates = [p.bbox() for p in (region("activ") & region("gatpoly")).each()]
+    g = max((b for b in gates if b.top <= tpl.nt), key=lambda b: b.left)
+    cm.Drawer(layout, cell).rect("activ", g.left - 100, g.top, g.right + 100, g.top + MISSIZE_NM)
+
+
+def _plant_extra(top, d, caps, cells, nets, row_w, tpl):
+    """Fault extra: one cmim unit the schematic lacks (the design's smallest),
+    from latch output q1b to VSS, in the free span over the row centre next
+    to the units left of it."""
+    from egtam.cells import cmim, common as cm
+    unit = min((i.cell for i in caps), key=lambda c: c.params["w_um"] * c.params["l_um"])
+    g = cmim.geometry(unit.params["w_um"], unit.params["l_um"])
+    left = max(i.bbox().right for i in top.each_inst()
+               if i.cell.name.startswith("cmim") and i.bbox().center().x < row_w // 2)
+    x = cm.up5(left + 240 - g["plate"][0])          # 0.24 um between plates, as place_caps packs them
+    _cap_unit(top, d, cells[unit.name], g, x, nets["q1b"], row_w, tpl)
 
 
 def draw_leaf(layout, sub, tpl):
@@ -545,7 +624,9 @@ def build_layout(desc_path, out_dir, variant=None, leaf=None):
 
     Writes <out>/<top>.gds (or <top>_<variant>.gds for a planted fault, whose
     top cell keeps the name <top>), plus <top>.cdl and <top>.spice from the
-    netlister. leaf=NAME writes that leaf cell alone as <NAME>.gds/.cdl.
+    netlister; a variant also gets the schematic its layout is checked against,
+    <top>_<variant>.cdl (fault_schematic): the CDL beside a GDS has its stem.
+    leaf=NAME writes that leaf cell alone as <NAME>.gds/.cdl.
     Raises RuntimeError with KLayout's output when it fails; a failed run leaves
     no GDS behind.
     """
@@ -565,7 +646,11 @@ def build_layout(desc_path, out_dir, variant=None, leaf=None):
         cmd += ["-rd", f"variant={variant}"]
     if leaf:
         cmd += ["-rd", f"leaf={leaf}"]
-    proc = subprocess.run(cmd, capture_output=True, text=True, env=kit.env())
+    # The kit's PCell library, as KLayout starts, writes modules to the temp
+    # folder under fixed names and deletes them: KLayouts started side by side
+    # (egtam.faults) took each other's files, so each gets a temp folder of its own.
+    with tempfile.TemporaryDirectory(prefix="egtam_klayout_") as tmp:
+        proc = subprocess.run(cmd, capture_output=True, text=True, env=dict(kit.env(), TMPDIR=tmp))
     if proc.returncode != 0 or not gds.exists():
         raise RuntimeError(f"layout failed (klayout exit {proc.returncode}):\n"
                            f"{proc.stdout[-3000:]}\n{proc.stderr[-3000:]}")
@@ -575,6 +660,8 @@ def build_layout(desc_path, out_dir, variant=None, leaf=None):
     else:
         _write_atomic(out_dir / f"{top.name}.cdl", netlist.write(top, "cdl"))
         _write_atomic(out_dir / f"{top.name}.spice", netlist.write(top, "spice"))
+        if variant:
+            _write_atomic(out_dir / f"{stem}.cdl", netlist.write(fault_schematic(top, variant), "cdl"))
     return gds
 
 
