@@ -55,6 +55,7 @@ def main(argv):
             return 1 if flow.report(a.out or flow.ROOT / "build" / description.load(a.desc)["tile"]["name"]) else 0
         if a.cmd == "faults":
             from egtam import faults
+            kit.check()             # faults.run writes layouts at once: no kit, no folder
             v = faults.run(a.desc, a.out)
             return 0 if all(c for c, _ in v.values()) else 1
     except description.DescriptionError as e:

@@ -10,15 +10,27 @@ import tomllib
 from pathlib import Path
 
 GRID_UM = 0.005          # SG13G2 manufacturing grid
-MOS_MIN_W_UM = 0.15      # sg13_lv nmos/pmos PCell minimum width
-MOS_MIN_L_UM = 0.13      # sg13_lv minimum gate length
-MOS_MAX_W_UM = 10.0
+# Every count and size has an upper bound a designer would defend, so a slip
+# (stages = 2000000 once wrote a 277 MB netlist) stops here, not in a build.
+# MOS sizes: the sg13_lv model is valid for W 0.15..10 um and L 0.13..10 um
+# (header of the kit's cornerMOSlv.lib); the PCell draws whatever it is given.
+MOS_MIN_W_UM = 0.15
+MOS_MIN_L_UM = 0.13
+MOS_MAX_W_UM = 10.0      # end of the model's valid W (our widest device, the buffer pMOS, is 8 um)
 MOS_MAX_L_UM = 2.0       # longer gates are no delay element we want in a TA core
 CMIM_MIN_SIDE_UM = 1.14  # rule Mim.a
 CMIM_MAX_SIDE_UM = 75.0  # keeps one unit under rule Mim.g (5625 um^2)
 CMIM_MIN_AREA_UM2 = 1.3  # rule Mim.f: 1.14 x 1.14 fails it
 MAX_STAGES = 8           # any chain; more is a delay line, not a TA stage
-MAX_UNITS = 8            # cmim units on one node
+# cmim units on each latch output (four outputs, so up to 32 units over the
+# row): the load is set by the unit's side (up to 75 um); more units only add
+# wiring and rows of the cap grid
+MAX_UNITS = 8
+VDD_MIN_V = 0.8          # the core is sized at 1.2 V +-10 %; lower is near-threshold work no bench was built for
+VDD_MAX_V = 1.5          # the sg13_lv model's maximum drain-source voltage (cornerMOSlv.lib)
+MAX_NAME_CHARS = 32      # the tile name is the GDS top cell: GDSII allows 32 characters
+MAX_FILE_BYTES = 64 * 1024  # a description is a page of TOML; a bigger file is not one
+SHOW_CHARS = 60          # a value longer than this is cut in the fault line
 
 
 class DescriptionError(ValueError):
@@ -27,8 +39,14 @@ class DescriptionError(ValueError):
     def __init__(self, source, faults):
         self.source = str(source)
         self.faults = faults
-        lines = [f"{self.source}: {field} = {value!r}: {rule}" for field, value, rule in faults]
+        lines = [f"{self.source}: {field} = {show(value)}: {rule}" for field, value, rule in faults]
         super().__init__("bad tile description\n" + "\n".join(lines))
+
+
+def show(value):
+    """The value as a fault line quotes it: repr, cut so a huge value stays one readable line."""
+    text = repr(value)
+    return text if len(text) <= SHOW_CHARS else text[:SHOW_CHARS] + f"... ({len(text)} characters)"
 
 
 class Opt:
@@ -109,8 +127,10 @@ def _check_int(field, kind, v, faults):
 
 def _check_value(field, kind, v, faults):
     if kind == "name":
-        if not isinstance(v, str) or not v.isidentifier():
-            faults.append((field, v, "must be a string usable as a cell name (letters, digits, _)"))
+        if not isinstance(v, str) or not v.isidentifier() or not v.isascii():
+            faults.append((field, v, "must be a string usable as a cell name (ASCII letters, digits, _)"))
+        elif len(v) > MAX_NAME_CHARS:
+            faults.append((field, v, f"must be at most {MAX_NAME_CHARS} characters (a GDSII cell name)"))
         return
     if kind.startswith("one of "):
         words = kind[len("one of "):].split("|")
@@ -124,8 +144,8 @@ def _check_value(field, kind, v, faults):
         faults.append((field, v, "must be a number"))
         return
     if kind == "volt":
-        if not 0.8 <= v <= 1.5:
-            faults.append((field, v, "core supply must lie in 0.8..1.5 V (sg13_lv devices)"))
+        if not VDD_MIN_V <= v <= VDD_MAX_V:
+            faults.append((field, v, f"core supply must lie in {VDD_MIN_V}..{VDD_MAX_V} V (sg13_lv devices)"))
         return
     lo, hi = {"w": (MOS_MIN_W_UM, MOS_MAX_W_UM), "l": (MOS_MIN_L_UM, MOS_MAX_L_UM),
               "side": (CMIM_MIN_SIDE_UM, CMIM_MAX_SIDE_UM)}[kind]
@@ -234,11 +254,20 @@ def load(path):
     path = Path(path)
     try:
         with open(path, "rb") as f:
-            desc = tomllib.load(f)
-    except tomllib.TOMLDecodeError as e:
-        raise DescriptionError(path, [("<file>", path.name, f"not valid TOML: {e}")]) from None
+            raw = f.read(MAX_FILE_BYTES + 1)     # never more: the file may be anything
     except OSError as e:
         raise DescriptionError(path, [("<file>", str(path), e.strerror)]) from None
+    if len(raw) > MAX_FILE_BYTES:
+        raise DescriptionError(path, [("<file>", path.name, f"larger than {MAX_FILE_BYTES} bytes: "
+                                                            "not a tile description")])
+    try:
+        desc = tomllib.loads(raw.decode("utf-8"))
+    except UnicodeDecodeError as e:
+        raise DescriptionError(path, [("<file>", path.name, f"not valid UTF-8 text: {e}")]) from None
+    except tomllib.TOMLDecodeError as e:
+        raise DescriptionError(path, [("<file>", path.name, f"not valid TOML: {e}")]) from None
+    except RecursionError:          # tomllib recurses once per level of nested arrays / tables
+        raise DescriptionError(path, [("<file>", path.name, "not valid TOML: nested too deeply")]) from None
     return validate(desc, path)
 
 

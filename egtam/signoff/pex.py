@@ -6,17 +6,31 @@ redefines a leaf subcircuit. The result is renamed `<top>_pex` with the pins
 in the netlister's order, so a bench swaps it for the schematic netlist and
 probes the labelled internal nets (latch outputs, T_off path ends) by name.
 
+What is extracted and how lives in SETTINGS, and nowhere else: the Magic
+script is filled from it, every extracted netlist carries it in its first
+line and on every MOS, and checks.extraction_misses holds a netlist to it.
 Magic leaves pre_layout unset on MOS instances and the kit's models default to
-pre_layout=1, which adds an estimate of the gate-to-contact overlap that Magic
-has already extracted as wiring capacitance (poly to Cont/Metal1). We set
-pre_layout=0 on every extracted MOS so that part is counted once.
+pre_layout=1, which lengthens the gate overlap (lov) and the charge length
+(dlq) to estimate the gate-to-contact capacitance that Magic has already
+extracted as wiring capacitance (poly to Cont/Metal1; README, "Extraction").
+We set pre_layout=0 on every extracted MOS so that part is counted once.
 """
 import re
+import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 from egtam import kit
+
+# The extraction, in one place (README, "Extraction"): R and C of a flattened
+# layout, every capacitor and resistor kept (no threshold: the mirrored nets
+# are held within 0.1 fF), resistor networks reduced by extresist to 10 ohm,
+# and the extracted MOS told that their wiring capacitance is in the netlist.
+SETTINGS = {"kind": "R+C", "flatten": "yes", "extresist_tolerance": "10", "cthresh_ff": "0",
+            "rthresh_ohm": "0", "mos_params": "pre_layout=0"}
+HEADER = "* egtam extraction settings: "
 
 FLATTEN = """\
 gds read {gds}
@@ -32,11 +46,11 @@ extract do resistance
 extract all
 ext2sim labels on
 ext2sim
-extresist tolerance 10
+extresist tolerance {extresist_tolerance}
 extresist all
 ext2spice lvs
-ext2spice cthresh 0
-ext2spice rthresh 0
+ext2spice cthresh {cthresh_ff}
+ext2spice rthresh {rthresh_ohm}
 ext2spice extresist on
 ext2spice -o {out}
 quit -noprompt
@@ -45,7 +59,7 @@ quit -noprompt
 TCL_C = FLATTEN + """\
 extract all
 ext2spice lvs
-ext2spice cthresh 0
+ext2spice cthresh {cthresh_ff}
 ext2spice -o {out}
 quit -noprompt
 """
@@ -61,21 +75,28 @@ def _magic(tcl, gds, top, run_dir, out_name):
     flat = f"{top}_flat"
     raw = run_dir / out_name
     raw.unlink(missing_ok=True)
-    (run_dir / "pex.tcl").write_text(tcl.format(gds=gds, top=top, flat=flat, out=raw.name))
+    (run_dir / "pex.tcl").write_text(tcl.format(gds="layout.gds", top=top, flat=flat, out=raw.name, **SETTINGS))
     rc = kit.root() / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
-    p = subprocess.run([kit.tool("magic"), "-dnull", "-noconsole", "-rcfile", str(rc), "pex.tcl"],
-                       cwd=run_dir, env=kit.env(), capture_output=True, text=True)
-    (run_dir / "magic.log").write_text(p.stdout + p.stderr)
+    # Magic runs in a folder of fixed name length on a copy of fixed name, so
+    # that no path of this build reaches its heap and the netlist repeats (kit.steady)
+    with tempfile.TemporaryDirectory(prefix="egtam_magic_") as tmp:
+        shutil.copy(gds, Path(tmp) / "layout.gds")
+        shutil.copy(run_dir / "pex.tcl", tmp)
+        cmd, env = kit.steady([kit.tool("magic"), "-dnull", "-noconsole", "-rcfile", str(rc), "pex.tcl"], tmp)
+        p = subprocess.run(cmd, cwd=tmp, env=env, capture_output=True, text=True)
+        for f in Path(tmp).iterdir():
+            if f.name not in ("layout.gds", "pex.tcl"):
+                shutil.move(f, run_dir / f.name)
+    (run_dir / "magic.log").write_text(f"layout.gds: {gds}\n{' '.join(cmd)}\n" + p.stdout + p.stderr)
     if not raw.exists():
         raise PexError(f"Magic wrote no netlist for {top} (see {run_dir}/magic.log)")
     return raw, flat
 
 
 def extract(gds, top, pins, run_dir):
-    """Extract `top` from `gds`; return (path of <top>_pex netlist, counts of R, C, devices)."""
+    """Extract `top` from `gds`; return (path of <top>_pex netlist, read_counts of it)."""
     raw, flat = _magic(TCL, gds, top, run_dir, f"{top}_flat.pex.spice")
-    lines, counts = [], {"r": 0, "c": 0, "mos": 0, "cmim": 0, "w_um": {}}
-    ports = None
+    lines, ports = [], None
     for ln in raw.read_text().splitlines():
         m = re.match(r"\.subckt\s+(\S+)\s+(.*)", ln, re.I)
         if m and m.group(1) == flat:
@@ -83,19 +104,8 @@ def extract(gds, top, pins, run_dir):
             ln = f".subckt {top}_pex {' '.join(pins)}"
         elif re.match(rf"\.ends\s+{re.escape(flat)}\b", ln, re.I):
             ln = f".ends {top}_pex"
-        head = ln[:1].upper()
-        if head == "R":
-            counts["r"] += 1
-        elif head == "C":
-            counts["c"] += 1
-        elif head == "X" and re.search(r"\bsg13_lv_[np]mos\b", ln):
-            counts["mos"] += 1
-            # fingers come out as devices of their own: total gate width per model and L
-            key = f"{re.search(r'(sg13_lv_[np]mos)', ln).group(1)} l={_param(ln, 'l'):g}"
-            counts["w_um"][key] = round(counts["w_um"].get(key, 0.0) + _param(ln, "w"), 4)
-            ln += " pre_layout=0"
-        elif head == "X" and "cap_cmim" in ln:
-            counts["cmim"] += 1
+        elif MOS.search(ln) and ln[:1].upper() == "X":
+            ln += " " + SETTINGS["mos_params"]
         lines.append(ln)
     if ports is None:
         raise PexError(f"no .subckt {flat} in Magic's output {raw}")
@@ -104,12 +114,40 @@ def extract(gds, top, pins, run_dir):
     if sorted(ports) != sorted(pins):
         raise PexError(f"extracted {top} has ports {ports}, not the pins {pins}; "
                        "check the pin labels of the layout")
+    text = HEADER + "; ".join(f"{k} {v}" for k, v in SETTINGS.items()) + "\n" + "\n".join(lines) + "\n"
+    counts = read_counts(text)
     if counts["r"] == 0 or counts["c"] == 0:
         raise PexError(f"extraction of {top} holds {counts['r']} R and {counts['c']} C: "
                        "an R+C netlist needs both (ext2spice cthresh/rthresh?)")
     out = Path(run_dir) / f"{top}_pex.spice"
-    out.write_text(f"* {top}: Magic R+C extraction, pre_layout=0 on MOS\n" + "\n".join(lines) + "\n")
+    out.write_text(text)
     return out, counts
+
+
+MOS = re.compile(r"\b(sg13_lv_[np]mos)\b")
+
+
+def read_counts(text):
+    """What an extracted netlist holds: R, C, MOS (fingers are devices of their
+    own: total gate width per model and L), cmim, the settings of its header
+    and how many MOS lines lack the MOS settings."""
+    counts = {"r": 0, "c": 0, "mos": 0, "cmim": 0, "w_um": {}, "settings": None, "mos_without_settings": 0}
+    for ln in text.splitlines():
+        if ln.startswith(HEADER):
+            counts["settings"] = dict(kv.partition(" ")[::2] for kv in ln[len(HEADER):].split("; "))
+        head, m = ln[:1].upper(), MOS.search(ln)
+        if head == "R":
+            counts["r"] += 1
+        elif head == "C":
+            counts["c"] += 1
+        elif head == "X" and m:
+            counts["mos"] += 1
+            key = f"{m.group(1)} l={_param(ln, 'l'):g}"
+            counts["w_um"][key] = round(counts["w_um"].get(key, 0.0) + _param(ln, "w"), 4)
+            counts["mos_without_settings"] += SETTINGS["mos_params"] not in ln.split()
+        elif head == "X" and "cap_cmim" in ln:
+            counts["cmim"] += 1
+    return counts
 
 
 def _param(line, name):
