@@ -24,7 +24,7 @@ build: deps
 # planted faults, and the spec table with the unmet list (printed even on a failure);
 # -s: the flow's progress lines show while it runs
 test: deps
-	status=0; $(PYTHON) -m pytest -v -s tests || status=$$?; \
+	status=0; $(PYTHON) -m pytest -v -s --durations=25 tests || status=$$?; \
 	$(PYTHON) -m egtam report build/ci/core || status=1; exit $$status
 
 clean:

@@ -107,3 +107,44 @@ def centring_misses(summary, margin_ps=CENTRE_MARGIN_MIN_PS):
         if any(x is None or not x > margin_ps for x in m):
             out.append((ck, f"margins to tie / cliff {m} ps"))
     return out
+
+
+def mos_fingers(top):
+    """MOS fingers the layout draws for the schematic `top`: each device of a
+    leaf cell in as many fingers as its cell (egtam.cells.common.fingers) on
+    the row template of the whole design. Extraction gives one device per finger."""
+    from egtam.cells import common as cm
+    tpl = cm.template_for(top.cells())
+    n = 0
+    for i in top.insts:
+        c = i.cell
+        if c.kind in ("inv", "nand2", "seitz"):
+            g = cm.fingers(c.params["wn_um"], c.params["wp_um"], tpl)
+            n += g * sum(1 for d in c.devices if d.model.startswith("sg13_lv_"))
+    return n
+
+
+def extraction_misses(counts, top, settings):
+    """What an extracted netlist (pex.read_counts) lacks against the schematic
+    `top`: resistors, capacitors, one MOS per drawn finger, the gate width per
+    model and L, the cmim count, and the extraction settings (pex.SETTINGS)
+    that every extracted netlist must carry in its header and on every MOS."""
+    from egtam import netlist
+    out = []
+    if counts["r"] == 0:
+        out.append("no resistor: not an R+C extraction")
+    if counts["c"] == 0:
+        out.append("no capacitor: not an R+C extraction")
+    want = mos_fingers(top)
+    if counts["mos"] != want:
+        out.append(f"{counts['mos']} MOS extracted, the schematic's devices draw {want} fingers")
+    if counts["w_um"] != netlist.gate_width(top):
+        out.append(f"gate width per model and L {counts['w_um']} against the schematic's {netlist.gate_width(top)}")
+    n_cmim = netlist.device_count(top).get("cap_cmim", 0)
+    if counts["cmim"] != n_cmim:
+        out.append(f"{counts['cmim']} cmim extracted, the schematic has {n_cmim}")
+    if counts.get("settings") != settings:
+        out.append(f"settings {counts.get('settings')} in the netlist, not {settings}")
+    if counts.get("mos_without_settings"):
+        out.append(f"{counts['mos_without_settings']} MOS lines without the MOS settings")
+    return out

@@ -70,10 +70,12 @@ def signoff(desc, folder, times, workers, short=True):
                      mc=POST_MC[0 if short else 1], out_edge=netlist.out_edge(desc),
                      supply=[], split={}, wide_ps=bench.SHORT["wide_ps"])
         d, l = f_drc.result(), f_lvs.result()
+    from egtam import checks
+    pex_misses = checks.extraction_misses(counts, netlist.ta_core(desc), pex.SETTINGS)
     pairs = netlist.mirror_pairs(netlist.ta_core(desc))
     mirror = [dict(net=a, mirror=b, c_ff=caps.get(a), c_mirror_ff=caps.get(b))
               for a, b in sorted(pairs.items()) if a < b]
-    return dict(desc=desc, gds=gds, drc=d, lvs=l, pex=counts, post=post, mirror_c=mirror,
+    return dict(desc=desc, gds=gds, drc=d, lvs=l, pex=dict(counts, misses=pex_misses), post=post, mirror_c=mirror,
                 area=area_um2(gds, name), folder=folder)
 
 
@@ -118,7 +120,7 @@ def build(desc_path, out=None, workers=None, short=True):
     from egtam.bench import core as bench, netlists_from_description, runner
 
     desc = description.load(desc_path)          # raises before anything is written
-    kit.root()                                   # nokit before anything is written
+    kit.check()                                  # kit files and tools, before anything is written
     name = desc["tile"]["name"]
     out = Path(out or ROOT / "build" / name)
     part = out.with_name(out.name + ".partial")
@@ -189,6 +191,8 @@ def _finish(part, out, name, short, times, pre, so, centring, faults, clock):
         problems.append(d.summary())
     if not l.match:
         problems.append(f"LVS: {l.summary}")
+    if so["pex"]["misses"]:
+        problems.append("extraction: " + "; ".join(so["pex"]["misses"]))
     shutil.rmtree(out, ignore_errors=True)
     if problems:
         failed = out.with_name(out.name + ".failed")

@@ -69,8 +69,8 @@ def _range_cell(s):
     r = s.get("range_secant_ps")
     if r is None:
         return "-"
-    edge = max(abs(p["t_in_ps"]) for p in s["points"]) if s.get("points") else None
-    return (">= " if edge is not None and r >= edge - 1e-6 else "") + f(r, 1)
+    from egtam.bench.core import range_at_edge
+    return (">= " if range_at_edge(s) else "") + f(r, 1)
 
 
 def corner_table(res, names):

@@ -1,5 +1,48 @@
+"""The short form of the flow on the default tile, built once per test session.
+
+The build (and the planted layout faults, which need only the description)
+needs the kit: without it every test using these fails with a message naming nokit.
+"""
+import json
 import sys
+import time
 from pathlib import Path
+
+import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+
+from egtam import faults as faults_mod, flow, kit  # noqa: E402
+
+CORE = ROOT / "designs" / "core.toml"
+OUT = ROOT / "build" / "ci"
+CORNERS = ("tt_27", "ff_m40", "ss_125")
+_T0 = time.monotonic()
+
+
+def pytest_terminal_summary(terminalreporter):
+    """The whole session's ngspice CPU time against its wall time on every core."""
+    from egtam.bench import runner
+    cpu, n = runner.cpu_used()
+    wall, cores = time.monotonic() - _T0, kit.cores()
+    terminalreporter.write_line(f"[egtam] test session: {wall:.0f} s wall on {cores} cores, {n} ngspice runs, "
+                                f"{cpu:.0f} ngspice CPU s, parallel efficiency {cpu / (wall * cores):.2f}")
+
+
+@pytest.fixture(scope="session")
+def built():
+    kit.check()          # NoKit('nokit: ...') fails every test that needs the build
+    return flow.build(CORE, OUT / "core", workers=kit.cores(), short=True)
+
+
+@pytest.fixture(scope="session")
+def results(built):
+    return dict(pre=json.loads((OUT / "core" / "bench_pre" / "results.json").read_text()),
+                post=json.loads((OUT / "core" / built["layout_dir"] / "bench_post" / "results.json").read_text()))
+
+
+@pytest.fixture(scope="session")
+def layout_faults():
+    kit.check()
+    return faults_mod.run(CORE, OUT / "faults")

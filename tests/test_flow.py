@@ -10,30 +10,9 @@ from pathlib import Path
 
 import pytest
 
-from egtam import checks, faults as faults_mod, flow, kit, spec
+from egtam import checks, description, faults as faults_mod, flow, kit, netlist, spec
 
-ROOT = Path(__file__).resolve().parent.parent
-CORE = ROOT / "designs" / "core.toml"
-OUT = ROOT / "build" / "ci"
-CORNERS = ("tt_27", "ff_m40", "ss_125")
-
-
-@pytest.fixture(scope="session")
-def built():
-    kit.root()          # NoKit('nokit: ...') fails every test of this file
-    return flow.build(CORE, OUT / "core", workers=kit.cores(), short=True)
-
-
-@pytest.fixture(scope="session")
-def results(built):
-    return dict(pre=json.loads((OUT / "core" / "bench_pre" / "results.json").read_text()),
-                post=json.loads((OUT / "core" / built["layout_dir"] / "bench_post" / "results.json").read_text()))
-
-
-@pytest.fixture(scope="session")
-def layout_faults():
-    kit.root()
-    return faults_mod.run(CORE, OUT / "faults")
+from conftest import CORE, CORNERS, OUT, ROOT
 
 
 def test_drc_clean(built):
@@ -44,11 +23,48 @@ def test_lvs_match(built):
     assert built["lvs"]["match"], built["lvs"]["summary"]
 
 
-def test_extraction_has_r_and_c(built):
-    assert built["pex"]["r"] > 0 and built["pex"]["c"] > 0
-    # fingers are devices of their own after extraction: the gate width per model and L must agree
-    assert built["pex"]["w_um"] == built["gate_width_um"]
-    assert built["pex"]["cmim"] == built["devices"]["cap_cmim"]
+def extracted_netlists():
+    return sorted((OUT / "core").glob("**/pex/*_pex.spice"))
+
+
+def test_every_extracted_netlist_passes_the_extraction_gate(built):
+    """R and C, one MOS per drawn finger, the gate width per model and L and
+    the cmim count of the schematic, and the settings of pex.SETTINGS in its
+    header and on every MOS (the flow fails sign-off otherwise)."""
+    from egtam.signoff import pex
+    top = netlist.ta_core(description.load(OUT / "core" / "egtam_core.toml"))
+    assert extracted_netlists() and built["pex"]["misses"] == []
+    for p in extracted_netlists():
+        assert checks.extraction_misses(pex.read_counts(p.read_text()), top, pex.SETTINGS) == [], p
+
+
+def _drop(text, pred, n=None):
+    lines, out, k = text.splitlines(), [], 0
+    for ln in lines:
+        if pred(ln) and (n is None or k < n):
+            k += 1
+            continue
+        out.append(ln)
+    return "\n".join(out) + "\n"
+
+
+@pytest.mark.parametrize("fault", ["no R", "no C", "one MOS fewer", "one MOS more", "a cmim fewer",
+                                   "other settings", "MOS without pre_layout=0", "no header"])
+def test_extraction_gate_fails_a_faulty_netlist(built, fault):
+    from egtam.signoff import pex
+    top = netlist.ta_core(description.load(OUT / "core" / "egtam_core.toml"))
+    text = extracted_netlists()[0].read_text()
+    mos = next(ln for ln in text.splitlines() if ln.startswith("X") and "sg13_lv_nmos" in ln)
+    bad = {"no R": lambda t: _drop(t, lambda ln: ln[:1] in "Rr"),
+           "no C": lambda t: _drop(t, lambda ln: ln[:1] in "Cc"),
+           "one MOS fewer": lambda t: _drop(t, lambda ln: ln == mos, 1),
+           "one MOS more": lambda t: t.replace(mos, mos + "\n" + mos.replace("X", "Xextra", 1), 1),
+           "a cmim fewer": lambda t: _drop(t, lambda ln: ln.startswith("X") and "cap_cmim" in ln, 1),
+           "other settings": lambda t: t.replace("extresist_tolerance 10", "extresist_tolerance 1000"),
+           "MOS without pre_layout=0": lambda t: t.replace(mos, mos.replace(" pre_layout=0", ""), 1),
+           "no header": lambda t: _drop(t, lambda ln: ln.startswith(pex.HEADER))}[fault](text)
+    assert bad != text
+    assert checks.extraction_misses(pex.read_counts(bad), top, pex.SETTINGS), fault
 
 
 def test_transfer_clean_at_every_corner_pre_and_post(results):
@@ -124,7 +140,7 @@ def test_planted_spec_fault_caught(built, fault):
     assert caught, f"planted fault '{fault}' passed its row: {said}"
 
 
-@pytest.mark.parametrize("fault", ["missize", "open", "spacing", "narrow"])
+@pytest.mark.parametrize("fault", ["missize", "cmim_area", "extra", "open", "short", "spacing", "narrow"])
 def test_planted_layout_fault_caught(layout_faults, fault):
     caught, said = layout_faults[fault]
     assert caught, f"planted fault '{fault}' passed its check: {said}"

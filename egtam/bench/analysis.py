@@ -103,6 +103,60 @@ def check(evs):
 
 
 NEAR_ZERO_PS = 2.5
+RANGE_ERR = 0.10          # the range row: gain error <= 10 %
+
+
+def secant(x, y, g0, y0):
+    """Secant gain of each point about the line's own zero (an offset is no
+    gain error); NaN within NEAR_ZERO_PS of the zero, where it is a ratio of
+    two small numbers (the local gain covers them); NaN where T_out is None."""
+    x = np.asarray(x, float)
+    y = np.array([np.nan if v is None else v for v in y], float)
+    xs = x + y0 / g0
+    out = np.full_like(x, np.nan)
+    nz = np.abs(xs) > NEAR_ZERO_PS
+    out[nz] = y[nz] / xs[nz]
+    return out
+
+
+def reach_sides(px, pg, g0, limit=RANGE_ERR, skip=None):
+    """Per side (+1: T_in > 0, -1), out from zero: the last point whose gain
+    is within `limit` of g0 (`inside`, as (|T_in|, error)), the first past it
+    (`outside`; a point with no gain, where the latch failed, counts as past),
+    and the range between them where the error reaches the limit. Points in
+    `skip` (a mask) take no part."""
+    out = {}
+    for side in (+1, -1):
+        lim, inside, outside = 0.0, None, None
+        pts = sorted(((abs(xi), gi) for k, (xi, gi) in enumerate(zip(px, pg))
+                      if np.sign(xi) == side and not (skip is not None and skip[k])), key=lambda p: p[0])
+        for ax, gi in pts:
+            e = abs(gi / g0 - 1) if np.isfinite(gi) else np.inf
+            if e <= limit:
+                lim, inside = ax, (ax, float(e))
+                continue
+            outside = (ax, float(e))
+            if inside is not None and np.isfinite(e):
+                lim = inside[0] + (limit - inside[1]) * (ax - inside[0]) / (e - inside[1])
+            break
+        out[side] = dict(range_ps=float(lim), inside=inside, outside=outside)
+    return out
+
+
+def range_sides(t_in_ps, t_out_ps, g0, y0, limit=RANGE_ERR):
+    """reach_sides of the secant gain; t_out_ps may hold None (no decision)."""
+    x = np.asarray(t_in_ps, float)
+    near = np.abs(x + y0 / g0) <= NEAR_ZERO_PS
+    return reach_sides(x, secant(x, t_out_ps, g0, y0), g0, limit, skip=near)
+
+
+def side_names(sides):
+    return {("pos" if k > 0 else "neg"): v["range_ps"] for k, v in sides.items()}
+
+
+def both_sides(sides):
+    """The range is the smaller side's: within it the error holds on both."""
+    return min(v["range_ps"] for v in sides.values())
 
 
 def model(t_in, tau, t_off, t_os=0.0):
@@ -129,38 +183,16 @@ def fit(t_in_ps, t_out_ps, small_ps=10.0):
     res["gain_ss"] = float(g0)
     res["t_out_at_0_ps"] = float(y0)
     res["offset_ps"] = float(-y0 / g0)
-    # Secant gain about the line's own zero, so an offset does not read as gain error.
-    xs = x + y0 / g0
-    # Near the zero the secant is a ratio of two small numbers (0/0 at the zero):
-    # points within NEAR_ZERO_PS of it take no part; the local gain covers them.
-    nz = np.abs(xs) > NEAR_ZERO_PS
-    sec = np.full_like(x, np.nan)
-    sec[nz] = y[nz] / xs[nz]
+    sec = secant(x, y, g0, y0)
     loc_x = 0.5 * (x[1:] + x[:-1])
     loc = np.diff(y) / np.diff(x)
     res["secant"] = dict(t_in_ps=x.tolist(), gain=[None if math.isnan(g) else float(g) for g in sec])
     res["local"] = dict(t_in_ps=loc_x.tolist(), gain=loc.tolist())
 
-    def reach(px, pg):
-        r = {}
-        for side in (+1, -1):
-            lim = 0.0
-            prev = None          # (|T_in|, gain error) of the last point inside
-            for xi, gi in sorted(zip(px, pg), key=lambda p: abs(p[0])):
-                if np.sign(xi) != side or not np.isfinite(gi):
-                    continue
-                e = abs(gi / g0 - 1)
-                if e <= 0.10:
-                    lim, prev = abs(xi), (abs(xi), e)
-                else:
-                    # Between grid points, the edge where the error reaches 10 %.
-                    if prev is not None:
-                        lim = prev[0] + (0.10 - prev[1]) * (abs(xi) - prev[0]) / (e - prev[1])
-                    break
-            r[side] = lim
-        return min(r.values())
-    res["range_secant_ps"] = float(reach(x, sec))
-    res["range_local_ps"] = float(reach(loc_x, loc))
+    sides = range_sides(x, y, g0, y0)
+    res["range_sides_ps"] = side_names(sides)
+    res["range_secant_ps"] = float(both_sides(sides))
+    res["range_local_ps"] = float(both_sides(reach_sides(loc_x, loc, g0)))
     try:
         # T_off starts just past the largest |T_in| so the logs stay defined.
         p0 = [g0 * max(abs(x).max() * 1.5, 20) / 2, max(abs(x).max() * 1.5, 20), y0]

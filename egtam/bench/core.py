@@ -279,6 +279,76 @@ def _plan(duts, cfg, corners, supply, wide_ps, run_dir, probes):
     return jobs, tasks
 
 
+# the range's crossing, bracketed by the sweep and the wide points (20 ps
+# apart), is read again at this many points inside the bracket, one deck per
+# corner, in passes until the bracket is under RANGE_BRACKET_PS: two passes
+# take 20 ps to 0.8 ps, so the range lies within 1 ps of where the error
+# reaches 10 % (or of a cliff, where it jumps past it)
+RANGE_REFINE_POINTS = 4
+RANGE_REFINE_PASSES = 2
+RANGE_BRACKET_PS = 1.0
+
+
+def _range_points(b):
+    """(T_in, T_out or None) of a corner's sweep, wide and refining points."""
+    evs = b["sweep"]["points"] + b.get("wide", {}).get("points", []) + b.get("range_refine", {}).get("points", [])
+    return sorted({e["t_in_ps"]: e["t_out_ps"] for e in evs}.items())
+
+
+def _range_update(b):
+    """The range from every point of the corner (sweep, wide, refining) about
+    the sweep's own gain and zero; returns each side's bracket."""
+    s = b["sweep"]
+    if s.get("gain_ss") is None:
+        return {}
+    x, y = zip(*_range_points(b))
+    sides = analysis.range_sides(x, y, s["gain_ss"], s["t_out_at_0_ps"])
+    s["range_sweep_ps"] = s.get("range_sweep_ps", s.get("range_secant_ps"))
+    s["range_secant_ps"] = analysis.both_sides(sides)
+    s["range_sides_ps"] = analysis.side_names(sides)
+    s["range_brackets"] = {n: (v["inside"], v["outside"]) for n, v in zip(("pos", "neg"), sides.values())}
+    return sides
+
+
+def _refine_plan(res, duts, crns, run_dir, probes, npass):
+    """One deck per corner with the wide points: RANGE_REFINE_POINTS inside
+    each side's bracket of the 10 % crossing."""
+    jobs, tasks = [], []
+    for ck, by_v in res["corners"].items():
+        b = by_v.get("td", {})
+        if "wide" not in b:
+            continue
+        pts = []
+        for side, v in _range_update(b).items():
+            if v["inside"] and v["outside"] and v["outside"][0] - v["inside"][0] > RANGE_BRACKET_PS:
+                a, c = v["inside"][0], v["outside"][0]
+                n = RANGE_REFINE_POINTS + 1
+                pts += [side * round(a + (c - a) * k / n, 3) for k in range(1, n)]
+        if pts:
+            dut, top = duts["td"]
+            j, parts = sweep_jobs(dut, top, crns[ck], pts, run_dir / "refine" / f"td_{ck}_{npass}", len(pts),
+                                  probes=probes["td"])
+            tasks.append((ck, len(jobs), len(j), parts))
+            jobs += j
+    return jobs, tasks
+
+
+def _refine_ranges(res, duts, corners, run_dir, workers, probes, out_edge):
+    crns = {c["name"]: c for c in corners}
+    for npass in range(RANGE_REFINE_PASSES):
+        jobs, tasks = _refine_plan(res, duts, crns, run_dir, probes, npass)
+        runs = runner.run_many(jobs, workers, f"{run_dir.name}: range crossing, pass {npass + 1}")
+        for ck, i, n, parts in tasks:
+            b = res["corners"][ck]["td"]
+            evs, errs, _ = read_events(parts, runs[i:i + n], out_edge)
+            r = b.setdefault("range_refine", dict(points=[], errors=[]))
+            r["points"] += evs
+            r["errors"] += errs
+            for k, key in (("run_s", "wall_s"), ("cpu_s", "cpu_s")):
+                b.setdefault(k, {})["refine"] = b[k].get("refine", 0) + sum(x[key] for x in runs[i:i + n])
+            _range_update(b)
+
+
 def _collect(res, tasks, runs, out_edge):
     for kind, v, c, i0, n, parts in tasks:
         b = res["corners"].setdefault(c, {}).setdefault(v, {})
@@ -334,6 +404,7 @@ def run_all(duts, run_dir, workers, short=True, corners=None, mc=None, mc_varian
     runs = runner.run_many(jobs, workers, f"{run_dir.name}: sweeps and currents, "
                            f"{len(corners) + len(supply)} corners")
     _collect(res, tasks, runs, out_edge)
+    _refine_ranges(res, duts, corners, run_dir, workers, probes, out_edge)
     mc_duts = {v: duts[v] for v in mc_variants if v in duts}
     res["offset_mc"] = monte_carlo(mc_duts, mc, run_dir, workers, out_edge, probes) if mc else {}
     if split and "td" in duts:
@@ -379,8 +450,12 @@ def _hand_all(desc, res, corners, variants, run_dir, workers):
         list(ex.map(one, todo))
 
 
-def _at_edge(sweep):
+def range_at_edge(sweep):
     """True when the range reached the last point swept on its shorter side."""
+    br = sweep.get("range_brackets")
+    if br:
+        lim = min(sweep["range_sides_ps"], key=sweep["range_sides_ps"].get)
+        return br[lim][1] is None
     x = [p["t_in_ps"] for p in sweep.get("points", []) if p.get("t_out_ps") is not None]
     r = sweep.get("range_secant_ps")
     if r is None or not any(v > 0 for v in x) or not any(v < 0 for v in x):
@@ -400,7 +475,7 @@ def summary(res):
                 offset_ps=s.get("offset_ps"), repeat_delta_ps=s.get("repeat_delta_ps"),
                 range_secant_ps=s.get("range_secant_ps"), range_local_ps=s.get("range_local_ps"),
                 # the error stayed within 10 % up to the last point swept: a lower bound
-                range_at_sweep_edge=_at_edge(s),
+                range_at_sweep_edge=range_at_edge(s),
                 tau_fit_ps=f.get("tau_ps"), t_off_fit_ps=f.get("t_off_ps"),
                 t_off_ps=s.get("t_off_ps"),
                 i_avg_ua=b.get("current", {}).get("i_avg_ua"),

@@ -19,7 +19,7 @@ from . import decks, runner
 F1_HZ, F2_HZ = 20e6, 100e6
 
 
-def _cells_and_half(desc, bypass_td):
+def cells_and_half(desc, bypass_td):
     ln = desc["latch_nand"]
     nd = nand2(ln["wn_um"], ln["wp_um"], ln["ln_um"], ln["lp_um"])
     td = desc["t_d_chain"]
@@ -64,7 +64,7 @@ def hand_tau(desc, crn, folder, bypass_td=False, t_off_ps=None):
     """Both steps, run in folder, at the corner's supply; dict of gm_us, c_ff,
     a_c, t_d_ps, tau_*_ps (and gain if T_off given)."""
     folder = Path(folder)
-    cells, half = _cells_and_half(desc, bypass_td)
+    cells, half = cells_and_half(desc, bypass_td)
     crn = decks.corner(crn)
     vdd = crn["vdd"]
     common = dict(mos=crn["mos"], cap=crn["cap"], temp_c=crn["temp_c"], vdd_v=vdd)

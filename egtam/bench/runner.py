@@ -57,12 +57,7 @@ def run_one(deck_text, folder):
     stdout, stderr = ((folder / f).read_text(errors="replace") for f in ("stdout.txt", "stderr.txt"))
     log = stdout + "\n--- stderr ---\n" + stderr
     (folder / "ngspice.log").write_text(log)
-    meas = {}
-    for m in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)", stdout, re.M):
-        try:
-            meas[m.group(1).lower()] = float(m.group(2))
-        except ValueError:
-            pass
+    meas = read_meas(stdout)
     err = [ln for ln in log.splitlines()
            if re.search(r"timestep too small|singular matrix|error", ln, re.I)
            and "warning" not in ln.lower()]
@@ -70,6 +65,17 @@ def run_one(deck_text, folder):
         (folder / f).unlink()
     return dict(folder=str(folder), rc=p.returncode, meas=meas, errors=err[:5],
                 wall_s=wall, cpu_s=cpu)
+
+
+def read_meas(text):
+    """{name: value} of every `name = value` line a .control meas or print wrote."""
+    meas = {}
+    for m in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)", text, re.M):
+        try:
+            meas[m.group(1).lower()] = float(m.group(2))
+        except ValueError:
+            pass
+    return meas
 
 
 def run_many(jobs, workers=None, label=None):

@@ -31,9 +31,13 @@ cap_typ, ff/−40 °C cap_bcs, ss/125 °C cap_wcs) before and after extraction, 
 fixed-seed Monte Carlo at all three (32/16/16 seeds pre-layout, 8 at tt post),
 the chain bypassed and cut at the three corners, the planted faults (a latch
 NAND doubled in width: offset row; the in-loop chain cut to one stage: gain
-row; a latch nMOS mis-sized and a feedback wire opened: LVS; a Metal3 spacing
-cut and two devices narrowed under the kit minimum: DRC), and prints the gain
-table, the specification table and the list of unmet rows.
+row; one latch nMOS finger drawn 5 nm wider and one cmim unit 5 nm longer
+than the schematic, one cmim unit the schematic lacks, a feedback wire
+opened and two tracks shorted: LVS; a Metal3 spacing cut and two devices
+narrowed under the kit minimum: DRC), every gate's just-inside and
+just-past cases, each reported figure against an independent reading
+(below, "Gates and cross-checks"), and prints the gain table, the
+specification table and the list of unmet rows.
 
 `make` runs the full form and writes `reports/core/characterisation.md` with
 its plots (`python3 -m egtam report build/egtam_core --write reports/core`
@@ -94,6 +98,15 @@ of a 5 ps run, 2.1× faster). Decks run one ngspice thread each, one process
 per core, shared by the pre- and post-layout benches that run side by side.
 The inputs and the output load swing to the corner's supply.
 
+The range is where the secant gain error, about the transfer's own zero,
+first reaches 10 % on either side (the smaller side counts): read on the
+sweep and the wide points (±80…±140 ps, 20 ps apart), then in two passes
+of four points inside each side's bracket, so that it lies within 0.8 ps of
+the crossing. At ff/−40 the error jumps there (from 9 % to 15 % within
+1 ps: the later latch's chain fires before its input arrives, the plateau's
+cliff), so the range ends at the cliff. A range that reaches the last point
+read is printed as "≥".
+
 ## Hand analysis and the large-signal model
 
 `egtam/bench/hand.py` takes the paper's τ = C/gm + T_d from the operating
@@ -123,6 +136,78 @@ most); the build's own description (`build/<tile>/<tile>.toml`) records the
 knob it was drawn with. The committed knob (5.22 µm) is the one the flow chose,
 so CI measures it and moves nothing.
 
+## Gates and cross-checks
+
+Every gate has a case just inside its limit that must pass and one just past
+it that must fail, on each side and kind of limit:
+
+| gate | just inside passes | just past fails | test |
+|---|---|---|---|
+| spec row `min` / `max` / `max_abs` (every row of spec/table.toml) | at the limit (and −limit) | limit·(1∓1e-3), both signs for `max_abs`; a column not measured; NaN | tests/test_spec.py |
+| unmet list | a listed miss before a release | an unlisted miss; a listed row now met; any miss after a release; a release with rows listed | tests/test_spec.py |
+| the table against the brief (../shared/mission.md) | the brief's figure; a revision by 2× or ½× with its reason | 2.002×, 0.499×, any change without a reason, the brief's figure gone from the row, the wrong kind of limit, a brief row no row holds | tests/test_spec.py |
+| worst column of a row | the smallest of a `min` row, the largest of a `max` row, the largest magnitude of `max_abs` (against numpy) | a miss at any column is the worst | tests/test_spec.py, tests/test_crosscheck.py |
+| DRC (kit deck, full, `--no_density`) | a leaf cell and the core: 0 | one Metal1 bar 5 nm under M1.a: exactly 1 (M1.a); the spacing fault: exactly M3.b 1; two narrowed devices: Act.a 2 | tests/test_signoff_gates.py, tests/test_flow.py |
+| LVS (kit deck, deep) | the core; the core with the redrawn cells renamed | one nMOS finger 5 nm wider (4.005 µm); one cmim unit 5 nm longer; one cmim unit more; a wire opened; two tracks shorted | tests/test_signoff_gates.py, tests/test_flow.py |
+| extraction (`checks.extraction_misses`) | every extracted netlist of the build | no R; no C; a MOS finger fewer or more; a cmim fewer; other settings; a MOS without `pre_layout=0`; no settings line | tests/test_flow.py |
+| description bounds | each count and size at its bound | one grid step or one count past it; 51 fuzzed descriptions (seed fixed): each names its field and value, writes nothing | tests/test_description.py |
+| kit and tools (`kit.check`) | the kit here | a kit folder named `nokit` with an empty libs.tech; each of ngspice, KLayout, Magic missing; a `$PYTHON_EXE` without klayout: exit 3, every missing part named, nothing written | tests/test_kit.py |
+| the core's own gates (mirrored C, repeat, sweep span, offset, chain, gain readings, centring) | see egtam/checks.py | | tests/test_checks.py |
+
+Each reported figure is compared with a second reading: a deck written by
+`tests/xcheck.py` (PULSE sources, one event after one warm-up, ngspice
+`.meas`), not the benches' PWL train and Python edge parser; or another
+program. At the three CI corners, pre- and post-layout unless said:
+
+| figure | independent reading | tolerance |
+|---|---|---|
+| gain | (T_out(+5 ps) − T_out(−5 ps)) / 10 ps | 3 % |
+| T_out sign and edges | latch 1 decides for A (q1a falls), latch 2 for B (q2b falls), the losers stay above mid-supply, each output's decision follows its latch output, the outputs rest at the level the benches' decision edge leaves, T_out has T_in's sign; the benches' T_out at ±5 ps | 3 % |
+| T_off | `.meas trig a0 targ a_d` (and b) | 1 % |
+| τ of the log-law fit (pre) | τ from two points ±20 ps with the measured T_off | 10 % |
+| hand analysis τ = C/gm + T_d (pre) | balance by `.op` of the closed loop (fb within 1 mV), gm by a ±1 mV DC step, C by a slow triangular ramp on q, T_d and A_c by the phase delay at 5 MHz | 3 % (T_d 5 %: the chain's poles at ss/125 part the phase and the group delay by 3.4 %) |
+| range | the secant error at ±R about the deck's own gain and zero | 10 % ± 2 % on the limiting side, ≤ 12 % on the other; at a cliff (ff/−40: 9 % → 15 % within 1 ps), past 10 % at R + 2 ps |
+| range of a lopsided core (one more cmim on q1a: sides 64 and 77 ps) | as above | as above |
+| i_avg_ua | the charge drawn over 4 (post: 2) whole periods at T_in = −10 ps, integrated | 3 % |
+| offset (pre, the seed farthest from zero at each corner) | re-simulated 1 ps below and above its zero: T_out changes sign | — |
+| offset σ, mean, RMS | numpy over the seeds' offsets | 1e-9 |
+| area | gdstk's bounding box against KLayout's | 1e-6 |
+| the same run twice | the tt/27 sweep decks run again; the layout, netlists and R+C extraction built twice | identical |
+
+Mutations injected into the benches' own reading must make these fail, and
+they do: OUTA and OUTB swapped (gain and T_out at +5 ps), the current scaled
+by 2, the range taken as the larger side (on the lopsided core).
+
+## Extraction
+
+Magic extracts R and C of the flattened layout with the kit's magicrc.
+What it extracts and how is set once, in `egtam/signoff/pex.py` (`SETTINGS`):
+R+C of the flattened core; no capacitance or resistance threshold
+(`ext2spice cthresh 0`, `rthresh 0`: a mirrored pair is held within 0.1 fF,
+so nothing may be dropped); resistor networks reduced by `extresist
+tolerance 10`; and `pre_layout=0` on every extracted MOS. Every extracted
+netlist carries these settings in its first line and on every MOS line,
+and the flow refuses one that does not (`checks.extraction_misses`, which
+also holds it to the schematic: R and C present, one MOS per drawn finger,
+the gate width per model and L, the cmim count).
+
+Why `pre_layout=0`: the kit's sg13_lv models (`sg13g2_moslv_mod.lib`) take
+`pre_layout=1` by default, and in `sg13g2_moslv_parm.lib` it lengthens the
+gate overlap, `lov = 29.4 nm − (1 − pre_layout)·9 nm` (nMOS; pMOS 25.3 nm −
+8.85 nm), and the charge length `dlq` by 20 nm (nMOS) and 30 nm (pMOS). That
+is the models' estimate, for a schematic, of the gate's capacitance to its
+contacts and the wiring next to it. An extracted netlist already holds that
+capacitance as poly-to-Cont/Metal1 wiring capacitance, so keeping the
+default would count it twice. It matters: the spine's post-layout gain moved
+4 % with this switch alone (1.058 with 0, 1.020 with the default).
+
+Magic 8.3's extresist orders its output by pointer address (magic issue
+#538), so its R+C netlist changed from run to run in node names, line order
+and the 4th–5th digit of some values. Magic runs with address randomisation
+off (`setarch -R`), in a folder of fixed name length, on a copy of the GDS of
+a fixed name, with only the environment it reads (`kit.steady`): the
+netlist then repeats byte for byte, which `tests/test_reproducible.py` holds.
+
 ## Where things are
 
 | folder / file | what |
@@ -142,7 +227,7 @@ so CI measures it and moves nothing.
 | `spec/table.toml`, `spec/unmet.txt` | the specification table (with its corner definitions) and the one list of unmet rows |
 | `egtam/flow.py`, `egtam/cli.py` | the build: `python3 -m egtam build|faults|report|netlist` |
 | `reports/` | what was measured, per design |
-| `tests/` | tests; `tests/cases/` inputs we write, `tests/fixtures/` files from elsewhere |
+| `tests/` | tests; `tests/cases/` inputs we write, `tests/fixtures/` files from elsewhere; `tests/xcheck.py` the independent decks and readings of the cross-checks; `tests/conftest.py` the CI build, made once per session |
 
 ## The layout, in one paragraph
 
