@@ -28,6 +28,13 @@ def pytest_terminal_summary(terminalreporter):
     wall, cores = time.monotonic() - _T0, kit.cores()
     terminalreporter.write_line(f"[egtam] test session: {wall:.0f} s wall on {cores} cores, {n} ngspice runs, "
                                 f"{cpu:.0f} ngspice CPU s, parallel efficiency {cpu / (wall * cores):.2f}")
+    import xcheck
+    for what, rep, ind, tol in xcheck.AGREEMENT:
+        if rep is None or ind is None or not ind:
+            terminalreporter.write_line(f"[egtam] cross-check {what}" + ("" if tol is None else f": {rep} / {ind}"))
+        else:
+            terminalreporter.write_line(f"[egtam] cross-check {what}: {rep:.6g} reported, {ind:.6g} independent, "
+                                        f"{100 * (rep / ind - 1):+.2f} % (tolerance {tol:.0%})")
 
 
 @pytest.fixture(scope="session")

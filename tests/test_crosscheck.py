@@ -105,7 +105,8 @@ def t_out_at(indep, dut, ck, t_in, seed=None):
 def test_gain_against_a_two_point_meas_deck(built, results, indep, tag, ck):
     dut = dut_of(built, tag)
     g = sweep_of(results, tag, ck)["gain_ss"]
-    assert xcheck.gain_misses(g, t_out_at(indep, dut, ck, -5.0), t_out_at(indep, dut, ck, 5.0)) == []
+    assert xcheck.gain_misses(g, t_out_at(indep, dut, ck, -5.0), t_out_at(indep, dut, ck, 5.0),
+                              f"gain {tag} {ck}") == []
 
 
 @pytest.mark.parametrize("tag", ["pre", "post"])
@@ -118,7 +119,8 @@ def test_t_out_sign_and_edges_against_the_latch_nodes(built, results, indep, tag
     for t in (-5.0, 5.0):
         m = indep.meas(*dut, decks.corner(ck), t)
         assert xcheck.edge_misses(m, t, OUT_EDGE, decks.VDD_V) == [], (tag, ck, t)
-        assert xcheck.rel_misses(f"T_out at {t} ps", pts[t], xcheck.t_out_ps(m, OUT_EDGE), xcheck.GAIN_REL) == []
+        assert xcheck.rel_misses(f"T_out at {t:+g} ps {tag} {ck}", pts[t], xcheck.t_out_ps(m, OUT_EDGE),
+                                 xcheck.GAIN_REL) == []
 
 
 @pytest.mark.parametrize("tag", ["pre", "post"])
@@ -126,7 +128,7 @@ def test_t_out_sign_and_edges_against_the_latch_nodes(built, results, indep, tag
 def test_t_off_against_a_trig_targ_meas(built, results, indep, tag, ck):
     m5 = [indep.meas(*dut_of(built, tag), decks.corner(ck), t) for t in (-5.0, 5.0)]
     t_off = float(np.mean([m[k] for m in m5 for k in ("toff_a", "toff_b")])) * 1e12
-    assert xcheck.rel_misses("T_off", sweep_of(results, tag, ck)["t_off_ps"], t_off, xcheck.T_OFF_REL) == []
+    assert xcheck.rel_misses(f"T_off {tag} {ck}", sweep_of(results, tag, ck)["t_off_ps"], t_off, xcheck.T_OFF_REL) == []
 
 
 @pytest.mark.parametrize("ck", CORNERS)
@@ -135,7 +137,7 @@ def test_tau_of_the_log_law_fit_against_two_points(built, results, indep, ck):
     dut = dut_of(built, "pre")
     dt = t_out_at(indep, dut, ck, 20.0) - t_out_at(indep, dut, ck, -20.0)
     tau = xcheck.log_law_tau_ps(dt, 20.0, s["t_off_ps"])
-    assert xcheck.rel_misses("tau of the fit", s["fit_t_off_measured"]["tau_ps"], tau, xcheck.TAU_FIT_REL) == []
+    assert xcheck.rel_misses(f"tau of the log-law fit {ck}", s["fit_t_off_measured"]["tau_ps"], tau, xcheck.TAU_FIT_REL) == []
 
 
 @pytest.fixture(scope="session")
@@ -166,11 +168,11 @@ def test_hand_analysis_against_other_decks(results, hand_again, ck):
     assert abs(m["v_fb_op"] - h["v_balance_fb_v"]) < xcheck.BALANCE_FB_V, (m["v_fb_op"], h["v_balance_fb_v"])
     assert abs(m["v_q_op"] - h["v_balance_q_v"]) < xcheck.BALANCE_Q_V, (m["v_q_op"], h["v_balance_q_v"])
     tau = (m["c_ramp_f"] / m["gm_s"] + m["t_d_phase_s"]) * 1e12
-    misses = (xcheck.rel_misses("gm", h["gm_us"], m["gm_s"] * 1e6, xcheck.HAND_REL)
-              + xcheck.rel_misses("C", h["c_ff"], m["c_ramp_f"] * 1e15, xcheck.HAND_REL)
-              + xcheck.rel_misses("T_d", h["t_d_ps"], m["t_d_phase_s"] * 1e12, xcheck.HAND_T_D_REL)
-              + xcheck.rel_misses("A_c", h["a_c"], m["a_c_mag"], xcheck.HAND_REL)
-              + xcheck.rel_misses("tau = C/gm + T_d", h["tau_paper_ps"], tau, xcheck.HAND_REL))
+    misses = (xcheck.rel_misses(f"hand gm_us {ck}", h["gm_us"], m["gm_s"] * 1e6, xcheck.HAND_REL)
+              + xcheck.rel_misses(f"hand c_ff {ck}", h["c_ff"], m["c_ramp_f"] * 1e15, xcheck.HAND_REL)
+              + xcheck.rel_misses(f"hand t_d_ps {ck}", h["t_d_ps"], m["t_d_phase_s"] * 1e12, xcheck.HAND_T_D_REL)
+              + xcheck.rel_misses(f"hand a_c {ck}", h["a_c"], m["a_c_mag"], xcheck.HAND_REL)
+              + xcheck.rel_misses(f"hand tau_ps {ck}", h["tau_paper_ps"], tau, xcheck.HAND_REL))
     assert misses == []
 
 
@@ -195,7 +197,7 @@ def test_range_where_the_error_reaches_10_percent(built, results, indep, tag, ck
     s = sweep_of(results, tag, ck)
     assert not core.range_at_edge(s), "the range must end inside the points read, not at their edge"
     at, past = range_errors(indep, dut_of(built, tag), ck, s)
-    assert xcheck.range_misses(s["range_secant_ps"], at, past) == [], (at, past)
+    assert xcheck.range_misses(s["range_secant_ps"], at, past, f"range {tag} {ck}") == [], (at, past)
 
 
 def test_range_of_a_lopsided_core_is_its_smaller_side(indep, skew):
@@ -203,7 +205,7 @@ def test_range_of_a_lopsided_core_is_its_smaller_side(indep, skew):
     sides = b["sweep"]["range_sides_ps"]
     assert max(sides.values()) - min(sides.values()) > 5.0, sides      # the test DUT is lopsided enough
     at, past = range_errors(indep, dut, "tt_27", b["sweep"])
-    assert xcheck.range_misses(b["sweep"]["range_secant_ps"], at, past) == [], (at, past)
+    assert xcheck.range_misses(b["sweep"]["range_secant_ps"], at, past, "range of the lopsided core") == [], (at, past)
 
 
 # ---------------------------------------------------------------- current, offset, area, statistics
@@ -213,7 +215,7 @@ def test_current_against_the_charge_over_whole_periods(built, results, indep, ta
     top = dut_of(built, tag)[1]
     i_ua = indep.done[f"current_{top}_{ck}"]["meas"]["i_avg_a"] * 1e6
     i_rep = results[tag]["corners"][ck]["td"]["current"]["i_avg_ua"]
-    assert xcheck.rel_misses("i_avg_ua", i_rep, i_ua, xcheck.CURRENT_REL) == []
+    assert xcheck.rel_misses(f"i_avg_ua {tag} {ck}", i_rep, i_ua, xcheck.CURRENT_REL) == []
 
 
 @pytest.mark.parametrize("ck", CORNERS)
@@ -243,7 +245,7 @@ def test_area_by_gdstk_against_klayout(built):
     top = next(c for c in lib.cells if c.name == "egtam_core")
     (x0, y0), (x1, y1) = top.bounding_box()
     area = (x1 - x0) * (y1 - y0)
-    assert xcheck.rel_misses("area_um2", built["measurements"]["area_um2"]["layout"], area, 1e-6) == []
+    assert xcheck.rel_misses("area_um2 (gdstk)", built["measurements"]["area_um2"]["layout"], area, 1e-6) == []
 
 
 def test_worst_corner_is_the_worst_over_the_corners(built):
@@ -298,8 +300,8 @@ def test_mutation_outa_outb_swapped_is_caught(built, results, indep, monkeypatch
     dut = dut_of(built, "pre")
     ym5, y5 = t_out_at(indep, dut, "tt_27", -5.0), t_out_at(indep, dut, "tt_27", 5.0)
     pts = {round(p["t_in_ps"], 3): p["t_out_ps"] for p in s["points"]}
-    assert xcheck.gain_misses(s["gain_ss"], ym5, y5)
-    assert xcheck.rel_misses("T_out at 5 ps", pts[5.0], y5, xcheck.GAIN_REL)
+    assert xcheck.gain_misses(s["gain_ss"], ym5, y5, "mutation OUTA/OUTB swapped: gain")
+    assert xcheck.rel_misses("mutation OUTA/OUTB swapped: T_out at +5 ps", pts[5.0], y5, xcheck.GAIN_REL)
 
 
 def test_mutation_current_doubled_is_caught(built, results, indep, monkeypatch):
@@ -310,7 +312,7 @@ def test_mutation_current_doubled_is_caught(built, results, indep, monkeypatch):
     monkeypatch.setattr(core, "current_result", lambda r: dict(read(r), i_avg_ua=2 * read(r)["i_avg_ua"]))
     i_mut = core.current_result(run)["i_avg_ua"]
     i_ua = indep.done["current_egtam_core_tt_27"]["meas"]["i_avg_a"] * 1e6
-    assert xcheck.rel_misses("i_avg_ua", i_mut, i_ua, xcheck.CURRENT_REL)
+    assert xcheck.rel_misses("mutation current x2: i_avg_ua", i_mut, i_ua, xcheck.CURRENT_REL)
 
 
 def test_mutation_range_of_the_larger_side_is_caught(indep, skew, monkeypatch):
@@ -320,4 +322,5 @@ def test_mutation_range_of_the_larger_side_is_caught(indep, skew, monkeypatch):
     core._range_update(mut)
     assert mut["sweep"]["range_secant_ps"] == pytest.approx(max(b["sweep"]["range_sides_ps"].values()))
     at, past = range_errors(indep, dut, "tt_27", mut["sweep"])
-    assert xcheck.range_misses(mut["sweep"]["range_secant_ps"], at, past), (at, past)
+    assert xcheck.range_misses(mut["sweep"]["range_secant_ps"], at, past, "mutation range of the larger side"), \
+        (at, past)

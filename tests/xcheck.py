@@ -219,11 +219,14 @@ RANGE_ERR_TOL = 0.02     # at the reported range the error reads 10 % +- 2 %
 CLIFF_STEP_PS = 2.0      # ... or, where it jumps past 10 % within this, it does so
 
 
-def gain_misses(reported, t_out_minus5, t_out_plus5):
+# every comparison made, (what, reported, independent, tolerance): the session prints them
+AGREEMENT = []
+
+
+def gain_misses(reported, t_out_minus5, t_out_plus5, what="gain"):
     if t_out_minus5 is None or t_out_plus5 is None:
         return ["no decision in the two-point deck"]
-    g = (t_out_plus5 - t_out_minus5) / 10.0
-    return [] if abs(reported / g - 1) <= GAIN_REL else [f"gain {reported:.4g} reported, {g:.4g} from +-5 ps"]
+    return rel_misses(what, reported, (t_out_plus5 - t_out_minus5) / 10.0, GAIN_REL)
 
 
 def edge_misses(m, t_in_ps, out_edge, vdd):
@@ -252,18 +255,21 @@ def edge_misses(m, t_in_ps, out_edge, vdd):
 
 
 def rel_misses(name, reported, independent, rel):
+    AGREEMENT.append((name, reported, independent, rel))
     if reported is None or independent is None or not abs(reported / independent - 1) <= rel:
         return [f"{name}: {reported} reported, {independent} independent (tolerance {rel:.0%})"]
     return []
 
 
-def range_misses(r_ps, err_at_r, err_past):
+def range_misses(r_ps, err_at_r, err_past, what="range"):
     """At +-r the secant error reads 10 % +- 2 % on the limiting side and no
     more than 12 % on the other; where the error jumps (a cliff: it rises more
     than 2 % within CLIFF_STEP_PS), it must be under 12 % at r and past 10 %
     at r + CLIFF_STEP_PS. err_at_r, err_past: {side: error} at r and r + step."""
     worst = max(err_at_r, key=err_at_r.get)
     e, e2 = err_at_r[worst], err_past[worst]
+    AGREEMENT.append((f"{what} {r_ps:.2f} ps: secant error {e:.1%} at {worst}R (other side "
+                      f"{min(err_at_r.values()):.1%}), {e2:.1%} at {worst}(R + {CLIFF_STEP_PS:g} ps)", None, None, None))
     out = [f"error {v:.1%} at {s}{r_ps:.2f} ps" for s, v in err_at_r.items() if v > 0.10 + RANGE_ERR_TOL]
     smooth = abs(e - 0.10) <= RANGE_ERR_TOL
     cliff = e2 - e > RANGE_ERR_TOL and e2 >= 0.10
