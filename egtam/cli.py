@@ -16,6 +16,7 @@ def main(argv):
     b.add_argument("--workers", type=int, default=kit.cores())
     b.add_argument("--full", action="store_true", help="full bench form instead of the short CI form")
     f = sub.add_parser("faults", help="plant the layout faults and check that sign-off catches them")
+    f.add_argument("--workers", type=int, default=kit.cores())
     f.add_argument("desc")
     f.add_argument("--out", required=True)
     r = sub.add_parser("report", help="print the spec table and the unmet list of a build")
@@ -56,7 +57,7 @@ def main(argv):
         if a.cmd == "faults":
             from egtam import faults
             kit.check()             # faults.run writes layouts at once: no kit, no folder
-            v = faults.run(a.desc, a.out)
+            v = faults.run(a.desc, a.out, a.workers)
             return 0 if all(c for c, _ in v.values()) else 1
     except description.DescriptionError as e:
         print(e, file=sys.stderr)

@@ -78,7 +78,7 @@ def test_bad_description_writes_nothing(case, tmp_path):
                        cwd=ROOT, capture_output=True, text=True)
     assert p.returncode == 2, p.stdout + p.stderr
     assert "bad tile description" in p.stderr
-    assert not (tmp_path / "b").exists()
+    assert not (tmp_path / "b").exists() and not (tmp_path / "b.partial").exists()
 
 
 def test_file_past_the_size_bound_is_refused(tmp_path):

@@ -285,8 +285,12 @@ def _plan(duts, cfg, corners, supply, wide_ps, run_dir, probes):
 # take 20 ps to 0.8 ps, so the range lies within 1 ps of where the error
 # reaches 10 % (or of a cliff, where it jumps past it)
 RANGE_REFINE_POINTS = 4
-RANGE_REFINE_PASSES = 2
 RANGE_BRACKET_PS = 1.0
+# where the error is still under 10 % at the last point read (post-layout
+# ss/125 at 140 ps), the first pass reads on past it in steps of RANGE_EXTEND_PS
+# and a third pass is needed to bring the bracket under RANGE_BRACKET_PS
+RANGE_EXTEND_PS = 20.0
+RANGE_REFINE_PASSES = 3
 
 
 def _range_points(b):
@@ -320,9 +324,11 @@ def _refine_plan(res, duts, crns, run_dir, probes, npass):
             continue
         pts = []
         for side, v in _range_update(b).items():
-            if v["inside"] and v["outside"] and v["outside"][0] - v["inside"][0] > RANGE_BRACKET_PS:
+            n = RANGE_REFINE_POINTS + 1
+            if v["inside"] and v["outside"] is None:
+                pts += [side * round(v["inside"][0] + RANGE_EXTEND_PS * k, 3) for k in range(1, n)]
+            elif v["inside"] and v["outside"][0] - v["inside"][0] > RANGE_BRACKET_PS:
                 a, c = v["inside"][0], v["outside"][0]
-                n = RANGE_REFINE_POINTS + 1
                 pts += [side * round(a + (c - a) * k / n, 3) for k in range(1, n)]
         if pts:
             dut, top = duts["td"]
