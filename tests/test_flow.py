@@ -38,6 +38,24 @@ def test_every_extracted_netlist_passes_the_extraction_gate(built):
         assert checks.extraction_misses(pex.read_counts(p.read_text()), top, pex.SETTINGS) == [], p
 
 
+def test_magic_ran_with_the_tables_extraction_settings(built):
+    """The Magic script each extraction ran holds the table's thresholds and
+    tolerance (spec/table.toml [extraction]); a changed one in the script fails."""
+    import tomllib
+    from egtam.signoff import pex
+    with open(spec.SPEC_DIR / "table.toml", "rb") as f:
+        want = tomllib.load(f)["extraction"]
+    assert pex.SETTINGS == want and want["mos_params"] == "pre_layout=0"
+    lines = {f"extresist tolerance {want['extresist_tolerance']}", f"ext2spice cthresh {want['cthresh_ff']}",
+             f"ext2spice rthresh {want['rthresh_ohm']}", "extract do resistance", "flatten egtam_core_flat"}
+    scripts = sorted((OUT / "core").glob("**/pex/pex.tcl"))
+    assert scripts
+    for p in scripts:
+        assert lines <= set(p.read_text().splitlines()), p
+    other = p.read_text().replace("extresist tolerance 10", "extresist tolerance 1")
+    assert not lines <= set(other.splitlines())
+
+
 def _drop(text, pred, n=None):
     lines, out, k = text.splitlines(), [], 0
     for ln in lines:

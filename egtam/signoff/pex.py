@@ -6,7 +6,7 @@ redefines a leaf subcircuit. The result is renamed `<top>_pex` with the pins
 in the netlister's order, so a bench swaps it for the schematic netlist and
 probes the labelled internal nets (latch outputs, T_off path ends) by name.
 
-What is extracted and how lives in SETTINGS, and nowhere else: the Magic
+What is extracted and how lives in SETTINGS (spec/table.toml), and nowhere else: the Magic
 script is filled from it, every extracted netlist carries it in its first
 line and on every MOS, and checks.extraction_misses holds a netlist to it.
 Magic leaves pre_layout unset on MOS instances and the kit's models default to
@@ -20,16 +20,18 @@ import shutil
 import subprocess
 import sys
 import tempfile
+import tomllib
 from pathlib import Path
 
 from egtam import kit
 
-# The extraction, in one place (README, "Extraction"): R and C of a flattened
-# layout, every capacitor and resistor kept (no threshold: the mirrored nets
-# are held within 0.1 fF), resistor networks reduced by extresist to 10 ohm,
-# and the extracted MOS told that their wiring capacitance is in the netlist.
-SETTINGS = {"kind": "R+C", "flatten": "yes", "extresist_tolerance": "10", "cthresh_ff": "0",
-            "rthresh_ohm": "0", "mos_params": "pre_layout=0"}
+# The extraction, in one place: spec/table.toml [extraction] (README,
+# "Extraction"): R and C of a flattened layout, every capacitor and resistor
+# kept (no threshold: the mirrored nets are held within 0.1 fF), resistor
+# networks reduced by extresist to 10 ohm, and the extracted MOS told that
+# their wiring capacitance is in the netlist.
+with open(Path(__file__).resolve().parents[2] / "spec" / "table.toml", "rb") as _f:
+    SETTINGS = tomllib.load(_f)["extraction"]
 HEADER = "* egtam extraction settings: "
 
 FLATTEN = """\

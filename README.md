@@ -181,7 +181,9 @@ by 2, the range taken as the larger side (on the lopsided core).
 ## Extraction
 
 Magic extracts R and C of the flattened layout with the kit's magicrc.
-What it extracts and how is set once, in `egtam/signoff/pex.py` (`SETTINGS`):
+What it extracts and how is set once, in `spec/table.toml` (`[extraction]`,
+read by `egtam/signoff/pex.py` as `SETTINGS`, and held there by a test
+against the Magic script each extraction ran):
 R+C of the flattened core; no capacitance or resistance threshold
 (`ext2spice cthresh 0`, `rthresh 0`: a mirrored pair is held within 0.1 fF,
 so nothing may be dropped); resistor networks reduced by `extresist

@@ -1,5 +1,9 @@
 # Core (designs/core.toml): what was measured
 
+**The gates and cross-checks** (every gate's just-inside and just-past
+cases, each figure against an independent reading, the mutations, CI time
+and efficiency) are in [checks.md](checks.md).
+
 **The characterisation at every corner** (15 corners and tt at both cap
 extremes, the supply at ±5/±10 %, Monte Carlo 120/60/60 and 32 post-layout,
 the offset budget, the hand analysis and the large-signal model against the

@@ -4,14 +4,14 @@ Written by `python3 -m egtam report <build> --write <dir>` from a build of `pyth
 
 ## Specification
 
-| row | what | brief | limit | measured (column: value) | status |
-|---|---|---|---|---|---|
-| gain_typ | Small-signal gain at typical | >= 4 | >= 4 | tt_27_pre: 7.08; tt_27_post: 6.23; info tt_m40_pre: 8.5; tt_m40_pre_notd: 1.51; tt_m40_pre_cut: failed; tt_27_pre_notd: 1.72; tt_27_pre_cut: failed; tt_125_pre: 5.41; tt_125_pre_notd: 2.06; tt_125_pre_cut: failed; ff_m40_pre: 7.71; ff_m40_pre_notd: 1.62; ff_m40_pre_cut: failed; ff_27_pre: 6.4; ff_27_pre_notd: 1.84; ff_27_pre_cut: failed; ff_125_pre: 4.88; ff_125_pre_notd: 2.18; ff_125_pre_cut: failed; ss_m40_pre: 9.16; ss_m40_pre_notd: 1.42; ss_m40_pre_cut: failed; ss_27_pre: 7.72; ss_27_pre_notd: 1.6; ss_27_pre_cut: failed; ss_125_pre: 5.97; ss_125_pre_notd: 1.93; ss_125_pre_cut: 1.18; sf_m40_pre: 7.98; sf_m40_pre_notd: 1.56; sf_m40_pre_cut: failed; sf_27_pre: 6.71; sf_27_pre_notd: 1.76; sf_27_pre_cut: failed; sf_125_pre: 5.17; sf_125_pre_notd: 2.09; sf_125_pre_cut: failed; fs_m40_pre: 9; fs_m40_pre_notd: 1.47; fs_m40_pre_cut: failed; fs_27_pre: 7.45; fs_27_pre_notd: 1.68; fs_27_pre_cut: failed; fs_125_pre: 5.65; fs_125_pre_notd: 2.02; fs_125_pre_cut: failed; tt_27_bcs_pre: 7.13; tt_27_bcs_pre_notd: 1.66; tt_27_bcs_pre_cut: failed; tt_27_wcs_pre: 7.04; tt_27_wcs_pre_notd: 1.78; tt_27_wcs_pre_cut: failed; tt_27_1v08_pre: 7.74; tt_27_1v14_pre: 7.37; tt_27_1v26_pre: 6.82; tt_27_1v32_pre: 6.61; ff_m40_1v08_pre: 8.55; ff_m40_1v14_pre: 8.11; ff_m40_1v26_pre: 7.38; ff_m40_1v32_pre: 7.1; ff_m40_post: 6.69; ss_125_post: 5.33 | met |
-| gain_trim | Gain within +-10 % of target at every corner after trim | +-10 % | |x| <= 10 % | tt_27_pre: not measured (miss); ff_m40_pre: not measured (miss); ss_125_pre: not measured (miss); tt_m40_pre: not measured (miss); tt_125_pre: not measured (miss); ff_27_pre: not measured (miss); ff_125_pre: not measured (miss); ss_m40_pre: not measured (miss); ss_27_pre: not measured (miss); sf_m40_pre: not measured (miss); sf_27_pre: not measured (miss); sf_125_pre: not measured (miss); fs_m40_pre: not measured (miss); fs_27_pre: not measured (miss); fs_125_pre: not measured (miss); tt_27_bcs_pre: not measured (miss); tt_27_wcs_pre: not measured (miss); info tt_m40_untrimmed: 20.1; tt_27_untrimmed: 0; tt_125_untrimmed: -23.6; ff_m40_untrimmed: 9.01; ff_27_untrimmed: -9.54; ff_125_untrimmed: -31; ss_m40_untrimmed: 29.4; ss_27_untrimmed: 9.15; ss_125_untrimmed: -15.6; sf_m40_untrimmed: 12.7; sf_27_untrimmed: -5.19; sf_125_untrimmed: -27; fs_m40_untrimmed: 27.2; fs_27_untrimmed: 5.3; fs_125_untrimmed: -20.1; tt_27_bcs_untrimmed: 0.744; tt_27_wcs_untrimmed: -0.46; tt_27_1v08_untrimmed: 9.35; tt_27_1v14_untrimmed: 4.19; tt_27_1v26_untrimmed: -3.59; tt_27_1v32_untrimmed: -6.54; ff_m40_1v08_untrimmed: 20.9; ff_m40_1v14_untrimmed: 14.5; ff_m40_1v26_untrimmed: 4.24; ff_m40_1v32_untrimmed: 0.286 | UNMET |
-| range | Input range with gain error <= 10 % | +-25 ps | >= 25 ps | tt_27_pre: 60; ff_m40_pre: 60; ss_125_pre: 60; tt_27_post: 60; ff_m40_post: 60; ss_125_post: 60; tt_m40_pre: 60; tt_125_pre: 60; ff_27_pre: 60; ff_125_pre: 60; ss_m40_pre: 60; ss_27_pre: 60; sf_m40_pre: 60; sf_27_pre: 60; sf_125_pre: 60; fs_m40_pre: 60; fs_27_pre: 60; fs_125_pre: 60; tt_27_bcs_pre: 60; tt_27_wcs_pre: 60; info tt_m40_pre_notd: 51.8; tt_m40_pre_cut: failed; tt_27_pre_notd: 60; tt_27_pre_cut: failed; tt_125_pre_notd: 60; tt_125_pre_cut: failed; ff_m40_pre_notd: 47.8; ff_m40_pre_cut: failed; ff_27_pre_notd: 60; ff_27_pre_cut: failed; ff_125_pre_notd: 60; ff_125_pre_cut: failed; ss_m40_pre_notd: 59.4; ss_m40_pre_cut: failed; ss_27_pre_notd: 60; ss_27_pre_cut: failed; ss_125_pre_notd: 60; ss_125_pre_cut: 60; sf_m40_pre_notd: 53; sf_m40_pre_cut: failed; sf_27_pre_notd: 60; sf_27_pre_cut: failed; sf_125_pre_notd: 60; sf_125_pre_cut: failed; fs_m40_pre_notd: 51.9; fs_m40_pre_cut: failed; fs_27_pre_notd: 60; fs_27_pre_cut: failed; fs_125_pre_notd: 60; fs_125_pre_cut: failed; tt_27_bcs_pre_notd: 60; tt_27_bcs_pre_cut: failed; tt_27_wcs_pre_notd: 60; tt_27_wcs_pre_cut: failed; tt_27_1v08_pre: 60; tt_27_1v14_pre: 60; tt_27_1v26_pre: 60; tt_27_1v32_pre: 60; ff_m40_1v08_pre: 60; ff_m40_1v14_pre: 60; ff_m40_1v26_pre: 60; ff_m40_1v32_pre: 60 | met |
-| offset | Input-referred offset sigma (Monte Carlo), held as the RMS about zero so a systematic offset counts | <= 4 ps | <= 4 ps | tt_27_pre: 2.45; ff_m40_pre: 1.92; ss_125_pre: 3.13; tt_27_post: 2.1; info tt_27_pre_nand_double: 42.4 | met |
-| current | Average current at 50 MHz edge pairs | <= 0.6 mA | <= 600 uA | tt_27_pre: 62.8; ff_m40_pre: 61.8; ss_125_pre: 65.2; tt_27_post: 69.6; ff_m40_post: 68.5; ss_125_post: 72; tt_m40_pre: 61.7; tt_125_pre: 66.9; ff_27_pre: 63.7; ff_125_pre: 70.2; ss_m40_pre: 62.5; ss_27_pre: 62.9; sf_m40_pre: 61.3; sf_27_pre: 62.3; sf_125_pre: 66.3; fs_m40_pre: 62.1; fs_27_pre: 63.2; fs_125_pre: 67.6; tt_27_bcs_pre: 60.4; tt_27_wcs_pre: 65.2; info tt_27_1v08_pre: 55.5; tt_27_1v14_pre: 59.1; tt_27_1v26_pre: 66.7; tt_27_1v32_pre: 70.6; ff_m40_1v08_pre: 54.6; ff_m40_1v14_pre: 58.1; ff_m40_1v26_pre: 65.6; ff_m40_1v32_pre: 69.6 | met |
-| area | Core area (layout bounding box) | <= 0.004 mm2 | <= 4000 um2 | layout: 1.08e+03 | met |
+| row | what | brief | limit | worst (column) | measured (column: value) | status |
+|---|---|---|---|---|---|---|
+| gain_typ | Small-signal gain at typical | >= 4 | >= 4 | 6.23 (tt_27_post) | tt_27_pre: 7.08; tt_27_post: 6.23; info tt_m40_pre: 8.5; tt_m40_pre_notd: 1.51; tt_m40_pre_cut: failed; tt_27_pre_notd: 1.72; tt_27_pre_cut: failed; tt_125_pre: 5.41; tt_125_pre_notd: 2.06; tt_125_pre_cut: failed; ff_m40_pre: 7.71; ff_m40_pre_notd: 1.62; ff_m40_pre_cut: failed; ff_27_pre: 6.4; ff_27_pre_notd: 1.84; ff_27_pre_cut: failed; ff_125_pre: 4.88; ff_125_pre_notd: 2.18; ff_125_pre_cut: failed; ss_m40_pre: 9.16; ss_m40_pre_notd: 1.42; ss_m40_pre_cut: failed; ss_27_pre: 7.72; ss_27_pre_notd: 1.6; ss_27_pre_cut: failed; ss_125_pre: 5.97; ss_125_pre_notd: 1.93; ss_125_pre_cut: 1.18; sf_m40_pre: 7.98; sf_m40_pre_notd: 1.56; sf_m40_pre_cut: failed; sf_27_pre: 6.71; sf_27_pre_notd: 1.76; sf_27_pre_cut: failed; sf_125_pre: 5.17; sf_125_pre_notd: 2.09; sf_125_pre_cut: failed; fs_m40_pre: 9; fs_m40_pre_notd: 1.47; fs_m40_pre_cut: failed; fs_27_pre: 7.45; fs_27_pre_notd: 1.68; fs_27_pre_cut: failed; fs_125_pre: 5.65; fs_125_pre_notd: 2.02; fs_125_pre_cut: failed; tt_27_bcs_pre: 7.13; tt_27_bcs_pre_notd: 1.66; tt_27_bcs_pre_cut: failed; tt_27_wcs_pre: 7.04; tt_27_wcs_pre_notd: 1.78; tt_27_wcs_pre_cut: failed; tt_27_1v08_pre: 7.74; tt_27_1v14_pre: 7.37; tt_27_1v26_pre: 6.82; tt_27_1v32_pre: 6.61; ff_m40_1v08_pre: 8.55; ff_m40_1v14_pre: 8.11; ff_m40_1v26_pre: 7.38; ff_m40_1v32_pre: 7.1; ff_m40_post: 6.69; ss_125_post: 5.33 | met |
+| gain_trim | Gain within +-10 % of target at every corner after trim | +-10 % | |x| <= 10 % | not measured (tt_27_pre) | tt_27_pre: not measured (miss); ff_m40_pre: not measured (miss); ss_125_pre: not measured (miss); tt_m40_pre: not measured (miss); tt_125_pre: not measured (miss); ff_27_pre: not measured (miss); ff_125_pre: not measured (miss); ss_m40_pre: not measured (miss); ss_27_pre: not measured (miss); sf_m40_pre: not measured (miss); sf_27_pre: not measured (miss); sf_125_pre: not measured (miss); fs_m40_pre: not measured (miss); fs_27_pre: not measured (miss); fs_125_pre: not measured (miss); tt_27_bcs_pre: not measured (miss); tt_27_wcs_pre: not measured (miss); info tt_m40_untrimmed: 20.1; tt_27_untrimmed: 0; tt_125_untrimmed: -23.6; ff_m40_untrimmed: 9.01; ff_27_untrimmed: -9.54; ff_125_untrimmed: -31; ss_m40_untrimmed: 29.4; ss_27_untrimmed: 9.15; ss_125_untrimmed: -15.6; sf_m40_untrimmed: 12.7; sf_27_untrimmed: -5.19; sf_125_untrimmed: -27; fs_m40_untrimmed: 27.2; fs_27_untrimmed: 5.3; fs_125_untrimmed: -20.1; tt_27_bcs_untrimmed: 0.744; tt_27_wcs_untrimmed: -0.46; tt_27_1v08_untrimmed: 9.35; tt_27_1v14_untrimmed: 4.19; tt_27_1v26_untrimmed: -3.59; tt_27_1v32_untrimmed: -6.54; ff_m40_1v08_untrimmed: 20.9; ff_m40_1v14_untrimmed: 14.5; ff_m40_1v26_untrimmed: 4.24; ff_m40_1v32_untrimmed: 0.286 | UNMET |
+| range | Input range with gain error <= 10 % | +-25 ps | >= 25 ps | 68.9 (ss_m40_pre) | tt_27_pre: 95.9; ff_m40_pre: 79.4; ss_125_pre: 113; tt_27_post: 128; ff_m40_post: 103; ss_125_post: 149; tt_m40_pre: 83.8; tt_125_pre: 104; ff_27_pre: 90.8; ff_125_pre: 95.2; ss_m40_pre: 68.9; ss_27_pre: 88.3; sf_m40_pre: 76.9; sf_27_pre: 88.8; sf_125_pre: 96.5; fs_m40_pre: 90; fs_27_pre: 105; fs_125_pre: 115; tt_27_bcs_pre: 102; tt_27_wcs_pre: 88.1; info tt_m40_pre_notd: 51.8; tt_m40_pre_cut: failed; tt_27_pre_notd: 60; tt_27_pre_cut: failed; tt_125_pre_notd: 60; tt_125_pre_cut: failed; ff_m40_pre_notd: 47.8; ff_m40_pre_cut: failed; ff_27_pre_notd: 60; ff_27_pre_cut: failed; ff_125_pre_notd: 60; ff_125_pre_cut: failed; ss_m40_pre_notd: 59.4; ss_m40_pre_cut: failed; ss_27_pre_notd: 60; ss_27_pre_cut: failed; ss_125_pre_notd: 60; ss_125_pre_cut: 60; sf_m40_pre_notd: 53; sf_m40_pre_cut: failed; sf_27_pre_notd: 60; sf_27_pre_cut: failed; sf_125_pre_notd: 60; sf_125_pre_cut: failed; fs_m40_pre_notd: 51.9; fs_m40_pre_cut: failed; fs_27_pre_notd: 60; fs_27_pre_cut: failed; fs_125_pre_notd: 60; fs_125_pre_cut: failed; tt_27_bcs_pre_notd: 60; tt_27_bcs_pre_cut: failed; tt_27_wcs_pre_notd: 60; tt_27_wcs_pre_cut: failed; tt_27_1v08_pre: 60; tt_27_1v14_pre: 60; tt_27_1v26_pre: 60; tt_27_1v32_pre: 60; ff_m40_1v08_pre: 60; ff_m40_1v14_pre: 60; ff_m40_1v26_pre: 60; ff_m40_1v32_pre: 60 | met |
+| offset | Input-referred offset sigma (Monte Carlo), held as the RMS about zero so a systematic offset counts | <= 4 ps | <= 4 ps | 3.13 (ss_125_pre) | tt_27_pre: 2.45; ff_m40_pre: 1.92; ss_125_pre: 3.13; tt_27_post: 2.1; info tt_27_pre_nand_double: 42.4 | met |
+| current | Average current at 50 MHz edge pairs | <= 0.6 mA | <= 600 uA | 72 (ss_125_post) | tt_27_pre: 62.8; ff_m40_pre: 61.8; ss_125_pre: 65.2; tt_27_post: 69.6; ff_m40_post: 68.5; ss_125_post: 72; tt_m40_pre: 61.7; tt_125_pre: 66.9; ff_27_pre: 63.7; ff_125_pre: 70.2; ss_m40_pre: 62.5; ss_27_pre: 62.9; sf_m40_pre: 61.3; sf_27_pre: 62.3; sf_125_pre: 66.3; fs_m40_pre: 62.1; fs_27_pre: 63.2; fs_125_pre: 67.6; tt_27_bcs_pre: 60.4; tt_27_wcs_pre: 65.2; info tt_27_1v08_pre: 55.5; tt_27_1v14_pre: 59.1; tt_27_1v26_pre: 66.7; tt_27_1v32_pre: 70.6; ff_m40_1v08_pre: 54.6; ff_m40_1v14_pre: 58.1; ff_m40_1v26_pre: 65.6; ff_m40_1v32_pre: 69.6 | met |
+| area | Core area (layout bounding box) | <= 0.004 mm2 | <= 4000 um2 | 1.08e+03 (layout) | layout: 1.08e+03 | met |
 
 
 Layout 98.98 x 10.89 µm = 1078 µm²; DRC clean; LVS match; extraction 1522 R, 777 C; devices {'sg13_lv_pmos': 30, 'sg13_lv_nmos': 30, 'cap_cmim': 6}.
@@ -20,23 +20,23 @@ Layout 98.98 x 10.89 µm = 1078 µm²; DRC clean; LVS match; extraction 1522 R, 
 
 | corner | gain (chain in loop) | bypassed | cut | range_ps (secant) | range_ps (local) | t_off_ps | offset of the sweep (ps) | repeat Δ (ps) | i_avg_ua | clean |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_m40 | 8.50 | 1.51 | rings (13) | >= 60.0 | 57.5 | 166.7 | -0.00 | 0.000 | 61.7 | yes |
-| tt_27 | 7.08 | 1.72 | rings (13) | >= 60.0 | 57.5 | 199.4 | -0.00 | 0.000 | 62.8 | yes |
-| tt_125 | 5.41 | 2.06 | rings (13) | >= 60.0 | 57.5 | 255.1 | 0.00 | 0.001 | 66.9 | yes |
-| ff_m40 | 7.71 | 1.62 | rings (15) | >= 60.0 | 57.5 | 140.4 | -0.00 | 0.000 | 61.8 | yes |
-| ff_27 | 6.40 | 1.84 | rings (21) | >= 60.0 | 57.5 | 168.9 | -0.00 | 0.000 | 63.7 | yes |
-| ff_125 | 4.88 | 2.18 | rings (13) | >= 60.0 | 54.4 | 218.1 | 0.00 | 0.000 | 70.2 | yes |
-| ss_m40 | 9.16 | 1.42 | rings (13) | >= 60.0 | 35.8 | 200.9 | -0.00 | 0.000 | 62.5 | yes |
-| ss_27 | 7.72 | 1.60 | rings (13) | >= 60.0 | 47.5 | 239.4 | 0.00 | 0.001 | 62.9 | yes |
-| ss_125 | 5.97 | 1.93 | 1.18 | >= 60.0 | 57.5 | 303.3 | 0.00 | 0.006 | 65.2 | yes |
-| sf_m40 | 7.98 | 1.56 | rings (13) | >= 60.0 | 55.3 | 164.9 | 0.00 | 0.000 | 61.3 | yes |
-| sf_27 | 6.71 | 1.76 | rings (13) | >= 60.0 | 56.2 | 196.3 | -0.00 | 0.000 | 62.3 | yes |
-| sf_125 | 5.17 | 2.09 | rings (13) | >= 60.0 | 53.3 | 250.1 | -0.00 | 0.000 | 66.3 | yes |
-| fs_m40 | 9.00 | 1.47 | rings (13) | >= 60.0 | 57.5 | 169.9 | 0.00 | 0.000 | 62.1 | yes |
-| fs_27 | 7.45 | 1.68 | rings (13) | >= 60.0 | 57.5 | 204.2 | -0.00 | 0.000 | 63.2 | yes |
-| fs_125 | 5.65 | 2.02 | rings (13) | >= 60.0 | 57.5 | 261.8 | 0.00 | 0.001 | 67.6 | yes |
-| tt_27_bcs | 7.13 | 1.66 | rings (13) | >= 60.0 | 57.5 | 192.6 | 0.00 | 0.000 | 60.4 | yes |
-| tt_27_wcs | 7.04 | 1.78 | rings (13) | >= 60.0 | 52.7 | 206.2 | -0.00 | 0.000 | 65.2 | yes |
+| tt_m40 | 8.50 | 1.51 | rings (13) | 83.8 | 57.5 | 166.7 | -0.00 | 0.000 | 61.7 | yes |
+| tt_27 | 7.08 | 1.72 | rings (13) | 95.9 | 57.5 | 199.4 | -0.00 | 0.000 | 62.8 | yes |
+| tt_125 | 5.41 | 2.06 | rings (13) | 104.1 | 57.5 | 255.1 | 0.00 | 0.001 | 66.9 | yes |
+| ff_m40 | 7.71 | 1.62 | rings (15) | 79.4 | 57.5 | 140.4 | -0.00 | 0.000 | 61.8 | yes |
+| ff_27 | 6.40 | 1.84 | rings (21) | 90.8 | 57.5 | 168.9 | -0.00 | 0.000 | 63.7 | yes |
+| ff_125 | 4.88 | 2.18 | rings (13) | 95.2 | 54.4 | 218.1 | 0.00 | 0.000 | 70.2 | yes |
+| ss_m40 | 9.16 | 1.42 | rings (13) | 68.9 | 35.8 | 200.9 | -0.00 | 0.000 | 62.5 | yes |
+| ss_27 | 7.72 | 1.60 | rings (13) | 88.3 | 47.5 | 239.4 | 0.00 | 0.001 | 62.9 | yes |
+| ss_125 | 5.97 | 1.93 | 1.18 | 113.4 | 57.5 | 303.3 | 0.00 | 0.006 | 65.2 | yes |
+| sf_m40 | 7.98 | 1.56 | rings (13) | 76.9 | 55.3 | 164.9 | 0.00 | 0.000 | 61.3 | yes |
+| sf_27 | 6.71 | 1.76 | rings (13) | 88.8 | 56.2 | 196.3 | -0.00 | 0.000 | 62.3 | yes |
+| sf_125 | 5.17 | 2.09 | rings (13) | 96.5 | 53.3 | 250.1 | -0.00 | 0.000 | 66.3 | yes |
+| fs_m40 | 9.00 | 1.47 | rings (13) | 90.0 | 57.5 | 169.9 | 0.00 | 0.000 | 62.1 | yes |
+| fs_27 | 7.45 | 1.68 | rings (13) | 104.6 | 57.5 | 204.2 | -0.00 | 0.000 | 63.2 | yes |
+| fs_125 | 5.65 | 2.02 | rings (13) | 114.8 | 57.5 | 261.8 | 0.00 | 0.001 | 67.6 | yes |
+| tt_27_bcs | 7.13 | 1.66 | rings (13) | 102.2 | 57.5 | 192.6 | 0.00 | 0.000 | 60.4 | yes |
+| tt_27_wcs | 7.04 | 1.78 | rings (13) | 88.1 | 52.7 | 206.2 | -0.00 | 0.000 | 65.2 | yes |
 
 
 ![T_out against T_in](t_out_vs_t_in.png)
@@ -49,9 +49,9 @@ Layout 98.98 x 10.89 µm = 1078 µm²; DRC clean; LVS match; extraction 1522 R, 
 
 | corner | gain (chain in loop) | bypassed | cut | range_ps (secant) | range_ps (local) | t_off_ps | offset of the sweep (ps) | repeat Δ (ps) | i_avg_ua | clean |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_27 | 6.23 | - | - | >= 60.0 | 57.5 | 245.5 | -0.08 | -0.000 | 69.6 | yes |
-| ff_m40 | 6.69 | - | - | >= 60.0 | 57.5 | 173.4 | -0.07 | 0.001 | 68.5 | yes |
-| ss_125 | 5.33 | - | - | >= 60.0 | 57.5 | 368.5 | -0.09 | 0.014 | 72.0 | yes |
+| tt_27 | 6.23 | - | - | 127.6 | 57.5 | 245.5 | -0.08 | -0.000 | 69.6 | yes |
+| ff_m40 | 6.69 | - | - | 103.3 | 57.5 | 173.4 | -0.07 | 0.001 | 68.5 | yes |
+| ss_125 | 5.33 | - | - | 149.5 | 57.5 | 368.5 | -0.10 | 0.014 | 72.0 | yes |
 
 
 ## Supply
@@ -105,7 +105,7 @@ Root sum of squares of the groups: tt_27 2.68 ps against 2.45 ps all at once.
 | tt_m40 | 614 | 189 | 308 | 51.9 | 653 | 960 | 693 | 3.18 | 1618 / 380 | 167 | 11.52 | 8.50 | 35.6 |
 | tt_27 | 534 | 185 | 346 | 13.6 | 344 | 689 | 703 | 0.69 | 839 / 237 | 199 | 6.91 | 7.08 | -2.3 |
 | tt_125 | 445 | 177 | 398 | 36.9 | 410 | 809 | 697 | 0.87 | 514 / 190 | 255 | 6.34 | 5.41 | 17.3 |
-| ff_m40 | 750 | 179 | 239 | 10.0 | 266 | 505 | 507 | 6.11 | 50761 / 13469 | 140 | 7.19 | 7.71 | -6.8 |
+| ff_m40 | 750 | 179 | 239 | 10.0 | 266 | 505 | 507 | 6.11 | 99047 / 26281 | 140 | 7.19 | 7.71 | -6.8 |
 | ff_27 | 638 | 174 | 273 | 27.1 | 287 | 560 | 527 | 2.38 | 1325 / 414 | 169 | 6.63 | 6.40 | 3.6 |
 | ff_125 | 518 | 166 | 320 | 12.1 | 200 | 520 | 539 | 0.78 | 427 / 175 | 218 | 4.77 | 4.88 | -2.4 |
 | ss_m40 | 487 | 201 | 412 | 11.8 | 702 | 1113 | 952 | 4.01 | 628 / 136 | 201 | 11.08 | 9.16 | 21.0 |
@@ -114,17 +114,17 @@ Root sum of squares of the groups: tt_27 2.68 ps against 2.45 ps all at once.
 | sf_m40 | 614 | 188 | 306 | 337.7 | 1413 | 1719 | 658 | 0.98 | 750 / 187 | 165 | 20.85 | 7.98 | 161.5 |
 | sf_27 | 535 | 184 | 345 | 4.5 | 297 | 642 | 662 | 0.51 | 604 / 180 | 196 | 6.54 | 6.71 | -2.5 |
 | sf_125 | 447 | 177 | 395 | 6.4 | 238 | 633 | 655 | 1.10 | 456 / 176 | 250 | 5.06 | 5.17 | -2.1 |
-| fs_m40 | 616 | 187 | 304 | 0.4 | 436 | 740 | 729 | 5.98 | 91054 / 20632 | 170 | 8.71 | 9.00 | -3.2 |
+| fs_m40 | 616 | 187 | 304 | 0.4 | 436 | 740 | 729 | 5.98 | 91394 / 20709 | 170 | 8.71 | 9.00 | -3.2 |
 | fs_27 | 534 | 183 | 343 | 1.8 | 304 | 647 | 748 | 2.08 | 3237 / 868 | 204 | 6.34 | 7.45 | -14.9 |
 | fs_125 | 445 | 178 | 399 | 10.1 | 270 | 669 | 744 | 0.55 | 601 / 213 | 262 | 5.11 | 5.65 | -9.6 |
-| tt_27_bcs | 534 | 174 | 325 | 13.6 | 344 | 669 | 671 | 2.84 | 108397 / 30459 | 193 | 6.95 | 7.13 | -2.6 |
+| tt_27_bcs | 534 | 174 | 325 | 13.6 | 344 | 669 | 671 | 2.84 | 73927 / 20773 | 193 | 6.95 | 7.13 | -2.6 |
 | tt_27_wcs | 534 | 195 | 366 | 13.6 | 344 | 710 | 733 | 1.05 | 600 / 171 | 206 | 6.88 | 7.04 | -2.3 |
 | tt_27_1v08 | 417 | 180 | 432 | 0.3 | 537 | 969 | 922 | 0.42 | 838 / 216 | 237 | 8.17 | 7.74 | 5.6 |
 | tt_27_1v14 | 475 | 183 | 384 | 16.2 | 461 | 846 | 799 | 0.30 | 843 / 228 | 216 | 7.81 | 7.37 | 6.0 |
 | tt_27_1v26 | 591 | 185 | 313 | 11.8 | 285 | 599 | 627 | 0.92 | 788 / 231 | 185 | 6.46 | 6.82 | -5.3 |
 | tt_27_1v32 | 646 | 186 | 287 | 21.0 | 277 | 564 | 567 | 1.05 | 716 / 217 | 173 | 6.50 | 6.61 | -1.7 |
-| ff_m40_1v08 | 591 | 177 | 300 | 6.7 | 376 | 676 | 671 | 6.49 | 76629 / 18349 | 166 | 8.17 | 8.55 | -4.5 |
-| ff_m40_1v14 | 671 | 178 | 266 | 20.3 | 398 | 664 | 578 | 6.51 | 73513 / 18617 | 152 | 8.75 | 8.11 | 8.0 |
+| ff_m40_1v08 | 591 | 177 | 300 | 6.7 | 376 | 676 | 671 | 6.49 | 88269 / 21136 | 166 | 8.17 | 8.55 | -4.5 |
+| ff_m40_1v14 | 671 | 178 | 266 | 20.3 | 398 | 664 | 578 | 6.51 | 106954 / 27086 | 152 | 8.75 | 8.11 | 8.0 |
 | ff_m40_1v26 | 826 | 179 | 217 | 20.8 | 286 | 503 | 452 | 5.52 | 1668 / 462 | 131 | 7.68 | 7.38 | 4.1 |
 | ff_m40_1v32 | 900 | 174 | 194 | 1.9 | 170 | 363 | 409 | 4.83 | 715 / 207 | 123 | 5.90 | 7.10 | -16.8 |
 
@@ -161,8 +161,8 @@ Post-layout:
 | corner | k_f (mV/ps): open-loop fall | k_f eff: dV_min/dh | tau_r (ps) | k_r (mV/ps): (VDD - V_min)/tau_r | k_r eff: dV_min/dd | dip to (V) | gain model 1 + 2 k_f/k_r (latch 1) | latch 2 | gain measured | residual % | tie_ps | t_off_ps | cliff_ps | T_off on the plateau |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt_27 | 2.82 | 2.72 | 447 | 0.86 | 0.98 | 0.814 | 7.53 | 7.53 | 6.23 | 21.0 | - | 246 | 303 | yes |
-| ff_m40 | 4.13 | 4.02 | 320 | 1.22 | 1.33 | 0.809 | 7.76 | 7.76 | 6.69 | 16.0 | 67 | 173 | 206 | yes |
-| ss_125 | 1.76 | 1.68 | 627 | 0.60 | 0.73 | 0.824 | 6.86 | 6.86 | 5.33 | 28.6 | - | 369 | 466 | yes |
+| ff_m40 | 4.13 | 4.02 | 320 | 1.22 | 1.33 | 0.809 | 7.76 | 7.76 | 6.69 | 16.0 | 67 | 173 | 207 | yes |
+| ss_125 | 1.76 | 1.70 | 627 | 0.60 | 0.73 | 0.824 | 6.86 | 6.86 | 5.33 | 28.7 | - | 369 | 484 | yes |
 
 
 ![Model against measurement](model_vs_measured.png)
@@ -173,16 +173,16 @@ Post-layout:
 
 ## Run time
 
-8.9 min wall on 8 workers; 896 ngspice runs, 4044 CPU s; parallel efficiency 0.95 (ngspice CPU / (wall x workers))
+11.9 min wall on 6 workers; 937 ngspice runs, 4040 CPU s; parallel efficiency 0.94 (ngspice CPU / (wall x workers))
 
 | step (overlapping: the sum exceeds the wall) | s |
 |---|---|
-| layout | 3.9 |
-| pex | 1.3 |
-| pex_c | 0.7 |
-| lvs | 6.1 |
-| drc | 43.2 |
-| bench_post | 249.7 |
-| bench_pre | 524.0 |
+| layout | 5.1 |
+| pex | 1.2 |
+| pex_c | 0.8 |
+| lvs | 6.6 |
+| drc | 39.2 |
+| bench_post | 371.3 |
+| bench_pre | 704.7 |
 | knob | 1.5 |
-| faults_spec | 4.9 |
+| faults_spec | 7.8 |

@@ -1,0 +1,112 @@
+# Core: gates and cross-checks (issue 7)
+
+Written from the CI run of this issue (`bash .ci/run` on a fresh clone,
+empty HOME, `taskset -c 0,1`): the comparisons as `tests/conftest.py`
+prints them at the end of the session. What each gate and reading is, and
+why its tolerance, is in the README ("Gates and cross-checks").
+
+## Each figure against its independent reading
+
+| figure | reported | independent | difference | tolerance |
+|---|---|---|---|---|
+| gain pre tt_27 | 7.0779 | 7.0925 | -0.21 % | 3% |
+| gain post tt_27 | 6.2203 | 6.214 | +0.10 % | 3% |
+| gain pre ff_m40 | 7.7104 | 7.7204 | -0.13 % | 3% |
+| gain post ff_m40 | 6.6791 | 6.7245 | -0.68 % | 3% |
+| gain pre ss_125 | 5.978 | 6.0024 | -0.41 % | 3% |
+| gain post ss_125 | 5.3318 | 5.3796 | -0.89 % | 3% |
+| T_out at -5 ps pre tt_27 | -35.439 | -35.462 | -0.07 % | 3% |
+| T_out at +5 ps pre tt_27 | 35.451 | 35.463 | -0.03 % | 3% |
+| T_out at -5 ps post tt_27 | -30.602 | -30.519 | +0.27 % | 3% |
+| T_out at +5 ps post tt_27 | 31.546 | 31.621 | -0.24 % | 3% |
+| T_out at -5 ps pre ff_m40 | -38.577 | -38.602 | -0.06 % | 3% |
+| T_out at +5 ps pre ff_m40 | 38.553 | 38.602 | -0.13 % | 3% |
+| T_out at -5 ps post ff_m40 | -32.929 | -33.141 | -0.64 % | 3% |
+| T_out at +5 ps post ff_m40 | 33.913 | 34.104 | -0.56 % | 3% |
+| T_out at -5 ps pre ss_125 | -29.986 | -30.012 | -0.09 % | 3% |
+| T_out at +5 ps pre ss_125 | 29.968 | 30.012 | -0.15 % | 3% |
+| T_out at -5 ps post ss_125 | -26.298 | -26.397 | -0.37 % | 3% |
+| T_out at +5 ps post ss_125 | 27.308 | 27.399 | -0.33 % | 3% |
+| T_off pre tt_27 | 199.44 | 199.36 | +0.04 % | 1% |
+| T_off post tt_27 | 245.5 | 245.16 | +0.14 % | 1% |
+| T_off pre ff_m40 | 140.41 | 140.37 | +0.03 % | 1% |
+| T_off post ff_m40 | 173.4 | 172.99 | +0.24 % | 1% |
+| T_off pre ss_125 | 303.28 | 303.17 | +0.04 % | 1% |
+| T_off post ss_125 | 368.52 | 368.28 | +0.06 % | 1% |
+| tau of the log-law fit tt_27 | 702.24 | 704.74 | -0.36 % | 10% |
+| tau of the log-law fit ff_m40 | 506.04 | 535.66 | -5.53 % | 10% |
+| tau of the log-law fit ss_125 | 914.54 | 905.43 | +1.01 % | 10% |
+| hand gm_us tt_27 | 533.55 | 533.35 | +0.04 % | 3% |
+| hand c_ff tt_27 | 184.51 | 183.67 | +0.45 % | 3% |
+| hand t_d_ps tt_27 | 343.57 | 348.51 | -1.42 % | 5% |
+| hand a_c tt_27 | 13.574 | 13.583 | -0.06 % | 3% |
+| hand tau_ps tt_27 | 689.38 | 692.89 | -0.51 % | 3% |
+| hand gm_us ff_m40 | 749.65 | 749.3 | +0.05 % | 3% |
+| hand c_ff ff_m40 | 178.79 | 178.39 | +0.22 % | 3% |
+| hand t_d_ps ff_m40 | 266.41 | 268.71 | -0.86 % | 5% |
+| hand a_c ff_m40 | 9.9764 | 9.9804 | -0.04 % | 3% |
+| hand tau_ps ff_m40 | 504.92 | 506.79 | -0.37 % | 3% |
+| hand gm_us ss_125 | 376.87 | 376.79 | +0.02 % | 3% |
+| hand c_ff ss_125 | 188.68 | 187.96 | +0.38 % | 3% |
+| hand t_d_ps ss_125 | 547.82 | 566.37 | -3.27 % | 5% |
+| hand a_c ss_125 | 33.667 | 33.734 | -0.20 % | 3% |
+| hand tau_ps ss_125 | 1048.5 | 1065.2 | -1.57 % | 3% |
+| i_avg_ua pre tt_27 | 62.806 | 62.796 | +0.02 % | 3% |
+| i_avg_ua post tt_27 | 69.599 | 69.594 | +0.01 % | 3% |
+| i_avg_ua pre ff_m40 | 61.794 | 61.779 | +0.02 % | 3% |
+| i_avg_ua post ff_m40 | 68.483 | 68.479 | +0.01 % | 3% |
+| i_avg_ua pre ss_125 | 65.228 | 65.227 | +0.00 % | 3% |
+| i_avg_ua post ss_125 | 71.958 | 71.959 | -0.00 % | 3% |
+| area_um2 (gdstk) | 1077.9 | 1077.9 | +0.00 % | 0% |
+
+## Range: the secant error at the reported range (independent deck)
+
+- range pre tt_27 95.99 ps: secant error 9.8% at -R (other side 9.8%), 10.8% at -(R + 2 ps)
+- range post tt_27 127.24 ps: secant error 10.2% at -R (other side 10.2%), 11.0% at -(R + 2 ps)
+- range pre ff_m40 79.31 ps: secant error 9.6% at +R (other side 9.6%), 100.0% at +(R + 2 ps)
+- range post ff_m40 103.23 ps: secant error 9.4% at +R (other side 9.2%), 100.0% at +(R + 2 ps)
+- range pre ss_125 113.79 ps: secant error 9.5% at +R (other side 9.5%), 9.9% at +(R + 2 ps)
+- range post ss_125 149.44 ps: secant error 9.0% at +R (other side 9.0%), 9.3% at +(R + 2 ps)
+- range of the lopsided core 64.19 ps: secant error 10.0% at -R (other side 6.6%), 10.7% at -(R + 2 ps)
+
+At ff/−40 (pre and post) the error jumps from 9–10 % to no clean decision
+(read as 100 %: the later latch's chain fires before its input arrives) within
+2 ps: the range ends at the plateau's cliff. The lopsided core is the
+design with one more 3 × 3 µm cmim on q1a (a test DUT): sides 64.2 and
+76.9 ps, offset 13 ps.
+
+## Mutations injected into the benches' own reading (each must fail)
+
+- mutation OUTA/OUTB swapped: gain: -7.0779 reported, 7.0925 independent, -199.79 % (tolerance 3%)
+- mutation OUTA/OUTB swapped: T_out at +5 ps: -35.4514 reported, 35.463 independent, -199.97 % (tolerance 3%)
+- mutation current x2: i_avg_ua: 125.612 reported, 62.7957 independent, +100.03 % (tolerance 3%)
+- mutation range of the larger side 76.87 ps: secant error 14.8% at -R (other side 9.8%), 15.8% at -(R + 2 ps)
+
+## Planted layout faults (in parallel, 2 cores)
+
+| fault | check | verdict |
+|---|---|---|
+| missize: one nMOS finger of nand1a 5 nm wider (4.005 µm) | LVS | mismatch, 1 device |
+| cmim_area: unit c1a_0 drawn 8.5 × 8.505 µm | LVS | mismatch, 2 devices |
+| extra: one cmim unit more, q1b to VSS | LVS | mismatch (q1b) |
+| open: the feedback stub into nand1a left out | LVS | mismatch (q1b) |
+| short: a Metal3 bridge between tracks a_r and a0 | LVS | mismatch (a0, a_r) |
+| spacing: one Metal3 edge 0.09 µm from the next track | DRC | exactly M3.b: 1 |
+| narrow: two devices at 0.10 µm | DRC | Act.a: 2 |
+
+7 faults in 40 s wall on 2 cores (74 s one after another).
+
+## CI time and parallel efficiency (2 cores, `taskset -c 0,1`)
+
+| | before (c26d76c) | after |
+|---|---|---|
+| `make test` | 480 s | 974 s |
+| the short-form build: wall, ngspice runs, CPU, efficiency | 413 s, 157 runs, 774 CPU s, 0.94 | 581 s, 170 runs, 1117 CPU s, 0.96 |
+| the whole test session: ngspice CPU / (wall × 2) | 0.81 (774 CPU s over 476 s) | 0.86 (1680 CPU s over 971 s) |
+| tests | 167 | 282 (281 in the run these figures come from) |
+
+Where the 494 s went: the range read to its crossing in the build (two or
+three refining passes, one deck per corner, post-layout decks 7× a
+pre-layout one: +168 s of build), the independent decks and the lopsided
+core (about 270 s), three more LVS faults and the DRC gate of a leaf (about
+40 s), kit, fuzz and reproducibility tests (about 20 s).
