@@ -100,13 +100,13 @@ design with one more 3 × 3 µm cmim on q1a (a test DUT): sides 64.2 and
 
 | | before (c26d76c) | after |
 |---|---|---|
-| `make test` | 480 s | 974 s |
-| the short-form build: wall, ngspice runs, CPU, efficiency | 413 s, 157 runs, 774 CPU s, 0.94 | 581 s, 170 runs, 1117 CPU s, 0.96 |
-| the whole test session: ngspice CPU / (wall × 2) | 0.81 (774 CPU s over 476 s) | 0.86 (1680 CPU s over 971 s) |
-| tests | 167 | 282 (281 in the run these figures come from) |
+| `make test` | 480 s | 877 s (974 s in an earlier run of the same tests on a busier machine) |
+| the short-form build: wall, ngspice runs, CPU, efficiency | 413 s, 157 runs, 774 CPU s, 0.94 | 498 s, 170 runs, 958 CPU s, 0.96 |
+| the whole test session: ngspice CPU / (wall × 2) | 0.81 (774 CPU s over 476 s) | 0.87 (1515 CPU s over 873 s) |
+| tests | 167 | 282 |
 
-Where the 494 s went: the range read to its crossing in the build (two or
+Where the 397 s went: the range read to its crossing in the build (two or
 three refining passes, one deck per corner, post-layout decks 7× a
-pre-layout one: +168 s of build), the independent decks and the lopsided
+pre-layout one: +85 s of build), the independent decks and the lopsided
 core (about 270 s), three more LVS faults and the DRC gate of a leaf (about
 40 s), kit, fuzz and reproducibility tests (about 20 s).
