@@ -58,7 +58,7 @@ def main(argv):
             from egtam import faults
             kit.check()             # faults.run writes layouts at once: no kit, no folder
             v = faults.run(a.desc, a.out, a.workers)
-            return 0 if all(c for c, _ in v.values()) else 1
+            return 0 if all(x["caught"] for x in v.values()) else 1
     except description.DescriptionError as e:
         print(e, file=sys.stderr)
         return 2

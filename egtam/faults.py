@@ -34,24 +34,12 @@ CHECK = {"missize": "lvs", "cmim_area": "lvs", "extra": "lvs", "open": "lvs", "s
 DRC_EXPECTED = {"spacing": {"M3.b": 1}}
 
 
-class Verdict(tuple):
-    """(caught, said), as callers unpack it, plus what the check found:
-    .check ("drc" or "lvs"), .detail (DRC {rule: count}, or the LVS summary)
-    and .seconds (drawing and check, wall)."""
-
-    def __new__(cls, caught, said, check, detail, seconds):
-        v = super().__new__(cls, (caught, said))
-        v.check, v.detail, v.seconds = check, detail, seconds
-        return v
-
-    def __getnewargs__(self):           # copy and pickle rebuild all five fields
-        return (*self, self.check, self.detail, self.seconds)
-
-
 def plant(desc_path, out, fault):
     """Draw one layout fault into `out` and run its check: one KLayout, then
     one DRC or LVS process. Caught means the check ran and refused it (an LVS
-    run that gave no verdict is not a catch)."""
+    run that gave no verdict is not a catch). Returns dict(caught, said,
+    check, detail: DRC {rule: count} or the LVS summary, result: the DrcResult
+    or LvsResult, seconds: drawing and check, wall)."""
     from egtam import tiler
     from egtam.signoff import drc, lvs
 
@@ -61,16 +49,17 @@ def plant(desc_path, out, fault):
     gds = tiler.build_layout(desc_path, out, variant=fault)
     if CHECK[fault] == "lvs":
         r = lvs.run(gds, gds.with_suffix(".cdl"), top, out / f"lvs_{fault}")
-        said = f"LVS {'match' if r.match else 'mismatch'}: {r.summary}"
-        return Verdict(r.summary.startswith(lvs.MISMATCH), said, "lvs", r.summary, time.monotonic() - t0)
+        return dict(caught=r.summary.startswith(lvs.MISMATCH), said=f"LVS {'match' if r.match else 'mismatch'}: "
+                    f"{r.summary}", check="lvs", detail=r.summary, result=r, seconds=time.monotonic() - t0)
     r = drc.run(gds, top, out / f"drc_{fault}")
-    return Verdict(not r.clean, r.summary(), "drc", dict(r.violations), time.monotonic() - t0)
+    return dict(caught=not r.clean, said=r.summary(), check="drc", detail=dict(r.violations), result=r,
+                seconds=time.monotonic() - t0)
 
 
 def run(desc_path, out, workers=None):
     """Plant every layout fault, `workers` (default: this process's cores) at
-    a time; print one line per fault as it ends; return {fault: Verdict} in
-    CHECK order."""
+    a time; print one line per fault as it ends; return {fault: plant's dict}
+    in CHECK order."""
     workers = workers or kit.cores()
     t0 = time.monotonic()
     verdicts = {}
@@ -79,9 +68,9 @@ def run(desc_path, out, workers=None):
         for job in as_completed(jobs):
             fault, v = jobs[job], job.result()
             verdicts[fault] = v
-            print(f"[egtam] fault {fault}: {'caught' if v[0] else 'NOT CAUGHT'} by {v.check} "
-                  f"({v[1]}) [{v.seconds:.0f} s]", flush=True)
-    own_s = sum(v.seconds for v in verdicts.values())
+            print(f"[egtam] fault {fault}: {'caught' if v['caught'] else 'NOT CAUGHT'} by {v['check']} "
+                  f"({v['said']}) [{v['seconds']:.0f} s]", flush=True)
+    own_s = sum(v["seconds"] for v in verdicts.values())
     print(f"[egtam] faults: {len(CHECK)} planted in {time.monotonic() - t0:.0f} s wall, "
           f"{min(workers, len(CHECK))} at a time (their own wall times add up to {own_s:.0f} s)", flush=True)
     return {fault: verdicts[fault] for fault in CHECK}

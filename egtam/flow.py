@@ -16,7 +16,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from egtam import description, kit, netlist, spec
+from egtam import checks, description, kit, netlist, spec
 from egtam import faults as planted
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -70,7 +70,6 @@ def signoff(desc, folder, times, workers, short=True):
                      mc=POST_MC[0 if short else 1], out_edge=netlist.out_edge(desc),
                      supply=[], split={}, wide_ps=bench.SHORT["wide_ps"])
         d, l = f_drc.result(), f_lvs.result()
-    from egtam import checks
     pex_misses = checks.extraction_misses(counts, netlist.ta_core(desc), pex.SETTINGS)
     pairs = netlist.mirror_pairs(netlist.ta_core(desc))
     mirror = [dict(net=a, mirror=b, c_ff=caps.get(a), c_mirror_ff=caps.get(b))

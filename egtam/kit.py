@@ -82,14 +82,13 @@ def check():
 
 def _python_problem():
     """[] when the Python for the kit's run_drc.py / run_lvs.py imports klayout.db."""
-    exe = os.environ.get("PYTHON_EXE")
-    name = f"PYTHON_EXE = {exe}" if exe else "python3 (PYTHON_EXE is not set)"
-    exe = exe or shutil.which("python3")
-    if not exe:
-        return [f"{name}: not on PATH; the kit's DRC and LVS scripts need a Python with klayout"]
+    given = os.environ.get("PYTHON_EXE")
+    name = f"PYTHON_EXE = {given}" if given else "python3 (PYTHON_EXE is not set)"
     try:
-        p = subprocess.run([exe, "-c", "import klayout.db"], capture_output=True, text=True, timeout=120)
-    except (OSError, subprocess.TimeoutExpired) as e:
+        p = subprocess.run([python_exe(), "-c", "import klayout.db"], capture_output=True, text=True)
+    except NoKit:
+        return [f"{name}: not on PATH; the kit's DRC and LVS scripts need a Python with klayout"]
+    except OSError as e:
         return [f"{name} cannot run: {e}"]
     if p.returncode:
         last = (p.stderr.strip().splitlines() or ["no message"])[-1]

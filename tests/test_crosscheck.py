@@ -180,14 +180,14 @@ def test_hand_analysis_against_other_decks(results, hand_again, ck):
 def range_errors(indep, dut, ck, s):
     """Secant errors at +-R and +-(R + step) about the deck's own gain and zero."""
     y5, ym5 = t_out_at(indep, dut, ck, 5.0), t_out_at(indep, dut, ck, -5.0)
-    g, zero = (y5 - ym5) / 10.0, -(y5 + ym5) / 2 / ((y5 - ym5) / 10.0)
+    g = (y5 - ym5) / 10.0
+    zero = -(y5 + ym5) / 2 / g
     r = s["range_secant_ps"]
-    at, past = {}, {}
-    for sign, name in ((1, "+"), (-1, "-")):
-        at[name] = xcheck.secant_error({sign * r: t_out_at(indep, dut, ck, sign * r)}, g, zero)[sign * r]
-        x2 = sign * (r + xcheck.CLIFF_STEP_PS)
-        y2 = t_out_at(indep, dut, ck, x2)
-        past[name] = 1.0 if y2 is None else xcheck.secant_error({x2: y2}, g, zero)[x2]
+
+    def err(x):
+        return xcheck.secant_error(x, t_out_at(indep, dut, ck, x), g, zero)
+    at = {name: err(sign * r) for sign, name in ((1, "+"), (-1, "-"))}
+    past = {name: err(sign * (r + xcheck.CLIFF_STEP_PS)) for sign, name in ((1, "+"), (-1, "-"))}
     return at, past
 
 
@@ -274,7 +274,7 @@ def test_a_sweep_run_again_gives_identical_figures(built, results, tmp_path):
 
 
 # ---------------------------------------------------------------- mutations: the comparisons must fail
-def reread_sweep(results, built, ck, monkeypatch=None):
+def reread_sweep(results, built, ck):
     """The benches' reading of the build's tt sweep waves, read again (no simulation)."""
     dut, top = dut_of(built, "pre")
     folder = OUT / "core" / "bench_pre" / "sweep" / f"td_{ck}"

@@ -6,7 +6,6 @@ import json
 import os
 import subprocess
 import sys
-from pathlib import Path
 
 import pytest
 
@@ -160,8 +159,8 @@ def test_planted_spec_fault_caught(built, fault):
 
 @pytest.mark.parametrize("fault", ["missize", "cmim_area", "extra", "open", "short", "spacing", "narrow"])
 def test_planted_layout_fault_caught(layout_faults, fault):
-    caught, said = layout_faults[fault]
-    assert caught, f"planted fault '{fault}' passed its check: {said}"
+    v = layout_faults[fault]
+    assert v["caught"], f"planted fault '{fault}' passed its check: {v['said']}"
 
 
 def test_missing_kit_says_nokit(tmp_path):

@@ -9,8 +9,9 @@ LVS: the cells the missize and cmim_area faults redraw, renamed but drawn
 unchanged, match their schematic (tiler "renamed"); drawn 5 nm off, they do
 not, and the extracted netlist holds the 5 nm.
 
-Needs the kit (nokit otherwise). The sign-off runs of this file start together,
-one process per core: three DRC (two of a leaf, one of the core) and three LVS.
+Needs the kit (nokit otherwise). The planted faults are the session's
+(conftest.layout_faults, planted once); the runs of this file's own (two DRC
+of a leaf, one LVS of the renamed core) start together, one process per core.
 """
 import re
 import time
@@ -27,7 +28,6 @@ from egtam.signoff import drc, lvs
 ROOT = Path(__file__).resolve().parent.parent
 CORE = ROOT / "designs" / "core.toml"
 M1_MIN_NM = 160                  # M1.a
-LVS_CASES = ("renamed", "missize", "cmim_area")
 
 
 def _leaf_with_bars(gds, top, out):
@@ -65,7 +65,7 @@ def _lvs_case(out, variant):
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     """Every sign-off run of this file, side by side."""
-    kit.root()
+    kit.check()
     out = tmp_path_factory.mktemp("gates")
     leaf = netlist.inv_of(description.load(CORE)["output_stage"]).name
     gds = tiler.build_layout(CORE, out, leaf=leaf)
@@ -73,8 +73,7 @@ def runs(tmp_path_factory):
     with ThreadPoolExecutor(kit.cores()) as ex:
         jobs = dict(clean=ex.submit(_timed, "DRC leaf clean", drc.run, gds, leaf, out / "drc_clean"),
                     bars=ex.submit(_timed, "DRC leaf with bars", drc.run, bad, leaf, out / "drc_bars"),
-                    spacing=ex.submit(_timed, "layout + DRC core spacing", faults.plant, CORE, out, "spacing"))
-        jobs.update({v: ex.submit(_timed, f"layout + LVS core {v}", _lvs_case, out, v) for v in LVS_CASES})
+                    renamed=ex.submit(_timed, "layout + LVS core renamed", _lvs_case, out, "renamed"))
         res = {k: j.result() for k, j in jobs.items()}
     res["narrow_um"] = narrow_um
     return res
@@ -93,9 +92,9 @@ def test_drc_finds_exactly_the_bar_a_grid_step_too_narrow(runs):
     assert xs == pytest.approx(list(runs["narrow_um"]))
 
 
-def test_spacing_fault_gives_exactly_the_expected_violations(runs):
-    caught, said = runs["spacing"]
-    assert caught and runs["spacing"].detail == faults.DRC_EXPECTED["spacing"], said
+def test_spacing_fault_gives_exactly_the_expected_violations(layout_faults):
+    v = layout_faults["spacing"]
+    assert v["caught"] and v["detail"] == faults.DRC_EXPECTED["spacing"], v["said"]
 
 
 def test_lvs_matches_the_redrawn_cells_when_unchanged(runs):
@@ -104,9 +103,9 @@ def test_lvs_matches_the_redrawn_cells_when_unchanged(runs):
 
 
 @pytest.mark.parametrize("variant", ["missize", "cmim_area"])
-def test_lvs_refuses_one_grid_step(runs, variant):
+def test_lvs_refuses_one_grid_step(layout_faults, variant):
     """Mismatch, and on the device drawn 5 nm off (W of the NAND A nMOS, l of one cmim)."""
-    r = runs[variant]
+    r = layout_faults[variant]["result"]
     assert r.summary.startswith(lvs.MISMATCH), r.summary
     desc = description.load(CORE)
     drawn = {"missize": f"W={netlist.fmt_um(desc['latch_nand']['wn_um'] + tiler.MISSIZE_NM / 1000)}",

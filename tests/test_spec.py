@@ -1,5 +1,4 @@
 """The spec check: every limit fails just past it and passes at it; the table against the brief."""
-import math
 import re
 import tomllib
 from pathlib import Path

@@ -104,9 +104,10 @@ def t_out_ps(m, out_edge):
     return None if a is None or b is None else (b - a) * 1e12
 
 
-def secant_error(t_out_by_t_in, gain, zero_ps):
-    """|secant / gain - 1| of each point, the secant taken about the transfer's zero."""
-    return {x: abs(y / ((x - zero_ps) * gain) - 1) for x, y in t_out_by_t_in.items()}
+def secant_error(t_in_ps, t_out_ps, gain, zero_ps):
+    """|secant / gain - 1| of one point, the secant taken about the transfer's
+    zero; a point with no clean decision (T_out None) reads as 100 %."""
+    return 1.0 if t_out_ps is None else abs(t_out_ps / ((t_in_ps - zero_ps) * gain) - 1)
 
 
 def log_law_tau_ps(dt_out_ps, t_in_ps, t_off_ps):
