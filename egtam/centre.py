@@ -18,6 +18,7 @@ import math
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
+from egtam import description
 from egtam.description import GRID_UM
 
 GAIN_MIN = 4.0          # spec row gain_typ: no T_off where the local gain is below it
@@ -88,6 +89,18 @@ def predict(f, t_off_ps, step_ps=1.0):
     return g0, float(rs), float(rl)
 
 
+def drawable_side(target_um, grid_um=GRID_UM):
+    """The square cmim side on the grid nearest target_um that the description
+    accepts (description.cmim_faults): the centring never asks for a unit
+    the layout cannot draw clean."""
+    k0, top = round(target_um / grid_um), description.CMIM_MAX_SIDE_UM
+    for k in sorted(range(1, round(top / grid_um) + 1), key=lambda k: (abs(k - k0), k)):
+        side = round(k * grid_um, 6)
+        if not description.cmim_faults(side, side):
+            return side
+    raise ValueError(f"no drawable cmim side up to {top} um")
+
+
 def choose(corners, area_um2, grid_um=GRID_UM):
     """The ramp-cap side that widens the worst corner's predicted range most.
 
@@ -97,8 +110,8 @@ def choose(corners, area_um2, grid_um=GRID_UM):
     areas with the best score the middle one is taken (the centre of the
     window, not its edge). The score of a corner is the mean of its secant
     and local ranges (the secant is the spec's, the local one keeps the gain
-    itself flat), and zero outside (tie, cliff). Returns a dict with the side, the shift at each
-    corner and the figures before and after.
+    itself flat), and zero outside (tie, cliff). Returns a dict with the side (one the
+    layout draws clean, drawable_side), the shift at each corner and the figures before and after.
     """
     pl = {c: plateau(v["points"]) for c, v in corners.items()}
     deltas = np.linspace(-0.6 * area_um2, 0.6 * area_um2, 121)
@@ -121,7 +134,7 @@ def choose(corners, area_um2, grid_um=GRID_UM):
     tt = next(iter(corners))
     if abs(corners[tt]["b_ps_per_um2"] * da) < SHIFT_TOL_PS:
         da = 0.0
-    side = round(math.sqrt(area_um2 + da) / grid_um) * grid_um
+    side = drawable_side(math.sqrt(max(area_um2 + da, 0.0)), grid_um)
     out = dict(area_um2=area_um2, side_um=round(side, 4), delta_um2=side ** 2 - area_um2,
                score_before_ps=score(0.0), score_after_ps=score(side ** 2 - area_um2), corners={})
     for c, v in corners.items():

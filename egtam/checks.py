@@ -29,8 +29,10 @@ CHAIN_GAIN_RATIO = 2.0
 def mirror_misses(pairs, tol_ff=MIRROR_C_TOL_FF):
     """Mirrored net pairs (flow.signoff's mirror_c) whose extracted C differ by
     more than tol_ff, or that extraction did not see."""
+    # rounded to 1 zF, below Magic's printed digits: a difference of exactly
+    # tol_ff is within it, not a float's last bit past it
     return [p for p in pairs if p["c_ff"] is None or p["c_mirror_ff"] is None
-            or abs(p["c_ff"] - p["c_mirror_ff"]) > tol_ff]
+            or round(abs(p["c_ff"] - p["c_mirror_ff"]), 6) > tol_ff]
 
 
 def sweep_misses(res, span_ps=SWEEP_SPAN_PS):

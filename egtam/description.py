@@ -77,7 +77,7 @@ SCHEMA = {
                     "ramp_cap": Opt(CMIM, None)},
     # Delay inside the latch loop. placement "both": a chain in each cross path;
     # "one_sided": only from the output fed by the early input to the other
-    # NAND (latch 2 mirrored), the other cross path a wire (KIT_NOTES).
+    # NAND (latch 2 mirrored), the other cross path a wire (the kit notes, "The in-loop chain").
     # kind "diode_loaded": each driver loaded by a diode-connected inverter
     # (stage gain near -1); "plain": inverters alone.
     "t_d_chain": {"placement": Opt("one of both|one_sided", "both"),
@@ -147,16 +147,47 @@ def _check_value(field, kind, v, faults):
         if not VDD_MIN_V <= v <= VDD_MAX_V:
             faults.append((field, v, f"core supply must lie in {VDD_MIN_V}..{VDD_MAX_V} V (sg13_lv devices)"))
         return
-    lo, hi = {"w": (MOS_MIN_W_UM, MOS_MAX_W_UM), "l": (MOS_MIN_L_UM, MOS_MAX_L_UM),
-              "side": (CMIM_MIN_SIDE_UM, CMIM_MAX_SIDE_UM)}[kind]
+    if kind == "side":
+        rule = _cmim_side_fault(v)
+    else:
+        lo, hi = {"w": (MOS_MIN_W_UM, MOS_MAX_W_UM), "l": (MOS_MIN_L_UM, MOS_MAX_L_UM)}[kind]
+        rule = _size_fault(v, lo, hi)
+    if rule:
+        faults.append((field, v, rule))
+
+
+def _size_fault(v, lo, hi, min_rule=""):
+    """The rule a size in um breaks (min_rule names the kit rule behind lo), or None."""
     if v <= 0:
-        faults.append((field, v, "must be positive"))
-    elif v < lo - 1e-9:
-        faults.append((field, v, f"below the kit minimum {lo} um"))
-    elif v > hi + 1e-9:
-        faults.append((field, v, f"above the maximum {hi} um"))
-    elif not _on_grid(v):
-        faults.append((field, v, f"off the {GRID_UM} um manufacturing grid"))
+        return "must be positive"
+    if v < lo - 1e-9:
+        return f"below the kit minimum {lo} um{min_rule}"
+    if v > hi + 1e-9:
+        return f"above the maximum {hi} um"
+    if not _on_grid(v):
+        return f"off the {GRID_UM} um manufacturing grid"
+    return None
+
+
+def _cmim_side_fault(v):
+    return _size_fault(v, CMIM_MIN_SIDE_UM, CMIM_MAX_SIDE_UM, " (rule Mim.a)")
+
+
+def cmim_faults(w_um, l_um):
+    """[(side, value, rule)] for each reason a cmim unit of w_um x l_um cannot be
+    drawn clean, side "w_um" or "l_um" (the area is laid to w_um); [] when it can.
+
+    The one test of a cmim size: the description holds every unit to it and
+    the centring (egtam.centre) picks only sizes it passes. Beyond these rules
+    any size draws clean on the 5 nm grid (the cmim leaf cell snaps what it
+    derives; the tiler keeps TopMetal1 of small units TM1.b apart and lands
+    each island's Metal4 drop on a pad where M4.d needs one).
+    """
+    faults = [(k, v, r) for k, v in (("w_um", w_um), ("l_um", l_um)) if (r := _cmim_side_fault(v))]
+    if not faults and w_um * l_um < CMIM_MIN_AREA_UM2 - 1e-9:
+        faults.append(("w_um", w_um,
+                       f"area {w_um * l_um:.3f} um^2 is below rule Mim.f ({CMIM_MIN_AREA_UM2} um^2)"))
+    return faults
 
 
 def _check(section, schema, data, faults):
@@ -188,17 +219,17 @@ def _need(faults, section, key, value, why):
     faults.append((f"{section}.{key}", value, why))
 
 
-def _cmim_area(faults, section, key, w_um, l_um):
-    """Each side may pass alone while their product fails rule Mim.f."""
-    if w_um * l_um < CMIM_MIN_AREA_UM2 - 1e-9:
-        _need(faults, section, key, w_um,
-              f"area {w_um * l_um:.3f} um^2 is below rule Mim.f ({CMIM_MIN_AREA_UM2} um^2)")
+def _cmim_unit(faults, section, keys, w_um, l_um):
+    """Each side has passed alone: their product may still fail (cmim_faults).
+    keys: the fields that hold w_um and l_um."""
+    for side, v, rule in cmim_faults(w_um, l_um):
+        _need(faults, section, keys[side], v, rule)
 
 
 def _cross_check(d, faults):
     """Rules between fields, once every field alone is right."""
     cl = d["c_load"]
-    _cmim_area(faults, "c_load", "unit_w_um", cl["unit_w_um"], cl["unit_l_um"])
+    _cmim_unit(faults, "c_load", dict(w_um="unit_w_um", l_um="unit_l_um"), cl["unit_w_um"], cl["unit_l_um"])
     t = d["t_off_chain"]
     if t["kind"] == "inverters":
         if t["stages"] % 2:
@@ -214,7 +245,8 @@ def _cross_check(d, faults):
             if t[k] is None:
                 _need(faults, "t_off_chain", k, None, "missing: a replica T_off path needs it")
         if t["ramp_cap"] is not None:
-            _cmim_area(faults, "t_off_chain", "ramp_cap.w_um", t["ramp_cap"]["w_um"], t["ramp_cap"]["l_um"])
+            _cmim_unit(faults, "t_off_chain", dict(w_um="ramp_cap.w_um", l_um="ramp_cap.l_um"),
+                       t["ramp_cap"]["w_um"], t["ramp_cap"]["l_um"])
     td = d["t_d_chain"]
     if (td["kind"] == "diode_loaded") != (td["load"] is not None):
         _need(faults, "t_d_chain", "load", td["load"],

@@ -49,7 +49,8 @@ def plant(desc_path, out, fault):
     gds = tiler.build_layout(desc_path, out, variant=fault)
     if CHECK[fault] == "lvs":
         r = lvs.run(gds, gds.with_suffix(".cdl"), top, out / f"lvs_{fault}")
-        return dict(caught=r.summary.startswith(lvs.MISMATCH), said=f"LVS {'match' if r.match else 'mismatch'}: "
+        # caught: the run gave a verdict (log_match not None) and refused on either term
+        return dict(caught=r.log_match is not None and not r.match, said=f"LVS {'match' if r.match else 'mismatch'}: "
                     f"{r.summary}", check="lvs", detail=r.summary, result=r, seconds=time.monotonic() - t0)
     r = drc.run(gds, top, out / f"drc_{fault}")
     return dict(caught=not r.clean, said=r.summary(), check="drc", detail=dict(r.violations), result=r,
@@ -94,7 +95,8 @@ def spec_benches(desc, folder, workers):
 
 def spec_caught(measurements, rows=None):
     """{fault: (caught, what the row said)}: each fault's columns replace the
-    design's, and its row must then miss."""
+    design's, and its row must then miss; caught is None when the build has
+    no measurement of the fault (not planted)."""
     out = {}
     for fault, row_id in SPEC.items():
         m = copy.deepcopy(measurements)
@@ -105,7 +107,7 @@ def spec_caught(measurements, rows=None):
                 seen = True
         res = next(r for r in spec.evaluate(m, rows) if r["row"]["id"] == row_id)
         vals = ", ".join(f"{c}: {v}" for c, v in res["cols"].items())
-        out[fault] = (seen and not res["met"],
+        out[fault] = (not res["met"] if seen else None,
                       f"row {row_id} {'met' if res['met'] else 'missed'} ({vals})" if seen
                       else f"no measurement of the fault {fault}")
     return out

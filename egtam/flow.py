@@ -10,14 +10,16 @@ Figures for the spec table are gathered in measurements.json as
 {measure: {column: value}}, columns <corner>_<pre|post>[_<variant>] (spec/table.toml).
 """
 import copy
+import dataclasses
 import json
 import shutil
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from egtam import checks, description, kit, netlist, spec
+from egtam import checks, description, kit, netlist, scope, spec
 from egtam import faults as planted
+from egtam.signoff import leaves
 
 ROOT = Path(__file__).resolve().parent.parent
 # post-layout: the three CI corners in either form; Monte Carlo at tt (short, full)
@@ -153,8 +155,14 @@ def build(desc_path, out=None, workers=None, short=True):
             d2 = copy.deepcopy(so["desc"])
             d2["t_off_chain"]["ramp_cap"] = dict(w_um=c["side_um"], l_um=c["side_um"])
             so = signoff(d2, part / f"layout_centred{k + 1}", times, workers, short)
-    faults = _step(times, "faults_spec", planted.spec_benches, desc, part / "faults_spec", workers)
-    return _finish(part, out, name, short, times, pre, so, centring, faults, clock)
+    # the planted circuit faults, the planted layout faults and each leaf cell
+    # alone, side by side: what proves the faults and leaf cells of spec/scope.toml
+    with ThreadPoolExecutor(3) as ex:
+        f_lay = ex.submit(_step, times, "faults_layout", planted.run, desc_path, part / "faults_layout", workers)
+        f_leaf = ex.submit(_step, times, "leaves", leaves.signoff, desc_path, part / "leaves", workers)
+        faults = _step(times, "faults_spec", planted.spec_benches, desc, part / "faults_spec", workers)
+        extra = dict(faults_layout=f_lay.result(), leaves=f_leaf.result())
+    return _finish(part, out, name, short, times, pre, so, centring, faults, clock, extra)
 
 
 def runtime(clock):
@@ -169,14 +177,15 @@ def runtime(clock):
                 workers=workers, efficiency=round((cpu - cpu0) / (wall * workers), 3))
 
 
-def _finish(part, out, name, short, times, pre, so, centring, faults, clock):
+def _finish(part, out, name, short, times, pre, so, centring, faults, clock, extra):
     (part / f"{name}.toml").write_text(description.dumps(so["desc"]))
     a_um2, w_um, h_um = so["area"]
     m = measurements(pre, so["post"], a_um2, faults)
     d, l = so["drc"], so["lvs"]
-    summary = dict(tile=name, form="short" if short else "full", times_s=times,
-                   drc=dict(clean=d.clean, violations=d.violations),
-                   lvs=dict(match=l.match, summary=l.summary), pex=so["pex"],
+    core = dict(drc=dict(clean=d.clean, violations=d.violations),
+                lvs=dict(match=l.match, summary=l.summary), pex=so["pex"])
+    summary = dict(tile=name, form="short" if short else "full", times_s=times, **core,
+                   blocks={"ta_core": core}, leaves=extra["leaves"], faults_layout=extra["faults_layout"],
                    area=dict(um2=a_um2, w_um=w_um, h_um=h_um), mirror_c=so["mirror_c"],
                    devices=netlist.device_count(netlist.ta_core(so["desc"])),
                    gate_width_um=netlist.gate_width(netlist.ta_core(so["desc"])), measurements=m,
@@ -184,22 +193,35 @@ def _finish(part, out, name, short, times, pre, so, centring, faults, clock):
                    faults_spec=faults, layout_dir=so["folder"].name,
                    bench=dict(pre=pre["summary"], post=so["post"]["summary"]), runtime=runtime(clock))
     (part / "measurements.json").write_text(json.dumps(m, indent=1))
-    (part / "summary.json").write_text(json.dumps(summary, indent=1, default=str))
-    problems = []
-    if not d.clean:
-        problems.append(d.summary())
-    if not l.match:
-        problems.append(f"LVS: {l.summary}")
-    if so["pex"]["misses"]:
-        problems.append("extraction: " + "; ".join(so["pex"]["misses"]))
+    problems = scope.signoff_misses(core)
+    final = out.with_name(out.name + ".failed") if problems else out
+    # every path the results hold names the folder the build ends in, not .partial
+    summary = _moved(summary, part.resolve(), final.resolve())
+    # the faults' DrcResult / LvsResult stay in the returned summary (tests read them), not in the file
+    on_disk = dict(summary, faults_layout={f: {k: v for k, v in r.items() if k != "result"}
+                                           for f, r in summary["faults_layout"].items()})
+    (part / "summary.json").write_text(json.dumps(on_disk, indent=1, default=str))
     shutil.rmtree(out, ignore_errors=True)
+    shutil.rmtree(final, ignore_errors=True)
+    part.rename(final)
     if problems:
-        failed = out.with_name(out.name + ".failed")
-        shutil.rmtree(failed, ignore_errors=True)
-        part.rename(failed)
-        raise SignoffError(f"{name}: sign-off failed, outputs kept in {failed}:\n  " + "\n  ".join(problems))
-    part.rename(out)
+        raise SignoffError(f"{name}: sign-off failed, outputs kept in {final}:\n  " + "\n  ".join(problems))
     return summary
+
+
+def _moved(v, old, new):
+    """`v` (dicts, lists, paths, path strings, DrcResult / LvsResult) with
+    every path under `old` pointing under `new` instead."""
+    if isinstance(v, (Path, str)) and Path(v).is_absolute() and Path(v).is_relative_to(old):
+        return type(v)(new / Path(v).relative_to(old))
+    if isinstance(v, dict):
+        return {k: _moved(x, old, new) for k, x in v.items()}
+    if isinstance(v, list):
+        return [_moved(x, old, new) for x in v]
+    if dataclasses.is_dataclass(v) and not isinstance(v, type):
+        return dataclasses.replace(v, **{f.name: _moved(getattr(v, f.name), old, new)
+                                         for f in dataclasses.fields(v)})
+    return v
 
 
 def _col(corner, tag, variant):
@@ -284,8 +306,8 @@ def report(out):
     out = Path(out)
     mfile = out / "measurements.json"
     if not mfile.exists():
-        print(f"[egtam] no measurements in {out}: every row is unmeasured")
-        return spec.report({}, None) or ["no build"]
+        print(f"[egtam] no measurements in {out}: every row is unmeasured, nothing is built")
+        return spec.report({}) + ["no build"]
     s = json.loads((out / "summary.json").read_text())
     print(f"[egtam] {s['tile']} ({s['form']} form): DRC {'clean' if s['drc']['clean'] else s['drc']['violations']}, "
           f"LVS {'match' if s['lvs']['match'] else 'MISMATCH'}, extraction R={s['pex']['r']} C={s['pex']['c']}, "
@@ -306,4 +328,4 @@ def report(out):
             f"plateau centre {_ps(v['centre_ps'])}, cliff {_ps(v['cliff_ps'])}, shift {v['shift_ps']:+.1f}"
             for k, v in c["corners"].items()))
     print(gain_table(s.get("bench", {})))
-    return spec.report(json.loads(mfile.read_text()), out / "spec_table.md", form=s["form"])
+    return spec.report(json.loads(mfile.read_text()), s, out / "spec_table.md", form=s["form"], build=out)

@@ -1,10 +1,13 @@
 """KLayout entry: klayout -zz -r egtam/layout_main.py -rd desc=DESC.toml -rd out=DIR
 [-rd variant=missize|cmim_area|extra|open|short|spacing|narrow|renamed] [-rd leaf=CELLNAME]
+or: klayout -zz -r egtam/layout_main.py -rd cmim=WxL,WxL,... -rd out=DIR
 
 Runs inside KLayout's embedded Python (the system Python, not the project's
 virtualenv), so the repo root goes on sys.path from this file's own location.
 Writes <out>/<top>[_<variant>].gds (or <out>/<leaf>.gds) through a temporary
-name, and <out>/<same stem>.layout.json with the placement report.
+name, and <out>/<same stem>.layout.json with the placement report. The cmim
+form draws the cmim leaf cell at each size (um), side by side under one top
+cell cmim_grid, so that one DRC run checks them all.
 """
 import json
 import os
@@ -15,7 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import klayout.db as db  # noqa: E402
 
-from egtam import description, tiler  # noqa: E402
+from egtam import description, netlist, tiler  # noqa: E402
 
 
 def _arg(name):
@@ -23,20 +26,42 @@ def _arg(name):
     return v if v not in (None, "") else None
 
 
+CMIM_GAP_NM = 20000     # between cmim cells: wider than any rule's reach, so each is checked alone
+
+
+def cmim_grid(ly, spec):
+    """Top cell cmim_grid holding the cmim cell of each "WxL" in spec, left to
+    right; the report gives each size its cell, the cells under it and its x span."""
+    from egtam.cells import cmim
+    top = ly.create_cell("cmim_grid")
+    x, units = 0, []
+    for size in spec.split(","):
+        w, l = (float(v) for v in size.split("x"))
+        cell = cmim.draw(ly, netlist.cmim(w, l))
+        b = cell.bbox()
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x - b.left, 0)))
+        below = [ly.cell(i).name for i in cell.called_cells()]
+        units.append(dict(size=size, cell=cell.name, cells=[cell.name] + below,
+                          x0_um=x / 1000, x1_um=(x + b.width()) / 1000))
+        x += b.width() + CMIM_GAP_NM
+    return top, dict(top=top.name, units=units)
+
+
 def main():
-    desc_path, out = _arg("desc"), _arg("out")
-    if not desc_path or not out:
-        raise SystemExit("layout_main.py needs -rd desc=FILE -rd out=DIR")
+    desc_path, out, spec = _arg("desc"), _arg("out"), _arg("cmim")
+    if not (desc_path or spec) or not out:
+        raise SystemExit("layout_main.py needs -rd desc=FILE (or -rd cmim=WxL,...) -rd out=DIR")
     variant, leaf = _arg("variant"), _arg("leaf")
-    desc = description.load(desc_path)
     ly = db.Layout()
     ly.dbu = 0.001
     ly.technology_name = "sg13g2"
-    if leaf:
-        cell, _ = tiler.build_leaf(ly, desc, leaf)
+    if spec:
+        cell, report = cmim_grid(ly, spec)
+    elif leaf:
+        cell, _ = tiler.build_leaf(ly, description.load(desc_path), leaf)
         report = dict(top=cell.name)
     else:
-        cell, report = tiler.build(ly, desc, variant)
+        cell, report = tiler.build(ly, description.load(desc_path), variant)
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     stem = tiler.output_names(report["top"], variant, leaf)

@@ -4,7 +4,9 @@ The same Subckt tree gives the ngspice netlist (kit devices are subcircuits:
 X... sg13_lv_nmos) and the KLayout LVS netlist (M.../C... device lines), and
 the tiler draws from it, so schematic and layout share one source.
 
-Topology (Lee & Abidi TA with an in-loop chain, see reference 000):
+Topology: the SR-latch TA with an inverter delay chain in its loops (the paper
+"High Gain and Wide Range Time Amplifier Using Inverter Delay Chain in SR
+Latches", section 2, Design, Fig. 1(b)):
   A -> input buffer -> a0 -> T_off path -> a_d        (same for B)
   latch 1: NAND(a0,  fb1a) -> q1a,  NAND(b_d, fb1b) -> q1b
   latch 2: NAND(a_d, fb2a) -> q2a,  NAND(b0,  fb2b) -> q2b

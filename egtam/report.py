@@ -221,7 +221,7 @@ def _write(build, out_dir):
           "temperature; the cap corner goes with the MOS corner (tt, sf, fs: cap_typ; ff: cap_bcs; "
           "ss: cap_wcs) unless the name says otherwise (tt_27_bcs); a supply other than 1.2 V ends "
           "the name (tt_27_1v08). Gains in ps/ps, times in ps.\n",
-          "## Specification\n", spec.table_markdown(spec.evaluate(m, form=s["form"])),
+          "## Specification\n", spec.table_markdown(spec.evaluate(m, form=s["form"], unsigned=spec.unsigned_blocks(s))),
           f"\nLayout {s['area']['w_um']:.2f} x {s['area']['h_um']:.2f} µm = {s['area']['um2']:.0f} µm²; "
           f"DRC {'clean' if s['drc']['clean'] else s['drc']['violations']}; LVS "
           f"{'match' if s['lvs']['match'] else 'MISMATCH'}; extraction {s['pex']['r']} R, {s['pex']['c']} C; "

@@ -1,11 +1,17 @@
-"""Hold every measured figure against the specification table.
+"""Hold every measured figure against the specification table, and the
+build against everything the specification names.
 
-spec/table.toml holds the binding rows; spec/unmet.txt is the one list of rows
-not yet met. A row that misses (or lacks a measurement at a required column)
-must stand in that list; a listed row that now passes must leave it, so the
-list always tells the truth. Once a release is cut (spec/RELEASED exists) the
-list must be empty and any miss fails.
+spec/table.toml holds the binding rows (and design rows of blocks);
+spec/scope.toml every leaf cell, block, bench, view, stretch row, planted
+fault and "Next" item (egtam.scope); spec/unmet.txt is the one list of what
+is not yet met or built. That list must be exactly what the build shows in
+both directions: an unlisted miss fails CI, and so does a listed entry the
+build now proves. A block that is not signed off has none of its rows met.
+spec/RELEASED may exist only while the list is empty, or holds only rows
+that spec/out_of_reach.toml shows out of reach (analysis and three recorded
+attempts).
 """
+import datetime
 import json
 import math
 import re
@@ -13,17 +19,34 @@ import sys
 import tomllib
 from pathlib import Path
 
+from egtam import scope
+
 SPEC_DIR = Path(__file__).resolve().parent.parent / "spec"
-# the brief, beside the clone as CI has it
+# the specification, beside the clone as CI has it
 MISSION = SPEC_DIR.parent.parent / "shared" / "mission.md"
-# brief unit -> row unit: the factor between them
+# the specification's unit -> the row's unit: the factor between them
 UNIT_SCALE = {("", ""): 1.0, ("%", "%"): 1.0, ("ps", "ps"): 1.0, ("mA", "uA"): 1e3, ("mm²", "um2"): 1e6}
 LIMIT_KINDS = ("min", "max", "max_abs")
+ROW_KEYS = {"block", "id", "spec_line", "confirmed", "what", "spec_figure", "measure", "unit", "at", "at_full",
+            *LIMIT_KINDS}
+ATTEMPTS_MIN = 3          # a row shown out of reach: three recorded attempts
+ANALYSIS_MIN_CHARS = 80   # and the analysis that shows why, not a word
+
+
+class TableError(ValueError):
+    pass
 
 
 def load_table(path=SPEC_DIR / "table.toml"):
+    """The rows, each with known keys only and one limit."""
     with open(path, "rb") as f:
         rows = tomllib.load(f)["row"]
+    bad = [f"row {r.get('id')}: {k}: unknown key (allowed: {', '.join(sorted(ROW_KEYS))})"
+           for r in rows for k in r if k not in ROW_KEYS]
+    if bad:
+        raise TableError(f"{path}:\n  " + "\n  ".join(bad))
+    for r in rows:
+        limit_of(r)
     return rows
 
 
@@ -31,17 +54,17 @@ def limit_of(row):
     """(kind, value) of a row's one limit."""
     kinds = [k for k in LIMIT_KINDS if k in row]
     if len(kinds) != 1:
-        raise ValueError(f"row {row.get('id')}: needs exactly one of {', '.join(LIMIT_KINDS)}, has {kinds}")
+        raise TableError(f"row {row.get('id')}: needs exactly one of {', '.join(LIMIT_KINDS)}, has {kinds}")
     return kinds[0], row[kinds[0]]
 
 
-# the brief's sign -> the limit kinds it can mean (a range "+-25 ps" is a minimum)
+# the specification's sign -> the limit kinds it can mean (a range "+-25 ps" is a minimum)
 KIND_OF_SIGN = {"≥": ("min",), "≤": ("max",), "±": ("min", "max_abs")}
 
 
-def brief_rows(text):
-    """The brief's binding rows as (line, figure, unit, sign): the figure is
-    the last one on its line ("gain error <= 10 %: +-25 ps" -> 25, ps, +-)."""
+def spec_rows(text):
+    """The specification's binding rows as (line, figure, unit, sign): the
+    figure is the last one on its line ("gain error <= 10 %: +-25 ps" -> 25, ps, +-)."""
     block = text.split("Binding rows", 1)[1].split("Release 0.1 passes", 1)[0]
     out = []
     for ln in block.splitlines():
@@ -52,40 +75,44 @@ def brief_rows(text):
     return out
 
 
-def brief_misses(rows, brief):
-    """Rows whose limit is not the brief's figure, or revised other than once
-    by at most 2x with the reason on the row and the brief's figure beside
-    it; brief lines no row holds. Rows without `brief_line` are design rows."""
+def looser(kind, lim, want):
+    """A limit that lets through more than the specification's figure, by any amount."""
+    tight = want * 1e-12
+    return lim < want - tight if kind == "min" else lim > want + tight
+
+
+def eased_misses(rows, spec):
+    """Rows that do not hold the specification's row as it is written: a limit
+    looser than its figure by any amount (a tighter one is the designer's
+    choice), the wrong kind of limit or unit, the figure not printed beside
+    it; and specification rows that no row holds."""
     out = []
-    for b in brief:
-        if not any(r.get("brief_line") and r["brief_line"] in b[0] for r in rows):
-            out.append(f"brief row '{b[0]}' is held by no row of the table")
-    for row in (r for r in rows if r.get("brief_line")):
-        hits = [b for b in brief if row["brief_line"] in b[0]]
+    for b in spec:
+        if not any(r.get("spec_line") and r["spec_line"] in b[0] for r in rows):
+            out.append(f"specification row '{b[0]}' is held by no row of the table")
+    for row in (r for r in rows if r.get("spec_line")):
+        hits = [b for b in spec if row["spec_line"] in b[0]]
         if len(hits) != 1:
-            out.append(f"{row['id']}: brief_line '{row['brief_line']}' names {len(hits)} brief rows, not one")
+            out.append(f"{row['id']}: spec_line '{row['spec_line']}' names {len(hits)} specification rows, not one")
             continue
         _, number, unit, sign = hits[0]
-        if limit_of(row)[0] not in KIND_OF_SIGN[sign]:
-            out.append(f"{row['id']}: a {limit_of(row)[0]} limit for the brief's '{sign}'")
+        kind, lim = limit_of(row)
+        if kind not in KIND_OF_SIGN[sign]:
+            out.append(f"{row['id']}: a {kind} limit for the specification's '{sign}'")
         scale = UNIT_SCALE.get((unit or "", row.get("unit", "")))
         if scale is None:
-            out.append(f"{row['id']}: unit '{row.get('unit')}' against the brief's '{unit}'")
+            out.append(f"{row['id']}: unit '{row.get('unit')}' against the specification's '{unit}'")
             continue
-        want, (_, lim) = number * scale, limit_of(row)
-        if f"{number:g}" not in row.get("brief", ""):
-            out.append(f"{row['id']}: the brief's figure {number:g} is not printed beside it ({row.get('brief')!r})")
-        if math.isclose(lim, want, rel_tol=1e-9):
-            continue
-        if not row.get("revised_because") or row.get("confirmed"):
-            out.append(f"{row['id']}: limit {lim:g} is not the brief's {want:g} and no revision reason stands alone")
-        if not want / 2 <= lim <= want * 2:
-            out.append(f"{row['id']}: limit {lim:g} is more than 2x from the brief's {want:g}")
+        if f"{number:g}" not in row.get("spec_figure", ""):
+            out.append(f"{row['id']}: the specification's figure {number:g} is not printed beside it "
+                       f"({row.get('spec_figure')!r})")
+        if looser(kind, lim, number * scale):
+            out.append(f"{row['id']}: {kind} {lim:g} is looser than the specification's {number * scale:g}")
     return out
 
 
 def load_unmet(path=SPEC_DIR / "unmet.txt"):
-    """Row ids, one per line; text after '#' is the reason."""
+    """Ids, one per line; text after '#' is the reason."""
     out = {}
     if Path(path).exists():
         for ln in Path(path).read_text().splitlines():
@@ -95,17 +122,15 @@ def load_unmet(path=SPEC_DIR / "unmet.txt"):
     return out
 
 
+def _measured(v):
+    return v is not None and not (isinstance(v, float) and math.isnan(v))
+
+
 def _passes(row, v):
-    if v is None or (isinstance(v, float) and math.isnan(v)):
+    if not _measured(v):
         return False
-    limit_of(row)
-    if "min" in row and v < row["min"]:
-        return False
-    if "max" in row and v > row["max"]:
-        return False
-    if "max_abs" in row and abs(v) > row["max_abs"]:
-        return False
-    return True
+    kind, lim = limit_of(row)
+    return {"min": v >= lim, "max": v <= lim, "max_abs": abs(v) <= lim}[kind]
 
 
 def worst(row, cols):
@@ -114,21 +139,21 @@ def worst(row, cols):
     not measured or failed (None, NaN) is the worst of all."""
     if not cols:
         return None, None
-    bad = [(c, v) for c, v in cols.items() if v is None or (isinstance(v, float) and math.isnan(v))]
+    bad = [(c, v) for c, v in cols.items() if not _measured(v)]
     if bad:
         return bad[0]
-    if "min" in row:
+    kind = limit_of(row)[0]
+    if kind == "min":
         return min(cols.items(), key=lambda cv: cv[1])
-    if "max" in row:
+    if kind == "max":
         return max(cols.items(), key=lambda cv: cv[1])
     return max(cols.items(), key=lambda cv: abs(cv[1]))
 
 
 def limit_text(row):
-    for k, sym in (("min", ">="), ("max", "<="), ("max_abs", "|x| <=")):
-        if k in row:
-            return f"{sym} {row[k]:g} {row.get('unit', '')}".strip()
-    return "?"
+    kind, lim = limit_of(row)
+    sym = {"min": ">=", "max": "<=", "max_abs": "|x| <="}[kind]
+    return f"{sym} {lim:g} {row.get('unit', '')}".strip()
 
 
 def columns(row, form="short"):
@@ -139,16 +164,31 @@ def columns(row, form="short"):
     return list(row["at"]) + (list(row.get("at_full", [])) if form == "full" else [])
 
 
-def evaluate(measurements, rows=None, form="short"):
-    """Per row: values at each required column of the form, and met/unmet."""
+def _why(row, misses, unsigned):
+    if unsigned:
+        return f"block {row['block']} not signed off: {unsigned}"
+    parts = []
+    for col, v in misses:
+        parts.append(f"{col}: {'not measured' if v is None else 'failed' if not _measured(v) else f'{v:.4g}'}")
+    return f"{'; '.join(parts)} (limit {limit_text(row)})"
+
+
+def evaluate(measurements, rows=None, form="short", unsigned=None):
+    """Per row: values at each required column of the form, the columns that
+    miss, met/unmet and why. `unsigned` {block: what keeps it from sign-off}:
+    no row of such a block is met, whatever its figures."""
     rows = rows or load_table()
+    unsigned = unsigned or {}
     out = []
     for r in rows:
         vals = measurements.get(r["measure"], {})
         cols = {c: vals.get(c) for c in columns(r, form)}
         extra = {c: v for c, v in vals.items() if c not in cols}  # measured, not binding
-        met = all(_passes(r, v) for v in cols.values())
-        out.append(dict(row=r, cols=cols, extra=extra, met=met, worst=worst(r, cols)))
+        misses = [(c, v) for c, v in cols.items() if not _passes(r, v)]
+        blocked = unsigned.get(r["block"])
+        met = not misses and not blocked
+        out.append(dict(row=r, cols=cols, extra=extra, misses=misses, met=met, worst=worst(r, cols),
+                        why=None if met else _why(r, misses, blocked)))
     return out
 
 
@@ -161,50 +201,119 @@ def _fmt(v):
 
 
 def table_markdown(results):
-    lines = ["| row | what | brief | limit | worst (column) | measured (column: value) | status |",
-             "|---|---|---|---|---|---|---|"]
+    lines = ["| block | row | what | the specification | limit | worst (column) | measured (column: value) | status |",
+             "|---|---|---|---|---|---|---|---|"]
     for res in results:
         r = res["row"]
         cells = "; ".join(f"{c}: {_fmt(v)}{'' if _passes(r, v) else ' (miss)'}"
                           for c, v in res["cols"].items())
         if res["extra"]:
             cells += "; info " + "; ".join(f"{c}: {_fmt(v)}" for c, v in res["extra"].items())
-        lim = limit_text(r)
         wc, wv = res["worst"]
-        lines.append(f"| {r['id']} | {r['what']} | {r['brief']} | {lim} | {_fmt(wv)} ({wc}) | {cells} | "
-                     f"{'met' if res['met'] else 'UNMET'} |")
+        status = "met" if res["met"] else ("NOT SIGNED OFF" if res["why"].startswith("block ") else "UNMET")
+        lines.append(f"| {r['block']} | {r['id']} | {r['what']} | {r['spec_figure']} | {limit_text(r)} "
+                     f"| {_fmt(wv)} ({wc}) | {cells} | {status} |")
     return "\n".join(lines) + "\n"
 
 
-def check(results, unmet, released):
-    """Problems that fail CI: unlisted misses, listed rows now met, any miss after release."""
-    problems = []
-    ids = {res["row"]["id"] for res in results}
-    for rid in unmet:
-        if rid not in ids:
-            problems.append(f"spec/unmet.txt lists '{rid}', which is no row of spec/table.toml")
+def unmet_now(results, proven):
+    """{id: (kind, block, reason)}: every row not met and every scope entry
+    the build does not prove, rows first, in table then scope order."""
+    out = {}
     for res in results:
-        rid = res["row"]["id"]
-        if released and not res["met"]:
-            problems.append(f"row {rid} misses after a release")
-        elif not res["met"] and rid not in unmet:
-            problems.append(f"row {rid} misses and is not in spec/unmet.txt")
-        elif res["met"] and rid in unmet:
-            problems.append(f"row {rid} is now met: take it out of spec/unmet.txt")
-    if released and unmet:
-        problems.append("a release is cut while spec/unmet.txt holds rows")
+        if not res["met"]:
+            r = res["row"]
+            out[r["id"]] = ("row" if r.get("spec_line") else "design row", r["block"], res["why"])
+    for e, why in proven:
+        if why is not None and e["id"] not in out:
+            out[e["id"]] = (e["kind"], e["block"], why)
+    return out
+
+
+def load_out_of_reach(path=SPEC_DIR / "out_of_reach.toml"):
+    """{row id: its record}: rows that analysis and attempts show out of reach."""
+    if not Path(path).exists():
+        return {}
+    with open(path, "rb") as f:
+        return {r.get("id"): r for r in tomllib.load(f).get("row", [])}
+
+
+def out_of_reach_misses(marked, row_ids):
+    """A row may stand at a release only marked with the analysis that shows
+    why and three recorded attempts, each with its date, what was tried and
+    the best figure it gave."""
+    out = []
+    for rid, r in marked.items():
+        if rid not in row_ids:
+            out.append(f"out of reach: '{rid}' is no row of spec/table.toml (only a row may be out of reach)")
+            continue
+        if len(str(r.get("analysis", "")).strip()) < ANALYSIS_MIN_CHARS:
+            out.append(f"out of reach: {rid}: analysis missing or under {ANALYSIS_MIN_CHARS} characters")
+        if not str(r.get("best", "")).strip():
+            out.append(f"out of reach: {rid}: best figure missing")
+        tries = r.get("attempt", [])
+        good = [a for a in tries if isinstance(a.get("date"), datetime.date)
+                and str(a.get("tried", "")).strip() and str(a.get("best", "")).strip()]
+        if len({a["tried"].strip() for a in good}) < ATTEMPTS_MIN:
+            out.append(f"out of reach: {rid}: {len(good)} recorded attempts (date, tried, best) "
+                       f"of {len(tries)} given, {ATTEMPTS_MIN} needed")
+    return out
+
+
+def check(now, listed, released, marked=None, row_ids=None):
+    """Problems that fail CI. now: unmet_now; listed: spec/unmet.txt; marked:
+    spec/out_of_reach.toml; row_ids: the table's row ids."""
+    marked = marked or {}
+    problems = out_of_reach_misses(marked, row_ids if row_ids is not None else set(marked))
+    for i, (kind, block, why) in now.items():
+        if i not in listed:
+            problems.append(f"{i} ({kind}, {block}) is unmet and not in spec/unmet.txt: {why}")
+        elif released and i not in marked:
+            problems.append(f"{i} ({kind}, {block}) is unmet after a release: {why}")
+    for i in listed:
+        if i not in now:
+            problems.append(f"spec/unmet.txt lists {i}, which this build meets or proves: take it out")
+    for i in marked:
+        if i not in now:
+            problems.append(f"spec/out_of_reach.toml marks {i}, which this build meets: take it out")
     return problems
 
 
-def report(measurements, out_md=None, form="short"):
-    """Print the table and the unmet list; return the list of CI problems."""
-    results = evaluate(measurements, form=form)
-    unmet = load_unmet()
-    released = (SPEC_DIR / "RELEASED").exists()
-    md = table_markdown(results)
-    un = "\n".join(f"- {k}: {v}" for k, v in unmet.items()) or "- (none)"
-    problems = check(results, unmet, released)
-    text = (f"## Specification table ({form} form)\n\n{md}\n## Unmet binding rows (spec/unmet.txt)\n\n{un}\n")
+def unsigned_blocks(summary):
+    """{block: what keeps it from sign-off} for every block the build signed off or tried to."""
+    return {name: "; ".join(m) for name, b in (summary.get("blocks") or {}).items()
+            if (m := scope.signoff_misses(b))}
+
+
+def report(measurements, summary=None, out_md=None, form="short", build=None):
+    """Print the table, each block not signed off, the stretch figures and
+    the unmet list; return the list of CI problems."""
+    from egtam import faults
+    summary = summary or {}
+    rows = load_table()
+    unsigned = unsigned_blocks(summary)
+    results = evaluate(measurements, rows, form, unsigned)
+    entries = scope.load()
+    proven = scope.prove(entries, summary, measurements, {r["row"]["id"]: r for r in results},
+                         faults.spec_caught(measurements, rows), build)
+    now = unmet_now(results, proven)
+    ids = {r["id"] for r in rows} | {e["id"] for e in entries}
+    listed = load_unmet()
+    problems = [f"block {b} not signed off: {why}" for b, why in unsigned.items()]
+    problems += check(now, listed, (SPEC_DIR / "RELEASED").exists(), load_out_of_reach(),
+                      {r["id"] for r in rows})
+    stretch = [f"- {e['id']} ({e['block']}): " + ("; ".join(
+        f"{c}: {_fmt(measurements.get(e['measure'], {}).get(c))}" for c in e["at"]) if why is None else why)
+        for e, why in proven if e["kind"] == "stretch"]
+    # the list's own note (a best figure, the release that brings it) beside the build's reason
+    unmet = [f"- {i} ({kind}, {block}): {why}" + (f" [spec/unmet.txt: {listed[i]}]"
+                                                  if listed.get(i, why) not in (why, scope.NOT_BUILT) else "")
+             for i, (kind, block, why) in now.items()]
+    text = (f"## Specification table ({form} form)\n\n{table_markdown(results)}\n"
+            + "".join(f"Block {b} is NOT SIGNED OFF: {why}\n" for b, why in unsigned.items())
+            + "\n## Stretch rows (measured and printed, gate nothing)\n\n" + "\n".join(stretch) + "\n"
+            + f"\n## Unmet: not met or not built ({len(now)} of {len(ids)}; spec/unmet.txt)\n\n"
+            + ("\n".join(unmet) or "- (none)") + "\n")
     if problems:
         text += "\n## Spec check problems\n\n" + "\n".join(f"- {p}" for p in problems) + "\n"
     print(text)

@@ -248,26 +248,95 @@ def place_caps(layout, top, d, caps, cells, nets, row_w, tpl):
     one size, a grid of rows (same x slots): row 0 plates drop to the VSS rail
     by via stacks, upper plates reach the plate below by a Metal5 bridge at
     their left edge, and an upper unit's Metal4 drop jogs right by 0.62 um per
-    row to pass the islands below it.
+    row to pass the islands below it. Neighbours keep their TopMetal1 TM1.b
+    apart (_row_slots, _cap_standoff); an island too near its track gets a
+    Metal4 pad for M4.d (_island_pads).
     """
     from egtam.cells import cmim, common as cm
 
     geo = {i.name: cmim.geometry(i.cell.params["w_um"], i.cell.params["l_um"]) for i in caps}
-    gap = cm.TM1_SP - 2 * 110 + 20                  # PCell TopMetal1 plates 1.64 apart
+    # 1.44 um between MIMs, 0.24 between their Metal5 plates; TopMetal1 needs more
+    # where it reaches within 0.10 um of the MIM edge (_cap_standoff)
+    gap = cm.TM1_SP - 2 * 110 + 20
+    pad = {i.name: _cap_standoff(layout, cells[i.cell.name], geo[i.name], gap) for i in caps}
     target = {q: sum(p[0] for p in nets[q].stubs) // len(nets[q].stubs)
               for q in {i.nets["PLUS"] for i in caps}}
     units = sorted(caps, key=lambda u: (target[u.nets["PLUS"]], u.name))
-    widths = [geo[u.name]["w"] for u in units]
-    span = sum(widths) + gap * (len(units) - 1) + 2 * cm.MIM_M5_ENC
+    span = sum(geo[u.name]["w"] + 2 * pad[u.name] + gap for u in units) - gap + 2 * cm.MIM_M5_ENC
     if span <= row_w and len(units) % 2 == 0:
-        slots = pack_symmetric([target[u.nets["PLUS"]] for u in units], widths, gap, row_w)
-        for u, x in zip(units, slots):
+        for u, x in zip(units, _row_slots(layout, units, cells, geo, pad, target, gap, row_w)):
             _cap_unit(top, d, cells[u.cell.name], geo[u.name], x, nets[u.nets["PLUS"]], row_w, tpl)
-        return 1
-    if len({u.cell.name for u in units}) > 1:
+        n_rows = 1
+    elif len({u.cell.name for u in units}) > 1:
         raise RuntimeError(f"cmim units of several sizes ({span / 1000:.1f} um) do not fit over "
                            f"the {row_w / 1000:.1f} um row")
-    return _cap_grid(top, d, units, cells, geo, nets, row_w, tpl, gap)
+    else:
+        n_rows = _cap_grid(top, d, units, cells, geo, nets, row_w, tpl, gap, pad[units[0].name])
+    _island_pads(d, nets, row_w)
+    return n_rows
+
+
+def _tm1_x(layout, cell):
+    """x span of a cmim unit's TopMetal1 (PCell plate and tab), from its MIM's left edge."""
+    from egtam.cells import common as cm
+    b = cell.bbox_per_layer(layout.layer(*cm.L["topmetal1"]))
+    return b.left, b.right
+
+
+def _cap_standoff(layout, cell, g, gap):
+    """Margin (nm) a unit keeps on each side, besides `gap`, from any neighbour.
+
+    `gap` holds TM1.b between units whose TopMetal1 stays 0.10 um inside the
+    MIM. It reaches further out where the PCell's plate starts at the MIM edge
+    (0.06 past it) and on a unit narrower than TM1.a, whose tab is 1.64 wide.
+    """
+    from egtam.cells import common as cm
+    left, right = _tm1_x(layout, cell)
+    return cm.up5(max(0, max(-left, right - g["w"]) + (cm.TM1_SP - gap) // 2))
+
+
+def _row_slots(layout, units, cells, geo, pad, target, gap, row_w):
+    """Left x of each unit's MIM in the one-row packing (pack_symmetric).
+
+    A pair of neighbours takes its standoff (pad) only when their TopMetal1
+    would come closer than TM1.b: a unit set well inside its MIM needs none
+    beside another. The mirror pair takes it too, so both halves stay alike.
+    """
+    from egtam.cells import common as cm
+    n = len(units)
+    tm1 = [_tm1_x(layout, cells[u.cell.name]) for u in units]
+    used = [0] * n
+    for _ in range(n + 1):
+        widths = [geo[u.name]["w"] + 2 * p for u, p in zip(units, used)]
+        slots = pack_symmetric([target[u.nets["PLUS"]] for u in units], widths, gap, row_w)
+        xs = [x + p for x, p in zip(slots, used)]
+        close = [k for k in range(n - 1) if xs[k + 1] + tm1[k + 1][0] - xs[k] - tm1[k][1] < cm.TM1_SP]
+        if not close:
+            return xs
+        for k in close:
+            for j in (k, k + 1, n - 1 - k, n - 2 - k):
+                used[j] = pad[units[j].name]
+    raise RuntimeError("cmim units: no packing keeps their TopMetal1 TM1.b apart")
+
+
+def _island_pads(d, nets, row_w):
+    """A Metal4 landing pad under each island whose drop would miss M4.d.
+
+    The drop runs from the island to its net's track, 0.2 um wide; on a small
+    unit the island can sit within 0.43 um of that track, and the drop is then
+    under 0.144 um^2. Tracks are assigned after the caps (build), so this runs
+    the same assignment on copies of the nets to find those islands.
+    """
+    from egtam.cells import common as cm
+    routed = [copy.copy(n) for n in nets.values() if len(n.stubs) + len(n.drops) >= 2 or n.name in PIN_NETS]
+    for n in routed:
+        n.span = _span([p[0] for p in n.stubs + n.drops])
+    left_edge(routed, row_w)
+    hv, h = cm.VIA // 2 + cm.VIA_END, cm.PAD_MN // 2
+    for n in routed:
+        for px, py, on_island in n.drops:
+            if on_island and abs(py - track_y(n.track_at(px))) + 2 * hv < STUB_MIN_NM:
+                d.rect("metal4", px - h, py - h, px + h, py + h)
 
 
 def _cap_unit(top, d, cell, g, x, net, row_w, tpl):
@@ -288,18 +357,19 @@ def _cap_unit(top, d, cell, g, x, net, row_w, tpl):
         d.via(4, sx, tpl.rail // 2, lo_pad=False, hi_pad=False)
 
 
-def _cap_grid(top, d, units, cells, geo, nets, row_w, tpl, gap):
-    """Units of one size in rows over the logic row (see place_caps)."""
+def _cap_grid(top, d, units, cells, geo, nets, row_w, tpl, gap, pad):
+    """Units of one size in rows over the logic row (see place_caps); `pad` is
+    their standoff on each side (_cap_standoff)."""
     import klayout.db as db
     from egtam.cells import common as cm
     g = geo[units[0].name]
-    pitch = g["w"] + gap
+    pitch = g["w"] + gap + 2 * pad
     pl = g["plate"]
     ix, iy = g["island_c"]
     per_row = max(1, min(len(units), (row_w - (pl[2] - pl[0] - g["w"])) // pitch))
     n_rows = -(-len(units) // per_row)
     row_pitch_y = (g["bbox"][3] - g["bbox"][1]) + cm.TM1_SP
-    x0 = cm.up5((row_w - (per_row * pitch - gap)) // 2)
+    x0 = cm.up5((row_w - (per_row * pitch - gap - 2 * pad)) // 2)
     slots = [x0 + k * pitch for k in range(per_row)]
     jog = 620
     if n_rows > 1 and ix + jog * (n_rows - 1) + cm.MN_W > g["w"] + 600:

@@ -1,6 +1,6 @@
 """The short form of the flow on the default tile, built once per test session.
 
-The build (and the planted layout faults, which need only the description)
+The build (with its planted faults and its leaf cells signed off alone)
 needs the kit: without it every test using these fails with a message naming nokit.
 """
 import json
@@ -13,7 +13,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from egtam import faults as faults_mod, flow, kit  # noqa: E402
+from egtam import flow, kit  # noqa: E402
 
 CORE = ROOT / "designs" / "core.toml"
 OUT = ROOT / "build" / "ci"
@@ -50,6 +50,6 @@ def results(built):
 
 
 @pytest.fixture(scope="session")
-def layout_faults():
-    kit.check()
-    return faults_mod.run(CORE, OUT / "faults")
+def layout_faults(built):
+    """The layout faults the build planted (flow.build runs egtam.faults.run)."""
+    return built["faults_layout"]

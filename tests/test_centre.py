@@ -3,7 +3,7 @@ import numpy as np
 import pytest
 from scipy.integrate import cumulative_trapezoid
 
-from egtam import centre
+from egtam import centre, description
 from egtam.bench import analysis
 
 TIE, CLIFF = 100.0, 260.0
@@ -63,3 +63,30 @@ def test_worst_corner_decides():
     c = centre.choose(corners, 25.0)
     assert c["corners"]["ff_m40"]["shift_ps"] > 0
     assert c["score_after_ps"] >= c["score_before_ps"]
+
+
+@pytest.mark.parametrize("target,side", [(1.14, 1.145), (1.145, 1.145), (0.0, 1.145), (6.1551, 6.155),
+                                         (8.5049, 8.505), (75.004, 75.0), (80.0, 75.0)])
+def test_drawable_side_is_the_nearest_the_description_accepts(target, side):
+    """1.14 squared is under Mim.f: the smallest square is 1.145; none above 75."""
+    assert centre.drawable_side(target) == side
+    assert description.cmim_faults(side, side) == []
+
+
+def test_choose_never_asks_for_a_cmim_under_the_minimum():
+    """T_off far past the plateau pulls the knob down by more than the whole
+    area: the side stops at the smallest square the description accepts."""
+    corners = {"tt_27": dict(points=points(), t_off_ps=400.0, b_ps_per_um2=400.0)}
+    c = centre.choose(corners, 1.4)
+    assert c["side_um"] == 1.145 and c["corners"]["tt_27"]["shift_ps"] < -centre.SHIFT_TOL_PS
+
+
+def test_choose_follows_the_descriptions_cmim_rule(monkeypatch):
+    """The centring reads description.cmim_faults itself: refuse sides under
+    5.5 um there and the centred 5.0 um knob of test_choose_keeps_a_centred_knob moves to 5.5."""
+    rule = description.cmim_faults
+    monkeypatch.setattr(description, "cmim_faults",
+                        lambda w, l: rule(w, l) + ([("w_um", w, "test")] if w < 5.5 else []))
+    best = max(np.arange(150, 240, 2.0), key=lambda t: sum(centre.predict(centre.plateau(points())["d"], t)[1:]))
+    corners = {"tt_27": dict(points=points(), t_off_ps=float(best), b_ps_per_um2=2.0)}
+    assert centre.choose(corners, 25.0)["side_um"] == 5.5

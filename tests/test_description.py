@@ -57,6 +57,31 @@ def test_bounds_just_inside_pass_just_past_fail(field, inside, past):
         description.validate(core(**{field: past}))
 
 
+# description.cmim_faults: the one test of a cmim size, for the description
+# and the centring alike; every size it passes draws DRC-clean (test_cmim_grid).
+@pytest.mark.parametrize("inside,past,side,rule", [
+    ((1.14, 1.145), (1.135, 1.145), "w_um", "below the kit minimum 1.14 um (rule Mim.a)"),
+    ((1.145, 1.14), (1.145, 1.135), "l_um", "below the kit minimum 1.14 um (rule Mim.a)"),
+    ((1.14, 1.145), (1.14, 1.14), "w_um", "below rule Mim.f (1.3 um^2)"),
+    ((75.0, 75.0), (75.005, 75.0), "w_um", "above the maximum 75.0 um"),
+    ((6.155, 8.505), (6.155, 8.506), "l_um", "off the 0.005 um manufacturing grid")])
+def test_cmim_size_just_inside_passes_just_past_fails(inside, past, side, rule):
+    assert description.cmim_faults(*inside) == []
+    faults = description.cmim_faults(*past)
+    assert len(faults) == 1 and faults[0][0] == side and rule in faults[0][2], faults
+
+
+@pytest.mark.parametrize("w,l", [("c_load__unit_w_um", "c_load__unit_l_um"),
+                                 ("t_off_chain__ramp_cap__w_um", "t_off_chain__ramp_cap__l_um")])
+def test_every_cmim_unit_held_to_cmim_faults(w, l):
+    description.validate(core(**{w: 1.14, l: 1.145}))
+    for size, rule in (((1.135, 1.145), "Mim.a"), ((1.14, 1.14), "Mim.f")):
+        with pytest.raises(description.DescriptionError) as e:
+            description.validate(core(**{w: size[0], l: size[1]}))
+        field = w.replace("__", ".")
+        assert any(f == field and rule in r for f, _, r in e.value.faults), e.value
+
+
 def test_enough_bad_cases():
     assert len(CASES) >= 5
 

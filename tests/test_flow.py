@@ -23,7 +23,7 @@ def test_lvs_match(built):
 
 
 def extracted_netlists():
-    return sorted((OUT / "core").glob("**/pex/*_pex.spice"))
+    return sorted((OUT / "core").glob("layout*/pex/*_pex.spice"))
 
 
 def test_every_extracted_netlist_passes_the_extraction_gate(built):
@@ -47,7 +47,7 @@ def test_magic_ran_with_the_tables_extraction_settings(built):
     assert pex.SETTINGS == want and want["mos_params"] == "pre_layout=0"
     lines = {f"extresist tolerance {want['extresist_tolerance']}", f"ext2spice cthresh {want['cthresh_ff']}",
              f"ext2spice rthresh {want['rthresh_ohm']}", "extract do resistance", "flatten egtam_core_flat"}
-    scripts = sorted((OUT / "core").glob("**/pex/pex.tcl"))
+    scripts = sorted((OUT / "core").glob("layout*/pex/pex.tcl"))
     assert scripts
     for p in scripts:
         assert lines <= set(p.read_text().splitlines()), p
@@ -65,23 +65,70 @@ def _drop(text, pred, n=None):
     return "\n".join(out) + "\n"
 
 
-@pytest.mark.parametrize("fault", ["no R", "no C", "one MOS fewer", "one MOS more", "a cmim fewer",
-                                   "other settings", "MOS without pre_layout=0", "no header"])
-def test_extraction_gate_fails_a_faulty_netlist(built, fault):
+def _w_um(line):
+    import re
+    from egtam.signoff import pex
+    return pex.spice_number(re.search(r"\bw=(\S+)", line).group(1)) * 1e6
+
+
+def _with_w(line, w_um, name=None):
+    import re
+    line = re.sub(r"\bw=\S+", f"w={netlist.fmt_um(w_um)}", line, count=1)
+    return line if name is None else line.replace("X", name, 1)
+
+
+def _split(t, mos, cap):
+    """One finger drawn as two of half its width: one MOS more, the same gate width."""
+    return t.replace(mos, _with_w(mos, _w_um(mos) / 2) + "\n" + _with_w(mos, _w_um(mos) / 2, "Xextra"), 1)
+
+
+def _merge(t, mos, cap):
+    """Two fingers of one model and L drawn as one of their summed width: one MOS fewer, the same width."""
+    import re
+    key = (mos.split()[5], re.search(r"\bl=\S+", mos).group(0))
+    twin = next(ln for ln in t.splitlines() if ln != mos and ln.startswith("X")
+                and (ln.split()[5], (re.search(r"\bl=\S+", ln) or [None])[0]) == key)
+    t = t.replace(mos, _with_w(mos, _w_um(mos) + _w_um(twin)), 1)
+    return _drop(t, lambda ln: ln == twin, 1)
+
+
+# term -> (how one extracted netlist is planted, what the verdict must name)
+PLANTED_PEX = {
+    "no R": (lambda t, mos, cap: _drop(t, lambda ln: ln[:1] in "Rr"), "no resistor"),
+    "no C": (lambda t, mos, cap: _drop(t, lambda ln: ln[:1] in "Cc"), "no capacitor"),
+    "one MOS fewer": (_merge, "239 MOS extracted"),
+    "one MOS more": (_split, "241 MOS extracted"),
+    "one finger 5 nm wider": (lambda t, mos, cap: t.replace(mos, _with_w(mos, _w_um(mos) + 0.005), 1),
+                              "gate width"),
+    "one finger 5 nm narrower": (lambda t, mos, cap: t.replace(mos, _with_w(mos, _w_um(mos) - 0.005), 1),
+                                 "gate width"),
+    "a cmim fewer": (lambda t, mos, cap: _drop(t, lambda ln: ln == cap, 1), "5 cmim extracted"),
+    "a cmim more": (lambda t, mos, cap: t.replace(cap, cap + "\n" + cap.replace("X", "Xextra", 1), 1),
+                    "7 cmim extracted"),
+    "other settings": (lambda t, mos, cap: t.replace("extresist_tolerance 10", "extresist_tolerance 1000"),
+                       "settings"),
+    "MOS without pre_layout=0": (lambda t, mos, cap: t.replace(mos, mos.replace(" pre_layout=0", ""), 1),
+                                 "1 MOS lines without the MOS settings"),
+    "no header": (lambda t, mos, cap: _drop(t, lambda ln: ln.startswith("* egtam extraction settings")),
+                  "settings None"),
+}
+
+
+@pytest.mark.parametrize("fault", list(PLANTED_PEX))
+def test_extraction_gate_fails_one_term_naming_it(built, fault):
+    """Each term of the extraction verdict planted alone in a netlist that
+    passes: the verdict fails with that one term, named."""
     from egtam.signoff import pex
     top = netlist.ta_core(description.load(OUT / "core" / "egtam_core.toml"))
     text = extracted_netlists()[0].read_text()
-    mos = next(ln for ln in text.splitlines() if ln.startswith("X") and "sg13_lv_nmos" in ln)
-    bad = {"no R": lambda t: _drop(t, lambda ln: ln[:1] in "Rr"),
-           "no C": lambda t: _drop(t, lambda ln: ln[:1] in "Cc"),
-           "one MOS fewer": lambda t: _drop(t, lambda ln: ln == mos, 1),
-           "one MOS more": lambda t: t.replace(mos, mos + "\n" + mos.replace("X", "Xextra", 1), 1),
-           "a cmim fewer": lambda t: _drop(t, lambda ln: ln.startswith("X") and "cap_cmim" in ln, 1),
-           "other settings": lambda t: t.replace("extresist_tolerance 10", "extresist_tolerance 1000"),
-           "MOS without pre_layout=0": lambda t: t.replace(mos, mos.replace(" pre_layout=0", ""), 1),
-           "no header": lambda t: _drop(t, lambda ln: ln.startswith(pex.HEADER))}[fault](text)
+    lines = text.splitlines()
+    mos = next(ln for ln in lines if ln.startswith("X") and "sg13_lv_nmos" in ln)
+    cap = next(ln for ln in lines if ln.startswith("X") and "cap_cmim" in ln)
+    plant, said = PLANTED_PEX[fault]
+    bad = plant(text, mos, cap)
     assert bad != text
-    assert checks.extraction_misses(pex.read_counts(bad), top, pex.SETTINGS), fault
+    misses = checks.extraction_misses(pex.read_counts(bad), top, pex.SETTINGS)
+    assert len(misses) == 1 and said in misses[0], (fault, misses)
 
 
 def test_transfer_clean_at_every_corner_pre_and_post(results):
@@ -123,9 +170,30 @@ def test_gain_agrees_with_the_latch_delays(results):
 def test_mirrored_nets_see_the_same_capacitance(built):
     """Every mirrored net pair of the extracted core within 0.1 fF (C-only extraction)."""
     # every net with two ends or more is routed and labelled (dum*: one end, no wire)
-    pairs = [p for p in built["mirror_c"] if not p["net"].startswith("dum")]
-    assert len(pairs) >= 12
+    pairs = _routed_pairs(built)
+    assert len(pairs) == 12
     assert checks.mirror_misses(pairs) == []
+
+
+def _routed_pairs(built):
+    return [p for p in built["mirror_c"] if not p["net"].startswith("dum")]
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["mirror larger", "mirror smaller"])
+def test_one_mirrored_pair_past_its_limit_fails_naming_it(built, sign):
+    """Each routed pair in turn: its mirror moved to exactly 0.1 fF from it
+    passes; 0.1 fF and one part in a thousand fails, naming that pair alone,
+    the other pairs as extracted; a pair extraction did not see fails likewise."""
+    pairs = _routed_pairs(built)
+    tol = checks.MIRROR_C_TOL_FF
+    for k, p in enumerate(pairs):
+        for delta, ok in ((tol, True), (tol * (1 + 1e-3), False)):
+            planted = [dict(q) for q in pairs]
+            planted[k]["c_mirror_ff"] = p["c_ff"] + sign * delta
+            assert [q["net"] for q in checks.mirror_misses(planted)] == ([] if ok else [p["net"]]), (p, delta)
+        unseen = [dict(q) for q in pairs]
+        unseen[k]["c_mirror_ff"] = None
+        assert [q["net"] for q in checks.mirror_misses(unseen)] == [p["net"]]
 
 
 def test_post_layout_systematic_offset_small(results):

@@ -1,18 +1,25 @@
 """Each layout sign-off gate can fail: a case one grid step (5 nm) past its
 limit must fail, and the clean case must pass.
 
-DRC: one leaf cell of the core alone is clean; a copy of it with two lone
-Metal1 bars, one at the minimum width (0.16 um) and one a grid step under it,
-has exactly one violation, M1.a, on the narrow bar. The planted spacing fault
-on the whole core gives exactly faults.DRC_EXPECTED.
+DRC (main tables, maximal deck and antenna rules): one leaf cell of the core
+alone is clean; a copy of it with two lone Metal1 bars, one at the minimum
+width (0.16 um) and one a grid step under it, has exactly one violation, M1.a,
+on the narrow bar. A copy with a TopMetal2 plate of twice the antenna ratio
+limit (Ant.b: 200 times the gate area) on its input, stacked down to the
+input's Metal1 pad, has exactly Ant.b_TopMetal2 on each gate of that input:
+the antenna rules run. The planted spacing fault on the whole core gives
+exactly faults.DRC_EXPECTED.
 LVS: the cells the missize and cmim_area faults redraw, renamed but drawn
 unchanged, match their schematic (tiler "renamed"); drawn 5 nm off, they do
-not, and the extracted netlist holds the 5 nm.
+not, and the extracted netlist holds the 5 nm. The core with every
+device-forming shape (Activ, GatPoly, MIM) deleted fails, and its summary
+names the device-count term for every model of the schematic.
 
 Needs the kit (nokit otherwise). The planted faults are the session's
-(conftest.layout_faults, planted once); the runs of this file's own (two DRC
-of a leaf, one LVS of the renamed core) start together, one process per core.
+(conftest.layout_faults, planted once); the runs of this file's own (three DRC
+of a leaf, two LVS of the core) start together, one process per core.
 """
+import math
 import re
 import time
 import xml.etree.ElementTree as ET
@@ -22,12 +29,21 @@ from pathlib import Path
 import pytest
 
 from egtam import description, faults, kit, netlist, tiler
+from egtam.cells import common as cm
 from egtam.cells.common import GRID_NM
 from egtam.signoff import drc, lvs
 
 ROOT = Path(__file__).resolve().parent.parent
 CORE = ROOT / "designs" / "core.toml"
 M1_MIN_NM = 160                  # M1.a
+ANT_B_RATIO = 200                # Ant.b: cumulative metal over gate area, no diode on the net
+TOPVIA2, TOPMETAL2 = (133, 0), (134, 0)
+# squares (nm) from Metal4 up: Metal5 pad (TopVia1 + TV1.c each side), TopVia1
+# (TV1.a), TopMetal1 pad (TopVia2 + TV2.c each side, over TM1.a); TopVia2
+# (TV2.a) and the least TopMetal2 (TM2.a)
+STACK_TOP = (("metal5", 620), ("topvia1", 420), ("topmetal1", 1900))
+TV2_NM, TM2_MIN_NM = 900, 2000
+DEVICE_LAYERS = ((1, 0), (5, 0), (36, 0))    # Activ, GatPoly, MIM
 
 
 def _leaf_with_bars(gds, top, out):
@@ -46,6 +62,55 @@ def _leaf_with_bars(gds, top, out):
     copy = out / f"{gds.stem}_m1a.gds"
     ly.write(str(copy))
     return copy, (x / 1000, (x + M1_MIN_NM - GRID_NM) / 1000)
+
+
+def _gates(ly, cell):
+    """Gate polygons (GatPoly over Activ) of the cell and their area (um^2)."""
+    import klayout.db as db
+    act, poly = (db.Region(cell.begin_shapes_rec(ly.layer(*cm.L[n]))) for n in ("activ", "gatpoly"))
+    gates = (act & poly).merged()
+    return gates.count(), gates.area() * cm.DBU_UM ** 2
+
+
+def _leaf_with_plate(gds, top, out, pin="A"):
+    """Copy of the leaf (an inverter: every gate is on `pin`) with a
+    TopMetal2 plate of twice the Ant.b limit for its gate area, stacked down
+    to the pin's Metal1 pad; the stack's own metal and vias stay far under
+    their limits, so only the cumulative ratio up to TopMetal2 breaks.
+    Returns the copy and the number of gates."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(top)
+    n_gates, area_um2 = _gates(ly, cell)
+    x, y = next((px, py) for px, py, m in cm.pins(ly, cell)[pin] if m == "metal1")
+    d = cm.Drawer(ly, cell)
+    d.stack(x, y, 1, 5)
+    side = max(TM2_MIN_NM, cm.up5(math.ceil(1000 * (2 * ANT_B_RATIO * area_um2) ** 0.5)))
+    for name, s in STACK_TOP:
+        d.rect(name, x - s // 2, y - s // 2, x + s // 2, y + s // 2)
+    for layer, s in ((TOPVIA2, TV2_NM), (TOPMETAL2, side)):
+        cell.shapes(ly.layer(*layer)).insert(db.Box(x - s // 2, y - s // 2, x + s // 2, y + s // 2))
+    copy = out / f"{gds.stem}_plate.gds"
+    ly.write(str(copy))
+    return copy, n_gates
+
+
+def _lvs_without_devices(out):
+    """The core's layout with every device-forming shape deleted, against
+    the core's schematic. Returns the LvsResult and the schematic."""
+    import klayout.db as db
+    gds = tiler.build_layout(CORE, out / "nodev")
+    ly = db.Layout()
+    ly.read(str(gds))
+    for layer in DEVICE_LAYERS:
+        idx = ly.find_layer(*layer)
+        if idx is not None:
+            ly.clear_layer(idx)
+    copy = gds.with_name(f"{gds.stem}_nodev.gds")
+    ly.write(str(copy))
+    cdl = gds.with_suffix(".cdl")
+    return lvs.run(copy, cdl, gds.stem, out / "lvs_nodev"), cdl
 
 
 def _timed(label, fn, *args):
@@ -70,12 +135,15 @@ def runs(tmp_path_factory):
     leaf = netlist.inv_of(description.load(CORE)["output_stage"]).name
     gds = tiler.build_layout(CORE, out, leaf=leaf)
     bad, narrow_um = _leaf_with_bars(gds, leaf, out)
+    plate, n_gates = _leaf_with_plate(gds, leaf, out)
     with ThreadPoolExecutor(kit.cores()) as ex:
         jobs = dict(clean=ex.submit(_timed, "DRC leaf clean", drc.run, gds, leaf, out / "drc_clean"),
                     bars=ex.submit(_timed, "DRC leaf with bars", drc.run, bad, leaf, out / "drc_bars"),
-                    renamed=ex.submit(_timed, "layout + LVS core renamed", _lvs_case, out, "renamed"))
+                    plate=ex.submit(_timed, "DRC leaf with plate", drc.run, plate, leaf, out / "drc_plate"),
+                    renamed=ex.submit(_timed, "layout + LVS core renamed", _lvs_case, out, "renamed"),
+                    nodev=ex.submit(_timed, "layout + LVS core without devices", _lvs_without_devices, out))
         res = {k: j.result() for k, j in jobs.items()}
-    res["narrow_um"] = narrow_um
+    res.update(narrow_um=narrow_um, n_gates=n_gates)
     return res
 
 
@@ -90,6 +158,12 @@ def test_drc_finds_exactly_the_bar_a_grid_step_too_narrow(runs):
     marks = [v.text for v in ET.parse(r.report).getroot().iter("value")]
     xs = sorted({float(x) for x in re.findall(r"\(([-\d.]+),", marks[0])})
     assert xs == pytest.approx(list(runs["narrow_um"]))
+
+
+def test_drc_antenna_rules_find_exactly_the_plate(runs):
+    """Ant.b_TopMetal2 marks each gate of the plate's net, and nothing else fires."""
+    r = runs["plate"]
+    assert not r.clean and r.violations == {"Ant.b_TopMetal2": runs["n_gates"]}, r.summary()
 
 
 def test_spacing_fault_gives_exactly_the_expected_violations(layout_faults):
@@ -107,7 +181,21 @@ def test_lvs_refuses_one_grid_step(layout_faults, variant):
     """Mismatch, and on the device drawn 5 nm off (W of the NAND A nMOS, l of one cmim)."""
     r = layout_faults[variant]["result"]
     assert r.summary.startswith(lvs.MISMATCH), r.summary
+    # the device-count term sees the 5 nm too, on that model alone
+    model = {"missize": "sg13_lv_nmos L=", "cmim_area": "cap_cmim:"}[variant]
+    assert len(r.count_diff) == 1 and r.count_diff[0].startswith("extracted " + model), r.count_diff
     desc = description.load(CORE)
     drawn = {"missize": f"W={netlist.fmt_um(desc['latch_nand']['wn_um'] + tiler.MISSIZE_NM / 1000)}",
              "cmim_area": f"l={netlist.fmt_um(desc['c_load']['unit_l_um'] + tiler.CMIM_AREA_NM / 1000)}"}
     assert drawn[variant] in r.extracted.read_text(), (variant, drawn[variant])
+
+
+def test_lvs_refuses_the_core_without_devices(runs):
+    """Both terms fail; the device-count term names every model of the schematic at zero."""
+    r, cdl = runs["nodev"]
+    assert not r.match and r.summary.startswith(lvs.MISMATCH), r.summary
+    assert lvs.COUNT_MISMATCH.lower() in r.summary, r.summary
+    top = netlist.ta_core(description.load(CORE)).name
+    for model, length in lvs.device_totals(cdl.read_text(), top):
+        head = f"extracted {model} {length}".rstrip() + ": 0 devices"
+        assert any(d.startswith(head) for d in r.count_diff), (head, r.count_diff)

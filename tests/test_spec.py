@@ -1,4 +1,4 @@
-"""The spec check: every limit fails just past it and passes at it; the table against the brief."""
+"""The spec check: every limit fails just past it and passes at it; the table against the specification."""
 import re
 import tomllib
 from pathlib import Path
@@ -12,51 +12,63 @@ ROOT = Path(__file__).resolve().parent.parent
 ROWS = spec.load_table()
 
 
-def one(row, value, col=None):
-    """Measurements with `value` at one column of the row and passing values elsewhere."""
-    lim = next(row[k] for k in ("min", "max", "max_abs") if k in row)
-    m = {row["measure"]: {c: lim for c in row["at"]}}
+def one(row, value, col=None, form="short"):
+    """Measurements with `value` at one column of the row and the limit itself
+    (a passing value) at every other column of the form."""
+    lim = spec.limit_of(row)[1]
+    m = {row["measure"]: {c: lim for c in spec.columns(row, form)}}
     m[row["measure"]][col or row["at"][0]] = value
-    return next(r for r in spec.evaluate(m, [row]))
+    return next(r for r in spec.evaluate(m, [row], form))
 
 
 def cases(row):
     """(value, must pass) just inside and just past each side of the limit."""
-    if "min" in row:
-        return [(row["min"], True), (row["min"] * (1 - 1e-3), False)]
-    if "max" in row:
-        return [(row["max"], True), (row["max"] * (1 + 1e-3), False)]
-    lim = row["max_abs"]
+    kind, lim = spec.limit_of(row)
+    if kind == "min":
+        return [(lim, True), (lim * (1 - 1e-3), False)]
+    if kind == "max":
+        return [(lim, True), (lim * (1 + 1e-3), False)]
     return [(lim, True), (-lim, True), (lim * (1 + 1e-3), False), (-lim * (1 + 1e-3), False)]
 
 
+@pytest.mark.parametrize("form", ["short", "full"])
 @pytest.mark.parametrize("row", ROWS, ids=lambda r: r["id"])
-def test_limit_just_inside_passes_just_past_fails(row):
-    for col in row["at"]:
-        for value, ok in cases(row):
-            assert one(row, value, col)["met"] is ok, (row["id"], col, value)
+def test_one_column_past_its_limit_fails_the_row_naming_it(row, form):
+    """Each column (corner, pre/post) in turn just past the limit, on each side
+    and for each term (a value, not measured, failed), every other column at
+    the limit: the row misses and names that column alone."""
+    for col in spec.columns(row, form):
+        for value, ok in cases(row) + [(None, False), (float("nan"), False)]:
+            res = one(row, value, col, form)
+            assert res["met"] is ok, (row["id"], col, value)
+            assert [c for c, _ in res["misses"]] == ([] if ok else [col]), (row["id"], col, value)
+            assert ok or col in res["why"]
 
 
 @pytest.mark.parametrize("row", ROWS, ids=lambda r: r["id"])
-def test_missing_or_failed_measurement_fails(row):
-    assert not one(row, None)["met"]
-    assert not one(row, float("nan"))["met"]
+def test_a_block_not_signed_off_has_no_row_met(row):
+    """Figures at the limit, the block's sign-off failed: the row is not met
+    and says why (the rule and its count); another block's failure does not touch it."""
+    lim = spec.limit_of(row)[1]
+    m = {row["measure"]: {c: lim for c in row["at"]}}
+    res = spec.evaluate(m, [row], unsigned={row["block"]: "DRC topmetal1_pin_Offgrid: 2"})[0]
+    assert not res["met"] and "DRC topmetal1_pin_Offgrid: 2" in res["why"]
+    assert spec.evaluate(m, [row], unsigned={"nosuchblock": "DRC M1.a: 1"})[0]["met"]
 
 
 @pytest.mark.parametrize("row", ROWS, ids=lambda r: r["id"])
 def test_unmet_list_logic(row):
-    """An unlisted miss, a listed row now met, any miss after a release, and a
-    release with rows listed each fail CI; a listed miss before it does not."""
+    """The list and the build must agree in both directions; after a release
+    only a row marked out of reach may stand in it."""
     rid = row["id"]
-    _, lim = spec.limit_of(row)
     past = next(v for v, ok in cases(row) if not ok)
-    miss, met = [one(row, past)], [one(row, lim)]
-    assert spec.check(miss, {}, False)
-    assert spec.check(met, {rid: "x"}, False)
-    assert not spec.check(miss, {rid: "x"}, False)
-    assert spec.check(miss, {rid: "x"}, True)
-    assert spec.check(miss, {}, True)
-    assert spec.check(met, {rid: "x"}, True)
+    miss = spec.unmet_now([one(row, past)], [])
+    met = spec.unmet_now([one(row, spec.limit_of(row)[1])], [])
+    assert set(miss) == {rid} and met == {}
+    assert spec.check(miss, {}, False)                      # an unlisted miss
+    assert spec.check(met, {rid: "x"}, False)               # a listed row now met
+    assert not spec.check(miss, {rid: "x"}, False)          # a listed miss before a release
+    assert spec.check(miss, {rid: "x"}, True)               # a miss after a release
     assert not spec.check(met, {}, True) and not spec.check(met, {}, False)
     assert spec.check(met, {"nosuchrow": "x"}, False)
 
@@ -80,55 +92,77 @@ def test_worst_column_is_the_one_nearest_its_limit(row):
     assert res["worst"] == (row["at"][-1], res["cols"][row["at"][-1]]) and not res["met"]
 
 
-def test_every_row_names_its_block_and_unmet_rows_exist():
-    ids = {r["id"] for r in ROWS}
+def test_every_row_names_its_block():
     assert all(r.get("block") for r in ROWS)
-    assert set(spec.load_unmet()) <= ids
 
 
-BRIEF = spec.brief_rows(spec.MISSION.read_text())
+SPEC = spec.spec_rows(spec.MISSION.read_text())
 
 
-def test_table_holds_the_brief():
-    """Each limit equals the brief's figure, or is revised once by at most 2x
-    with a reason; every binding row of the brief is held by a row."""
-    assert len(BRIEF) == 6
-    assert spec.brief_misses(ROWS, BRIEF) == []
+def test_table_holds_the_specification():
+    """Each limit is the specification's figure, the figure printed beside it;
+    every binding row of the specification is held by a row."""
+    assert len(SPEC) == 6
+    assert spec.eased_misses(ROWS, SPEC) == []
 
 
-def revised(rid, factor, reason=True, brief=None, kind=None):
+def changed(rid, factor, kind=None, **fields):
+    """The table with one row's limit times `factor` (and its kind or fields changed)."""
     rows = [dict(r) for r in ROWS]
     row = next(r for r in rows if r["id"] == rid)
     k, lim = spec.limit_of(row)
     del row[k]
     row[kind or k] = lim * factor
-    if reason:
-        row.pop("confirmed", None)
-        row["revised_because"] = "hand analysis: " + "x" * 80
-    if brief is not None:
-        row["brief"] = brief
+    row.update(fields)
     return rows
 
 
-@pytest.mark.parametrize("rid", [r["id"] for r in ROWS])
-def test_a_revision_within_2x_with_reason_passes_past_it_fails(rid):
-    """Just inside: 2x (and 1/2) with the reason on the row; just past: 2.002x,
-    0.499x, or any change without a reason, or the brief's figure gone."""
-    assert spec.brief_misses(revised(rid, 2.0), BRIEF) == []
-    assert spec.brief_misses(revised(rid, 0.5), BRIEF) == []
-    assert spec.brief_misses(revised(rid, 2.002), BRIEF)
-    assert spec.brief_misses(revised(rid, 0.499), BRIEF)
-    assert spec.brief_misses(revised(rid, 1.001, reason=False), BRIEF)
-    assert spec.brief_misses(revised(rid, 1.5, brief="revised"), BRIEF)
+BINDING = [r["id"] for r in ROWS if r.get("spec_line")]
 
 
-def test_a_limit_of_the_wrong_kind_or_a_brief_row_left_out_fails():
-    assert spec.brief_misses(revised("offset", 1.0, reason=False, kind="min"), BRIEF)
-    assert spec.brief_misses(revised("gain_typ", 1.0, reason=False, kind="max"), BRIEF)
-    assert spec.brief_misses([r for r in ROWS if r["id"] != "area"], BRIEF)
-    rows = [dict(r) for r in ROWS]
-    rows[0]["unit"] = "ps"
-    assert spec.brief_misses(rows, BRIEF)
+@pytest.mark.parametrize("rid", BINDING)
+def test_no_limit_is_eased(rid):
+    """Just inside: the figure itself and a tighter limit (one part in a
+    thousand, and twice as tight). Just past: one part in a thousand looser,
+    on each kind of limit (a min below, a max or max_abs above)."""
+    kind = spec.limit_of(next(r for r in ROWS if r["id"] == rid))[0]
+    tighter, looser = (1.001, 0.999) if kind == "min" else (0.999, 1.001)
+    assert spec.eased_misses(changed(rid, 1.0), SPEC) == []
+    assert spec.eased_misses(changed(rid, tighter), SPEC) == []
+    assert spec.eased_misses(changed(rid, tighter ** 693), SPEC) == []      # about 2x tighter
+    eased = spec.eased_misses(changed(rid, looser), SPEC)
+    assert len(eased) == 1 and "looser" in eased[0] and eased[0].startswith(rid)
+
+
+@pytest.mark.parametrize("sign, kind", [("≥", "min"), ("≤", "max"), ("±", "max_abs"), ("±", "min")])
+def test_the_eased_gate_on_each_kind_of_limit(sign, kind):
+    """The gate alone on a made-up specification row of 10 ps: at it and
+    tighter passes, one part in a thousand looser fails."""
+    line = [(f"- made-up row {sign} 10 ps.", 10.0, "ps", sign)]
+
+    def table(lim):
+        return [dict(id="x", spec_line="made-up row", spec_figure=f"{sign} 10 ps", unit="ps", **{kind: lim})]
+    tighter, looser = (10.01, 9.99) if kind == "min" else (9.99, 10.01)
+    assert spec.eased_misses(table(10.0), line) == []
+    assert spec.eased_misses(table(tighter), line) == []
+    assert spec.eased_misses(table(looser), line)
+
+
+def test_a_wrong_kind_unit_figure_or_a_specification_row_left_out_fails():
+    assert spec.eased_misses(changed("offset", 1.0, kind="min"), SPEC)
+    assert spec.eased_misses(changed("gain_typ", 1.0, kind="max"), SPEC)
+    assert spec.eased_misses(changed("range", 1.0, spec_figure="wide"), SPEC)
+    assert spec.eased_misses(changed("range", 1.0, unit="ns"), SPEC)
+    assert spec.eased_misses([r for r in ROWS if r["id"] != "area"], SPEC)
+
+
+def test_a_revision_path_no_longer_exists(tmp_path):
+    """A row carrying a revision reason is refused as an unknown key."""
+    text = (spec.SPEC_DIR / "table.toml").read_text().replace(
+        'id = "offset"', 'id = "offset"\nrevised_because = "hand analysis"', 1)
+    (tmp_path / "table.toml").write_text(text)
+    with pytest.raises(spec.TableError, match="revised_because: unknown key"):
+        spec.load_table(tmp_path / "table.toml")
 
 
 def deck_corner(text):
@@ -159,7 +193,7 @@ def test_corners_in_the_benches_are_the_tables(tmp_path):
     cols = {c.rsplit("_", 1)[0] for r in ROWS for c in r["at"] if c != "layout"}
     assert cols <= set(corners)
     temps = {c["temp_c"] for c in corners.values()}
-    assert min(temps) == -40 and max(temps) == 125        # the brief's -40 to 125 C
+    assert min(temps) == -40 and max(temps) == 125        # the specification's -40 to 125 C
     assert {c["vdd_v"] for c in corners.values()} == {1.2}  # the binding rows are at 1.2 V
 
 
@@ -179,7 +213,7 @@ def test_full_form_holds_its_extra_columns():
         spec.columns(row, "long")
 
 
-def test_full_form_runs_what_the_table_and_the_issue_ask():
+def test_full_form_runs_what_the_table_asks():
     from egtam import flow
     from egtam.bench import core
     with open(spec.SPEC_DIR / "table.toml", "rb") as f:
@@ -204,18 +238,16 @@ def test_full_form_runs_what_the_table_and_the_issue_ask():
     assert flow.POST_MC[1] == {"tt_27": 32} and core.FULL["split_seeds"]["tt_27"] >= 30
 
 
-# The table as frozen at release 0.1 characterisation (issue 6): each limit
-# confirmed from hand analysis, none revised. A changed limit fails here.
+# The table as frozen at the release 0.1 characterisation: each limit
+# confirmed from hand analysis. A changed limit fails here.
 FROZEN = {"gain_typ": ("min", 4.0), "gain_trim": ("max_abs", 10.0), "range": ("min", 25.0),
           "offset": ("max", 4.0), "current": ("max", 600.0), "area": ("max", 4000.0)}
 
 
 def test_the_table_is_frozen():
-    assert {r["id"]: next((k, r[k]) for k in ("min", "max", "max_abs") if k in r) for r in ROWS} == FROZEN
+    assert {r["id"]: spec.limit_of(r) for r in ROWS} == FROZEN
     for r in ROWS:
-        # confirmed or revised, once, with the reason on the row
-        assert bool(r.get("confirmed")) != bool(r.get("revised_because")), r["id"]
-        assert len(r.get("confirmed") or r.get("revised_because")) > 80, r["id"]
+        assert len(r.get("confirmed", "")) > 80, r["id"]
 
 
 @pytest.mark.parametrize("rid,kind,value", [("gain_typ", "min", 4.0 * 1.001), ("range", "min", 25.0 * 0.999),
@@ -227,4 +259,4 @@ def test_a_changed_limit_breaks_the_freeze(rid, kind, value):
     for k in ("min", "max", "max_abs"):
         row.pop(k, None)
     row[kind] = value
-    assert {r["id"]: next((k, r[k]) for k in ("min", "max", "max_abs") if k in r) for r in rows} != FROZEN
+    assert {r["id"]: spec.limit_of(r) for r in rows} != FROZEN

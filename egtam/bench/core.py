@@ -29,7 +29,7 @@ SHORT = dict(
     split_seeds={},
     events_per_deck=5,
 )
-# every MOS corner at the brief's three temperatures, each with its own cap
+# every MOS corner at the specification's three temperatures, each with its own cap
 # corner (decks.CAP_OF), and tt at both cap extremes; the supply +-5 % and
 # +-10 % at tt/27 and ff/-40
 FULL_CORNERS = [f"{m}/{t}" for m in ("tt", "ff", "ss", "sf", "fs") for t in (-40, 27, 125)] \

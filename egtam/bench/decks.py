@@ -9,7 +9,7 @@ from string import Template
 
 BENCHES = Path(__file__).resolve().parents[2] / "benches"
 
-# Short-form corners: typical and the two extremes of the brief's range.
+# Short-form corners: typical and the two extremes of the specification's range.
 CORNERS = {
     "tt_27": dict(mos="mos_tt", temp_c=27, cap="cap_typ"),
     "ff_m40": dict(mos="mos_ff", temp_c=-40, cap="cap_bcs"),
@@ -17,7 +17,7 @@ CORNERS = {
 }
 
 
-# The cap corner that goes with each MOS corner (the brief's extremes pair
+# The cap corner that goes with each MOS corner (the specification's extremes pair
 # fast devices with the smallest cmim, slow with the largest).
 CAP_OF = {"tt": "cap_typ", "ff": "cap_bcs", "ss": "cap_wcs", "sf": "cap_typ", "fs": "cap_typ"}
 VDD_V = 1.2

@@ -5,8 +5,10 @@ point where the fed-back voltage equals itself) gives:
   gm   NAND transconductance from its feedback input,
   C    total capacitance at q (cmim, NAND drains, chain and output-stage gates),
   A_c  chain small-signal gain q -> fb, T_d its group delay.
-tau_paper = C/gm + T_d (reference 000, eq. 4); tau_loop = C/(gm A_c) + T_d
-(KIT_NOTES: the chain gain scales the NAND term). Gain = 2 tau / T_off.
+tau_paper = C/gm + T_d (the paper "High Gain and Wide Range Time Amplifier
+Using Inverter Delay Chain in SR Latches", section 2, Design, eq. 4);
+tau_loop = C/(gm A_c) + T_d (the kit notes, section "ngspice": the chain gain
+scales the NAND term). Gain = 2 tau / T_off.
 """
 import math
 from pathlib import Path

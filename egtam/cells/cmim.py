@@ -10,16 +10,23 @@ from egtam.cells import common as cm
 ISLAND = 620        # Metal5 island: TopVia1 + 0.10 each side
 
 
+def _half(v):
+    """Half of v, down onto the grid: the middle of an odd number of grid
+    steps lies between two grid points."""
+    h = v // 2
+    return h - h % cm.GRID_NM
+
+
 def geometry(w_um, l_um):
-    """Key coordinates (nm) of a unit with the MIM at (0, 0)..(w, l)."""
+    """Key coordinates (nm) of a unit with the MIM at (0, 0)..(w, l), all on the grid."""
     w, l = cm.nm(w_um), cm.nm(l_um)
     plate = (-cm.MIM_M5_ENC, -cm.MIM_M5_ENC, w + cm.MIM_M5_ENC, l + cm.MIM_M5_ENC)
-    cx = (w // 2) - (w // 2) % cm.GRID_NM
+    cx = _half(w)
     iy0 = plate[3] + cm.MN_SP
     island = (cx - ISLAND // 2, iy0, cx + ISLAND // 2, iy0 + ISLAND)
     iyc = iy0 + ISLAND // 2
     tv = (cx - cm.TV1 // 2, iyc - cm.TV1 // 2, cx + cm.TV1 // 2, iyc + cm.TV1 // 2)
-    tab = (cx - cm.TM1_W // 2, l // 2, cx + cm.TM1_W // 2, tv[3] + cm.TV1_TM1_ENC)
+    tab = (cx - cm.TM1_W // 2, _half(l), cx + cm.TM1_W // 2, tv[3] + cm.TV1_TM1_ENC)
     return dict(w=w, l=l, plate=plate, island=island, island_c=(cx, iyc), topvia=tv, tab=tab,
                 bbox=(plate[0], plate[1], plate[2], tab[3]))
 
@@ -45,14 +52,17 @@ def draw(layout, sub):
     cm.place(cell, pc, -mim.left, -mim.bottom)
     d.rect("metal5", *g["island"])
     d.rect("topvia1", *g["topvia"])
-    # On a small unit the PCell's TopMetal1 plate is narrower than TM1.a (1.64 um):
-    # running the tab down over the whole plate widens it.
+    # On a side under 2.4 um the PCell's TopMetal1 plate holds one row of TopVia1
+    # and is 1.26 um across, under TM1.a (1.64 um): the tab runs down over the
+    # whole plate, and along a plate that is too short, so no part stays that thin.
     tm1 = pc.bbox_per_layer(layout.layer(*cm.L["topmetal1"])).moved(-mim.left, -mim.bottom)
     tab = list(g["tab"])
     tab[1] = min(tab[1], tm1.bottom)
+    if tm1.height() < cm.TM1_W:
+        tab[0], tab[2] = min(tab[0], tm1.left), max(tab[2], tm1.right)
     d.rect("topmetal1", *tab)
     cx, cy = g["island_c"]
-    d.label("topmetal1", "PLUS", cx, (g["tab"][1] + g["topvia"][1]) // 2, g["tab"])
+    d.label("topmetal1", "PLUS", cx, _half(g["tab"][1] + g["topvia"][1]), g["tab"])
     d.label("metal5", "PLUS", cx, cy, g["island"])
     pl = g["plate"]
     d.label("metal5", "MINUS", pl[0] + 300, pl[1] + 300, (pl[0], pl[1], pl[0] + 600, pl[1] + 600))

@@ -1,8 +1,33 @@
 """KLayout LVS with the kit's deck in deep (hierarchical) mode.
 
-The kit's run_lvs.py exits 0 whether or not the netlists match, so the
-verdict is read from its log.
+The verdict has two terms, and the layout matches only when both pass:
+- the log: the kit's run_lvs.py exits 0 whether or not the netlists match,
+  so its verdict is read from its log;
+- the device count: the extracted layout netlist (<gds stem>_extracted.cir)
+  against the schematic (the CDL given), per device model, over the whole
+  hierarchy below the top cell, so that an empty or partial extraction cannot
+  pass. A missing or unreadable extracted netlist, or one without the top
+  cell, fails.
+
+What "device count" means. The kit's deck simplifies the extracted netlist
+before writing it: MOS fingers and parallel MOS of one length become one
+device with the widths summed, parallel cmim of one size one device with m
+summed, and circuits without devices are purged. Device lines are therefore
+not comparable with the schematic's; quantities that this combination keeps
+are:
+- MOS (M lines): the total gate width, sum of W*m, per model and L;
+- resistors (R lines): the total area, sum of w*l*m, per model (resistors in
+  series become one of the summed length, so their number is not kept);
+- any other device (cmim, diode): the number of devices, sum of m, and
+  their total area, sum of w*l*m (or A*m where no w and l are given), per
+  model.
+Each instance of a subcircuit multiplies what it holds. Totals are equal
+within 1e-6 (um or um^2), far under one 5 nm grid step: a device missing,
+added or drawn one step off changes them. The line counts are printed beside
+them only to be read.
 """
+import math
+import re
 import subprocess
 import sys
 import time
@@ -13,6 +38,11 @@ from egtam import kit
 
 MATCH = "Congratulations! Netlists match."
 MISMATCH = "Netlists don't match"
+COUNT_MISMATCH = "Device counts differ"
+TOLERANCE = 1e-6            # um (width) or um^2 (area)
+_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3,
+          "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpfa])?", re.I)
 
 
 @dataclass
@@ -23,6 +53,153 @@ class LvsResult:
     lvsdb: Path = None
     extracted: Path = None
     seconds: float = 0.0
+    log_match: bool = None          # the log's term alone
+    count_diff: list = None         # the device-count term's differences ([] when it passes)
+
+
+def spice_number(text):
+    """SI value of a SPICE number with its scale suffix ('0.13u', '72.25p', '2')."""
+    m = _NUMBER.match(text.strip())
+    if not m:
+        raise ValueError(f"not a number: {text!r}")
+    return float(m.group(1)) * _SCALE.get((m.group(2) or "").lower(), 1.0)
+
+
+def _lines(text):
+    """Logical lines: '+' continuations joined, comment lines dropped."""
+    out = []
+    for raw in text.splitlines():
+        s = raw.strip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+") and out:
+            out[-1] += " " + s[1:]
+        else:
+            out.append(s)
+    return out
+
+
+def parse_circuits(text):
+    """{subckt name (lower case): [(letter, target, {param: value})]}: each
+    element line with the last token that is not a parameter (a device's
+    model, a call's subcircuit) and its parameters in SI."""
+    circuits, cur = {}, None
+    for line in _lines(text):
+        tok = line.split()
+        word = tok[0].lower()
+        if word == ".subckt" and len(tok) > 1:
+            cur = circuits.setdefault(tok[1].lower(), [])
+        elif word == ".ends":
+            cur = None
+        elif cur is not None and tok[0][0].isalpha() and len(tok) > 1:
+            params, names = {}, []
+            for t in tok[1:]:
+                if "=" in t:
+                    k, v = t.split("=", 1)
+                    params[k.lower()] = v
+                elif t != "/":
+                    names.append(t)
+            cur.append((tok[0][0].upper(), names[-1].lower() if names else "", params))
+    return circuits
+
+
+def _param(params, key, default=None):
+    return spice_number(params[key]) if key in params else default
+
+
+def _area_um2(p):
+    w, l = _param(p, "w"), _param(p, "l")
+    return w * l * 1e12 if w is not None and l is not None else _param(p, "a", 0.0) * 1e12
+
+
+def _add(totals, key, lines, qty):
+    t = totals.setdefault(key, [0.0] * (1 + len(qty)))
+    t[0] += lines
+    for i, q in enumerate(qty):
+        t[1 + i] += q
+
+
+def device_totals(text, top):
+    """{(model, L or ''): [device lines, quantities...]} below `top` (see the
+    module's docstring), or None when the netlist has no circuit `top`."""
+    circuits, totals = parse_circuits(text), {}
+
+    def walk(name, mult, depth):
+        if depth > 64:
+            raise ValueError(f"subcircuit calls nested deeper than 64 at {name}")
+        for letter, target, p in circuits[name]:
+            m = mult * _param(p, "m", 1.0)
+            if letter == "X" and target in circuits:
+                walk(target, m, depth + 1)
+            elif letter == "M":
+                L = round(_param(p, "l", 0.0) * 1e6, 4)
+                _add(totals, (target, f"L={L:.10g}u"), mult, [_param(p, "w", 0.0) * 1e6 * m])
+            else:
+                qty = [_area_um2(p) * m]
+                _add(totals, (target or letter, ""), mult, qty if letter == "R" else [m] + qty)
+
+    if top.lower() not in circuits:
+        return None
+    walk(top.lower(), 1.0, 0)
+    return totals
+
+
+def _describe(key, t):
+    model, length = key
+    if length:
+        return f"{model} {length}: {t[0]:.0f} devices, W {t[1]:.6g} um"
+    if len(t) == 2:
+        return f"{model}: {t[0]:.0f} devices, area {t[1]:.6g} um^2"
+    return f"{model}: {t[1]:.6g} devices, area {t[2]:.6g} um^2"
+
+
+def count_diff(extracted_text, schematic_text, top):
+    """Differences of the device-count term, one string per model (and L)
+    that differs; [] when every total agrees."""
+    ext, sch = device_totals(extracted_text, top), device_totals(schematic_text, top)
+    out = [f"the {what} has no circuit {top}" for what, t in (("extracted netlist", ext), ("schematic", sch))
+           if t is None]
+    ext, sch = ext or {}, sch or {}
+    for key in sorted(set(ext) | set(sch)):
+        e, s = ext.get(key), sch.get(key)
+        zero = [0.0] * len((e or s))
+        e, s = e or zero, s or zero
+        if any(not math.isclose(a, b, rel_tol=0, abs_tol=TOLERANCE) for a, b in zip(e[1:], s[1:])):
+            out.append(f"extracted {_describe(key, e)}; schematic {_describe(key, s)}")
+    if not ext and not sch:
+        out.append(f"neither netlist holds a device below {top}")
+    return out
+
+
+def _read(path):
+    try:
+        return Path(path).read_text(errors="replace")
+    except OSError:
+        return None
+
+
+def log_verdict(text):
+    """The log's term: True (match), False (mismatch) or None (no verdict)."""
+    if MISMATCH in text:
+        return False
+    return True if MATCH in text else None
+
+
+def verdict(log_text, extracted_text, schematic_text, top):
+    """(match, log term, count differences): the layout matches only when the
+    log says so and every device total agrees. A None text (file missing or
+    unreadable) fails its term."""
+    said = log_verdict(log_text or "")
+    if extracted_text is None:
+        diff = ["the extracted netlist is missing or unreadable"]
+    elif schematic_text is None:
+        diff = ["the schematic is missing or unreadable"]
+    else:
+        try:
+            diff = count_diff(extracted_text, schematic_text, top)
+        except ValueError as e:
+            diff = [f"a netlist is unreadable: {e}"]
+    return bool(said) and not diff, said, diff
 
 
 def _xref_summary(lvsdb):
@@ -32,7 +209,10 @@ def _xref_summary(lvsdb):
     except ImportError:
         return None
     lvs = db.LayoutVsSchematic()
-    lvs.read(str(lvsdb))
+    try:
+        lvs.read(str(lvsdb))
+    except RuntimeError:
+        return None     # the summary still names the failing terms
     xref = lvs.xref()
     ok = db.NetlistCrossReference.Match
     parts = []
@@ -51,17 +231,38 @@ def _xref_summary(lvsdb):
     return "; ".join(parts) or None
 
 
-def _summary(text, match, lvsdb):
-    if match:
-        return MATCH
-    detail = _xref_summary(lvsdb) if lvsdb.exists() else None
-    return MISMATCH + (": " + detail if detail else "")
+def summary(said, diff, lvsdb=None):
+    """The failing terms, the log's first (faults.py reads a log mismatch by
+    its leading words), then the device totals that differ."""
+    counts = " | ".join(diff)
+    if said:
+        return f"{COUNT_MISMATCH}: {counts}" if diff else MATCH
+    if said is None:
+        head = "LVS gave no verdict in its log (run failed)"
+    else:
+        detail = _xref_summary(lvsdb) if lvsdb is not None and Path(lvsdb).exists() else None
+        head = MISMATCH + (": " + detail if detail else "")
+    return head + (f"; {COUNT_MISMATCH.lower()}: {counts}" if diff else "")
+
+
+def judge(run_dir, stem, cdl, top):
+    """(match, summary, log term, count differences) of a finished run in run_dir."""
+    run_dir = Path(run_dir)
+    text = (_read(run_dir / f"{stem}.log") or "") + (_read(run_dir / "lvs_run.log") or "")
+    match, said, diff = verdict(text, _read(run_dir / f"{stem}_extracted.cir"), _read(cdl), top)
+    words = summary(said, diff, run_dir / f"{stem}.lvsdb")
+    if said is None:
+        words += "; see " + str(run_dir / "lvs_run.log")
+    return match, words, said, diff
 
 
 def run(gds, cdl, top, run_dir):
     """Compare `top` in `gds` against the CDL netlist `cdl`; outputs under run_dir."""
     gds, cdl, run_dir = Path(gds).resolve(), Path(cdl).resolve(), Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
+    log, lvsdb, extracted = (run_dir / f"{gds.stem}{s}" for s in (".log", ".lvsdb", "_extracted.cir"))
+    for old in (log, lvsdb, extracted):
+        old.unlink(missing_ok=True)     # an earlier run's output must not speak for this one
     script = kit.klayout_tech() / "lvs" / "run_lvs.py"
     cmd = [kit.python_exe(), str(script), f"--layout={gds}", f"--netlist={cdl}",
            f"--topcell={top}", f"--run_dir={run_dir}", "--run_mode=deep"]
@@ -69,19 +270,9 @@ def run(gds, cdl, top, run_dir):
     with open(run_dir / "lvs_run.log", "w") as f:
         subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, env=kit.env(), cwd=run_dir)
     seconds = time.monotonic() - t0
-    log = run_dir / f"{gds.stem}.log"
-    text = log.read_text(errors="replace") if log.exists() else ""
-    text += (run_dir / "lvs_run.log").read_text(errors="replace")
-    if MATCH in text:
-        match = True
-    elif MISMATCH in text:
-        match = False
-    else:
-        return LvsResult(False, "LVS gave no verdict (run failed); see " + str(run_dir / "lvs_run.log"),
-                         log, None, None, seconds)
-    lvsdb = run_dir / f"{gds.stem}.lvsdb"
-    return LvsResult(match, _summary(text, match, lvsdb), log, lvsdb,
-                     run_dir / f"{gds.stem}_extracted.cir", seconds)
+    match, words, said, diff = judge(run_dir, gds.stem, cdl, top)
+    return LvsResult(match, words, log, lvsdb if lvsdb.exists() else None,
+                     extracted if extracted.exists() else None, seconds, said, diff)
 
 
 def main(argv=None):

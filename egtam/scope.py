@@ -1,0 +1,175 @@
+"""The whole distance to the specification: every row, leaf cell, block,
+bench, view, stretch row, planted fault and "Next" item it names
+(spec/scope.toml), each proven or not by the build's own results.
+
+A proof is read from a build folder's summary.json and measurements.json,
+never set by hand: an entry the build has no result for is "not built".
+"""
+import math
+import re
+import tomllib
+from pathlib import Path
+
+SPEC_DIR = Path(__file__).resolve().parent.parent / "spec"
+KINDS = ("row", "leaf", "block", "bench", "view", "stretch", "fault", "next")
+PROOFS = ("row", "leaf", "signoff", "bench", "view", "measure", "layout_fault", "spec_fault")
+# keys an entry may hold besides its one proof; `at` goes with bench and measure
+KEYS = {"id", "kind", "block", "spec_words", "at"} | set(PROOFS)
+NOT_BUILT = "not built"
+
+
+class ScopeError(ValueError):
+    pass
+
+
+def load(path=SPEC_DIR / "scope.toml"):
+    """The entries, each checked: known keys, one proof, `at` where the proof needs it."""
+    with open(path, "rb") as f:
+        entries = tomllib.load(f).get("entry", [])
+    faults, seen = [], set()
+    for k, e in enumerate(entries):
+        name = e.get("id", f"entry {k + 1}")
+        faults += [f"{name}: {key} = {e[key]!r}: unknown key (allowed: {', '.join(sorted(KEYS))})"
+                   for key in e if key not in KEYS]
+        faults += [f"{name}: {key}: missing" for key in ("id", "kind", "block", "spec_words") if not e.get(key)]
+        if e.get("kind") not in KINDS:
+            faults.append(f"{name}: kind = {e.get('kind')!r}: must be one of {', '.join(KINDS)}")
+        proofs = [p for p in PROOFS if p in e]
+        if len(proofs) != 1:
+            faults.append(f"{name}: proof {proofs}: needs exactly one of {', '.join(PROOFS)}")
+        elif proofs[0] in ("bench", "measure") and not e.get("at"):
+            faults.append(f"{name}: at: missing (a {proofs[0]} is proven at its columns)")
+        if name in seen:
+            faults.append(f"{name}: id given twice")
+        seen.add(name)
+    if faults:
+        raise ScopeError(f"{path}:\n  " + "\n  ".join(faults))
+    return entries
+
+
+def proof_of(entry):
+    return next((p, entry[p]) for p in PROOFS if p in entry)
+
+
+def signoff_misses(b):
+    """What keeps one sign-off result (a block or a leaf cell: dict(drc, lvs,
+    pex)) from counting: each DRC rule with its count, an LVS mismatch, an
+    extraction without R or C or that misses the schematic. Empty: signed off."""
+    if not b:
+        return [NOT_BUILT]
+    out = [f"DRC {rule}: {n}" for rule, n in sorted((b.get("drc") or {}).get("violations", {}).items())]
+    drc = b.get("drc") or {}
+    if not drc.get("clean") and not out:
+        out.append("DRC not clean")
+    lvs = b.get("lvs") or {}
+    if not lvs.get("match"):
+        out.append(f"LVS: {lvs.get('summary') or 'no match'}")
+    pex = b.get("pex") or {}
+    if not pex.get("r"):
+        out.append("extraction: no resistor")
+    if not pex.get("c"):
+        out.append("extraction: no capacitor")
+    out += [f"extraction: {m}" for m in pex.get("misses", [])]
+    return out
+
+
+def _measured(v):
+    return v is not None and not (isinstance(v, float) and math.isnan(v))
+
+
+def _leaf(summary, kind):
+    cells = {n: c for n, c in (summary.get("leaves") or {}).items() if c.get("kind") == kind}
+    if not cells:
+        return NOT_BUILT
+    bad = [f"{n}: {'; '.join(signoff_misses(c))}" for n, c in sorted(cells.items()) if signoff_misses(c)]
+    return "; ".join(bad) or None
+
+
+def _at(results, cols, what):
+    """None when every column has a result; else what is missing."""
+    if results is None:
+        return NOT_BUILT
+    miss = [c for c in cols if not _measured(results.get(c))]
+    return f"{what} missing at {', '.join(miss)}" if miss else None
+
+
+def _view(summary, name, build):
+    v = (summary.get("views") or {}).get(name)
+    if not v:
+        return NOT_BUILT
+    if build is not None and not (Path(build) / v.get("file", "")).is_file():
+        return f"{v.get('file')} not in the build folder"
+    return None if v.get("checked") else f"{v.get('file')} written, not checked: {v.get('why', '')}".strip()
+
+
+def why_unproven(entry, summary, measurements, row_results, spec_faults, build=None):
+    """None when the build proves the entry, else the reason."""
+    proof, name = proof_of(entry)
+    if proof == "row":
+        res = row_results.get(name)
+        return "no such row in spec/table.toml" if res is None else (None if res["met"] else res["why"])
+    if proof == "leaf":
+        return _leaf(summary, name)
+    if proof == "signoff":
+        miss = signoff_misses((summary.get("blocks") or {}).get(name))
+        return "; ".join(miss) or None
+    if proof == "bench":
+        return _at((summary.get("benches") or {}).get(name), entry["at"], f"bench {name}")
+    if proof == "view":
+        return _view(summary, name, build)
+    if proof == "measure":
+        return _at(measurements.get(name), entry["at"], name)
+    if proof == "layout_fault":
+        v = (summary.get("faults_layout") or {}).get(name)
+        return NOT_BUILT if v is None else (None if v.get("caught") else f"planted, not caught: {v.get('said')}")
+    caught = spec_faults.get(name)
+    if caught is None or caught[0] is None:
+        return NOT_BUILT + (f" ({caught[1]})" if caught else "")
+    return None if caught[0] else f"planted, not caught: {caught[1]}"
+
+
+def prove(entries, summary, measurements, row_results, spec_faults, build=None):
+    """[(entry, reason or None)] in the order of spec/scope.toml."""
+    return [(e, why_unproven(e, summary or {}, measurements or {}, row_results, spec_faults, build))
+            for e in entries]
+
+
+def _items(text, pattern, split=r", and |, | and "):
+    m = re.search(pattern, text)
+    return [w.strip() for w in re.split(split, m.group(1))] if m else []
+
+
+def spec_lists(text):
+    """The specification's own lists, kind -> items: its binding rows, its
+    leaf cells, the blocks of release 0.2 and the blocks and views of release 0.3, the benches, the stretch
+    rows, the planted faults (its list and CI's) and the "Next" items."""
+    lines = [ln.lstrip("> ").strip() for ln in text.splitlines()]
+    faults = lines[lines.index("Planted faults:") + 1:] if "Planted faults:" in lines else []
+    out = dict(
+        row=[ln[2:].rstrip(".") for ln in lines if ln.startswith("- ") and re.search(r"[≥≤±]\s*[0-9]", ln)],
+        leaf=_items(text, r"leaf cells that the project draws itself: ([^.]*)\."),
+        block=_items(text, r"Release 0\.2[^.]*\. Add ([^.]*)\."),
+        block_or_view=_items(text, r"Release 0\.3[^.]*\. Add ([^.]*)\.", r", and |, | and (?=an )"),
+        bench=_items(text, r"Benches: ([^.]*)\."),
+        stretch=_items(text, r"Stretch rows: ([^.]*)\."),
+        fault=[ln[2:].rstrip(".") for ln in faults[:next((k for k, ln in enumerate(faults)
+                                                           if not ln.startswith("- ")), len(faults))]],
+        next=_items(text, r"Next: ([^.]*)\."))
+    out["fault"] += _items(text, r"CI also plants faults \(([^)]*)\)", r", | or ")
+    return out
+
+
+def spec_misses(entries, text):
+    """What the scope list lacks against the specification: an item of one of
+    its lists with no entry of that kind in the same words, or an entry whose
+    words the specification does not hold."""
+    flat = " ".join(ln.lstrip("> ").strip() for ln in text.splitlines())
+    out = [f"{e['id']}: '{e['spec_words']}' is not in the specification" for e in entries
+           if e["spec_words"] not in flat]
+    kinds = {"block_or_view": ("block", "view")}
+    for kind, items in spec_lists(text).items():
+        if not items:
+            out.append(f"the specification's list of {kind} was not found")
+        words = {e["spec_words"] for e in entries if e["kind"] in kinds.get(kind, (kind,))}
+        out += [f"the specification's {kind} '{w}' has no entry" for w in items if w not in words]
+    return out

@@ -2,7 +2,8 @@
 
 Egtam is an open Python compiler that builds a test tile on the IHP SG13G2 open
 PDK around one circuit: the SR-latch time amplifier (TA) with an inverter delay
-chain inside each latch loop (Lee et al., reference 000 in `../shared/reference/`).
+chain inside each latch loop (the paper "High Gain and Wide Range Time
+Amplifier Using Inverter Delay Chain in SR Latches", section 2, Design).
 The paper's small-signal gain is A_T = 2C/(T_off·gm) + 2·T_d/T_off. The core runs
 on sg13_lv devices at 1.2 V with cap_cmim loads.
 
@@ -37,7 +38,9 @@ opened and two tracks shorted: LVS; a Metal3 spacing cut and two devices
 narrowed under the kit minimum: DRC), every gate's just-inside and
 just-past cases, each reported figure against an independent reading
 (below, "Gates and cross-checks"), and prints the gain table, the
-specification table and the list of unmet rows.
+specification table and the whole unmet list (below, "The whole distance").
+Every build, short or full, also signs off each leaf cell of the core alone
+and plants the layout faults: they prove entries of that list.
 
 `make` runs the full form and writes `reports/core/characterisation.md` with
 its plots (`python3 -m egtam report build/egtam_core --write reports/core`
@@ -56,9 +59,45 @@ of every batch of decks, and at the end the wall time, the ngspice runs,
 their CPU seconds (wait4 of each run) and the parallel efficiency
 (CPU / (wall × workers)).
 
+## The whole distance: scope, unmet list and release
+
+`spec/scope.toml` names, one entry each, everything the specification asks
+for: its six binding rows, its seven leaf cells, its blocks (TA core, the
+4-bit starve trim, the binary cmim bank, the stimulus, the pad, the rail
+clamp, the analog mux, the level shifters, the padded tile), the benches of
+release 0.2, the views and documents (LEF, Verilog-A model, datasheet,
+measurement plan), the four stretch rows, the planted faults (the
+specification's five and CI's four) and the two "Next" items. Each entry
+names its block and the one kind of proof that makes it built, and that
+proof is read from the build folder (`egtam/scope.py`), never set by hand:
+
+| proof | built when the build's results show |
+|---|---|
+| `row` | the row of spec/table.toml met at every column of the form |
+| `leaf` | every leaf cell of that kind in the design signed off alone: DRC 0 with antenna rules, LVS match with sizes, Magic R+C extraction with R and C that matches the schematic (`egtam/signoff/leaves.py`) |
+| `signoff` | the block signed off whole by the same three terms |
+| `bench` | a result of that bench at each column of its `at` |
+| `view` | the file in the build folder, written and checked |
+| `measure` | a stretch figure at each column of its `at` (printed; it gates nothing) |
+| `layout_fault` / `spec_fault` | the fault planted by the build and caught by DRC, LVS or its spec row |
+
+`egtam report BUILD` (and CI, at the end of `make test`) prints the whole
+unmet list: every row not met and every entry not proven, with its block and
+the reason ("not built" for what does not exist yet). `spec/unmet.txt`
+holds the same ids, and the spec check fails when the file and the build
+disagree in either direction. A block whose sign-off failed has no row met:
+the report names the rule and its count (for example `DRC
+topmetal1_pin_Offgrid: 2`) and exits 1. The table's limits are the
+specification's figures, held to its lines (`spec.eased_misses`): a limit
+looser than its figure by any amount fails; a tighter one is allowed.
+`spec/RELEASED` may exist only while the unmet list is empty, or holds only
+rows that `spec/out_of_reach.toml` shows out of reach: the analysis that
+shows why and three recorded attempts, each with its date, what was tried
+and the best figure.
+
 ## The design (designs/core.toml)
 
-One-sided, mirrored in-loop chain, as `../shared/KIT_NOTES.md` found it works:
+One-sided, mirrored in-loop chain, as the kit notes ("The in-loop chain") found it works:
 in latch 1 a chain of two plain inverters runs only from q1a (the output the
 early input A sets) to NAND 1b's feedback input; the other cross path is a
 wire. Latch 2 is the mirror image. A chain in both cross paths rings in common
@@ -143,16 +182,23 @@ it that must fail, on each side and kind of limit:
 
 | gate | just inside passes | just past fails | test |
 |---|---|---|---|
-| spec row `min` / `max` / `max_abs` (every row of spec/table.toml) | at the limit (and −limit) | limit·(1∓1e-3), both signs for `max_abs`; a column not measured; NaN | tests/test_spec.py |
-| unmet list | a listed miss before a release | an unlisted miss; a listed row now met; any miss after a release; a release with rows listed | tests/test_spec.py |
-| the table against the brief (../shared/mission.md) | the brief's figure; a revision by 2× or ½× with its reason | 2.002×, 0.499×, any change without a reason, the brief's figure gone from the row, the wrong kind of limit, a brief row no row holds | tests/test_spec.py |
+| spec row `min` / `max` / `max_abs` (every row of spec/table.toml) | at the limit (and −limit) at every column | each column in turn (every corner, pre and post, short and full form) at limit·(1∓1e-3), both signs for `max_abs`, not measured, NaN, the others at the limit: the row misses naming that column alone | tests/test_spec.py |
+| unmet list | a listed miss before a release | an unlisted miss; a listed row now met; any miss after a release; a release with rows listed | tests/test_spec.py, tests/test_scope.py |
+| the table against the specification (spec.eased_misses) | each limit at the specification's figure, or tighter (one part in a thousand, and 2×) | one part in a thousand looser on each kind (a `min` below, a `max` or `max_abs` above); the wrong kind of limit or unit; the figure not printed beside it; a specification row no row holds; a revision reason (an unknown key) | tests/test_spec.py |
+| scope list against the specification (scope.spec_misses) | every item of its lists (binding rows, leaf cells, blocks, views, benches, stretch rows, planted faults, Next) has an entry in its words | the list with any one entry dropped; an entry in words the specification does not hold | tests/test_scope.py |
+| unmet list against the build | the file's ids are the build's | one entry unlisted; one listed that the build proves; a block not signed off (every row of it unmet, the rule and count printed, exit 1) | tests/test_scope.py, tests/test_flow.py |
+| release | an empty list; rows marked out of reach with analysis and three dated attempts | any other entry at a release; two attempts; an attempt without a date; an analysis a character short; no best figure; a scope entry marked | tests/test_scope.py |
 | worst column of a row | the smallest of a `min` row, the largest of a `max` row, the largest magnitude of `max_abs` (against numpy) | a miss at any column is the worst | tests/test_spec.py, tests/test_crosscheck.py |
-| DRC (kit deck, full, `--no_density`) | a leaf cell and the core: 0 | one Metal1 bar 5 nm under M1.a: exactly 1 (M1.a); the spacing fault: exactly M3.b 1; two narrowed devices: Act.a 2 | tests/test_signoff_gates.py, tests/test_flow.py |
-| LVS (kit deck, deep) | the core; the core with the redrawn cells renamed | one nMOS finger 5 nm wider (4.005 µm); one cmim unit 5 nm longer; one cmim unit more; a wire opened; two tracks shorted | tests/test_signoff_gates.py, tests/test_flow.py |
-| extraction (`checks.extraction_misses`) | every extracted netlist of the build | no R; no C; a MOS finger fewer or more; a cmim fewer; other settings; a MOS without `pre_layout=0`; no settings line | tests/test_flow.py |
+| DRC (kit deck, full: main tables, the maximal deck and the antenna rules, `--antenna --no_density`) | every leaf cell and the core: 0 | one Metal1 bar 5 nm under M1.a: exactly 1 (M1.a); a TopMetal2 plate of twice the Ant.b area on one inverter input: exactly Ant.b_TopMetal2 4 (one per gate); the spacing fault: exactly M3.b 1; two narrowed devices: Act.a 2 | tests/test_signoff_gates.py, tests/test_flow.py |
+| DRC verdict over its rules and reports (`drc.verdict`) | a report with no item | one item of one rule, named, also in the antenna part alone with main clean; an exit code that disagrees with the counts; a report without the antenna rules, truncated, or missing | tests/test_verdicts.py |
+| LVS (kit deck, deep): the log's verdict and the device count | the core; every leaf cell; the core with the redrawn cells renamed | one nMOS finger 5 nm wider (4.005 µm); one cmim unit 5 nm longer; one cmim unit more; a wire opened; two tracks shorted; the core with its devices removed (Activ, GatPoly, MIM deleted: every model at 0 devices); a leaf of each kind with one device a grid step wider | tests/test_signoff_gates.py, tests/test_flow.py, tests/test_leaves.py |
+| LVS verdict terms (`lvs.verdict`) | log match and equal totals; a pMOS drawn as eight fingers | one NAND pMOS 5 nm narrower (only that model and L named); one instance missing; a cmim missing or 5 nm longer; log mismatch with equal counts; no verdict; an empty or missing extracted netlist; totals 1.1e-6 apart (0.9e-6 passes) | tests/test_verdicts.py |
+| cmim sizes (`description.cmim_faults`, one rule for the description and the centring) | 1.14 × 1.145, 1.635, 1.645, 2.395, 2.405, 5.22, 6.155, 8.5, 8.505, oblong units and 75 µm: every coordinate on the 5 nm grid and one DRC of all of them clean; a tile of 1.14 × 1.145 and 2.405 × 1.145 units clean | a side one grid step under Mim.a (1.135), off grid, over 75 µm; an area under Mim.f (1.14 × 1.14) | tests/test_cmim_grid.py, tests/test_description.py, tests/test_centre.py |
+| extraction (`checks.extraction_misses`) | every extracted netlist of the build | each term alone, named: no R; no C; one MOS fewer or more at the same gate width (two fingers merged, one split); one finger 5 nm wider or narrower; a cmim fewer or more; other settings; a MOS without `pre_layout=0`; no settings line | tests/test_flow.py |
 | description bounds | each count and size at its bound | one grid step or one count past it; 51 fuzzed descriptions (seed fixed): each names its field and value, writes nothing | tests/test_description.py |
 | kit and tools (`kit.check`) | the kit here | a kit folder named `nokit` with an empty libs.tech; each of ngspice, KLayout, Magic missing; a `$PYTHON_EXE` without klayout: exit 3, every missing part named, nothing written | tests/test_kit.py |
 | the core's own gates (mirrored C, repeat, sweep span, offset, chain, gain readings, centring) | see egtam/checks.py | | tests/test_checks.py |
+| mirrored-pair capacitance over the 12 routed pairs of the extracted core | each pair in turn exactly 0.1 fF from its mirror | each pair in turn 0.1 fF·(1+1e-3) above or below its mirror, or unseen, the others as extracted: that pair alone named | tests/test_flow.py |
 
 Each reported figure is compared with a second reading: a deck written by
 `tests/xcheck.py` (PULSE sources, one event after one warm-up, ngspice
@@ -219,14 +265,15 @@ netlist then repeats byte for byte, which `tests/test_reproducible.py` holds.
 | `egtam/netlist.py` | the netlister: one Subckt model, ngspice and CDL writers, variants, the mirror map |
 | `egtam/cells/` | leaf cells: inverter, NAND2 (n and p of their own size and length), Seitz half, cmim unit |
 | `egtam/tiler.py`, `egtam/layout_main.py` | placement and routing of the core (runs under `klayout -zz`) |
-| `egtam/signoff/` | DRC, LVS (kit decks) and Magic extraction (R+C, and C only for the mirrored-pair check) |
+| `egtam/signoff/` | DRC (kit deck with antenna rules), LVS (kit deck; the log's verdict and the device count) and Magic extraction (R+C, and C only for the mirrored-pair check); `leaves.py` signs off each leaf cell of the design alone |
 | `benches/` | ngspice decks and control scripts (templates) |
 | `egtam/bench/` | deck writing, parallel runs, analysis (edges, per-latch delays, fit, current), Monte Carlo statistics, offset budget (`mismatch.py`), hand analysis (`hand.py`), large-signal model (`largesignal.py`), plots |
 | `egtam/report.py`, `egtam/reportplots.py` | the characterisation report of a build (markdown and PNG) |
 | `egtam/centre.py` | tie point, plateau, cliff and the T_off centring |
 | `egtam/faults.py` | planted faults: layout (DRC/LVS) and circuit (spec rows) |
 | `egtam/checks.py` | the core's own gates beside the spec rows (mirrored C within 0.1 fF, repeat within 0.05 ps, sweep span, systematic offset, chain, gain readings, centring margins) |
-| `spec/table.toml`, `spec/unmet.txt` | the specification table (with its corner definitions) and the one list of unmet rows |
+| `spec/table.toml`, `spec/scope.toml`, `spec/unmet.txt`, `spec/out_of_reach.toml` | the specification table (with its corner definitions), everything else the specification names with what proves it built, the one list of what is not met or not built, and the rows shown out of reach |
+| `egtam/spec.py`, `egtam/scope.py` | the spec check, the unmet list and the release rule; each scope entry's proof read from a build |
 | `egtam/flow.py`, `egtam/cli.py` | the build: `python3 -m egtam build|faults|report|netlist` |
 | `reports/` | what was measured, per design |
 | `tests/` | tests; `tests/cases/` inputs we write, `tests/fixtures/` files from elsewhere; `tests/xcheck.py` the independent decks and readings of the cross-checks; `tests/conftest.py` the CI build, made once per session |
@@ -247,5 +294,5 @@ core within 0.1 fF (largest difference: 0.043 fF, on that twisted pair).
 
 ## Packages
 
-numpy, scipy, klayout, gdstk, pytest as the brief names them, plus matplotlib
+numpy, scipy, klayout, gdstk, pytest as the specification names them, plus matplotlib
 for the plots; all pinned in `requirements.txt`.

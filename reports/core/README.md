@@ -148,7 +148,7 @@ buffers. The aim of 60 µA is missed by 2–12 µA.
 | Metal3 spacing cut to 0.09 µm | DRC | M3.b: caught |
 | two devices at 0.10 µm | DRC | Act.a: caught |
 
-## Aims beyond the brief (reported, not gating)
+## Aims beyond the specification (reported, not gating)
 
 gain ≥ 6 at every corner before trim: 7.06 / 7.71 / 5.98 pre, 6.21 / 6.68 / 5.33
 post (missed at ss/125). Range ±40 ps: met (≥ 60). Offset ≤ 3 ps: 2.60 / 2.02 / 2.85
