@@ -4,14 +4,14 @@ Written by `python3 -m egtam report <build> --write <dir>` from a build of `pyth
 
 ## Specification
 
-| row | what | brief | limit | worst (column) | measured (column: value) | status |
-|---|---|---|---|---|---|---|
-| gain_typ | Small-signal gain at typical | >= 4 | >= 4 | 6.23 (tt_27_post) | tt_27_pre: 7.08; tt_27_post: 6.23; info tt_m40_pre: 8.5; tt_m40_pre_notd: 1.51; tt_m40_pre_cut: failed; tt_27_pre_notd: 1.72; tt_27_pre_cut: failed; tt_125_pre: 5.41; tt_125_pre_notd: 2.06; tt_125_pre_cut: failed; ff_m40_pre: 7.71; ff_m40_pre_notd: 1.62; ff_m40_pre_cut: failed; ff_27_pre: 6.4; ff_27_pre_notd: 1.84; ff_27_pre_cut: failed; ff_125_pre: 4.88; ff_125_pre_notd: 2.18; ff_125_pre_cut: failed; ss_m40_pre: 9.16; ss_m40_pre_notd: 1.42; ss_m40_pre_cut: failed; ss_27_pre: 7.72; ss_27_pre_notd: 1.6; ss_27_pre_cut: failed; ss_125_pre: 5.97; ss_125_pre_notd: 1.93; ss_125_pre_cut: 1.18; sf_m40_pre: 7.98; sf_m40_pre_notd: 1.56; sf_m40_pre_cut: failed; sf_27_pre: 6.71; sf_27_pre_notd: 1.76; sf_27_pre_cut: failed; sf_125_pre: 5.17; sf_125_pre_notd: 2.09; sf_125_pre_cut: failed; fs_m40_pre: 9; fs_m40_pre_notd: 1.47; fs_m40_pre_cut: failed; fs_27_pre: 7.45; fs_27_pre_notd: 1.68; fs_27_pre_cut: failed; fs_125_pre: 5.65; fs_125_pre_notd: 2.02; fs_125_pre_cut: failed; tt_27_bcs_pre: 7.13; tt_27_bcs_pre_notd: 1.66; tt_27_bcs_pre_cut: failed; tt_27_wcs_pre: 7.04; tt_27_wcs_pre_notd: 1.78; tt_27_wcs_pre_cut: failed; tt_27_1v08_pre: 7.74; tt_27_1v14_pre: 7.37; tt_27_1v26_pre: 6.82; tt_27_1v32_pre: 6.61; ff_m40_1v08_pre: 8.55; ff_m40_1v14_pre: 8.11; ff_m40_1v26_pre: 7.38; ff_m40_1v32_pre: 7.1; ff_m40_post: 6.69; ss_125_post: 5.33 | met |
-| gain_trim | Gain within +-10 % of target at every corner after trim | +-10 % | |x| <= 10 % | not measured (tt_27_pre) | tt_27_pre: not measured (miss); ff_m40_pre: not measured (miss); ss_125_pre: not measured (miss); tt_m40_pre: not measured (miss); tt_125_pre: not measured (miss); ff_27_pre: not measured (miss); ff_125_pre: not measured (miss); ss_m40_pre: not measured (miss); ss_27_pre: not measured (miss); sf_m40_pre: not measured (miss); sf_27_pre: not measured (miss); sf_125_pre: not measured (miss); fs_m40_pre: not measured (miss); fs_27_pre: not measured (miss); fs_125_pre: not measured (miss); tt_27_bcs_pre: not measured (miss); tt_27_wcs_pre: not measured (miss); info tt_m40_untrimmed: 20.1; tt_27_untrimmed: 0; tt_125_untrimmed: -23.6; ff_m40_untrimmed: 9.01; ff_27_untrimmed: -9.54; ff_125_untrimmed: -31; ss_m40_untrimmed: 29.4; ss_27_untrimmed: 9.15; ss_125_untrimmed: -15.6; sf_m40_untrimmed: 12.7; sf_27_untrimmed: -5.19; sf_125_untrimmed: -27; fs_m40_untrimmed: 27.2; fs_27_untrimmed: 5.3; fs_125_untrimmed: -20.1; tt_27_bcs_untrimmed: 0.744; tt_27_wcs_untrimmed: -0.46; tt_27_1v08_untrimmed: 9.35; tt_27_1v14_untrimmed: 4.19; tt_27_1v26_untrimmed: -3.59; tt_27_1v32_untrimmed: -6.54; ff_m40_1v08_untrimmed: 20.9; ff_m40_1v14_untrimmed: 14.5; ff_m40_1v26_untrimmed: 4.24; ff_m40_1v32_untrimmed: 0.286 | UNMET |
-| range | Input range with gain error <= 10 % | +-25 ps | >= 25 ps | 68.9 (ss_m40_pre) | tt_27_pre: 95.9; ff_m40_pre: 79.4; ss_125_pre: 113; tt_27_post: 128; ff_m40_post: 103; ss_125_post: 149; tt_m40_pre: 83.8; tt_125_pre: 104; ff_27_pre: 90.8; ff_125_pre: 95.2; ss_m40_pre: 68.9; ss_27_pre: 88.3; sf_m40_pre: 76.9; sf_27_pre: 88.8; sf_125_pre: 96.5; fs_m40_pre: 90; fs_27_pre: 105; fs_125_pre: 115; tt_27_bcs_pre: 102; tt_27_wcs_pre: 88.1; info tt_m40_pre_notd: 51.8; tt_m40_pre_cut: failed; tt_27_pre_notd: 60; tt_27_pre_cut: failed; tt_125_pre_notd: 60; tt_125_pre_cut: failed; ff_m40_pre_notd: 47.8; ff_m40_pre_cut: failed; ff_27_pre_notd: 60; ff_27_pre_cut: failed; ff_125_pre_notd: 60; ff_125_pre_cut: failed; ss_m40_pre_notd: 59.4; ss_m40_pre_cut: failed; ss_27_pre_notd: 60; ss_27_pre_cut: failed; ss_125_pre_notd: 60; ss_125_pre_cut: 60; sf_m40_pre_notd: 53; sf_m40_pre_cut: failed; sf_27_pre_notd: 60; sf_27_pre_cut: failed; sf_125_pre_notd: 60; sf_125_pre_cut: failed; fs_m40_pre_notd: 51.9; fs_m40_pre_cut: failed; fs_27_pre_notd: 60; fs_27_pre_cut: failed; fs_125_pre_notd: 60; fs_125_pre_cut: failed; tt_27_bcs_pre_notd: 60; tt_27_bcs_pre_cut: failed; tt_27_wcs_pre_notd: 60; tt_27_wcs_pre_cut: failed; tt_27_1v08_pre: 60; tt_27_1v14_pre: 60; tt_27_1v26_pre: 60; tt_27_1v32_pre: 60; ff_m40_1v08_pre: 60; ff_m40_1v14_pre: 60; ff_m40_1v26_pre: 60; ff_m40_1v32_pre: 60 | met |
-| offset | Input-referred offset sigma (Monte Carlo), held as the RMS about zero so a systematic offset counts | <= 4 ps | <= 4 ps | 3.13 (ss_125_pre) | tt_27_pre: 2.45; ff_m40_pre: 1.92; ss_125_pre: 3.13; tt_27_post: 2.1; info tt_27_pre_nand_double: 42.4 | met |
-| current | Average current at 50 MHz edge pairs | <= 0.6 mA | <= 600 uA | 72 (ss_125_post) | tt_27_pre: 62.8; ff_m40_pre: 61.8; ss_125_pre: 65.2; tt_27_post: 69.6; ff_m40_post: 68.5; ss_125_post: 72; tt_m40_pre: 61.7; tt_125_pre: 66.9; ff_27_pre: 63.7; ff_125_pre: 70.2; ss_m40_pre: 62.5; ss_27_pre: 62.9; sf_m40_pre: 61.3; sf_27_pre: 62.3; sf_125_pre: 66.3; fs_m40_pre: 62.1; fs_27_pre: 63.2; fs_125_pre: 67.6; tt_27_bcs_pre: 60.4; tt_27_wcs_pre: 65.2; info tt_27_1v08_pre: 55.5; tt_27_1v14_pre: 59.1; tt_27_1v26_pre: 66.7; tt_27_1v32_pre: 70.6; ff_m40_1v08_pre: 54.6; ff_m40_1v14_pre: 58.1; ff_m40_1v26_pre: 65.6; ff_m40_1v32_pre: 69.6 | met |
-| area | Core area (layout bounding box) | <= 0.004 mm2 | <= 4000 um2 | 1.08e+03 (layout) | layout: 1.08e+03 | met |
+| block | row | what | the specification | limit | worst (column) | measured (column: value) | status |
+|---|---|---|---|---|---|---|---|
+| ta_core | gain_typ | Small-signal gain at typical | >= 4 | >= 4 | 6.23 (tt_27_post) | tt_27_pre: 7.08; tt_27_post: 6.23; info tt_m40_pre: 8.5; tt_m40_pre_notd: 1.51; tt_m40_pre_cut: failed; tt_27_pre_notd: 1.72; tt_27_pre_cut: failed; tt_125_pre: 5.41; tt_125_pre_notd: 2.06; tt_125_pre_cut: failed; ff_m40_pre: 7.71; ff_m40_pre_notd: 1.62; ff_m40_pre_cut: failed; ff_27_pre: 6.4; ff_27_pre_notd: 1.84; ff_27_pre_cut: failed; ff_125_pre: 4.88; ff_125_pre_notd: 2.18; ff_125_pre_cut: failed; ss_m40_pre: 9.16; ss_m40_pre_notd: 1.42; ss_m40_pre_cut: failed; ss_27_pre: 7.72; ss_27_pre_notd: 1.6; ss_27_pre_cut: failed; ss_125_pre: 5.97; ss_125_pre_notd: 1.93; ss_125_pre_cut: 1.18; sf_m40_pre: 7.98; sf_m40_pre_notd: 1.56; sf_m40_pre_cut: failed; sf_27_pre: 6.71; sf_27_pre_notd: 1.76; sf_27_pre_cut: failed; sf_125_pre: 5.17; sf_125_pre_notd: 2.09; sf_125_pre_cut: failed; fs_m40_pre: 9; fs_m40_pre_notd: 1.47; fs_m40_pre_cut: failed; fs_27_pre: 7.45; fs_27_pre_notd: 1.68; fs_27_pre_cut: failed; fs_125_pre: 5.65; fs_125_pre_notd: 2.02; fs_125_pre_cut: failed; tt_27_bcs_pre: 7.13; tt_27_bcs_pre_notd: 1.66; tt_27_bcs_pre_cut: failed; tt_27_wcs_pre: 7.04; tt_27_wcs_pre_notd: 1.78; tt_27_wcs_pre_cut: failed; tt_27_1v08_pre: 7.74; tt_27_1v14_pre: 7.37; tt_27_1v26_pre: 6.82; tt_27_1v32_pre: 6.61; ff_m40_1v08_pre: 8.55; ff_m40_1v14_pre: 8.11; ff_m40_1v26_pre: 7.38; ff_m40_1v32_pre: 7.1; ff_m40_post: 6.69; ss_125_post: 5.33 | met |
+| ta_core | gain_trim | Gain within +-10 % of target at every corner after trim | +-10 % | |x| <= 10 % | not measured (tt_27_pre) | tt_27_pre: not measured (miss); ff_m40_pre: not measured (miss); ss_125_pre: not measured (miss); tt_m40_pre: not measured (miss); tt_125_pre: not measured (miss); ff_27_pre: not measured (miss); ff_125_pre: not measured (miss); ss_m40_pre: not measured (miss); ss_27_pre: not measured (miss); sf_m40_pre: not measured (miss); sf_27_pre: not measured (miss); sf_125_pre: not measured (miss); fs_m40_pre: not measured (miss); fs_27_pre: not measured (miss); fs_125_pre: not measured (miss); tt_27_bcs_pre: not measured (miss); tt_27_wcs_pre: not measured (miss); info tt_m40_untrimmed: 20.1; tt_27_untrimmed: 0; tt_125_untrimmed: -23.6; ff_m40_untrimmed: 9.01; ff_27_untrimmed: -9.54; ff_125_untrimmed: -31; ss_m40_untrimmed: 29.4; ss_27_untrimmed: 9.15; ss_125_untrimmed: -15.6; sf_m40_untrimmed: 12.7; sf_27_untrimmed: -5.19; sf_125_untrimmed: -27; fs_m40_untrimmed: 27.2; fs_27_untrimmed: 5.3; fs_125_untrimmed: -20.1; tt_27_bcs_untrimmed: 0.744; tt_27_wcs_untrimmed: -0.46; tt_27_1v08_untrimmed: 9.35; tt_27_1v14_untrimmed: 4.19; tt_27_1v26_untrimmed: -3.59; tt_27_1v32_untrimmed: -6.54; ff_m40_1v08_untrimmed: 20.9; ff_m40_1v14_untrimmed: 14.5; ff_m40_1v26_untrimmed: 4.24; ff_m40_1v32_untrimmed: 0.286 | UNMET |
+| ta_core | range | Input range with gain error <= 10 % | +-25 ps | >= 25 ps | 68.9 (ss_m40_pre) | tt_27_pre: 95.9; ff_m40_pre: 79.4; ss_125_pre: 113; tt_27_post: 128; ff_m40_post: 103; ss_125_post: 149; tt_m40_pre: 83.8; tt_125_pre: 104; ff_27_pre: 90.8; ff_125_pre: 95.2; ss_m40_pre: 68.9; ss_27_pre: 88.3; sf_m40_pre: 76.9; sf_27_pre: 88.8; sf_125_pre: 96.5; fs_m40_pre: 90; fs_27_pre: 105; fs_125_pre: 115; tt_27_bcs_pre: 102; tt_27_wcs_pre: 88.1; info tt_m40_pre_notd: 51.8; tt_m40_pre_cut: failed; tt_27_pre_notd: 60; tt_27_pre_cut: failed; tt_125_pre_notd: 60; tt_125_pre_cut: failed; ff_m40_pre_notd: 47.8; ff_m40_pre_cut: failed; ff_27_pre_notd: 60; ff_27_pre_cut: failed; ff_125_pre_notd: 60; ff_125_pre_cut: failed; ss_m40_pre_notd: 59.4; ss_m40_pre_cut: failed; ss_27_pre_notd: 60; ss_27_pre_cut: failed; ss_125_pre_notd: 60; ss_125_pre_cut: 60; sf_m40_pre_notd: 53; sf_m40_pre_cut: failed; sf_27_pre_notd: 60; sf_27_pre_cut: failed; sf_125_pre_notd: 60; sf_125_pre_cut: failed; fs_m40_pre_notd: 51.9; fs_m40_pre_cut: failed; fs_27_pre_notd: 60; fs_27_pre_cut: failed; fs_125_pre_notd: 60; fs_125_pre_cut: failed; tt_27_bcs_pre_notd: 60; tt_27_bcs_pre_cut: failed; tt_27_wcs_pre_notd: 60; tt_27_wcs_pre_cut: failed; tt_27_1v08_pre: 60; tt_27_1v14_pre: 60; tt_27_1v26_pre: 60; tt_27_1v32_pre: 60; ff_m40_1v08_pre: 60; ff_m40_1v14_pre: 60; ff_m40_1v26_pre: 60; ff_m40_1v32_pre: 60 | met |
+| ta_core | offset | Input-referred offset sigma (Monte Carlo), held as the RMS about zero so a systematic offset counts | <= 4 ps | <= 4 ps | 3.13 (ss_125_pre) | tt_27_pre: 2.45; ff_m40_pre: 1.92; ss_125_pre: 3.13; tt_27_post: 2.1; info tt_27_pre_nand_double: 42.4 | met |
+| ta_core | current | Average current at 50 MHz edge pairs | <= 0.6 mA | <= 600 uA | 72 (ss_125_post) | tt_27_pre: 62.8; ff_m40_pre: 61.8; ss_125_pre: 65.2; tt_27_post: 69.6; ff_m40_post: 68.5; ss_125_post: 72; tt_m40_pre: 61.7; tt_125_pre: 66.9; ff_27_pre: 63.7; ff_125_pre: 70.2; ss_m40_pre: 62.5; ss_27_pre: 62.9; sf_m40_pre: 61.3; sf_27_pre: 62.3; sf_125_pre: 66.3; fs_m40_pre: 62.1; fs_27_pre: 63.2; fs_125_pre: 67.6; tt_27_bcs_pre: 60.4; tt_27_wcs_pre: 65.2; info tt_27_1v08_pre: 55.5; tt_27_1v14_pre: 59.1; tt_27_1v26_pre: 66.7; tt_27_1v32_pre: 70.6; ff_m40_1v08_pre: 54.6; ff_m40_1v14_pre: 58.1; ff_m40_1v26_pre: 65.6; ff_m40_1v32_pre: 69.6 | met |
+| ta_core | area | Core area (layout bounding box) | <= 0.004 mm2 | <= 4000 um2 | 1.08e+03 (layout) | layout: 1.08e+03 | met |
 
 
 Layout 98.98 x 10.89 µm = 1078 µm²; DRC clean; LVS match; extraction 1522 R, 777 C; devices {'sg13_lv_pmos': 30, 'sg13_lv_nmos': 30, 'cap_cmim': 6}.
@@ -173,16 +173,18 @@ Post-layout:
 
 ## Run time
 
-11.9 min wall on 6 workers; 937 ngspice runs, 4040 CPU s; parallel efficiency 0.94 (ngspice CPU / (wall x workers))
+11.1 min wall on 6 workers; 937 ngspice runs, 3540 CPU s; parallel efficiency 0.89 (ngspice CPU / (wall x workers))
 
 | step (overlapping: the sum exceeds the wall) | s |
 |---|---|
-| layout | 5.1 |
-| pex | 1.2 |
+| layout | 5.6 |
+| pex | 1.6 |
 | pex_c | 0.8 |
-| lvs | 6.6 |
-| drc | 39.2 |
-| bench_post | 371.3 |
-| bench_pre | 704.7 |
-| knob | 1.5 |
-| faults_spec | 7.8 |
+| lvs | 8.2 |
+| drc | 50.3 |
+| bench_post | 318.8 |
+| bench_pre | 615.3 |
+| knob | 1.4 |
+| faults_spec | 20.1 |
+| faults_layout | 44.1 |
+| leaves | 46.3 |

@@ -110,3 +110,44 @@ three refining passes, one deck per corner, post-layout decks 7× a
 pre-layout one: +85 s of build), the independent decks and the lopsided
 core (about 270 s), three more LVS faults and the DRC gate of a leaf (about
 40 s), kit, fuzz and reproducibility tests (about 20 s).
+
+# The whole distance: scope list, unmet list and the tightened gates
+
+Everything the specification names stands in `spec/scope.toml` (46 ids
+with the six rows), each proven from the build's own results
+(`egtam/scope.py`; README, "The whole distance"). The short form of the
+default tile proves 16 of them: five binding rows met at every column;
+the leaf cells inverter, NAND2 and cmim unit (7 cells, each signed off
+alone: DRC 0 with antenna rules, LVS match with the device count,
+Magic R+C); the TA core block; the planted faults (the doubled NAND breaks
+the offset row at 42.4 ps, the cut chain the gain row; narrowed devices,
+mis-size, short, open and spacing caught by DRC or LVS). CI prints the
+other 30, as `spec/unmet.txt` holds them: gain_trim (not measured: no trim
+yet), the starve trim, cmim bank, stimulus, pad, rail clamp, analog mux,
+level shifters and tile (blocks), the current-starved inverter,
+transmission gate, ESD diode and rail clamp (leaf cells), the five benches
+of release 0.2, the four views, the four stretch rows, the starve-bias
+and guard-ring faults and the two Next items, each "not built".
+
+| leaf cell alone | DRC (antenna too) | LVS | R | C |
+|---|---|---|---|---|
+| inv_n4_p8_l0p13 (input buffer) | 0 | match | 69 | 34 |
+| nand2_n4_p2_ln0p52_lp0p26 (latch and replica NAND) | 0 | match | 71 | 49 |
+| cmim_w5p22_l5p22 (ramp cap) | 0 | match | 4 | 5 |
+| inv_n2p4_p3p6_l0p13 (chain and replica inverter) | 0 | match | 35 | 22 |
+| cmim_w8p5_l8p5 (load cap) | 0 | match | 4 | 5 |
+| seitz_n1_p2_l0p26 | 0 | match | 14 | 17 |
+| inv_n1_p2_l0p13 (output stage) | 0 | match | 15 | 14 |
+| nand2_n1_p1_l0p13 (equal devices, from the spine; test only) | 0 | match | 14 | 20 |
+
+The core's figures did not move (gain 7.08 / 7.71 / 5.98 pre, 6.22 /
+6.68 / 5.33 post at tt / ff−40 / ss125; the full form rewrote
+characterisation.md with every figure and plot unchanged but its table
+header and run time). The core's GDS is byte-identical: the cmim cell's
+snapping and the cap placement's new TM1.b standoff leave on-grid units
+that already clear each other where they were.
+
+New gates and their just-past cases: README, "Gates and cross-checks"
+(rows: spec row per column, the table against the specification, scope
+list, unmet list, release, DRC and its verdict, LVS and its two terms,
+cmim sizes, extraction per term, mirrored pairs one at a time).
