@@ -151,3 +151,12 @@ New gates and their just-past cases: README, "Gates and cross-checks"
 (rows: spec row per column, the table against the specification, scope
 list, unmet list, release, DRC and its verdict, LVS and its two terms,
 cmim sizes, extraction per term, mirrored pairs one at a time).
+
+CI on 2 cores (`bash .ci/run`, fresh clone, empty HOME): before (8b0e039)
+and after this change, run side by side on the same machine (cores 0,1 and
+2,3), so that both saw the same load: 1121 s and 1319 s (ratio 1.18; 282 and
+459 tests). The short-form build went from 620 s to 780 s on 2 workers:
+the layout faults (107 s) and the seven leaves (139 s) now run in every
+build, after the benches; ngspice efficiency of the build 0.95 → 0.74
+(DRC, LVS and Magic are not counted in it). Alone on two cores the same CI
+took 1068 s.
