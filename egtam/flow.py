@@ -184,8 +184,7 @@ def _finish(part, out, name, short, times, pre, so, centring, faults, clock, ext
     d, l = so["drc"], so["lvs"]
     core = dict(drc=dict(clean=d.clean, violations=d.violations),
                 lvs=dict(match=l.match, summary=l.summary), pex=so["pex"])
-    summary = dict(tile=name, form="short" if short else "full", times_s=times, **core,
-                   blocks={"ta_core": core}, leaves=extra["leaves"], faults_layout=extra["faults_layout"],
+    summary = dict(tile=name, form="short" if short else "full", times_s=times, blocks={"ta_core": core}, leaves=extra["leaves"], faults_layout=extra["faults_layout"],
                    area=dict(um2=a_um2, w_um=w_um, h_um=h_um), mirror_c=so["mirror_c"],
                    devices=netlist.device_count(netlist.ta_core(so["desc"])),
                    gate_width_um=netlist.gate_width(netlist.ta_core(so["desc"])), measurements=m,
@@ -309,8 +308,9 @@ def report(out):
         print(f"[egtam] no measurements in {out}: every row is unmeasured, nothing is built")
         return spec.report({}) + ["no build"]
     s = json.loads((out / "summary.json").read_text())
-    print(f"[egtam] {s['tile']} ({s['form']} form): DRC {'clean' if s['drc']['clean'] else s['drc']['violations']}, "
-          f"LVS {'match' if s['lvs']['match'] else 'MISMATCH'}, extraction R={s['pex']['r']} C={s['pex']['c']}, "
+    c = s["blocks"]["ta_core"]
+    print(f"[egtam] {s['tile']} ({s['form']} form): DRC {'clean' if c['drc']['clean'] else c['drc']['violations']}, "
+          f"LVS {'match' if c['lvs']['match'] else 'MISMATCH'}, extraction R={c['pex']['r']} C={c['pex']['c']}, "
           f"area {s['area']['w_um']:.2f} x {s['area']['h_um']:.2f} um")
     print("[egtam] step times (s): " + ", ".join(f"{k} {v}" for k, v in s["times_s"].items()))
     r = s.get("runtime")

@@ -211,6 +211,7 @@ def write(build, out_dir):
 def _write(build, out_dir):
     from egtam import reportplots
     s, pre, post, m = load(build)
+    core = s["blocks"]["ta_core"]
     main = [c["name"] for c in pre["config"]["corners"]]
     supply = [c["name"] for c in pre["config"].get("supply", [])]
     posts = list(post["corners"])
@@ -223,8 +224,8 @@ def _write(build, out_dir):
           "the name (tt_27_1v08). Gains in ps/ps, times in ps.\n",
           "## Specification\n", spec.table_markdown(spec.evaluate(m, form=s["form"], unsigned=spec.unsigned_blocks(s))),
           f"\nLayout {s['area']['w_um']:.2f} x {s['area']['h_um']:.2f} µm = {s['area']['um2']:.0f} µm²; "
-          f"DRC {'clean' if s['drc']['clean'] else s['drc']['violations']}; LVS "
-          f"{'match' if s['lvs']['match'] else 'MISMATCH'}; extraction {s['pex']['r']} R, {s['pex']['c']} C; "
+          f"DRC {'clean' if core['drc']['clean'] else core['drc']['violations']}; LVS "
+          f"{'match' if core['lvs']['match'] else 'MISMATCH'}; extraction {core['pex']['r']} R, {core['pex']['c']} C; "
           f"devices {s['devices']}.\n",
           "## Every corner, pre-layout\n", corner_table(pre, main),
           f"\n![T_out against T_in]({Path(figs['transfer']).name})\n",

@@ -51,29 +51,35 @@ def proof_of(entry):
     return next((p, entry[p]) for p in PROOFS if p in entry)
 
 
+# checks.extraction_misses words a missing R or C so; the R and C terms name those themselves
+_RC_MISSES = ("no resistor", "no capacitor")
+
+
 def signoff_misses(b):
     """What keeps one sign-off result (a block or a leaf cell: dict(drc, lvs,
-    pex)) from counting: each DRC rule with its count, an LVS mismatch, an
-    extraction without R or C or that misses the schematic. Empty: signed off."""
+    pex)) from counting, each reason led by its term: 'DRC' (each rule with
+    its count), 'LVS', 'R', 'C', 'extraction' (misses against the schematic),
+    'layout' (not drawn). Empty: signed off."""
     if not b:
         return [NOT_BUILT]
-    out = [f"DRC {rule}: {n}" for rule, n in sorted((b.get("drc") or {}).get("violations", {}).items())]
-    drc = b.get("drc") or {}
-    if not drc.get("clean") and not out:
-        out.append("DRC not clean")
-    lvs = b.get("lvs") or {}
+    out = [f"layout: {b['layout_error']}"] if b.get("layout_error") else []
+    drc, lvs, pex = b.get("drc") or {}, b.get("lvs") or {}, b.get("pex") or {}
+    rules = sorted((drc.get("violations") or {}).items())
+    out += [f"DRC: {rule}: {n}" for rule, n in rules]
+    if not drc.get("clean") and not rules:
+        out.append(f"DRC: {drc.get('error', 'no verdict')}")
     if not lvs.get("match"):
         out.append(f"LVS: {lvs.get('summary') or 'no match'}")
-    pex = b.get("pex") or {}
     if not pex.get("r"):
-        out.append("extraction: no resistor")
+        out.append("R: no resistor extracted")
     if not pex.get("c"):
-        out.append("extraction: no capacitor")
-    out += [f"extraction: {m}" for m in pex.get("misses", [])]
+        out.append("C: no capacitor extracted")
+    out += [f"extraction: {m}" for m in pex.get("misses", []) if not m.startswith(_RC_MISSES)]
     return out
 
 
-def _measured(v):
+def measured(v):
+    """A figure the build gave: neither missing (None) nor failed (NaN)."""
     return v is not None and not (isinstance(v, float) and math.isnan(v))
 
 
@@ -89,7 +95,7 @@ def _at(results, cols, what):
     """None when every column has a result; else what is missing."""
     if results is None:
         return NOT_BUILT
-    miss = [c for c in cols if not _measured(results.get(c))]
+    miss = [c for c in cols if not measured(results.get(c))]
     return f"{what} missing at {', '.join(miss)}" if miss else None
 
 

@@ -122,12 +122,8 @@ def load_unmet(path=SPEC_DIR / "unmet.txt"):
     return out
 
 
-def _measured(v):
-    return v is not None and not (isinstance(v, float) and math.isnan(v))
-
-
 def _passes(row, v):
-    if not _measured(v):
+    if not scope.measured(v):
         return False
     kind, lim = limit_of(row)
     return {"min": v >= lim, "max": v <= lim, "max_abs": abs(v) <= lim}[kind]
@@ -139,7 +135,7 @@ def worst(row, cols):
     not measured or failed (None, NaN) is the worst of all."""
     if not cols:
         return None, None
-    bad = [(c, v) for c, v in cols.items() if not _measured(v)]
+    bad = [(c, v) for c, v in cols.items() if not scope.measured(v)]
     if bad:
         return bad[0]
     kind = limit_of(row)[0]
@@ -169,7 +165,7 @@ def _why(row, misses, unsigned):
         return f"block {row['block']} not signed off: {unsigned}"
     parts = []
     for col, v in misses:
-        parts.append(f"{col}: {'not measured' if v is None else 'failed' if not _measured(v) else f'{v:.4g}'}")
+        parts.append(f"{col}: {'not measured' if v is None else 'failed' if not scope.measured(v) else f'{v:.4g}'}")
     return f"{'; '.join(parts)} (limit {limit_text(row)})"
 
 

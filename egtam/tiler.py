@@ -250,7 +250,7 @@ def place_caps(layout, top, d, caps, cells, nets, row_w, tpl):
     their left edge, and an upper unit's Metal4 drop jogs right by 0.62 um per
     row to pass the islands below it. Neighbours keep their TopMetal1 TM1.b
     apart (_row_slots, _cap_standoff); an island too near its track gets a
-    Metal4 pad for M4.d (_island_pads).
+    Metal4 pad for M4.d (_island_pads, once build has assigned the tracks).
     """
     from egtam.cells import cmim, common as cm
 
@@ -266,14 +266,11 @@ def place_caps(layout, top, d, caps, cells, nets, row_w, tpl):
     if span <= row_w and len(units) % 2 == 0:
         for u, x in zip(units, _row_slots(layout, units, cells, geo, pad, target, gap, row_w)):
             _cap_unit(top, d, cells[u.cell.name], geo[u.name], x, nets[u.nets["PLUS"]], row_w, tpl)
-        n_rows = 1
-    elif len({u.cell.name for u in units}) > 1:
+        return 1
+    if len({u.cell.name for u in units}) > 1:
         raise RuntimeError(f"cmim units of several sizes ({span / 1000:.1f} um) do not fit over "
                            f"the {row_w / 1000:.1f} um row")
-    else:
-        n_rows = _cap_grid(top, d, units, cells, geo, nets, row_w, tpl, gap, pad[units[0].name])
-    _island_pads(d, nets, row_w)
-    return n_rows
+    return _cap_grid(top, d, units, cells, geo, nets, row_w, tpl, gap, pad[units[0].name])
 
 
 def _tm1_x(layout, cell):
@@ -319,19 +316,14 @@ def _row_slots(layout, units, cells, geo, pad, target, gap, row_w):
     raise RuntimeError("cmim units: no packing keeps their TopMetal1 TM1.b apart")
 
 
-def _island_pads(d, nets, row_w):
+def _island_pads(d, routed):
     """A Metal4 landing pad under each island whose drop would miss M4.d.
 
     The drop runs from the island to its net's track, 0.2 um wide; on a small
     unit the island can sit within 0.43 um of that track, and the drop is then
-    under 0.144 um^2. Tracks are assigned after the caps (build), so this runs
-    the same assignment on copies of the nets to find those islands.
+    under 0.144 um^2. Needs the tracks (left_edge has run on `routed`).
     """
     from egtam.cells import common as cm
-    routed = [copy.copy(n) for n in nets.values() if len(n.stubs) + len(n.drops) >= 2 or n.name in PIN_NETS]
-    for n in routed:
-        n.span = _span([p[0] for p in n.stubs + n.drops])
-    left_edge(routed, row_w)
     hv, h = cm.VIA // 2 + cm.VIA_END, cm.PAD_MN // 2
     for n in routed:
         for px, py, on_island in n.drops:
@@ -425,6 +417,7 @@ def build(layout, desc, variant=None):
     for n in routed:
         n.span = _span([p[0] for p in n.stubs + n.drops])
     n_tracks = left_edge(routed, row_w)
+    _island_pads(d, routed)
     cut = None
     if variant == "open":
         # fault (b): the feedback stub into one latch NAND is left out

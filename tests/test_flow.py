@@ -15,11 +15,13 @@ from conftest import CORE, CORNERS, OUT, ROOT
 
 
 def test_drc_clean(built):
-    assert built["drc"]["clean"], built["drc"]["violations"]
+    core = built["blocks"]["ta_core"]
+    assert core["drc"]["clean"] and core["drc"]["violations"] == {}, core["drc"]["violations"]
 
 
 def test_lvs_match(built):
-    assert built["lvs"]["match"], built["lvs"]["summary"]
+    core = built["blocks"]["ta_core"]
+    assert core["lvs"]["match"], core["lvs"]["summary"]
 
 
 def extracted_netlists():
@@ -32,7 +34,7 @@ def test_every_extracted_netlist_passes_the_extraction_gate(built):
     header and on every MOS (the flow fails sign-off otherwise)."""
     from egtam.signoff import pex
     top = netlist.ta_core(description.load(OUT / "core" / "egtam_core.toml"))
-    assert extracted_netlists() and built["pex"]["misses"] == []
+    assert extracted_netlists() and built["blocks"]["ta_core"]["pex"]["misses"] == []
     for p in extracted_netlists():
         assert checks.extraction_misses(pex.read_counts(p.read_text()), top, pex.SETTINGS) == [], p
 

@@ -29,16 +29,27 @@ def test_every_item_of_the_specifications_lists_has_an_entry():
     assert scope.spec_misses(ENTRIES, TEXT) == []
 
 
+# entries in the specification's words outside its lists: held by id
+OUTSIDE_LISTS = {"block_ta_core", "block_stimulus", "block_tile", "bench_on_chip_sweep", "view_measurement_plan"}
+
+
+def test_the_entries_outside_the_lists_are_these():
+    items = {w for ws in scope.spec_lists(TEXT).values() for w in ws}
+    assert {e["id"] for e in ENTRIES if e["spec_words"] not in items and e["kind"] != "row"} == OUTSIDE_LISTS
+
+
 @pytest.mark.parametrize("entry", ENTRIES, ids=lambda e: e["id"])
 def test_dropping_any_entry_is_caught(entry):
     """Just past: the list with one entry dropped. An entry that stands for an
-    item of the specification's lists is missed by name; any other (the TA
-    core, the tile, the stimulus) is caught by the test of ids below."""
+    item of the specification's lists is missed by its words; any other (the
+    TA core, the stimulus, the tile, the on-chip sweep, the measurement plan)
+    by its id."""
     rest = [e for e in ENTRIES if e is not entry]
-    items = [w for k, ws in scope.spec_lists(TEXT).items() for w in ws]
-    if entry["spec_words"] in items:
-        assert any(f"'{entry['spec_words']}'" in m for m in scope.spec_misses(rest, TEXT))
-    assert {e["id"] for e in rest} != {e["id"] for e in ENTRIES}
+    if entry["id"] in OUTSIDE_LISTS:
+        assert OUTSIDE_LISTS - {e["id"] for e in rest} == {entry["id"]}
+    else:
+        words = entry["spec_words"]
+        assert [m for m in scope.spec_misses(rest, TEXT) if f"'{words}'" in m], entry["id"]
 
 
 def test_the_scope_holds_every_block_and_view_of_the_specification():
@@ -83,8 +94,8 @@ def why(e, summary=None, measurements=None, rows=None, caught=None, build=None):
 
 
 @pytest.mark.parametrize("term, bad, said", [
-    ("drc", dict(clean=False, violations={"topmetal1_pin_Offgrid": 2}), "DRC topmetal1_pin_Offgrid: 2"),
-    ("drc", dict(clean=False, violations={"Ant.a": 1}), "DRC Ant.a: 1"),
+    ("drc", dict(clean=False, violations={"topmetal1_pin_Offgrid": 2}), "DRC: topmetal1_pin_Offgrid: 2"),
+    ("drc", dict(clean=False, violations={"Ant.a": 1}), "DRC: Ant.a: 1"),
     ("lvs", dict(match=False, summary="Netlists don't match: 1 device"), "LVS: Netlists don't match"),
     ("pex", dict(r=0, c=30, misses=[]), "no resistor"),
     ("pex", dict(r=12, c=0, misses=[]), "no capacitor"),
@@ -103,7 +114,7 @@ def test_a_leaf_kind_is_proven_when_every_cell_of_it_is_signed_off():
     cells = {f"inv_{k}": dict(GOOD, kind="inv") for k in range(3)}
     assert why(e, dict(leaves=cells)) is None
     cells["inv_1"] = dict(GOOD, kind="inv", drc=dict(clean=False, violations={"M1.a": 1}))
-    assert why(e, dict(leaves=cells)) == "inv_1: DRC M1.a: 1"
+    assert why(e, dict(leaves=cells)) == "inv_1: DRC: M1.a: 1"
     assert why(e, dict(leaves={"nand": dict(GOOD, kind="nand2")})) == scope.NOT_BUILT
 
 
@@ -236,6 +247,6 @@ def test_report_of_a_build_that_failed_drc_says_so_and_exits_non_zero(tmp_path):
     p = subprocess.run([sys.executable, "-m", "egtam", "report", str(case)], cwd=ROOT,
                        capture_output=True, text=True)
     assert p.returncode == 1
-    assert "block ta_core not signed off: DRC topmetal1_pin_Offgrid: 2" in p.stdout
+    assert "block ta_core not signed off: DRC: topmetal1_pin_Offgrid: 2" in p.stdout
     table = p.stdout.split("## Specification table", 1)[1].split("## Stretch", 1)[0]
     assert "| met |" not in table and table.count("| NOT SIGNED OFF |") == len(ROWS)

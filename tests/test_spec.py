@@ -51,9 +51,9 @@ def test_a_block_not_signed_off_has_no_row_met(row):
     and says why (the rule and its count); another block's failure does not touch it."""
     lim = spec.limit_of(row)[1]
     m = {row["measure"]: {c: lim for c in row["at"]}}
-    res = spec.evaluate(m, [row], unsigned={row["block"]: "DRC topmetal1_pin_Offgrid: 2"})[0]
-    assert not res["met"] and "DRC topmetal1_pin_Offgrid: 2" in res["why"]
-    assert spec.evaluate(m, [row], unsigned={"nosuchblock": "DRC M1.a: 1"})[0]["met"]
+    res = spec.evaluate(m, [row], unsigned={row["block"]: "DRC: topmetal1_pin_Offgrid: 2"})[0]
+    assert not res["met"] and "DRC: topmetal1_pin_Offgrid: 2" in res["why"]
+    assert spec.evaluate(m, [row], unsigned={"nosuchblock": "DRC: M1.a: 1"})[0]["met"]
 
 
 @pytest.mark.parametrize("row", ROWS, ids=lambda r: r["id"])

@@ -32,8 +32,8 @@ LOG_MISMATCH = "ERROR : " + lvs.MISMATCH
 
 # ---------------------------------------------------------------- DRC
 def test_drc_runs_the_antenna_rules_and_every_deck_but_density():
-    assert "--antenna" in drc.FLAGS and "--no_density" in drc.FLAGS
-    assert not any(f.startswith("--disable_extra_rules") for f in drc.FLAGS)
+    """Exactly these flags: antenna rules on, density off (a block, not a tile), one process."""
+    assert drc.FLAGS == ("--no_density", "--antenna", "--mp=1")
 
 
 def test_drc_report_without_items_passes():

@@ -23,7 +23,7 @@ from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from egtam import checks, description, kit, netlist
+from egtam import checks, description, kit, netlist, scope
 
 
 def leaf_cells(desc):
@@ -91,30 +91,10 @@ def run_pex(gds, sub, design_cells, run_dir):
                 misses=misses, netlist=str(path))
 
 
-# checks.extraction_misses words a missing R or C so; the verdict names those terms itself
-_RC_MISSES = ("no resistor", "no capacitor")
-
-
 def verdict(res):
-    """(signed_off, reasons) of one leaf's result: DRC 0, LVS match, R and C
-    present, and nothing else extraction_misses finds. Each reason starts
-    with its term: 'DRC', 'LVS', 'R', 'C' or 'extraction'."""
-    reasons = []
-    if res.get("layout_error"):
-        reasons.append(f"layout: {res['layout_error']}")
-    d, lv, p = res["drc"], res["lvs"], res["pex"]
-    if not d["clean"] or d["violations"]:
-        v = d["violations"]
-        said = ", ".join(f"{r}: {n}" for r, n in sorted(v.items())) or d.get("error", "no verdict")
-        n = sum(v.values())
-        reasons.append(f"DRC: {n} violation{'s' * (n != 1)} ({said})")
-    if not lv["match"]:
-        reasons.append(f"LVS: {lv['summary']}")
-    if not p["r"] > 0:
-        reasons.append("R: no resistor extracted")
-    if not p["c"] > 0:
-        reasons.append("C: no capacitor extracted")
-    reasons += [f"extraction: {m}" for m in p["misses"] if not m.startswith(_RC_MISSES)]
+    """(signed_off, reasons) of one leaf's result: the one sign-off verdict
+    of blocks and leaves alike (scope.signoff_misses)."""
+    reasons = scope.signoff_misses(res)
     return not reasons, reasons
 
 

@@ -158,13 +158,12 @@ def _param(line, name):
 
 
 def spice_number(text):
-    """'0.0163f' -> 1.63e-17: a SPICE value with its scale suffix."""
-    m = re.fullmatch(r"([-+0-9.eE]+)(meg|[afpnumk])?.*", text.lower())
-    if not m:
-        raise PexError(f"not a SPICE number: {text!r}")
-    scale = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
-             "meg": 1e6, None: 1.0}
-    return float(m.group(1)) * scale[m.group(2)]
+    """'0.0163f' -> 1.63e-17 (lvs.spice_number), refused as an extraction error."""
+    from egtam.signoff import lvs
+    try:
+        return lvs.spice_number(text)
+    except ValueError:
+        raise PexError(f"not a SPICE number: {text!r}") from None
 
 
 def net_caps(gds, top, run_dir):

@@ -86,7 +86,7 @@ unmet list: every row not met and every entry not proven, with its block and
 the reason ("not built" for what does not exist yet). `spec/unmet.txt`
 holds the same ids, and the spec check fails when the file and the build
 disagree in either direction. A block whose sign-off failed has no row met:
-the report names the rule and its count (for example `DRC
+the report names the rule and its count (for example `DRC:
 topmetal1_pin_Offgrid: 2`) and exits 1. The table's limits are the
 specification's figures, held to its lines (`spec.eased_misses`): a limit
 looser than its figure by any amount fails; a tighter one is allowed.
