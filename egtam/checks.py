@@ -27,7 +27,7 @@ CHAIN_GAIN_RATIO = 2.0
 
 
 def mirror_misses(pairs, tol_ff=MIRROR_C_TOL_FF):
-    """Mirrored net pairs (flow.signoff's mirror_c) whose extracted C differ by
+    """Mirrored net pairs (blocks.ta_core.post_layout's mirror_c) whose extracted C differ by
     more than tol_ff, or that extraction did not see."""
     # rounded to 1 zF, below Magic's printed digits: a difference of exactly
     # tol_ff is within it, not a float's last bit past it
@@ -113,15 +113,15 @@ def centring_misses(summary, margin_ps=CENTRE_MARGIN_MIN_PS):
 
 def mos_fingers(top):
     """MOS fingers the layout draws for the schematic `top`: each device of a
-    leaf cell in as many fingers as its cell (egtam.cells.common.fingers) on
-    the row template of the whole design. Extraction gives one device per finger."""
-    from egtam.cells import common as cm
-    tpl = cm.template_for(top.cells())
+    leaf cell in as many fingers as its cell (egtam.cells.devices.fingers) on
+    the row template of its block. Extraction gives one device per finger."""
+    from egtam.cells import devices
+    tpl = devices.template_for(top.cells())
     n = 0
     for i in top.insts:
         c = i.cell
         if c.kind in ("inv", "nand2", "seitz"):
-            g = cm.fingers(c.params["wn_um"], c.params["wp_um"], tpl)
+            g = devices.fingers(c.params["wn_um"], c.params["wp_um"], tpl)
             n += g * sum(1 for d in c.devices if d.model.startswith("sg13_lv_"))
     return n
 

@@ -1,4 +1,4 @@
-"""python3 -m egtam build|faults|report|netlist ..."""
+"""python3 -m egtam build|layout|faults|report|netlist ..."""
 import argparse
 import sys
 from pathlib import Path
@@ -7,58 +7,83 @@ from egtam import description, kit
 from egtam.flow import SignoffError as SignoffFailed
 
 
-def main(argv):
+def _parser():
     ap = argparse.ArgumentParser(prog="egtam")
     sub = ap.add_subparsers(dest="cmd", required=True)
-    b = sub.add_parser("build", help="netlists, layout, DRC, LVS, extraction, benches, spec table")
-    b.add_argument("desc")
-    b.add_argument("--out", help="build folder (default build/<tile name>)")
-    b.add_argument("--workers", type=int, default=kit.cores())
+    b = sub.add_parser("build", help="every block drawn and signed off (DRC, LVS, extraction), then its benches, "
+                                     "the planted faults and the spec table")
+    lay = sub.add_parser("layout", help="every block drawn and signed off (DRC, LVS, extraction) only")
+    for p in (b, lay):
+        p.add_argument("desc")
+        p.add_argument("--out", help="build folder (default build/<tile name>)")
+        p.add_argument("--workers", type=int, default=kit.cores())
+        p.add_argument("--block", help="build only this block of the description")
     b.add_argument("--full", action="store_true", help="full bench form instead of the short CI form")
-    f = sub.add_parser("faults", help="plant the layout faults and check that sign-off catches them")
+    f = sub.add_parser("faults", help="plant the layout faults of every block and check that sign-off catches them")
     f.add_argument("--workers", type=int, default=kit.cores())
     f.add_argument("desc")
     f.add_argument("--out", required=True)
-    r = sub.add_parser("report", help="print the spec table and the unmet list of a build")
+    r = sub.add_parser("report", help="print each block's sign-off, the spec table and the unmet list of a build")
     r.add_argument("build_dir")
     r.add_argument("--write", metavar="DIR", help="also write the characterisation report (markdown, PNG) in DIR")
-    n = sub.add_parser("netlist", help="write the ngspice and LVS netlists only")
+    n = sub.add_parser("netlist", help="write the ngspice and LVS netlists of every block only")
     n.add_argument("desc")
     n.add_argument("--out", required=True)
-    a = ap.parse_args(argv)
+    return ap
 
+
+def _report(a):
+    from egtam import flow
+    problems = flow.report(a.build_dir)
+    if a.write:
+        from egtam import report
+        try:
+            print(f"[egtam] report: {report.write(a.build_dir, a.write)}")
+        except FileNotFoundError as e:
+            print(f"[egtam] report: {e}", file=sys.stderr)
+            return 1
+    return 1 if problems else 0
+
+
+def _netlist(a):
+    """Each cell of each block, and the core's circuit variants (the benches'
+    chain bypassed and cut, the planted doubled NAND)."""
+    from egtam import blocks, netlist
+    from egtam.blocks import ta_core
+    desc = description.load(a.desc)
+    out = Path(a.out)
+    out.mkdir(parents=True, exist_ok=True)
+    subs = [c for b in desc["tile"]["blocks"] for c in blocks.module(b).cells(desc)]
+    if "ta_core" in desc["tile"]["blocks"]:
+        subs += [ta_core.schematic(desc, v) for v in ta_core.VARIANTS_CIRCUIT if v]
+    for top in subs:
+        (out / f"{top.name}.spice").write_text(netlist.write(top, "spice"))
+        (out / f"{top.name}.cdl").write_text(netlist.write(top, "cdl"))
+    return 0
+
+
+def _build(a):
+    from egtam import flow
+    flow.build(a.desc, a.out, a.workers, short=not getattr(a, "full", False), only=a.block,
+               layout_only=a.cmd == "layout")
+    return 1 if flow.report(a.out or flow.ROOT / "build" / description.load(a.desc)["tile"]["name"]) else 0
+
+
+def main(argv):
+    a = _parser().parse_args(argv)
     try:
         if a.cmd == "report":
-            from egtam import flow
-            problems = flow.report(a.build_dir)
-            if a.write:
-                from egtam import report
-                try:
-                    print(f"[egtam] report: {report.write(a.build_dir, a.write)}")
-                except FileNotFoundError as e:
-                    print(f"[egtam] report: {e}", file=sys.stderr)
-                    return 1
-            return 1 if problems else 0
+            return _report(a)
         description.load(a.desc)
         if a.cmd == "netlist":
-            from egtam import netlist
-            desc = description.load(a.desc)
-            out = Path(a.out)
-            out.mkdir(parents=True, exist_ok=True)
-            for variant in netlist.VARIANTS:
-                top = netlist.ta_core(desc, variant)
-                (out / f"{top.name}.spice").write_text(netlist.write(top, "spice"))
-                (out / f"{top.name}.cdl").write_text(netlist.write(top, "cdl"))
-            return 0
-        if a.cmd == "build":
-            from egtam import flow
-            flow.build(a.desc, a.out, a.workers, short=not a.full)
-            return 1 if flow.report(a.out or flow.ROOT / "build" / description.load(a.desc)["tile"]["name"]) else 0
+            return _netlist(a)
+        if a.cmd in ("build", "layout"):
+            return _build(a)
         if a.cmd == "faults":
             from egtam import faults
             kit.check()             # faults.run writes layouts at once: no kit, no folder
-            v = faults.run(a.desc, a.out, a.workers)
-            return 0 if all(x["caught"] for x in v.values()) else 1
+            v = faults.run(a.desc, a.out, description.load(a.desc)["tile"]["blocks"], a.workers)
+            return 0 if all(x["caught"] for fs in v.values() for x in fs.values()) else 1
     except description.DescriptionError as e:
         print(e, file=sys.stderr)
         return 2

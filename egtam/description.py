@@ -57,46 +57,14 @@ class Opt:
 
 
 # Field kinds: "w"/"l" MOS sizes, "side" cmim side, "int>=a<=b", "even>=a<=b",
-# "odd>=a<=b", "name", "volt", and "one of a|b|c" for a word from a list.
+# "odd>=a<=b", "name", "volt", "one of a|b|c" for a word from a list, and
+# "blocks" for a list of block names (egtam.blocks).
 MOS = {"wn_um": "w", "wp_um": "w", "l_um": "l"}
 CMIM = {"w_um": "side", "l_um": "side"}
 
-SCHEMA = {
-    "tile": {"name": "name", "vdd_v": "volt"},
-    # Buffers that give A and B the same drive into the latches and the T_off paths.
-    "input_buffer": {"stages": f"even>=2<={MAX_STAGES}", **MOS},
-    # Delay between the two latches' inputs: sets where on the latch's transfer
-    # the amplifier works (range +-T_off for the log law, mid-plateau for the
-    # one-sided chain). "inverters": a plain chain (even stages). "replica": a
-    # NAND2 like the latch's ramping `ramp_cap`, then `stages` inverters (odd,
-    # so the path does not invert): it tracks the latch's own timing over PVT,
-    # and ramp_cap is the knob that centres T_off (egtam.centre).
-    "t_off_chain": {"kind": Opt("one of inverters|replica", "inverters"),
-                    "stages": f"int>=1<={MAX_STAGES}", **MOS,
-                    "nand": Opt({"wn_um": "w", "wp_um": "w", "ln_um": "l", "lp_um": "l"}, None),
-                    "ramp_cap": Opt(CMIM, None)},
-    # Delay inside the latch loop. placement "both": a chain in each cross path;
-    # "one_sided": only from the output fed by the early input to the other
-    # NAND (latch 2 mirrored), the other cross path a wire (the kit notes, "The in-loop chain").
-    # kind "diode_loaded": each driver loaded by a diode-connected inverter
-    # (stage gain near -1); "plain": inverters alone.
-    "t_d_chain": {"placement": Opt("one of both|one_sided", "both"),
-                  "kind": Opt("one of diode_loaded|plain", "diode_loaded"),
-                  "stages": f"even>=0<={MAX_STAGES}",
-                  "driver": dict(MOS),
-                  "load": Opt(dict(MOS), None)},
-    # l_um sets both gate lengths; ln_um / lp_um set them apart (a long nMOS
-    # for matching, a short pMOS for a fast reset).
-    "latch_nand": {"wn_um": "w", "wp_um": "w", "l_um": Opt("l", None),
-                   "ln_um": Opt("l", None), "lp_um": Opt("l", None)},
-    "c_load": {"units": f"int>=0<={MAX_UNITS}", "unit_w_um": "side", "unit_l_um": "side"},
-    # Metastability filter between each latch's outputs and its output stage:
-    # "none", or "seitz" (each output's filter pulls up from the other output,
-    # so a half-supply dip on a near tie does not pass).
-    "output_filter": Opt({"kind": "one of none|seitz", **{k: Opt(v, None) for k, v in MOS.items()}},
-                         {"kind": "none", "wn_um": None, "wp_um": None, "l_um": None}),
-    "output_stage": dict(MOS),
-}
+# The tile's own section; every other section belongs to a block the tile
+# names (its module's SECTIONS, egtam.blocks), and only those are allowed.
+TILE = {"tile": {"name": "name", "vdd_v": "volt", "blocks": Opt("blocks", ["ta_core"])}}
 
 
 def _on_grid(v):
@@ -125,7 +93,22 @@ def _check_int(field, kind, v, faults):
         faults.append((field, v, "must be odd: with the NAND in front, an even count inverts the path"))
 
 
+def _check_blocks(field, v, faults):
+    from egtam import blocks
+    if not isinstance(v, list) or not v or not all(isinstance(b, str) for b in v):
+        faults.append((field, v, "must be a non-empty list of block names"))
+        return
+    unknown = [b for b in v if b not in blocks.kinds()]
+    if unknown:
+        faults.append((field, v, f"no block {', '.join(map(repr, unknown))} (blocks: {', '.join(blocks.kinds())})"))
+    elif len(set(v)) != len(v):
+        faults.append((field, v, "names a block twice"))
+
+
 def _check_value(field, kind, v, faults):
+    if kind == "blocks":
+        _check_blocks(field, v, faults)
+        return
     if kind == "name":
         if not isinstance(v, str) or not v.isidentifier() or not v.isascii():
             faults.append((field, v, "must be a string usable as a cell name (ASCII letters, digits, _)"))
@@ -180,7 +163,7 @@ def cmim_faults(w_um, l_um):
     The one test of a cmim size: the description holds every unit to it and
     the centring (egtam.centre) picks only sizes it passes. Beyond these rules
     any size draws clean on the 5 nm grid (the cmim leaf cell snaps what it
-    derives; the tiler keeps TopMetal1 of small units TM1.b apart and lands
+    derives; egtam.cmim_rows keeps TopMetal1 of small units TM1.b apart and lands
     each island's Metal4 drop on a pad where M4.d needs one).
     """
     faults = [(k, v, r) for k, v in (("w_um", w_um), ("l_um", l_um)) if (r := _cmim_side_fault(v))]
@@ -215,66 +198,42 @@ def _check(section, schema, data, faults):
     return out
 
 
-def _need(faults, section, key, value, why):
+def need(faults, section, key, value, why):
     faults.append((f"{section}.{key}", value, why))
 
 
-def _cmim_unit(faults, section, keys, w_um, l_um):
+def cmim_unit(faults, section, keys, w_um, l_um):
     """Each side has passed alone: their product may still fail (cmim_faults).
     keys: the fields that hold w_um and l_um."""
     for side, v, rule in cmim_faults(w_um, l_um):
-        _need(faults, section, keys[side], v, rule)
+        need(faults, section, keys[side], v, rule)
 
 
-def _cross_check(d, faults):
-    """Rules between fields, once every field alone is right."""
-    cl = d["c_load"]
-    _cmim_unit(faults, "c_load", dict(w_um="unit_w_um", l_um="unit_l_um"), cl["unit_w_um"], cl["unit_l_um"])
-    t = d["t_off_chain"]
-    if t["kind"] == "inverters":
-        if t["stages"] % 2:
-            _need(faults, "t_off_chain", "stages", t["stages"], "must be even: an odd inverter chain inverts")
-        for k in ("nand", "ramp_cap"):
-            if t[k] is not None:
-                _need(faults, "t_off_chain", k, t[k], "only a replica T_off path has it (kind = \"replica\")")
-    else:
-        if not t["stages"] % 2:
-            _need(faults, "t_off_chain", "stages", t["stages"],
-                  "must be odd: with the NAND in front, an even count inverts the path")
-        for k in ("nand", "ramp_cap"):
-            if t[k] is None:
-                _need(faults, "t_off_chain", k, None, "missing: a replica T_off path needs it")
-        if t["ramp_cap"] is not None:
-            _cmim_unit(faults, "t_off_chain", dict(w_um="ramp_cap.w_um", l_um="ramp_cap.l_um"),
-                       t["ramp_cap"]["w_um"], t["ramp_cap"]["l_um"])
-    td = d["t_d_chain"]
-    if (td["kind"] == "diode_loaded") != (td["load"] is not None):
-        _need(faults, "t_d_chain", "load", td["load"],
-              "a diode_loaded chain needs it" if td["load"] is None else "a plain chain has no load")
-    ln = d["latch_nand"]
-    if ln["l_um"] is not None and (ln["ln_um"] is not None or ln["lp_um"] is not None):
-        _need(faults, "latch_nand", "l_um", ln["l_um"], "give l_um or ln_um and lp_um, not both")
-    elif ln["l_um"] is None and (ln["ln_um"] is None or ln["lp_um"] is None):
-        _need(faults, "latch_nand", "ln_um" if ln["ln_um"] is None else "lp_um", None,
-              "missing: give l_um, or ln_um and lp_um")
-    else:
-        # downstream reads ln_um / lp_um only; l_um goes so a second validation agrees
-        ln["ln_um"] = ln["ln_um"] or ln["l_um"]
-        ln["lp_um"] = ln["lp_um"] or ln["l_um"]
-        ln["l_um"] = None
-    f = d["output_filter"]
-    sized = [f[k] is not None for k in MOS]
-    if f["kind"] == "seitz" and not all(sized):
-        _need(faults, "output_filter", next(k for k in MOS if f[k] is None), None, "missing: a seitz filter needs it")
-    if f["kind"] == "none" and any(sized):
-        _need(faults, "output_filter", next(k for k in MOS if f[k] is not None), "set", "no filter (kind none) has no sizes")
+def schema(names):
+    """The fields a description naming the blocks `names` may hold: the
+    tile's own and each block's sections."""
+    from egtam import blocks
+    out = dict(TILE)
+    for n in names:
+        out.update(blocks.module(n).SECTIONS)
+    return out
 
 
 def validate(desc, source="<description>"):
+    """The description checked field by field: its tile section first, then
+    the sections of the blocks it names, then each block's rules between
+    its fields; every fault at once, or the dict with defaults filled in."""
+    from egtam import blocks
     faults = []
-    out = _check("", SCHEMA, desc, faults)
+    # the blocks named decide which sections may follow: a bad tile section stops here
+    tile = _check("", TILE, {k: v for k, v in desc.items() if k == "tile"}, faults)
+    if faults:
+        raise DescriptionError(source, [(f.lstrip("."), v, r) for f, v, r in faults])
+    mods = [blocks.module(n) for n in tile["tile"]["blocks"]]
+    out = _check("", schema(tile["tile"]["blocks"]), desc, faults)
     if not faults:
-        _cross_check(out, faults)
+        for m in mods:
+            m.cross_check(out, faults)
     # The root has no section prefix: strip the leading dot from names.
     faults = [(f.lstrip("."), v, r) for f, v, r in faults]
     if faults:
@@ -310,6 +269,8 @@ def _toml_value(v):
         return '"' + v.replace("\\", "\\\\").replace('"', '\\"') + '"'
     if isinstance(v, dict):
         return "{ " + ", ".join(f"{k} = {_toml_value(x)}" for k, x in v.items() if x is not None) + " }"
+    if isinstance(v, list):
+        return "[" + ", ".join(_toml_value(x) for x in v) + "]"
     return repr(v)
 
 

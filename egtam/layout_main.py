@@ -1,13 +1,16 @@
-"""KLayout entry: klayout -zz -r egtam/layout_main.py -rd desc=DESC.toml -rd out=DIR
-[-rd variant=missize|cmim_area|extra|open|short|spacing|narrow|renamed] [-rd leaf=CELLNAME]
+"""KLayout entry: klayout -zz -r egtam/layout_main.py -rd desc=DESC.toml -rd block=NAME
+-rd cells=NAME,... -rd out=DIR [-rd variant=FAULT]
 or: klayout -zz -r egtam/layout_main.py -rd cmim=WxL,WxL,... -rd out=DIR
 
 Runs inside KLayout's embedded Python (the system Python, not the project's
 virtualenv), so the repo root goes on sys.path from this file's own location.
-Writes <out>/<top>[_<variant>].gds (or <out>/<leaf>.gds) through a temporary
-name, and <out>/<same stem>.layout.json with the placement report. The cmim
-form draws the cmim leaf cell at each size (um), side by side under one top
-cell cmim_grid, so that one DRC run checks them all.
+Draws each named cell of the block (egtam.blocks.<block>.draw), each in a
+layout of its own, and writes <out>/<cell>[_<variant>].gds through a
+temporary name, with <out>/<same stem>.layout.json, the placement report.
+A cell that cannot be drawn prints "failed <cell>: <why>" and the others
+are drawn all the same; the exit code is then 1.
+The cmim form draws the cmim leaf cell at each size (um), side by side
+under one top cell cmim_grid, so that one DRC run checks them all.
 """
 import json
 import os
@@ -18,7 +21,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import klayout.db as db  # noqa: E402
 
-from egtam import description, netlist, tiler  # noqa: E402
+from egtam import blocks, description, netlist  # noqa: E402
 
 
 def _arg(name):
@@ -47,24 +50,15 @@ def cmim_grid(ly, spec):
     return top, dict(top=top.name, units=units)
 
 
-def main():
-    desc_path, out, spec = _arg("desc"), _arg("out"), _arg("cmim")
-    if not (desc_path or spec) or not out:
-        raise SystemExit("layout_main.py needs -rd desc=FILE (or -rd cmim=WxL,...) -rd out=DIR")
-    variant, leaf = _arg("variant"), _arg("leaf")
+def new_layout():
     ly = db.Layout()
     ly.dbu = 0.001
     ly.technology_name = "sg13g2"
-    if spec:
-        cell, report = cmim_grid(ly, spec)
-    elif leaf:
-        cell, _ = tiler.build_leaf(ly, description.load(desc_path), leaf)
-        report = dict(top=cell.name)
-    else:
-        cell, report = tiler.build(ly, description.load(desc_path), variant)
-    out = Path(out)
-    out.mkdir(parents=True, exist_ok=True)
-    stem = tiler.output_names(report["top"], variant, leaf)
+    return ly
+
+
+def write(ly, cell, report, out, stem):
+    """<out>/<stem>.gds of `cell` and its hierarchy, and <stem>.layout.json."""
     final = out / f"{stem}.gds"
     tmp = out / f".{stem}.gds.partial"
     opt = db.SaveLayoutOptions()
@@ -82,6 +76,35 @@ def main():
             tmp.unlink()
     (out / f"{stem}.layout.json").write_text(json.dumps(report, indent=1) + "\n")
     print(f"wrote {final}")
+
+
+def main():
+    desc_path, out, spec = _arg("desc"), _arg("out"), _arg("cmim")
+    if not (desc_path or spec) or not out:
+        raise SystemExit("layout_main.py needs -rd desc=FILE -rd block=NAME -rd cells=NAME,... "
+                         "(or -rd cmim=WxL,...) -rd out=DIR")
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    if spec:
+        ly = new_layout()
+        cell, report = cmim_grid(ly, spec)
+        write(ly, cell, report, out, report["top"])
+        return
+    desc, mod, variant = description.load(desc_path), blocks.module(_arg("block")), _arg("variant")
+    failed = 0
+    for name in _arg("cells").split(","):
+        # a layout of its own per cell: its bytes do not depend on what else was drawn
+        ly = new_layout()
+        try:
+            cell, report = mod.draw(ly, desc, name, variant)
+        except (RuntimeError, ValueError) as e:
+            # the other cells are drawn all the same: each is signed off alone
+            print(f"failed {name}: {type(e).__name__}: {e}")
+            failed += 1
+            continue
+        write(ly, cell, report, out, name + (f"_{variant}" if variant else ""))
+    if failed:
+        raise SystemExit(f"{failed} cell{'s' * (failed != 1)} not drawn")
 
 
 main()

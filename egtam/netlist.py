@@ -1,25 +1,11 @@
-"""Netlister: one object model of the time amplifier, two writers.
+"""Netlister: one object model of every block, two writers.
 
 The same Subckt tree gives the ngspice netlist (kit devices are subcircuits:
 X... sg13_lv_nmos) and the KLayout LVS netlist (M.../C... device lines), and
-the tiler draws from it, so schematic and layout share one source.
-
-Topology: the SR-latch TA with an inverter delay chain in its loops (the paper
-"High Gain and Wide Range Time Amplifier Using Inverter Delay Chain in SR
-Latches", section 2, Design, Fig. 1(b)):
-  A -> input buffer -> a0 -> T_off path -> a_d        (same for B)
-  latch 1: NAND(a0,  fb1a) -> q1a,  NAND(b_d, fb1b) -> q1b
-  latch 2: NAND(a_d, fb2a) -> q2a,  NAND(b0,  fb2b) -> q2b
-  The T_d chain runs from a latch output to the other NAND's feedback input:
-  in both cross paths, or (one_sided) only from the early input's output
-  (q1a -> fb1b, q2b -> fb2a) with the other path a wire (fb1a is q1b).
-  Each latch output carries c_load cmim units to VSS and drives, through an
-  optional Seitz filter, one output-stage inverter.
-  OUTA follows q1a (A won latch 1), OUTB follows q2b (B won latch 2);
-  T_out = t(OUTB) - t(OUTA) grows with T_in = t(B) - t(A).
-The two latches are mirror images (side a <-> b, latch 1 <-> 2): mirror_pairs().
+the layout is drawn from it, so schematic and layout share one source. The
+leaf cells are here; each block builds its own Subckt from them
+(egtam.blocks).
 """
-import re
 from dataclasses import dataclass, field
 
 
@@ -139,151 +125,6 @@ def cmim(w_um, l_um):
 
 def inv_of(sec):
     return inv(sec["wn_um"], sec["wp_um"], sec["l_um"])
-
-
-# ---------------------------------------------------------------- the core
-TOP_PINS = ["A", "B", "OUTA", "OUTB", "VDD", "VSS"]
-# Schematic variants the benches and the planted faults use; None is the design.
-#   notd:        the in-loop chains removed, feedback straight from the latch output
-#   cut:         each in-loop chain cut to its first stage (planted fault: gain row)
-#   nand_double: latch NAND 1a drawn twice as wide, n and p (planted fault: offset row)
-VARIANTS = (None, "notd", "cut", "nand_double")
-OTHER = {"a": "b", "b": "a"}
-
-
-def mirror_name(name):
-    """The name of an instance's or net's mirror image: side a <-> b, latch 1 <-> 2.
-
-    Names are built so that this is a plain swap: top pins A/B and OUTA/OUTB,
-    sides as the letter after a latch digit or after '_' ('nand1a', 'a0',
-    'toff_a1', 'td1a_drv0'), latch digits right before the side letter.
-    """
-    if name in ("VDD", "VSS"):
-        return name
-    swap = {"A": "B", "B": "A", "OUTA": "OUTB", "OUTB": "OUTA"}
-    if name in swap:
-        return swap[name]
-    m = re.fullmatch(r"([a-z]+)([12])([ab])(_\w*)?", name)       # nand1a, td1a_drv0, c2b_0
-    if m:
-        pre, lat, side, rest = m.groups()
-        return f"{pre}{3 - int(lat)}{OTHER[side]}{rest or ''}"
-    m = re.fullmatch(r"([a-z]+_)?([ab])(\d*)(_\w*)?", name)       # a0, a_d, ibuf_a1, toff_a_nand
-    if m:
-        pre, side, k, rest = m.groups()
-        return f"{pre or ''}{OTHER[side]}{k}{rest or ''}"
-    raise ValueError(f"{name}: no side in the name, cannot mirror it")
-
-
-def ta_core(desc, variant=None):
-    """The time-amplifier core as one Subckt (see the module text for the topology).
-
-    `variant` (VARIANTS) builds the same core with one change, so the benches
-    measure what the chain contributes and the planted faults break their rows.
-    """
-    if variant not in VARIANTS:
-        raise ValueError(f"unknown variant {variant!r} (one of {VARIANTS[1:]})")
-    name = desc["tile"]["name"] + (f"_{variant}" if variant else "")
-    top = Subckt(name, list(TOP_PINS))
-    pw = dict(VDD="VDD", VSS="VSS")
-
-    def chain(prefix, cell, n, src, dst):
-        nodes = [src] + [f"{prefix}_{k}" for k in range(1, n)] + [dst]
-        for k in range(n):
-            top.add(f"{prefix}{k}", cell, A=nodes[k], Y=nodes[k + 1], **pw)
-
-    ib = inv_of(desc["input_buffer"])
-    for s in "ab":
-        chain(f"ibuf_{s}", ib, desc["input_buffer"]["stages"], s.upper(), f"{s}0")
-        _t_off_path(top, desc, s, chain, pw)
-    for lat in "12":
-        _latch(top, desc, lat, variant, pw)
-    return top
-
-
-def _t_off_path(top, desc, s, chain, pw):
-    t = desc["t_off_chain"]
-    cell = inv_of(t)
-    if t["kind"] == "inverters":
-        chain(f"toff_{s}", cell, t["stages"], f"{s}0", f"{s}_d")
-        return
-    # replica: the latch NAND's start (set input rising, feedback input high)
-    # ramping its own cmim, then inverters like the in-loop chain's
-    n = t["nand"]
-    top.add(f"toff_{s}_nand", nand2(n["wn_um"], n["wp_um"], n["ln_um"], n["lp_um"]),
-            B=f"{s}0", A="VDD", Y=f"{s}_r", **pw)
-    rc = t["ramp_cap"]
-    top.add(f"toff_{s}_c", cmim(rc["w_um"], rc["l_um"]), PLUS=f"{s}_r", MINUS="VSS")
-    chain(f"toff_{s}", cell, t["stages"], f"{s}_r", f"{s}_d")
-
-
-def _latch(top, desc, lat, variant, pw):
-    """Latch `lat` ('1': A early, set by a0 and b_d; '2': B early, a_d and b0)."""
-    ln = desc["latch_nand"]
-    nd = nand2(ln["wn_um"], ln["wp_um"], ln["ln_um"], ln["lp_um"])
-    td = desc["t_d_chain"]
-    drv = inv_of(td["driver"])
-    load = inv_of(td["load"]) if td["kind"] == "diode_loaded" else None
-    n_td = {None: td["stages"], "nand_double": td["stages"], "notd": 0, "cut": min(1, td["stages"])}[variant]
-    early = "a" if lat == "1" else "b"
-    cl = desc["c_load"]
-    cap = cmim(cl["unit_w_um"], cl["unit_l_um"])
-    flt = desc["output_filter"]
-    inputs = {"1a": "a0", "1b": "b_d", "2a": "a_d", "2b": "b0"}
-    outs = {"1a": "OUTA", "2b": "OUTB", "1b": "dum1b", "2a": "dum2a"}
-    for side in "ab":
-        q, other = f"q{lat}{side}", f"q{lat}{OTHER[side]}"
-        # feedback into this NAND: the other output, through a chain when that
-        # output carries one (both sides, or the early side only)
-        chained = td["placement"] == "both" or OTHER[side] == early
-        fb = f"fb{lat}{side}" if chained and n_td else other
-        cell = nd
-        if variant == "nand_double" and f"{lat}{side}" == "1a":
-            cell = nand2(2 * ln["wn_um"], 2 * ln["wp_um"], ln["ln_um"], ln["lp_um"])
-        top.add(f"nand{lat}{side}", cell, B=inputs[f"{lat}{side}"], A=fb, Y=q, **pw)
-        if (td["placement"] == "both" or side == early) and n_td:
-            dst = f"fb{lat}{OTHER[side]}"
-            nodes = [q] + [f"td{lat}{side}_{k}" for k in range(1, n_td)] + [dst]
-            for k in range(n_td):
-                top.add(f"td{lat}{side}_drv{k}", drv, A=nodes[k], Y=nodes[k + 1], **pw)
-                if load is not None:
-                    top.add(f"td{lat}{side}_load{k}", load, A=nodes[k + 1], Y=nodes[k + 1], **pw)
-        for u in range(cl["units"]):
-            top.add(f"c{lat}{side}_{u}", cap, PLUS=q, MINUS="VSS")
-        src = q
-        if flt["kind"] == "seitz":
-            src = f"g{lat}{side}"
-            top.add(f"seitz{lat}{side}", seitz_half(flt["wn_um"], flt["wp_um"], flt["l_um"]),
-                    A=q, S=other, Y=src, **pw)
-        top.add(f"out{lat}{side}", inv_of(desc["output_stage"]), A=src, Y=outs[f"{lat}{side}"], **pw)
-
-
-def out_edge(desc):
-    """Direction of OUTA/OUTB when their latch decides: +1 rising, -1 falling.
-
-    Without a filter the output stage inverts the falling latch output; a
-    Seitz filter inverts once more."""
-    return -1 if desc["output_filter"]["kind"] == "seitz" else +1
-
-
-def mirror_pairs(top):
-    """{net: its mirror net} over the core's nets, checked instance by instance.
-
-    Every instance must have a mirror instance of the same cell, and each pin
-    must see the mirror of the net its twin sees: the schematic itself is
-    symmetric, so a layout drawn symmetric from it can be held to it.
-    """
-    insts = {i.name: i for i in top.insts}
-    pairs = {}
-    for i in top.insts:
-        twin = insts.get(mirror_name(i.name))
-        if twin is None or twin.cell.name != i.cell.name:
-            raise ValueError(f"{top.name}: {i.name} has no mirror instance of cell {i.cell.name}")
-        for pin, net in i.nets.items():
-            m = twin.nets[pin]
-            if mirror_name(net) != m or pairs.get(net, m) != m:
-                raise ValueError(f"{top.name}: {i.name}.{pin} on {net}, its mirror on {m}")
-            pairs[net] = m
-    return pairs
 
 
 # ---------------------------------------------------------------- writers

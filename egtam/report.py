@@ -12,7 +12,8 @@ import os
 import tempfile
 from pathlib import Path
 
-from egtam import spec
+from egtam import blocks, reportplots, spec
+from egtam.reportplots import clean_gain
 
 VARIANT_NAMES = {"td": "in loop", "notd": "bypassed", "cut": "cut to 1 stage"}
 
@@ -29,8 +30,9 @@ def load(build):
     if not (build / "summary.json").exists():
         raise FileNotFoundError(f"{build}: no finished build here (summary.json): run egtam build first")
     s = json.loads((build / "summary.json").read_text())
-    pre = json.loads((build / "bench_pre" / "results.json").read_text())
-    post = json.loads((build / s["layout_dir"] / "bench_post" / "results.json").read_text())
+    core = build / "ta_core"
+    pre = json.loads((core / "bench_pre" / "results.json").read_text())
+    post = json.loads((core / s["blocks"]["ta_core"]["layout_dir"] / "bench_post" / "results.json").read_text())
     m = json.loads((build / "measurements.json").read_text())
     return s, pre, post, m
 
@@ -39,11 +41,6 @@ def table(head, rows):
     out = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     out += ["| " + " | ".join(str(c) for c in r) + " |" for r in rows]
     return "\n".join(out) + "\n"
-
-
-def clean_gain(s):
-    """The sweep's slope at T_in = 0, or None when the transfer is not clean."""
-    return s.get("gain_ss") if s.get("clean") else None
 
 
 def paper_residual_pct(td):
@@ -194,6 +191,23 @@ def runtime_table(s):
     return head + table(["step (overlapping: the sum exceeds the wall)", "s"], rows)
 
 
+def spec_tables(s, m):
+    """The specification table, block by block."""
+    res = spec.evaluate(m, form=s["form"], unsigned=spec.unsigned_blocks(s))
+    return "".join(f"\n### Block {b}\n\n" + spec.table_markdown(rs)
+                   for b, rs in spec.by_block(res, lambda r: r["row"]["block"], list(s["blocks"]))) + "\n"
+
+
+def leaf_sections(s):
+    """Each block but the core: its cells signed off alone, one row each."""
+    out = []
+    for b, sb in s["blocks"].items():
+        if b != "ta_core":
+            out += [f"\n## Block {b}\n\n" + (blocks.module(b).__doc__ or "").strip() + "\n\n",
+                    "\n".join(blocks.module(b).report_lines(sb)) + "\n"]
+    return out
+
+
 def write(build, out_dir):
     """characterisation.md and its PNGs in out_dir; returns the markdown's path.
 
@@ -209,9 +223,9 @@ def write(build, out_dir):
 
 
 def _write(build, out_dir):
-    from egtam import reportplots
     s, pre, post, m = load(build)
-    core = s["blocks"]["ta_core"]
+    sb = s["blocks"]["ta_core"]
+    core = sb["cells"][next(iter(sb["cells"]))]
     main = [c["name"] for c in pre["config"]["corners"]]
     supply = [c["name"] for c in pre["config"].get("supply", [])]
     posts = list(post["corners"])
@@ -222,11 +236,12 @@ def _write(build, out_dir):
           "temperature; the cap corner goes with the MOS corner (tt, sf, fs: cap_typ; ff: cap_bcs; "
           "ss: cap_wcs) unless the name says otherwise (tt_27_bcs); a supply other than 1.2 V ends "
           "the name (tt_27_1v08). Gains in ps/ps, times in ps.\n",
-          "## Specification\n", spec.table_markdown(spec.evaluate(m, form=s["form"], unsigned=spec.unsigned_blocks(s))),
-          f"\nLayout {s['area']['w_um']:.2f} x {s['area']['h_um']:.2f} µm = {s['area']['um2']:.0f} µm²; "
+          "## Specification\n", spec_tables(s, m),
+          "## Block ta_core\n",
+          f"\nLayout {sb['area']['w_um']:.2f} x {sb['area']['h_um']:.2f} µm = {sb['area']['um2']:.0f} µm²; "
           f"DRC {'clean' if core['drc']['clean'] else core['drc']['violations']}; LVS "
           f"{'match' if core['lvs']['match'] else 'MISMATCH'}; extraction {core['pex']['r']} R, {core['pex']['c']} C; "
-          f"devices {s['devices']}.\n",
+          f"devices {sb['devices']}.\n",
           "## Every corner, pre-layout\n", corner_table(pre, main),
           f"\n![T_out against T_in]({Path(figs['transfer']).name})\n",
           f"\n![Gain against T_in]({Path(figs['gain']).name})\n",
@@ -250,7 +265,7 @@ def _write(build, out_dir):
            "\nPost-layout:\n\n", model_table(post, posts),
            f"\n![Model against measurement]({Path(figs['model']).name})\n",
            f"\n![One latch's plateau]({Path(figs['plateau']).name})\n",
-           "\n## Run time\n", runtime_table(s)]
+           *leaf_sections(s), "\n## Run time\n", runtime_table(s)]
     p = out_dir / "characterisation.md"
     p.write_text("\n".join(md))
     return p

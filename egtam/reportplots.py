@@ -5,10 +5,14 @@ import numpy as np
 
 from egtam import centre
 from egtam.bench.decks import corner_name
-from egtam.report import clean_gain
 
 MOS_COLOUR = {"tt": "k", "ff": "C0", "ss": "C3", "sf": "C2", "fs": "C1"}
 TEMP_STYLE = {"m40": ":", "27": "-", "125": "--"}
+
+
+def clean_gain(s):
+    """The sweep's slope at T_in = 0, or None when the transfer is not clean."""
+    return s.get("gain_ss") if s.get("clean") else None
 
 
 def _style(name):

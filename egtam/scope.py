@@ -16,6 +16,7 @@ PROOFS = ("row", "leaf", "signoff", "bench", "view", "measure", "layout_fault", 
 # keys an entry may hold besides its one proof; `at` goes with bench and measure
 KEYS = {"id", "kind", "block", "spec_words", "at"} | set(PROOFS)
 NOT_BUILT = "not built"
+NOT_RUN = "not run: the build stopped at an earlier cell's failure"
 
 
 class ScopeError(ValueError):
@@ -56,13 +57,17 @@ _RC_MISSES = ("no resistor", "no capacitor")
 
 
 def signoff_misses(b):
-    """What keeps one sign-off result (a block or a leaf cell: dict(drc, lvs,
-    pex)) from counting, each reason led by its term: 'DRC' (each rule with
-    its count), 'LVS', 'R', 'C', 'extraction' (misses against the schematic),
-    'layout' (not drawn). Empty: signed off."""
+    """What keeps one cell's sign-off result (dict(drc, lvs, pex)) from
+    counting, each reason led by its term: 'DRC' (each rule with its count),
+    'LVS', 'R', 'C', 'extraction' (misses against the schematic), 'layout'
+    (not drawn, and nothing else), or that it was not run. Empty: signed off."""
     if not b:
         return [NOT_BUILT]
-    out = [f"layout: {b['layout_error']}"] if b.get("layout_error") else []
+    if b.get("layout_error"):
+        return [f"layout: {b['layout_error']}"]     # nothing else was run on it
+    if b.get("not_run"):
+        return [NOT_RUN]
+    out = []
     drc, lvs, pex = b.get("drc") or {}, b.get("lvs") or {}, b.get("pex") or {}
     rules = sorted((drc.get("violations") or {}).items())
     out += [f"DRC: {rule}: {n}" for rule, n in rules]
@@ -83,8 +88,20 @@ def measured(v):
     return v is not None and not (isinstance(v, float) and math.isnan(v))
 
 
+def block_misses(block):
+    """What keeps a block (summary.json's blocks[name]) from counting: each
+    cell's reasons (signoff_misses), led by the cell's name. Empty: every
+    cell of it signed off alone."""
+    cells = (block or {}).get("cells")
+    if not cells:
+        return [NOT_BUILT]
+    return [f"{n}: {m}" for n, c in cells.items() for m in signoff_misses(c)]
+
+
 def _leaf(summary, kind):
-    cells = {n: c for n, c in (summary.get("leaves") or {}).items() if c.get("kind") == kind}
+    """Every cell of leaf kind `kind` the build signed off, in any block."""
+    cells = {f"{b}/{n}": c for b, sb in (summary.get("blocks") or {}).items()
+             for n, c in (sb.get("cells") or {}).items() if c.get("kind") == kind}
     if not cells:
         return NOT_BUILT
     bad = [f"{n}: {'; '.join(signoff_misses(c))}" for n, c in sorted(cells.items()) if signoff_misses(c)]
@@ -117,8 +134,7 @@ def why_unproven(entry, summary, measurements, row_results, spec_faults, build=N
     if proof == "leaf":
         return _leaf(summary, name)
     if proof == "signoff":
-        miss = signoff_misses((summary.get("blocks") or {}).get(name))
-        return "; ".join(miss) or None
+        return "; ".join(block_misses((summary.get("blocks") or {}).get(name))) or None
     if proof == "bench":
         return _at((summary.get("benches") or {}).get(name), entry["at"], f"bench {name}")
     if proof == "view":
@@ -126,7 +142,7 @@ def why_unproven(entry, summary, measurements, row_results, spec_faults, build=N
     if proof == "measure":
         return _at(measurements.get(name), entry["at"], name)
     if proof == "layout_fault":
-        v = (summary.get("faults_layout") or {}).get(name)
+        v = ((summary.get("faults_layout") or {}).get(entry["block"]) or {}).get(name)
         return NOT_BUILT if v is None else (None if v.get("caught") else f"planted, not caught: {v.get('said')}")
     caught = spec_faults.get(name)
     if caught is None or caught[0] is None:

@@ -11,6 +11,7 @@ spec/RELEASED may exist only while the list is empty, or holds only rows
 that spec/out_of_reach.toml shows out of reach (analysis and three recorded
 attempts).
 """
+import copy
 import datetime
 import json
 import math
@@ -173,7 +174,7 @@ def evaluate(measurements, rows=None, form="short", unsigned=None):
     """Per row: values at each required column of the form, the columns that
     miss, met/unmet and why. `unsigned` {block: what keeps it from sign-off}:
     no row of such a block is met, whatever its figures."""
-    rows = rows or load_table()
+    rows = load_table() if rows is None else rows
     unsigned = unsigned or {}
     out = []
     for r in rows:
@@ -278,23 +279,61 @@ def check(now, listed, released, marked=None, row_ids=None):
 def unsigned_blocks(summary):
     """{block: what keeps it from sign-off} for every block the build signed off or tried to."""
     return {name: "; ".join(m) for name, b in (summary.get("blocks") or {}).items()
-            if (m := scope.signoff_misses(b))}
+            if (m := scope.block_misses(b))}
+
+
+def by_block(items, block_of, first=()):
+    """[(block, [item])] in the order blocks first appear, the blocks `first` leading."""
+    out = {b: [] for b in first}
+    for it in items:
+        out.setdefault(block_of(it), []).append(it)
+    return [(b, v) for b, v in out.items() if v]
+
+
+def faults_caught(measurements, rows=None, names=None):
+    """{fault: (caught, what the row said)} over the SPEC_FAULTS of the
+    blocks `names` (default: every block): the fault's figures stand in the
+    measurements as columns <column>_<fault>; they replace the design's, and
+    its row must then miss; caught is None when the build has no measurement
+    of the fault (not planted)."""
+    from egtam import blocks
+    out = {}
+    for b in names or blocks.kinds():
+        for fault, row_id in blocks.module(b).SPEC_FAULTS.items():
+            out[fault] = _caught(measurements, rows, fault, row_id)
+    return out
+
+
+def _caught(measurements, rows, fault, row_id):
+    m = copy.deepcopy(measurements)
+    seen = False
+    for cols in m.values():
+        for c in [c for c in cols if c.endswith(f"_{fault}")]:
+            cols[c[: -len(fault) - 1]] = cols.pop(c)
+            seen = True
+    res = next(r for r in evaluate(m, rows) if r["row"]["id"] == row_id)
+    vals = ", ".join(f"{c}: {v}" for c, v in res["cols"].items())
+    return (not res["met"] if seen else None,
+            f"row {row_id} {'met' if res['met'] else 'missed'} ({vals})" if seen
+            else f"no measurement of the fault {fault}")
 
 
 def report(measurements, summary=None, out_md=None, form="short", build=None):
-    """Print the table, each block not signed off, the stretch figures and
-    the unmet list; return the list of CI problems."""
-    from egtam import faults
+    """Print, block by block, the table, each block not signed off, the
+    stretch figures and the unmet list; return the list of CI problems."""
     summary = summary or {}
-    rows = load_table()
+    only = summary.get("only")
+    # a build of one block is held to that block's rows and entries alone
+    rows = [r for r in load_table() if only in (None, r["block"])]
     unsigned = unsigned_blocks(summary)
     results = evaluate(measurements, rows, form, unsigned)
-    entries = scope.load()
+    entries = [e for e in scope.load() if only in (None, e["block"])]
+    built = list(summary.get("blocks") or {})
     proven = scope.prove(entries, summary, measurements, {r["row"]["id"]: r for r in results},
-                         faults.spec_caught(measurements, rows), build)
+                         faults_caught(measurements, rows, built or None), build)
     now = unmet_now(results, proven)
     ids = {r["id"] for r in rows} | {e["id"] for e in entries}
-    listed = load_unmet()
+    listed = {i: w for i, w in load_unmet().items() if not only or i in ids}
     problems = [f"block {b} not signed off: {why}" for b, why in unsigned.items()]
     problems += check(now, listed, (SPEC_DIR / "RELEASED").exists(), load_out_of_reach(),
                       {r["id"] for r in rows})
@@ -302,14 +341,18 @@ def report(measurements, summary=None, out_md=None, form="short", build=None):
         f"{c}: {_fmt(measurements.get(e['measure'], {}).get(c))}" for c in e["at"]) if why is None else why)
         for e, why in proven if e["kind"] == "stretch"]
     # the list's own note (a best figure, the release that brings it) beside the build's reason
-    unmet = [f"- {i} ({kind}, {block}): {why}" + (f" [spec/unmet.txt: {listed[i]}]"
-                                                  if listed.get(i, why) not in (why, scope.NOT_BUILT) else "")
+    unmet = [(block, f"- {i} ({kind}): {why}" + (f" [spec/unmet.txt: {listed[i]}]"
+                                                if listed.get(i, why) not in (why, scope.NOT_BUILT) else ""))
              for i, (kind, block, why) in now.items()]
-    text = (f"## Specification table ({form} form)\n\n{table_markdown(results)}\n"
-            + "".join(f"Block {b} is NOT SIGNED OFF: {why}\n" for b, why in unsigned.items())
-            + "\n## Stretch rows (measured and printed, gate nothing)\n\n" + "\n".join(stretch) + "\n"
-            + f"\n## Unmet: not met or not built ({len(now)} of {len(ids)}; spec/unmet.txt)\n\n"
-            + ("\n".join(unmet) or "- (none)") + "\n")
+    text = f"## Specification table ({form} form{f', block {only} alone: its rows and entries' if only else ''})\n"
+    for b, res in by_block(results, lambda r: r["row"]["block"], built):
+        text += f"\n### Block {b}\n\n{table_markdown(res)}"
+        text += f"\nBlock {b} is NOT SIGNED OFF: {unsigned[b]}\n" if b in unsigned else ""
+    text += "\n## Stretch rows (measured and printed, gate nothing)\n\n" + "\n".join(stretch) + "\n"
+    text += f"\n## Unmet: not met or not built ({len(now)} of {len(ids)}; spec/unmet.txt)\n"
+    for b, lines in by_block(unmet, lambda u: u[0], built):
+        text += f"\n### Block {b}\n\n" + "\n".join(line for _, line in lines) + "\n"
+    text += "" if unmet else "\n- (none)\n"
     if problems:
         text += "\n## Spec check problems\n\n" + "\n".join(f"- {p}" for p in problems) + "\n"
     print(text)

@@ -45,11 +45,22 @@ def built():
 
 @pytest.fixture(scope="session")
 def results(built):
-    return dict(pre=json.loads((OUT / "core" / "bench_pre" / "results.json").read_text()),
-                post=json.loads((OUT / "core" / built["layout_dir"] / "bench_post" / "results.json").read_text()))
+    core = OUT / "core" / "ta_core"
+    return dict(pre=json.loads((core / "bench_pre" / "results.json").read_text()),
+                post=json.loads((core / layout_dir(built) / "bench_post" / "results.json").read_text()))
 
 
 @pytest.fixture(scope="session")
 def layout_faults(built):
-    """The layout faults the build planted (flow.build runs egtam.faults.run)."""
-    return built["faults_layout"]
+    """The core's layout faults the build planted (flow.build runs egtam.faults.run)."""
+    return built["faults_layout"]["ta_core"]
+
+
+def layout_dir(built):
+    """The core's final layout folder, under its block's folder."""
+    return built["blocks"]["ta_core"]["layout_dir"]
+
+
+def core_signoff(built):
+    """The sign-off result of the core's own cell."""
+    return built["blocks"]["ta_core"]["cells"]["egtam_core"]

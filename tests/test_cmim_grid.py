@@ -1,6 +1,6 @@
 """The cmim leaf cell at every kind of size the description accepts: each
 coordinate on the 5 nm grid, and the kit's full DRC clean; a tile with the
-smallest units clean too (their TopMetal1 and Metal4 come from the tiler).
+smallest units clean too (their TopMetal1 and Metal4 come from egtam.cmim_rows).
 
 The sizes are drawn side by side under one top cell and checked by one DRC
 run; a failure names the sizes its markers fall in.
@@ -120,7 +120,7 @@ def markers_by_size(reports, rep):
 # A ramp cap this small has a TopMetal1 tab (TM1.a wide) wider than its MIM;
 # the load units, 2.405 um wide, have the PCell's plate 0.06 um past theirs
 # and sit side by side; on units this short the PLUS islands sit among the
-# routing tracks. Without the tiler's standoff and island pads this tile
+# routing tracks. Without cmim_rows' standoff and island pads this tile
 # breaks TM1.b 18 times and M4.d 4 times (each island's Metal4 drop ends on a
 # track 0.185 um below it).
 SMALL_TILE = dict(ramp_cap=dict(w_um=1.14, l_um=1.145), units=2, unit_w_um=2.405, unit_l_um=1.145)
@@ -130,6 +130,7 @@ def small_tile(path):
     d = tomllib.loads((ROOT / "designs" / "core.toml").read_text())
     d["t_off_chain"]["ramp_cap"] = SMALL_TILE["ramp_cap"]
     d["c_load"].update({k: SMALL_TILE[k] for k in ("units", "unit_w_um", "unit_l_um")})
+    d["tile"]["blocks"] = ["ta_core"]
     path.write_text(description.dumps(description.validate(d)))
     return path
 
@@ -137,6 +138,7 @@ def small_tile(path):
 def test_tile_with_the_smallest_units_drc_clean(tmp_path):
     kit.check()
     desc = small_tile(tmp_path / "small.toml")
-    gds = tiler.build_layout(desc, tmp_path / "layout")
+    top = description.load(desc)["tile"]["name"]
+    gds = tiler.build_layout(desc, tmp_path / "layout", "ta_core", [top])[top]
     r = drc.run(gds, gds.stem, tmp_path / "drc")
     assert r.clean, r.summary()

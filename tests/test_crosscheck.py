@@ -14,8 +14,9 @@ import numpy as np
 import pytest
 
 import xcheck
-from conftest import CORE, CORNERS, OUT
-from egtam import description, kit, netlist, spec
+from conftest import CORE, CORNERS, OUT, core_signoff
+from egtam import description, kit, spec
+from egtam.blocks import ta_core
 from egtam.bench import analysis, core, decks, hand, runner
 
 SKEW_CMIM = "Xskew q1a VSS cap_cmim w=3u l=3u m=1"   # a lopsided core: the two range sides differ
@@ -24,8 +25,8 @@ SKEW_CMIM = "Xskew q1a VSS cap_cmim w=3u l=3u m=1"   # a lopsided core: the two 
 def dut_of(built, tag):
     """(netlist, subckt) of the design before (pre) or after (post) extraction."""
     if tag == "pre":
-        return str(OUT / "core" / "netlists" / "dut_td.spice"), "egtam_core"
-    return str(OUT / "core" / built["layout_dir"] / "pex" / "egtam_core_pex.spice"), "egtam_core_pex"
+        return str(OUT / "core" / "ta_core" / "netlists" / "dut_td.spice"), "egtam_core"
+    return core_signoff(built)["pex"]["netlist"], "egtam_core_pex"
 
 
 def sweep_of(results, tag, ck):
@@ -35,7 +36,7 @@ def sweep_of(results, tag, ck):
 def skew_dut(folder):
     """The design with one more cmim on latch 1's winning output: its offset
     and the two sides of its range move apart (a test DUT, not a design)."""
-    text = (OUT / "core" / "netlists" / "dut_td.spice").read_text()
+    text = (OUT / "core" / "ta_core" / "netlists" / "dut_td.spice").read_text()
     i = text.rindex(".ends egtam_core")
     p = Path(folder) / "dut_skew.spice"
     p.parent.mkdir(parents=True, exist_ok=True)
@@ -49,7 +50,7 @@ def skew(built):
     folder = OUT / "xcheck" / "skew"
     duts = {"td": skew_dut(folder)}
     res = core.run_all(duts, folder / "bench", kit.cores(), corners=["tt_27"], mc={}, plot=False,
-                       supply=[], split={}, out_edge=netlist.out_edge(description.load(CORE)))
+                       supply=[], split={}, out_edge=ta_core.out_edge(description.load(CORE)))
     return duts["td"], res["corners"]["tt_27"]["td"]
 
 
@@ -92,7 +93,7 @@ def indep(built, results, skew):
     return d
 
 
-OUT_EDGE = netlist.out_edge(description.load(CORE))
+OUT_EDGE = ta_core.out_edge(description.load(CORE))
 
 
 def t_out_at(indep, dut, ck, t_in, seed=None):
@@ -241,7 +242,7 @@ def test_offset_statistics_recomputed(built, results):
 
 def test_area_by_gdstk_against_klayout(built):
     import gdstk
-    lib = gdstk.read_gds(str(OUT / "core" / built["layout_dir"] / "egtam_core.gds"))
+    lib = gdstk.read_gds(core_signoff(built)["gds"])
     top = next(c for c in lib.cells if c.name == "egtam_core")
     (x0, y0), (x1, y1) = top.bounding_box()
     area = (x1 - x0) * (y1 - y0)
@@ -277,7 +278,7 @@ def test_a_sweep_run_again_gives_identical_figures(built, results, tmp_path):
 def reread_sweep(results, built, ck):
     """The benches' reading of the build's tt sweep waves, read again (no simulation)."""
     dut, top = dut_of(built, "pre")
-    folder = OUT / "core" / "bench_pre" / "sweep" / f"td_{ck}"
+    folder = OUT / "core" / "ta_core" / "bench_pre" / "sweep" / f"td_{ck}"
     _, parts = core.sweep_jobs(dut, top, decks.corner(ck), results["pre"]["config"]["t_in_ps"], folder,
                                core.SHORT["events_per_deck"], repeat_zero=True)
     return core.sweep_result(parts, [dict(rc=0, errors=[])] * len(parts), OUT_EDGE)
@@ -305,7 +306,7 @@ def test_mutation_outa_outb_swapped_is_caught(built, results, indep, monkeypatch
 
 
 def test_mutation_current_doubled_is_caught(built, results, indep, monkeypatch):
-    folder = OUT / "core" / "bench_pre" / "current" / "td_tt_27"
+    folder = OUT / "core" / "ta_core" / "bench_pre" / "current" / "td_tt_27"
     run = dict(meas=runner.read_meas((folder / "ngspice.log").read_text()), folder=str(folder), errors=[])
     assert core.current_result(run)["i_avg_ua"] == results["pre"]["corners"]["tt_27"]["td"]["current"]["i_avg_ua"]
     read = core.current_result

@@ -182,7 +182,7 @@ def _unknown_key(r, base):
 
 
 def _missing(r, base):
-    present = [p for p in _required(description.SCHEMA) if _has(base, p)]
+    present = [p for p in _required(description.schema(["ta_core"])) if _has(base, p)]
     return r.choice(present + NEEDED_BY_CORE), DELETE
 
 
@@ -369,7 +369,7 @@ def _past_bound(kind):
 def test_every_count_and_size_has_an_upper_bound():
     """Each field of the schema (nested tables too), set just past its bound in
     the spine or the core, stops with a line naming it."""
-    leaves = dict(_schema_leaves(description.SCHEMA))
+    leaves = dict(_schema_leaves(description.schema(["ta_core"])))
     seen = set()
     for name in ("spine.toml", "core.toml"):
         base = tomllib.loads((ROOT / "designs" / name).read_text())

@@ -9,23 +9,24 @@ import sys
 
 import pytest
 
-from egtam import checks, description, faults as faults_mod, flow, kit, netlist, spec
+from egtam import blocks, checks, description, flow, netlist, spec
+from egtam.blocks import ta_core
 
-from conftest import CORE, CORNERS, OUT, ROOT
+from conftest import CORE, CORNERS, OUT, ROOT, core_signoff
 
 
 def test_drc_clean(built):
-    core = built["blocks"]["ta_core"]
+    core = core_signoff(built)
     assert core["drc"]["clean"] and core["drc"]["violations"] == {}, core["drc"]["violations"]
 
 
 def test_lvs_match(built):
-    core = built["blocks"]["ta_core"]
+    core = core_signoff(built)
     assert core["lvs"]["match"], core["lvs"]["summary"]
 
 
 def extracted_netlists():
-    return sorted((OUT / "core").glob("layout*/pex/*_pex.spice"))
+    return sorted((OUT / "core" / "ta_core").glob("layout*/egtam_core/pex/*_pex.spice"))
 
 
 def test_every_extracted_netlist_passes_the_extraction_gate(built):
@@ -33,8 +34,8 @@ def test_every_extracted_netlist_passes_the_extraction_gate(built):
     the cmim count of the schematic, and the settings of pex.SETTINGS in its
     header and on every MOS (the flow fails sign-off otherwise)."""
     from egtam.signoff import pex
-    top = netlist.ta_core(description.load(OUT / "core" / "egtam_core.toml"))
-    assert extracted_netlists() and built["blocks"]["ta_core"]["pex"]["misses"] == []
+    top = ta_core.schematic(description.load(OUT / "core" / "egtam_core.toml"))
+    assert extracted_netlists() and core_signoff(built)["pex"]["misses"] == []
     for p in extracted_netlists():
         assert checks.extraction_misses(pex.read_counts(p.read_text()), top, pex.SETTINGS) == [], p
 
@@ -49,7 +50,7 @@ def test_magic_ran_with_the_tables_extraction_settings(built):
     assert pex.SETTINGS == want and want["mos_params"] == "pre_layout=0"
     lines = {f"extresist tolerance {want['extresist_tolerance']}", f"ext2spice cthresh {want['cthresh_ff']}",
              f"ext2spice rthresh {want['rthresh_ohm']}", "extract do resistance", "flatten egtam_core_flat"}
-    scripts = sorted((OUT / "core").glob("layout*/pex/pex.tcl"))
+    scripts = sorted((OUT / "core" / "ta_core").glob("layout*/egtam_core/pex/pex.tcl"))
     assert scripts
     for p in scripts:
         assert lines <= set(p.read_text().splitlines()), p
@@ -121,7 +122,7 @@ def test_extraction_gate_fails_one_term_naming_it(built, fault):
     """Each term of the extraction verdict planted alone in a netlist that
     passes: the verdict fails with that one term, named."""
     from egtam.signoff import pex
-    top = netlist.ta_core(description.load(OUT / "core" / "egtam_core.toml"))
+    top = ta_core.schematic(description.load(OUT / "core" / "egtam_core.toml"))
     text = extracted_netlists()[0].read_text()
     lines = text.splitlines()
     mos = next(ln for ln in lines if ln.startswith("X") and "sg13_lv_nmos" in ln)
@@ -178,7 +179,7 @@ def test_mirrored_nets_see_the_same_capacitance(built):
 
 
 def _routed_pairs(built):
-    return [p for p in built["mirror_c"] if not p["net"].startswith("dum")]
+    return [p for p in built["blocks"]["ta_core"]["mirror_c"] if not p["net"].startswith("dum")]
 
 
 @pytest.mark.parametrize("sign", [1, -1], ids=["mirror larger", "mirror smaller"])
@@ -205,7 +206,7 @@ def test_post_layout_systematic_offset_small(results):
 
 def test_monte_carlo_sizes(built):
     cols = built["measurements"]["offset_rms_ps"]
-    res = json.loads((OUT / "core" / "bench_pre" / "results.json").read_text())["offset_mc"]["td"]
+    res = json.loads((OUT / "core" / "ta_core" / "bench_pre" / "results.json").read_text())["offset_mc"]["td"]
     assert {c: res[c]["n"] for c in CORNERS} == {"tt_27": 32, "ff_m40": 16, "ss_125": 16}
     assert "tt_27_post" in cols
 
@@ -213,24 +214,28 @@ def test_monte_carlo_sizes(built):
 def test_t_off_sits_mid_plateau_after_extraction(built):
     """The last centring pass found nothing to move, and T_off lies between
     tie and cliff with room for the range row at every CI corner."""
-    assert set(built["centring"][-1]["corners"]) == set(CORNERS)
-    assert checks.centring_misses(built) == []
+    core = built["blocks"]["ta_core"]
+    assert set(core["centring"][-1]["corners"]) == set(CORNERS)
+    assert checks.centring_misses(core) == []
 
 
 def test_spec_table_and_unmet_list_agree(built):
     assert flow.report(OUT / "core") == []
 
 
-@pytest.mark.parametrize("fault", sorted(faults_mod.SPEC))
+@pytest.mark.parametrize("fault", sorted(ta_core.SPEC_FAULTS))
 def test_planted_spec_fault_caught(built, fault):
-    caught, said = faults_mod.spec_caught(built["measurements"])[fault]
+    caught, said = spec.faults_caught(built["measurements"])[fault]
     assert caught, f"planted fault '{fault}' passed its row: {said}"
 
 
-@pytest.mark.parametrize("fault", ["missize", "cmim_area", "extra", "open", "short", "spacing", "narrow"])
-def test_planted_layout_fault_caught(layout_faults, fault):
-    v = layout_faults[fault]
-    assert v["caught"], f"planted fault '{fault}' passed its check: {v['said']}"
+def test_every_planted_layout_fault_of_every_block_caught(built):
+    """Each block's LAYOUT_FAULTS, planted by the build, each caught by its check."""
+    for b in built["blocks"]:
+        assert list(built["faults_layout"][b]) == list(blocks.module(b).LAYOUT_FAULTS), b
+        for fault, v in built["faults_layout"][b].items():
+            assert v["caught"], f"planted fault '{b}/{fault}' passed its check: {v['said']}"
+            assert v["check"] == blocks.module(b).LAYOUT_FAULTS[fault], (b, fault)
 
 
 def test_missing_kit_says_nokit(tmp_path):

@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from egtam import description, netlist
+from egtam.blocks import ta_core
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGNS = ["spine.toml", "core.toml"]
@@ -16,7 +17,7 @@ def load(name):
 
 def test_spine_device_count_follows_description():
     d = load("spine.toml")
-    n = netlist.device_count(netlist.ta_core(d))
+    n = netlist.device_count(ta_core.schematic(d))
     inv = 2 * d["input_buffer"]["stages"] + 2 * d["t_off_chain"]["stages"] \
         + 4 * 2 * d["t_d_chain"]["stages"] + 4
     assert n["sg13_lv_nmos"] == n["sg13_lv_pmos"] == inv + 4 * 2
@@ -26,7 +27,7 @@ def test_spine_device_count_follows_description():
 def test_core_device_count_follows_description():
     """One-sided chain (2 latches x 1 chain), replica T_off path, Seitz filter."""
     d = load("core.toml")
-    n = netlist.device_count(netlist.ta_core(d))
+    n = netlist.device_count(ta_core.schematic(d))
     per_side = d["input_buffer"]["stages"] + d["t_off_chain"]["stages"] + 2     # + replica NAND (2 per type)
     latch = 2 * 2 + d["t_d_chain"]["stages"] + 2 + 2                           # NANDs, chain, Seitz, out
     assert n["sg13_lv_nmos"] == n["sg13_lv_pmos"] == 2 * per_side + 2 * latch
@@ -35,7 +36,7 @@ def test_core_device_count_follows_description():
 
 @pytest.mark.parametrize("design", DESIGNS)
 def test_spice_and_cdl_hold_the_same_devices(design):
-    top = netlist.ta_core(load(design))
+    top = ta_core.schematic(load(design))
     sp, cdl = netlist.write(top, "spice"), netlist.write(top, "cdl")
     dev = re.compile(r"^[XMC]\S+ (.*(sg13_lv_[np]mos|cap_cmim).*)$", re.M)
     assert sorted(m.group(1) for m in dev.finditer(sp)) == sorted(m.group(1) for m in dev.finditer(cdl))
@@ -46,23 +47,23 @@ def test_spice_and_cdl_hold_the_same_devices(design):
 def test_every_variant_writes(design, tmp_path):
     """The spine stays valid: its netlists (and the core's) are written for every variant."""
     d = load(design)
-    for v in netlist.VARIANTS:
-        top = netlist.ta_core(d, v)
-        assert top.pins == netlist.TOP_PINS
+    for v in ta_core.VARIANTS_CIRCUIT:
+        top = ta_core.schematic(d, v)
+        assert top.pins == ta_core.TOP_PINS
         (tmp_path / f"{top.name}.spice").write_text(netlist.write(top, "spice"))
         (tmp_path / f"{top.name}.cdl").write_text(netlist.write(top, "cdl"))
-    assert len(list(tmp_path.iterdir())) == 2 * len(netlist.VARIANTS)
+    assert len(list(tmp_path.iterdir())) == 2 * len(ta_core.VARIANTS_CIRCUIT)
 
 
 def test_bypass_removes_the_chains():
-    notd = netlist.ta_core(load("spine.toml"), "notd")
+    notd = ta_core.schematic(load("spine.toml"), "notd")
     assert not any(i.name.startswith("td") for i in notd.insts)
     # the feedback now comes straight from the other latch output
     assert {i.name: i for i in notd.insts}["nand1a"].nets["A"] == "q1b"
 
 
 def test_one_sided_chain_runs_from_the_early_output():
-    core = {i.name: i for i in netlist.ta_core(load("core.toml")).insts}
+    core = {i.name: i for i in ta_core.schematic(load("core.toml")).insts}
     assert core["td1a_drv0"].nets["A"] == "q1a" and core["td1a_drv1"].nets["Y"] == "fb1b"
     assert core["nand1b"].nets["A"] == "fb1b" and core["nand1a"].nets["A"] == "q1b"
     assert core["td2b_drv0"].nets["A"] == "q2b" and core["nand2a"].nets["A"] == "fb2a"
@@ -72,31 +73,31 @@ def test_one_sided_chain_runs_from_the_early_output():
 
 
 def test_cut_leaves_one_inverting_stage():
-    cut = {i.name: i for i in netlist.ta_core(load("core.toml"), "cut").insts}
+    cut = {i.name: i for i in ta_core.schematic(load("core.toml"), "cut").insts}
     assert [n for n in cut if n.startswith("td1a")] == ["td1a_drv0"]
     assert cut["td1a_drv0"].nets["Y"] == "fb1b"
 
 
 def test_nand_double_widens_one_latch_nand():
     d = load("core.toml")
-    cells = {i.name: i.cell for i in netlist.ta_core(d, "nand_double").insts}
+    cells = {i.name: i.cell for i in ta_core.schematic(d, "nand_double").insts}
     assert cells["nand1a"].params["wn_um"] == 2 * d["latch_nand"]["wn_um"]
     assert cells["nand1a"].params["wp_um"] == 2 * d["latch_nand"]["wp_um"]
     assert cells["nand1b"].params["wn_um"] == d["latch_nand"]["wn_um"]
     with pytest.raises(ValueError, match="nand1a"):
-        netlist.mirror_pairs(netlist.ta_core(d, "nand_double"))
+        ta_core.mirror_pairs(ta_core.schematic(d, "nand_double"))
 
 
 def test_replica_path_ties_its_nand_high():
-    core = {i.name: i for i in netlist.ta_core(load("core.toml")).insts}
+    core = {i.name: i for i in ta_core.schematic(load("core.toml")).insts}
     assert core["toff_a_nand"].nets == dict(B="a0", A="VDD", Y="a_r", VDD="VDD", VSS="VSS")
     assert core["toff_a_c"].nets["PLUS"] == "a_r"
 
 
 @pytest.mark.parametrize("design", DESIGNS)
 def test_mirror_pairs_cover_every_net(design):
-    top = netlist.ta_core(load(design))
-    pairs = netlist.mirror_pairs(top)
+    top = ta_core.schematic(load(design))
+    pairs = ta_core.mirror_pairs(top)
     assert set(pairs) == set(top.nets())
     assert all(pairs[pairs[n]] == n for n in pairs)
     assert pairs["q1a"] == "q2b" and pairs["a_d"] == "b_d" and pairs["OUTA"] == "OUTB"
@@ -104,12 +105,12 @@ def test_mirror_pairs_cover_every_net(design):
 
 def test_mirror_name_refuses_a_name_without_side():
     with pytest.raises(ValueError, match="no side"):
-        netlist.mirror_name("x1")
+        ta_core.mirror_name("x1")
 
 
 def test_every_internal_net_has_two_ends():
     for design in DESIGNS:
-        top = netlist.ta_core(load(design))
+        top = ta_core.schematic(load(design))
         ends = {}
         for i in top.insts:
             for n in i.nets.values():
@@ -119,5 +120,5 @@ def test_every_internal_net_has_two_ends():
 
 
 def test_out_edge():
-    assert netlist.out_edge(load("spine.toml")) == +1
-    assert netlist.out_edge(load("core.toml")) == -1
+    assert ta_core.out_edge(load("spine.toml")) == +1
+    assert ta_core.out_edge(load("core.toml")) == -1

@@ -17,6 +17,7 @@ What was made deterministic, and how:
   writes no date and no path into the netlist, so nothing is rewritten.
 """
 import hashlib
+import json
 import os
 import subprocess
 import sys
@@ -24,7 +25,8 @@ from pathlib import Path
 
 import pytest
 
-from egtam import netlist, tiler
+from egtam import tiler
+from egtam.blocks import ta_core
 from egtam.signoff import pex
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -40,8 +42,8 @@ def builds(tmp_path_factory):
     for seed, out in enumerate(outs, start=1):
         with pytest.MonkeyPatch.context() as mp:
             mp.setenv("PYTHONHASHSEED", str(seed))      # KLayout's Python inherits it
-            gds = tiler.build_layout(CORE, out)
-        pex.extract(gds, TOP, netlist.TOP_PINS, out / "pex")
+            gds = tiler.build_layout(CORE, out, "ta_core", [TOP])[TOP]
+        pex.extract(gds, TOP, ta_core.TOP_PINS, out / "pex")
     return outs
 
 
@@ -53,6 +55,14 @@ def digest(path):
 def test_same_bytes_twice(builds, name):
     a, b = (out / name for out in builds)
     assert digest(a) == digest(b), f"{a} and {b} differ"
+
+
+def test_same_bytes_as_before_the_blocks_move(builds):
+    """The core's GDS and its R+C netlist are those of the fixture taken
+    before the flow was made generic over blocks."""
+    want = json.loads((ROOT / "tests" / "cases" / "core_short_form.json").read_text())["sha256"]
+    assert digest(builds[0] / f"{TOP}.gds") == want[f"{TOP}.gds"]
+    assert digest(builds[0] / "pex" / f"{TOP}_pex.spice") == want[f"{TOP}_pex.spice"]
 
 
 def test_no_folder_baked_in(builds):

@@ -104,18 +104,24 @@ def why(e, summary=None, measurements=None, rows=None, caught=None, build=None):
 def test_a_block_is_signed_off_only_with_every_term(term, bad, said):
     """Each term of the verdict failing alone, the others passing: not proven, naming it."""
     e = entry("signoff", "ta_core")
-    assert why(e, dict(blocks={"ta_core": GOOD})) is None
-    assert said in why(e, dict(blocks={"ta_core": dict(GOOD, **{term: bad})}))
-    assert why(e, dict(blocks={"other": GOOD})) == scope.NOT_BUILT
+    assert why(e, dict(blocks={"ta_core": dict(cells={"core": GOOD, "leaf": GOOD})})) is None
+    got = why(e, dict(blocks={"ta_core": dict(cells={"core": GOOD, "leaf": dict(GOOD, **{term: bad})})}))
+    assert got.startswith("leaf: ") and said in got and "core:" not in got, got
+    assert why(e, dict(blocks={"other": dict(cells={"core": GOOD})})) == scope.NOT_BUILT
+    assert why(e, dict(blocks={"ta_core": dict(cells={})})) == scope.NOT_BUILT
 
 
 def test_a_leaf_kind_is_proven_when_every_cell_of_it_is_signed_off():
+    """In any block: the leaf-cell block's grid and the core's own leaves alike."""
     e = entry("leaf", "inv")
     cells = {f"inv_{k}": dict(GOOD, kind="inv") for k in range(3)}
-    assert why(e, dict(leaves=cells)) is None
+    core = dict(cells={"core": dict(GOOD, kind="top"), "inv_9": dict(GOOD, kind="inv")})
+    assert why(e, dict(blocks=dict(inverter=dict(cells=cells), ta_core=core))) is None
     cells["inv_1"] = dict(GOOD, kind="inv", drc=dict(clean=False, violations={"M1.a": 1}))
-    assert why(e, dict(leaves=cells)) == "inv_1: DRC: M1.a: 1"
-    assert why(e, dict(leaves={"nand": dict(GOOD, kind="nand2")})) == scope.NOT_BUILT
+    assert why(e, dict(blocks=dict(inverter=dict(cells=cells), ta_core=core))) == "inverter/inv_1: DRC: M1.a: 1"
+    core["cells"]["inv_9"] = dict(GOOD, kind="inv", lvs=dict(match=False, summary="no"))
+    assert why(e, dict(blocks=dict(ta_core=core))) == "ta_core/inv_9: LVS: no"
+    assert why(e, dict(blocks=dict(nand2=dict(cells={"nand": dict(GOOD, kind="nand2")})))) == scope.NOT_BUILT
 
 
 def test_a_bench_or_stretch_figure_needs_every_column():
@@ -144,8 +150,9 @@ def test_a_view_must_be_written_and_checked(tmp_path):
 
 def test_a_fault_must_be_planted_and_caught():
     lay, sp = entry("layout_fault", "short"), entry("spec_fault", "cut")
-    assert why(lay, dict(faults_layout=dict(short=dict(caught=True)))) is None
-    assert "not caught" in why(lay, dict(faults_layout=dict(short=dict(caught=False, said="LVS match"))))
+    assert why(lay, dict(faults_layout=dict(b=dict(short=dict(caught=True))))) is None
+    assert "not caught" in why(lay, dict(faults_layout=dict(b=dict(short=dict(caught=False, said="LVS match")))))
+    assert why(lay, dict(faults_layout=dict(other=dict(short=dict(caught=True))))) == scope.NOT_BUILT
     assert why(lay) == scope.NOT_BUILT
     assert why(sp, caught=dict(cut=(True, "missed"))) is None
     assert "not caught" in why(sp, caught=dict(cut=(False, "row gain_typ met")))
@@ -247,6 +254,6 @@ def test_report_of_a_build_that_failed_drc_says_so_and_exits_non_zero(tmp_path):
     p = subprocess.run([sys.executable, "-m", "egtam", "report", str(case)], cwd=ROOT,
                        capture_output=True, text=True)
     assert p.returncode == 1
-    assert "block ta_core not signed off: DRC: topmetal1_pin_Offgrid: 2" in p.stdout
+    assert "block ta_core not signed off: egtam_core: DRC: topmetal1_pin_Offgrid: 2" in p.stdout
     table = p.stdout.split("## Specification table", 1)[1].split("## Stretch", 1)[0]
     assert "| met |" not in table and table.count("| NOT SIGNED OFF |") == len(ROWS)

@@ -8,9 +8,9 @@ on the narrow bar. A copy with a TopMetal2 plate of twice the antenna ratio
 limit (Ant.b: 200 times the gate area) on its input, stacked down to the
 input's Metal1 pad, has exactly Ant.b_TopMetal2 on each gate of that input:
 the antenna rules run. The planted spacing fault on the whole core gives
-exactly faults.DRC_EXPECTED.
+exactly ta_core.DRC_EXPECTED.
 LVS: the cells the missize and cmim_area faults redraw, renamed but drawn
-unchanged, match their schematic (tiler "renamed"); drawn 5 nm off, they do
+unchanged, match their schematic (the core's variant "renamed"); drawn 5 nm off, they do
 not, and the extracted netlist holds the 5 nm. The core with every
 device-forming shape (Activ, GatPoly, MIM) deleted fails, and its summary
 names the device-count term for every model of the schematic.
@@ -28,9 +28,10 @@ from pathlib import Path
 
 import pytest
 
-from egtam import description, faults, kit, netlist, tiler
-from egtam.cells import common as cm
-from egtam.cells.common import GRID_NM
+from egtam import description, kit, netlist, tiler
+from egtam.blocks import ta_core
+from egtam.cells import assembly, devices, rules
+from egtam.cells.rules import GRID_NM
 from egtam.signoff import drc, lvs
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -67,9 +68,9 @@ def _leaf_with_bars(gds, top, out):
 def _gates(ly, cell):
     """Gate polygons (GatPoly over Activ) of the cell and their area (um^2)."""
     import klayout.db as db
-    act, poly = (db.Region(cell.begin_shapes_rec(ly.layer(*cm.L[n]))) for n in ("activ", "gatpoly"))
+    act, poly = (db.Region(cell.begin_shapes_rec(ly.layer(*rules.L[n]))) for n in ("activ", "gatpoly"))
     gates = (act & poly).merged()
-    return gates.count(), gates.area() * cm.DBU_UM ** 2
+    return gates.count(), gates.area() * rules.DBU_UM ** 2
 
 
 def _leaf_with_plate(gds, top, out, pin="A"):
@@ -83,10 +84,10 @@ def _leaf_with_plate(gds, top, out, pin="A"):
     ly.read(str(gds))
     cell = ly.cell(top)
     n_gates, area_um2 = _gates(ly, cell)
-    x, y = next((px, py) for px, py, m in cm.pins(ly, cell)[pin] if m == "metal1")
-    d = cm.Drawer(ly, cell)
+    x, y = next((px, py) for px, py, m in assembly.pins(ly, cell)[pin] if m == "metal1")
+    d = devices.Drawer(ly, cell)
     d.stack(x, y, 1, 5)
-    side = max(TM2_MIN_NM, cm.up5(math.ceil(1000 * (2 * ANT_B_RATIO * area_um2) ** 0.5)))
+    side = max(TM2_MIN_NM, devices.up5(math.ceil(1000 * (2 * ANT_B_RATIO * area_um2) ** 0.5)))
     for name, s in STACK_TOP:
         d.rect(name, x - s // 2, y - s // 2, x + s // 2, y + s // 2)
     for layer, s in ((TOPVIA2, TV2_NM), (TOPMETAL2, side)):
@@ -100,7 +101,7 @@ def _lvs_without_devices(out):
     """The core's layout with every device-forming shape deleted, against
     the core's schematic. Returns the LvsResult and the schematic."""
     import klayout.db as db
-    gds = tiler.build_layout(CORE, out / "nodev")
+    gds = tiler.build_layout(CORE, out / "nodev", "ta_core", ["egtam_core"])["egtam_core"]
     ly = db.Layout()
     ly.read(str(gds))
     for layer in DEVICE_LAYERS:
@@ -122,8 +123,8 @@ def _timed(label, fn, *args):
 
 def _lvs_case(out, variant):
     """The variant's layout against the schematic written beside it."""
-    gds = tiler.build_layout(CORE, out, variant=variant)
-    top = netlist.ta_core(description.load(CORE)).name
+    top = ta_core.schematic(description.load(CORE)).name
+    gds = tiler.build_layout(CORE, out, "ta_core", [top], variant=variant)[top]
     return lvs.run(gds, gds.with_suffix(".cdl"), top, out / f"lvs_{variant}")
 
 
@@ -133,7 +134,7 @@ def runs(tmp_path_factory):
     kit.check()
     out = tmp_path_factory.mktemp("gates")
     leaf = netlist.inv_of(description.load(CORE)["output_stage"]).name
-    gds = tiler.build_layout(CORE, out, leaf=leaf)
+    gds = tiler.build_layout(CORE, out, "ta_core", [leaf])[leaf]
     bad, narrow_um = _leaf_with_bars(gds, leaf, out)
     plate, n_gates = _leaf_with_plate(gds, leaf, out)
     with ThreadPoolExecutor(kit.cores()) as ex:
@@ -168,7 +169,7 @@ def test_drc_antenna_rules_find_exactly_the_plate(runs):
 
 def test_spacing_fault_gives_exactly_the_expected_violations(layout_faults):
     v = layout_faults["spacing"]
-    assert v["caught"] and v["detail"] == faults.DRC_EXPECTED["spacing"], v["said"]
+    assert v["caught"] and v["detail"] == ta_core.DRC_EXPECTED["spacing"], v["said"]
 
 
 def test_lvs_matches_the_redrawn_cells_when_unchanged(runs):
@@ -185,8 +186,8 @@ def test_lvs_refuses_one_grid_step(layout_faults, variant):
     model = {"missize": "sg13_lv_nmos L=", "cmim_area": "cap_cmim:"}[variant]
     assert len(r.count_diff) == 1 and r.count_diff[0].startswith("extracted " + model), r.count_diff
     desc = description.load(CORE)
-    drawn = {"missize": f"W={netlist.fmt_um(desc['latch_nand']['wn_um'] + tiler.MISSIZE_NM / 1000)}",
-             "cmim_area": f"l={netlist.fmt_um(desc['c_load']['unit_l_um'] + tiler.CMIM_AREA_NM / 1000)}"}
+    drawn = {"missize": f"W={netlist.fmt_um(desc['latch_nand']['wn_um'] + ta_core.MISSIZE_NM / 1000)}",
+             "cmim_area": f"l={netlist.fmt_um(desc['c_load']['unit_l_um'] + ta_core.CMIM_AREA_NM / 1000)}"}
     assert drawn[variant] in r.extracted.read_text(), (variant, drawn[variant])
 
 
@@ -195,7 +196,7 @@ def test_lvs_refuses_the_core_without_devices(runs):
     r, cdl = runs["nodev"]
     assert not r.match and r.summary.startswith(lvs.MISMATCH), r.summary
     assert lvs.COUNT_MISMATCH.lower() in r.summary, r.summary
-    top = netlist.ta_core(description.load(CORE)).name
+    top = ta_core.schematic(description.load(CORE)).name
     for model, length in lvs.device_totals(cdl.read_text(), top):
         head = f"extracted {model} {length}".rstrip() + ": 0 devices"
         assert any(d.startswith(head) for d in r.count_diff), (head, r.count_diff)

@@ -214,7 +214,7 @@ def test_full_form_holds_its_extra_columns():
 
 
 def test_full_form_runs_what_the_table_asks():
-    from egtam import flow
+    from egtam.blocks import ta_core
     from egtam.bench import core
     with open(spec.SPEC_DIR / "table.toml", "rb") as f:
         cap_of = tomllib.load(f)["cap_of"]
@@ -235,7 +235,7 @@ def test_full_form_runs_what_the_table_asks():
         assert got == [-0.1, -0.05, 0.05, 0.1], base
     mc = core.FULL["mc_seeds"]
     assert mc["tt_27"] >= 120 and mc["ff_m40"] >= 60 and mc["ss_125"] >= 60
-    assert flow.POST_MC[1] == {"tt_27": 32} and core.FULL["split_seeds"]["tt_27"] >= 30
+    assert ta_core.POST_MC[1] == {"tt_27": 32} and core.FULL["split_seeds"]["tt_27"] >= 30
 
 
 # The table as frozen at the release 0.1 characterisation: each limit

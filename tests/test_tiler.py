@@ -1,5 +1,8 @@
-"""Track assignment: mirror pairs share a track; a pair crossing the centre is twisted."""
+"""Track assignment: mirror pairs share a track; a pair crossing the centre
+is twisted by the core's own twist (blocks.ta_core.twist_tracks), or without
+one takes a track per net."""
 from egtam import tiler
+from egtam.blocks import ta_core
 
 ROW_W = 20000
 
@@ -23,7 +26,7 @@ def test_crossing_pair_is_twisted_into_mirror_images():
     b = net("b_d", [ROW_W - 2000, ROW_W - 14000])  # its mirror image
     c = net("q1", [3000, 6000])
     d = net("q2", [ROW_W - 3000, ROW_W - 6000])
-    tiler.left_edge([a, b, c, d], ROW_W)
+    tiler.left_edge([a, b, c, d], ROW_W, ta_core.twist_tracks)
     assert a.twist and b.twist and not c.twist
     assert {t for *_, t in a.segs} == {t for *_, t in b.segs} == {0, 1}
     mirrored = sorted((ROW_W - x1, ROW_W - x0, t) for x0, x1, t in b.segs)
@@ -37,8 +40,16 @@ def test_crossing_pair_is_twisted_into_mirror_images():
 def test_no_two_pieces_on_a_track_closer_than_metal_space():
     nets = [net("a_d", [2000, 14000]), net("b_d", [ROW_W - 2000, ROW_W - 14000]),
             net("x", [1000, 9000]), net("y", [ROW_W - 1000, ROW_W - 9000])]
-    tiler.left_edge(nets, ROW_W)
+    tiler.left_edge(nets, ROW_W, ta_core.twist_tracks)
     for t, pieces in occupancy(nets).items():
         pieces.sort()
         for (a0, a1, na), (b0, b1, nb) in zip(pieces, pieces[1:]):
             assert b0 - a1 >= 210, (t, na, nb, a1, b0)
+
+
+def test_without_a_twist_a_crossing_pair_takes_a_track_each():
+    a, b = net("a_d", [2000, 14000]), net("b_d", [ROW_W - 2000, ROW_W - 14000])
+    c, d = net("q1", [3000, 6000]), net("q2", [ROW_W - 3000, ROW_W - 6000])
+    tiler.left_edge([a, b, c, d], ROW_W)
+    assert not a.twist and not b.twist and len(a.segs) == len(b.segs) == 1
+    assert a.track != b.track and c.track == d.track

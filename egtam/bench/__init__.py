@@ -8,7 +8,7 @@ from pathlib import Path
 
 from .core import FULL, SHORT, run_all, summary  # noqa: F401
 
-# bench variant -> netlist variant (netlist.VARIANTS)
+# bench variant -> circuit variant (blocks.ta_core.VARIANTS_CIRCUIT)
 BENCH_VARIANTS = {"td": None, "notd": "notd", "cut": "cut"}
 
 
@@ -16,12 +16,13 @@ def netlists_from_description(desc, run_dir, variants=BENCH_VARIANTS):
     """Write the core and its chain-bypassed and chain-cut twins as ngspice
     netlists in run_dir; {bench variant: (path, subckt)}."""
     from egtam import description, netlist
+    from egtam.blocks import ta_core
     d = description.load(desc) if isinstance(desc, (str, Path)) else desc
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     duts = {}
     for v, variant in variants.items():
-        top = netlist.ta_core(d, variant)
+        top = ta_core.schematic(d, variant)
         p = run_dir / f"dut_{v}.spice"
         p.write_text(netlist.write(top, "spice"))
         duts[v] = (str(p), top.name)

@@ -6,7 +6,8 @@ import argparse
 import json
 import sys
 
-from egtam import description, kit, netlist
+from egtam import description, kit
+from egtam.blocks import ta_core
 
 from . import netlists_from_description, run_all
 
@@ -25,7 +26,7 @@ def main(argv=None):
     duts = netlists_from_description(desc, a.run_dir)
     mc = None if a.mc is None else {c: int(n) for c, n in (x.split("=") for x in a.mc)}
     res = run_all(duts, a.run_dir, a.workers, short=not a.full, corners=a.corners, mc=mc,
-                  out_edge=netlist.out_edge(desc), plot=not a.no_plot, desc=desc)
+                  out_edge=ta_core.out_edge(desc), plot=not a.no_plot, desc=desc)
     for row in res["summary"]:
         print(json.dumps({k: (round(v, 3) if isinstance(v, float) else v) for k, v in row.items()}))
     bad = [f"{c}/{v}: {f}" for c, cv in res["corners"].items() for v, b in cv.items()

@@ -9,7 +9,7 @@ the top by instance name); an extracted, flat netlist has no groups to split.
 import re
 from pathlib import Path
 
-# Instance-name prefixes of egtam.netlist.ta_core, by function.
+# Instance-name prefixes of egtam.blocks.ta_core.schematic, by function.
 GROUPS = {
     "inbuf": ["ibuf_"],
     "toff": ["toff_"],

@@ -5,7 +5,7 @@ the tiler lands a Via4; MINUS is the Metal5 bottom plate, which the tiler ties
 down to the VSS rail underneath.
 """
 from egtam import netlist
-from egtam.cells import common as cm
+from egtam.cells import devices, rules
 
 ISLAND = 620        # Metal5 island: TopVia1 + 0.10 each side
 
@@ -14,19 +14,19 @@ def _half(v):
     """Half of v, down onto the grid: the middle of an odd number of grid
     steps lies between two grid points."""
     h = v // 2
-    return h - h % cm.GRID_NM
+    return h - h % rules.GRID_NM
 
 
 def geometry(w_um, l_um):
     """Key coordinates (nm) of a unit with the MIM at (0, 0)..(w, l), all on the grid."""
-    w, l = cm.nm(w_um), cm.nm(l_um)
-    plate = (-cm.MIM_M5_ENC, -cm.MIM_M5_ENC, w + cm.MIM_M5_ENC, l + cm.MIM_M5_ENC)
+    w, l = devices.nm(w_um), devices.nm(l_um)
+    plate = (-rules.MIM_M5_ENC, -rules.MIM_M5_ENC, w + rules.MIM_M5_ENC, l + rules.MIM_M5_ENC)
     cx = _half(w)
-    iy0 = plate[3] + cm.MN_SP
+    iy0 = plate[3] + rules.MN_SP
     island = (cx - ISLAND // 2, iy0, cx + ISLAND // 2, iy0 + ISLAND)
     iyc = iy0 + ISLAND // 2
-    tv = (cx - cm.TV1 // 2, iyc - cm.TV1 // 2, cx + cm.TV1 // 2, iyc + cm.TV1 // 2)
-    tab = (cx - cm.TM1_W // 2, _half(l), cx + cm.TM1_W // 2, tv[3] + cm.TV1_TM1_ENC)
+    tv = (cx - rules.TV1 // 2, iyc - rules.TV1 // 2, cx + rules.TV1 // 2, iyc + rules.TV1 // 2)
+    tab = (cx - rules.TM1_W // 2, _half(l), cx + rules.TM1_W // 2, tv[3] + rules.TV1_TM1_ENC)
     return dict(w=w, l=l, plate=plate, island=island, island_c=(cx, iyc), topvia=tv, tab=tab,
                 bbox=(plate[0], plate[1], plate[2], tab[3]))
 
@@ -41,24 +41,24 @@ def draw(layout, sub):
     p = sub.params
     g = geometry(p["w_um"], p["l_um"])
     cell = layout.create_cell(sub.name)
-    d = cm.Drawer(layout, cell)
+    d = devices.Drawer(layout, cell)
     pc = layout.create_cell("cmim", "SG13_dev",
                             dict(w=netlist.fmt_um(p["w_um"]), l=netlist.fmt_um(p["l_um"]), m="1"))
     if pc is None:
         raise RuntimeError("SG13_dev cmim PCell not available (KLAYOUT_PATH?)")
-    mim = pc.bbox_per_layer(layout.layer(*cm.L["mim"]))
+    mim = pc.bbox_per_layer(layout.layer(*rules.L["mim"]))
     if (mim.width(), mim.height()) != (g["w"], g["l"]):
         raise RuntimeError(f"cmim PCell drew {mim.width()} x {mim.height()} nm, wanted {g['w']} x {g['l']}")
-    cm.place(cell, pc, -mim.left, -mim.bottom)
+    devices.place(cell, pc, -mim.left, -mim.bottom)
     d.rect("metal5", *g["island"])
     d.rect("topvia1", *g["topvia"])
     # On a side under 2.4 um the PCell's TopMetal1 plate holds one row of TopVia1
     # and is 1.26 um across, under TM1.a (1.64 um): the tab runs down over the
     # whole plate, and along a plate that is too short, so no part stays that thin.
-    tm1 = pc.bbox_per_layer(layout.layer(*cm.L["topmetal1"])).moved(-mim.left, -mim.bottom)
+    tm1 = pc.bbox_per_layer(layout.layer(*rules.L["topmetal1"])).moved(-mim.left, -mim.bottom)
     tab = list(g["tab"])
     tab[1] = min(tab[1], tm1.bottom)
-    if tm1.height() < cm.TM1_W:
+    if tm1.height() < rules.TM1_W:
         tab[0], tab[2] = min(tab[0], tm1.left), max(tab[2], tm1.right)
     d.rect("topmetal1", *tab)
     cx, cy = g["island_c"]

@@ -1,0 +1,192 @@
+"""Blocks: what every block module gives, the description naming its blocks,
+the core's figures unchanged by the move to blocks, and a build that stops
+at the first block it cannot draw or sign off.
+
+Kit-free: every block module gives the functions the flow uses (egtam.blocks);
+the description's `blocks` field is checked (field, value, rule); no module
+of the report imports another that imports it back.
+Kit (nokit without it): the session's short-form figures against the
+fixture taken before the move (tests/cases/core_short_form.json); a
+description that validates but cannot be laid out stops after drawing,
+before any bench, with the block, the cell and the reason, exit 1, its
+outputs kept whole as <out>.failed; `layout --block` draws and signs off
+that one block.
+"""
+import ast
+import json
+import math
+import subprocess
+import sys
+import tomllib
+
+import pytest
+
+from egtam import blocks, description
+from egtam.blocks import ta_core
+
+from conftest import CORE, OUT, ROOT, layout_dir
+
+API = ("SECTIONS", "cross_check", "cells", "draw", "LAYOUT_FAULTS", "fault_cell", "fault_schematic", "benches",
+       "measurements", "summary", "report_lines", "SPEC_FAULTS", "spec_fault_benches")
+FIXTURE = ROOT / "tests" / "cases" / "core_short_form.json"
+# the figures of the core compared with the fixture, every column of each
+FIGURES = ("gain", "range_ps", "offset_rms_ps", "offset_sigma_ps", "offset_mean_ps", "i_avg_ua", "area_um2")
+
+
+@pytest.mark.parametrize("name", blocks.kinds())
+def test_every_block_gives_what_the_flow_uses(name):
+    mod = blocks.module(name)
+    missing = [a for a in API if not hasattr(mod, a)]
+    assert not missing, f"block {name} lacks {missing}"
+    desc = description.load(CORE)
+    cells = mod.cells(desc)
+    assert cells and len({c.name for c in cells}) == len(cells)
+    assert mod.fault_cell(desc) in {c.name for c in cells}
+    assert set(mod.LAYOUT_FAULTS.values()) <= {"drc", "lvs"}
+
+
+def test_an_unknown_block_is_named_with_the_blocks_there_are():
+    with pytest.raises(ValueError, match="no block 'nokit'.*ta_core"):
+        blocks.module("nokit")
+
+
+def _with_blocks(value):
+    d = tomllib.loads(CORE.read_text())
+    d["tile"]["blocks"] = value
+    return d
+
+
+@pytest.mark.parametrize("value, rule", [
+    (["ta_core", "nokit"], "no block 'nokit'"),
+    (["ta_core", "ta_core"], "names a block twice"),
+    ([], "non-empty list"),
+    ("ta_core", "non-empty list"),
+    ([1], "non-empty list"),
+])
+def test_the_blocks_field_names_field_value_and_rule(value, rule):
+    with pytest.raises(description.DescriptionError) as e:
+        description.validate(_with_blocks(value))
+    assert f"tile.blocks = {description.show(value)}: " in str(e.value) and rule in str(e.value), str(e.value)
+
+
+def test_a_section_of_a_block_not_named_is_refused():
+    """Without ta_core, the core's sections are no part of the tile."""
+    with pytest.raises(description.DescriptionError, match=r"input_buffer = .*: unknown key"):
+        description.validate(_with_blocks(["cmim"]))
+    d = {"tile": dict(name="leaves", vdd_v=1.2, blocks=["cmim", "nand2"])}
+    assert description.validate(d)["tile"]["blocks"] == ["cmim", "nand2"]
+
+
+def test_a_description_without_blocks_names_the_core():
+    d = tomllib.loads(CORE.read_text())
+    del d["tile"]["blocks"]
+    assert description.validate(d)["tile"]["blocks"] == ["ta_core"]
+
+
+def _imports(path):
+    tree = ast.parse(path.read_text())
+    out = set()
+    for n in ast.walk(tree):
+        if isinstance(n, ast.ImportFrom) and n.module:
+            out |= {n.module} | {f"{n.module}.{a.name}" for a in n.names}
+        elif isinstance(n, ast.Import):
+            out |= {a.name for a in n.names}
+    return out
+
+
+def test_no_module_imports_one_that_imports_it_back():
+    """The report and its plots, and every other pair of egtam modules."""
+    mods = {".".join(p.relative_to(ROOT).with_suffix("").parts): p for p in (ROOT / "egtam").rglob("*.py")}
+    deps = {m: {d for d in _imports(p) if d in mods} for m, p in mods.items()}
+    circles = sorted((a, b) for a in deps for b in deps[a] if a < b and a in deps.get(b, ()))
+    assert circles == [], circles
+    assert "egtam.report" not in deps["egtam.reportplots"]
+
+
+# ---------------------------------------------------------------- kit runs
+def _same(a, b):
+    return (isinstance(a, float) and isinstance(b, float) and math.isnan(a) and math.isnan(b)) or a == b
+
+
+def test_the_cores_short_form_figures_are_those_before_the_move(built, results):
+    """Gain, range, offset, current, area at every column, pre and post, and
+    T_off at every column: to the digit."""
+    want = json.loads(FIXTURE.read_text())["measurements"]
+    got = {k: built["measurements"][k] for k in FIGURES}
+    got["t_off_ps"] = {f"{c}_{tag}" + ("" if v == "td" else f"_{v}"): r["sweep"]["t_off_ps"]
+                       for tag, res in results.items() for c, vs in res["corners"].items() for v, r in vs.items()}
+    for k in (*FIGURES, "t_off_ps"):
+        assert set(got[k]) == set(want[k]), k
+        bad = {c: (got[k][c], want[k][c]) for c in want[k] if not _same(got[k][c], want[k][c])}
+        assert not bad, (k, bad)
+
+
+def test_the_fixture_would_catch_a_change(built):
+    """The comparison above is no formality: one figure moved in its last digit fails it."""
+    want = json.loads(FIXTURE.read_text())["measurements"]["gain"]["tt_27_pre"]
+    assert not _same(want * (1 + 1e-15), want) and _same(built["measurements"]["gain"]["tt_27_pre"], want)
+
+
+def test_a_description_that_cannot_be_laid_out_stops_before_any_bench(tmp_path):
+    """Eight 75 um cmim units on each latch output validate but do not fit:
+    the build stops after drawing, names the block, the cell and why, exits
+    1 without a traceback, and keeps its outputs whole as <out>.failed."""
+    case, out = ROOT / "tests" / "cases" / "layout_cmim_eight_75.toml", tmp_path / "b"
+    description.load(case)
+    p = subprocess.run([sys.executable, "-m", "egtam", "build", str(case), "--out", str(out)], cwd=ROOT,
+                       capture_output=True, text=True, timeout=600)
+    assert p.returncode == 1 and "Traceback" not in p.stdout + p.stderr, p.stderr
+    assert "block ta_core, cmim_eight_75: layout: RuntimeError: cmim units of several sizes" in p.stderr, p.stderr
+    failed = out.with_name("b.failed")
+    assert not out.exists() and not out.with_name("b.partial").exists() and failed.is_dir()
+    s = json.loads((failed / "summary.json").read_text())
+    assert s["failed"] and not any((failed / "ta_core").glob("bench_*"))
+    assert "layout: RuntimeError" in s["blocks"]["ta_core"]["cells"]["cmim_eight_75"]["reasons"][0]
+    r = subprocess.run([sys.executable, "-m", "egtam", "report", str(failed)], cwd=ROOT,
+                       capture_output=True, text=True)
+    assert r.returncode == 1 and "block ta_core not signed off: cmim_eight_75: layout:" in r.stdout
+
+
+def test_layout_of_one_block_signs_off_that_block_alone(tmp_path):
+    out = tmp_path / "one"
+    p = subprocess.run([sys.executable, "-m", "egtam", "layout", str(CORE), "--block", "cmim", "--out", str(out)],
+                       cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert p.returncode == 0, p.stdout[-2000:] + p.stderr
+    s = json.loads((out / "summary.json").read_text())
+    assert list(s["blocks"]) == ["cmim"] and s["form"] == "layout"
+    cells = s["blocks"]["cmim"]["cells"]
+    assert list(cells) == [c.name for c in blocks.module("cmim").cells({})]
+    assert all(r["signed_off"] for r in cells.values())
+    for name in cells:
+        assert (out / "cmim" / "layout" / f"{name}.gds").is_file()
+        assert (out / "cmim" / "layout" / name / "pex" / f"{name}_pex.spice").is_file()
+    assert "no bench ran" in p.stdout
+
+
+def test_build_of_one_block_is_held_to_that_blocks_rows_and_entries(tmp_path):
+    """`build --block cmim`: the cmim grid signed off, its planted fault
+    caught, its scope entry proven; the core's rows are no part of it."""
+    out = tmp_path / "one"
+    p = subprocess.run([sys.executable, "-m", "egtam", "build", str(CORE), "--block", "cmim", "--out", str(out)],
+                       cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert p.returncode == 0, p.stdout[-2000:] + p.stderr
+    s = json.loads((out / "summary.json").read_text())
+    assert s["only"] == "cmim" and list(s["blocks"]) == ["cmim"] and list(s["faults_layout"]) == ["cmim"]
+    assert s["faults_layout"]["cmim"]["missize"]["caught"]
+    assert "block cmim alone" in p.stdout and "Unmet: not met or not built (0 of 1;" in p.stdout
+    assert "gain_typ" not in p.stdout.split("## Specification table", 1)[1]
+
+
+def test_a_block_the_description_does_not_name_is_refused(tmp_path):
+    p = subprocess.run([sys.executable, "-m", "egtam", "layout", str(CORE), "--block", "nokit",
+                        "--out", str(tmp_path / "x")], cwd=ROOT, capture_output=True, text=True)
+    assert p.returncode == 2 and "--block = 'nokit': the description names the blocks" in p.stderr, p.stderr
+    assert not list(tmp_path.iterdir())
+
+
+def test_the_core_is_drawn_where_the_readme_says(built):
+    core = OUT / "core" / "ta_core" / layout_dir(built)
+    for f in ("egtam_core.gds", "egtam_core.cdl", "egtam_core.spice", "egtam_core/pex/egtam_core_pex.spice"):
+        assert (core / f).is_file(), f
+    assert (OUT / "core" / "egtam_core.toml").is_file()
+    assert ta_core.schematic(description.load(OUT / "core" / "egtam_core.toml")).name == "egtam_core"

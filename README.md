@@ -7,12 +7,15 @@ Amplifier Using Inverter Delay Chain in SR Latches", section 2, Design).
 The paper's small-signal gain is A_T = 2C/(T_off·gm) + 2·T_d/T_off. The core runs
 on sg13_lv devices at 1.2 V with cap_cmim loads.
 
-From a tile description (TOML) it writes the ngspice netlist and the KLayout LVS
-netlist from one object model, draws the layout from our own leaf cells
-(inverter, NAND2, Seitz filter half, cmim unit) with klayout.db and the kit's
-SG13_dev PCells, signs it off with the kit's own DRC and LVS decks and Magic R+C
-extraction, simulates it before and after extraction, centres T_off on the
-extracted latch, and holds every figure against the specification table.
+From a tile description (TOML) that names its blocks, it writes each block's
+ngspice netlist and KLayout LVS netlist from one object model, draws its
+layout from our own leaf cells (inverter, NAND2, Seitz filter half, cmim unit)
+with klayout.db and the kit's SG13_dev PCells, signs off every cell of it alone
+with the kit's own DRC and LVS decks and Magic R+C extraction, then simulates
+it before and after extraction (the core: centring T_off on the extracted
+latch), and holds every figure against the specification table. The default
+tile has five blocks: the TA core, and each leaf cell alone at a grid of its
+sizes (below, "Blocks").
 
 ## Two commands
 
@@ -27,7 +30,9 @@ the kit under `$PDK_ROOT/ihp-sg13g2` and ngspice 45, KLayout 0.30 and Magic 8.3
 on PATH (`$PYTHON_EXE` for the kit's run_drc.py/run_lvs.py, else python3).
 A missing kit or tool fails with a message naming `nokit`.
 
-`make test` runs the short form: typical and the two extreme corners (tt/27 °C
+`make test` runs the short form: every block of the default tile drawn and
+signed off first (the core and its seven leaf cells, and the 15 points of
+the leaf-cell grids), then typical and the two extreme corners (tt/27 °C
 cap_typ, ff/−40 °C cap_bcs, ss/125 °C cap_wcs) before and after extraction, a
 fixed-seed Monte Carlo at all three (32/16/16 seeds pre-layout, 8 at tt post),
 the chain bypassed and cut at the three corners, the planted faults (a latch
@@ -39,8 +44,9 @@ narrowed under the kit minimum: DRC), every gate's just-inside and
 just-past cases, each reported figure against an independent reading
 (below, "Gates and cross-checks"), and prints the gain table, the
 specification table and the whole unmet list (below, "The whole distance").
-Every build, short or full, also signs off each leaf cell of the core alone
-and plants the layout faults: they prove entries of that list.
+Every build, short or full, also plants the layout faults of every block
+(the core's seven and one device a grid step off in each leaf-cell block):
+they prove entries of that list.
 
 `make` runs the full form and writes `reports/core/characterisation.md` with
 its plots (`python3 -m egtam report build/egtam_core --write reports/core`
@@ -74,7 +80,7 @@ proof is read from the build folder (`egtam/scope.py`), never set by hand:
 | proof | built when the build's results show |
 |---|---|
 | `row` | the row of spec/table.toml met at every column of the form |
-| `leaf` | every leaf cell of that kind in the design signed off alone: DRC 0 with antenna rules, LVS match with sizes, Magic R+C extraction with R and C that matches the schematic (`egtam/signoff/leaves.py`) |
+| `leaf` | every cell of that kind the build drew, in any block (the core's own and the leaf-cell grids), signed off alone: DRC 0 with antenna rules, LVS match with sizes, Magic R+C extraction with R and C that matches the schematic (`egtam/signoff/cells.py`) |
 | `signoff` | the block signed off whole by the same three terms |
 | `bench` | a result of that bench at each column of its `at` |
 | `view` | the file in the build folder, written and checked |
@@ -94,6 +100,82 @@ looser than its figure by any amount fails; a tighter one is allowed.
 rows that `spec/out_of_reach.toml` shows out of reach: the analysis that
 shows why and three recorded attempts, each with its date, what was tried
 and the best figure.
+
+## Blocks
+
+A tile description names its blocks (`[tile] blocks`, default `["ta_core"]`);
+each is one module of `egtam/blocks/`, and only its sections of the
+description are allowed. The flow, the sign-off, the planted faults, the
+spec check, the unmet list, the report and the CLI read a block through these
+names alone (`egtam/blocks/__init__.py` says each in a line):
+
+| a block module gives | what it is |
+|---|---|
+| `SECTIONS`, `cross_check(d, faults)` | its sections of the description and the rules between their fields (field, value, rule) |
+| `cells(desc)` | its Subckts: its own cell first, then any it signs off alone (the core: its seven leaf cells); every cell of a block is drawn on the row template of all its MOS cells |
+| `draw(layout, desc, name, variant)` | one cell drawn from placed leaf cells (inside KLayout), with a planted fault when `variant` names one |
+| `LAYOUT_FAULTS`, `fault_cell(desc)`, `fault_schematic(desc, variant)` | its planted layout faults, each with the check that must catch it, the cell they go in, and the schematic they are checked against |
+| `benches(desc, signed, folder, workers, short, step, resign)` | its benches, once every block is signed off (`resign` redraws and signs off its own cell: the core's centring) |
+| `measurements(results)`, `summary(desc, results)`, `report_lines(block_summary)` | the figures of the spec rows it owns (rows name their block), what it adds to summary.json, and what `egtam report` prints of it |
+| `SPEC_FAULTS`, `spec_fault_benches(desc, folder, workers)` | circuit faults its rows must catch, and the benches only they need |
+
+A new block is a new module giving these, its rows in `spec/table.toml`
+and its entry in `spec/scope.toml`: nothing else changes.
+
+```
+python3 -m egtam build DESC [--block NAME] [--full]   # sign-off of every block (or NAME), then benches, faults, spec
+python3 -m egtam layout DESC [--block NAME]           # drawing and sign-off only
+```
+
+Every block is drawn and signed off before any bench runs: each block's
+cells by one KLayout run (each cell in a layout of its own, so its bytes do
+not depend on the others), then each cell's DRC (with the antenna rules),
+LVS (with sizes) and R+C extraction, all blocks' runs on one pool of
+workers, longest first. The first cell that fails stops the build: the runs
+not yet started are cancelled, and the build exits 1 naming the block, the
+cell and the verdict (the rule and its count, the LVS difference, or why
+it could not be drawn, for example `block ta_core, cmim_eight_75: layout:
+RuntimeError: cmim units of several sizes (2459.2 um) do not fit over the
+98.8 um row`), with no traceback. A build is made in `<out>.partial/` and
+renamed to `<out>/` only when it finished; a failed one is kept whole as
+`<out>.failed/` (its summary.json says why, and `egtam report` reads it),
+or removed when nothing of it was signed off.
+
+Where a build puts each block (`build/<tile>/` unless `--out`):
+
+| path | what |
+|---|---|
+| `<tile>.toml` | the description as finally drawn (the core's centred T_off knob) |
+| `<block>/layout/<cell>.gds`, `.cdl`, `.spice`, `.layout.json` | each cell of the block, its netlists and its placement report |
+| `<block>/layout/<cell>/drc/`, `lvs/`, `pex/` | its DRC reports, LVS run and R+C extraction (`pex/<cell>_pex.spice`) |
+| `ta_core/layout_centred<k>/` | the core redrawn by the centring, laid out alike (`layout_dir` in summary.json names the final one) |
+| `ta_core/bench_pre/`, `ta_core/<layout_dir>/bench_post/`, `ta_core/netlists/`, `ta_core/knob/`, `ta_core/faults_spec/` | the core's benches, its circuit variants, the centring's sensitivity and the circuit faults' Monte Carlo |
+| `faults_layout/<block>/` | each planted layout fault's GDS, schematic and check |
+| `summary.json`, `measurements.json`, `spec_table.md` | sign-off per block and cell, figures per row, the spec table and unmet list per block |
+
+### The leaf cells alone, at a grid of their sizes
+
+Each leaf cell kind is a block of its own (`egtam/blocks/inverter.py`,
+`nand2.py`, `seitz.py`, `cmim.py`, sharing `leaf.py`), drawn at the smallest
+size the description allows, a middle size and the largest, and signed off
+alone in every build. The grid is read off the description's bounds, so it
+follows them:
+
+| block | grid points (um) | fingers per device |
+|---|---|---|
+| inverter | W 0.15/0.15 L 0.13; 2/4 L 0.5; 10/10 L 2 | 1, 4, 10 |
+| nand2 | equal lengths: W 0.15/0.15 L 0.13; 2/4 L 0.5; 10/10 L 2; unequal (a long nMOS, a short pMOS, as the core's latch): 0.15/0.15 L 2/0.13; 2/4 L 0.5/0.13; 10/10 L 2/0.13 | 1, 4, 10 |
+| seitz | W 0.15/0.15 L 0.13; 2/4 L 0.5; 10/10 L 2 (its pMOS source strips joined by a bus) | 1, 4, 10 |
+| cmim | 1.14 x 1.145 (Mim.a each side, Mim.f on the area); 10 x 10; 75 x 75 | - |
+
+Every grid point is DRC 0 with the antenna rules, LVS match with sizes and
+extracted with R and C (the grid and its verdicts print with `egtam report`
+and in the characterisation report). In each leaf-cell block, the middle
+point is also drawn with one device a grid step off (the rightmost nMOS
+finger 5 nm wider; a cmim unit 5 nm longer on one side), and LVS must
+refuse it. The smallest Seitz half first failed M1.d: its lone source strip
+on a 0.15 um pMOS was short of Metal1 area, so such a pin landing now grows
+upwards (cells/assembly.py); no cell of the core changed.
 
 ## The design (designs/core.toml)
 
@@ -189,9 +271,9 @@ it that must fail, on each side and kind of limit:
 | unmet list against the build | the file's ids are the build's | one entry unlisted; one listed that the build proves; a block not signed off (every row of it unmet, the rule and count printed, exit 1) | tests/test_scope.py, tests/test_flow.py |
 | release | an empty list; rows marked out of reach with analysis and three dated attempts | any other entry at a release; two attempts; an attempt without a date; an analysis a character short; no best figure; a scope entry marked | tests/test_scope.py |
 | worst column of a row | the smallest of a `min` row, the largest of a `max` row, the largest magnitude of `max_abs` (against numpy) | a miss at any column is the worst | tests/test_spec.py, tests/test_crosscheck.py |
-| DRC (kit deck, full: main tables, the maximal deck and the antenna rules, `--antenna --no_density`) | every leaf cell and the core: 0 | one Metal1 bar 5 nm under M1.a: exactly 1 (M1.a); a TopMetal2 plate of twice the Ant.b area on one inverter input: exactly Ant.b_TopMetal2 4 (one per gate); the spacing fault: exactly M3.b 1; two narrowed devices: Act.a 2 | tests/test_signoff_gates.py, tests/test_flow.py |
+| DRC (kit deck, full: main tables, the maximal deck and the antenna rules, `--antenna --no_density`) | every cell of every block (the core, its leaf cells, every grid point): 0 | one Metal1 bar 5 nm under M1.a: exactly 1 (M1.a); a TopMetal2 plate of twice the Ant.b area on one inverter input: exactly Ant.b_TopMetal2 4 (one per gate); the spacing fault: exactly M3.b 1; two narrowed devices: Act.a 2 | tests/test_signoff_gates.py, tests/test_flow.py |
 | DRC verdict over its rules and reports (`drc.verdict`) | a report with no item | one item of one rule, named, also in the antenna part alone with main clean; an exit code that disagrees with the counts; a report without the antenna rules, truncated, or missing | tests/test_verdicts.py |
-| LVS (kit deck, deep): the log's verdict and the device count | the core; every leaf cell; the core with the redrawn cells renamed | one nMOS finger 5 nm wider (4.005 µm); one cmim unit 5 nm longer; one cmim unit more; a wire opened; two tracks shorted; the core with its devices removed (Activ, GatPoly, MIM deleted: every model at 0 devices); a leaf of each kind with one device a grid step wider | tests/test_signoff_gates.py, tests/test_flow.py, tests/test_leaves.py |
+| LVS (kit deck, deep): the log's verdict and the device count | the core; every leaf cell and every grid point; the core with the redrawn cells renamed | one nMOS finger 5 nm wider (4.005 µm); one cmim unit 5 nm longer; one cmim unit more; a wire opened; two tracks shorted; the core with its devices removed (Activ, GatPoly, MIM deleted: every model at 0 devices); in each leaf-cell block, the middle grid point with one device a grid step wider (a cmim: longer) | tests/test_signoff_gates.py, tests/test_flow.py, tests/test_leaves.py |
 | LVS verdict terms (`lvs.verdict`) | log match and equal totals; a pMOS drawn as eight fingers | one NAND pMOS 5 nm narrower (only that model and L named); one instance missing; a cmim missing or 5 nm longer; log mismatch with equal counts; no verdict; an empty or missing extracted netlist; totals 1.1e-6 apart (0.9e-6 passes) | tests/test_verdicts.py |
 | cmim sizes (`description.cmim_faults`, one rule for the description and the centring) | 1.14 × 1.145, 1.635, 1.645, 2.395, 2.405, 5.22, 6.155, 8.5, 8.505, oblong units and 75 µm: every coordinate on the 5 nm grid and one DRC of all of them clean; a tile of 1.14 × 1.145 and 2.405 × 1.145 units clean | a side one grid step under Mim.a (1.135), off grid, over 75 µm; an area under Mim.f (1.14 × 1.14) | tests/test_cmim_grid.py, tests/test_description.py, tests/test_centre.py |
 | extraction (`checks.extraction_misses`) | every extracted netlist of the build | each term alone, named: no R; no C; one MOS fewer or more at the same gate width (two fingers merged, one split); one finger 5 nm wider or narrower; a cmim fewer or more; other settings; a MOS without `pre_layout=0`; no settings line | tests/test_flow.py |
@@ -261,26 +343,27 @@ netlist then repeats byte for byte, which `tests/test_reproducible.py` holds.
 | folder / file | what |
 |---|---|
 | `designs/` | tile descriptions: `core.toml` (the default tile), `spine.toml` (the first, smallest flow; its netlists are still written by a test) |
-| `egtam/description.py` | reading and validating a description (field, value, rule; bounds on every count and size) |
-| `egtam/netlist.py` | the netlister: one Subckt model, ngspice and CDL writers, variants, the mirror map |
-| `egtam/cells/` | leaf cells: inverter, NAND2 (n and p of their own size and length), Seitz half, cmim unit |
-| `egtam/tiler.py`, `egtam/layout_main.py` | placement and routing of the core (runs under `klayout -zz`) |
-| `egtam/signoff/` | DRC (kit deck with antenna rules), LVS (kit deck; the log's verdict and the device count) and Magic extraction (R+C, and C only for the mirrored-pair check); `leaves.py` signs off each leaf cell of the design alone |
+| `egtam/description.py` | reading and validating a description (field, value, rule; bounds on every count and size); the tile's section, and each named block's sections |
+| `egtam/blocks/` | one module per block: `ta_core.py` (the TA core's sections, schematic, layout, planted faults, benches, figures), `inverter.py`, `nand2.py`, `seitz.py`, `cmim.py` (the leaf cells alone at a grid of sizes, sharing `leaf.py`); `__init__.py` lists what a block gives |
+| `egtam/netlist.py` | the netlister: one Subckt model, the leaf cells' Subckts, ngspice and CDL writers |
+| `egtam/cells/` | leaf cells: inverter, NAND2 (n and p of their own size and length), Seitz half, cmim unit; `rules.py` the kit's rule values with their rule names, `devices.py` the row template, drawer, rails and MOS PCells, `assembly.py` a static CMOS cell from its rows, `misdraw.py` a device drawn a grid step off |
+| `egtam/tiler.py`, `egtam/cmim_rows.py`, `egtam/layout_main.py` | what every block's layout uses (a row of abutted cells, left-edge routing, labels, rails, the mirror map), cmim units over a row, and the KLayout entry (`klayout -zz`) |
+| `egtam/signoff/` | DRC (kit deck with antenna rules), LVS (kit deck; the log's verdict and the device count) and Magic extraction (R+C, and C only for the mirrored-pair check); `cells.py` draws and signs off every cell of every block alone |
 | `benches/` | ngspice decks and control scripts (templates) |
 | `egtam/bench/` | deck writing, parallel runs, analysis (edges, per-latch delays, fit, current), Monte Carlo statistics, offset budget (`mismatch.py`), hand analysis (`hand.py`), large-signal model (`largesignal.py`), plots |
-| `egtam/report.py`, `egtam/reportplots.py` | the characterisation report of a build (markdown and PNG) |
+| `egtam/report.py`, `egtam/reportplots.py` | the characterisation report of a build (markdown, block by block), and its plots (PNG) |
 | `egtam/centre.py` | tie point, plateau, cliff and the T_off centring |
-| `egtam/faults.py` | planted faults: layout (DRC/LVS) and circuit (spec rows) |
+| `egtam/faults.py` | planted layout faults of every block (DRC/LVS); circuit faults are judged by `spec.faults_caught` |
 | `egtam/checks.py` | the core's own gates beside the spec rows (mirrored C within 0.1 fF, repeat within 0.05 ps, sweep span, systematic offset, chain, gain readings, centring margins) |
 | `spec/table.toml`, `spec/scope.toml`, `spec/unmet.txt`, `spec/out_of_reach.toml` | the specification table (with its corner definitions), everything else the specification names with what proves it built, the one list of what is not met or not built, and the rows shown out of reach |
 | `egtam/spec.py`, `egtam/scope.py` | the spec check, the unmet list and the release rule; each scope entry's proof read from a build |
-| `egtam/flow.py`, `egtam/cli.py` | the build: `python3 -m egtam build|faults|report|netlist` |
+| `egtam/flow.py`, `egtam/cli.py` | the build: `python3 -m egtam build|layout|faults|report|netlist` |
 | `reports/` | what was measured, per design |
 | `tests/` | tests; `tests/cases/` inputs we write, `tests/fixtures/` files from elsewhere; `tests/xcheck.py` the independent decks and readings of the cross-checks; `tests/conftest.py` the CI build, made once per session |
 
 ## The layout, in one paragraph
 
-One row of abutted leaf cells, mirror-symmetric about its centre
+The core (`egtam/blocks/ta_core.py`, on `egtam/tiler.py`): one row of abutted leaf cells, mirror-symmetric about its centre
 (`ibuf_a, T_off path a | latch 1 | spacer | latch 2 | T_off path b, ibuf_b`,
 the right half drawn mirrored), routed on Metal3 tracks by left-edge with each
 net and its mirror image on one track; the cmim units sit over the row on
