@@ -66,9 +66,10 @@ def signoff(desc_path, names, part, workers, times):
     return signed, {b: m for b, m in failed.items() if m and m != [scope.NOT_BUILT]}
 
 
-def _resign(block, part_desc, workers, times):
+def _resign(block, part_desc, workers, times, kept):
     """A block's own cell drawn again from a changed description (the core's
-    centring): (desc, folder) -> its sign-off result; SignoffError when it fails."""
+    centring): (desc, folder) -> its sign-off result; SignoffError when it
+    fails, naming where the build keeps it (`kept`: the build's .failed folder)."""
     def resign(desc, folder):
         folder.mkdir(parents=True, exist_ok=True)
         dpath = folder / part_desc.name
@@ -78,7 +79,7 @@ def _resign(block, part_desc, workers, times):
                     [signoff_cells.Item(block, dpath, folder, [name])], workers)[block]
         if not got[name]["signed_off"]:
             why = {block: scope.block_misses(dict(cells=got))}
-            raise SignoffError(_failed_text(desc["tile"]["name"], why, folder))
+            raise SignoffError(_failed_text(desc["tile"]["name"], why, kept / folder.relative_to(part_desc.parent)))
         return got[name]
     return resign
 
@@ -108,7 +109,7 @@ def build(desc_path, out=None, workers=None, short=True, only=None, layout_only=
           f"{'layout and sign-off only' if layout_only else ('short' if short else 'full') + ' form'} "
           f"on {workers} workers", flush=True)
     run = dict(tile=tile, form="layout" if layout_only else "short" if short else "full", times_s=times,
-               blocks={b: dict(kind=b) for b in names}, only=only)
+               blocks={b: dict(kind=b) for b in names}, only=only, kept=out.with_name(out.name + ".failed"))
     try:
         dpath = part / f"{tile}.toml"
         dpath.write_text(description.dumps(desc))
@@ -116,7 +117,7 @@ def build(desc_path, out=None, workers=None, short=True, only=None, layout_only=
         for b in names:
             run["blocks"][b]["cells"] = signed[b]
         if failed:
-            raise SignoffError(_failed_text(tile, failed, out.with_name(out.name + ".failed")))
+            raise SignoffError(_failed_text(tile, failed, run["kept"]))
         if not layout_only:
             _benches(run, desc, desc_path, dpath, names, part, workers, short, times)
     except BaseException:
@@ -130,7 +131,7 @@ def _benches(run, desc, desc_path, dpath, names, part, workers, short, times):
     faults of every block planted beside them (DRC and LVS processes, not
     benches: they wait for no bench and no bench waits for them); fills run."""
     from concurrent.futures import ThreadPoolExecutor
-    results = {}
+    results, kept = {}, run["kept"]
     step = lambda name, fn, *a, **kw: _step(times, name, fn, *a, **kw)  # noqa: E731
     with ThreadPoolExecutor(1) as ex:
         f_lay = ex.submit(_step, times, "faults_layout", planted.run, desc_path, part / "faults_layout", names,
@@ -138,7 +139,7 @@ def _benches(run, desc, desc_path, dpath, names, part, workers, short, times):
         for b in names:
             mod = blocks.module(b)
             results[b] = mod.benches(desc, run["blocks"][b]["cells"], part / b, workers, short, step,
-                                     _resign(b, dpath, workers, times))
+                                     _resign(b, dpath, workers, times, kept))
             if mod.SPEC_FAULTS:
                 results[b]["faults"] = _step(times, f"faults_spec {b}", mod.spec_fault_benches, desc,
                                              part / b / "faults_spec", workers)
@@ -182,7 +183,7 @@ def _on_disk(run):
     returned summary (tests read them), not in the file."""
     lay = {b: {f: {k: v for k, v in r.items() if k != "result"} for f, r in fs.items()}
            for b, fs in (run.get("faults_layout") or {}).items()}
-    return dict({k: v for k, v in run.items() if k != "desc"}, faults_layout=lay)
+    return dict({k: v for k, v in run.items() if k not in ("desc", "kept")}, faults_layout=lay)
 
 
 def _keep_failed(run, part, out):

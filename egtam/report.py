@@ -203,7 +203,7 @@ def leaf_sections(s):
     out = []
     for b, sb in s["blocks"].items():
         if b != "ta_core":
-            out += [f"\n## Block {b}\n\n" + (blocks.module(b).__doc__ or "").strip() + "\n\n",
+            out += [f"\n## Block {b}\n\n" + (blocks.module(b).__doc__ or "").strip() + "\n",
                     "\n".join(blocks.module(b).report_lines(sb)) + "\n"]
     return out
 
@@ -237,7 +237,7 @@ def _write(build, out_dir):
           "ss: cap_wcs) unless the name says otherwise (tt_27_bcs); a supply other than 1.2 V ends "
           "the name (tt_27_1v08). Gains in ps/ps, times in ps.\n",
           "## Specification\n", spec_tables(s, m),
-          "## Block ta_core\n",
+          "## Block ta_core",
           f"\nLayout {sb['area']['w_um']:.2f} x {sb['area']['h_um']:.2f} µm = {sb['area']['um2']:.0f} µm²; "
           f"DRC {'clean' if core['drc']['clean'] else core['drc']['violations']}; LVS "
           f"{'match' if core['lvs']['match'] else 'MISMATCH'}; extraction {core['pex']['r']} R, {core['pex']['c']} C; "

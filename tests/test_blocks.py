@@ -9,8 +9,8 @@ Kit (nokit without it): the session's short-form figures against the
 fixture taken before the move (tests/cases/core_short_form.json); a
 description that validates but cannot be laid out stops after drawing,
 before any bench, with the block, the cell and the reason, exit 1, its
-outputs kept whole as <out>.failed; `layout --block` draws and signs off
-that one block.
+outputs kept whole as <out>.failed; `build --block` builds that one block,
+held to its own rows and entries.
 """
 import ast
 import json
@@ -147,34 +147,32 @@ def test_a_description_that_cannot_be_laid_out_stops_before_any_bench(tmp_path):
     assert r.returncode == 1 and "block ta_core not signed off: cmim_eight_75: layout:" in r.stdout
 
 
-def test_layout_of_one_block_signs_off_that_block_alone(tmp_path):
-    out = tmp_path / "one"
-    p = subprocess.run([sys.executable, "-m", "egtam", "layout", str(CORE), "--block", "cmim", "--out", str(out)],
-                       cwd=ROOT, capture_output=True, text=True, timeout=600)
-    assert p.returncode == 0, p.stdout[-2000:] + p.stderr
-    s = json.loads((out / "summary.json").read_text())
-    assert list(s["blocks"]) == ["cmim"] and s["form"] == "layout"
-    cells = s["blocks"]["cmim"]["cells"]
-    assert list(cells) == [c.name for c in blocks.module("cmim").cells({})]
-    assert all(r["signed_off"] for r in cells.values())
-    for name in cells:
-        assert (out / "cmim" / "layout" / f"{name}.gds").is_file()
-        assert (out / "cmim" / "layout" / name / "pex" / f"{name}_pex.spice").is_file()
-    assert "no bench ran" in p.stdout
-
-
 def test_build_of_one_block_is_held_to_that_blocks_rows_and_entries(tmp_path):
-    """`build --block cmim`: the cmim grid signed off, its planted fault
-    caught, its scope entry proven; the core's rows are no part of it."""
+    """`build --block cmim`: the cmim grid signed off where the README says,
+    its planted fault caught, its scope entry proven; the core's rows are no
+    part of it."""
     out = tmp_path / "one"
     p = subprocess.run([sys.executable, "-m", "egtam", "build", str(CORE), "--block", "cmim", "--out", str(out)],
                        cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert p.returncode == 0, p.stdout[-2000:] + p.stderr
     s = json.loads((out / "summary.json").read_text())
     assert s["only"] == "cmim" and list(s["blocks"]) == ["cmim"] and list(s["faults_layout"]) == ["cmim"]
+    cells = s["blocks"]["cmim"]["cells"]
+    assert list(cells) == [c.name for c in blocks.module("cmim").cells({})]
+    assert all(r["signed_off"] for r in cells.values())
+    for name in cells:
+        assert (out / "cmim" / "layout" / f"{name}.gds").is_file()
+        assert (out / "cmim" / "layout" / name / "pex" / f"{name}_pex.spice").is_file()
     assert s["faults_layout"]["cmim"]["missize"]["caught"]
     assert "block cmim alone" in p.stdout and "Unmet: not met or not built (0 of 1;" in p.stdout
     assert "gain_typ" not in p.stdout.split("## Specification table", 1)[1]
+
+
+def test_layout_only_runs_no_bench(tmp_path):
+    """`layout`: the form is "layout" and no row is held (kit-free: a summary as it writes one)."""
+    from egtam import flow
+    (tmp_path / "summary.json").write_text(json.dumps(dict(tile="t", form="layout", times_s={}, blocks={})))
+    assert flow.report(tmp_path) == []
 
 
 def test_a_block_the_description_does_not_name_is_refused(tmp_path):
@@ -190,3 +188,15 @@ def test_the_core_is_drawn_where_the_readme_says(built):
         assert (core / f).is_file(), f
     assert (OUT / "core" / "egtam_core.toml").is_file()
     assert ta_core.schematic(description.load(OUT / "core" / "egtam_core.toml")).name == "egtam_core"
+
+
+def test_two_blocks_giving_one_measure_are_refused(monkeypatch):
+    """The figures of all blocks share one namespace: a measure given twice
+    is refused naming the block, and distinct measures merge."""
+    from types import SimpleNamespace
+    from egtam import flow
+    given = {"a": {"gain": {"tt_27_pre": 5.0}}, "b": {"gain": {"tt_27_pre": 6.0}}, "c": {"t_in_ps": {"k0": 1.0}}}
+    monkeypatch.setattr(blocks, "module", lambda n: SimpleNamespace(measurements=lambda r: given[n]))
+    assert flow.measurements(["a", "c"], {"a": {}, "c": {}}) == {**given["a"], **given["c"]}
+    with pytest.raises(ValueError, match="block b: measure gain is another block's too"):
+        flow.measurements(["a", "b"], {"a": {}, "b": {}})

@@ -4,6 +4,9 @@ Written by `python3 -m egtam report <build> --write <dir>` from a build of `pyth
 
 ## Specification
 
+
+### Block ta_core
+
 | block | row | what | the specification | limit | worst (column) | measured (column: value) | status |
 |---|---|---|---|---|---|---|---|
 | ta_core | gain_typ | Small-signal gain at typical | >= 4 | >= 4 | 6.23 (tt_27_post) | tt_27_pre: 7.08; tt_27_post: 6.23; info tt_m40_pre: 8.5; tt_m40_pre_notd: 1.51; tt_m40_pre_cut: failed; tt_27_pre_notd: 1.72; tt_27_pre_cut: failed; tt_125_pre: 5.41; tt_125_pre_notd: 2.06; tt_125_pre_cut: failed; ff_m40_pre: 7.71; ff_m40_pre_notd: 1.62; ff_m40_pre_cut: failed; ff_27_pre: 6.4; ff_27_pre_notd: 1.84; ff_27_pre_cut: failed; ff_125_pre: 4.88; ff_125_pre_notd: 2.18; ff_125_pre_cut: failed; ss_m40_pre: 9.16; ss_m40_pre_notd: 1.42; ss_m40_pre_cut: failed; ss_27_pre: 7.72; ss_27_pre_notd: 1.6; ss_27_pre_cut: failed; ss_125_pre: 5.97; ss_125_pre_notd: 1.93; ss_125_pre_cut: 1.18; sf_m40_pre: 7.98; sf_m40_pre_notd: 1.56; sf_m40_pre_cut: failed; sf_27_pre: 6.71; sf_27_pre_notd: 1.76; sf_27_pre_cut: failed; sf_125_pre: 5.17; sf_125_pre_notd: 2.09; sf_125_pre_cut: failed; fs_m40_pre: 9; fs_m40_pre_notd: 1.47; fs_m40_pre_cut: failed; fs_27_pre: 7.45; fs_27_pre_notd: 1.68; fs_27_pre_cut: failed; fs_125_pre: 5.65; fs_125_pre_notd: 2.02; fs_125_pre_cut: failed; tt_27_bcs_pre: 7.13; tt_27_bcs_pre_notd: 1.66; tt_27_bcs_pre_cut: failed; tt_27_wcs_pre: 7.04; tt_27_wcs_pre_notd: 1.78; tt_27_wcs_pre_cut: failed; tt_27_1v08_pre: 7.74; tt_27_1v14_pre: 7.37; tt_27_1v26_pre: 6.82; tt_27_1v32_pre: 6.61; ff_m40_1v08_pre: 8.55; ff_m40_1v14_pre: 8.11; ff_m40_1v26_pre: 7.38; ff_m40_1v32_pre: 7.1; ff_m40_post: 6.69; ss_125_post: 5.33 | met |
@@ -13,6 +16,8 @@ Written by `python3 -m egtam report <build> --write <dir>` from a build of `pyth
 | ta_core | current | Average current at 50 MHz edge pairs | <= 0.6 mA | <= 600 uA | 72 (ss_125_post) | tt_27_pre: 62.8; ff_m40_pre: 61.8; ss_125_pre: 65.2; tt_27_post: 69.6; ff_m40_post: 68.5; ss_125_post: 72; tt_m40_pre: 61.7; tt_125_pre: 66.9; ff_27_pre: 63.7; ff_125_pre: 70.2; ss_m40_pre: 62.5; ss_27_pre: 62.9; sf_m40_pre: 61.3; sf_27_pre: 62.3; sf_125_pre: 66.3; fs_m40_pre: 62.1; fs_27_pre: 63.2; fs_125_pre: 67.6; tt_27_bcs_pre: 60.4; tt_27_wcs_pre: 65.2; info tt_27_1v08_pre: 55.5; tt_27_1v14_pre: 59.1; tt_27_1v26_pre: 66.7; tt_27_1v32_pre: 70.6; ff_m40_1v08_pre: 54.6; ff_m40_1v14_pre: 58.1; ff_m40_1v26_pre: 65.6; ff_m40_1v32_pre: 69.6 | met |
 | ta_core | area | Core area (layout bounding box) | <= 0.004 mm2 | <= 4000 um2 | 1.08e+03 (layout) | layout: 1.08e+03 | met |
 
+
+## Block ta_core
 
 Layout 98.98 x 10.89 µm = 1078 µm²; DRC clean; LVS match; extraction 1522 R, 777 C; devices {'sg13_lv_pmos': 30, 'sg13_lv_nmos': 30, 'cap_cmim': 6}.
 
@@ -171,20 +176,71 @@ Post-layout:
 ![One latch's plateau](latch_plateau_tt.png)
 
 
+## Block inverter
+
+Block inverter: the inverter leaf cell alone at the smallest size the
+description allows (one finger), a middle size (four) and the largest (ten).
+
+| cell | kind | sizes (um) | fingers | DRC | LVS | R | C | signed off |
+|---|---|---|---|---|---|---|---|---|
+| inv_n0p15_p0p15_l0p13 | inv | wn_um 0.15, wp_um 0.15, l_um 0.13 | 1 | clean | match | 9 | 12 | yes |
+| inv_n2_p4_l0p5 | inv | wn_um 2, wp_um 4, l_um 0.5 | 4 | clean | match | 35 | 22 | yes |
+| inv_n10_p10_l2 | inv | wn_um 10, wp_um 10, l_um 2 | 10 | clean | match | 86 | 40 | yes |
+
+
+## Block nand2
+
+Block nand2: the NAND2 leaf cell alone, with equal n and p gate lengths
+and with unequal ones (a long nMOS, a short pMOS, as the core's latch), each
+at the smallest size the description allows (one finger), a middle size
+(four) and the largest (ten).
+
+| cell | kind | sizes (um) | fingers | DRC | LVS | R | C | signed off |
+|---|---|---|---|---|---|---|---|---|
+| nand2_n0p15_p0p15_l0p13 | nand2 | wn_um 0.15, wp_um 0.15, ln_um 0.13, lp_um 0.13 | 1 | clean | match | 14 | 20 | yes |
+| nand2_n2_p4_l0p5 | nand2 | wn_um 2, wp_um 4, ln_um 0.5, lp_um 0.5 | 4 | clean | match | 64 | 44 | yes |
+| nand2_n10_p10_l2 | nand2 | wn_um 10, wp_um 10, ln_um 2, lp_um 2 | 10 | clean | match | 163 | 89 | yes |
+| nand2_n0p15_p0p15_ln2_lp0p13 | nand2 | wn_um 0.15, wp_um 0.15, ln_um 2, lp_um 0.13 | 1 | clean | match | 19 | 24 | yes |
+| nand2_n2_p4_ln0p5_lp0p13 | nand2 | wn_um 2, wp_um 4, ln_um 0.5, lp_um 0.13 | 4 | clean | match | 71 | 49 | yes |
+| nand2_n10_p10_ln2_lp0p13 | nand2 | wn_um 10, wp_um 10, ln_um 2, lp_um 0.13 | 10 | clean | match | 172 | 96 | yes |
+
+
+## Block seitz
+
+Block seitz: the Seitz filter half alone at the smallest size the
+description allows (one finger), a middle size (four) and the largest (ten, its
+pMOS source strips joined by a bus over the pMOS).
+
+| cell | kind | sizes (um) | fingers | DRC | LVS | R | C | signed off |
+|---|---|---|---|---|---|---|---|---|
+| seitz_n0p15_p0p15_l0p13 | seitz | wn_um 0.15, wp_um 0.15, l_um 0.13 | 1 | clean | match | 9 | 16 | yes |
+| seitz_n2_p4_l0p5 | seitz | wn_um 2, wp_um 4, l_um 0.5 | 4 | clean | match | 31 | 23 | yes |
+| seitz_n10_p10_l2 | seitz | wn_um 10, wp_um 10, l_um 2 | 10 | clean | match | 79 | 41 | yes |
+
+
+## Block cmim
+
+Block cmim: the cmim unit leaf cell alone at the smallest size the
+description allows (Mim.a on each side, Mim.f on the area), a middle size
+and the largest (75 um a side).
+
+| cell | kind | sizes (um) | fingers | DRC | LVS | R | C | signed off |
+|---|---|---|---|---|---|---|---|---|
+| cmim_w1p14_l1p145 | cmim | w_um 1.14, l_um 1.145 | 1 | clean | match | 1 | 4 | yes |
+| cmim_w10_l10 | cmim | w_um 10, l_um 10 | 1 | clean | match | 4 | 5 | yes |
+| cmim_w75_l75 | cmim | w_um 75, l_um 75 | 1 | clean | match | 4 | 5 | yes |
+
+
 ## Run time
 
-11.1 min wall on 6 workers; 937 ngspice runs, 3540 CPU s; parallel efficiency 0.89 (ngspice CPU / (wall x workers))
+18.2 min wall on 8 workers; 937 ngspice runs, 6935 CPU s; parallel efficiency 0.80 (ngspice CPU / (wall x workers))
 
 | step (overlapping: the sum exceeds the wall) | s |
 |---|---|
-| layout | 5.6 |
-| pex | 1.6 |
-| pex_c | 0.8 |
-| lvs | 8.2 |
-| drc | 50.3 |
-| bench_post | 318.8 |
-| bench_pre | 615.3 |
-| knob | 1.4 |
-| faults_spec | 20.1 |
-| faults_layout | 44.1 |
-| leaves | 46.3 |
+| signoff | 106.6 |
+| pex_c | 1.1 |
+| faults_layout | 117.8 |
+| bench_post | 654.6 |
+| bench_pre | 970.7 |
+| knob | 2.6 |
+| faults_spec ta_core | 8.2 |

@@ -160,3 +160,72 @@ the layout faults (107 s) and the seven leaves (139 s) now run in every
 build, after the benches; ngspice efficiency of the build 0.95 → 0.74
 (DRC, LVS and Magic are not counted in it). Alone on two cores the same CI
 took 1068 s.
+
+# Blocks: the flow over any number of blocks, the leaf cells at a grid of sizes
+
+The default tile now names five blocks (`[tile] blocks`): the TA core and
+the four leaf-cell blocks inverter, nand2, seitz and cmim (README,
+"Blocks"). Every cell of every block is drawn and signed off alone before
+any bench: 23 cells (the core, its seven leaf cells, and 15 grid points),
+each DRC 0 with the antenna rules, LVS match with sizes and R+C extracted,
+in 119 s wall on 8 workers (their runs add up to 810 s).
+
+| block | grid point | fingers | DRC | LVS | R | C |
+|---|---|---|---|---|---|---|
+| inverter | W 0.15/0.15 L 0.13 | 1 | 0 | match | 9 | 12 |
+| inverter | W 2/4 L 0.5 | 4 | 0 | match | 35 | 22 |
+| inverter | W 10/10 L 2 | 10 | 0 | match | 86 | 40 |
+| nand2 | W 0.15/0.15 L 0.13 | 1 | 0 | match | 14 | 20 |
+| nand2 | W 2/4 L 0.5 | 4 | 0 | match | 64 | 44 |
+| nand2 | W 10/10 L 2 | 10 | 0 | match | 163 | 89 |
+| nand2 | W 0.15/0.15 L 2/0.13 | 1 | 0 | match | 19 | 24 |
+| nand2 | W 2/4 L 0.5/0.13 | 4 | 0 | match | 71 | 49 |
+| nand2 | W 10/10 L 2/0.13 | 10 | 0 | match | 172 | 96 |
+| seitz | W 0.15/0.15 L 0.13 | 1 | 0 (M1.d 1 before the fix below) | match | 9 | 16 |
+| seitz | W 2/4 L 0.5 | 4 | 0 | match | 31 | 23 |
+| seitz | W 10/10 L 2 | 10 | 0 | match | 79 | 41 |
+| cmim | 1.14 x 1.145 | - | 0 | match | 1 | 4 |
+| cmim | 10 x 10 | - | 0 | match | 4 | 5 |
+| cmim | 75 x 75 | - | 0 | match | 4 | 5 |
+
+The smallest Seitz half failed M1.d once: the pin landing on its lone
+source strip over a 0.15 um pMOS held 0.061 um² of Metal1 with the strip,
+under 0.09. A lone strip shorter than M1.d's area now gets a landing grown
+upwards to 0.21 x 0.43 um; the core's Seitz halves (1/2 um, strips 1 um
+tall) are drawn as before. Planted in each leaf-cell block's middle point,
+a device a grid step off is refused by LVS on both terms: inverter and
+Seitz nMOS W 2.005 against 2 um, NAND2 nMOS W 4.005 against 4 um, cmim
+area 100.05 against 100 um².
+
+The core did not change: the short form's gain, range, offset (mean,
+sigma, RMS), current and area at every column, pre and post, and T_off at
+every column equal the fixture taken before the move to the last digit
+(tests/cases/core_short_form.json), and the GDS and the R+C netlist are
+byte-identical (their SHA-256 in the same fixture). The full form rewrote
+characterisation.md with the same figures and every PNG byte-identical;
+its text gained the specification table per block and a section per
+leaf-cell block. It took 1090 s on 8 workers, with 6935 ngspice CPU
+seconds for the same 937 runs that took 3540 on 6 workers before: on this
+host each ngspice run is about twice as slow with all 8 workers busy, so
+its run time is no measure of the change.
+
+A description that validates but cannot be laid out (eight 75 um cmim
+units on each latch output, tests/cases/layout_cmim_eight_75.toml) stops
+after drawing, 7 s on 8 workers, with `block ta_core, cmim_eight_75:
+layout: RuntimeError: cmim units of several sizes (2459.2 um) do not fit
+over the 98.8 um row`, exit 1, no traceback, its outputs (1.9 MB) kept as
+`<out>.failed/`, which `egtam report` reads.
+
+Line counts: egtam/tiler.py 735 → 309 (cmim_rows.py 173 for the units
+over a row; the core's row order, spacer, twist and planted faults went to
+blocks/ta_core.py, 814 lines with its sections, schematic and benches);
+egtam/cells/common.py 671 → rules.py 39, devices.py 308, assembly.py 348
+(and misdraw.py 20).
+
+CI on 2 cores (`bash .ci/run`, fresh clone, empty HOME), before (303f3ec)
+and after run side by side on cores 0,1 and 2,3 while the full form ran on
+the other four: 2013 s before, 2354 s after (ratio 1.17; 460 and 481
+tests). The build on 2 workers took 1461 s of it; sign-off first costs
+the build its overlap of layout and benches, and the 15 grid points and
+four planted leaf faults add about 600 s of DRC, LVS and Magic. On 8
+workers the short-form build went from 428 s to 505 s.
