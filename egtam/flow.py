@@ -60,10 +60,15 @@ def signoff(desc_path, names, part, workers, times):
     """Every cell of every block drawn and signed off; SignoffError at the first failure."""
     items = [signoff_cells.Item(b, desc_path, part / b / "layout") for b in names]
     signed = _step(times, "signoff", signoff_cells.signoff, items, workers)
-    # what failed, not what was cancelled after it
+    return signed, block_failures(signed)
+
+
+def block_failures(signed):
+    """{block: its failing cells' reasons} of a sign-off: what failed, not
+    what was cancelled after it."""
     failed = {b: scope.block_misses(dict(cells={n: r for n, r in c.items() if r["reasons"] != [scope.NOT_RUN]}))
               for b, c in signed.items()}
-    return signed, {b: m for b, m in failed.items() if m and m != [scope.NOT_BUILT]}
+    return {b: m for b, m in failed.items() if m and m != [scope.NOT_BUILT]}
 
 
 def _resign(block, part_desc, workers, times, kept):

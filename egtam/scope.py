@@ -67,20 +67,30 @@ def signoff_misses(b):
         return [f"layout: {b['layout_error']}"]     # nothing else was run on it
     if b.get("not_run"):
         return [NOT_RUN]
-    out = []
     drc, lvs, pex = b.get("drc") or {}, b.get("lvs") or {}, b.get("pex") or {}
+    # a term left not run after another failed (a stopped sign-off) is named by that other alone
+    out = [] if drc.get("not_run") else _drc_misses(drc)
+    if not lvs.get("match") and not lvs.get("not_run"):
+        out.append(f"LVS: {lvs.get('summary') or 'no match'}")
+    if not pex.get("not_run"):
+        out += _pex_misses(pex)
+    if not out and any(t.get("not_run") for t in (drc, lvs, pex)):
+        return [NOT_RUN]
+    return out
+
+
+def _drc_misses(drc):
     rules = sorted((drc.get("violations") or {}).items())
-    out += [f"DRC: {rule}: {n}" for rule, n in rules]
+    out = [f"DRC: {rule}: {n}" for rule, n in rules]
     if not drc.get("clean") and not rules:
         out.append(f"DRC: {drc.get('error', 'no verdict')}")
-    if not lvs.get("match"):
-        out.append(f"LVS: {lvs.get('summary') or 'no match'}")
-    if not pex.get("r"):
-        out.append("R: no resistor extracted")
-    if not pex.get("c"):
-        out.append("C: no capacitor extracted")
-    out += [f"extraction: {m}" for m in pex.get("misses", []) if not m.startswith(_RC_MISSES)]
     return out
+
+
+def _pex_misses(pex):
+    out = [] if pex.get("r") else ["R: no resistor extracted"]
+    out += [] if pex.get("c") else ["C: no capacitor extracted"]
+    return out + [f"extraction: {m}" for m in pex.get("misses", []) if not m.startswith(_RC_MISSES)]
 
 
 def measured(v):

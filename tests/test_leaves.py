@@ -154,3 +154,67 @@ def test_fingers_are_counted_on_the_block_template():
     leaf, wide = netlist.inv(2.0, 2.0, 0.13), netlist.inv(0.5, 2.0, 0.13)
     assert checks.mos_fingers(cells.alone(leaf, [leaf])) == 4
     assert checks.mos_fingers(cells.alone(leaf, [leaf, wide])) == 2
+
+
+# ---------------------------------------------------------------- kit-free: the sign-off engine stops at a failure
+def _engine(monkeypatch, tmp_path, bad_cell, stop=True):
+    """cells.signoff over the nand2 block with its tools replaced: every cell
+    drawn and passing but `bad_cell`, whose DRC finds one M1.a at once while
+    every other run takes 0.1 s; one worker, so the runs go in their queued
+    order (every DRC first)."""
+    import time
+    from egtam.signoff import cells as eng
+    desc = tmp_path / "d.toml"
+    desc.write_text('[tile]\nname = "t"\nvdd_v = 1.2\nblocks = ["nand2"]\n')
+    monkeypatch.setattr(eng, "draw", lambda d, out, block, names: ({n: tmp_path / f"{n}.gds" for n in names}, {}))
+    def slow(v):
+        time.sleep(0.1)
+        return v
+    monkeypatch.setattr(eng, "run_drc", lambda gds, top, run_dir: dict(clean=False, violations={"M1.a": 1})
+                        if top == bad_cell else slow(dict(clean=True, violations={})))
+    monkeypatch.setattr(eng, "run_lvs", lambda gds, cdl, top, run_dir: slow(dict(match=True, summary=lvs.MATCH)))
+    monkeypatch.setattr(eng, "run_pex", lambda gds, sub, block_cells, run_dir: slow(dict(r=1, c=1, mos=1, cmim=0,
+                                                                                          misses=[])))
+    return eng.signoff([eng.Item("nand2", desc, tmp_path / "layout")], workers=1, stop=stop)["nand2"]
+
+
+@pytest.mark.parametrize("k", [0, 3, 5])
+def test_the_first_failing_cell_stops_the_sign_off_naming_it_alone(monkeypatch, tmp_path, k):
+    names = [c.name for c in blocks.module("nand2").cells({})]
+    got = _engine(monkeypatch, tmp_path, names[k])
+    assert got[names[k]]["reasons"] == ["DRC: M1.a: 1"]
+    failed = [n for n, r in got.items() if r["reasons"] not in ([], [scope.NOT_RUN])]
+    assert failed == [names[k]]
+    # the failing DRC stopped the sign-off before any other cell had its three runs
+    assert all(r.get("not_run") and not r["signed_off"] for n, r in got.items() if n != names[k])
+    from egtam import flow
+    assert list(flow.block_failures({"nand2": got})) == ["nand2"]
+    assert flow.block_failures({"nand2": got})["nand2"] == [f"{names[k]}: DRC: M1.a: 1"]
+
+
+def test_without_a_failure_every_cell_is_signed_off(monkeypatch, tmp_path):
+    from egtam import flow
+    got = _engine(monkeypatch, tmp_path, "none")
+    assert all(r["signed_off"] and r["reasons"] == [] for r in got.values()) and len(got) == 6
+    assert flow.block_failures({"nand2": got}) == {}
+
+
+def test_without_stop_every_cell_runs_and_only_the_bad_one_fails(monkeypatch, tmp_path):
+    names = [c.name for c in blocks.module("nand2").cells({})]
+    got = _engine(monkeypatch, tmp_path, names[2], stop=False)
+    assert [n for n, r in got.items() if not r["signed_off"]] == [names[2]]
+
+
+@pytest.mark.parametrize("term", ["drc", "lvs", "pex"])
+def test_a_term_not_run_never_signs_a_cell_off(term):
+    """A term left not run (a stopped sign-off) is no pass: alone it reads
+    "not run"; beside a failing term the failing one is named."""
+    ok = dict(drc=dict(clean=True, violations={}), lvs=dict(match=True, summary=lvs.MATCH),
+              pex=dict(r=1, c=1, misses=[]))
+    skipped = dict(ok, **{term: dict(not_run=True)})
+    assert scope.signoff_misses(skipped) == [scope.NOT_RUN]
+    assert scope.signoff_misses({t: dict(not_run=True) for t in ok}) == [scope.NOT_RUN]
+    other = next(t for t in ok if t != term)
+    bad = dict(skipped, **{other: dict(drc=dict(clean=False, violations={"M1.a": 1}),
+                                       lvs=dict(match=False, summary="no"), pex=dict(r=0, c=1, misses=[]))[other]})
+    assert [m.split(":")[0] for m in scope.signoff_misses(bad)] == [{"drc": "DRC", "lvs": "LVS", "pex": "R"}[other]]

@@ -204,6 +204,15 @@ def signoff(items, workers, stop=True):
     return res
 
 
+def _term_fails(term, value):
+    """One run's result fails its term (the verdict of all three is scope.signoff_misses)."""
+    if term == "drc":
+        return not value.get("clean")
+    if term == "lvs":
+        return not value.get("match")
+    return not (value.get("r") and value.get("c")) or bool(value.get("misses"))
+
+
 def _any_failed(res):
     return any(r.get("signed_off") is False for c in res.values() for r in c.values())
 
@@ -220,6 +229,10 @@ def _run(pending, res, stop):
             r["seconds"] += seconds
             r["step_s"][term] = round(seconds, 1)
             r[term] = value
+            if stop and "signed_off" not in r and _term_fails(term, value):
+                # judged at once: its other terms are not waited for
+                r.update({t: dict(v, not_run=True) for t, v in _no_layout("").items()
+                          if t in ("drc", "lvs", "pex") and t not in r})
             if all(t in r for t in ("drc", "lvs", "pex")) and "signed_off" not in r:
                 _judge(block, name, r)
         if stop and _any_failed(res):

@@ -131,12 +131,14 @@ Every block is drawn and signed off before any bench runs: each block's
 cells by one KLayout run (each cell in a layout of its own, so its bytes do
 not depend on the others), then each cell's DRC (with the antenna rules),
 LVS (with sizes) and R+C extraction, all blocks' runs on one pool of
-workers, longest first. The first cell that fails stops the build: the runs
-not yet started are cancelled, and the build exits 1 naming the block, the
-cell and the verdict (the rule and its count, the LVS difference, or why
-it could not be drawn, for example `block ta_core, cmim_eight_75: layout:
-RuntimeError: cmim units of several sizes (2459.2 um) do not fit over the
-98.8 um row`), with no traceback. A build is made in `<out>.partial/` and
+workers, longest first. The first run that fails (a DRC rule, an LVS
+mismatch, an extraction short of R, C or a device) stops the build: that
+cell is judged at once, the runs not yet started are cancelled (a cell
+left without its runs reads "not run", never signed off), and the build
+exits 1 naming the block, the cell and the verdict (the rule and its
+count, the LVS difference, or why it could not be drawn, for example
+`block ta_core, cmim_eight_75: layout: RuntimeError: cmim units of several
+sizes (2459.2 um) do not fit over the 98.8 um row`), with no traceback. A build is made in `<out>.partial/` and
 renamed to `<out>/` only when it finished; a failed one is kept whole as
 `<out>.failed/` (its summary.json says why, and `egtam report` reads it),
 or removed when nothing of it was signed off.
@@ -166,7 +168,7 @@ follows them:
 | inverter | W 0.15/0.15 L 0.13; 2/4 L 0.5; 10/10 L 2 | 1, 4, 10 |
 | nand2 | equal lengths: W 0.15/0.15 L 0.13; 2/4 L 0.5; 10/10 L 2; unequal (a long nMOS, a short pMOS, as the core's latch): 0.15/0.15 L 2/0.13; 2/4 L 0.5/0.13; 10/10 L 2/0.13 | 1, 4, 10 |
 | seitz | W 0.15/0.15 L 0.13; 2/4 L 0.5; 10/10 L 2 (its pMOS source strips joined by a bus) | 1, 4, 10 |
-| cmim | 1.14 x 1.145 (Mim.a each side, Mim.f on the area); 10 x 10; 75 x 75 | - |
+| cmim | 1.14 x 1.145 (Mim.a each side, Mim.f on the area); 10 x 10; 75 x 75 | 1 |
 
 Every grid point is DRC 0 with the antenna rules, LVS match with sizes and
 extracted with R and C (the grid and its verdicts print with `egtam report`
@@ -275,6 +277,7 @@ it that must fail, on each side and kind of limit:
 | DRC verdict over its rules and reports (`drc.verdict`) | a report with no item | one item of one rule, named, also in the antenna part alone with main clean; an exit code that disagrees with the counts; a report without the antenna rules, truncated, or missing | tests/test_verdicts.py |
 | LVS (kit deck, deep): the log's verdict and the device count | the core; every leaf cell and every grid point; the core with the redrawn cells renamed | one nMOS finger 5 nm wider (4.005 µm); one cmim unit 5 nm longer; one cmim unit more; a wire opened; two tracks shorted; the core with its devices removed (Activ, GatPoly, MIM deleted: every model at 0 devices); in each leaf-cell block, the middle grid point with one device a grid step wider (a cmim: longer) | tests/test_signoff_gates.py, tests/test_flow.py, tests/test_leaves.py |
 | LVS verdict terms (`lvs.verdict`) | log match and equal totals; a pMOS drawn as eight fingers | one NAND pMOS 5 nm narrower (only that model and L named); one instance missing; a cmim missing or 5 nm longer; log mismatch with equal counts; no verdict; an empty or missing extracted netlist; totals 1.1e-6 apart (0.9e-6 passes) | tests/test_verdicts.py |
+| block sign-off over its cells (`scope.block_misses`, `signoff.cells.signoff`) | every cell signed off; the default tile's 23 cells | one cell of several failing, each in turn: that cell alone named, the sign-off stopped, the cells after it "not run"; a term not run beside passing ones (never a pass); a block without cells; a description that cannot be laid out (exit 1, outputs kept as `<out>.failed`); a measure two blocks both give | tests/test_leaves.py, tests/test_blocks.py |
 | cmim sizes (`description.cmim_faults`, one rule for the description and the centring) | 1.14 × 1.145, 1.635, 1.645, 2.395, 2.405, 5.22, 6.155, 8.5, 8.505, oblong units and 75 µm: every coordinate on the 5 nm grid and one DRC of all of them clean; a tile of 1.14 × 1.145 and 2.405 × 1.145 units clean | a side one grid step under Mim.a (1.135), off grid, over 75 µm; an area under Mim.f (1.14 × 1.14) | tests/test_cmim_grid.py, tests/test_description.py, tests/test_centre.py |
 | extraction (`checks.extraction_misses`) | every extracted netlist of the build | each term alone, named: no R; no C; one MOS fewer or more at the same gate width (two fingers merged, one split); one finger 5 nm wider or narrower; a cmim fewer or more; other settings; a MOS without `pre_layout=0`; no settings line | tests/test_flow.py |
 | description bounds | each count and size at its bound | one grid step or one count past it; 51 fuzzed descriptions (seed fixed): each names its field and value, writes nothing | tests/test_description.py |

@@ -184,9 +184,9 @@ in 119 s wall on 8 workers (their runs add up to 810 s).
 | seitz | W 0.15/0.15 L 0.13 | 1 | 0 (M1.d 1 before the fix below) | match | 9 | 16 |
 | seitz | W 2/4 L 0.5 | 4 | 0 | match | 31 | 23 |
 | seitz | W 10/10 L 2 | 10 | 0 | match | 79 | 41 |
-| cmim | 1.14 x 1.145 | - | 0 | match | 1 | 4 |
-| cmim | 10 x 10 | - | 0 | match | 4 | 5 |
-| cmim | 75 x 75 | - | 0 | match | 4 | 5 |
+| cmim | 1.14 x 1.145 | 1 | 0 | match | 1 | 4 |
+| cmim | 10 x 10 | 1 | 0 | match | 4 | 5 |
+| cmim | 75 x 75 | 1 | 0 | match | 4 | 5 |
 
 The smallest Seitz half failed M1.d once: the pin landing on its lone
 source strip over a 0.15 um pMOS held 0.061 um² of Metal1 with the strip,
