@@ -223,9 +223,10 @@ egtam/cells/common.py 671 → rules.py 39, devices.py 308, assembly.py 348
 (and misdraw.py 20).
 
 CI on 2 cores (`bash .ci/run`, fresh clone, empty HOME), before (303f3ec)
-and after run side by side on cores 0,1 and 2,3 while the full form ran on
-the other four: 2013 s before, 2354 s after (ratio 1.17; 460 and 481
-tests). The build on 2 workers took 1461 s of it; sign-off first costs
-the build its overlap of layout and benches, and the 15 grid points and
-four planted leaf faults add about 600 s of DRC, LVS and Magic. On 8
-workers the short-form build went from 428 s to 505 s.
+and after (4fac206) run side by side on cores 0,1 and 2,3: 1877 s before,
+2120 s after (ratio 1.13; 460 and 490 tests). Earlier the same pair, with
+the full form running on the other four cores, took 2013 and 2354 s
+(ratio 1.17). The after run's build took about 1400 s on 2 workers:
+sign-off first costs the build its overlap of layout and benches, and
+the 15 grid points and four planted leaf faults add about 600 s of DRC,
+LVS and Magic. On 8 workers the short-form build went from 428 s to 505 s.
