@@ -46,17 +46,12 @@ def _report(a):
 
 
 def _netlist(a):
-    """Each cell of each block, and the core's circuit variants (the benches'
-    chain bypassed and cut, the planted doubled NAND)."""
+    """Each cell of each block (the core's circuit variants are its benches': ta_core/netlists/)."""
     from egtam import blocks, netlist
-    from egtam.blocks import ta_core
     desc = description.load(a.desc)
     out = Path(a.out)
     out.mkdir(parents=True, exist_ok=True)
-    subs = [c for b in desc["tile"]["blocks"] for c in blocks.module(b).cells(desc)]
-    if "ta_core" in desc["tile"]["blocks"]:
-        subs += [ta_core.schematic(desc, v) for v in ta_core.VARIANTS_CIRCUIT if v]
-    for top in subs:
+    for top in (c for b in desc["tile"]["blocks"] for c in blocks.module(b).cells(desc)):
         (out / f"{top.name}.spice").write_text(netlist.write(top, "spice"))
         (out / f"{top.name}.cdl").write_text(netlist.write(top, "cdl"))
     return 0

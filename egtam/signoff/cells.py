@@ -122,6 +122,15 @@ def _timed(fn, *args):
     return fn(*args), time.monotonic() - t0
 
 
+TERMS = ("drc", "lvs", "pex")
+
+
+def _not_run(r):
+    """Each term the cell lacks marked not run: never a pass (scope.signoff_misses)."""
+    for term in TERMS:
+        r.setdefault(term, dict(not_run=True))
+
+
 def _no_layout(why):
     return dict(drc=dict(clean=False, violations={}, error="no layout"),
                 lvs=dict(match=False, summary="no layout"),
@@ -140,12 +149,12 @@ def line(name, res):
     if res.get("layout_error"):
         return f"[egtam] {name}: NOT DRAWN ({res['layout_error']})"
     d, lv, p = res["drc"], res["lvs"], res["pex"]
-    n_drc = sum(d["violations"].values())
-    drc_said = "DRC clean" if d["clean"] and not n_drc else \
+    n_drc = sum((d.get("violations") or {}).values())
+    drc_said = "DRC clean" if d.get("clean") and not n_drc else \
         f"DRC {n_drc} violation{'s' * (n_drc != 1)}" if n_drc else "DRC no verdict"
-    said = [drc_said,
-            "LVS match" if lv["match"] else "LVS mismatch",
-            f"R+C {p['r']} R {p['c']} C"]
+    said = ["DRC not run" if d.get("not_run") else drc_said,
+            "LVS not run" if lv.get("not_run") else "LVS match" if lv.get("match") else "LVS mismatch",
+            "R+C not run" if p.get("not_run") else f"R+C {p.get('r')} R {p.get('c')} C"]
     tail = "" if res["signed_off"] else f": NOT SIGNED OFF ({'; '.join(res['reasons'])})"
     return f"[egtam] {name}: {', '.join(said)} [{res['seconds']:.0f} s]{tail}"
 
@@ -198,19 +207,17 @@ def signoff(items, workers, stop=True):
     for b, cells in res.items():
         for name, r in cells.items():
             if "signed_off" not in r:
-                r.update(not_run=True, **{t: v for t, v in _no_layout("").items() if t in ("drc", "lvs", "pex")})
+                r["not_run"] = True
+                _not_run(r)
                 r["signed_off"], r["reasons"] = verdict(r)
     _summary_line(res, t0, n_workers, failed)
     return res
 
 
 def _term_fails(term, value):
-    """One run's result fails its term (the verdict of all three is scope.signoff_misses)."""
-    if term == "drc":
-        return not value.get("clean")
-    if term == "lvs":
-        return not value.get("match")
-    return not (value.get("r") and value.get("c")) or bool(value.get("misses"))
+    """One run's result fails its term: the one verdict, with the other terms not run."""
+    alone = {t: value if t == term else dict(not_run=True) for t in TERMS}
+    return scope.signoff_misses(alone) != [scope.NOT_RUN]
 
 
 def _any_failed(res):
@@ -230,10 +237,8 @@ def _run(pending, res, stop):
             r["step_s"][term] = round(seconds, 1)
             r[term] = value
             if stop and "signed_off" not in r and _term_fails(term, value):
-                # judged at once: its other terms are not waited for
-                r.update({t: dict(v, not_run=True) for t, v in _no_layout("").items()
-                          if t in ("drc", "lvs", "pex") and t not in r})
-            if all(t in r for t in ("drc", "lvs", "pex")) and "signed_off" not in r:
+                _not_run(r)         # judged at once: its other terms are not waited for
+            if all(t in r for t in TERMS) and "signed_off" not in r:
                 _judge(block, name, r)
         if stop and _any_failed(res):
             for job in pending:
@@ -290,9 +295,10 @@ def table(cells):
     head = "| cell | kind | sizes (um) | fingers | DRC | LVS | R | C | signed off |"
     lines = [head, "|" + "---|" * (head.count("|") - 1)]
     for name, r in cells.items():
-        ran = not (r.get("layout_error") or r.get("not_run"))
-        terms = [drc(r), "match" if r["lvs"].get("match") else "MISMATCH", r["pex"].get("r"), r["pex"].get("c")]
+        ran = {t: not (r.get("layout_error") or r[t].get("not_run")) for t in TERMS}
+        terms = [(drc(r), ran["drc"]), ("match" if r["lvs"].get("match") else "MISMATCH", ran["lvs"]),
+                 (r["pex"].get("r"), ran["pex"]), (r["pex"].get("c"), ran["pex"])]
         lines.append(f"| {name} | {r.get('kind')} | {sizes(r)} | {r.get('fingers') or '-'} | "
-                     + " | ".join(str(x) if ran else "-" for x in terms)
+                     + " | ".join(str(x) if ok else "-" for x, ok in terms)
                      + f" | {'yes' if r.get('signed_off') else 'NO: ' + '; '.join(r.get('reasons', []))} |")
     return lines
