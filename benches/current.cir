@@ -2,6 +2,7 @@
 * $title
 .lib cornerMOSlv.lib $mos
 .lib cornerCAP.lib $cap
+.lib cornerRES.lib $res
 .include $dut
 .temp $temp_c
 .options reltol=1e-4 abstol=1e-13 vntol=1e-7 trtol=1

@@ -3,6 +3,7 @@
 * the balance is where the fed-back voltage equals the one applied.
 .lib cornerMOSlv.lib $mos
 .lib cornerCAP.lib $cap
+.lib cornerRES.lib $res
 .include cells.spice
 .temp $temp_c
 

@@ -4,6 +4,7 @@
 * (ac lin 3: ngspice gives one point for lin 2; [0] and [2] are f1 and f2.)
 .lib cornerMOSlv.lib $mos
 .lib cornerCAP.lib $cap
+.lib cornerRES.lib $res
 .include cells.spice
 .temp $temp_c
 

@@ -2,6 +2,7 @@
 * $title
 .lib cornerMOSlv.lib $mos
 .lib cornerCAP.lib $cap
+.lib cornerRES.lib $res
 .include $dut
 .temp $temp_c
 * Tight tolerances and a short max step: the small-signal gain is a slope of

@@ -115,21 +115,22 @@ def mos_fingers(top):
     """MOS fingers the layout draws for the schematic `top`: each device of a
     leaf cell in as many fingers as its cell (egtam.cells.devices.fingers) on
     the row template of its block. Extraction gives one device per finger."""
+    from egtam import netlist
     from egtam.cells import devices
     tpl = devices.template_for(top.cells())
     n = 0
     for i in top.insts:
         c = i.cell
-        if c.kind in ("inv", "nand2", "seitz"):
-            g = devices.fingers(c.params["wn_um"], c.params["wp_um"], tpl)
-            n += g * sum(1 for d in c.devices if d.model.startswith("sg13_lv_"))
+        if c.kind in devices.MOS_KINDS:
+            g = devices.fingers(c.params["wn_um"], c.params["wp_um"] or c.params["wn_um"], tpl)
+            n += g * sum(1 for d in c.devices if isinstance(d, netlist.Mos))
     return n
 
 
 def extraction_misses(counts, top, settings):
     """What an extracted netlist (pex.read_counts) lacks against the schematic
     `top`: resistors, capacitors, one MOS per drawn finger, the gate width per
-    model and L, the cmim count, and the extraction settings (pex.SETTINGS)
+    model and L, the cmim and rppd counts, and the extraction settings (pex.SETTINGS)
     that every extracted netlist must carry in its header and on every MOS."""
     from egtam import netlist
     out = []
@@ -142,9 +143,10 @@ def extraction_misses(counts, top, settings):
         out.append(f"{counts['mos']} MOS extracted, the schematic's devices draw {want} fingers")
     if counts["w_um"] != netlist.gate_width(top):
         out.append(f"gate width per model and L {counts['w_um']} against the schematic's {netlist.gate_width(top)}")
-    n_cmim = netlist.device_count(top).get("cap_cmim", 0)
-    if counts["cmim"] != n_cmim:
-        out.append(f"{counts['cmim']} cmim extracted, the schematic has {n_cmim}")
+    n = netlist.device_count(top)
+    for kind, key in (("cap_cmim", "cmim"), ("rppd", "rppd")):
+        if counts.get(key, 0) != n.get(kind, 0):
+            out.append(f"{counts.get(key, 0)} {key} extracted, the schematic has {n.get(kind, 0)}")
     if counts.get("settings") != settings:
         out.append(f"settings {counts.get('settings')} in the netlist, not {settings}")
     if counts.get("mos_without_settings"):

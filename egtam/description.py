@@ -21,6 +21,12 @@ MOS_MAX_L_UM = 2.0       # longer gates are no delay element we want in a TA cor
 CMIM_MIN_SIDE_UM = 1.14  # rule Mim.a
 CMIM_MAX_SIDE_UM = 75.0  # keeps one unit under rule Mim.g (5625 um^2)
 CMIM_MIN_AREA_UM2 = 1.3  # rule Mim.f: 1.14 x 1.14 fails it
+# rppd resistor (the starve bias's reference): width from rule Rppd.a, and a
+# segment no longer than the row it is drawn in can hold (egtam.cells.rppd)
+RPPD_MIN_W_UM = 0.5
+RPPD_MAX_W_UM = 2.0
+RPPD_MIN_L_UM = 0.5
+RPPD_MAX_L_UM = 20.0
 MAX_STAGES = 8           # any chain; more is a delay line, not a TA stage
 # cmim units on each latch output (four outputs, so up to 32 units over the
 # row): the load is set by the unit's side (up to 75 um); more units only add
@@ -56,9 +62,10 @@ class Opt:
         self.kind, self.default = kind, default
 
 
-# Field kinds: "w"/"l" MOS sizes, "side" cmim side, "int>=a<=b", "even>=a<=b",
-# "odd>=a<=b", "name", "volt", "one of a|b|c" for a word from a list, and
-# "blocks" for a list of block names (egtam.blocks).
+# Field kinds: "w"/"l" MOS sizes, "rw"/"rl" rppd width and segment length,
+# "side" cmim side, "int>=a<=b", "even>=a<=b", "odd>=a<=b", "name", "volt",
+# "one of a|b|c" for a word from a list, and "blocks" for a list of block
+# names (egtam.blocks).
 MOS = {"wn_um": "w", "wp_um": "w", "l_um": "l"}
 CMIM = {"w_um": "side", "l_um": "side"}
 
@@ -133,7 +140,8 @@ def _check_value(field, kind, v, faults):
     if kind == "side":
         rule = _cmim_side_fault(v)
     else:
-        lo, hi = {"w": (MOS_MIN_W_UM, MOS_MAX_W_UM), "l": (MOS_MIN_L_UM, MOS_MAX_L_UM)}[kind]
+        lo, hi = {"w": (MOS_MIN_W_UM, MOS_MAX_W_UM), "l": (MOS_MIN_L_UM, MOS_MAX_L_UM),
+                  "rw": (RPPD_MIN_W_UM, RPPD_MAX_W_UM), "rl": (RPPD_MIN_L_UM, RPPD_MAX_L_UM)}[kind]
         rule = _size_fault(v, lo, hi)
     if rule:
         faults.append((field, v, rule))

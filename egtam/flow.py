@@ -146,7 +146,7 @@ def _benches(run, desc, desc_path, dpath, names, part, workers, short, times):
             results[b] = mod.benches(desc, run["blocks"][b]["cells"], part / b, workers, short, step,
                                      _resign(b, dpath, workers, times, kept))
             if mod.SPEC_FAULTS:
-                results[b]["faults"] = _step(times, f"faults_spec {b}", mod.spec_fault_benches, desc,
+                results[b]["faults"] = _step(times, f"faults_spec {b}", mod.spec_fault_benches, desc, results[b],
                                              part / b / "faults_spec", workers)
         run["faults_layout"] = f_lay.result()
     final = next((r["desc"] for r in results.values() if r.get("desc")), desc)

@@ -44,6 +44,28 @@ class Cap:
     l_um: float
 
 
+# rppd bend spacing: the PCell's default (rppd_defPS), the one the layout draws,
+# and the ngspice model's default ps.
+RPPD_PS_UM = 0.18
+# What the rppd PCell adds round its contacts, for rppd_lvs_l_um: SalBlock
+# beyond the poly (Sal.c) and the grid it rounds its segment cut to.
+_RPPD_SAL_UM = 0.2
+_RPPD_GRID_NM = 5
+
+
+@dataclass(frozen=True)
+class Res:
+    """An rppd poly resistor: `b` bends join b + 1 segments of `l_um` each;
+    `body` is the well under it (the substrate, VSS)."""
+    name: str
+    plus: str
+    minus: str
+    body: str
+    w_um: float
+    l_um: float
+    b: int
+
+
 @dataclass
 class Inst:
     name: str
@@ -116,11 +138,75 @@ def seitz_half(wn_um, wp_um, l_um):
     return c
 
 
+def starved_inv(wn_um, wp_um, l_um, ls_um):
+    """Inverter whose pull-down is starved: the input device NA (gate length
+    l_um) over a starve device NS (gate VBN, length ls_um: a longer gate
+    matches better) at VSS, both wn_um wide, so the falling edge follows the
+    current VBN sets and the rising edge does not."""
+    c = Subckt(f"sinv_n{tag(wn_um)}_p{tag(wp_um)}_l{tag(l_um)}_ls{tag(ls_um)}", ["A", "VBN", "Y", "VDD", "VSS"],
+               "starved_inv", dict(wn_um=wn_um, wp_um=wp_um, l_um=l_um, ls_um=ls_um))
+    c.devices = [Mos("P", "pmos", "Y", "A", "VDD", "VDD", wp_um, l_um),
+                 Mos("NA", "nmos", "Y", "A", "X", "VSS", wn_um, l_um),
+                 Mos("NS", "nmos", "X", "VBN", "VSS", "VSS", wn_um, ls_um)]
+    return c
+
+
+def dac_unit(wn_um, l_um, ls_um):
+    """One unit of the starve-bias DAC: the starved inverter's nMOS pair alone,
+    a diode NS (gate VBN, length ls_um, as the starve device) under a switch
+    NA (gate A, length l_um). Wired with Y on VBN it is a diode-connected
+    nMOS while A is high, and carries nothing while A is low."""
+    c = Subckt(f"dacu_n{tag(wn_um)}_l{tag(l_um)}_ls{tag(ls_um)}", ["A", "VBN", "Y", "VDD", "VSS"], "dac_unit",
+               dict(wn_um=wn_um, wp_um=None, l_um=l_um, ls_um=ls_um))
+    c.devices = [Mos("NA", "nmos", "Y", "A", "X", "VSS", wn_um, l_um),
+                 Mos("NS", "nmos", "X", "VBN", "VSS", "VSS", wn_um, ls_um)]
+    return c
+
+
 def cmim(w_um, l_um):
     c = Subckt(f"cmim_w{tag(w_um)}_l{tag(l_um)}", ["PLUS", "MINUS"], "cmim",
                dict(w_um=w_um, l_um=l_um))
     c.devices = [Cap("C", "PLUS", "MINUS", w_um, l_um)]
     return c
+
+
+def rppd(w_um, l_um, b):
+    """rppd resistor of b + 1 segments, each l_um long and w_um wide, over the
+    substrate. A row leaf: it carries the VDD rail too, whose label is a port."""
+    c = Subckt(f"rppd_w{tag(w_um)}_l{tag(l_um)}_b{b}", ["PLUS", "MINUS", "VDD", "VSS"], "rppd",
+               dict(w_um=w_um, l_um=l_um, b=b))
+    c.devices = [Res("R", "PLUS", "MINUS", "VSS", w_um, l_um, b)]
+    return c
+
+
+def rppd_lvs_l_um(w_um, l_um, b):
+    """The `l` the kit's LVS extracts from the rppd PCell drawn at RPPD_PS_UM.
+
+    The extractor takes the shortest poly edge running from a contact, plus w
+    when there are bends. That edge is the first segment's inner one: l with
+    one bend. With more than two segments at this spacing the PCell moves its
+    contacts out of the resistor square by w + 0.2 um and cuts every segment
+    by 2(w + 0.2)/(b + 1), rounded down to the grid, plus one grid step (the
+    last segment gets the rest back, so the total stays (b + 1) * l).
+    """
+    if b == 0:
+        return l_um
+    if b == 1:
+        return l_um + w_um
+    push = round((w_um + _RPPD_SAL_UM) * 1000)
+    cut = 2 * push // (b + 1) // _RPPD_GRID_NM * _RPPD_GRID_NM + _RPPD_GRID_NM
+    return round(l_um + w_um + (push - cut) / 1000, 4)
+
+
+def _res_line(p, d, style):
+    """ngspice: the kit's model takes l per segment; LVS: the extractor's l
+    and, with bends, the bend spacing, both compared exactly."""
+    if style == "spice":
+        l_um, ps = d.l_um, f" ps={fmt_um(RPPD_PS_UM)}"
+    else:
+        l_um, ps = rppd_lvs_l_um(d.w_um, d.l_um, d.b), f" ps={fmt_um(RPPD_PS_UM)}" if d.b else ""
+    return (f"{p}{d.name} {d.plus} {d.minus} {d.body} rppd "
+            f"w={fmt_um(d.w_um)} l={fmt_um(l_um)}{ps} b={d.b} m=1")
 
 
 def inv_of(sec):
@@ -131,8 +217,10 @@ def inv_of(sec):
 def _subckt_lines(c, style):
     out = [f".subckt {c.name} {' '.join(c.pins)}"]
     for d in c.devices:
-        p = "X" if style == "spice" else ("M" if isinstance(d, Mos) else "C")
-        if isinstance(d, Mos):
+        p = "X" if style == "spice" else {Mos: "M", Cap: "C", Res: "R"}[type(d)]
+        if isinstance(d, Res):
+            out.append(_res_line(p, d, style))
+        elif isinstance(d, Mos):
             out.append(f"{p}{d.name} {d.d} {d.g} {d.s} {d.b} {d.model} "
                        f"w={fmt_um(d.w_um)} l={fmt_um(d.l_um)} ng=1 m=1")
         else:
@@ -169,6 +257,6 @@ def device_count(top):
     n = {}
     for i in top.insts:
         for d in i.cell.devices:
-            k = d.model if isinstance(d, Mos) else "cap_cmim"
+            k = d.model if isinstance(d, Mos) else "rppd" if isinstance(d, Res) else "cap_cmim"
             n[k] = n.get(k, 0) + 1
     return n

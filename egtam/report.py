@@ -198,6 +198,20 @@ def spec_tables(s, m):
                    for b, rs in spec.by_block(res, lambda r: r["row"]["block"], list(s["blocks"]))) + "\n"
 
 
+def trim_section(sb, out_dir):
+    """The trim's code table and its plot of gain against code (the trimmed core's)."""
+    from egtam import trimcode
+    tr = sb.get("trim")
+    if not tr:
+        return []
+    png = trimcode.plot(tr["sweeps"], tr["chosen"], tr["target"], Path(out_dir) / "trim_sweep.png")
+    return ["## Trim: the code each corner takes\n",
+            "Each corner's benches below run at the code in this table (the trim sweep: every code at every "
+            "corner of the form, seven T_in points each).\n",
+            "\n".join(trimcode.table_lines(tr["chosen"], tr["sweeps"], tr["target"])) + "\n",
+            f"\n![Gain against trim code]({png.name})\n"]
+
+
 def leaf_sections(s):
     """Each block but the core: its cells signed off alone, one row each."""
     out = []
@@ -242,10 +256,12 @@ def _write(build, out_dir):
           f"DRC {'clean' if core['drc']['clean'] else core['drc']['violations']}; LVS "
           f"{'match' if core['lvs']['match'] else 'MISMATCH'}; extraction {core['pex']['r']} R, {core['pex']['c']} C; "
           f"devices {sb['devices']}.\n",
+          *trim_section(sb, out_dir),
           "## Every corner, pre-layout\n", corner_table(pre, main),
           f"\n![T_out against T_in]({Path(figs['transfer']).name})\n",
           f"\n![Gain against T_in]({Path(figs['gain']).name})\n",
-          "\n## Post-layout (Magic R+C extraction)\n", corner_table(post, posts)]
+          "\n## Post-layout (Magic R+C extraction"
+          + ("; the core as laid out: untrimmed" if sb.get("trim") else "") + ")\n", corner_table(post, posts)]
     if supply:
         md += ["\n## Supply\n", corner_table(pre, supply), f"\n![Supply]({Path(figs['supply']).name})\n"]
     md += ["\n## Offset (Monte Carlo, fixed seeds)\n",

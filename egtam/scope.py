@@ -126,6 +126,14 @@ def _at(results, cols, what):
     return f"{what} missing at {', '.join(miss)}" if miss else None
 
 
+def _benches(summary):
+    """{bench: {column: result}} of every block's benches (its summary's "benches")."""
+    out = dict(summary.get("benches") or {})
+    for sb in (summary.get("blocks") or {}).values():
+        out.update(sb.get("benches") or {})
+    return out
+
+
 def _view(summary, name, build):
     v = (summary.get("views") or {}).get(name)
     if not v:
@@ -146,7 +154,7 @@ def why_unproven(entry, summary, measurements, row_results, spec_faults, build=N
     if proof == "signoff":
         return "; ".join(block_misses((summary.get("blocks") or {}).get(name))) or None
     if proof == "bench":
-        return _at((summary.get("benches") or {}).get(name), entry["at"], f"bench {name}")
+        return _at(_benches(summary).get(name), entry["at"], f"bench {name}")
     if proof == "view":
         return _view(summary, name, build)
     if proof == "measure":

@@ -29,7 +29,9 @@ MISSION = SPEC_DIR.parent.parent / "shared" / "mission.md"
 UNIT_SCALE = {("", ""): 1.0, ("%", "%"): 1.0, ("ps", "ps"): 1.0, ("mA", "uA"): 1e3, ("mm²", "um2"): 1e6}
 LIMIT_KINDS = ("min", "max", "max_abs")
 ROW_KEYS = {"block", "id", "spec_line", "confirmed", "what", "spec_figure", "measure", "unit", "at", "at_full",
-            *LIMIT_KINDS}
+            "target", *LIMIT_KINDS}
+# a measurements key that is no measure: {column: why no figure stands there}
+WHY_KEY = "why_not_measured"
 ATTEMPTS_MIN = 3          # a row shown out of reach: three recorded attempts
 ANALYSIS_MIN_CHARS = 80   # and the analysis that shows why, not a word
 
@@ -161,12 +163,16 @@ def columns(row, form="short"):
     return list(row["at"]) + (list(row.get("at_full", [])) if form == "full" else [])
 
 
-def _why(row, misses, unsigned):
+def _why(row, misses, unsigned, reasons=None):
+    """Why a row is unmet; `reasons` {column: why it has no figure} (a block's
+    measurements' "why_not_measured") words a column left unmeasured."""
     if unsigned:
         return f"block {row['block']} not signed off: {unsigned}"
     parts = []
+    reasons = reasons or {}
     for col, v in misses:
-        parts.append(f"{col}: {'not measured' if v is None else 'failed' if not scope.measured(v) else f'{v:.4g}'}")
+        none = f"not measured ({reasons[col]})" if col in reasons else "not measured"
+        parts.append(f"{col}: {none if v is None else 'failed' if not scope.measured(v) else f'{v:.4g}'}")
     return f"{'; '.join(parts)} (limit {limit_text(row)})"
 
 
@@ -185,7 +191,7 @@ def evaluate(measurements, rows=None, form="short", unsigned=None):
         blocked = unsigned.get(r["block"])
         met = not misses and not blocked
         out.append(dict(row=r, cols=cols, extra=extra, misses=misses, met=met, worst=worst(r, cols),
-                        why=None if met else _why(r, misses, blocked)))
+                        why=None if met else _why(r, misses, blocked, measurements.get(WHY_KEY))))
     return out
 
 
@@ -208,7 +214,8 @@ def table_markdown(results):
             cells += "; info " + "; ".join(f"{c}: {_fmt(v)}" for c, v in res["extra"].items())
         wc, wv = res["worst"]
         status = "met" if res["met"] else ("NOT SIGNED OFF" if res["why"].startswith("block ") else "UNMET")
-        lines.append(f"| {r['block']} | {r['id']} | {r['what']} | {r['spec_figure']} | {limit_text(r)} "
+        fig = r.get("spec_figure", "none: a design row")
+        lines.append(f"| {r['block']} | {r['id']} | {r['what']} | {fig} | {limit_text(r)} "
                      f"| {_fmt(wv)} ({wc}) | {cells} | {status} |")
     return "\n".join(lines) + "\n"
 

@@ -224,10 +224,11 @@ def draw_ties(d, ties, tpl):
 
 def draw_leaf(layout, sub, tpl):
     """The leaf cell of a netlist Subckt, drawn by the module of its kind."""
-    from egtam.cells import cmim, inverter, nand2, seitz
+    from egtam.cells import cmim, inverter, nand2, rppd, seitz, starved_inv
     if sub.kind == "cmim":
         return cmim.draw(layout, sub)
-    draw = {"inv": inverter.draw, "nand2": nand2.draw, "seitz": seitz.draw}.get(sub.kind)
+    draw = {"inv": inverter.draw, "nand2": nand2.draw, "seitz": seitz.draw,
+            "starved_inv": starved_inv.draw, "dac_unit": starved_inv.draw, "rppd": rppd.draw}.get(sub.kind)
     if draw is None:
         raise ValueError(f"{sub.name}: no leaf cell of kind {sub.kind!r}")
     return draw(layout, sub, tpl)

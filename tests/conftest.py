@@ -64,3 +64,30 @@ def layout_dir(built):
 def core_signoff(built):
     """The sign-off result of the core's own cell."""
     return built["blocks"]["ta_core"]["cells"]["egtam_core"]
+
+
+def trim_code(built, ck):
+    """The trim code the core runs at in corner `ck`'s pre-layout benches (None untrimmed)."""
+    tr = built["blocks"]["ta_core"].get("trim")
+    return tr["chosen"][ck]["code"] if tr else None
+
+
+def pre_dut(built, ck):
+    """(netlist, subckt) of the core as its pre-layout benches ran it at corner `ck`."""
+    code = trim_code(built, ck)
+    if code is None:
+        return str(OUT / "core" / "ta_core" / "netlists" / "dut_td.spice"), "egtam_core"
+    return (str(OUT / "core" / "ta_core" / "bench_pre" / "netlists" / f"dut_td_c{code}.spice"),
+            f"egtam_core_trim_c{code}")
+
+
+def pre_folder(built, ck):
+    """Where the pre-layout benches of corner `ck` ran (a trimmed core: one folder per code)."""
+    code = trim_code(built, ck)
+    return OUT / "core" / "ta_core" / "bench_pre" / ("" if code is None else f"code{code}")
+
+
+def post_tag(built):
+    """The measurements' tag of the laid-out core's post-layout columns: "post",
+    or "post_untrimmed" while the core's trim is not laid out."""
+    return "post_untrimmed" if built["blocks"]["ta_core"].get("laid_out") == "untrimmed" else "post"

@@ -80,6 +80,7 @@ def test_a_section_of_a_block_not_named_is_refused():
 def test_a_description_without_blocks_names_the_core():
     d = tomllib.loads(CORE.read_text())
     del d["tile"]["blocks"]
+    del d["trim"]               # block trim's section: allowed only when the tile names it
     assert description.validate(d)["tile"]["blocks"] == ["ta_core"]
 
 
@@ -108,23 +109,32 @@ def _same(a, b):
     return (isinstance(a, float) and isinstance(b, float) and math.isnan(a) and math.isnan(b)) or a == b
 
 
-def test_the_cores_short_form_figures_are_those_before_the_move(built, results):
-    """Gain, range, offset, current, area at every column, pre and post, and
-    T_off at every column: to the digit."""
+def _untrimmed(col):
+    """A release 0.1 column as a trimmed build names the laid-out core's: tt_27_post -> tt_27_post_untrimmed."""
+    return "layout_untrimmed" if col == "layout" else col.replace("_post", "_post_untrimmed")
+
+
+def test_the_laid_out_cores_figures_are_those_before_the_trim(built, results):
+    """The core is laid out as in release 0.1 (the trimmed core's layout is
+    the next step): its post-layout gain, range, offset, current and T_off at
+    every column, and its area, equal the fixture taken before the trim, to
+    the digit. The pre-layout columns are the trimmed core's now."""
     want = json.loads(FIXTURE.read_text())["measurements"]
-    got = {k: built["measurements"][k] for k in FIGURES}
-    got["t_off_ps"] = {f"{c}_{tag}" + ("" if v == "td" else f"_{v}"): r["sweep"]["t_off_ps"]
-                       for tag, res in results.items() for c, vs in res["corners"].items() for v, r in vs.items()}
+    t_off = {f"{c}_post" + ("" if v == "td" else f"_{v}"): r["sweep"]["t_off_ps"]
+             for c, vs in results["post"]["corners"].items() for v, r in vs.items()}
     for k in (*FIGURES, "t_off_ps"):
-        assert set(got[k]) == set(want[k]), k
-        bad = {c: (got[k][c], want[k][c]) for c in want[k] if not _same(got[k][c], want[k][c])}
+        old = {c: v for c, v in want[k].items() if "_post" in c or c == "layout"}
+        got = t_off if k == "t_off_ps" else {c: built["measurements"][k].get(_untrimmed(c)) for c in old}
+        assert old and set(got) == set(old), k
+        bad = {c: (got[c], old[c]) for c in old if not _same(got[c], old[c])}
         assert not bad, (k, bad)
 
 
 def test_the_fixture_would_catch_a_change(built):
     """The comparison above is no formality: one figure moved in its last digit fails it."""
-    want = json.loads(FIXTURE.read_text())["measurements"]["gain"]["tt_27_pre"]
-    assert not _same(want * (1 + 1e-15), want) and _same(built["measurements"]["gain"]["tt_27_pre"], want)
+    want = json.loads(FIXTURE.read_text())["measurements"]["gain"]["tt_27_post"]
+    assert not _same(want * (1 + 1e-15), want)
+    assert _same(built["measurements"]["gain"]["tt_27_post_untrimmed"], want)
 
 
 def test_a_description_that_cannot_be_laid_out_stops_before_any_bench(tmp_path):
@@ -187,7 +197,10 @@ def test_the_core_is_drawn_where_the_readme_says(built):
     for f in ("egtam_core.gds", "egtam_core.cdl", "egtam_core.spice", "egtam_core/pex/egtam_core_pex.spice"):
         assert (core / f).is_file(), f
     assert (OUT / "core" / "egtam_core.toml").is_file()
-    assert ta_core.schematic(description.load(OUT / "core" / "egtam_core.toml")).name == "egtam_core"
+    final = description.load(OUT / "core" / "egtam_core.toml")
+    assert ta_core.schematic(ta_core.laid_out(final)).name == "egtam_core" and "trim" in final
+    for f in ("trim_sweep/trim_sweep.png", "bench_pre/results.json"):
+        assert (OUT / "core" / "ta_core" / f).is_file(), f
 
 
 def test_two_blocks_giving_one_measure_are_refused(monkeypatch):

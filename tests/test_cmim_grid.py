@@ -131,6 +131,7 @@ def small_tile(path):
     d["t_off_chain"]["ramp_cap"] = SMALL_TILE["ramp_cap"]
     d["c_load"].update({k: SMALL_TILE[k] for k in ("units", "unit_w_um", "unit_l_um")})
     d["tile"]["blocks"] = ["ta_core"]
+    d.pop("trim")               # block trim's section: only with the block
     path.write_text(description.dumps(description.validate(d)))
     return path
 

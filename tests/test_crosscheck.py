@@ -14,7 +14,7 @@ import numpy as np
 import pytest
 
 import xcheck
-from conftest import CORE, CORNERS, OUT, core_signoff
+from conftest import CORE, CORNERS, OUT, core_signoff, post_tag, pre_dut, pre_folder, trim_code
 from egtam import description, kit, spec
 from egtam.blocks import ta_core
 from egtam.bench import analysis, core, decks, hand, runner
@@ -22,10 +22,11 @@ from egtam.bench import analysis, core, decks, hand, runner
 SKEW_CMIM = "Xskew q1a VSS cap_cmim w=3u l=3u m=1"   # a lopsided core: the two range sides differ
 
 
-def dut_of(built, tag):
-    """(netlist, subckt) of the design before (pre) or after (post) extraction."""
+def dut_of(built, tag, ck):
+    """(netlist, subckt) of the design at a corner before extraction (a
+    trimmed core at that corner's code), or of the laid-out core after it."""
     if tag == "pre":
-        return str(OUT / "core" / "ta_core" / "netlists" / "dut_td.spice"), "egtam_core"
+        return pre_dut(built, ck)
     return core_signoff(built)["pex"]["netlist"], "egtam_core_pex"
 
 
@@ -33,22 +34,23 @@ def sweep_of(results, tag, ck):
     return results[tag]["corners"][ck]["td"]["sweep"]
 
 
-def skew_dut(folder):
-    """The design with one more cmim on latch 1's winning output: its offset
-    and the two sides of its range move apart (a test DUT, not a design)."""
-    text = (OUT / "core" / "ta_core" / "netlists" / "dut_td.spice").read_text()
-    i = text.rindex(".ends egtam_core")
+def skew_dut(built, folder):
+    """The design at tt/27 with one more cmim on latch 1's winning output: its
+    offset and the two sides of its range move apart (a test DUT, not a design)."""
+    dut, top = pre_dut(built, "tt_27")
+    text = Path(dut).read_text()
+    i = text.rindex(f".ends {top}")
     p = Path(folder) / "dut_skew.spice"
     p.parent.mkdir(parents=True, exist_ok=True)
     p.write_text(text[:i] + SKEW_CMIM + "\n" + text[i:])
-    return str(p), "egtam_core"
+    return str(p), top
 
 
 @pytest.fixture(scope="session")
 def skew(built):
     """The benches' own reading of the lopsided core at tt/27 (sweep, wide points, range crossing)."""
     folder = OUT / "xcheck" / "skew"
-    duts = {"td": skew_dut(folder)}
+    duts = {"td": skew_dut(built, folder)}
     res = core.run_all(duts, folder / "bench", kit.cores(), corners=["tt_27"], mc={}, plot=False,
                        supply=[], split={}, out_edge=ta_core.out_edge(description.load(CORE)))
     return duts["td"], res["corners"]["tt_27"]["td"]
@@ -72,8 +74,8 @@ def indep(built, results, skew):
     """Every independent deck the comparisons below read, run in one batch on every core."""
     d = xcheck.Decks(OUT / "xcheck" / "decks", kit.cores())
     for tag in ("pre", "post"):
-        dut, top = dut_of(built, tag)
         for ck in CORNERS:
+            dut, top = dut_of(built, tag, ck)
             crn = decks.corner(ck)
             for t in (-5.0, 5.0) + ((-20.0, 20.0) if tag == "pre" else ()):
                 d.want(dut, top, crn, t)
@@ -84,7 +86,7 @@ def indep(built, results, skew):
     for ck in CORNERS:
         seed, z = mc_seed(results, ck)
         for t in (z - 1.0, z + 1.0):
-            d.want(*dut_of(built, "pre"), decks.corner(ck), t, seed=seed)
+            d.want(*dut_of(built, "pre", ck), decks.corner(ck), t, seed=seed)
     sdut, b = skew
     sides = b["sweep"]["range_sides_ps"].values()
     for t in [-5.0, 5.0] + [x for r in (min(sides), max(sides)) for x in range_t_in(dict(range_secant_ps=r))]:
@@ -104,7 +106,7 @@ def t_out_at(indep, dut, ck, t_in, seed=None):
 @pytest.mark.parametrize("tag", ["pre", "post"])
 @pytest.mark.parametrize("ck", CORNERS)
 def test_gain_against_a_two_point_meas_deck(built, results, indep, tag, ck):
-    dut = dut_of(built, tag)
+    dut = dut_of(built, tag, ck)
     g = sweep_of(results, tag, ck)["gain_ss"]
     assert xcheck.gain_misses(g, t_out_at(indep, dut, ck, -5.0), t_out_at(indep, dut, ck, 5.0),
                               f"gain {tag} {ck}") == []
@@ -115,7 +117,7 @@ def test_gain_against_a_two_point_meas_deck(built, results, indep, tag, ck):
 def test_t_out_sign_and_edges_against_the_latch_nodes(built, results, indep, tag, ck):
     """Independent of the benches' out_edge, the latch nodes say which output
     decided and when; the benches' T_out at +-5 ps agrees with the deck's in sign and size."""
-    dut = dut_of(built, tag)
+    dut = dut_of(built, tag, ck)
     pts = {round(p["t_in_ps"], 3): p["t_out_ps"] for p in sweep_of(results, tag, ck)["points"]}
     for t in (-5.0, 5.0):
         m = indep.meas(*dut, decks.corner(ck), t)
@@ -127,7 +129,7 @@ def test_t_out_sign_and_edges_against_the_latch_nodes(built, results, indep, tag
 @pytest.mark.parametrize("tag", ["pre", "post"])
 @pytest.mark.parametrize("ck", CORNERS)
 def test_t_off_against_a_trig_targ_meas(built, results, indep, tag, ck):
-    m5 = [indep.meas(*dut_of(built, tag), decks.corner(ck), t) for t in (-5.0, 5.0)]
+    m5 = [indep.meas(*dut_of(built, tag, ck), decks.corner(ck), t) for t in (-5.0, 5.0)]
     t_off = float(np.mean([m[k] for m in m5 for k in ("toff_a", "toff_b")])) * 1e12
     assert xcheck.rel_misses(f"T_off {tag} {ck}", sweep_of(results, tag, ck)["t_off_ps"], t_off, xcheck.T_OFF_REL) == []
 
@@ -135,19 +137,19 @@ def test_t_off_against_a_trig_targ_meas(built, results, indep, tag, ck):
 @pytest.mark.parametrize("ck", CORNERS)
 def test_tau_of_the_log_law_fit_against_two_points(built, results, indep, ck):
     s = sweep_of(results, "pre", ck)
-    dut = dut_of(built, "pre")
+    dut = dut_of(built, "pre", ck)
     dt = t_out_at(indep, dut, ck, 20.0) - t_out_at(indep, dut, ck, -20.0)
     tau = xcheck.log_law_tau_ps(dt, 20.0, s["t_off_ps"])
     assert xcheck.rel_misses(f"tau of the log-law fit {ck}", s["fit_t_off_measured"]["tau_ps"], tau, xcheck.TAU_FIT_REL) == []
 
 
 @pytest.fixture(scope="session")
-def hand_again(results):
-    """The hand analysis read another way at each CI corner (xcheck.hand_jobs)."""
+def hand_again(built, results):
+    """The hand analysis read another way at each CI corner (xcheck.hand_jobs), at its trim code."""
     desc = description.load(CORE)
-    cells, half = hand.cells_and_half(desc, False)
     jobs, keys = [], []
     for ck in CORNERS:
+        cells, half = hand.cells_and_half(desc, False, trim_code(built, ck))
         h = results["pre"]["corners"][ck]["td"]["hand"]
         for k, job in xcheck.hand_jobs(cells, half, decks.corner(ck), h["v_balance_fb_v"], h["v_balance_q_v"],
                                        OUT / "xcheck" / "hand" / ck).items():
@@ -197,7 +199,7 @@ def range_errors(indep, dut, ck, s):
 def test_range_where_the_error_reaches_10_percent(built, results, indep, tag, ck):
     s = sweep_of(results, tag, ck)
     assert not core.range_at_edge(s), "the range must end inside the points read, not at their edge"
-    at, past = range_errors(indep, dut_of(built, tag), ck, s)
+    at, past = range_errors(indep, dut_of(built, tag, ck), ck, s)
     assert xcheck.range_misses(s["range_secant_ps"], at, past, f"range {tag} {ck}") == [], (at, past)
 
 
@@ -213,7 +215,7 @@ def test_range_of_a_lopsided_core_is_its_smaller_side(indep, skew):
 @pytest.mark.parametrize("tag", ["pre", "post"])
 @pytest.mark.parametrize("ck", CORNERS)
 def test_current_against_the_charge_over_whole_periods(built, results, indep, tag, ck):
-    top = dut_of(built, tag)[1]
+    top = dut_of(built, tag, ck)[1]
     i_ua = indep.done[f"current_{top}_{ck}"]["meas"]["i_avg_a"] * 1e6
     i_rep = results[tag]["corners"][ck]["td"]["current"]["i_avg_ua"]
     assert xcheck.rel_misses(f"i_avg_ua {tag} {ck}", i_rep, i_ua, xcheck.CURRENT_REL) == []
@@ -223,7 +225,7 @@ def test_current_against_the_charge_over_whole_periods(built, results, indep, ta
 def test_monte_carlo_offset_changes_sign_about_its_zero(built, results, indep, ck):
     """The seed farthest from zero, re-simulated by a deck of its own 1 ps below and above its offset."""
     seed, z = mc_seed(results, ck)
-    dut = dut_of(built, "pre")
+    dut = dut_of(built, "pre", ck)
     below, above = t_out_at(indep, dut, ck, z - 1.0, seed), t_out_at(indep, dut, ck, z + 1.0, seed)
     assert xcheck.offset_sign_misses(z, below, above) == []
 
@@ -237,7 +239,7 @@ def test_offset_statistics_recomputed(built, results):
             assert o["n"] == len(x) and np.isclose(o["sigma_ps"], x.std(ddof=1), rtol=1e-9)
             assert np.isclose(o["mean_ps"], x.mean(), rtol=1e-9, atol=1e-12)
             assert np.isclose(o["rms_ps"], np.sqrt(np.mean(x ** 2)), rtol=1e-9)
-            assert m["offset_rms_ps"][f"{ck}_{tag}"] == o["rms_ps"]
+            assert m["offset_rms_ps"][f"{ck}_{tag if tag == 'pre' else post_tag(built)}"] == o["rms_ps"]
 
 
 def test_area_by_gdstk_against_klayout(built):
@@ -246,7 +248,9 @@ def test_area_by_gdstk_against_klayout(built):
     top = next(c for c in lib.cells if c.name == "egtam_core")
     (x0, y0), (x1, y1) = top.bounding_box()
     area = (x1 - x0) * (y1 - y0)
-    assert xcheck.rel_misses("area_um2 (gdstk)", built["measurements"]["area_um2"]["layout"], area, 1e-6) == []
+    reported = built["measurements"]["area_um2"]
+    reported = reported.get("layout", reported.get("layout_untrimmed"))     # the laid-out core's
+    assert xcheck.rel_misses("area_um2 (gdstk)", reported, area, 1e-6) == []
 
 
 def test_worst_corner_is_the_worst_over_the_corners(built):
@@ -264,7 +268,7 @@ def test_worst_corner_is_the_worst_over_the_corners(built):
 # ---------------------------------------------------------------- the same run twice
 def test_a_sweep_run_again_gives_identical_figures(built, results, tmp_path):
     """The tt/27 sweep decks of the build, run again: the same T_out to the last digit."""
-    dut, top = dut_of(built, "pre")
+    dut, top = dut_of(built, "pre", "tt_27")
     s = sweep_of(results, "pre", "tt_27")
     t_in = results["pre"]["config"]["t_in_ps"]
     jobs, parts = core.sweep_jobs(dut, top, decks.corner("tt_27"), t_in, tmp_path, core.SHORT["events_per_deck"],
@@ -277,8 +281,8 @@ def test_a_sweep_run_again_gives_identical_figures(built, results, tmp_path):
 # ---------------------------------------------------------------- mutations: the comparisons must fail
 def reread_sweep(results, built, ck):
     """The benches' reading of the build's tt sweep waves, read again (no simulation)."""
-    dut, top = dut_of(built, "pre")
-    folder = OUT / "core" / "ta_core" / "bench_pre" / "sweep" / f"td_{ck}"
+    dut, top = dut_of(built, "pre", ck)
+    folder = pre_folder(built, ck) / "sweep" / f"td_{ck}"
     _, parts = core.sweep_jobs(dut, top, decks.corner(ck), results["pre"]["config"]["t_in_ps"], folder,
                                core.SHORT["events_per_deck"], repeat_zero=True)
     return core.sweep_result(parts, [dict(rc=0, errors=[])] * len(parts), OUT_EDGE)
@@ -298,7 +302,7 @@ def test_mutation_outa_outb_swapped_is_caught(built, results, indep, monkeypatch
         return w
     monkeypatch.setattr(runner, "read_wave", swapped)
     s = reread_sweep(results, built, "tt_27")
-    dut = dut_of(built, "pre")
+    dut = dut_of(built, "pre", "tt_27")
     ym5, y5 = t_out_at(indep, dut, "tt_27", -5.0), t_out_at(indep, dut, "tt_27", 5.0)
     pts = {round(p["t_in_ps"], 3): p["t_out_ps"] for p in s["points"]}
     assert xcheck.gain_misses(s["gain_ss"], ym5, y5, "mutation OUTA/OUTB swapped: gain")
@@ -306,13 +310,13 @@ def test_mutation_outa_outb_swapped_is_caught(built, results, indep, monkeypatch
 
 
 def test_mutation_current_doubled_is_caught(built, results, indep, monkeypatch):
-    folder = OUT / "core" / "ta_core" / "bench_pre" / "current" / "td_tt_27"
+    folder = pre_folder(built, "tt_27") / "current" / "td_tt_27"
     run = dict(meas=runner.read_meas((folder / "ngspice.log").read_text()), folder=str(folder), errors=[])
     assert core.current_result(run)["i_avg_ua"] == results["pre"]["corners"]["tt_27"]["td"]["current"]["i_avg_ua"]
     read = core.current_result
     monkeypatch.setattr(core, "current_result", lambda r: dict(read(r), i_avg_ua=2 * read(r)["i_avg_ua"]))
     i_mut = core.current_result(run)["i_avg_ua"]
-    i_ua = indep.done["current_egtam_core_tt_27"]["meas"]["i_avg_a"] * 1e6
+    i_ua = indep.done[f"current_{dut_of(built, 'pre', 'tt_27')[1]}_tt_27"]["meas"]["i_avg_a"] * 1e6
     assert xcheck.rel_misses("mutation current x2: i_avg_ua", i_mut, i_ua, xcheck.CURRENT_REL)
 
 

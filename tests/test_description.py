@@ -362,6 +362,7 @@ def _past_bound(kind):
     if kind == "name":
         return "x" * (description.MAX_NAME_CHARS + 1)
     top = {"w": description.MOS_MAX_W_UM, "l": description.MOS_MAX_L_UM,
+           "rw": description.RPPD_MAX_W_UM, "rl": description.RPPD_MAX_L_UM,
            "side": description.CMIM_MAX_SIDE_UM, "volt": description.VDD_MAX_V}.get(kind)
     return None if top is None else round(top + description.GRID_UM, 6)
 
@@ -369,10 +370,10 @@ def _past_bound(kind):
 def test_every_count_and_size_has_an_upper_bound():
     """Each field of the schema (nested tables too), set just past its bound in
     the spine or the core, stops with a line naming it."""
-    leaves = dict(_schema_leaves(description.schema(["ta_core"])))
-    seen = set()
+    seen, leaves = set(), {}
     for name in ("spine.toml", "core.toml"):
         base = tomllib.loads((ROOT / "designs" / name).read_text())
+        leaves.update(_schema_leaves(description.schema(description.validate(base)["tile"]["blocks"])))
         for path, _ in _leaves(base):
             value = _past_bound(leaves[path])
             seen.add(path)

@@ -25,9 +25,12 @@ def test_spine_device_count_follows_description():
 
 
 def test_core_device_count_follows_description():
-    """One-sided chain (2 latches x 1 chain), replica T_off path, Seitz filter."""
+    """One-sided chain (2 latches x 1 chain), replica T_off path, Seitz filter;
+    trimmed, the chain's last stage has one nMOS more (the starve device)."""
     d = load("core.toml")
-    n = netlist.device_count(ta_core.schematic(d))
+    trimmed = netlist.device_count(ta_core.schematic(d))
+    n = netlist.device_count(ta_core.schematic(ta_core.laid_out(d)))
+    assert trimmed["sg13_lv_nmos"] == n["sg13_lv_nmos"] + 2 and trimmed["sg13_lv_pmos"] == n["sg13_lv_pmos"]
     per_side = d["input_buffer"]["stages"] + d["t_off_chain"]["stages"] + 2     # + replica NAND (2 per type)
     latch = 2 * 2 + d["t_d_chain"]["stages"] + 2 + 2                           # NANDs, chain, Seitz, out
     assert n["sg13_lv_nmos"] == n["sg13_lv_pmos"] == 2 * per_side + 2 * latch
@@ -47,8 +50,9 @@ def test_spice_and_cdl_hold_the_same_devices(design):
 def test_every_variant_writes(design, tmp_path):
     """The spine stays valid: its netlists (and the core's) are written for every variant."""
     d = load(design)
+    code = 5 if ta_core.trimmed(d) else None          # a trimmed core's benches tie its code pins
     for v in ta_core.VARIANTS_CIRCUIT:
-        top = ta_core.schematic(d, v)
+        top = ta_core.schematic(d, v, code)
         assert top.pins == ta_core.TOP_PINS
         (tmp_path / f"{top.name}.spice").write_text(netlist.write(top, "spice"))
         (tmp_path / f"{top.name}.cdl").write_text(netlist.write(top, "cdl"))

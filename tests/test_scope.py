@@ -256,4 +256,5 @@ def test_report_of_a_build_that_failed_drc_says_so_and_exits_non_zero(tmp_path):
     assert p.returncode == 1
     assert "block ta_core not signed off: egtam_core: DRC: topmetal1_pin_Offgrid: 2" in p.stdout
     table = p.stdout.split("## Specification table", 1)[1].split("## Stretch", 1)[0]
-    assert "| met |" not in table and table.count("| NOT SIGNED OFF |") == len(ROWS)
+    assert "| met |" not in table
+    assert table.count("| NOT SIGNED OFF |") == len([r for r in ROWS if r["block"] == "ta_core"])

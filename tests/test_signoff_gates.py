@@ -123,7 +123,7 @@ def _timed(label, fn, *args):
 
 def _lvs_case(out, variant):
     """The variant's layout against the schematic written beside it."""
-    top = ta_core.schematic(description.load(CORE)).name
+    top = ta_core.fault_cell(description.load(CORE))
     gds = tiler.build_layout(CORE, out, "ta_core", [top], variant=variant)[top]
     return lvs.run(gds, gds.with_suffix(".cdl"), top, out / f"lvs_{variant}")
 
@@ -196,7 +196,7 @@ def test_lvs_refuses_the_core_without_devices(runs):
     r, cdl = runs["nodev"]
     assert not r.match and r.summary.startswith(lvs.MISMATCH), r.summary
     assert lvs.COUNT_MISMATCH.lower() in r.summary, r.summary
-    top = ta_core.schematic(description.load(CORE)).name
+    top = ta_core.fault_cell(description.load(CORE))
     for model, length in lvs.device_totals(cdl.read_text(), top):
         head = f"extracted {model} {length}".rstrip() + ": 0 devices"
         assert any(d.startswith(head) for d in r.count_diff), (head, r.count_diff)

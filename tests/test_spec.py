@@ -244,10 +244,16 @@ FROZEN = {"gain_typ": ("min", 4.0), "gain_trim": ("max_abs", 10.0), "range": ("m
           "offset": ("max", 4.0), "current": ("max", 600.0), "area": ("max", 4000.0)}
 
 
+# Design rows of blocks (no specification line): a block's own limits, held likewise.
+DESIGN = {"starve_monotonic": ("min", 1.0)}
+
+
 def test_the_table_is_frozen():
-    assert {r["id"]: spec.limit_of(r) for r in ROWS} == FROZEN
-    for r in ROWS:
+    binding = [r for r in ROWS if r.get("spec_line")]
+    assert {r["id"]: spec.limit_of(r) for r in binding} == FROZEN
+    for r in binding:
         assert len(r.get("confirmed", "")) > 80, r["id"]
+    assert {r["id"]: spec.limit_of(r) for r in ROWS if not r.get("spec_line")} == DESIGN
 
 
 @pytest.mark.parametrize("rid,kind,value", [("gain_typ", "min", 4.0 * 1.001), ("range", "min", 25.0 * 0.999),
@@ -259,4 +265,4 @@ def test_a_changed_limit_breaks_the_freeze(rid, kind, value):
     for k in ("min", "max", "max_abs"):
         row.pop(k, None)
     row[kind] = value
-    assert {r["id"]: spec.limit_of(r) for r in rows} != FROZEN
+    assert {r["id"]: spec.limit_of(r) for r in rows if r.get("spec_line")} != FROZEN

@@ -21,6 +21,7 @@ EDGE_PS = 20.0
 HEAD = """* egtam cross-check: {title}
 .lib cornerMOSlv.lib {mos}
 .lib cornerCAP.lib {cap}
+.lib cornerRES.lib {res}
 .include {dut}
 .temp {temp_c}
 .options reltol=1e-4 abstol=1e-13 vntol=1e-7 trtol=1 {seed}
@@ -35,7 +36,8 @@ XLBN lb outb 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 
 def _head(dut, top, crn, title, seed=None):
     sfx = "_mismatch" if seed is not None else ""
-    return HEAD.format(title=title, mos=crn["mos"] + sfx, cap=crn["cap"] + sfx, dut=Path(dut).resolve(),
+    return HEAD.format(title=title, mos=crn["mos"] + sfx, cap=crn["cap"] + sfx, res="res_typ" + sfx,
+                       dut=Path(dut).resolve(),
                        temp_c=crn["temp_c"], seed=f"seed={seed}" if seed is not None else "")
 
 
@@ -119,6 +121,7 @@ def log_law_tau_ps(dt_out_ps, t_in_ps, t_off_ps):
 HAND_HEAD = """* egtam cross-check: hand analysis {what}
 .lib cornerMOSlv.lib {mos}
 .lib cornerCAP.lib {cap}
+.lib cornerRES.lib res_typ
 .include cells.spice
 .temp {temp_c}
 VDD vdd 0 {vdd}
@@ -209,8 +212,8 @@ T_OFF_REL = 0.01
 CURRENT_REL = 0.03
 TAU_FIT_REL = 0.10       # a two-point log law at +-20 ps against a fit over +-60 ps
 HAND_REL = 0.03
-# phase delay at 5 MHz against the group delay over 20-100 MHz: at ss/125 the
-# chain's poles sit low enough (gain 34 at the balance) that they part by 3.4 %
+# phase delay at 5 MHz against the group delay over 2-10 MHz: both well under
+# the chain's poles (the trimmed chain's lowest near 100 MHz at ss/125)
 HAND_T_D_REL = 0.05
 # the balance: the hand analysis interpolates a 1 mV DC sweep of the feedback
 # input; q follows it through the NAND's gain (about 25), so 0.2 mV there is 5 mV on q

@@ -12,9 +12,10 @@ from .core import FULL, SHORT, run_all, summary  # noqa: F401
 BENCH_VARIANTS = {"td": None, "notd": "notd", "cut": "cut"}
 
 
-def netlists_from_description(desc, run_dir, variants=BENCH_VARIANTS):
+def netlists_from_description(desc, run_dir, variants=BENCH_VARIANTS, code=None):
     """Write the core and its chain-bypassed and chain-cut twins as ngspice
-    netlists in run_dir; {bench variant: (path, subckt)}."""
+    netlists in run_dir; {bench variant: (path, subckt)}. A trimmed core
+    needs the `code` its pins are tied to (blocks.ta_core.schematic)."""
     from egtam import description, netlist
     from egtam.blocks import ta_core
     d = description.load(desc) if isinstance(desc, (str, Path)) else desc
@@ -22,8 +23,8 @@ def netlists_from_description(desc, run_dir, variants=BENCH_VARIANTS):
     run_dir.mkdir(parents=True, exist_ok=True)
     duts = {}
     for v, variant in variants.items():
-        top = ta_core.schematic(d, variant)
-        p = run_dir / f"dut_{v}.spice"
+        top = ta_core.schematic(d, variant, code)
+        p = run_dir / f"dut_{v}{'' if code is None else f'_c{code}'}.spice"
         p.write_text(netlist.write(top, "spice"))
         duts[v] = (str(p), top.name)
     return duts

@@ -380,7 +380,7 @@ def _collect(res, tasks, runs, out_edge):
 
 
 def run_all(duts, run_dir, workers, short=True, corners=None, mc=None, mc_variants=("td",),
-            out_edge=+1, plot=True, desc=None, supply=None, split=None, wide_ps=None):
+            out_edge=+1, plot=True, desc=None, supply=None, split=None, wide_ps=None, code=None):
     """Every bench on every variant and corner; a json-able dict.
 
     duts: {variant: (netlist path, subckt name)}, "td" the design itself, the
@@ -390,7 +390,7 @@ def run_all(duts, run_dir, workers, short=True, corners=None, mc=None, mc_varian
     budget by device group (bench.mismatch; hierarchical netlists only);
     wide_ps: the wide sweep's points (default the form's). desc: the tile
     description the netlists came from; with it the hand analysis
-    (hand.hand_tau) runs per corner.
+    (hand.hand_tau) runs per corner, at the trim `code` the duts are tied to.
     """
     cfg = SHORT if short else FULL
     run_dir = Path(run_dir)
@@ -421,7 +421,7 @@ def run_all(duts, run_dir, workers, short=True, corners=None, mc=None, mc_varian
                                           label="offset budget Monte Carlo")
     res["wall_s"] = time.monotonic() - t0
     if desc is not None:
-        _hand_all(desc, res, corners + supply, duts, run_dir, workers)
+        _hand_all(desc, res, corners + supply, duts, run_dir, workers, code)
     res["summary"] = summary(res)
     (run_dir / "results.json").write_text(json.dumps(res, indent=1, default=str))
     if plot:
@@ -431,7 +431,7 @@ def run_all(duts, run_dir, workers, short=True, corners=None, mc=None, mc_varian
     return res
 
 
-def _hand_all(desc, res, corners, variants, run_dir, workers):
+def _hand_all(desc, res, corners, variants, run_dir, workers, code=None):
     from concurrent.futures import ThreadPoolExecutor
 
     from egtam import description
@@ -449,7 +449,7 @@ def _hand_all(desc, res, corners, variants, run_dir, workers):
         b, crn, v, t_off = item
         t = time.monotonic()
         r = hand.hand_tau(d, crn, run_dir / "hand" / f"{v}_{crn['name']}", bypass_td=(v == "notd"),
-                          t_off_ps=t_off)
+                          t_off_ps=t_off, code=code)
         r["run_s"] = time.monotonic() - t
         b["hand"] = r
     with ThreadPoolExecutor(max(1, workers)) as ex:

@@ -21,6 +21,11 @@ CORNERS = {
 # fast devices with the smallest cmim, slow with the largest).
 CAP_OF = {"tt": "cap_typ", "ff": "cap_bcs", "ss": "cap_wcs", "sf": "cap_typ", "fs": "cap_typ"}
 VDD_V = 1.2
+# The rppd of the starve bias at its typical sheet resistance at every corner:
+# the specification pairs MOS, cap, temperature and supply, not the resistor;
+# its spread moves the starve current like a MOS corner does, and the trim
+# code, found per chip, takes it up (the trim block reports it, egtam.blocks.trim).
+RES = "res_typ"
 
 
 def corner_name(mos, temp_c, cap, vdd=VDD_V):
@@ -92,7 +97,7 @@ def sweep_deck(dut, top, crn, t_in_ps, period_ns, wave_file, seed=None, probes=(
     pa, pb, starts = edge_pairs(t_in_ps, period_ns, vdd=vdd, high_ns=high_ns)
     sfx = "_mismatch" if mismatch else ""
     text = fill("sweep.cir", title=title or f"{top} {crn['name']}",
-                mos=crn["mos"] + sfx, cap=crn["cap"] + sfx, dut=dut, top=top,
+                mos=crn["mos"] + sfx, cap=crn["cap"] + sfx, res=RES + sfx, dut=dut, top=top,
                 temp_c=crn["temp_c"], vdd_v=vdd, pwl_a=pa, pwl_b=pb,
                 seed_option=f"seed={seed}" if seed is not None else "",
                 tstep_ps=1, tstop_ns=f"{starts[-1] * 1e9 + period_ns:.4f}",
@@ -106,7 +111,7 @@ def current_deck(dut, top, crn, period_ns=20.0, periods=3, t_in_ps=10.0, tmax_ps
     pa, pb, starts = edge_pairs([t_in_ps] * periods, period_ns, t0_ns=t0, vdd=vdd)
     tstop = t0 + periods * period_ns
     return fill("current.cir", title=f"{top} {crn['name']}", period_ns=period_ns,
-                mos=crn["mos"], cap=crn["cap"], dut=dut, top=top, temp_c=crn["temp_c"],
+                mos=crn["mos"], cap=crn["cap"], res=RES, dut=dut, top=top, temp_c=crn["temp_c"],
                 vdd_v=vdd, pwl_a=pa, pwl_b=pb, tstep_ps=1, tstop_ns=f"{tstop:.4f}",
                 tmax_ps=tmax_ps, t_from_ns=f"{t0 + period_ns:.4f}",
                 t_static_from_ns=f"{t0 * 0.3:.4f}", t_static_to_ns=f"{t0 * 0.9:.4f}")

@@ -18,10 +18,16 @@ from egtam.netlist import cmim, nand2, seitz_half
 
 from . import decks, runner
 
-F1_HZ, F2_HZ = 20e6, 100e6
+# T_d is the chain's group delay well under its poles: the starved stage of a
+# trimmed chain puts one near 100 MHz at ss/125 (code 14), where 20-100 MHz
+# read 1422 ps against 2073 ps at 2-10 MHz (tt/27 and ff/-40 move by 1 ps)
+F1_HZ, F2_HZ = 2e6, 10e6
 
 
-def cells_and_half(desc, bypass_td):
+def cells_and_half(desc, bypass_td, code=None):
+    """The subcircuits and the half-latch lines of the balance decks; a
+    trimmed core's chain ends in its starved stage, biased at `code`."""
+    from egtam.blocks import ta_core, trim
     ln = desc["latch_nand"]
     nd = nand2(ln["wn_um"], ln["wp_um"], ln["ln_um"], ln["lp_um"])
     td = desc["t_d_chain"]
@@ -32,8 +38,13 @@ def cells_and_half(desc, bypass_td):
     flt = seitz_half(f["wn_um"], f["wp_um"], f["l_um"]) if f["kind"] == "seitz" else None
     cl = desc["c_load"]
     cap = cmim(cl["unit_w_um"], cl["unit_l_um"]) if cl["units"] else None
+    starved = bias = None
+    if ta_core.trimmed(desc):
+        if code is None:
+            raise ValueError("the hand analysis of a trimmed core needs its code")
+        starved, bias = trim.starved_stage(desc), trim.schematic(desc)
     top = netlist.Subckt("hand_cells", ["VDD", "VSS"])
-    for i, c in enumerate(x for x in (nd, drv, load, ost, flt, cap) if x is not None):
+    for i, c in enumerate(x for x in (nd, drv, load, ost, flt, cap, starved, bias) if x is not None):
         top.add(f"u{i}", c, **{p: "VSS" for p in c.pins})   # only to list the cells
     cells = "\n".join(ln for ln in netlist.write(top, "spice").splitlines()
                       if not ln.startswith(("Xu", ".subckt hand_cells", ".ends hand_cells")))
@@ -49,11 +60,17 @@ def cells_and_half(desc, bypass_td):
     lines += [f"XC{u} q 0 {cap.name}" for u in range(cl["units"])]
     nodes = ["q"] + [f"t{k}" for k in range(1, n)] + ["fbout"]
     for k in range(n):
+        if starved is not None and k == n - 1:
+            lines.append(f"XDRV{k} {nodes[k]} vbn {nodes[k + 1]} vdd 0 {starved.name}")
+            continue
         lines.append(f"XDRV{k} {nodes[k]} {nodes[k + 1]} vdd 0 {drv.name}")
         if load is not None:
             lines.append(f"XLOAD{k} {nodes[k + 1]} {nodes[k + 1]} vdd 0 {load.name}")
     if n == 0:
         lines.append("VSHORT q fbout 0")       # chain bypassed: fed back straight from q
+    if bias is not None:
+        ties = " ".join("vdd" if code >> b & 1 else "0" for b in range(desc["trim"]["bits"]))
+        lines.append(f"XBIAS {ties} vbn vdd 0 {bias.name}")
     # The fed-back node drives the other NAND's feedback input, as in the latch;
     # that NAND's output sits at the same balance voltage.
     lines.append(f"XNAND2 fbout vdd qd vdd 0 {nd.name}")
@@ -62,14 +79,14 @@ def cells_and_half(desc, bypass_td):
     return cells, "\n".join(lines)
 
 
-def hand_tau(desc, crn, folder, bypass_td=False, t_off_ps=None):
+def hand_tau(desc, crn, folder, bypass_td=False, t_off_ps=None, code=None):
     """Both steps, run in folder, at the corner's supply; dict of gm_us, c_ff,
     a_c, t_d_ps, tau_*_ps (and gain if T_off given)."""
     folder = Path(folder)
-    cells, half = cells_and_half(desc, bypass_td)
+    cells, half = cells_and_half(desc, bypass_td, code)
     crn = decks.corner(crn)
     vdd = crn["vdd"]
-    common = dict(mos=crn["mos"], cap=crn["cap"], temp_c=crn["temp_c"], vdd_v=vdd)
+    common = dict(mos=crn["mos"], cap=crn["cap"], res=decks.RES, temp_c=crn["temp_c"], vdd_v=vdd)
     f1 = folder / "balance"
     f1.mkdir(parents=True, exist_ok=True)
     (f1 / "cells.spice").write_text(cells)

@@ -33,10 +33,12 @@ nothing else of it:
   report_lines(block_summary)
                       lines `egtam report` prints for it
   SPEC_FAULTS         {fault: row id}: circuit faults its rows must catch
-  spec_fault_benches(desc, folder, workers)
-                      the benches only those faults need
+  spec_fault_benches(desc, results, folder, workers)
+                      the benches only those faults need (results: its
+                      benches()'s, e.g. the trim code the core runs at)
 
-The leaf-cell blocks (inverter, nand2, seitz, cmim) share egtam.blocks.leaf.
+The leaf-cell blocks (inverter, nand2, seitz, cmim, starved_inverter) share
+egtam.blocks.leaf.
 """
 import importlib
 import pkgutil

@@ -73,5 +73,5 @@ def measurements(results):
     return {}
 
 
-def spec_fault_benches(desc, folder, workers):
+def spec_fault_benches(desc, results, folder, workers):
     return None

@@ -129,16 +129,20 @@ TOP_PINS = ["A", "B", "OUTA", "OUTB", "VDD", "VSS"]
 #   nand_double: latch NAND 1a drawn twice as wide, n and p (planted fault: offset row)
 VARIANTS_CIRCUIT = (None, "notd", "cut", "nand_double")
 OTHER = {"a": "b", "b": "a"}
+# the starve bias net, and the bias itself: one for both latches, each its own mirror image
+BIAS_NET = "vbn"
+SELF_MIRROR = ("VDD", "VSS", BIAS_NET, "bias")
 
 
 def mirror_name(name):
     """The name of an instance's or net's mirror image: side a <-> b, latch 1 <-> 2.
 
     Names are built so that this is a plain swap: top pins A/B and OUTA/OUTB,
+    the supplies, the trim's code pins, bias and bias net their own images;
     sides as the letter after a latch digit or after '_' ('nand1a', 'a0',
     'toff_a1', 'td1a_drv0'), latch digits right before the side letter.
     """
-    if name in ("VDD", "VSS"):
+    if name in SELF_MIRROR or re.fullmatch(r"D\d+", name):
         return name
     swap = {"A": "B", "B": "A", "OUTA": "OUTB", "OUTB": "OUTA"}
     if name in swap:
@@ -154,17 +158,37 @@ def mirror_name(name):
     raise ValueError(f"{name}: no side in the name, cannot mirror it")
 
 
-def schematic(desc, variant=None):
+def trimmed(desc):
+    """Whether the core carries the starve trim: the tile names block trim (egtam.blocks.trim)."""
+    return "trim" in desc
+
+
+def laid_out(desc):
+    """The description of the core as it is laid out: until the trimmed core
+    has its layout, the release 0.1 core, i.e. the description without its
+    trim (the chain's last stage a plain driver, no bias)."""
+    return {k: v for k, v in desc.items() if k != "trim"}
+
+
+def schematic(desc, variant=None, code=None):
     """The time-amplifier core as one Subckt (see the module text for the topology).
 
     `variant` (VARIANTS_CIRCUIT) builds the same core with one change, so the benches
     measure what the chain contributes and the planted faults break their rows.
+    A trimmed core (trimmed()) has the starve bias inside and its code pins
+    D0.. as top pins; with `code` they are tied to the rails instead (the
+    benches' core at one code, pins TOP_PINS alone).
     """
     if variant not in VARIANTS_CIRCUIT:
         raise ValueError(f"unknown variant {variant!r} (one of {VARIANTS_CIRCUIT[1:]})")
-    name = desc["tile"]["name"] + (f"_{variant}" if variant else "")
+    if code is not None and not trimmed(desc):
+        raise ValueError("a code is given, but the core has no trim")
+    name = desc["tile"]["name"] + ("_trim" if trimmed(desc) else "") + (f"_{variant}" if variant else "")
+    name += "" if code is None else f"_c{code}"
     top = netlist.Subckt(name, list(TOP_PINS))
     pw = dict(VDD="VDD", VSS="VSS")
+    if trimmed(desc):
+        _bias(top, desc, code)
 
     def chain(prefix, cell, n, src, dst):
         nodes = [src] + [f"{prefix}_{k}" for k in range(1, n)] + [dst]
@@ -178,6 +202,20 @@ def schematic(desc, variant=None):
     for lat in "12":
         _latch(top, desc, lat, variant, pw)
     return top
+
+
+def _bias(top, desc, code):
+    """The starve bias (egtam.blocks.trim) on net vbn, its code pins top pins or tied to `code`."""
+    from egtam.blocks import trim
+    pins = trim.code_pins(desc)
+    if code is None:
+        top.pins[-2:-2] = pins
+        ties = {p: p for p in pins}
+    else:
+        if not 0 <= code < 2 ** len(pins):
+            raise ValueError(f"code {code}: a {len(pins)}-bit trim takes 0..{2 ** len(pins) - 1}")
+        ties = {p: "VDD" if code >> k & 1 else "VSS" for k, p in enumerate(pins)}
+    top.add("bias", trim.schematic(desc), VBN=BIAS_NET, VDD="VDD", VSS="VSS", **ties)
 
 
 def _t_off_path(top, desc, s, chain, pw):
@@ -198,6 +236,7 @@ def _t_off_path(top, desc, s, chain, pw):
 
 def _latch(top, desc, lat, variant, pw):
     """Latch `lat` ('1': A early, set by a0 and b_d; '2': B early, a_d and b0)."""
+    from egtam.blocks import trim
     ln = desc["latch_nand"]
     nd = netlist.nand2(ln["wn_um"], ln["wp_um"], ln["ln_um"], ln["lp_um"])
     td = desc["t_d_chain"]
@@ -224,6 +263,11 @@ def _latch(top, desc, lat, variant, pw):
             dst = f"fb{lat}{OTHER[side]}"
             nodes = [q] + [f"td{lat}{side}_{k}" for k in range(1, n_td)] + [dst]
             for k in range(n_td):
+                # trimmed: the last stage, which drives the loser's NAND, is starved
+                if trimmed(desc) and k == n_td - 1:
+                    top.add(f"td{lat}{side}_drv{k}", trim.starved_stage(desc), A=nodes[k], Y=nodes[k + 1],
+                            VBN=BIAS_NET, **pw)
+                    continue
                 top.add(f"td{lat}{side}_drv{k}", drv, A=nodes[k], Y=nodes[k + 1], **pw)
                 if load is not None:
                     top.add(f"td{lat}{side}_load{k}", load, A=nodes[k + 1], Y=nodes[k + 1], **pw)
@@ -267,8 +311,9 @@ def mirror_pairs(top):
 
 
 def cells(desc):
-    """The core, then each of its distinct leaf cells: every one signed off alone."""
-    core = schematic(desc)
+    """The core as laid out (laid_out()), then each of its distinct leaf cells:
+    every one signed off alone."""
+    core = schematic(laid_out(desc))
     return [core] + [c for c in core.cells() if not c.insts]
 
 
@@ -302,7 +347,7 @@ PIN_NETS = ["A", "B", "OUTA", "OUTB"]
 
 
 def fault_cell(desc):
-    return schematic(desc).name
+    return schematic(laid_out(desc)).name
 
 
 def draw(layout, desc, name, variant=None):
@@ -310,8 +355,8 @@ def draw(layout, desc, name, variant=None):
     fault `variant`), or one of its leaf cells alone on the core's row template."""
     from egtam.cells import devices
     subs = {c.name: c for c in cells(desc)}
-    if name == schematic(desc).name:
-        return _draw_core(layout, desc, variant)
+    if name == fault_cell(desc):
+        return _draw_core(layout, laid_out(desc), variant)
     if variant is not None:
         raise ValueError(f"{name}: the core's faults are planted in the core")
     return tiler.draw_leaf(layout, subs[name], devices.template_for(list(subs.values()))), dict(top=name)
@@ -495,7 +540,7 @@ def draw_twist(d, n, cx):
 def fault_schematic(desc, variant):
     """The schematic a variant's layout must match: the clean circuit, each
     instance the variant redraws (REDRAWN) on a renamed twin of its clean cell."""
-    top_sub = schematic(desc)
+    top_sub = schematic(laid_out(desc))
     top = copy.copy(top_sub)
     top.insts = _fault_insts(top_sub, variant)
     return top
@@ -593,22 +638,109 @@ def benches(desc, signed, folder, workers, short, step, resign):
     T_off path, the centring of T_off (egtam.centre): the layout redrawn by
     `resign` when the knob moves. Returns what measurements() and summary() read."""
     from concurrent.futures import ThreadPoolExecutor
-    from egtam.bench import core as bench, netlists_from_description
-    duts = netlists_from_description(desc, folder / "netlists")
-    layout = dict(desc=desc, cell=signed[schematic(desc).name], folder=folder / "layout")
+    lay = laid_out(desc)
+    layout = dict(desc=lay, cell=signed[schematic(lay).name], folder=folder / "layout")
     with ThreadPoolExecutor(1) as ex:
-        f_pre = ex.submit(step, "bench_pre", bench.run_all, duts, folder / "bench_pre", workers, short=short,
-                          out_edge=out_edge(desc), desc=desc)
+        f_pre = ex.submit(_pre_layout, desc, folder, workers, short, step)
         layout = post_layout(layout, workers, short, step)
-        pre = f_pre.result()
+        pre, trim = f_pre.result()
     steps = []
     if desc["t_off_chain"]["kind"] == "replica":
         layout, steps = _centring(pre, layout, folder, workers, short, step, resign)
     name = schematic(layout["desc"]).name
     area = tiler.area_um2(layout["cell"]["gds"], name)
+    final = dict(layout["desc"], **({"trim": desc["trim"]} if trimmed(desc) else {}))
     # the core as finally drawn stands for its sign-off (a centring redraw replaces the first)
-    return dict(pre=pre, layout=layout, centring=steps, desc=layout["desc"], area=area,
+    return dict(pre=pre, trim=trim, layout=layout, centring=steps, desc=final, area=area,
                 cells={name: layout["cell"]})
+
+
+def _pre_layout(desc, folder, workers, short, step):
+    """(pre-layout results, trim results or None): an untrimmed core's
+    benches, or a trimmed core's trim sweep, its code table and its benches
+    at the code each corner took (_at_codes)."""
+    from egtam.bench import core as bench, netlists_from_description
+    if not trimmed(desc):
+        duts = netlists_from_description(desc, folder / "netlists")
+        return step("bench_pre", bench.run_all, duts, folder / "bench_pre", workers, short=short,
+                    out_edge=out_edge(desc), desc=desc), None
+    trim = step("trim_sweep", trim_sweep, desc, folder / "trim_sweep", workers, short)
+    pre = step("bench_pre", _at_codes, desc, trim["chosen"], folder / "bench_pre", workers, short)
+    return pre, trim
+
+
+def trim_sweep(desc, folder, workers, short):
+    """The core at every code at the form's corners (the CI corners, or every
+    corner of the full form), the code table (egtam.trimcode) and its plot."""
+    from egtam import trimcode
+    from egtam.bench import core as bench, netlists_from_description, trimsweep
+    codes = range(2 ** desc["trim"]["bits"])
+    duts = {k: netlists_from_description(desc, folder / "netlists", {"td": None}, code=k)["td"] for k in codes}
+    corners = bench.SHORT["corners"] if short else bench.FULL_CORNERS
+    sweeps = trimsweep.run(duts, corners, folder, workers, out_edge(desc))
+    target = trimcode.target()
+    chosen = trimcode.choose(sweeps, target)
+    plot = trimcode.plot(sweeps, chosen, target, folder / "trim_sweep.png")
+    return dict(target=target, sweeps=sweeps, chosen=chosen, unclean=trimcode.unclean(sweeps), plot=str(plot),
+                corners=list(sweeps))
+
+
+def _base_corner(c):
+    """The corner a supply corner varies (its code is that corner's): tt_27_1v08 -> tt_27."""
+    from egtam.bench import decks
+    crn = decks.corner(c)
+    return decks.corner(dict(mos=crn["mos"], temp_c=crn["temp_c"], cap=crn["cap"]))["name"]
+
+
+def _at_codes(desc, chosen, folder, workers, short):
+    """The pre-layout benches (bench.run_all) of the trimmed core, each corner
+    at its own code (a supply corner at its base corner's), merged into one
+    result in `folder` as an untrimmed core's would be."""
+    import json
+    from concurrent.futures import ThreadPoolExecutor
+    from egtam.bench import core as bench, decks, netlists_from_description, plots
+    cfg = bench.SHORT if short else bench.FULL
+    groups = {}
+    for c in cfg["corners"] + cfg["supply_corners"]:
+        code = chosen.get(_base_corner(c), {}).get("code")
+        if code is None:
+            raise RuntimeError(f"corner {decks.corner(c)['name']}: no trim code may be picked "
+                               f"(every code unclean somewhere or short of range there)")
+        groups.setdefault(code, []).append(c)
+    def one(code):
+        main = [c for c in groups[code] if c in cfg["corners"]]
+        names = {decks.corner(c)["name"] for c in main}
+        duts = netlists_from_description(desc, folder / "netlists", code=code)
+        return bench.run_all(duts, folder / f"code{code}", workers, short=short, corners=main,
+                             supply=[c for c in groups[code] if c not in cfg["corners"]],
+                             mc={c: n for c, n in cfg["mc_seeds"].items() if c in names},
+                             split={c: n for c, n in cfg["split_seeds"].items() if c in names},
+                             out_edge=out_edge(desc), plot=False, desc=desc, code=code)
+    # the codes side by side: their decks share the workers (runner's slots)
+    with ThreadPoolExecutor(len(groups)) as ex:
+        runs = list(ex.map(one, sorted(groups)))
+    res = runs[0]
+    for r in runs[1:]:
+        res = _merged(res, r)
+    res["config"]["codes"] = {decks.corner(c)["name"]: code for code, cs in groups.items() for c in cs}
+    res["summary"] = bench.summary(res)
+    res["figures"] = plots.plot_all(res, folder)
+    (folder / "results.json").write_text(json.dumps(res, indent=1, default=str))
+    return res
+
+
+def _merged(a, b):
+    """Two run_all results of disjoint corners as one."""
+    out = dict(a, corners={**a["corners"], **b["corners"]}, wall_s=a["wall_s"] + b["wall_s"])
+    for k in ("offset_mc", "offset_split"):
+        out[k] = {v: {**a.get(k, {}).get(v, {}), **b.get(k, {}).get(v, {})}
+                  for v in set(a.get(k, {})) | set(b.get(k, {}))}
+    cfg = dict(a["config"])
+    cfg["corners"] = a["config"]["corners"] + b["config"]["corners"]
+    cfg["supply"] = a["config"]["supply"] + b["config"]["supply"]
+    cfg["mc_seeds"] = {**a["config"]["mc_seeds"], **b["config"]["mc_seeds"]}
+    out["config"] = cfg
+    return out
 
 
 def post_layout(layout, workers, short, step):
@@ -695,9 +827,12 @@ def measurements(results):
     "faults": the planted circuit faults' own pre-layout benches)."""
     m = {k: {} for k in ("gain", "range_ps", "offset_rms_ps", "offset_sigma_ps", "offset_mean_ps",
                          "i_avg_ua", "gain_err_after_trim_pct")}
-    m["area_um2"] = {"layout": results["area"][0]}
+    trim = results.get("trim")
+    # until the trimmed core is laid out, the layout's figures are the untrimmed core's: beside the rows, not in them
+    post_tag = "post_untrimmed" if trim else "post"
+    m["area_um2"] = {"layout_untrimmed" if trim else "layout": results["area"][0]}
     post = results["layout"]["post"]
-    for tag, res in (("pre", results["pre"]), ("post", post), ("pre", results.get("faults") or {})):
+    for tag, res in (("pre", results["pre"]), (post_tag, post), ("pre", results.get("faults") or {})):
         for ck, variants in res.get("corners", {}).items():
             for v, b in variants.items():
                 col = _col(ck, tag, v)
@@ -714,12 +849,20 @@ def measurements(results):
                 m["offset_rms_ps"][col] = o["rms_ps"]
                 m["offset_sigma_ps"][col] = o["sigma_ps"]
                 m["offset_mean_ps"][col] = o["mean_ps"]
-    # No trim exists yet: print the untrimmed spread about the typical gain as
-    # information; the binding columns stay unmeasured until trim lands.
-    g0 = m["gain"].get("tt_27_pre")
-    for col, g in list(m["gain"].items()):
-        if col.endswith("_pre") and g0 and g == g:
-            m["gain_err_after_trim_pct"][col.replace("_pre", "_untrimmed")] = 100 * (g / g0 - 1)
+    if not trim:
+        # no trim: the untrimmed spread about the typical gain, as information
+        g0 = m["gain"].get("tt_27_pre")
+        for col, g in list(m["gain"].items()):
+            if col.endswith("_pre") and g0 and g == g:
+                m["gain_err_after_trim_pct"][col.replace("_pre", "_untrimmed")] = 100 * (g / g0 - 1)
+        return m
+    # each corner at its own code: the main benches' gain there against the target
+    for c in results["pre"]["config"]["codes"]:
+        g = m["gain"].get(f"{c}_pre")
+        m["gain_err_after_trim_pct"][f"{c}_pre"] = 100 * (g / trim["target"] - 1) if g is not None else None
+    from egtam import spec
+    why = "trimmed core not laid out"
+    m[spec.WHY_KEY] = {"layout": why, **{f"{c}_post": why for c in POST_CORNERS}}
     return m
 
 
@@ -729,10 +872,20 @@ def summary(desc, results):
     lay = results["layout"]
     a_um2, w_um, h_um = results["area"]
     top = schematic(lay["desc"])
-    return dict(layout_dir=lay["folder"].name, area=dict(um2=a_um2, w_um=w_um, h_um=h_um),
-                mirror_c=lay["mirror_c"], devices=netlist.device_count(top), gate_width_um=netlist.gate_width(top),
-                ramp_cap=lay["desc"]["t_off_chain"].get("ramp_cap"), centring=results["centring"],
-                bench=dict(pre=results["pre"]["summary"], post=lay["post"]["summary"]))
+    out = dict(layout_dir=lay["folder"].name, area=dict(um2=a_um2, w_um=w_um, h_um=h_um),
+               mirror_c=lay["mirror_c"], devices=netlist.device_count(top), gate_width_um=netlist.gate_width(top),
+               ramp_cap=lay["desc"]["t_off_chain"].get("ramp_cap"), centring=results["centring"],
+               bench=dict(pre=results["pre"]["summary"], post=lay["post"]["summary"]))
+    trim = results.get("trim")
+    if trim:
+        out["laid_out"] = "untrimmed"
+        out["trim"] = {k: trim[k] for k in ("target", "chosen", "unclean", "corners")}
+        out["trim"]["sweeps"] = {c: [{k: p.get(k) for k in ("gain", "clean", "range_ps")} for p in pts]
+                                 for c, pts in trim["sweeps"].items()}
+        out["trim"]["plot"] = str(trim["plot"])
+        # the specification's bench "trim sweep", by column (scope.toml: bench_trim_sweep)
+        out["benches"] = {"trim_sweep": {f"{c}_pre": len(pts) for c, pts in trim["sweeps"].items()}}
+    return out
 
 
 # ---------------------------------------------------------------- circuit faults
@@ -743,12 +896,14 @@ SPEC_FAULTS = {"nand_double": "offset", "cut": "gain_typ"}
 FAULT_MC = {"tt_27": 8}
 
 
-def spec_fault_benches(desc, folder, workers):
+def spec_fault_benches(desc, results, folder, workers):
     """The benches only a fault needs (the cut chain is swept with the design's
-    variants): the offset Monte Carlo of the doubled NAND at tt, as a
-    pre-layout bench result (measurements() reads it like the design's)."""
+    variants): the offset Monte Carlo of the doubled NAND at tt (a trimmed
+    core at tt's code, from `results`, benches()'s), as a pre-layout bench
+    result (measurements() reads it like the design's)."""
     from egtam.bench import core as bench, netlists_from_description
-    duts = netlists_from_description(desc, folder, {"nand_double": "nand_double"})
+    code = results["trim"]["chosen"]["tt_27"]["code"] if results.get("trim") else None
+    duts = netlists_from_description(desc, folder, {"nand_double": "nand_double"}, code=code)
     mc = bench.monte_carlo(duts, FAULT_MC, folder, workers, out_edge(desc),
                            {v: bench.probes_for(*d) for v, d in duts.items()})
     return dict(corners={}, offset_mc=mc)
@@ -758,9 +913,14 @@ def spec_fault_benches(desc, folder, workers):
 def report_lines(sb):
     """The core's sign-off, area, mirrored pairs, centring and gain table (summary()'s)."""
     from egtam.signoff import cells
+    from egtam import trimcode
     lines = cells.table(sb.get("cells") or {})
     if "area" not in sb:
         return lines
+    if sb.get("trim"):
+        tr = sb["trim"]
+        lines += trimcode.table_lines(tr["chosen"], tr["sweeps"], tr["target"])
+        lines.append("laid out: the untrimmed core (release 0.1); its figures are the _untrimmed columns")
     worst = max((abs(p["c_ff"] - p["c_mirror_ff"]) for p in sb["mirror_c"]
                  if p["c_ff"] is not None and p["c_mirror_ff"] is not None), default=None)
     lines += [f"area {sb['area']['w_um']:.2f} x {sb['area']['h_um']:.2f} um = {sb['area']['um2']:.0f} um2",

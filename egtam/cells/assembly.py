@@ -77,13 +77,17 @@ def _row_offsets(ndevs, pdevs, ngeo, pgeo):
     wider row abuts and each device of the narrower row is centred over its
     partner, on its own Activ if it no longer reaches its neighbour.
     """
-    nx, px = _abut(ngeo), _abut(pgeo)
+    nx, px = (_abut(g) if g else [] for g in (ngeo, pgeo))
     paired = [n.gate for n in ndevs] == [p.gate for p in pdevs]
-    sn, sp = _row_span(ngeo, nx), _row_span(pgeo, px)
+    sn, sp = (_row_span(g, x) if g else 0 for g, x in ((ngeo, nx), (pgeo, px)))
     if paired and sn > sp:
         px = _centred(pdevs, pgeo, ngeo, nx)
     elif paired and sp > sn:
         nx = _centred(ndevs, ngeo, pgeo, px)
+    elif len(pdevs) == 1 and ndevs and pdevs[0].gate == ndevs[-1].gate:
+        # one pMOS on the last nMOS's input (a starved inverter): above it, so
+        # that input's poly stays clear of the other nMOS's gates
+        px = _centred(pdevs, pgeo, ngeo[-1:], nx[-1:])
     left = min(g.activ.left + x for g, x in zip(ngeo + pgeo, nx + px))
     return [x + CELL_MARGIN - left for x in nx], [x + CELL_MARGIN - left for x in px]
 
@@ -285,7 +289,8 @@ def mos_cell(layout, name, tpl, ndevs, pdevs, out, supplies=("VSS", "VDD")):
     """Draw a static CMOS cell from its n row and p row; return the cell.
 
     Each row is a list of Dev drawn left to right (see _row_offsets for how
-    the rows line up). nMOS strips: the supply goes down to its rail, the
+    the rows line up; a lone pMOS on the last nMOS's input stands over it).
+    nMOS strips: the supply goes down to its rail, the
     output `out` up to the Y bus, any other (stack) net to both the low and
     the high band, where buses join its strips. pMOS strips: supply up,
     output down to the Y bus, any other net (a Seitz half's S) to a pin on

@@ -157,16 +157,21 @@ def needs_p_bus(sub, tpl):
     return sub.kind == "seitz" and fingers(sub.params["wn_um"], sub.params["wp_um"], tpl) > 2
 
 
+# leaf kinds drawn from an n row and a p row of MOS (egtam.cells.assembly); a
+# DAC unit has no p row (its wp_um is None)
+MOS_KINDS = ("inv", "nand2", "seitz", "starved_inv", "dac_unit")
+
+
 def template_for(subckts, base=DEFAULT_TEMPLATE):
     """Smallest template (finger heights grown in 0.25 um steps) that fits every MOS cell."""
-    mos = [c for c in subckts if c.kind in ("inv", "nand2", "seitz")]
+    mos = [c for c in subckts if c.kind in MOS_KINDS]
     wn_max, wp_max = base.wn_max, base.wp_max
     while True:
         tpl = Template(wn_max, wp_max, base.rail)
         bad = []
         for c in mos:
             try:
-                fingers(c.params["wn_um"], c.params["wp_um"], tpl)
+                fingers(c.params["wn_um"], c.params["wp_um"] or c.params["wn_um"], tpl)
             except ValueError:
                 bad.append(c)
         if not bad:

@@ -98,7 +98,8 @@ def fingers(sub, block_cells):
         return 1
     if sub.insts or "wn_um" not in sub.params:
         return None
-    return devices.fingers(sub.params["wn_um"], sub.params["wp_um"], devices.template_for(block_cells))
+    p = sub.params
+    return devices.fingers(p["wn_um"], p["wp_um"] or p["wn_um"], devices.template_for(block_cells))
 
 
 def verdict(res):

@@ -131,9 +131,10 @@ MOS = re.compile(r"\b(sg13_lv_[np]mos)\b")
 
 def read_counts(text):
     """What an extracted netlist holds: R, C, MOS (fingers are devices of their
-    own: total gate width per model and L), cmim, the settings of its header
+    own: total gate width per model and L), cmim, rppd, the settings of its header
     and how many MOS lines lack the MOS settings."""
-    counts = {"r": 0, "c": 0, "mos": 0, "cmim": 0, "w_um": {}, "settings": None, "mos_without_settings": 0}
+    counts = {"r": 0, "c": 0, "mos": 0, "cmim": 0, "rppd": 0, "w_um": {}, "settings": None,
+              "mos_without_settings": 0}
     for ln in text.splitlines():
         if ln.startswith(HEADER):
             counts["settings"] = dict(kv.partition(" ")[::2] for kv in ln[len(HEADER):].split("; "))
@@ -149,6 +150,8 @@ def read_counts(text):
             counts["mos_without_settings"] += SETTINGS["mos_params"] not in ln.split()
         elif head == "X" and "cap_cmim" in ln:
             counts["cmim"] += 1
+        elif head == "X" and " rppd " in ln:
+            counts["rppd"] += 1
     return counts
 
 

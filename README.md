@@ -117,7 +117,7 @@ names alone (`egtam/blocks/__init__.py` says each in a line):
 | `LAYOUT_FAULTS`, `fault_cell(desc)`, `fault_schematic(desc, variant)` | its planted layout faults, each with the check that must catch it, the cell they go in, and the schematic they are checked against |
 | `benches(desc, signed, folder, workers, short, step, resign)` | its benches, once every block is signed off (`resign` redraws and signs off its own cell: the core's centring) |
 | `measurements(results)`, `summary(desc, results)`, `report_lines(block_summary)` | the figures of the spec rows it owns (rows name their block), what it adds to summary.json, and what `egtam report` prints of it |
-| `SPEC_FAULTS`, `spec_fault_benches(desc, folder, workers)` | circuit faults its rows must catch, and the benches only they need |
+| `SPEC_FAULTS`, `spec_fault_benches(desc, results, folder, workers)` | circuit faults its rows must catch, and the benches only they need (given its own bench results: the core's trim code) |
 
 A new block is a new module giving these, its rows in `spec/table.toml`
 and its entry in `spec/scope.toml`: nothing else changes.
@@ -152,13 +152,15 @@ Where a build puts each block (`build/<tile>/` unless `--out`):
 | `<block>/layout/<cell>/drc/`, `lvs/`, `pex/` | its DRC reports, LVS run and R+C extraction (`pex/<cell>_pex.spice`) |
 | `ta_core/layout_centred<k>/` | the core redrawn by the centring, laid out alike (`layout_dir` in summary.json names the final one) |
 | `ta_core/bench_pre/`, `ta_core/<layout_dir>/bench_post/`, `ta_core/netlists/`, `ta_core/knob/`, `ta_core/faults_spec/` | the core's benches, its circuit variants, the centring's sensitivity and the circuit faults' Monte Carlo |
+| `ta_core/trim_sweep/`, `ta_core/bench_pre/code<k>/`, `ta_core/bench_pre/netlists/` | the trim sweep (every code at every corner of the form, its plot), the trimmed core's benches at each corner's code, and its netlists at those codes (an untrimmed core's are in `ta_core/netlists/`) |
+| `trim/pre/`, `trim/post/`, `trim/res_*/` | the starve current per code of the bias, schematic and extracted, and at the rppd's corners |
 | `faults_layout/<block>/` | each planted layout fault's GDS, schematic and check |
 | `summary.json`, `measurements.json`, `spec_table.md` | sign-off per block and cell, figures per row, the spec table and unmet list per block |
 
 ### The leaf cells alone, at a grid of their sizes
 
 Each leaf cell kind is a block of its own (`egtam/blocks/inverter.py`,
-`nand2.py`, `seitz.py`, `cmim.py`, sharing `leaf.py`), drawn at the smallest
+`nand2.py`, `seitz.py`, `cmim.py`, `starved_inverter.py`, sharing `leaf.py`), drawn at the smallest
 size the description allows, a middle size and the largest, and signed off
 alone in every build. The grid is read off the description's bounds, so it
 follows them:
@@ -169,6 +171,7 @@ follows them:
 | nand2 | equal lengths: W 0.15/0.15 L 0.13; 2/4 L 0.5; 10/10 L 2; unequal (a long nMOS, a short pMOS, as the core's latch): 0.15/0.15 L 2/0.13; 2/4 L 0.5/0.13; 10/10 L 2/0.13 | 1, 4, 10 |
 | seitz | W 0.15/0.15 L 0.13; 2/4 L 0.5; 10/10 L 2 (its pMOS source strips joined by a bus) | 1, 4, 10 |
 | cmim | 1.14 x 1.145 (Mim.a each side, Mim.f on the area); 10 x 10; 75 x 75 | 1 |
+| starved_inverter | W 0.15/0.15 L 0.13; 2/4 L 0.5; 10/10 L 2 (the starve nMOS as wide as the input nMOS); the DAC unit (its nMOS pair alone) at 0.15 L 0.13 | 1, 4, 10; 1 |
 
 Every grid point is DRC 0 with the antenna rules, LVS match with sizes and
 extracted with R and C (the grid and its verdicts print with `egtam report`
@@ -204,6 +207,70 @@ device group at a time put the input buffer first (4.0 ps σ at 1/2 µm), then
 the chain (1.7), the NANDs (1.3) and the T_off path (1.0); the buffer went to
 4/8 µm, the chain and replica inverters to 2.4/3.6 µm, the Seitz filter and
 output stage to 1/2 µm. Figures, corner by corner, are in `reports/core/`.
+
+## The trim (designs/core.toml `[trim]`, block trim)
+
+Untrimmed, the gain spans 4.88 (ff/125) to 9.16 (ss/−40) over the 15
+corners, led by temperature; the specification holds it within ±10 % of
+one target after trim. The trim starves the chain's last stage (4 bits):
+
+- **Where.** In each latch the chain's last inverter, the one that pulls
+  the loser's NAND feedback input low, is a current-starved inverter
+  (`egtam/cells/starved_inv.py`): its input nMOS sits on a starve nMOS
+  whose gate is the bias net VBN, so that edge follows the starve current
+  and the reset edge (the pMOS) does not. Its narrow pMOS (0.9 µm) loads the
+  first stage little, so at code 0 the chain is fast enough for ss/−40,
+  the corner with the most gain. Starving this edge moves the gain from
+  6.2 (code 0) to 9.05 (code 15) at tt/27 with every code clean at all 15
+  corners; starving the first stage's pull-up instead moved it too little
+  (ss/−40 stayed near 9 at full current while ff/125 could not pass 7.6
+  before its transfer turned unclean), and the kit notes found that
+  starving both edges lost range at ff/−40. The starve device is 0.52 µm
+  long (the input device 0.13 µm): with it the starved stage adds 0.7 ps
+  of offset σ at ss/125 (24 seeds, mismatch on it alone), against 2.3 for
+  the NANDs and 2.3 for the input and T_off path.
+- **The bias** (`egtam/blocks/trim.py`, signed off alone): an rppd resistor
+  from VDD into VBN, and on VBN the DAC's units to VSS, each the starved
+  stage's own nMOS pair (a diode under a switch). One base unit is always
+  on; code bit k switches 2^k more. The starve device mirrors the units,
+  so its current falls as about 1/(1 + code): the gain follows about 1/I,
+  so equal gain steps need current steps that shrink with the current
+  (from 428 µA at code 0 to 109 µA at code 15 at tt/27, the starve
+  device's drain at mid-supply). The diode units are as long as the
+  starve device, so the ratio holds over the corners. Code pins D0 (least significant) to D3
+  are static pins; no ideal element: kit rppd and MOS only. Its rows
+  (block trim): the starve current falls at every code step, at every
+  corner; its spread over the corners is printed per code (98 % at code 0,
+  18 % at code 15 over the CI corners): the reference gives least at
+  ss/125 and most at ff/−40, the way the gain needs it.
+- **The code table** (`egtam/trimcode.py`): for each corner, the code
+  whose gain is nearest the target 7.6 (spec/table.toml, row gain_trim,
+  `target`, chosen once), among the codes whose transfer is clean
+  (monotonic, one edge per event, no ring) and whose error stays within
+  10 % out to ±25 ps; a code unclean at any corner swept is printed and
+  never picked anywhere. The trim sweep (`egtam/bench/trimsweep.py`, seven
+  T_in points per code and corner: its gain is read like the main sweep's,
+  from the points within ±10 ps) runs every code at the three CI corners
+  in CI and at all 17 corners in the full form; the plot of gain against
+  code (one panel per temperature) is `ta_core/trim_sweep/trim_sweep.png`
+  in the build and in the characterisation report. Each corner's benches
+  then run at its own code (`ta_core/bench_pre/code<k>/`; a supply corner
+  at its base corner's code), and the row gain_trim is their gain against
+  the target.
+- **On the bench.** The code follows the chip and its temperature, so it
+  is found on each chip at the temperature it works at. Until the on-tile
+  stimulus lands: drive A and B from a two-channel pulse generator with
+  a programmable skew (50 MHz edge pairs), take T_in = −10, −5, 0, +5 and
+  +10 ps by that skew, read T_out = t(OUTB) − t(OUTA) with a time-interval
+  counter (the off-chip timing-interval method), and fit the slope; step
+  the code from 0 upwards (the gain rises with the code) and keep the one
+  whose slope is nearest the target. The on-tile tapped delay line will
+  make the T_in steps itself.
+- **Not yet laid out.** The core is laid out as in release 0.1 (no starved
+  stage, no bias): the layout, its sign-off, its planted faults and its
+  extracted benches stay those of that core, printed as `_untrimmed`
+  columns beside the rows. The trimmed core's post-layout columns and its
+  area stand in the unmet list as "trimmed core not laid out".
 
 ## Benches
 
