@@ -65,7 +65,7 @@ def table_lines(chosen, sweeps, gain_target):
     """The code table: per corner the code, its gain and error, and the gains
     of the codes either side (the trim step there)."""
     lines = [f"trim code per corner (target gain {gain_target:g}, +-10 %; codes unclean anywhere are never picked):",
-             "| corner | code | gain | error (%) | gain at code - 1 / + 1 |", "|---|---|---|---|---|"]
+             "", "| corner | code | gain | error (%) | gain at code - 1 / + 1 |", "|---|---|---|---|---|"]
     for corner, c in chosen.items():
         k, pts = c["code"], sweeps[corner]
         if k is None:
@@ -75,6 +75,7 @@ def table_lines(chosen, sweeps, gain_target):
                 for j in (k - 1, k + 1)]
         lines.append(f"| {corner} | {k} | {c['gain']:.2f} | {c['err_pct']:+.1f} | {' / '.join(side)} |")
     bad = unclean(sweeps)
+    lines.append("")
     lines.append("codes unclean somewhere: " + ("; ".join(f"{k} at {', '.join(cs)}" for k, cs in sorted(bad.items()))
                                                  if bad else "none"))
     return lines

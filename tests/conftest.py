@@ -34,7 +34,7 @@ def pytest_terminal_summary(terminalreporter):
             terminalreporter.write_line(f"[egtam] cross-check {what}" + ("" if tol is None else f": {rep} / {ind}"))
         else:
             terminalreporter.write_line(f"[egtam] cross-check {what}: {rep:.6g} reported, {ind:.6g} independent, "
-                                        f"{100 * (rep / ind - 1):+.2f} % (tolerance {tol:.0%})")
+                                        f"{100 * (rep / ind - 1):+.2f} % (tolerance {100 * tol:g} %)")
 
 
 @pytest.fixture(scope="session")

@@ -277,3 +277,17 @@ def test_the_trim_row_holds_at_the_ci_corners(built):
     for rid in ("offset", "current"):
         assert all(spec._passes(res[rid]["row"], v) for c, v in res[rid]["cols"].items() if c.endswith("_pre"))
     assert "trimmed core not laid out" in res["range"]["why"]
+
+
+def test_starve_figures_recomputed(built):
+    """The row's smallest step and the reported spread per code, by numpy
+    from the starve currents the build printed."""
+    import numpy as np
+    sb, m = built["blocks"]["trim"], built["measurements"]["starve_step_min_pct"]
+    for tag in ("pre", "post"):
+        cur = sb["starve_ua"][tag]
+        for ck, i in cur.items():
+            i = np.array(i)
+            assert m[f"{ck}_{tag}"] == pytest.approx(100 * np.min(-np.diff(i) / i[:-1]), rel=1e-12)
+        a = np.array(list(cur.values()))
+        assert sb["spread_pct"][tag] == pytest.approx(np.round(100 * (a.max(0) / a.min(0) - 1), 1), abs=1e-9)

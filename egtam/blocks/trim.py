@@ -213,11 +213,12 @@ def report_lines(sb):
         return lines
     cols = [(f"{c} {tag}", i) for tag in ("pre", "post") for c, i in cur[tag].items()]
     cols += [(f"tt_27 {r}", i) for r, i in cur["res_tt_27"].items()]
-    lines += ["", "starve current per code (uA), the starve device's drain at mid-supply:",
+    lines += ["", "starve current per code (uA), the starve device's drain at mid-supply:", "",
               "| code | " + " | ".join(n for n, _ in cols) + " |", "|---" * (len(cols) + 1) + "|"]
     n = max(len(i or []) for _, i in cols)
     for k in range(n):
         lines.append(f"| {k} | " + " | ".join("-" if not i or i[k] is None else f"{i[k]:.0f}" for _, i in cols) + " |")
+    lines.append("")
     for tag, s in sb["spread_pct"].items():
         lines.append(f"spread over the {tag}-layout corners (largest / smallest - 1), per code: "
                      + ", ".join(f"{v:g} %" for v in s))

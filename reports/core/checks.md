@@ -230,3 +230,109 @@ the full form running on the other four cores, took 2013 and 2354 s
 sign-off first costs the build its overlap of layout and benches, and
 the 15 grid points and four planted leaf faults add about 600 s of DRC,
 LVS and Magic. On 8 workers the short-form build went from 428 s to 505 s.
+
+# Trim: the starve trim of T_d, 4 bits
+
+## Structure and why
+
+The chain's last stage in each latch (the inverter that pulls the loser's
+NAND feedback input low) is a current-starved inverter: its input nMOS
+(2.4/0.13 µm) sits on a starve nMOS (2.4/0.52 µm, long for matching) whose
+gate is the bias net VBN; its pMOS (0.9 µm) is narrow so that it loads the
+first stage little and code 0 stays fast at ss/−40. The bias (block trim):
+an rppd (0.5 × 4.7 µm) from VDD into VBN, and 1 + 15 DAC units on VBN, each
+the starved stage's own nMOS pair (a 0.33/0.52 µm diode under a 0.33/0.13 µm
+switch), one always on, code bit k switching 2^k; the starve current falls
+as about 1/(1 + code). Tried first, and dropped: starving the first stage's
+pull-up (the kit notes' suggestion) moved the gain too little (ss/−40 near
+9 at full current while ff/125 could not pass 7.6 clean: no ±10 % window);
+a 0.13 µm starve device held the trim to ±4.3 % but left ss/125's offset
+RMS at 3.98 ps (16 seeds).
+
+## Sign-off (every build)
+
+| cell | DRC (antenna rules) | LVS (sizes) | R / C extracted |
+|---|---|---|---|
+| starve_bias | 0 | match (the rppd recognised: w, l, ps, b compared) | 329 / 200 |
+| rppd 0.5 × 4.7, no bend | 0 | match | 3 / 12 |
+| DAC unit 0.33, L 0.13 / 0.52 | 0 | match | 8 / 14 |
+| starved inverter grid (0.15/0.15 L 0.13; 2/4 L 0.5; 10/10 L 2; 2/1 L 0.13/0.52) and DAC unit 0.15 | 0 | match | yes |
+
+Planted: one DAC unit's nMOS 5 nm wider (LVS), one starved inverter's
+(LVS): both caught.
+
+## Starve current per code (µA, the starve device's drain at mid-supply)
+
+| code | 0 | 1 | 2 | 4 | 8 | 15 | smallest step |
+|---|---|---|---|---|---|---|---|
+| tt/27 pre | 428 | 361 | 309 | 238 | 164 | 109 | 4.66 % |
+| ff/−40 pre | 573 | 459 | 376 | 274 | 180 | 115 | 5.08 % |
+| ss/125 pre | 289 | 258 | 231 | 190 | 140 | 97 | 4.19 % |
+| tt/27 post (extracted bias) | 427 | 360 | 308 | 236 | 163 | 108 | 4.67 % |
+
+Spread over the corners, per code (largest / smallest − 1): 98 % at code
+0 falling to 21 % at code 15 over the 15 corners; the reference gives least
+at ss/125 and most at ff/−40, the way the gain needs it. Row
+starve_monotonic (≥ 1 %): met at the 6 CI columns and the 15 corners.
+
+## The code table (target 7.6, the table's)
+
+| corner | code | gain | error |
+|---|---|---|---|
+| tt/−40, tt/27, tt/125 | 5, 9, 15 | 7.61, 7.62, 7.63 | +0.2, +0.3, +0.4 % |
+| ff/−40, ff/27, ff/125 | 7, 9, 14 | 7.66, 7.54, 7.61 | +0.8, −0.8, +0.1 % |
+| ss/−40, ss/27, ss/125 | 0, 5, 14 | 7.83, 7.55, 7.56 | +3.1, −0.6, −0.5 % |
+| sf/−40, sf/27, sf/125 | 4, 9, 15 | 7.52, 7.65, 7.48 | −1.1, +0.7, −1.5 % |
+| fs/−40, fs/27, fs/125 | 5, 9, 14 | 7.60, 7.66, 7.61 | −0.0, +0.8, +0.1 % |
+| tt/27 cap_bcs, cap_wcs | 10, 8 | 7.70, 7.54 | +1.4, −0.8 % |
+
+Every code clean at every corner (none reported unclean). The row
+gain_trim, from the main benches at each corner's code: −1.55 … +3.09 %
+(full form), +0.31 / +0.81 / −0.40 % at tt/27, ff/−40, ss/125 (short form).
+The ends of the DAC are used: ss/−40 takes code 0 and tt/125, sf/125 take
+code 15. At 1.08 V with the 1.2 V code the gain is +7.7 % (tt/27) and
++8.4 % (ff/−40) off the target: printed, not held.
+
+## Offset and current at the chosen codes
+
+| | tt/27 | ff/−40 | ss/125 |
+|---|---|---|---|
+| offset RMS, short form (32/16/16 seeds) | 2.39 ps | 2.29 ps | 3.84 ps |
+| offset RMS, full form (120/60/60 seeds) | 2.46 ps | 1.89 ps | 3.15 ps (σ 3.17, 95 %: 2.69–3.87) |
+| current at 50 MHz edge pairs | 242 µA | 254 µA | 241 µA |
+
+The bias's static current is most of the added 180 µA (the rppd carries
+I_ref, 0.1–0.2 mA by code). At ss/125 (code 14, 24 seeds, mismatch on one
+group at a time) the starved stage gives 0.70 ps, the first chain inverter
+1.53, the NANDs 2.27, the input and T_off path 2.33, the rest 0.68, the
+bias 0.02 (3.42 all at once).
+
+## Independent readings of the new figures (CI run)
+
+| figure | reported | independent | difference | tolerance |
+|---|---|---|---|---|
+| starve current pre tt_27, codes 0 / 1 / 2 / 8 / 15 | 428.1 / 361.5 / 309.2 / 163.7 / 108.7 µA | same to 0.001 µA | 0.00 % | 0.5 % |
+| starve current post tt_27, codes 0 / 8 / 15 | 427.4 / 162.5 / 107.8 µA | same | 0.00 % | 0.5 % |
+| gain at code 9 (tt_27's) | 7.624 | 7.643 | −0.25 % | 3 % |
+| trim sweep gain at code 0 / 15, tt_27 | 6.198 / 9.051 | 6.215 / 9.083 | −0.27 / −0.36 % | 3 % |
+| hand t_d_ps ss_125 (code 14) | 2072.9 | 2082.2 | −0.45 % | 5 % |
+
+The .op deck and the transient deck are the test's own: the code pins
+tied by the test (D0 the least significant bit), PULSE inputs, .meas of
+the output edges. Codes 1 and 8 differ by bit order alone (361 against
+164 µA); code 9 read in reverse is code 9 (a palindrome), so the test
+also reads codes 0 and 15: 6.2 against 9.1, the sense of the trim.
+The hand analysis reads T_d now between 2 and 10 MHz: the starved stage
+puts a pole near 100 MHz at ss/125 (its A_c at the balance is 226), where
+20–100 MHz read 1422 ps against 2073. Where A_c exceeds 20 the paper's
+relation is printed, not held (tests/test_flow.py).
+
+## CI time (2 cores, `taskset -c 0,1`, fresh clone, empty HOME)
+
+`make test`: 2758 s (544 tests), against 2092 s before (490 tests): ratio
+1.32. The short-form build: 1970 s on 2 workers, 227 ngspice runs, 2682
+CPU s (before: about 1400 s, 170 runs). Where it went: the trim sweep (48
+decks), the trimmed core's benches (its bias in every deck), the trim
+block's sign-off and benches, the starved-inverter grid. The full form
+(`make`): 2157 s on 6 workers, 1229 ngspice runs, 11271 CPU s. Both ran
+side by side on the same host.
