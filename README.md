@@ -351,6 +351,9 @@ it that must fail, on each side and kind of limit:
 | kit and tools (`kit.check`) | the kit here | a kit folder named `nokit` with an empty libs.tech; each of ngspice, KLayout, Magic missing; a `$PYTHON_EXE` without klayout: exit 3, every missing part named, nothing written | tests/test_kit.py |
 | the core's own gates (mirrored C, repeat, sweep span, offset, chain, gain readings, centring) | see egtam/checks.py | | tests/test_checks.py |
 | mirrored-pair capacitance over the 12 routed pairs of the extracted core | each pair in turn exactly 0.1 fF from its mirror | each pair in turn 0.1 fF·(1+1e-3) above or below its mirror, or unseen, the others as extracted: that pair alone named | tests/test_flow.py |
+| the trim's picks (`trimcode.choose`) | the code nearest the target among the clean ones; a range of exactly 25 ps | a code unclean at one corner of several (picked at none, reported); a range 0.001 ps short (not picked there, still picked elsewhere); no code left (said) | tests/test_trim.py |
+| row starve_monotonic (each code's starve current ≥ 1 % below the one before) | a 1.05 % step | a flat step; a rising one; one corner's −0.5 % among the others' 5 % (that column named) | tests/test_trim.py |
+| the trim's description fields | the default's 4 bits | 7 and 0 bits; an rppd 0.495 µm wide or a segment 20.005 µm long; a DAC unit under the kit minimum; a trim without a chain; the trim's section without its block | tests/test_trim.py |
 
 Each reported figure is compared with a second reading: a deck written by
 `tests/xcheck.py` (PULSE sources, one event after one warm-up, ngspice
@@ -363,7 +366,10 @@ program. At the three CI corners, pre- and post-layout unless said:
 | T_out sign and edges | latch 1 decides for A (q1a falls), latch 2 for B (q2b falls), the losers stay above mid-supply, each output's decision follows its latch output, the outputs rest at the level the benches' decision edge leaves, T_out has T_in's sign; the benches' T_out at ±5 ps | 3 % |
 | T_off | `.meas trig a0 targ a_d` (and b) | 1 % |
 | τ of the log-law fit (pre) | τ from two points ±20 ps with the measured T_off | 10 % |
-| hand analysis τ = C/gm + T_d (pre) | balance by `.op` of the closed loop (fb within 1 mV), gm by a ±1 mV DC step, C by a slow triangular ramp on q, T_d and A_c by the phase delay at 5 MHz | 3 % (T_d 5 %: the chain's poles at ss/125 part the phase and the group delay by 3.4 %) |
+| hand analysis τ = C/gm + T_d (pre) | balance by `.op` of the closed loop (fb within 1 mV), gm by a ±1 mV DC step, C by a slow triangular ramp on q, T_d and A_c by the phase delay at 5 MHz (the hand analysis: the group delay over 2–10 MHz) | 3 % (T_d 5 %) |
+| starve current per code (tt/27, the bias before and after extraction) | a `.op` deck of the test's own, the code pins tied by the test (D0 least significant), codes 0, 1, 2, 8, 15 | 0.5 % (codes 1 and 8, a bit order apart, differ by 55 %) |
+| gain at tt/27's trim code | a transient deck of the test's own with the code tied by the test; also at the bit-reversed code (another gain, past the tolerance) and at codes 0 and 15 (the trim sweep's gains there, and the sense: 15 above 0 by 10 % at least) | 3 % |
+| gain error after trim, the starve step and spread | recomputed from the gains and the table's target, and by numpy from the currents | 1e-12 |
 | range | the secant error at ±R about the deck's own gain and zero | 10 % ± 2 % on the limiting side, ≤ 12 % on the other; at a cliff (ff/−40: 9 % → 15 % within 1 ps), past 10 % at R + 2 ps |
 | range of a lopsided core (one more cmim on q1a: sides 64 and 77 ps) | as above | as above |
 | i_avg_ua | the charge drawn over 4 (post: 2) whole periods at T_in = −10 ps, integrated | 3 % |
