@@ -420,15 +420,16 @@ netlist then repeats byte for byte, which `tests/test_reproducible.py` holds.
 |---|---|
 | `designs/` | tile descriptions: `core.toml` (the default tile), `spine.toml` (the first, smallest flow; its netlists are still written by a test) |
 | `egtam/description.py` | reading and validating a description (field, value, rule; bounds on every count and size); the tile's section, and each named block's sections |
-| `egtam/blocks/` | one module per block: `ta_core.py` (the TA core's sections, schematic, layout, planted faults, benches, figures), `inverter.py`, `nand2.py`, `seitz.py`, `cmim.py` (the leaf cells alone at a grid of sizes, sharing `leaf.py`); `__init__.py` lists what a block gives |
+| `egtam/blocks/` | one module per block: `ta_core.py` (the TA core's sections, schematic, layout, planted faults, benches, figures), `trim.py` (the starve bias: its section, schematic, layout, starve-current bench), `inverter.py`, `nand2.py`, `seitz.py`, `cmim.py`, `starved_inverter.py` (the leaf cells alone at a grid of sizes, sharing `leaf.py`); `__init__.py` lists what a block gives |
 | `egtam/netlist.py` | the netlister: one Subckt model, the leaf cells' Subckts, ngspice and CDL writers |
-| `egtam/cells/` | leaf cells: inverter, NAND2 (n and p of their own size and length), Seitz half, cmim unit; `rules.py` the kit's rule values with their rule names, `devices.py` the row template, drawer, rails and MOS PCells, `assembly.py` a static CMOS cell from its rows, `misdraw.py` a device drawn a grid step off |
+| `egtam/cells/` | leaf cells: inverter, NAND2 (n and p of their own size and length), Seitz half, cmim unit, current-starved inverter and DAC unit (`starved_inv.py`), rppd resistor (`rppd.py`); `rules.py` the kit's rule values with their rule names, `devices.py` the row template, drawer, rails and MOS PCells, `assembly.py` a static CMOS cell from its rows, `misdraw.py` a device drawn a grid step off |
 | `egtam/tiler.py`, `egtam/cmim_rows.py`, `egtam/layout_main.py` | what every block's layout uses (a row of abutted cells, left-edge routing, labels, rails, the mirror map), cmim units over a row, and the KLayout entry (`klayout -zz`) |
 | `egtam/signoff/` | DRC (kit deck with antenna rules), LVS (kit deck; the log's verdict and the device count) and Magic extraction (R+C, and C only for the mirrored-pair check); `cells.py` draws and signs off every cell of every block alone |
 | `benches/` | ngspice decks and control scripts (templates) |
-| `egtam/bench/` | deck writing, parallel runs, analysis (edges, per-latch delays, fit, current), Monte Carlo statistics, offset budget (`mismatch.py`), hand analysis (`hand.py`), large-signal model (`largesignal.py`), plots |
+| `egtam/bench/` | deck writing, parallel runs, analysis (edges, per-latch delays, fit, current), Monte Carlo statistics, offset budget (`mismatch.py`), hand analysis (`hand.py`), large-signal model (`largesignal.py`), the trim sweep (`trimsweep.py`), the starve current per code (`starve.py`), plots |
 | `egtam/report.py`, `egtam/reportplots.py` | the characterisation report of a build (markdown, block by block), and its plots (PNG) |
 | `egtam/centre.py` | tie point, plateau, cliff and the T_off centring |
+| `egtam/trimcode.py` | the trim algorithm: the code table from the trim sweep, its printout and plot |
 | `egtam/faults.py` | planted layout faults of every block (DRC/LVS); circuit faults are judged by `spec.faults_caught` |
 | `egtam/checks.py` | the core's own gates beside the spec rows (mirrored C within 0.1 fF, repeat within 0.05 ps, sweep span, systematic offset, chain, gain readings, centring margins) |
 | `spec/table.toml`, `spec/scope.toml`, `spec/unmet.txt`, `spec/out_of_reach.toml` | the specification table (with its corner definitions), everything else the specification names with what proves it built, the one list of what is not met or not built, and the rows shown out of reach |
