@@ -329,10 +329,10 @@ relation is printed, not held (tests/test_flow.py).
 
 ## CI time (2 cores, `taskset -c 0,1`, fresh clone, empty HOME)
 
-`make test`: 2758 s (544 tests), against 2092 s before (490 tests): ratio
-1.32. The short-form build: 1970 s on 2 workers, 227 ngspice runs, 2682
-CPU s (before: about 1400 s, 170 runs). Where it went: the trim sweep (48
-decks), the trimmed core's benches (its bias in every deck), the trim
-block's sign-off and benches, the starved-inverter grid. The full form
-(`make`): 2157 s on 6 workers, 1229 ngspice runs, 11271 CPU s. Both ran
-side by side on the same host.
+`make test`: 2434 s (545 tests) alone on the host, against 2092 s before
+(490 tests): ratio 1.16; 2758 s in a first run with the full form on the
+other six cores. The short-form build: 1709 s on 2 workers, 227 ngspice
+runs, 2266 CPU s (before: about 1400 s, 170 runs). Where it went: the trim
+sweep (48 decks), the trimmed core's benches (its bias in every deck), the
+trim block's sign-off and benches, the starved-inverter grid. The full
+form (`make`): 2157 s on 6 workers, 1229 ngspice runs, 11271 CPU s.
