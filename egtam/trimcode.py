@@ -17,6 +17,15 @@ import math
 RANGE_MIN_PS = 25.0        # the specification's input range
 
 
+def code_bits(code, bits):
+    """The code's bits on pins D0.. (D0 the least significant), 1 where a pin
+    sits on VDD: the one reading of a code by the schematic, the hand
+    analysis and the starve bench."""
+    if not 0 <= code < 2 ** bits:
+        raise ValueError(f"code {code}: a {bits}-bit trim takes 0..{2 ** bits - 1}")
+    return [code >> k & 1 for k in range(bits)]
+
+
 def target():
     """The gain every corner is trimmed to: the table's, written once."""
     from egtam import spec

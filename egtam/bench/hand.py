@@ -27,6 +27,7 @@ F1_HZ, F2_HZ = 2e6, 10e6
 def cells_and_half(desc, bypass_td, code=None):
     """The subcircuits and the half-latch lines of the balance decks; a
     trimmed core's chain ends in its starved stage, biased at `code`."""
+    from egtam import trimcode
     from egtam.blocks import ta_core, trim
     ln = desc["latch_nand"]
     nd = nand2(ln["wn_um"], ln["wp_um"], ln["ln_um"], ln["lp_um"])
@@ -69,7 +70,7 @@ def cells_and_half(desc, bypass_td, code=None):
     if n == 0:
         lines.append("VSHORT q fbout 0")       # chain bypassed: fed back straight from q
     if bias is not None:
-        ties = " ".join("vdd" if code >> b & 1 else "0" for b in range(desc["trim"]["bits"]))
+        ties = " ".join("vdd" if b else "0" for b in trimcode.code_bits(code, desc["trim"]["bits"]))
         lines.append(f"XBIAS {ties} vbn vdd 0 {bias.name}")
     # The fed-back node drives the other NAND's feedback input, as in the latch;
     # that NAND's output sits at the same balance voltage.

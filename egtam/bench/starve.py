@@ -6,6 +6,8 @@ there is the code's starve current (benches/starve_dc.cir).
 """
 from pathlib import Path
 
+from egtam import trimcode
+
 from . import decks, runner
 
 
@@ -14,7 +16,7 @@ def deck(dut, top, bits, probe, crn, res=decks.RES):
     vdd = crn.get("vdd", decks.VDD_V)
     copies, prints = [], []
     for code in range(2 ** bits):
-        pins = " ".join("vdd" if code >> b & 1 else "0" for b in range(bits))
+        pins = " ".join("vdd" if b else "0" for b in trimcode.code_bits(code, bits))
         copies += [f"XB{code} {pins} vbn{code} vdd 0 {top}",
                    f"XS{code} d{code} vbn{code} 0 0 sg13_lv_nmos w={probe[0]}u l={probe[1]}u ng=1 m=1",
                    f"VS{code} d{code} 0 {vdd / 2:g}"]

@@ -206,15 +206,14 @@ def schematic(desc, variant=None, code=None):
 
 def _bias(top, desc, code):
     """The starve bias (egtam.blocks.trim) on net vbn, its code pins top pins or tied to `code`."""
+    from egtam import trimcode
     from egtam.blocks import trim
     pins = trim.code_pins(desc)
     if code is None:
         top.pins[-2:-2] = pins
         ties = {p: p for p in pins}
     else:
-        if not 0 <= code < 2 ** len(pins):
-            raise ValueError(f"code {code}: a {len(pins)}-bit trim takes 0..{2 ** len(pins) - 1}")
-        ties = {p: "VDD" if code >> k & 1 else "VSS" for k, p in enumerate(pins)}
+        ties = {p: "VDD" if b else "VSS" for p, b in zip(pins, trimcode.code_bits(code, len(pins)))}
     top.add("bias", trim.schematic(desc), VBN=BIAS_NET, VDD="VDD", VSS="VSS", **ties)
 
 
@@ -546,12 +545,6 @@ def fault_schematic(desc, variant):
     return top
 
 
-def _renamed(sub, variant):
-    twin = copy.copy(sub)
-    twin.name = f"{sub.name}_{variant}"
-    return twin
-
-
 def _leaf_cells(top_sub, variant):
     """Cell of every instance, and the leaves to draw, with a layout fault planted."""
     cell_of = {i.name: i.cell for i in _fault_insts(top_sub, variant)}
@@ -622,7 +615,7 @@ def _plant_extra(top, d, caps, cells, nets, row_w, tpl):
 
 
 def _fault_insts(top_sub, variant):
-    return [netlist.Inst(i.name, _renamed(i.cell, variant), i.nets)
+    return [netlist.Inst(i.name, netlist.renamed(i.cell, variant), i.nets)
             if i.name in REDRAWN.get(variant, ()) else i for i in top_sub.insts]
 
 
@@ -689,7 +682,7 @@ def _base_corner(c):
     """The corner a supply corner varies (its code is that corner's): tt_27_1v08 -> tt_27."""
     from egtam.bench import decks
     crn = decks.corner(c)
-    return decks.corner(dict(mos=crn["mos"], temp_c=crn["temp_c"], cap=crn["cap"]))["name"]
+    return decks.corner_name(crn["mos"], crn["temp_c"], crn["cap"])
 
 
 def _at_codes(desc, chosen, folder, workers, short):

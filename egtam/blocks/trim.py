@@ -106,15 +106,9 @@ def fault_schematic(desc, variant):
     if variant is None:
         return top
     out = copy.copy(top)
-    out.insts = [netlist.Inst(i.name, _renamed(i.cell, variant), i.nets) if i.name == _missized(desc) else i
+    out.insts = [netlist.Inst(i.name, netlist.renamed(i.cell, variant), i.nets) if i.name == _missized(desc) else i
                  for i in top.insts]
     return out
-
-
-def _renamed(sub, variant):
-    twin = copy.copy(sub)
-    twin.name = f"{sub.name}_{variant}"
-    return twin
 
 
 def draw(layout, desc, name, variant=None):
