@@ -11,7 +11,6 @@ spec/RELEASED may exist only while the list is empty, or holds only rows
 that spec/out_of_reach.toml shows out of reach (analysis and three recorded
 attempts).
 """
-import copy
 import datetime
 import json
 import math
@@ -299,30 +298,34 @@ def by_block(items, block_of, first=()):
 
 def faults_caught(measurements, rows=None, names=None):
     """{fault: (caught, what the row said)} over the SPEC_FAULTS of the
-    blocks `names` (default: every block): the fault's figures stand in the
-    measurements as columns <column>_<fault>; they replace the design's, and
-    its row must then miss; caught is None when the build has no measurement
-    of the fault (not planted)."""
+    blocks `names` (default: every block): the fault's own figures stand in
+    the measurements as columns <column>_<fault> (fault_verdict judges them)."""
     from egtam import blocks
+    rows = load_table() if rows is None else rows
     out = {}
     for b in names or blocks.kinds():
         for fault, row_id in blocks.module(b).SPEC_FAULTS.items():
-            out[fault] = _caught(measurements, rows, fault, row_id)
+            row = next(r for r in rows if r["id"] == row_id)
+            own = {c[: -len(fault) - 1]: v for c, v in measurements.get(row["measure"], {}).items()
+                   if c.endswith(f"_{fault}")}
+            out[fault] = fault_verdict(row, own, fault)
     return out
 
 
-def _caught(measurements, rows, fault, row_id):
-    m = copy.deepcopy(measurements)
-    seen = False
-    for cols in m.values():
-        for c in [c for c in cols if c.endswith(f"_{fault}")]:
-            cols[c[: -len(fault) - 1]] = cols.pop(c)
-            seen = True
-    res = next(r for r in evaluate(m, rows) if r["row"]["id"] == row_id)
-    vals = ", ".join(f"{c}: {v}" for c, v in res["cols"].items())
-    return (not res["met"] if seen else None,
-            f"row {row_id} {'met' if res['met'] else 'missed'} ({vals})" if seen
-            else f"no measurement of the fault {fault}")
+def fault_verdict(row, own, fault):
+    """(caught, said) of a planted circuit fault by its own figures `own`
+    {column: value}: caught when one of them misses the row's limit (a failed
+    figure, NaN, misses as it does in the row). The design's figures say
+    nothing about the fault, so a column the fault has no figure at is left
+    out; caught is None when it has a figure at no column of the row (not
+    planted, or not measured)."""
+    cols = {c: v for c, v in own.items() if c in columns(row, "full") and v is not None}
+    if not cols:
+        return None, f"no figure of the fault {fault} at a column of row {row['id']}"
+    misses = [c for c, v in cols.items() if not _passes(row, v)]
+    vals = ", ".join(f"{c}: {_fmt(v)}" for c, v in cols.items())
+    return bool(misses), (f"row {row['id']} {'missed' if misses else 'met'} by the fault's own figures "
+                          f"({vals}; limit {limit_text(row)})")
 
 
 def report(measurements, summary=None, out_md=None, form="short", build=None):

@@ -10,6 +10,7 @@ from egtam.bench import decks
 
 ROOT = Path(__file__).resolve().parent.parent
 ROWS = spec.load_table()
+FIXTURES = ROOT / "tests" / "fixtures"
 
 
 def one(row, value, col=None, form="short"):
@@ -266,3 +267,52 @@ def test_a_changed_limit_breaks_the_freeze(rid, kind, value):
         row.pop(k, None)
     row[kind] = value
     assert {r["id"]: spec.limit_of(r) for r in rows if r.get("spec_line")} != FROZEN
+
+
+# ---------------------------------------------------------------- the judge of planted circuit faults
+FAULT_ROWS = {r["id"]: r for r in ROWS}
+
+
+@pytest.mark.parametrize("row", ROWS, ids=lambda r: r["id"])
+def test_a_fault_is_caught_by_its_own_figure_just_past_the_limit(row):
+    """At each column of the row in turn (the others just inside), the fault's
+    figure just past the limit, on each side, is caught; just inside is not;
+    the design's own columns, missing or failing, say nothing of the fault."""
+    for col in spec.columns(row, "full"):
+        for value, ok in cases(row) + [(float("nan"), False)]:
+            own = {c: spec.limit_of(row)[1] for c in spec.columns(row, "full")}
+            own[col] = value
+            caught, said = spec.fault_verdict(row, own, "f")
+            assert caught is (not ok), (row["id"], col, value, said)
+
+
+@pytest.mark.parametrize("row", ROWS, ids=lambda r: r["id"])
+def test_a_fault_with_no_figure_of_its_own_is_not_caught(row):
+    """None (not planted or not measured), whatever the design misses: no
+    figure, a figure only at a column the row does not hold, or None."""
+    for own in ({}, {"nowhere_pre": -1e9}, {row["at"][0]: None}):
+        caught, said = spec.fault_verdict(row, own, "f")
+        assert caught is None and "no figure" in said, own
+
+
+def test_the_faults_columns_are_its_own_not_the_designs():
+    """faults_caught reads <column>_<fault> alone: a design column that misses
+    (a missing post-layout figure) does not catch a fault whose figure passes."""
+    row = FAULT_ROWS["offset"]
+    m = {"offset_rms_ps": {"tt_27_pre": 2.4, "tt_27_post": None, "tt_27_pre_nand_double": 3.996}}
+    assert spec.faults_caught(m, names=["ta_core"])["nand_double"][0] is False
+    m["offset_rms_ps"]["tt_27_pre_nand_double"] = 4.004
+    assert spec.faults_caught(m, names=["ta_core"])["nand_double"][0] is True
+    assert spec.fault_verdict(row, {"tt_27_pre": 2.4}, "nand_double")[0] is False
+
+
+CASE_FAULT_JUDGE = {"null_fault.json": False, "just_past.json": True, "just_inside.json": False}
+
+
+@pytest.mark.parametrize("name, want", sorted(CASE_FAULT_JUDGE.items()))
+def test_case_fault_judge(name, want):
+    """The case c-fault-judge: each file's verdict for both circuit faults of the core."""
+    import json
+    got = spec.faults_caught(json.loads((FIXTURES / "c-fault-judge" / name).read_text()), names=["ta_core"])
+    assert {f: c for f, (c, _) in got.items()} == {"nand_double": want, "cut": want}, got
+

@@ -154,7 +154,8 @@ def sweep_result(parts, runs, out_edge):
     evs, errs, reps = read_events(parts, runs, out_edge)
     fails = errs + analysis.check(evs)
     toff = [e[k] for e in evs for k in ("t_off_a_ps", "t_off_b_ps") if e.get(k) is not None]
-    res = dict(points=evs, failures=fails, clean=not fails,
+    # run_errors: decks that gave no wave (a crash), apart from a transfer read unclean
+    res = dict(points=evs, failures=fails, clean=not fails, run_errors=len(errs),
                t_off_ps=float(np.mean(toff)) if toff else None,
                repeat_delta_ps=reps[0] if reps else None)
     good = [e for e in evs if e["t_out_ps"] is not None]

@@ -830,10 +830,12 @@ def measurements(results):
             for v, b in variants.items():
                 col = _col(ck, tag, v)
                 s = b.get("sweep", {})
-                # A transfer that is not monotonic or fires twice has no gain to speak of.
+                # A transfer that is not monotonic or fires twice has no gain to speak
+                # of (NaN: failed); a deck that crashed gave no figure at all (None)
                 ok = s.get("clean")
-                m["gain"][col] = s.get("gain_ss") if ok else float("nan")
-                m["range_ps"][col] = s.get("range_secant_ps") if ok else float("nan")
+                bad = None if s.get("run_errors") or not s else float("nan")
+                m["gain"][col] = s.get("gain_ss") if ok else bad
+                m["range_ps"][col] = s.get("range_secant_ps") if ok else bad
                 if "current" in b:
                     m["i_avg_ua"][col] = b["current"].get("i_avg_ua")
         for v, by_c in res.get("offset_mc", {}).items():

@@ -1,0 +1,22 @@
+"""The cases that issues name, as the specification's folder beside the clone
+holds them (../shared/cases/), are the fixtures committed under
+tests/fixtures/ that the tests run: a case missing there, or changed, fails."""
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SHARED = ROOT.parent / "shared" / "cases"
+FIXTURES = ROOT / "tests" / "fixtures"
+# each case and the tests that run it
+CASES = {"c-fault-judge": "tests/test_spec.py::test_case_fault_judge"}
+
+
+@pytest.mark.parametrize("case", sorted(CASES))
+def test_the_shared_case_is_the_committed_one(case):
+    shared = SHARED / case
+    assert shared.is_dir(), f"{case}: no folder {shared.name} in the shared cases"
+    names = sorted(f.name for f in shared.iterdir())
+    assert names == sorted(f.name for f in (FIXTURES / case).iterdir()), case
+    for n in names:
+        assert (FIXTURES / case / n).read_bytes() == (shared / n).read_bytes(), f"{case}/{n} differs"
