@@ -316,3 +316,19 @@ def test_case_fault_judge(name, want):
     got = spec.faults_caught(json.loads((FIXTURES / "c-fault-judge" / name).read_text()), names=["ta_core"])
     assert {f: c for f, (c, _) in got.items()} == {"nand_double": want, "cut": want}, got
 
+
+# the Monte Carlo measures: their post-layout benches run at ta_core.POST_MC's corners alone
+MC_MEASURES = ("offset_rms_ps", "offset_sigma_ps", "offset_mean_ps")
+
+
+@pytest.mark.parametrize("row", [r for r in ROWS if any(c.endswith("_pre") for c in r["at"])],
+                         ids=lambda r: r["id"])
+def test_every_row_held_before_extraction_is_held_after_it(row):
+    """The specification asks each layout to meet its figures after extraction:
+    a row held at a corner before extraction is held there after it too,
+    wherever the post-layout benches measure it (no row is judged from the schematic alone)."""
+    from egtam.blocks import ta_core
+    post = ta_core.POST_MC[0] if row["measure"] in MC_MEASURES else ta_core.POST_CORNERS
+    pre = {c[: -len("_pre")] for c in row["at"] if c.endswith("_pre")}
+    missing = sorted(f"{c}_post" for c in pre & set(post) if f"{c}_post" not in row["at"])
+    assert missing == [], f"row {row['id']}: held before extraction, not after it at {missing}"

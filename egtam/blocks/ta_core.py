@@ -851,10 +851,12 @@ def measurements(results):
             if col.endswith("_pre") and g0 and g == g:
                 m["gain_err_after_trim_pct"][col.replace("_pre", "_untrimmed")] = 100 * (g / g0 - 1)
         return m
-    # each corner at its own code: the main benches' gain there against the target
-    for c in results["pre"]["config"]["codes"]:
-        g = m["gain"].get(f"{c}_pre")
-        m["gain_err_after_trim_pct"][f"{c}_pre"] = 100 * (g / trim["target"] - 1) if g is not None else None
+    # each corner at its own code: the main benches' gain there against the target, before
+    # extraction and after it (a "_post" gain is the trimmed core's: the untrimmed one's is "_post_untrimmed")
+    cols = [f"{c}_pre" for c in results["pre"]["config"]["codes"]] + [c for c in m["gain"] if c.endswith("_post")]
+    for col in cols:
+        g = m["gain"].get(col)
+        m["gain_err_after_trim_pct"][col] = 100 * (g / trim["target"] - 1) if g is not None else None
     from egtam import spec
     why = "trimmed core not laid out"
     m[spec.WHY_KEY] = {"layout": why, **{f"{c}_post": why for c in POST_CORNERS}}

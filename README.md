@@ -270,7 +270,10 @@ one target after trim. The trim starves the chain's last stage (4 bits):
   stage, no bias): the layout, its sign-off, its planted faults and its
   extracted benches stay those of that core, printed as `_untrimmed`
   columns beside the rows. The trimmed core's post-layout columns and its
-  area stand in the unmet list as "trimmed core not laid out".
+  area stand in the unmet list as "trimmed core not laid out": the trim
+  row among them, since like every row it is held after extraction at the
+  CI corners (a test holds each row measured before extraction to its
+  post-layout columns wherever the post-layout benches measure it).
 
 ## Benches
 
@@ -336,6 +339,7 @@ it that must fail, on each side and kind of limit:
 | spec row `min` / `max` / `max_abs` (every row of spec/table.toml) | at the limit (and −limit) at every column | each column in turn (every corner, pre and post, short and full form) at limit·(1∓1e-3), both signs for `max_abs`, not measured, NaN, the others at the limit: the row misses naming that column alone | tests/test_spec.py |
 | unmet list | a listed miss before a release | an unlisted miss; a listed row now met; any miss after a release; a release with rows listed | tests/test_spec.py, tests/test_scope.py |
 | the table against the specification (spec.eased_misses) | each limit at the specification's figure, or tighter (one part in a thousand, and 2×) | one part in a thousand looser on each kind (a `min` below, a `max` or `max_abs` above); the wrong kind of limit or unit; the figure not printed beside it; a specification row no row holds; a revision reason (an unknown key) | tests/test_spec.py |
+| every row after extraction (the specification: each layout meets its figures after parasitic extraction) | each row held at a corner before extraction holds the same corner's post-layout column wherever the post-layout benches measure it (the sweeps and the current at the three CI corners, the Monte Carlo at tt) | a row with its pre-layout columns alone (the trim row as it stood before this test) | tests/test_spec.py |
 | scope list against the specification (scope.spec_misses) | every item of its lists (binding rows, leaf cells, blocks, views, benches, stretch rows, planted faults, Next) has an entry in its words | the list with any one entry dropped; an entry in words the specification does not hold | tests/test_scope.py |
 | unmet list against the build | the file's ids are the build's | one entry unlisted; one listed that the build proves; a block not signed off (every row of it unmet, the rule and count printed, exit 1) | tests/test_scope.py, tests/test_flow.py |
 | release | an empty list; rows marked out of reach with analysis and three dated attempts | any other entry at a release; two attempts; an attempt without a date; an analysis a character short; no best figure; a scope entry marked | tests/test_scope.py |
