@@ -265,7 +265,9 @@ def test_gain_at_the_chosen_code_against_a_deck_of_its_own(built, results, trim_
 
 def test_the_trim_row_holds_at_the_ci_corners(built):
     """gain_trim at each CI corner is the main benches' gain at that corner's
-    code against the table's target; offset and current hold there too."""
+    code against the table's target; offset and current hold there too.
+    After extraction the row waits, like the others, for the trimmed core's
+    layout: its post-layout columns alone miss, not measured."""
     m = built["measurements"]
     tr = built["blocks"]["ta_core"]["trim"]
     for ck in ("tt_27", "ff_m40", "ss_125"):
@@ -273,7 +275,10 @@ def test_the_trim_row_holds_at_the_ci_corners(built):
         assert m["gain_err_after_trim_pct"][f"{ck}_pre"] == pytest.approx(100 * (g / tr["target"] - 1))
         assert abs(m["gain_err_after_trim_pct"][f"{ck}_pre"]) <= 10
     res = {r["row"]["id"]: r for r in spec.evaluate(m)}
-    assert res["gain_trim"]["met"] and res["starve_monotonic"]["met"]
+    assert res["starve_monotonic"]["met"]
+    trim = res["gain_trim"]
+    assert [c for c, _ in trim["misses"]] == [f"{ck}_post" for ck in ("tt_27", "ff_m40", "ss_125")], trim["why"]
+    assert all(v is None for _, v in trim["misses"]) and "trimmed core not laid out" in trim["why"]
     for rid in ("offset", "current"):
         assert all(spec._passes(res[rid]["row"], v) for c, v in res[rid]["cols"].items() if c.endswith("_pre"))
     assert "trimmed core not laid out" in res["range"]["why"]
