@@ -14,14 +14,18 @@ deps:
 OUT    ?= build/egtam_core
 REPORT ?= reports/core
 
-# netlists, layout, DRC, LVS, extraction, benches (full form), spec table,
-# then the characterisation report (markdown and PNG) in $(REPORT)
+# netlists, layout, DRC, LVS, extraction, benches (full form), the planted
+# faults (tests/plant.py: each a patch applied to a copy of the project), spec
+# table, then the characterisation report (markdown and PNG) in $(REPORT).
+# The build's verdict is the last report's: the build's own report, printed
+# before the faults are planted, holds them as not run.
 build: deps
-	status=0; $(PYTHON) -m egtam build $(TILE) --out $(OUT) --workers $(WORKERS) --full || status=$$?; \
+	status=0; $(PYTHON) -m egtam build $(TILE) --out $(OUT) --workers $(WORKERS) --full; \
+	$(PYTHON) tests/plant.py $(OUT) --workers $(WORKERS) || status=1; \
 	$(PYTHON) -m egtam report $(OUT) --write $(REPORT) || status=1; exit $$status
 
 # unit tests, then the short form of the whole flow on the core, the
-# planted faults, and the spec table with the unmet list (printed even on a failure);
+# planted faults (tests/test_faults.py), and the spec table with the unmet list (printed even on a failure);
 # -s: the flow's progress lines show while it runs
 test: deps
 	status=0; $(PYTHON) -m pytest -v -s --durations=25 tests || status=$$?; \

@@ -4,8 +4,8 @@ benches' soundness, the chain's part and the centring.
 Each is a limit and a function that returns what misses it (empty: passed).
 tests/test_checks.py holds a case just past and one just inside each limit;
 tests/test_flow.py applies them to the built core. Results are the dicts of
-bench.core.run_all ("td": the design, "notd": chain bypassed, "cut": chain
-cut to one stage) and flow.build's summary.
+bench.core.run_all ("td": the design, "notd": chain bypassed) and
+flow.build's summary.
 """
 from egtam import centre
 
@@ -71,17 +71,13 @@ def offset_misses(res, tol_ps=SYSTEMATIC_OFFSET_TOL_PS):
     return out
 
 
-def chain_misses(res, gain_min, ratio=CHAIN_GAIN_RATIO):
-    """Per corner: the chain adds less than `ratio` times the bypassed gain,
-    or cut to one stage the latch still gives a clean transfer of gain_min or more."""
+def chain_misses(res, ratio=CHAIN_GAIN_RATIO):
+    """Per corner: the chain adds less than `ratio` times the bypassed gain."""
     out = []
     for ck, c in res["corners"].items():
         g, g_notd = c["td"]["sweep"]["gain_ss"], c["notd"]["sweep"]["gain_ss"]
         if not g > ratio * g_notd:
             out.append((ck, f"gain {g:.2f} with the chain, {g_notd:.2f} bypassed"))
-        cut = c["cut"]["sweep"]
-        if cut["clean"] and not cut["gain_ss"] < gain_min:
-            out.append((ck, f"cut to one stage, still clean with gain {cut['gain_ss']:.2f}"))
     return out
 
 

@@ -1,4 +1,4 @@
-"""python3 -m egtam build|layout|faults|report|netlist ..."""
+"""python3 -m egtam build|layout|report|netlist ..."""
 import argparse
 import sys
 from pathlib import Path
@@ -10,8 +10,8 @@ from egtam.flow import SignoffError as SignoffFailed
 def _parser():
     ap = argparse.ArgumentParser(prog="egtam")
     sub = ap.add_subparsers(dest="cmd", required=True)
-    b = sub.add_parser("build", help="every block drawn and signed off (DRC, LVS, extraction), then its benches, "
-                                     "the planted faults and the spec table")
+    b = sub.add_parser("build", help="every block drawn and signed off (DRC, LVS, extraction), then its benches "
+                                     "and the spec table")
     lay = sub.add_parser("layout", help="every block drawn and signed off (DRC, LVS, extraction) only")
     for p in (b, lay):
         p.add_argument("desc")
@@ -19,10 +19,6 @@ def _parser():
         p.add_argument("--workers", type=int, default=kit.cores())
         p.add_argument("--block", help="build only this block of the description")
     b.add_argument("--full", action="store_true", help="full bench form instead of the short CI form")
-    f = sub.add_parser("faults", help="plant the layout faults of every block and check that sign-off catches them")
-    f.add_argument("--workers", type=int, default=kit.cores())
-    f.add_argument("desc")
-    f.add_argument("--out", required=True)
     r = sub.add_parser("report", help="print each block's sign-off, the spec table and the unmet list of a build")
     r.add_argument("build_dir")
     r.add_argument("--write", metavar="DIR", help="also write the characterisation report (markdown, PNG) in DIR")
@@ -74,11 +70,6 @@ def main(argv):
             return _netlist(a)
         if a.cmd in ("build", "layout"):
             return _build(a)
-        if a.cmd == "faults":
-            from egtam import faults
-            kit.check()             # faults.run writes layouts at once: no kit, no folder
-            v = faults.run(a.desc, a.out, description.load(a.desc)["tile"]["blocks"], a.workers)
-            return 0 if all(x["caught"] for fs in v.values() for x in fs.values()) else 1
     except description.DescriptionError as e:
         print(e, file=sys.stderr)
         return 2

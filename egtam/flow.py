@@ -1,12 +1,13 @@
-"""The build: description -> every block drawn and signed off -> benches -> planted faults -> spec.
+"""The build: description -> every block drawn and signed off -> benches -> spec.
 
 Each block the description names (`[tile] blocks`, egtam.blocks) is drawn and
 signed off first, every cell of it alone (DRC with antenna rules, LVS with
 sizes, R+C extraction: egtam.signoff.cells), all blocks side by side; the
 first failure stops the build before any bench runs, naming the block, the
 cell and the verdict. Then each block's benches run (the core: pre- and
-post-layout, T_off centring with its redraws) and its circuit faults'
-benches, the layout faults of every block planted beside them.
+post-layout, T_off centring with its redraws). The planted faults are no
+part of the build: tests/plant.py applies each one, a patch, to a copy of
+the project and records its verdicts in the build folder (faults.json).
 
 Everything goes into <out>.partial/ and is renamed to <out>/ only when every
 step passed, so a build folder never holds a half-made tile: a failed build
@@ -29,7 +30,6 @@ import time
 from pathlib import Path
 
 from egtam import blocks, description, kit, scope, spec
-from egtam import faults as planted
 from egtam.signoff import cells as signoff_cells
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -124,35 +124,23 @@ def build(desc_path, out=None, workers=None, short=True, only=None, layout_only=
         if failed:
             raise SignoffError(_failed_text(tile, failed, run["kept"]))
         if not layout_only:
-            _benches(run, desc, desc_path, dpath, names, part, workers, short, times)
+            _benches(run, desc, names, part, workers, short, times, dpath)
     except BaseException:
         _keep_failed(run, part, out)
         raise
     return _finish(run, part, out, clock)
 
 
-def _benches(run, desc, desc_path, dpath, names, part, workers, short, times):
-    """Each block's benches and its circuit faults' benches, with the layout
-    faults of every block planted beside them (DRC and LVS processes, not
-    benches: they wait for no bench and no bench waits for them); fills run."""
-    from concurrent.futures import ThreadPoolExecutor
+def _benches(run, desc, names, part, workers, short, times, dpath):
+    """Each block's benches; fills run."""
     results, kept = {}, run["kept"]
     step = lambda name, fn, *a, **kw: _step(times, name, fn, *a, **kw)  # noqa: E731
-    with ThreadPoolExecutor(1) as ex:
-        f_lay = ex.submit(_step, times, "faults_layout", planted.run, desc_path, part / "faults_layout", names,
-                          workers)
-        for b in names:
-            mod = blocks.module(b)
-            results[b] = mod.benches(desc, run["blocks"][b]["cells"], part / b, workers, short, step,
-                                     _resign(b, dpath, workers, times, kept))
-            if mod.SPEC_FAULTS:
-                results[b]["faults"] = _step(times, f"faults_spec {b}", mod.spec_fault_benches, desc, results[b],
-                                             part / b / "faults_spec", workers)
-        run["faults_layout"] = f_lay.result()
+    for b in names:
+        results[b] = blocks.module(b).benches(desc, run["blocks"][b]["cells"], part / b, workers, short, step,
+                                              _resign(b, dpath, workers, times, kept))
     final = next((r["desc"] for r in results.values() if r.get("desc")), desc)
     run["desc"] = final
     run["measurements"] = measurements(names, results)
-    run["faults_spec"] = {b: sorted(blocks.module(b).SPEC_FAULTS) for b in names}
     for b in names:
         # a block's benches may have redrawn cells of it (the core's centring): those stand
         run["blocks"][b]["cells"].update(results[b].get("cells", {}))
@@ -184,11 +172,8 @@ def runtime(clock):
 
 
 def _on_disk(run):
-    """summary.json's content: the faults' DrcResult / LvsResult stay in the
-    returned summary (tests read them), not in the file."""
-    lay = {b: {f: {k: v for k, v in r.items() if k != "result"} for f, r in fs.items()}
-           for b, fs in (run.get("faults_layout") or {}).items()}
-    return dict({k: v for k, v in run.items() if k not in ("desc", "kept")}, faults_layout=lay)
+    """summary.json's content: all but the description and where a failed build is kept."""
+    return {k: v for k, v in run.items() if k not in ("desc", "kept")}
 
 
 def _keep_failed(run, part, out):

@@ -1,11 +1,11 @@
 """KLayout entry: klayout -zz -r egtam/layout_main.py -rd desc=DESC.toml -rd block=NAME
--rd cells=NAME,... -rd out=DIR [-rd variant=FAULT]
+-rd cells=NAME,... -rd out=DIR
 or: klayout -zz -r egtam/layout_main.py -rd cmim=WxL,WxL,... -rd out=DIR
 
 Runs inside KLayout's embedded Python (the system Python, not the project's
 virtualenv), so the repo root goes on sys.path from this file's own location.
 Draws each named cell of the block (egtam.blocks.<block>.draw), each in a
-layout of its own, and writes <out>/<cell>[_<variant>].gds through a
+layout of its own, and writes <out>/<cell>.gds through a
 temporary name, with <out>/<same stem>.layout.json, the placement report.
 A cell that cannot be drawn prints "failed <cell>: <why>" and the others
 are drawn all the same; the exit code is then 1.
@@ -90,19 +90,19 @@ def main():
         cell, report = cmim_grid(ly, spec)
         write(ly, cell, report, out, report["top"])
         return
-    desc, mod, variant = description.load(desc_path), blocks.module(_arg("block")), _arg("variant")
+    desc, mod = description.load(desc_path), blocks.module(_arg("block"))
     failed = 0
     for name in _arg("cells").split(","):
         # a layout of its own per cell: its bytes do not depend on what else was drawn
         ly = new_layout()
         try:
-            cell, report = mod.draw(ly, desc, name, variant)
+            cell, report = mod.draw(ly, desc, name)
         except (RuntimeError, ValueError) as e:
             # the other cells are drawn all the same: each is signed off alone
             print(f"failed {name}: {type(e).__name__}: {e}")
             failed += 1
             continue
-        write(ly, cell, report, out, name + (f"_{variant}" if variant else ""))
+        write(ly, cell, report, out, name)
     if failed:
         raise SystemExit(f"{failed} cell{'s' * (failed != 1)} not drawn")
 

@@ -6,7 +6,6 @@ the layout is drawn from it, so schematic and layout share one source. The
 leaf cells are here; each block builds its own Subckt from them
 (egtam.blocks).
 """
-import copy
 from dataclasses import dataclass, field
 
 
@@ -208,14 +207,6 @@ def _res_line(p, d, style):
         l_um, ps = rppd_lvs_l_um(d.w_um, d.l_um, d.b), f" ps={fmt_um(RPPD_PS_UM)}" if d.b else ""
     return (f"{p}{d.name} {d.plus} {d.minus} {d.body} rppd "
             f"w={fmt_um(d.w_um)} l={fmt_um(l_um)}{ps} b={d.b} m=1")
-
-
-def renamed(sub, suffix):
-    """A twin of a leaf cell under the name <name>_<suffix>: what a planted
-    layout fault redraws, so the rest of the layout keeps the clean cell."""
-    twin = copy.copy(sub)
-    twin.name = f"{sub.name}_{suffix}"
-    return twin
 
 
 def inv_of(sec):

@@ -15,7 +15,7 @@ from pathlib import Path
 from egtam import blocks, reportplots, spec
 from egtam.reportplots import clean_gain
 
-VARIANT_NAMES = {"td": "in loop", "notd": "bypassed", "cut": "cut to 1 stage"}
+VARIANT_NAMES = {"td": "in loop", "notd": "bypassed"}
 
 
 def f(v, p=2, unit=""):
@@ -77,12 +77,12 @@ def corner_table(res, names):
         by_v = res["corners"].get(c, {})
         td = by_v.get("td", {})
         s = td.get("sweep", {})
-        rows.append([c, _sweep_cell(td), _sweep_cell(by_v.get("notd")), _sweep_cell(by_v.get("cut")),
+        rows.append([c, _sweep_cell(td), _sweep_cell(by_v.get("notd")),
                      _range_cell(s), f(s.get("range_local_ps"), 1), f(s.get("t_off_ps"), 1),
                      f(s.get("offset_ps")), f(s.get("repeat_delta_ps"), 3),
                      f(td.get("current", {}).get("i_avg_ua"), 1),
                      "yes" if s.get("clean") else "NO"])
-    return table(["corner", "gain (chain in loop)", "bypassed", "cut", "range_ps (secant)",
+    return table(["corner", "gain (chain in loop)", "bypassed", "range_ps (secant)",
                   "range_ps (local)", "t_off_ps", "offset of the sweep (ps)", "repeat Δ (ps)",
                   "i_avg_ua", "clean"], rows)
 

@@ -5,6 +5,7 @@ bench, view, stretch row, planted fault and "Next" item it names
 A proof is read from a build folder's summary.json and measurements.json,
 never set by hand: an entry the build has no result for is "not built".
 """
+import json
 import math
 import re
 import tomllib
@@ -17,6 +18,11 @@ PROOFS = ("row", "leaf", "signoff", "bench", "view", "measure", "layout_fault", 
 KEYS = {"id", "kind", "block", "spec_words", "at"} | set(PROOFS)
 NOT_BUILT = "not built"
 NOT_RUN = "not run: the build stopped at an earlier cell's failure"
+# the planted faults' verdicts: tests/plant.py applies each fault (a patch under
+# tests/faults/) to a copy of the project and writes them into the build folder
+FAULTS_FILE = "faults.json"
+FAULTS_NOT_RUN = f"not run: no {FAULTS_FILE} in the build folder (python3 tests/plant.py BUILD plants the faults)"
+FAULT_CHECKS = {"layout_fault": ("drc", "lvs"), "spec_fault": ("row",)}
 
 
 class ScopeError(ValueError):
@@ -143,7 +149,33 @@ def _view(summary, name, build):
     return None if v.get("checked") else f"{v.get('file')} written, not checked: {v.get('why', '')}".strip()
 
 
-def why_unproven(entry, summary, measurements, row_results, spec_faults, build=None):
+def load_faults(build):
+    """{fault: its record} as tests/plant.py wrote them into the build folder;
+    None when there is no build folder or no record in it."""
+    p = None if build is None else Path(build) / FAULTS_FILE
+    return json.loads(p.read_text()) if p is not None and p.is_file() else None
+
+
+def fault_misses(faults):
+    """Recorded faults whose verdict is not the one wanted: a fault its check
+    did not catch, or a control (the same change without the fault) it refused."""
+    return [f"planted {'control' if v.get('control') else 'fault'} {n}: {v.get('said')}"
+            for n, v in (faults or {}).items() if v.get("ok") is not True]
+
+
+def _fault(faults, name, proof):
+    """Why the fault `name` is not proven by the record (its proof: the kind of check it needs)."""
+    if faults is None:
+        return FAULTS_NOT_RUN
+    v = faults.get(name)
+    if v is None:
+        return NOT_BUILT
+    if str(v.get("check", "")).split(" ")[0] not in FAULT_CHECKS[proof]:
+        return f"checked by {v.get('check')!r}, not by {' or '.join(FAULT_CHECKS[proof])}"
+    return None if v.get("caught") is True and not v.get("control") else f"planted, not caught: {v.get('said')}"
+
+
+def why_unproven(entry, summary, measurements, row_results, faults, build=None):
     """None when the build proves the entry, else the reason."""
     proof, name = proof_of(entry)
     if proof == "row":
@@ -159,18 +191,12 @@ def why_unproven(entry, summary, measurements, row_results, spec_faults, build=N
         return _view(summary, name, build)
     if proof == "measure":
         return _at(measurements.get(name), entry["at"], name)
-    if proof == "layout_fault":
-        v = ((summary.get("faults_layout") or {}).get(entry["block"]) or {}).get(name)
-        return NOT_BUILT if v is None else (None if v.get("caught") else f"planted, not caught: {v.get('said')}")
-    caught = spec_faults.get(name)
-    if caught is None or caught[0] is None:
-        return NOT_BUILT + (f" ({caught[1]})" if caught else "")
-    return None if caught[0] else f"planted, not caught: {caught[1]}"
+    return _fault(faults, name, proof)
 
 
-def prove(entries, summary, measurements, row_results, spec_faults, build=None):
-    """[(entry, reason or None)] in the order of spec/scope.toml."""
-    return [(e, why_unproven(e, summary or {}, measurements or {}, row_results, spec_faults, build))
+def prove(entries, summary, measurements, row_results, faults, build=None):
+    """[(entry, reason or None)] in the order of spec/scope.toml; faults: load_faults's."""
+    return [(e, why_unproven(e, summary or {}, measurements or {}, row_results, faults, build))
             for e in entries]
 
 

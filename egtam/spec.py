@@ -296,22 +296,6 @@ def by_block(items, block_of, first=()):
     return [(b, v) for b, v in out.items() if v]
 
 
-def faults_caught(measurements, rows=None, names=None):
-    """{fault: (caught, what the row said)} over the SPEC_FAULTS of the
-    blocks `names` (default: every block): the fault's own figures stand in
-    the measurements as columns <column>_<fault> (fault_verdict judges them)."""
-    from egtam import blocks
-    rows = load_table() if rows is None else rows
-    out = {}
-    for b in names or blocks.kinds():
-        for fault, row_id in blocks.module(b).SPEC_FAULTS.items():
-            row = next(r for r in rows if r["id"] == row_id)
-            own = {c[: -len(fault) - 1]: v for c, v in measurements.get(row["measure"], {}).items()
-                   if c.endswith(f"_{fault}")}
-            out[fault] = fault_verdict(row, own, fault)
-    return out
-
-
 def fault_verdict(row, own, fault):
     """(caught, said) of a planted circuit fault by its own figures `own`
     {column: value}: caught when one of them misses the row's limit (a failed
@@ -339,12 +323,12 @@ def report(measurements, summary=None, out_md=None, form="short", build=None):
     results = evaluate(measurements, rows, form, unsigned)
     entries = [e for e in scope.load() if only in (None, e["block"])]
     built = list(summary.get("blocks") or {})
-    proven = scope.prove(entries, summary, measurements, {r["row"]["id"]: r for r in results},
-                         faults_caught(measurements, rows, built or None), build)
+    faults = scope.load_faults(build)
+    proven = scope.prove(entries, summary, measurements, {r["row"]["id"]: r for r in results}, faults, build)
     now = unmet_now(results, proven)
     ids = {r["id"] for r in rows} | {e["id"] for e in entries}
     listed = {i: w for i, w in load_unmet().items() if not only or i in ids}
-    problems = [f"block {b} not signed off: {why}" for b, why in unsigned.items()]
+    problems = [f"block {b} not signed off: {why}" for b, why in unsigned.items()] + scope.fault_misses(faults)
     problems += check(now, listed, (SPEC_DIR / "RELEASED").exists(), load_out_of_reach(),
                       {r["id"] for r in rows})
     stretch = [f"- {e['id']} ({e['block']}): " + ("; ".join(
@@ -359,6 +343,9 @@ def report(measurements, summary=None, out_md=None, form="short", build=None):
         text += f"\n### Block {b}\n\n{table_markdown(res)}"
         text += f"\nBlock {b} is NOT SIGNED OFF: {unsigned[b]}\n" if b in unsigned else ""
     text += "\n## Stretch rows (measured and printed, gate nothing)\n\n" + "\n".join(stretch) + "\n"
+    text += "\n## Planted faults (tests/faults/, each applied to a copy by tests/plant.py)\n\n" + (
+        "\n".join(f"- {n} ({v.get('check')}): {v.get('said')}" for n, v in faults.items())
+        if faults is not None else f"- {scope.FAULTS_NOT_RUN}") + "\n"
     text += f"\n## Unmet: not met or not built ({len(now)} of {len(ids)}; spec/unmet.txt)\n"
     for b, lines in by_block(unmet, lambda u: u[0], built):
         text += f"\n### Block {b}\n\n" + "\n".join(line for _, line in lines) + "\n"

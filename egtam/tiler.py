@@ -171,10 +171,9 @@ def routed_nets(nets, pin_nets):
     return routed
 
 
-def draw_routes(d, routed, row_w, pin_nets, cut=None, twist=None):
+def draw_routes(d, routed, row_w, pin_nets, twist=None):
     """Metal3 tracks (each net labelled with its name, a pin shape on the
-    nets of `pin_nets`), Metal2 stubs to the cell pins but `cut` (net, point),
-    Metal4 drops from the cmim islands, and `twist(d, net, centre x)` for
+    nets of `pin_nets`), Metal2 stubs to the cell pins, Metal4 drops from the cmim islands, and `twist(d, net, centre x)` for
     each twisted net."""
     from egtam.cells import rules
     hv = rules.VIA // 2 + rules.VIA_END
@@ -191,8 +190,6 @@ def draw_routes(d, routed, row_w, pin_nets, cut=None, twist=None):
         if n.twist:
             twist(d, n, row_w // 2)
         for px, py in n.stubs:
-            if cut and cut[0] == n.name and cut[1] == (px, py):
-                continue
             ty = track_y(n.track_at(px))
             y0, y1 = min(py, ty) - hv, max(py, ty) + hv
             if y1 - y0 < STUB_MIN_NM:
@@ -244,16 +241,12 @@ def area_um2(gds, top):
 
 
 # ---------------------------------------------------------------- entry for Python callers
-def build_layout(desc_path, out_dir, block="ta_core", names=None, variant=None):
+def build_layout(desc_path, out_dir, block="ta_core", names=None):
     """Run KLayout on the description: draw the cells `names` of `block`
     (default: every cell of it, blocks.<block>.cells) and return {name: GDS path}.
 
     Each cell goes to <out>/<name>.gds with its netlists <name>.cdl and
-    <name>.spice; a variant the block's draw() knows (a planted fault of its
-    LAYOUT_FAULTS; the core's "renamed" too) to
-    <name>_<variant>.gds (its top cell keeps the name), beside the schematic
-    it must be checked against, <name>_<variant>.cdl (the block's
-    fault_schematic): the CDL beside a GDS has its stem.
+    <name>.spice.
     Raises LayoutError naming each cell not drawn and why (the cells drawn
     are written all the same); a cell not drawn leaves no GDS behind.
     """
@@ -266,26 +259,21 @@ def build_layout(desc_path, out_dir, block="ta_core", names=None, variant=None):
     if unknown:
         raise ValueError(f"block {block}: no cell {unknown}; it has {sorted(subs)}")
     out_dir.mkdir(parents=True, exist_ok=True)
-    stems = {n: n + (f"_{variant}" if variant else "") for n in names}
-    for s in stems.values():
-        if (out_dir / f"{s}.gds").exists():
-            (out_dir / f"{s}.gds").unlink()     # a failed run must not leave an older layout looking current
+    for n in names:
+        if (out_dir / f"{n}.gds").exists():
+            (out_dir / f"{n}.gds").unlink()     # a failed run must not leave an older layout looking current
     cmd = [kit.tool("klayout"), "-zz", "-r", str(REPO / "egtam" / "layout_main.py"),
            "-rd", f"desc={desc_path}", "-rd", f"out={out_dir}", "-rd", f"block={block}",
            "-rd", f"cells={','.join(names)}"]
-    if variant:
-        cmd += ["-rd", f"variant={variant}"]
     # The kit's PCell library, as KLayout starts, writes modules to the temp
     # folder under fixed names and deletes them: KLayouts started side by side
     # took each other's files, so each gets a temp folder of its own.
     with tempfile.TemporaryDirectory(prefix="egtam_klayout_") as tmp:
         proc = subprocess.run(cmd, capture_output=True, text=True, env=dict(kit.env(), TMPDIR=tmp))
-    drawn = {n: out_dir / f"{s}.gds" for n, s in stems.items() if (out_dir / f"{s}.gds").exists()}
+    drawn = {n: out_dir / f"{n}.gds" for n in names if (out_dir / f"{n}.gds").exists()}
     for n in drawn:
         _write_atomic(out_dir / f"{n}.cdl", netlist.write(subs[n], "cdl"))
         _write_atomic(out_dir / f"{n}.spice", netlist.write(subs[n], "spice"))
-        if variant:
-            _write_atomic(out_dir / f"{stems[n]}.cdl", netlist.write(mod.fault_schematic(desc, variant), "cdl"))
     if proc.returncode != 0 or len(drawn) < len(names):
         said = dict(re.findall(r"^failed (\S+): (.*)$", proc.stdout, re.M))
         why = {n: said.get(n, f"klayout exit {proc.returncode}: {(proc.stdout + proc.stderr)[-2000:]}")

@@ -1,7 +1,8 @@
 """The short form of the flow on the default tile, built once per test session.
 
-The build (with its planted faults and its leaf cells signed off alone)
-needs the kit: without it every test using these fails with a message naming nokit.
+The build (with its leaf cells signed off alone) and the planted faults
+(tests/plant.py, each a patch applied to a copy of the project) need the
+kit: without it every test using them fails with a message naming nokit.
 """
 import json
 import sys
@@ -51,9 +52,12 @@ def results(built):
 
 
 @pytest.fixture(scope="session")
-def layout_faults(built):
-    """The core's layout faults the build planted (flow.build runs egtam.faults.run)."""
-    return built["faults_layout"]["ta_core"]
+def planted(built):
+    """Every planted fault of tests/faults/, each applied to a copy of the
+    project and checked (tests/plant.py), its record written into the CI
+    build folder, where the spec check reads it: {fault: record}."""
+    import plant
+    return plant.run(OUT / "core", kit.cores())
 
 
 def layout_dir(built):

@@ -17,6 +17,7 @@ import json
 import math
 import subprocess
 import sys
+import inspect
 import tomllib
 
 import pytest
@@ -26,8 +27,7 @@ from egtam.blocks import ta_core
 
 from conftest import CORE, OUT, ROOT, layout_dir
 
-API = ("SECTIONS", "cross_check", "cells", "draw", "LAYOUT_FAULTS", "fault_cell", "fault_schematic", "benches",
-       "measurements", "summary", "report_lines", "SPEC_FAULTS", "spec_fault_benches")
+API = ("SECTIONS", "cross_check", "cells", "draw", "benches", "measurements", "summary", "report_lines")
 FIXTURE = ROOT / "tests" / "cases" / "core_short_form.json"
 # the figures of the core compared with the fixture, every column of each
 FIGURES = ("gain", "range_ps", "offset_rms_ps", "offset_sigma_ps", "offset_mean_ps", "i_avg_ua", "area_um2")
@@ -41,8 +41,8 @@ def test_every_block_gives_what_the_flow_uses(name):
     desc = description.load(CORE)
     cells = mod.cells(desc)
     assert cells and len({c.name for c in cells}) == len(cells)
-    assert mod.fault_cell(desc) in {c.name for c in cells}
-    assert set(mod.LAYOUT_FAULTS.values()) <= {"drc", "lvs"}
+    # a planted fault is a patch of tests/faults/, never a switch of the product
+    assert list(inspect.signature(mod.draw).parameters) == ["layout", "desc", "name"], name
 
 
 def test_an_unknown_block_is_named_with_the_blocks_there_are():
@@ -159,21 +159,19 @@ def test_a_description_that_cannot_be_laid_out_stops_before_any_bench(tmp_path):
 
 def test_build_of_one_block_is_held_to_that_blocks_rows_and_entries(tmp_path):
     """`build --block cmim`: the cmim grid signed off where the README says,
-    its planted fault caught, its scope entry proven; the core's rows are no
-    part of it."""
+    its scope entry proven; the core's rows are no part of it."""
     out = tmp_path / "one"
     p = subprocess.run([sys.executable, "-m", "egtam", "build", str(CORE), "--block", "cmim", "--out", str(out)],
                        cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert p.returncode == 0, p.stdout[-2000:] + p.stderr
     s = json.loads((out / "summary.json").read_text())
-    assert s["only"] == "cmim" and list(s["blocks"]) == ["cmim"] and list(s["faults_layout"]) == ["cmim"]
+    assert s["only"] == "cmim" and list(s["blocks"]) == ["cmim"]
     cells = s["blocks"]["cmim"]["cells"]
     assert list(cells) == [c.name for c in blocks.module("cmim").cells({})]
     assert all(r["signed_off"] for r in cells.values())
     for name in cells:
         assert (out / "cmim" / "layout" / f"{name}.gds").is_file()
         assert (out / "cmim" / "layout" / name / "pex" / f"{name}_pex.spice").is_file()
-    assert s["faults_layout"]["cmim"]["missize"]["caught"]
     assert "block cmim alone" in p.stdout and "Unmet: not met or not built (0 of 1;" in p.stdout
     assert "gain_typ" not in p.stdout.split("## Specification table", 1)[1]
 

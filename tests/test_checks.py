@@ -53,20 +53,17 @@ def test_sweep_not_clean_or_ringing_fails():
     assert checks.sweep_misses(res(points=unseen))
 
 
-def chain(g_td, g_notd, cut_clean, g_cut):
+def chain(g_td, g_notd):
     return {"corners": {"ss_125": {"td": {"sweep": sweep(gain_ss=g_td)},
-                                   "notd": {"sweep": sweep(gain_ss=g_notd)},
-                                   "cut": {"sweep": sweep(clean=cut_clean, gain_ss=g_cut)}}}}
+                                   "notd": {"sweep": sweep(gain_ss=g_notd)}}}}
 
 
-@pytest.mark.parametrize("g_td, g_notd, cut_clean, g_cut, ok", [
-    (4.01, 2.0, False, None, True),      # chain adds just over twice
-    (3.99, 2.0, False, None, False),     # just under
-    (7.0, 1.7, True, 3.99, True),        # cut still decides, under the gain row
-    (7.0, 1.7, True, 4.01, False),       # cut still decides, over it
+@pytest.mark.parametrize("g_td, g_notd, ok", [
+    (4.01, 2.0, True),       # chain adds just over twice
+    (3.99, 2.0, False),      # just under
 ])
-def test_chain_doubles_gain_and_cut_breaks_it(g_td, g_notd, cut_clean, g_cut, ok):
-    assert (checks.chain_misses(chain(g_td, g_notd, cut_clean, g_cut), 4.0) == []) is ok
+def test_chain_doubles_gain(g_td, g_notd, ok):
+    assert (checks.chain_misses(chain(g_td, g_notd)) == []) is ok
 
 
 def latch_res(gain_ss):

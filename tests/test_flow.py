@@ -9,7 +9,7 @@ import sys
 
 import pytest
 
-from egtam import blocks, checks, description, flow, netlist, spec
+from egtam import checks, description, flow, netlist, spec
 from egtam.blocks import ta_core
 
 from conftest import CORE, CORNERS, OUT, ROOT, core_signoff, post_tag
@@ -155,12 +155,10 @@ def test_events_do_not_depend_on_the_ones_before(results):
         assert checks.repeat_misses(res) == [], tag
 
 
-def test_chain_adds_gain_and_cut_chain_breaks_the_latch(results):
-    """Bypassed, the chain's gain falls by more than half; cut to one stage the
-    latch either loses a clean transfer (rings, fires twice) or falls below
-    the gain row's limit: at ss/125 it still decides, with a gain of about 1.2."""
-    g_min = next(r for r in spec.load_table() if r["id"] == "gain_typ")["min"]
-    assert checks.chain_misses(results["pre"], g_min) == []
+def test_chain_adds_gain(results):
+    """Bypassed, the chain's gain falls by more than half (the chain cut to one
+    stage is a planted fault: tests/faults/ta_core_cut.patch)."""
+    assert checks.chain_misses(results["pre"]) == []
 
 
 def test_gain_agrees_with_the_latch_delays(results):
@@ -219,23 +217,9 @@ def test_t_off_sits_mid_plateau_after_extraction(built):
     assert checks.centring_misses(core) == []
 
 
-def test_spec_table_and_unmet_list_agree(built):
+def test_spec_table_and_unmet_list_agree(built, planted):
+    """The build with the planted faults' record (tests/plant.py) in its folder."""
     assert flow.report(OUT / "core") == []
-
-
-@pytest.mark.parametrize("fault", sorted(ta_core.SPEC_FAULTS))
-def test_planted_spec_fault_caught(built, fault):
-    caught, said = spec.faults_caught(built["measurements"])[fault]
-    assert caught, f"planted fault '{fault}' passed its row: {said}"
-
-
-def test_every_planted_layout_fault_of_every_block_caught(built):
-    """Each block's LAYOUT_FAULTS, planted by the build, each caught by its check."""
-    for b in built["blocks"]:
-        assert list(built["faults_layout"][b]) == list(blocks.module(b).LAYOUT_FAULTS), b
-        for fault, v in built["faults_layout"][b].items():
-            assert v["caught"], f"planted fault '{b}/{fault}' passed its check: {v['said']}"
-            assert v["check"] == blocks.module(b).LAYOUT_FAULTS[fault], (b, fault)
 
 
 def test_missing_kit_says_nokit(tmp_path):

@@ -43,9 +43,15 @@ def test_incomplete_kit_names_every_missing_file(tmp_path):
         assert f"$PDK_ROOT/{kit.PDK}/{rel}" in p.stderr, p.stderr
 
 
-def test_faults_command_checks_the_kit_too(tmp_path):
-    p = build(tmp_path, dict(os.environ, PDK_ROOT=str(nokit(tmp_path))), cmd="faults")
-    refused(p, tmp_path)
+def test_the_planted_faults_check_the_kit_too(tmp_path):
+    """tests/plant.py on a build folder: no kit, exit 3 naming nokit, no copy made."""
+    (tmp_path / "b").mkdir()
+    p = subprocess.run([sys.executable, str(ROOT / "tests" / "plant.py"), str(tmp_path / "b")], cwd=ROOT,
+                       env=dict(os.environ, PDK_ROOT=str(nokit(tmp_path))), capture_output=True, text=True,
+                       timeout=600)
+    assert p.returncode == 3, p.stdout + p.stderr
+    assert p.stderr.startswith("nokit:") and "Traceback" not in p.stderr, p.stderr
+    assert list((tmp_path / "b").iterdir()) == []
 
 
 def path_without(tmp_path, missing):

@@ -4,8 +4,9 @@ its sizes, and the sign-off can fail.
 Kit runs (nokit without the kit): the session's build signed off every
 cell of the default tile's blocks (the core with its leaf cells, and the
 leaf-cell blocks inverter, nand2, seitz and cmim at their grids: DRC 0,
-LVS match, R and C), and planted in each leaf-cell block one device a grid
-step (5 nm) wider or longer than its schematic, which LVS must refuse.
+LVS match, R and C); the planted fault missize (a patch applied to a copy by
+tests/plant.py) draws in each leaf-cell block one device a grid step (5 nm)
+wider or longer than its schematic, which LVS must refuse.
 Kit-free: the verdict of a result with one term failing names that term
 alone; a block with one cell failing names that cell alone.
 """
@@ -16,7 +17,7 @@ from egtam.signoff import cells, lvs, pex
 
 from conftest import CORE
 
-LEAF_BLOCKS = ("inverter", "nand2", "seitz", "cmim")
+LEAF_BLOCKS = ("inverter", "nand2", "seitz", "cmim", "starved_inverter")
 
 
 def test_every_cell_of_every_block_is_signed_off_alone(built):
@@ -61,13 +62,18 @@ def test_the_cmim_grid_spans_the_description(built):
 
 
 @pytest.mark.parametrize("block", LEAF_BLOCKS)
-def test_lvs_refuses_a_device_one_grid_step_off_in_the_layout(built, block):
-    v = built["faults_layout"][block]["missize"]
-    assert v["check"] == "lvs" and v["caught"], v["said"]
-    r = v["result"]
-    assert r.log_match is False and r.count_diff, v["said"]
-    clean = built["blocks"][block]["cells"][blocks.module(block).fault_cell(dsc.load(CORE))]
-    signed, reasons = cells.verdict(dict(clean, lvs=dict(match=r.match, summary=r.summary)))
+def test_lvs_refuses_a_device_one_grid_step_off_in_the_layout(built, planted, block):
+    """The planted fault missize (tests/faults/missize.patch, applied to a copy)
+    draws each grid point with one device a grid step off; its middle point
+    is checked, and LVS refuses it on both terms; the clean cell's sign-off
+    with that LVS verdict names LVS alone."""
+    v = planted["missize"]
+    target = next(t for t in v["targets"] if t.split("/")[0] == block)
+    r = v["targets"][target]
+    assert v["check"] == "lvs" and r["verdict"] is False, r["said"]
+    assert r["log_match"] is False and r["count_diff"], r["said"]
+    clean = built["blocks"][block]["cells"][target.split("/")[1]]
+    signed, reasons = cells.verdict(dict(clean, lvs=dict(match=False, summary=r["said"])))
     assert not signed and [x.split(":")[0] for x in reasons] == ["LVS"], reasons
 
 

@@ -76,22 +76,6 @@ def test_one_sided_chain_runs_from_the_early_output():
     assert (core["seitz1a"].nets["A"], core["seitz1a"].nets["S"]) == ("q1a", "q1b")
 
 
-def test_cut_leaves_one_inverting_stage():
-    cut = {i.name: i for i in ta_core.schematic(load("core.toml"), "cut").insts}
-    assert [n for n in cut if n.startswith("td1a")] == ["td1a_drv0"]
-    assert cut["td1a_drv0"].nets["Y"] == "fb1b"
-
-
-def test_nand_double_widens_one_latch_nand():
-    d = load("core.toml")
-    cells = {i.name: i.cell for i in ta_core.schematic(d, "nand_double").insts}
-    assert cells["nand1a"].params["wn_um"] == 2 * d["latch_nand"]["wn_um"]
-    assert cells["nand1a"].params["wp_um"] == 2 * d["latch_nand"]["wp_um"]
-    assert cells["nand1b"].params["wn_um"] == d["latch_nand"]["wn_um"]
-    with pytest.raises(ValueError, match="nand1a"):
-        ta_core.mirror_pairs(ta_core.schematic(d, "nand_double"))
-
-
 def test_replica_path_ties_its_nand_high():
     core = {i.name: i for i in ta_core.schematic(load("core.toml")).insts}
     assert core["toff_a_nand"].nets == dict(B="a0", A="VDD", Y="a_r", VDD="VDD", VSS="VSS")

@@ -89,8 +89,8 @@ def entry(proof, name, **kw):
     return dict(id="x", kind="block", block="b", spec_words="w", **{proof: name}, **kw)
 
 
-def why(e, summary=None, measurements=None, rows=None, caught=None, build=None):
-    return scope.why_unproven(e, summary or {}, measurements or {}, rows or {}, caught or {}, build)
+def why(e, summary=None, measurements=None, rows=None, faults=None, build=None):
+    return scope.why_unproven(e, summary or {}, measurements or {}, rows or {}, faults, build)
 
 
 @pytest.mark.parametrize("term, bad, said", [
@@ -148,16 +148,34 @@ def test_a_view_must_be_written_and_checked(tmp_path):
     assert why(e, build=tmp_path) == scope.NOT_BUILT
 
 
-def test_a_fault_must_be_planted_and_caught():
-    lay, sp = entry("layout_fault", "short"), entry("spec_fault", "cut")
-    assert why(lay, dict(faults_layout=dict(b=dict(short=dict(caught=True))))) is None
-    assert "not caught" in why(lay, dict(faults_layout=dict(b=dict(short=dict(caught=False, said="LVS match")))))
-    assert why(lay, dict(faults_layout=dict(other=dict(short=dict(caught=True))))) == scope.NOT_BUILT
-    assert why(lay) == scope.NOT_BUILT
-    assert why(sp, caught=dict(cut=(True, "missed"))) is None
-    assert "not caught" in why(sp, caught=dict(cut=(False, "row gain_typ met")))
-    assert why(sp) == scope.NOT_BUILT
-    assert why(sp, caught=dict(cut=(None, "no measurement of the fault cut"))).startswith(scope.NOT_BUILT)
+def test_a_fault_must_be_planted_and_caught_by_its_kind_of_check():
+    """A fault is proven by the record tests/plant.py wrote into the build
+    folder: caught by the kind of check its entry names; not caught, caught
+    by another kind, a control, no patch of that name, or no record at all is not."""
+    lay, sp = entry("layout_fault", "ta_core_short"), entry("spec_fault", "ta_core_cut")
+    lvs_ok = dict(check="lvs", caught=True, ok=True, said="LVS mismatch")
+    row_ok = dict(check="row gain_typ", caught=True, ok=True, said="row gain_typ missed")
+    assert why(lay, faults=dict(ta_core_short=lvs_ok)) is None
+    assert why(lay, faults=dict(ta_core_short=dict(lvs_ok, check="drc"))) is None
+    assert "not caught" in why(lay, faults=dict(ta_core_short=dict(lvs_ok, caught=False, said="LVS match")))
+    assert "not by drc or lvs" in why(lay, faults=dict(ta_core_short=row_ok))
+    assert "not caught" in why(lay, faults=dict(ta_core_short=dict(lvs_ok, control=True)))
+    assert why(lay, faults=dict(other=lvs_ok)) == scope.NOT_BUILT
+    assert why(lay, faults={}) == scope.NOT_BUILT
+    assert why(lay) == scope.FAULTS_NOT_RUN
+    assert why(sp, faults=dict(ta_core_cut=row_ok)) is None
+    assert "not caught" in why(sp, faults=dict(ta_core_cut=dict(row_ok, caught=None, said="no figure")))
+    assert "not by row" in why(sp, faults=dict(ta_core_cut=lvs_ok))
+    assert why(sp) == scope.FAULTS_NOT_RUN
+
+
+def test_a_recorded_fault_not_as_wanted_is_a_problem():
+    """A fault not caught, or a control refused, stands among the spec check's problems, named."""
+    rec = dict(a=dict(ok=True, said="caught"), b=dict(ok=False, said="LVS match"),
+               c=dict(ok=False, control=True, said="LVS mismatch"), d=dict(said="no verdict"))
+    assert scope.fault_misses(rec) == ["planted fault b: LVS match", "planted control c: LVS mismatch",
+                                       "planted fault d: no verdict"]
+    assert scope.fault_misses(None) == [] and scope.fault_misses({}) == []
 
 
 def test_a_row_entry_follows_its_row():

@@ -7,17 +7,14 @@ width (0.16 um) and one a grid step under it, has exactly one violation, M1.a,
 on the narrow bar. A copy with a TopMetal2 plate of twice the antenna ratio
 limit (Ant.b: 200 times the gate area) on its input, stacked down to the
 input's Metal1 pad, has exactly Ant.b_TopMetal2 on each gate of that input:
-the antenna rules run. The planted spacing fault on the whole core gives
-exactly ta_core.DRC_EXPECTED.
-LVS: the cells the missize and cmim_area faults redraw, renamed but drawn
-unchanged, match their schematic (the core's variant "renamed"); drawn 5 nm off, they do
-not, and the extracted netlist holds the 5 nm. The core with every
-device-forming shape (Activ, GatPoly, MIM) deleted fails, and its summary
-names the device-count term for every model of the schematic.
+the antenna rules run. (The planted faults, patches applied to copies of
+the project, are tests/test_faults.py's.)
+LVS: the core with every device-forming shape (Activ, GatPoly, MIM) deleted
+fails, and its summary names the device-count term for every model of the
+schematic.
 
-Needs the kit (nokit otherwise). The planted faults are the session's
-(conftest.layout_faults, planted once); the runs of this file's own (three DRC
-of a leaf, two LVS of the core) start together, one process per core.
+Needs the kit (nokit otherwise). The runs of this file (three DRC of a
+leaf, one LVS of the core) start together, one process per core.
 """
 import math
 import re
@@ -121,13 +118,6 @@ def _timed(label, fn, *args):
     return res
 
 
-def _lvs_case(out, variant):
-    """The variant's layout against the schematic written beside it."""
-    top = ta_core.fault_cell(description.load(CORE))
-    gds = tiler.build_layout(CORE, out, "ta_core", [top], variant=variant)[top]
-    return lvs.run(gds, gds.with_suffix(".cdl"), top, out / f"lvs_{variant}")
-
-
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     """Every sign-off run of this file, side by side."""
@@ -141,7 +131,6 @@ def runs(tmp_path_factory):
         jobs = dict(clean=ex.submit(_timed, "DRC leaf clean", drc.run, gds, leaf, out / "drc_clean"),
                     bars=ex.submit(_timed, "DRC leaf with bars", drc.run, bad, leaf, out / "drc_bars"),
                     plate=ex.submit(_timed, "DRC leaf with plate", drc.run, plate, leaf, out / "drc_plate"),
-                    renamed=ex.submit(_timed, "layout + LVS core renamed", _lvs_case, out, "renamed"),
                     nodev=ex.submit(_timed, "layout + LVS core without devices", _lvs_without_devices, out))
         res = {k: j.result() for k, j in jobs.items()}
     res.update(narrow_um=narrow_um, n_gates=n_gates)
@@ -167,36 +156,12 @@ def test_drc_antenna_rules_find_exactly_the_plate(runs):
     assert not r.clean and r.violations == {"Ant.b_TopMetal2": runs["n_gates"]}, r.summary()
 
 
-def test_spacing_fault_gives_exactly_the_expected_violations(layout_faults):
-    v = layout_faults["spacing"]
-    assert v["caught"] and v["detail"] == ta_core.DRC_EXPECTED["spacing"], v["said"]
-
-
-def test_lvs_matches_the_redrawn_cells_when_unchanged(runs):
-    r = runs["renamed"]
-    assert r.match, r.summary
-
-
-@pytest.mark.parametrize("variant", ["missize", "cmim_area"])
-def test_lvs_refuses_one_grid_step(layout_faults, variant):
-    """Mismatch, and on the device drawn 5 nm off (W of the NAND A nMOS, l of one cmim)."""
-    r = layout_faults[variant]["result"]
-    assert r.summary.startswith(lvs.MISMATCH), r.summary
-    # the device-count term sees the 5 nm too, on that model alone
-    model = {"missize": "sg13_lv_nmos L=", "cmim_area": "cap_cmim:"}[variant]
-    assert len(r.count_diff) == 1 and r.count_diff[0].startswith("extracted " + model), r.count_diff
-    desc = description.load(CORE)
-    drawn = {"missize": f"W={netlist.fmt_um(desc['latch_nand']['wn_um'] + ta_core.MISSIZE_NM / 1000)}",
-             "cmim_area": f"l={netlist.fmt_um(desc['c_load']['unit_l_um'] + ta_core.CMIM_AREA_NM / 1000)}"}
-    assert drawn[variant] in r.extracted.read_text(), (variant, drawn[variant])
-
-
 def test_lvs_refuses_the_core_without_devices(runs):
     """Both terms fail; the device-count term names every model of the schematic at zero."""
     r, cdl = runs["nodev"]
     assert not r.match and r.summary.startswith(lvs.MISMATCH), r.summary
     assert lvs.COUNT_MISMATCH.lower() in r.summary, r.summary
-    top = ta_core.fault_cell(description.load(CORE))
+    top = ta_core.schematic(ta_core.laid_out(description.load(CORE))).name
     for model, length in lvs.device_totals(cdl.read_text(), top):
         head = f"extracted {model} {length}".rstrip() + ": 0 devices"
         assert any(d.startswith(head) for d in r.count_diff), (head, r.count_diff)

@@ -295,15 +295,30 @@ def test_a_fault_with_no_figure_of_its_own_is_not_caught(row):
         assert caught is None and "no figure" in said, own
 
 
+# the case's faults (its columns <column>_<fault>) and the patches that plant them
+CASE_FAULTS = {"nand_double": "ta_core_nand_double", "cut": "ta_core_cut"}
+
+
+def case_verdicts(m):
+    """{fault: (caught, said)}: each fault's own columns of a measurements
+    file, against the row its patch names (tests/faults/)."""
+    import plant
+    out = {}
+    for f, patch in CASE_FAULTS.items():
+        row = FAULT_ROWS[plant.header(plant.FAULTS / f"{patch}.patch")["row"][0]]
+        own = {c[: -len(f) - 1]: v for c, v in m.get(row["measure"], {}).items() if c.endswith(f"_{f}")}
+        out[f] = spec.fault_verdict(row, own, f)
+    return out
+
+
 def test_the_faults_columns_are_its_own_not_the_designs():
-    """faults_caught reads <column>_<fault> alone: a design column that misses
-    (a missing post-layout figure) does not catch a fault whose figure passes."""
-    row = FAULT_ROWS["offset"]
+    """A design column that misses (a missing post-layout figure) does not
+    catch a fault whose own figure passes."""
     m = {"offset_rms_ps": {"tt_27_pre": 2.4, "tt_27_post": None, "tt_27_pre_nand_double": 3.996}}
-    assert spec.faults_caught(m, names=["ta_core"])["nand_double"][0] is False
+    assert case_verdicts(m)["nand_double"][0] is False
     m["offset_rms_ps"]["tt_27_pre_nand_double"] = 4.004
-    assert spec.faults_caught(m, names=["ta_core"])["nand_double"][0] is True
-    assert spec.fault_verdict(row, {"tt_27_pre": 2.4}, "nand_double")[0] is False
+    assert case_verdicts(m)["nand_double"][0] is True
+    assert spec.fault_verdict(FAULT_ROWS["offset"], {"tt_27_pre": 2.4}, "nand_double")[0] is False
 
 
 CASE_FAULT_JUDGE = {"null_fault.json": False, "just_past.json": True, "just_inside.json": False}
@@ -313,7 +328,7 @@ CASE_FAULT_JUDGE = {"null_fault.json": False, "just_past.json": True, "just_insi
 def test_case_fault_judge(name, want):
     """The case c-fault-judge: each file's verdict for both circuit faults of the core."""
     import json
-    got = spec.faults_caught(json.loads((FIXTURES / "c-fault-judge" / name).read_text()), names=["ta_core"])
+    got = case_verdicts(json.loads((FIXTURES / "c-fault-judge" / name).read_text()))
     assert {f: c for f, (c, _) in got.items()} == {"nand_double": want, "cut": want}, got
 
 

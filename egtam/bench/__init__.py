@@ -9,11 +9,11 @@ from pathlib import Path
 from .core import FULL, SHORT, run_all, summary  # noqa: F401
 
 # bench variant -> circuit variant (blocks.ta_core.VARIANTS_CIRCUIT)
-BENCH_VARIANTS = {"td": None, "notd": "notd", "cut": "cut"}
+BENCH_VARIANTS = {"td": None, "notd": "notd"}
 
 
 def netlists_from_description(desc, run_dir, variants=BENCH_VARIANTS, code=None):
-    """Write the core and its chain-bypassed and chain-cut twins as ngspice
+    """Write the core and its chain-bypassed twin as ngspice
     netlists in run_dir; {bench variant: (path, subckt)}. A trimmed core
     needs the `code` its pins are tied to (blocks.ta_core.schematic)."""
     from egtam import description, netlist

@@ -44,7 +44,7 @@ FULL = dict(
     split_seeds={"tt_27": 40},
     events_per_deck=6,
 )
-# the chain bypassed and cut: is there gain, is the transfer clean (either form's short T_in list)
+# the chain bypassed: how much gain the chain adds, is the transfer clean (either form's short T_in list)
 VARIANT_T_IN_PS = SHORT["t_in_ps"]
 # 3 ns high covers the slowest decision (about 1.9 ns at ss/125 next to the
 # tie point) and lets the losing node settle; 3 ns low resets the latch
@@ -250,8 +250,8 @@ def monte_carlo(duts, mc, run_dir, workers, out_edge, probes, label="Monte Carlo
 
 def _plan(duts, cfg, corners, supply, wide_ps, run_dir, probes):
     """Every sweep, wide sweep and current deck: (jobs, tasks). At the
-    corners, the design gets all three and the other variants (chain bypassed,
-    cut) the short T_in list; at the supply corners, the design's sweep and
+    corners, the design gets all three and the other variant (chain bypassed)
+    the short T_in list; at the supply corners, the design's sweep and
     current only."""
     jobs, tasks = [], []
 

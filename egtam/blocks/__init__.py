@@ -10,14 +10,8 @@ nothing else of it:
   cells(desc)         [Subckt]: what is drawn and signed off alone, its own
                       cell first; every cell of a block is drawn on the row
                       template of all its MOS cells (devices.template_for)
-  draw(layout, desc, name, variant=None)
-                      (cell, report): one of its cells drawn (inside KLayout),
-                      with a planted fault `variant` of LAYOUT_FAULTS
-  LAYOUT_FAULTS       {variant: "drc" | "lvs"}: planted in fault_cell(desc),
-                      each must be caught by that check
-  fault_cell(desc)    the name of the cell its layout faults are planted in
-  fault_schematic(desc, variant)
-                      the Subckt a fault's layout is checked against
+  draw(layout, desc, name)
+                      (cell, report): one of its cells drawn (inside KLayout)
   benches(desc, signed, folder, workers, short, step, resign)
                       its benches, run once every block is signed off;
                       signed {cell: sign-off result}; resign(desc, folder)
@@ -32,10 +26,9 @@ nothing else of it:
                       what its results add to summary.json (json-able)
   report_lines(block_summary)
                       lines `egtam report` prints for it
-  SPEC_FAULTS         {fault: row id}: circuit faults its rows must catch
-  spec_fault_benches(desc, results, folder, workers)
-                      the benches only those faults need (results: its
-                      benches()'s, e.g. the trim code the core runs at)
+
+A planted fault is no part of a block: it is a patch under tests/faults/
+that tests/plant.py applies to a copy of the project.
 
 The leaf-cell blocks (inverter, nand2, seitz, cmim, starved_inverter) share
 egtam.blocks.leaf.

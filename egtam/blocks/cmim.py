@@ -5,8 +5,7 @@ import math
 
 from egtam import description as dsc, netlist
 from egtam.blocks import leaf
-from egtam.blocks.leaf import (LAYOUT_FAULTS, SECTIONS, SPEC_FAULTS, benches, cross_check,  # noqa: F401
-                               measurements, report_lines, spec_fault_benches)
+from egtam.blocks.leaf import SECTIONS, benches, cross_check, measurements, report_lines  # noqa: F401
 
 
 def cells(desc):
@@ -16,4 +15,4 @@ def cells(desc):
     return [netlist.cmim(s0, round(l0, 3)), netlist.cmim(10.0, 10.0), netlist.cmim(s1, s1)]
 
 
-draw, fault_cell, fault_schematic, summary = leaf.functions(cells)
+draw, summary = leaf.functions(cells)

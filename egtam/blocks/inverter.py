@@ -2,8 +2,7 @@
 description allows (one finger), a middle size (four) and the largest (ten)."""
 from egtam import description as dsc, netlist
 from egtam.blocks import leaf
-from egtam.blocks.leaf import (LAYOUT_FAULTS, SECTIONS, SPEC_FAULTS, benches, cross_check,  # noqa: F401
-                               measurements, report_lines, spec_fault_benches)
+from egtam.blocks.leaf import SECTIONS, benches, cross_check, measurements, report_lines  # noqa: F401
 
 
 def cells(desc):
@@ -11,4 +10,4 @@ def cells(desc):
     return [netlist.inv(w0, w0, l0), netlist.inv(2.0, 4.0, 0.5), netlist.inv(w1, w1, l1)]
 
 
-draw, fault_cell, fault_schematic, summary = leaf.functions(cells)
+draw, summary = leaf.functions(cells)

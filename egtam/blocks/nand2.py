@@ -4,8 +4,7 @@ at the smallest size the description allows (one finger), a middle size
 (four) and the largest (ten)."""
 from egtam import description as dsc, netlist
 from egtam.blocks import leaf
-from egtam.blocks.leaf import (LAYOUT_FAULTS, SECTIONS, SPEC_FAULTS, benches, cross_check,  # noqa: F401
-                               measurements, report_lines, spec_fault_benches)
+from egtam.blocks.leaf import SECTIONS, benches, cross_check, measurements, report_lines  # noqa: F401
 
 
 def cells(desc):
@@ -14,4 +13,4 @@ def cells(desc):
             netlist.nand2(w0, w0, l1, l0), netlist.nand2(2.0, 4.0, 0.5, l0), netlist.nand2(w1, w1, l1, l0)]
 
 
-draw, fault_cell, fault_schematic, summary = leaf.functions(cells)
+draw, summary = leaf.functions(cells)

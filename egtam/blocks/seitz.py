@@ -3,8 +3,7 @@ description allows (one finger), a middle size (four) and the largest (ten, its
 pMOS source strips joined by a bus over the pMOS)."""
 from egtam import description as dsc, netlist
 from egtam.blocks import leaf
-from egtam.blocks.leaf import (LAYOUT_FAULTS, SECTIONS, SPEC_FAULTS, benches, cross_check,  # noqa: F401
-                               measurements, report_lines, spec_fault_benches)
+from egtam.blocks.leaf import SECTIONS, benches, cross_check, measurements, report_lines  # noqa: F401
 
 
 def cells(desc):
@@ -12,4 +11,4 @@ def cells(desc):
     return [netlist.seitz_half(w0, w0, l0), netlist.seitz_half(2.0, 4.0, 0.5), netlist.seitz_half(w1, w1, l1)]
 
 
-draw, fault_cell, fault_schematic, summary = leaf.functions(cells)
+draw, summary = leaf.functions(cells)

@@ -5,8 +5,7 @@ and the starve-bias DAC unit (its nMOS pair alone) at the smallest and with
 unequal lengths."""
 from egtam import description as dsc, netlist
 from egtam.blocks import leaf
-from egtam.blocks.leaf import (LAYOUT_FAULTS, SECTIONS, SPEC_FAULTS, benches, cross_check,  # noqa: F401
-                               measurements, report_lines, spec_fault_benches)
+from egtam.blocks.leaf import SECTIONS, benches, cross_check, measurements, report_lines  # noqa: F401
 
 
 def cells(desc):
@@ -16,4 +15,4 @@ def cells(desc):
             netlist.dac_unit(w0, l0, l0), netlist.dac_unit(0.33, l0, 0.52)]
 
 
-draw, fault_cell, fault_schematic, summary = leaf.functions(cells)
+draw, summary = leaf.functions(cells)

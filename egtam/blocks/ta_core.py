@@ -1,6 +1,6 @@
 """Block ta_core: the SR-latch time amplifier with an inverter delay chain in
 its latch loops, its sections of the tile description, its schematic, its
-layout (placed leaf cells), its planted faults and its benches.
+layout (placed leaf cells), and its benches.
 
 Topology: the SR-latch TA with an inverter delay chain in its loops (the paper
 "High Gain and Wide Range Time Amplifier Using Inverter Delay Chain in SR
@@ -123,11 +123,9 @@ def cross_check(d, faults):
 
 # ---------------------------------------------------------------- schematic
 TOP_PINS = ["A", "B", "OUTA", "OUTB", "VDD", "VSS"]
-# Schematic variants the benches and the planted faults use; None is the design.
+# Schematic variants the benches use; None is the design.
 #   notd:        the in-loop chains removed, feedback straight from the latch output
-#   cut:         each in-loop chain cut to its first stage (planted fault: gain row)
-#   nand_double: latch NAND 1a drawn twice as wide, n and p (planted fault: offset row)
-VARIANTS_CIRCUIT = (None, "notd", "cut", "nand_double")
+VARIANTS_CIRCUIT = (None, "notd")
 OTHER = {"a": "b", "b": "a"}
 # the starve bias net, and the bias itself: one for both latches, each its own mirror image
 BIAS_NET = "vbn"
@@ -174,7 +172,7 @@ def schematic(desc, variant=None, code=None):
     """The time-amplifier core as one Subckt (see the module text for the topology).
 
     `variant` (VARIANTS_CIRCUIT) builds the same core with one change, so the benches
-    measure what the chain contributes and the planted faults break their rows.
+    measure what the chain contributes.
     A trimmed core (trimmed()) has the starve bias inside and its code pins
     D0.. as top pins; with `code` they are tied to the rails instead (the
     benches' core at one code, pins TOP_PINS alone).
@@ -241,7 +239,7 @@ def _latch(top, desc, lat, variant, pw):
     td = desc["t_d_chain"]
     drv = netlist.inv_of(td["driver"])
     load = netlist.inv_of(td["load"]) if td["kind"] == "diode_loaded" else None
-    n_td = {None: td["stages"], "nand_double": td["stages"], "notd": 0, "cut": min(1, td["stages"])}[variant]
+    n_td = {None: td["stages"], "notd": 0}[variant]
     early = "a" if lat == "1" else "b"
     cl = desc["c_load"]
     cap = netlist.cmim(cl["unit_w_um"], cl["unit_l_um"])
@@ -254,10 +252,7 @@ def _latch(top, desc, lat, variant, pw):
         # output carries one (both sides, or the early side only)
         chained = td["placement"] == "both" or OTHER[side] == early
         fb = f"fb{lat}{side}" if chained and n_td else other
-        cell = nd
-        if variant == "nand_double" and f"{lat}{side}" == "1a":
-            cell = netlist.nand2(2 * ln["wn_um"], 2 * ln["wp_um"], ln["ln_um"], ln["lp_um"])
-        top.add(f"nand{lat}{side}", cell, B=inputs[f"{lat}{side}"], A=fb, Y=q, **pw)
+        top.add(f"nand{lat}{side}", nd, B=inputs[f"{lat}{side}"], A=fb, Y=q, **pw)
         if (td["placement"] == "both" or side == early) and n_td:
             dst = f"fb{lat}{OTHER[side]}"
             nodes = [q] + [f"td{lat}{side}_{k}" for k in range(1, n_td)] + [dst]
@@ -317,62 +312,29 @@ def cells(desc):
 
 
 # ---------------------------------------------------------------- layout (inside KLayout)
-# planted layout faults (egtam.faults), each with the check that must catch it:
-#   missize:   one latch NAND nMOS finger drawn 5 nm wider (4.005 um)  -> LVS
-#   cmim_area: one load cmim drawn 5 nm longer on one side               -> LVS
-#   extra:     one cmim unit more than the schematic, on latch output q1b -> LVS
-#   open:      one routed wire cut                                         -> LVS
-#   short:     a Metal3 bridge joining two tracks of two nets              -> LVS
-#   spacing:   two shapes pulled under minimum spacing                     -> DRC
-#   narrow:    two nMOS drawn below the kit's minimum width                -> DRC
-# extra, open and short are drawn to the rules (DRC clean): only LVS sees them.
-LAYOUT_FAULTS = {"missize": "lvs", "cmim_area": "lvs", "extra": "lvs", "open": "lvs", "short": "lvs",
-                 "spacing": "drc", "narrow": "drc"}
-# all that the kit's DRC finds on a DRC fault, rule -> count (tests/test_signoff_gates.py)
-DRC_EXPECTED = {"spacing": {"M3.b": 1}}
-# and "renamed": the clean core with the cells that missize and cmim_area
-# redraw under their own names, which must match its schematic (so those two
-# are caught by their 5 nm, not by a name)
-VARIANTS_LAYOUT = (None, *LAYOUT_FAULTS, "renamed")
-# instances whose cell a variant redraws; its schematic (fault_schematic) names
-# that cell alike, since a layout cell without a schematic twin is flattened
-# by the kit's LVS and mismatches whatever it holds
-REDRAWN = {"missize": ("nand1a",), "cmim_area": ("c1a_0",), "renamed": ("nand1a", "c1a_0")}
-MISSIZE_NM = 5              # one grid step: LVS compares W exactly
-CMIM_AREA_NM = 5            # one grid step on one side of one cmim unit: LVS compares A and P exactly
 TWIST_G0_NM = 300           # twist jumpers at centre +-g: Metal3 gap 2g - 0.29 >= 0.21 um
 TWIST_DG_NM = 600           # the next twisted pair's jumpers one via pad and a space further out
 PIN_NETS = ["A", "B", "OUTA", "OUTB"]
 
 
-def fault_cell(desc):
-    return schematic(laid_out(desc)).name
-
-
-def draw(layout, desc, name, variant=None):
-    """Cell `name` of cells(desc) drawn into `layout`: the core (with a planted
-    fault `variant`), or one of its leaf cells alone on the core's row template."""
+def draw(layout, desc, name):
+    """Cell `name` of cells(desc) drawn into `layout`: the core, or one of its
+    leaf cells alone on the core's row template."""
     from egtam.cells import devices
     subs = {c.name: c for c in cells(desc)}
-    if name == fault_cell(desc):
-        return _draw_core(layout, laid_out(desc), variant)
-    if variant is not None:
-        raise ValueError(f"{name}: the core's faults are planted in the core")
+    if name == schematic(laid_out(desc)).name:
+        return _draw_core(layout, laid_out(desc))
     return tiler.draw_leaf(layout, subs[name], devices.template_for(list(subs.values()))), dict(top=name)
 
 
-def _draw_core(layout, desc, variant=None):
+def _draw_core(layout, desc):
     """Draw the core into `layout`; return (top cell, report dict)."""
-    from egtam.cells import devices, misdraw
+    from egtam.cells import devices
 
-    if variant not in VARIANTS_LAYOUT:
-        raise ValueError(f"unknown variant {variant!r} (one of {VARIANTS_LAYOUT[1:]})")
     top_sub = schematic(desc)
-    cell_of, leaves = _leaf_cells(top_sub, variant)
+    cell_of, leaves = _leaf_cells(top_sub)
     tpl = devices.template_for(leaves)
     cells = {s.name: tiler.draw_leaf(layout, s, tpl) for s in leaves}
-    if variant == "missize":
-        misdraw.wider_nmos(layout, cells[cell_of["nand1a"].name], tpl, MISSIZE_NM)
     top = layout.create_cell(top_sub.name)
     d = devices.Drawer(layout, top)
     place, nets, ties, row_w = _place_row(layout, top, top_sub, desc, cell_of, cells, tpl)
@@ -381,23 +343,12 @@ def _draw_core(layout, desc, variant=None):
     caps = [netlist.Inst(i.name, cell_of[i.name], i.nets) for i in top_sub.insts if i.cell.kind == "cmim"]
     if caps:
         cmim_rows.place_caps(layout, top, d, caps, cells, nets, row_w, tpl)
-    if variant == "extra":
-        _plant_extra(top, d, caps, cells, nets, row_w, tpl)
     # top pins get a track even when their net has a single pin
     routed = tiler.routed_nets(nets, PIN_NETS)
     n_tracks = tiler.left_edge(routed, row_w, twist_tracks)
     cmim_rows.island_pads(d, routed)
-    cut = None
-    if variant == "open":
-        # fault (b): the feedback stub into one latch NAND is left out
-        fb = next(i for i in top_sub.insts if i.name == "nand1a").nets["A"]
-        cut = (fb, min(nets[fb].stubs, key=lambda p: abs(p[0] - place["nand1a"][0])))
-    tiler.draw_routes(d, routed, row_w, PIN_NETS, cut, draw_twist)
+    tiler.draw_routes(d, routed, row_w, PIN_NETS, draw_twist)
     tiler.draw_ties(d, ties, tpl)
-    if variant == "spacing":
-        _plant_spacing(d, routed)
-    if variant == "short":
-        _plant_short(d, routed)
     bbox = top.bbox()
     report = dict(top=top_sub.name, cell_height_um=h / 1000, row_length_um=row_w / 1000,
                   tracks=n_tracks, template=dict(wn_max_um=tpl.wn_max / 1000, wp_max_um=tpl.wp_max / 1000),
@@ -536,87 +487,10 @@ def draw_twist(d, n, cx):
     d.via(v, xb, yb, lo_pad=False, hi_pad=False)
 
 
-def fault_schematic(desc, variant):
-    """The schematic a variant's layout must match: the clean circuit, each
-    instance the variant redraws (REDRAWN) on a renamed twin of its clean cell."""
-    top_sub = schematic(laid_out(desc))
-    top = copy.copy(top_sub)
-    top.insts = _fault_insts(top_sub, variant)
-    return top
-
-
-def _leaf_cells(top_sub, variant):
-    """Cell of every instance, and the leaves to draw, with a layout fault planted."""
-    cell_of = {i.name: i.cell for i in _fault_insts(top_sub, variant)}
-    leaves = list({c.name: c for c in cell_of.values()}.values())
-    # fault cmim_area: one load cmim drawn one grid step (5 nm) longer on one side
-    # than its schematic twin, the smallest change there is; LVS catches it
-    # (A and P off by 0.06 % and 0.03 % on the core's 8.5 um unit)
-    if variant == "cmim_area":
-        c = cell_of["c1a_0"]
-        cell_of["c1a_0"] = netlist.cmim(c.params["w_um"], round(c.params["l_um"] + CMIM_AREA_NM / 1000, 3))
-        cell_of["c1a_0"].name = c.name
-        leaves = [cell_of["c1a_0"] if s.name == c.name else s for s in leaves]
-    # fault (d), the mission's own: two devices narrowed to 0.10 um, under the kit
-    # minimum of 0.15 um (the nMOS of the first T_off inverter on side a, the pMOS
-    # on side b: two distinct cells, so DRC reports both); DRC must refuse them
-    if variant == "narrow":
-        c = cell_of["toff_a0"].params
-        cell_of["toff_a0"] = netlist.inv(0.1, c["wp_um"], c["l_um"])
-        cell_of["toff_b0"] = netlist.inv(c["wn_um"], 0.1, c["l_um"])
-        leaves = leaves + [cell_of["toff_a0"], cell_of["toff_b0"]]
-    return cell_of, leaves
-
-
-def _tracks_side_by_side(routed):
-    """The lowest untwisted net with a net on the track above it over the same
-    x: (net, net above, x0, x1 of their common span)."""
-    by_track = {}
-    for n in routed:
-        by_track.setdefault(n.track, []).append(n)
-    for n in sorted((n for n in routed if not n.twist), key=lambda n: (n.track, n.span)):
-        above = [m for m in by_track.get(n.track + 1, []) if not m.twist
-                 if min(n.span[1], m.span[1]) - max(n.span[0], m.span[0]) > 0]
-        if above:
-            m = above[0]
-            return n, m, max(n.span[0], m.span[0]), min(n.span[1], m.span[1])
-    raise RuntimeError("no two overlapping tracks to plant a fault between")
-
-
-def _plant_spacing(d, routed):
-    """Fault (c): one track's Metal3 edge moved to 0.09 um of the track above it."""
-    from egtam.cells import rules
-    n, _, a0, a1 = _tracks_side_by_side(routed)
-    ty = tiler.track_y(n.track)
-    d.rect("metal3", a0, ty + rules.MN_W // 2, a1, ty + tiler.TRACK_PITCH_NM - rules.MN_W // 2 - 90)
-
-
-def _plant_short(d, routed):
-    """Fault: a Metal3 bridge of minimum width from one track to the track
-    above, two nets (ramp node a_r and input a0 on the core), at the middle of
-    their common span: drawn to the rules, so only LVS can see it."""
-    from egtam.cells import devices, rules
-    n, _, a0, a1 = _tracks_side_by_side(routed)
-    ty, xc = tiler.track_y(n.track), devices.up5((a0 + a1) // 2)
-    d.rect("metal3", xc - rules.MN_W // 2, ty, xc + rules.MN_W // 2, ty + tiler.TRACK_PITCH_NM)
-
-
-def _plant_extra(top, d, caps, cells, nets, row_w, tpl):
-    """Fault extra: one cmim unit the schematic lacks (the design's smallest),
-    from latch output q1b to VSS, in the free span over the row centre next
-    to the units left of it."""
-    from egtam.cells import cmim, devices
-    unit = min((i.cell for i in caps), key=lambda c: c.params["w_um"] * c.params["l_um"])
-    g = cmim.geometry(unit.params["w_um"], unit.params["l_um"])
-    left = max(i.bbox().right for i in top.each_inst()
-               if i.cell.name.startswith("cmim") and i.bbox().center().x < row_w // 2)
-    x = devices.up5(left + 240 - g["plate"][0])          # 0.24 um between plates, as place_caps packs them
-    cmim_rows.cap_unit(top, d, cells[unit.name], g, x, nets["q1b"], row_w, tpl)
-
-
-def _fault_insts(top_sub, variant):
-    return [netlist.Inst(i.name, netlist.renamed(i.cell, variant), i.nets)
-            if i.name in REDRAWN.get(variant, ()) else i for i in top_sub.insts]
+def _leaf_cells(top_sub):
+    """Cell of every instance, and the distinct leaves to draw."""
+    cell_of = {i.name: i.cell for i in top_sub.insts}
+    return cell_of, list({c.name: c for c in cell_of.values()}.values())
 
 
 # ---------------------------------------------------------------- benches
@@ -815,9 +689,17 @@ def _col(corner, tag, variant):
     return f"{corner}_{tag}" + ("" if variant == "td" else f"_{variant}")
 
 
+def sweep_figures(s):
+    """{measure: value} the spec rows read off one sweep (bench.core.sweep_result).
+    A transfer that is not monotonic or fires twice has no gain to speak of
+    (NaN: failed); a deck that crashed gave no figure at all (None)."""
+    bad = None if s.get("run_errors") or not s else float("nan")
+    ok = s.get("clean")
+    return {"gain": s.get("gain_ss") if ok else bad, "range_ps": s.get("range_secant_ps") if ok else bad}
+
+
 def measurements(results):
-    """The spec table's figures from the bench results (benches(); its
-    "faults": the planted circuit faults' own pre-layout benches)."""
+    """The spec table's figures from the bench results (benches())."""
     m = {k: {} for k in ("gain", "range_ps", "offset_rms_ps", "offset_sigma_ps", "offset_mean_ps",
                          "i_avg_ua", "gain_err_after_trim_pct")}
     trim = results.get("trim")
@@ -825,17 +707,12 @@ def measurements(results):
     post_tag = "post_untrimmed" if trim else "post"
     m["area_um2"] = {"layout_untrimmed" if trim else "layout": results["area"][0]}
     post = results["layout"]["post"]
-    for tag, res in (("pre", results["pre"]), (post_tag, post), ("pre", results.get("faults") or {})):
+    for tag, res in (("pre", results["pre"]), (post_tag, post)):
         for ck, variants in res.get("corners", {}).items():
             for v, b in variants.items():
                 col = _col(ck, tag, v)
-                s = b.get("sweep", {})
-                # A transfer that is not monotonic or fires twice has no gain to speak
-                # of (NaN: failed); a deck that crashed gave no figure at all (None)
-                ok = s.get("clean")
-                bad = None if s.get("run_errors") or not s else float("nan")
-                m["gain"][col] = s.get("gain_ss") if ok else bad
-                m["range_ps"][col] = s.get("range_secant_ps") if ok else bad
+                for k, v in sweep_figures(b.get("sweep", {})).items():
+                    m[k][col] = v
                 if "current" in b:
                     m["i_avg_ua"][col] = b["current"].get("i_avg_ua")
         for v, by_c in res.get("offset_mc", {}).items():
@@ -885,27 +762,6 @@ def summary(desc, results):
     return out
 
 
-# ---------------------------------------------------------------- circuit faults
-# the specification's circuit faults, each with the row it must break (its
-# columns: <column>_<fault>): latch NAND 1a twice as wide -> the offset row
-# (RMS about zero); each in-loop chain cut to one stage -> the gain row
-SPEC_FAULTS = {"nand_double": "offset", "cut": "gain_typ"}
-FAULT_MC = {"tt_27": 8}
-
-
-def spec_fault_benches(desc, results, folder, workers):
-    """The benches only a fault needs (the cut chain is swept with the design's
-    variants): the offset Monte Carlo of the doubled NAND at tt (a trimmed
-    core at tt's code, from `results`, benches()'s), as a pre-layout bench
-    result (measurements() reads it like the design's)."""
-    from egtam.bench import core as bench, netlists_from_description
-    code = results["trim"]["chosen"]["tt_27"]["code"] if results.get("trim") else None
-    duts = netlists_from_description(desc, folder, {"nand_double": "nand_double"}, code=code)
-    mc = bench.monte_carlo(duts, FAULT_MC, folder, workers, out_edge(desc),
-                           {v: bench.probes_for(*d) for v, d in duts.items()})
-    return dict(corners={}, offset_mc=mc)
-
-
 # ---------------------------------------------------------------- report
 def report_lines(sb):
     """The core's sign-off, area, mirrored pairs, centring and gain table (summary()'s)."""
@@ -935,7 +791,7 @@ def gain_table(bench):
     """Measured gain beside the log-law fit and the operating-point hand analysis."""
     def f(v, p=2):
         return "-" if v is None or v != v else f"{v:.{p}f}"
-    names = {"td": "in loop", "notd": "bypassed", "cut": "cut to 1 stage"}
+    names = {"td": "in loop", "notd": "bypassed"}
     lines = ["## Gain: measured, log-law fit, hand analysis\n",
              "| layout | corner | T_d chain | gain_ss | gain_fit = 2 tau/T_off | tau_fit_ps | t_off_ps "
              "| tau_hand_ps (C/gm + T_d) | gain_hand | range_ps (>= : sweep edge) | offset_ps (systematic) "

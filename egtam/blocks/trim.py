@@ -22,8 +22,6 @@ the code adds units (V_BN falls), which compresses the ends of that law.
 No ideal element: the reference is the kit's rppd into MOS diodes. The code
 pins D0.. are static pins; VBN is a named pin the core's starved stages take.
 """
-import copy
-
 from egtam import description as dsc, netlist, tiler
 
 NAME = "trim"
@@ -86,47 +84,16 @@ def cells(desc):
 
 
 # ---------------------------------------------------------------- layout (inside KLayout)
-# planted layout fault: one DAC unit's nMOS drawn a grid step (5 nm) wider -> LVS
-LAYOUT_FAULTS = {"missize": "lvs"}
-MISSIZE_NM = 5
-
-
-def fault_cell(desc):
-    return TOP
-
-
-def _missized(desc):
-    """The unit instance the fault redraws: the last one of the top bit."""
-    return f"bit{desc['trim']['bits'] - 1}_0"
-
-
-def fault_schematic(desc, variant):
-    """The bias with the redrawn unit on a renamed twin of its cell, as the fault's layout names it."""
-    top = schematic(desc)
-    if variant is None:
-        return top
-    out = copy.copy(top)
-    out.insts = [netlist.Inst(i.name, netlist.renamed(i.cell, variant), i.nets) if i.name == _missized(desc) else i
-                 for i in top.insts]
-    return out
-
-
-def draw(layout, desc, name, variant=None):
-    """The bias (with a planted fault `variant`), or one of its leaf cells alone."""
-    from egtam.cells import devices, misdraw
-    if variant not in (None, *LAYOUT_FAULTS):
-        raise ValueError(f"unknown variant {variant!r} (one of {sorted(LAYOUT_FAULTS)})")
+def draw(layout, desc, name):
+    """The bias, or one of its leaf cells alone."""
+    from egtam.cells import devices
     subs = {c.name: c for c in cells(desc)}
     tpl = devices.template_for(list(subs.values()))
     if name != TOP:
         return tiler.draw_leaf(layout, subs[name], tpl), dict(top=name)
-    top_sub = fault_schematic(desc, variant)
+    top_sub = subs[TOP]
     leaves = list({i.cell.name: i.cell for i in top_sub.insts}.values())
-    drawn = {s.name: tiler.draw_leaf(layout, s, tpl) for s in leaves}
-    if variant == "missize":
-        twin = next(i.cell for i in top_sub.insts if i.name == _missized(desc))
-        misdraw.wider_nmos(layout, drawn[twin.name], tpl, MISSIZE_NM)
-    return _row(layout, top_sub, drawn, tpl)
+    return _row(layout, top_sub, {s.name: tiler.draw_leaf(layout, s, tpl) for s in leaves}, tpl)
 
 
 def _row(layout, top_sub, drawn, tpl):
@@ -217,10 +184,3 @@ def report_lines(sb):
         lines.append(f"spread over the {tag}-layout corners (largest / smallest - 1), per code: "
                      + ", ".join(f"{v:g} %" for v in s))
     return lines
-
-
-SPEC_FAULTS = {}
-
-
-def spec_fault_benches(desc, results, folder, workers):
-    return None

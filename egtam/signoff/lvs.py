@@ -232,7 +232,7 @@ def _xref_summary(lvsdb):
 
 
 def summary(said, diff, lvsdb=None):
-    """The failing terms, the log's first (faults.py reads a log mismatch by
+    """The failing terms, the log's first (the planted faults' tests read a log mismatch by
     its leading words), then the device totals that differ."""
     counts = " | ".join(diff)
     if said:

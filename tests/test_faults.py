@@ -1,0 +1,173 @@
+"""The planted faults: one fixed list of patches (tests/faults/), each
+applied by tests/plant.py to a copy of the project, never to the product,
+and each caught by the check the flow runs on the design: the kit's LVS or
+DRC on the copy's layout, or its row of the specification table on the
+copy's own figure. A control (the same change without the fault) must pass.
+
+Kit-free: what a patch says of itself is read strictly (a garbled or
+missing key, a patch that does not apply, fails, naming it), and the
+product holds no fault switch. Kit (nokit without it): the session's
+record (conftest.planted), every fault caught as its patch says.
+"""
+import inspect
+import json
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+import plant
+from egtam import blocks, description, netlist, spec
+from egtam.blocks import ta_core
+
+from conftest import CORE, ROOT
+
+# the fixed list CI runs on every build: dropping or adding a patch is a change of this test
+FAULTS = ("missize", "ta_core_cmim_area", "ta_core_cut", "ta_core_extra", "ta_core_nand_double",
+          "ta_core_narrow", "ta_core_open", "ta_core_renamed", "ta_core_short", "ta_core_spacing")
+# what the product must not hold: a planted fault is a patch, never a switch
+SWITCHES = r"missize|cmim_area|nand_double|misdraw|LAYOUT_FAULTS|SPEC_FAULTS|fault_cell|fault_schematic|" \
+           r"VARIANTS_LAYOUT|\"cut\"|_plant_"
+
+
+def test_the_list_is_the_fixed_one():
+    assert tuple(p.stem for p in plant.faults()) == FAULTS
+
+
+@pytest.mark.parametrize("patch", plant.faults(), ids=lambda p: p.stem)
+def test_each_patch_says_it_is_a_deliberate_test_bug_and_what_it_breaks(patch):
+    h = plant.header(patch)
+    assert patch.read_text().splitlines()[0].startswith("DELIBERATE TEST BUG")
+    assert h["kind"] in ("layout", "circuit")
+    # every line it adds to the product says so (a bug never reads as design)
+    added = [ln for ln in patch.read_text().splitlines() if ln.startswith("+") and not ln.startswith("+++")]
+    assert any("DELIBERATE TEST BUG" in ln for ln in added), patch.name
+
+
+def test_the_product_holds_no_fault_switch():
+    hits = []
+    for f in sorted((ROOT / "egtam").rglob("*.py")):
+        hits += [f"{f.relative_to(ROOT)}:{k + 1}: {ln.strip()}" for k, ln in enumerate(f.read_text().splitlines())
+                 if re.search(SWITCHES, ln)]
+    assert hits == []
+    assert ta_core.VARIANTS_CIRCUIT == (None, "notd")
+    for b in blocks.kinds():
+        assert list(inspect.signature(blocks.module(b).draw).parameters) == ["layout", "desc", "name"], b
+
+
+GOOD = """DELIBERATE TEST BUG, for a test.
+It breaks nothing real.
+target: ta_core/egtam_core
+check: lvs
+expect: mismatch
+
+diff --git a/x b/x
+"""
+
+
+@pytest.mark.parametrize("text, said", [
+    (GOOD.replace("DELIBERATE TEST BUG", "A change"), "DELIBERATE TEST BUG"),
+    (GOOD.replace("check: lvs\n", ""), "missing or out of place: ['check']"),
+    (GOOD.replace("check: lvs", "check: erc"), "must be drc or lvs"),
+    (GOOD.replace("target: ta_core/egtam_core", "target: egtam_core"), "must be BLOCK/CELL"),
+    (GOOD + "row: offset\n", None),                       # after the diff: not a key
+    (GOOD.replace("expect: mismatch", "expect: mismatch\nrow: offset"), "out of place: ['row']"),
+    (GOOD.split("diff --git")[0], "no diff"),
+    ("", "DELIBERATE TEST BUG"),
+])
+def test_a_garbled_patch_head_is_refused_naming_it(tmp_path, text, said):
+    p = tmp_path / "f.patch"
+    p.write_text(text)
+    if said is None:
+        assert plant.header(p)["check"] == ["lvs"]
+        return
+    with pytest.raises(plant.PlantError, match=re.escape(said)):
+        plant.header(p)
+
+
+def test_a_patch_that_does_not_apply_fails_naming_it(tmp_path):
+    (tmp_path / "proj").mkdir()
+    (tmp_path / "proj" / "x.py").write_text("a = 1\n")
+    p = tmp_path / "bad.patch"
+    p.write_text(GOOD.split("diff --git")[0] + "diff --git a/x.py b/x.py\n--- a/x.py\n+++ b/x.py\n"
+                 "@@ -1 +1 @@\n-a = 2\n+a = 3\n")
+    with pytest.raises(plant.PlantError, match="bad.patch does not apply"):
+        plant.apply(p, tmp_path / "proj")
+    assert (tmp_path / "proj" / "x.py").read_text() == "a = 1\n"
+
+
+def test_expected_drc_counts_are_read_exactly():
+    assert plant.expected_drc("M3.b 1, Act.a 2") == {"M3.b": 1, "Act.a": 2}
+    with pytest.raises(plant.PlantError):
+        plant.expected_drc("M3.b")
+
+
+def _in_copy(tmp_path, fault, code):
+    """Run `code` (printing json) on a copy of the project with the fault's patch applied."""
+    copy = tmp_path / fault / "project"
+    plant.copy_project(copy)
+    plant.apply(plant.FAULTS / f"{fault}.patch", copy)
+    p = subprocess.run([sys.executable, "-c", f"import sys; sys.path.insert(0, {str(copy)!r})\n" + code],
+                       cwd=copy, capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    return json.loads(p.stdout)
+
+
+@pytest.mark.parametrize("fault, code, want", [
+    ("ta_core_nand_double", "from egtam import description as d; from egtam.blocks import ta_core as t\n"
+     "c = {i.name: i.cell.params for i in t.schematic(d.load('designs/core.toml')).insts}\n"
+     "import json; print(json.dumps([c['nand1a'], c['nand1b']]))", "doubled"),
+    ("ta_core_cut", "from egtam import description as d; from egtam.blocks import ta_core as t\n"
+     "import json; print(json.dumps(sorted(i.name for i in t.schematic(d.load('designs/core.toml')).insts"
+     " if '_drv' in i.name)))", ["td1a_drv0", "td2b_drv0"]),
+])
+def test_a_circuit_fault_does_what_its_patch_says(tmp_path, fault, code, want):
+    got = _in_copy(tmp_path, fault, code)
+    if want == "doubled":
+        assert got[0]["wn_um"] == 2 * got[1]["wn_um"] and got[0]["wp_um"] == 2 * got[1]["wp_um"], got
+    else:
+        assert got == want
+    # the product itself is untouched
+    d = description.load(CORE)
+    assert sum("_drv" in i.name for i in ta_core.schematic(d).insts) == 2 * d["t_d_chain"]["stages"]
+
+
+# ---------------------------------------------------------------- the session's record (kit)
+@pytest.mark.parametrize("fault", FAULTS)
+def test_each_fault_is_caught_by_its_check(planted, fault):
+    v = planted[fault]
+    h = plant.header(plant.FAULTS / f"{fault}.patch")
+    assert v["ok"] is True, v["said"]
+    if h.get("control"):
+        assert v["caught"] is False and v["control"], v["said"]
+    else:
+        assert v["caught"] is True, v["said"]
+    assert v["check"] == (h["check"][0] if h["kind"] == "layout" else f"row {h['row'][0]}")
+
+
+@pytest.mark.parametrize("fault", ["ta_core_spacing", "ta_core_narrow"])
+def test_a_drc_fault_gives_exactly_the_expected_violations(planted, fault):
+    (r,) = planted[fault]["targets"].values()
+    assert r["violations"] == plant.expected_drc(planted[fault]["expect"]), r["said"]
+
+
+@pytest.mark.parametrize("fault, model, drawn", [
+    ("missize", "sg13_lv_nmos L=", lambda d: f"W={netlist.fmt_um(d['latch_nand']['wn_um'] + 0.005)}"),
+    ("ta_core_cmim_area", "cap_cmim:", lambda d: f"l={netlist.fmt_um(d['c_load']['unit_l_um'] + 0.005)}")])
+def test_lvs_refuses_one_grid_step_in_the_core(planted, fault, model, drawn):
+    """Mismatch on the log, and the device-count term sees the 5 nm on that
+    model alone; the extracted netlist holds the device as drawn."""
+    r = planted[fault]["targets"]["ta_core/egtam_core"]
+    assert r["log_match"] is False and r["said"].startswith("LVS: " + "Netlists don't match"), r["said"]
+    assert len(r["count_diff"]) == 1 and r["count_diff"][0].startswith("extracted " + model), r["count_diff"]
+    assert drawn(description.load(CORE)) in Path(r["extracted"]).read_text()
+
+
+@pytest.mark.parametrize("fault", ["ta_core_nand_double", "ta_core_cut"])
+def test_a_circuit_fault_misses_its_row_by_its_own_figure(planted, fault):
+    """The copy's own figure, measured at the fault's column, is past the row's limit."""
+    v = planted[fault]
+    row = next(r for r in spec.load_table() if r["id"] == v["check"].split(" ", 1)[1])
+    assert v["figures"] and spec.fault_verdict(row, v["figures"], fault)[0] is True, v["said"]

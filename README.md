@@ -35,25 +35,50 @@ signed off first (the core and its seven leaf cells, and the 15 points of
 the leaf-cell grids), then typical and the two extreme corners (tt/27 °C
 cap_typ, ff/−40 °C cap_bcs, ss/125 °C cap_wcs) before and after extraction, a
 fixed-seed Monte Carlo at all three (32/16/16 seeds pre-layout, 8 at tt post),
-the chain bypassed and cut at the three corners, the planted faults (a latch
-NAND doubled in width: offset row; the in-loop chain cut to one stage: gain
-row; one latch nMOS finger drawn 5 nm wider and one cmim unit 5 nm longer
-than the schematic, one cmim unit the schematic lacks, a feedback wire
-opened and two tracks shorted: LVS; a Metal3 spacing cut and two devices
-narrowed under the kit minimum: DRC), every gate's just-inside and
-just-past cases, each reported figure against an independent reading
-(below, "Gates and cross-checks"), and prints the gain table, the
-specification table and the whole unmet list (below, "The whole distance").
-Every build, short or full, also plants the layout faults of every block
-(the core's seven and one device a grid step off in each leaf-cell block):
-they prove entries of that list.
+the chain bypassed at the three corners, the planted faults (below),
+every gate's just-inside and just-past cases, each reported figure against
+an independent reading (below, "Gates and cross-checks"), and prints the
+gain table, the specification table and the whole unmet list (below, "The
+whole distance").
+
+### The planted faults
+
+A planted fault is a patch under `tests/faults/`, never a switch of the
+compiler: `tests/plant.py BUILD` applies each one to a copy of the project
+of its own (`BUILD/faults/<fault>/project/`), then checks the copy as the
+flow checks the design, and writes the verdicts into the build folder
+(`BUILD/faults.json`), where the spec check reads them. Each patch's first
+line says it is a deliberate test bug, the next ones what it breaks and its
+keys (the cells it is drawn in and the check that must catch it, or the
+row its own figure must miss and where it is measured). CI runs the whole
+fixed list on every build (`make test`: tests/test_faults.py; `make`: after
+the full form):
+
+| patch | what it does to the copy | must be caught by |
+|---|---|---|
+| `ta_core_nand_double` | latch NAND 1a twice as wide, n and p (the specification's) | the offset row: its own RMS at tt/27 (8 seeds, tt's trim code) over 4 ps |
+| `ta_core_cut` | the in-loop chain cut to its first stage (the specification's) | the gain row: its own gain at tt/27 under 4, or its transfer failed |
+| `ta_core_narrow` | two devices drawn 0.10 µm wide, under the kit's 0.15 µm (the specification's) | DRC: exactly Act.a 2 |
+| `ta_core_spacing` | one Metal3 track pulled to 0.09 µm of the one above | DRC: exactly M3.b 1 |
+| `missize` | one device a grid step off its schematic in every block: the core's latch NAND 1a nMOS 5 nm wider, the trim's top DAC unit likewise, every leaf-cell grid point (its middle one checked) with an nMOS finger 5 nm wider or a cmim unit 5 nm longer | LVS, in each of the seven blocks |
+| `ta_core_cmim_area` | one load cmim of the core 5 nm longer on one side | LVS |
+| `ta_core_extra` | one cmim unit the schematic lacks, on q1b | LVS |
+| `ta_core_open` | NAND 1a's feedback stub left out | LVS |
+| `ta_core_short` | a Metal3 bridge between two tracks of two nets | LVS |
+| `ta_core_renamed` | the control of missize and cmim_area: the same twins, drawn unchanged | LVS must match |
+
+A fault is caught only by its own figure or its own check: a circuit fault
+whose figure meets its row is not caught, whatever the design's own columns
+read (`spec.fault_verdict`). `python3 -m egtam build` alone prints the
+faults as not run (no `faults.json` yet), which the spec check counts as
+unmet; `make` runs the faults and reports again.
 
 `make` runs the full form and writes `reports/core/characterisation.md` with
 its plots (`python3 -m egtam report build/egtam_core --write reports/core`
 rewrites it from a finished build): T_in over ±60 ps in 5 ps steps (and
 ±2.5) at all 15 corners tt/ff/ss/sf/fs × −40/27/125 °C (ff with cap_bcs, ss
 with cap_wcs, tt/sf/fs with cap_typ) and at tt/27 °C with cap_bcs and cap_wcs;
-each latch read out to ±200 ps; the chain bypassed and cut, and the current,
+each latch read out to ±200 ps; the chain bypassed, and the current,
 at each of those 17; VDD −10/−5/+5/+10 % at tt/27 and ff/−40 (sweep and
 current); the three CI corners post-layout; Monte Carlo 120 / 60 / 60 seeds
 at tt/27, ff/−40, ss/125 pre-layout and 32 at tt post-layout, with the offset
@@ -85,7 +110,7 @@ proof is read from the build folder (`egtam/scope.py`), never set by hand:
 | `bench` | a result of that bench at each column of its `at` |
 | `view` | the file in the build folder, written and checked |
 | `measure` | a stretch figure at each column of its `at` (printed; it gates nothing) |
-| `layout_fault` / `spec_fault` | the fault planted by the build and caught by DRC, LVS or its spec row |
+| `layout_fault` / `spec_fault` | the patch of `tests/faults/` of that name, applied to a copy by `tests/plant.py`, caught by DRC or LVS, or by its spec row (the build folder's `faults.json`) |
 
 `egtam report BUILD` (and CI, at the end of `make test`) prints the whole
 unmet list: every row not met and every entry not proven, with its block and
@@ -105,7 +130,7 @@ and the best figure.
 
 A tile description names its blocks (`[tile] blocks`, default `["ta_core"]`);
 each is one module of `egtam/blocks/`, and only its sections of the
-description are allowed. The flow, the sign-off, the planted faults, the
+description are allowed. The flow, the sign-off, the
 spec check, the unmet list, the report and the CLI read a block through these
 names alone (`egtam/blocks/__init__.py` says each in a line):
 
@@ -113,17 +138,15 @@ names alone (`egtam/blocks/__init__.py` says each in a line):
 |---|---|
 | `SECTIONS`, `cross_check(d, faults)` | its sections of the description and the rules between their fields (field, value, rule) |
 | `cells(desc)` | its Subckts: its own cell first, then any it signs off alone (the core: its seven leaf cells); every cell of a block is drawn on the row template of all its MOS cells |
-| `draw(layout, desc, name, variant)` | one cell drawn from placed leaf cells (inside KLayout), with a planted fault when `variant` names one |
-| `LAYOUT_FAULTS`, `fault_cell(desc)`, `fault_schematic(desc, variant)` | its planted layout faults, each with the check that must catch it, the cell they go in, and the schematic they are checked against |
+| `draw(layout, desc, name)` | one cell drawn from placed leaf cells (inside KLayout) |
 | `benches(desc, signed, folder, workers, short, step, resign)` | its benches, once every block is signed off (`resign` redraws and signs off its own cell: the core's centring) |
 | `measurements(results)`, `summary(desc, results)`, `report_lines(block_summary)` | the figures of the spec rows it owns (rows name their block), what it adds to summary.json, and what `egtam report` prints of it |
-| `SPEC_FAULTS`, `spec_fault_benches(desc, results, folder, workers)` | circuit faults its rows must catch, and the benches only they need (given its own bench results: the core's trim code) |
 
 A new block is a new module giving these, its rows in `spec/table.toml`
 and its entry in `spec/scope.toml`: nothing else changes.
 
 ```
-python3 -m egtam build DESC [--block NAME] [--full]   # sign-off of every block (or NAME), then benches, faults, spec
+python3 -m egtam build DESC [--block NAME] [--full]   # sign-off of every block (or NAME), then benches, spec
 python3 -m egtam layout DESC [--block NAME]           # drawing and sign-off only
 ```
 
@@ -151,10 +174,10 @@ Where a build puts each block (`build/<tile>/` unless `--out`):
 | `<block>/layout/<cell>.gds`, `.cdl`, `.spice`, `.layout.json` | each cell of the block, its netlists and its placement report |
 | `<block>/layout/<cell>/drc/`, `lvs/`, `pex/` | its DRC reports, LVS run and R+C extraction (`pex/<cell>_pex.spice`) |
 | `ta_core/layout_centred<k>/` | the core redrawn by the centring, laid out alike (`layout_dir` in summary.json names the final one) |
-| `ta_core/bench_pre/`, `ta_core/<layout_dir>/bench_post/`, `ta_core/netlists/`, `ta_core/knob/`, `ta_core/faults_spec/` | the core's benches, its circuit variants, the centring's sensitivity and the circuit faults' Monte Carlo |
+| `ta_core/bench_pre/`, `ta_core/<layout_dir>/bench_post/`, `ta_core/netlists/`, `ta_core/knob/` | the core's benches, its circuit variants, the centring's sensitivity |
 | `ta_core/trim_sweep/`, `ta_core/bench_pre/code<k>/`, `ta_core/bench_pre/netlists/` | the trim sweep (every code at every corner of the form, its plot), the trimmed core's benches at each corner's code, and its netlists at those codes (an untrimmed core's are in `ta_core/netlists/`) |
 | `trim/pre/`, `trim/post/`, `trim/res_*/` | the starve current per code of the bias, schematic and extracted, and at the rppd's corners |
-| `faults_layout/<block>/` | each planted layout fault's GDS, schematic and check |
+| `faults/<fault>/`, `faults.json` | each planted fault's patched copy of the project and its checks, and their verdicts (written by `tests/plant.py`) |
 | `summary.json`, `measurements.json`, `spec_table.md` | sign-off per block and cell, figures per row, the spec table and unmet list per block |
 
 ### The leaf cells alone, at a grid of their sizes
@@ -175,10 +198,10 @@ follows them:
 
 Every grid point is DRC 0 with the antenna rules, LVS match with sizes and
 extracted with R and C (the grid and its verdicts print with `egtam report`
-and in the characterisation report). In each leaf-cell block, the middle
-point is also drawn with one device a grid step off (the rightmost nMOS
-finger 5 nm wider; a cmim unit 5 nm longer on one side), and LVS must
-refuse it. The smallest Seitz half first failed M1.d: its lone source strip
+and in the characterisation report). The planted fault `missize` draws,
+in a copy of the project, each grid point with one device a grid step off
+(the rightmost nMOS finger 5 nm wider; a cmim unit 5 nm longer on one
+side), and LVS must refuse the middle point of each block. The smallest Seitz half first failed M1.d: its lone source strip
 on a 0.15 um pMOS was short of Metal1 area, so such a pin landing now grows
 upwards (cells/assembly.py); no cell of the core changed.
 
@@ -267,7 +290,7 @@ one target after trim. The trim starves the chain's last stage (4 bits):
   whose slope is nearest the target. The on-tile tapped delay line will
   make the T_in steps itself.
 - **Not yet laid out.** The core is laid out as in release 0.1 (no starved
-  stage, no bias): the layout, its sign-off, its planted faults and its
+  stage, no bias): the layout, its sign-off, the planted layout faults and its
   extracted benches stay those of that core, printed as `_untrimmed`
   columns beside the rows. The trimmed core's post-layout columns and its
   area stand in the unmet list as "trimmed core not laid out": the trim
@@ -344,10 +367,11 @@ it that must fail, on each side and kind of limit:
 | unmet list against the build | the file's ids are the build's | one entry unlisted; one listed that the build proves; a block not signed off (every row of it unmet, the rule and count printed, exit 1) | tests/test_scope.py, tests/test_flow.py |
 | release | an empty list; rows marked out of reach with analysis and three dated attempts | any other entry at a release; two attempts; an attempt without a date; an analysis a character short; no best figure; a scope entry marked | tests/test_scope.py |
 | worst column of a row | the smallest of a `min` row, the largest of a `max` row, the largest magnitude of `max_abs` (against numpy) | a miss at any column is the worst | tests/test_spec.py, tests/test_crosscheck.py |
+| the planted faults (`tests/plant.py`: each patch of `tests/faults/` applied to a copy) | the whole fixed list, every fault caught by the check its patch names and the control passed; a patch head read in full | a patch whose first line does not say it is a deliberate test bug, a key missing, out of place or garbled, a patch that does not apply: refused, named; a fault not caught or a control refused: a spec check problem, named; a fault's record missing, not run, or caught by another kind of check: its scope entry unproven; the product holding a fault switch (its names, a `variant` in a block's draw) | tests/test_faults.py, tests/test_scope.py |
 | a planted circuit fault against its row (`spec.fault_verdict`) | its own figure at the limit at every column it was measured at, whatever the design's own columns read (missing or failing) | its own figure one part in a thousand past the limit (each side, and NaN: its transfer failed) at one column, the others at the limit: caught; no figure of its own at a column of the row (none, None, another column): not caught, said; the case c-fault-judge (the design's figure, and 3.996 ps / gain 4.004: not caught; 4.004 ps / 3.996: caught) | tests/test_spec.py |
-| DRC (kit deck, full: main tables, the maximal deck and the antenna rules, `--antenna --no_density`) | every cell of every block (the core, its leaf cells, every grid point): 0 | one Metal1 bar 5 nm under M1.a: exactly 1 (M1.a); a TopMetal2 plate of twice the Ant.b area on one inverter input: exactly Ant.b_TopMetal2 4 (one per gate); the spacing fault: exactly M3.b 1; two narrowed devices: Act.a 2 | tests/test_signoff_gates.py, tests/test_flow.py |
+| DRC (kit deck, full: main tables, the maximal deck and the antenna rules, `--antenna --no_density`) | every cell of every block (the core, its leaf cells, every grid point): 0 | one Metal1 bar 5 nm under M1.a: exactly 1 (M1.a); a TopMetal2 plate of twice the Ant.b area on one inverter input: exactly Ant.b_TopMetal2 4 (one per gate); the spacing fault: exactly M3.b 1; two narrowed devices: Act.a 2 (the planted faults) | tests/test_signoff_gates.py, tests/test_faults.py |
 | DRC verdict over its rules and reports (`drc.verdict`) | a report with no item | one item of one rule, named, also in the antenna part alone with main clean; an exit code that disagrees with the counts; a report without the antenna rules, truncated, or missing | tests/test_verdicts.py |
-| LVS (kit deck, deep): the log's verdict and the device count | the core; every leaf cell and every grid point; the core with the redrawn cells renamed | one nMOS finger 5 nm wider (4.005 µm); one cmim unit 5 nm longer; one cmim unit more; a wire opened; two tracks shorted; the core with its devices removed (Activ, GatPoly, MIM deleted: every model at 0 devices); in each leaf-cell block, the middle grid point with one device a grid step wider (a cmim: longer) | tests/test_signoff_gates.py, tests/test_flow.py, tests/test_leaves.py |
+| LVS (kit deck, deep): the log's verdict and the device count | the core; every leaf cell and every grid point; the core with NAND 1a and one cmim on renamed twins (the control `ta_core_renamed`) | the planted faults: one nMOS finger 5 nm wider (4.005 µm) in the core and in the trim's bias; one cmim unit 5 nm longer; one cmim unit more; a wire opened; two tracks shorted; in each leaf-cell block, the middle grid point with one device a grid step wider (a cmim: longer); and the core with its devices removed (Activ, GatPoly, MIM deleted: every model at 0 devices) | tests/test_signoff_gates.py, tests/test_faults.py, tests/test_leaves.py |
 | LVS verdict terms (`lvs.verdict`) | log match and equal totals; a pMOS drawn as eight fingers | one NAND pMOS 5 nm narrower (only that model and L named); one instance missing; a cmim missing or 5 nm longer; log mismatch with equal counts; no verdict; an empty or missing extracted netlist; totals 1.1e-6 apart (0.9e-6 passes) | tests/test_verdicts.py |
 | block sign-off over its cells (`scope.block_misses`, `signoff.cells.signoff`) | every cell signed off; the default tile's 23 cells | one cell of several failing, each in turn: that cell alone named, the sign-off stopped, the cells after it "not run"; a term not run beside passing ones (never a pass); a block without cells; a description that cannot be laid out (exit 1, outputs kept as `<out>.failed`); a measure two blocks both give | tests/test_leaves.py, tests/test_blocks.py |
 | cmim sizes (`description.cmim_faults`, one rule for the description and the centring) | 1.14 × 1.145, 1.635, 1.645, 2.395, 2.405, 5.22, 6.155, 8.5, 8.505, oblong units and 75 µm: every coordinate on the 5 nm grid and one DRC of all of them clean; a tile of 1.14 × 1.145 and 2.405 × 1.145 units clean | a side one grid step under Mim.a (1.135), off grid, over 75 µm; an area under Mim.f (1.14 × 1.14) | tests/test_cmim_grid.py, tests/test_description.py, tests/test_centre.py |
@@ -425,9 +449,9 @@ netlist then repeats byte for byte, which `tests/test_reproducible.py` holds.
 |---|---|
 | `designs/` | tile descriptions: `core.toml` (the default tile), `spine.toml` (the first, smallest flow; its netlists are still written by a test) |
 | `egtam/description.py` | reading and validating a description (field, value, rule; bounds on every count and size); the tile's section, and each named block's sections |
-| `egtam/blocks/` | one module per block: `ta_core.py` (the TA core's sections, schematic, layout, planted faults, benches, figures), `trim.py` (the starve bias: its section, schematic, layout, starve-current bench), `inverter.py`, `nand2.py`, `seitz.py`, `cmim.py`, `starved_inverter.py` (the leaf cells alone at a grid of sizes, sharing `leaf.py`); `__init__.py` lists what a block gives |
+| `egtam/blocks/` | one module per block: `ta_core.py` (the TA core's sections, schematic, layout, benches, figures), `trim.py` (the starve bias: its section, schematic, layout, starve-current bench), `inverter.py`, `nand2.py`, `seitz.py`, `cmim.py`, `starved_inverter.py` (the leaf cells alone at a grid of sizes, sharing `leaf.py`); `__init__.py` lists what a block gives |
 | `egtam/netlist.py` | the netlister: one Subckt model, the leaf cells' Subckts, ngspice and CDL writers |
-| `egtam/cells/` | leaf cells: inverter, NAND2 (n and p of their own size and length), Seitz half, cmim unit, current-starved inverter and DAC unit (`starved_inv.py`), rppd resistor (`rppd.py`); `rules.py` the kit's rule values with their rule names, `devices.py` the row template, drawer, rails and MOS PCells, `assembly.py` a static CMOS cell from its rows, `misdraw.py` a device drawn a grid step off |
+| `egtam/cells/` | leaf cells: inverter, NAND2 (n and p of their own size and length), Seitz half, cmim unit, current-starved inverter and DAC unit (`starved_inv.py`), rppd resistor (`rppd.py`); `rules.py` the kit's rule values with their rule names, `devices.py` the row template, drawer, rails and MOS PCells, `assembly.py` a static CMOS cell from its rows |
 | `egtam/tiler.py`, `egtam/cmim_rows.py`, `egtam/layout_main.py` | what every block's layout uses (a row of abutted cells, left-edge routing, labels, rails, the mirror map), cmim units over a row, and the KLayout entry (`klayout -zz`) |
 | `egtam/signoff/` | DRC (kit deck with antenna rules), LVS (kit deck; the log's verdict and the device count) and Magic extraction (R+C, and C only for the mirrored-pair check); `cells.py` draws and signs off every cell of every block alone |
 | `benches/` | ngspice decks and control scripts (templates) |
@@ -435,11 +459,10 @@ netlist then repeats byte for byte, which `tests/test_reproducible.py` holds.
 | `egtam/report.py`, `egtam/reportplots.py` | the characterisation report of a build (markdown, block by block), and its plots (PNG) |
 | `egtam/centre.py` | tie point, plateau, cliff and the T_off centring |
 | `egtam/trimcode.py` | the trim algorithm: the code table from the trim sweep, its printout and plot |
-| `egtam/faults.py` | planted layout faults of every block (DRC/LVS); circuit faults are judged by `spec.faults_caught` |
 | `egtam/checks.py` | the core's own gates beside the spec rows (mirrored C within 0.1 fF, repeat within 0.05 ps, sweep span, systematic offset, chain, gain readings, centring margins) |
 | `spec/table.toml`, `spec/scope.toml`, `spec/unmet.txt`, `spec/out_of_reach.toml` | the specification table (with its corner definitions), everything else the specification names with what proves it built, the one list of what is not met or not built, and the rows shown out of reach |
 | `egtam/spec.py`, `egtam/scope.py` | the spec check, the unmet list and the release rule; each scope entry's proof read from a build |
-| `egtam/flow.py`, `egtam/cli.py` | the build: `python3 -m egtam build|layout|faults|report|netlist` |
+| `egtam/flow.py`, `egtam/cli.py` | the build: `python3 -m egtam build|layout|report|netlist` |
 | `reports/` | what was measured, per design |
 | `tests/` | tests; `tests/cases/` inputs we write, `tests/fixtures/` files from elsewhere; `tests/xcheck.py` the independent decks and readings of the cross-checks; `tests/conftest.py` the CI build, made once per session |
 
