@@ -7,6 +7,10 @@ virtualenv), so the repo root goes on sys.path from this file's own location.
 Draws each named cell of the block (egtam.blocks.<block>.draw), each in a
 layout of its own, and writes <out>/<cell>[_<variant>].gds through a
 temporary name, with <out>/<same stem>.layout.json, the placement report.
+The report records the cell's pins in the order of the Subckt drawn ("pins"):
+a layout has no port order of its own, and LVS holds the netlists' .subckt
+line to this record (egtam.signoff.lvs); a block whose draw() records none
+fails that cell.
 A cell that cannot be drawn prints "failed <cell>: <why>" and the others
 are drawn all the same; the exit code is then 1.
 The cmim form draws the cmim leaf cell at each size (um), side by side
@@ -100,6 +104,11 @@ def main():
         except (RuntimeError, ValueError) as e:
             # the other cells are drawn all the same: each is signed off alone
             print(f"failed {name}: {type(e).__name__}: {e}")
+            failed += 1
+            continue
+        if not report.get("pins"):
+            # without it LVS could not hold the port order: refused here, where the block is named
+            print(f"failed {name}: block {_arg('block')} drew it without recording its pins")
             failed += 1
             continue
         write(ly, cell, report, out, name + (f"_{variant}" if variant else ""))

@@ -12,7 +12,9 @@ nothing else of it:
                       template of all its MOS cells (devices.template_for)
   draw(layout, desc, name, variant=None)
                       (cell, report): one of its cells drawn (inside KLayout),
-                      with a planted fault `variant` of LAYOUT_FAULTS
+                      with a planted fault `variant` of LAYOUT_FAULTS; the
+                      report's "pins" lists the pins of the Subckt drawn,
+                      in its order (the port order LVS holds the netlists to)
   LAYOUT_FAULTS       {variant: "drc" | "lvs"}: planted in fault_cell(desc),
                       each must be caught by that check
   fault_cell(desc)    the name of the cell its layout faults are planted in

@@ -33,11 +33,11 @@ def draw(cells, layout, name, variant=None):
     if variant == "missize" and sub.kind == "cmim":
         twin = netlist.cmim(sub.params["w_um"], round(sub.params["l_um"] + MISSIZE_NM / 1000, 3))
         twin.name = sub.name
-        return tiler.draw_leaf(layout, twin, tpl), dict(top=name, missize_nm=MISSIZE_NM)
+        return tiler.draw_leaf(layout, twin, tpl), dict(top=name, pins=list(twin.pins), missize_nm=MISSIZE_NM)
     cell = tiler.draw_leaf(layout, sub, tpl)
     if variant == "missize":
         misdraw.wider_nmos(layout, cell, tpl, MISSIZE_NM)
-    return cell, dict(top=name, template=dict(wn_max_um=tpl.wn_max / 1000, wp_max_um=tpl.wp_max / 1000,
+    return cell, dict(top=name, pins=list(sub.pins), template=dict(wn_max_um=tpl.wn_max / 1000, wp_max_um=tpl.wp_max / 1000,
                                               p_bus=tpl.p_bus))
 
 

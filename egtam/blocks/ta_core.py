@@ -358,7 +358,8 @@ def draw(layout, desc, name, variant=None):
         return _draw_core(layout, laid_out(desc), variant)
     if variant is not None:
         raise ValueError(f"{name}: the core's faults are planted in the core")
-    return tiler.draw_leaf(layout, subs[name], devices.template_for(list(subs.values()))), dict(top=name)
+    return (tiler.draw_leaf(layout, subs[name], devices.template_for(list(subs.values()))),
+            dict(top=name, pins=list(subs[name].pins)))
 
 
 def _draw_core(layout, desc, variant=None):
@@ -399,7 +400,7 @@ def _draw_core(layout, desc, variant=None):
     if variant == "short":
         _plant_short(d, routed)
     bbox = top.bbox()
-    report = dict(top=top_sub.name, cell_height_um=h / 1000, row_length_um=row_w / 1000,
+    report = dict(top=top_sub.name, pins=list(top_sub.pins), cell_height_um=h / 1000, row_length_um=row_w / 1000,
                   tracks=n_tracks, template=dict(wn_max_um=tpl.wn_max / 1000, wp_max_um=tpl.wp_max / 1000),
                   bbox_um=(bbox.left / 1000, bbox.bottom / 1000, bbox.right / 1000, bbox.top / 1000),
                   area_um2=round(bbox.width() * bbox.height() / 1e6, 1),

@@ -119,7 +119,7 @@ def draw(layout, desc, name, variant=None):
     subs = {c.name: c for c in cells(desc)}
     tpl = devices.template_for(list(subs.values()))
     if name != TOP:
-        return tiler.draw_leaf(layout, subs[name], tpl), dict(top=name)
+        return tiler.draw_leaf(layout, subs[name], tpl), dict(top=name, pins=list(subs[name].pins))
     top_sub = fault_schematic(desc, variant)
     leaves = list({i.cell.name: i.cell for i in top_sub.insts}.values())
     drawn = {s.name: tiler.draw_leaf(layout, s, tpl) for s in leaves}
@@ -145,7 +145,7 @@ def _row(layout, top_sub, drawn, tpl):
     tiler.draw_routes(d, routed, row_w, pins)
     tiler.draw_ties(d, ties, tpl)
     bbox = top.bbox()
-    return top, dict(top=top_sub.name, row_length_um=row_w / 1000, tracks=n_tracks,
+    return top, dict(top=top_sub.name, pins=list(top_sub.pins), row_length_um=row_w / 1000, tracks=n_tracks,
                      cells={n: (p[0] / 1000, p[1] / 1000, p[2]) for n, p in place.items()},
                      area_um2=round(bbox.width() * bbox.height() / 1e6, 1))
 
