@@ -11,9 +11,16 @@ rules missing, an unreadable report or none at all is refused.
 LVS: fake run folders. tests/cases/lvs_core.cdl is the default tile's
 schematic and lvs_core_layout.cir the netlist the kit's LVS extracted from
 its layout (MOS fingers already combined, so its device lines differ from the
-schematic's). With the log's match line and that netlist the layout passes;
-each change below fails its term and names what differs.
+schematic's); beside the fake GDS lies the drawing's pin record, the core's
+pins in their order. With the log's match line, that netlist and that record
+the layout passes; each change below fails its term and names what differs.
+The port-order term alone: every pair of the core's ports swapped, a port
+missing, one extra, a garbled .subckt line, a missing or unreadable record,
+and the ngspice netlist's line swapped fail, each naming the cell and both
+orders; the same names in the same order (in any case) pass.
 """
+import itertools
+import json
 import re
 from pathlib import Path
 
@@ -28,6 +35,8 @@ EXTRACTED = (CASES / "lvs_core_layout.cir").read_text()
 PARTS = ("main", "antenna", "sg13g2_maximal")
 LOG_MATCH = "INFO : " + lvs.MATCH
 LOG_MISMATCH = "ERROR : " + lvs.MISMATCH
+PINS = ["A", "B", "OUTA", "OUTB", "VDD", "VSS"]           # lvs_core.cdl's .subckt line of the core
+RECORD = json.dumps(dict(top=TOP, pins=PINS))           # as the drawing writes it beside the GDS
 
 
 # ---------------------------------------------------------------- DRC
@@ -92,12 +101,15 @@ def test_drc_unreadable_or_missing_report_is_refused():
 
 
 # ---------------------------------------------------------------- LVS
-def _judge(tmp_path, log, extracted):
-    """A run folder as the kit's LVS leaves it; extracted None: no netlist."""
+def _judge(tmp_path, log, extracted, cdl=CDL, record=RECORD):
+    """A run folder as the kit's LVS leaves it, the layout's pin record
+    beside its GDS; extracted or record None: none there."""
     (tmp_path / f"{TOP}.log").write_text(log + "\n")
     if extracted is not None:
         (tmp_path / f"{TOP}_extracted.cir").write_text(extracted)
-    match, words, said, diff = lvs.judge(tmp_path, TOP, CDL, TOP)
+    if record is not None:
+        (tmp_path / f"{TOP}.layout.json").write_text(record)
+    match, words, said, diff, ports = lvs.judge(tmp_path, tmp_path / f"{TOP}.gds", cdl, TOP)
     return match, words, diff
 
 
@@ -228,5 +240,109 @@ def test_spice_numbers(text, value):
 
 
 def test_unreadable_number_fails_the_count_term():
-    match, said, diff = lvs.verdict(LOG_MATCH, EXTRACTED.replace("W=8u", "W=eight", 1), CDL.read_text(), TOP)
-    assert not match and said and diff[0].startswith("a netlist is unreadable"), diff
+    match, said, diff, ports = lvs.verdict(LOG_MATCH, EXTRACTED.replace("W=8u", "W=eight", 1), CDL.read_text(),
+                                           TOP, RECORD)
+    assert not match and said and diff[0].startswith("a netlist is unreadable") and ports == [], diff
+
+
+# ---------------------------------------------------------------- LVS: the port-order term
+ORDER = " ".join(PINS)
+
+
+def _netlist(ports, top=TOP):
+    """A small netlist whose .subckt line of `top` lists `ports` (a string: the line's rest)."""
+    rest = ports if isinstance(ports, str) else " ".join(ports)
+    return f"* {top}\n.subckt {top} {rest}\nM1 OUTA A VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends {top}\n".replace(" \n", "\n")
+
+
+def _ports(schematic, record=RECORD, spice=None):
+    views = [("schematic", schematic)] + ([("ngspice netlist", spice)] if spice is not None else [])
+    return lvs.port_diff(record, views, TOP)
+
+
+def test_lvs_ports_in_the_layouts_order_pass():
+    assert _ports(_netlist(PINS), spice=_netlist(PINS)) == []
+    assert _ports(_netlist([p.lower() for p in PINS])) == []      # SPICE reads names without case
+
+
+@pytest.mark.parametrize("i, j", list(itertools.combinations(range(len(PINS)), 2)))
+def test_lvs_each_pair_of_ports_swapped_fails(i, j):
+    given = list(PINS)
+    given[i], given[j] = given[j], given[i]
+    assert _ports(_netlist(given)) == [f"{TOP}: the layout's pins are {ORDER}; the schematic's .subckt line "
+                                       f"lists {' '.join(given)} ({PINS[i]} and {PINS[j]} swapped)"]
+
+
+@pytest.mark.parametrize("given, what", [
+    ("A B OUTA OUTB VDD", "missing VSS"),
+    ("A B OUTA OUTB VDD VSS VBN", "extra VBN"),
+    ("A B OUTA OUTB VDD VDD", "missing VSS, repeated VDD"),
+    ("A,B OUTA OUTB VDD VSS", "missing A B, extra A,B"),
+    ("", "missing A B OUTA OUTB VDD VSS"),
+    ("B OUTA A OUTB VDD VSS", "out of order at ports 1 2 3"),
+], ids=["missing", "extra", "repeated", "garbled", "no-ports", "rotated"])
+def test_lvs_other_ports_fail_naming_what_differs(given, what):
+    assert _ports(_netlist(given)) == [f"{TOP}: the layout's pins are {ORDER}; the schematic's .subckt line "
+                                       f"lists {given or 'no port'} ({what})"]
+
+
+@pytest.mark.parametrize("schematic, said", [
+    (_netlist(PINS, top="egtam_cor"), "has no .subckt egtam_core line"),
+    (_netlist(PINS).replace(f".subckt {TOP}", ".subckt"), "has no .subckt egtam_core line"),
+    (_netlist(PINS) + _netlist(PINS[::-1]), "has 2 .subckt egtam_core lines"),
+    (None, "is missing or unreadable"),
+], ids=["other-cell", "no-name", "twice", "missing"])
+def test_lvs_schematic_without_one_line_of_the_top_fails(schematic, said):
+    assert _ports(schematic) == [f"{TOP}: the schematic {said}; the layout's pins are {ORDER}"]
+
+
+@pytest.mark.parametrize("record, why", [
+    (None, "missing or unreadable"),
+    ("{\"top\": \"egtam_core\", \"pins\": [", "unreadable: not JSON"),
+    (json.dumps(dict(top="starve_bias", pins=PINS)), "unreadable: a record of 'starve_bias', not of egtam_core"),
+    (json.dumps(dict(top=TOP)), "unreadable: it lists no pins"),
+    (json.dumps(dict(top=TOP, pins=[])), "unreadable: it lists no pins"),
+], ids=["missing", "garbled", "other-cell", "no-pins", "empty"])
+def test_lvs_without_the_layouts_pin_record_fails(record, why):
+    """Never a pass: with no recorded order the line is held to nothing."""
+    assert _ports(_netlist(PINS), record) == [f"{TOP}: the layout's pin record is {why}; the schematic's "
+                                              f".subckt line lists {ORDER}"]
+
+
+def test_lvs_ngspice_netlist_swapped_fails_though_the_schematic_agrees():
+    assert _ports(_netlist(PINS), spice=_netlist("A B OUTB OUTA VDD VSS")) == \
+        [f"{TOP}: the layout's pins are {ORDER}; the ngspice netlist's .subckt line lists A B OUTB OUTA VDD VSS "
+         f"(OUTA and OUTB swapped)"]
+
+
+def _swapped_cdl(tmp_path):
+    """lvs_core.cdl with A and B swapped on the core's .subckt line alone."""
+    text = CDL.read_text()
+    assert text.count(f".subckt {TOP} {ORDER}\n") == 1
+    cdl = tmp_path / "swapped.cdl"
+    cdl.write_text(text.replace(f".subckt {TOP} {ORDER}\n", f".subckt {TOP} B A OUTA OUTB VDD VSS\n"))
+    return cdl
+
+
+def test_lvs_swapped_ports_fail_though_log_and_counts_agree(tmp_path):
+    match, words, diff = _judge(tmp_path, LOG_MATCH, EXTRACTED, cdl=_swapped_cdl(tmp_path))
+    assert not match and diff == [] and words == f"{lvs.PORT_MISMATCH}: {TOP}: the layout's pins are {ORDER}; " \
+        f"the schematic's .subckt line lists B A OUTA OUTB VDD VSS (A and B swapped)", words
+
+
+def test_lvs_swapped_ngspice_netlist_beside_the_gds_fails(tmp_path):
+    (tmp_path / f"{TOP}.spice").write_text(_netlist("A B OUTA OUTB VSS VDD"))
+    match, words, _ = _judge(tmp_path, LOG_MATCH, EXTRACTED)
+    assert not match and words.startswith(lvs.PORT_MISMATCH) and "(VDD and VSS swapped)" in words, words
+
+
+def test_lvs_missing_pin_record_fails(tmp_path):
+    match, words, _ = _judge(tmp_path, LOG_MATCH, EXTRACTED, record=None)
+    assert not match and words == f"{lvs.PORT_MISMATCH}: {TOP}: the layout's pin record is missing or " \
+        f"unreadable; the schematic's .subckt line lists {ORDER}", words
+
+
+def test_lvs_summary_names_every_failing_term_the_logs_first(tmp_path):
+    match, words, _ = _judge(tmp_path, LOG_MISMATCH, "", cdl=_swapped_cdl(tmp_path))
+    assert not match and words.startswith(lvs.MISMATCH), words
+    assert words.index(lvs.COUNT_MISMATCH.lower()) < words.index(lvs.PORT_MISMATCH.lower()), words

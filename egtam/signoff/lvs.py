@@ -1,13 +1,25 @@
 """KLayout LVS with the kit's deck in deep (hierarchical) mode.
 
-The verdict has two terms, and the layout matches only when both pass:
+The verdict has three terms, and the layout matches only when all pass:
 - the log: the kit's run_lvs.py exits 0 whether or not the netlists match,
   so its verdict is read from its log;
 - the device count: the extracted layout netlist (<gds stem>_extracted.cir)
   against the schematic (the CDL given), per device model, over the whole
   hierarchy below the top cell, so that an empty or partial extraction cannot
   pass. A missing or unreadable extracted netlist, or one without the top
-  cell, fails.
+  cell, fails;
+- the port order: the .subckt line of the top cell in the schematic (and in
+  the ngspice netlist beside the GDS, <gds stem>.spice, where there is one)
+  must list the layout's pins, the same names in the same order. The kit's
+  deck matches top-level pins by name and never compares their order, yet
+  the order is how every netlist that instantiates the cell connects it (two
+  trim bits swapped reverse the code while the layout is unchanged). A
+  layout has no port order of its own: the drawing records it, the pins of
+  the Subckt it drew in their order, in the placement report beside the GDS
+  (<gds stem>.layout.json, egtam/layout_main.py). A missing or unreadable
+  record, a schematic without the top cell, or a line with other names or
+  another order fails, naming the cell and both orders. Names compare
+  without case, as SPICE reads them.
 
 What "device count" means. The kit's deck simplifies the extracted netlist
 before writing it: MOS fingers and parallel MOS of one length become one
@@ -26,6 +38,7 @@ within 1e-6 (um or um^2), far under one 5 nm grid step: a device missing,
 added or drawn one step off changes them. The line counts are printed beside
 them only to be read.
 """
+import json
 import math
 import re
 import subprocess
@@ -39,6 +52,7 @@ from egtam import kit
 MATCH = "Congratulations! Netlists match."
 MISMATCH = "Netlists don't match"
 COUNT_MISMATCH = "Device counts differ"
+PORT_MISMATCH = "Port order differs"
 TOLERANCE = 1e-6            # um (width) or um^2 (area)
 _SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3,
           "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -55,6 +69,7 @@ class LvsResult:
     seconds: float = 0.0
     log_match: bool = None          # the log's term alone
     count_diff: list = None         # the device-count term's differences ([] when it passes)
+    port_diff: list = None          # the port-order term's differences ([] when it passes)
 
 
 def spice_number(text):
@@ -171,6 +186,68 @@ def count_diff(extracted_text, schematic_text, top):
     return out
 
 
+def subckt_ports(text, top):
+    """The ports of every .subckt line of `top` in a netlist, each in its order."""
+    return [tok[2:] for tok in (line.split() for line in _lines(text))
+            if tok[0].lower() == ".subckt" and len(tok) > 1 and tok[1].lower() == top.lower()]
+
+
+def recorded_pins(record_text, top):
+    """The pins the drawing recorded for `top`, in the order of the Subckt
+    drawn; a ValueError saying why when the record holds no such list."""
+    try:
+        rec = json.loads(record_text)
+    except ValueError:
+        raise ValueError("not JSON") from None
+    if not isinstance(rec, dict) or str(rec.get("top", "")).lower() != top.lower():
+        raise ValueError(f"a record of {rec.get('top') if isinstance(rec, dict) else None!r}, not of {top}")
+    pins = rec.get("pins")
+    if not isinstance(pins, list) or not pins or not all(isinstance(p, str) and p for p in pins):
+        raise ValueError("it lists no pins")
+    return pins
+
+
+def order_words(expected, given):
+    """What differs between two port lists, in words ('' when nothing does)."""
+    exp, giv = [p.upper() for p in expected], [p.upper() for p in given]
+    words = [f"{what} {' '.join(names)}" for what, names in (
+        ("missing", [p for p in expected if p.upper() not in giv]),
+        ("extra", [p for p in given if p.upper() not in exp]),
+        ("repeated", sorted({p for p in given if giv.count(p.upper()) > 1}))) if names]
+    if words:
+        return ", ".join(words)
+    moved = [i for i, (e, g) in enumerate(zip(exp, giv)) if e != g]
+    if len(moved) == 2:     # the same names, two places differ: a swap
+        return f"{expected[moved[0]]} and {expected[moved[1]]} swapped"
+    return "out of order at ports " + " ".join(str(i + 1) for i in moved) if moved else ""
+
+
+def port_diff(record_text, views, top):
+    """Differences of the port-order term, one string per netlist of `views`
+    [(what, text)] whose .subckt line of `top` is not the layout's pins in
+    their order (a None text: missing or unreadable); [] when each is."""
+    pins, why = None, "missing or unreadable"
+    if record_text is not None:
+        try:
+            pins = recorded_pins(record_text, top)
+        except ValueError as e:
+            why = f"unreadable: {e}"
+    out = []
+    for what, text in views:
+        lines = subckt_ports(text, top) if text is not None else []
+        expected = f"the layout's pins are {' '.join(pins)}" if pins else f"the layout's pin record is {why}"
+        if text is None:
+            out.append(f"{top}: the {what} is missing or unreadable; {expected}")
+        elif len(lines) != 1:
+            # none: nothing to hold; two: an instance would take either
+            out.append(f"{top}: the {what} has {len(lines) or 'no'} .subckt {top} line"
+                       f"{'s' * (len(lines) > 1)}; {expected}")
+        elif pins is None or order_words(pins, lines[0]):
+            out.append(f"{top}: {expected}; the {what}'s .subckt line lists {' '.join(lines[0]) or 'no port'}"
+                       + (f" ({order_words(pins, lines[0])})" if pins else ""))
+    return out
+
+
 def _read(path):
     try:
         return Path(path).read_text(errors="replace")
@@ -185,10 +262,12 @@ def log_verdict(text):
     return True if MATCH in text else None
 
 
-def verdict(log_text, extracted_text, schematic_text, top):
-    """(match, log term, count differences): the layout matches only when the
-    log says so and every device total agrees. A None text (file missing or
-    unreadable) fails its term."""
+def verdict(log_text, extracted_text, schematic_text, top, record_text, spice_text=None):
+    """(match, log term, count differences, port differences): the layout
+    matches only when the log says so, every device total agrees and the
+    schematic's .subckt line of `top` (and the ngspice netlist's, when
+    spice_text is given) lists the pins of the layout's record in their
+    order. A None text (file missing or unreadable) fails its term."""
     said = log_verdict(log_text or "")
     if extracted_text is None:
         diff = ["the extracted netlist is missing or unreadable"]
@@ -199,7 +278,9 @@ def verdict(log_text, extracted_text, schematic_text, top):
             diff = count_diff(extracted_text, schematic_text, top)
         except ValueError as e:
             diff = [f"a netlist is unreadable: {e}"]
-    return bool(said) and not diff, said, diff
+    views = [("schematic", schematic_text)] + ([("ngspice netlist", spice_text)] if spice_text is not None else [])
+    ports = port_diff(record_text, views, top)
+    return bool(said) and not diff and not ports, said, diff, ports
 
 
 def _xref_summary(lvsdb):
@@ -231,33 +312,41 @@ def _xref_summary(lvsdb):
     return "; ".join(parts) or None
 
 
-def summary(said, diff, lvsdb=None):
+def summary(said, diff, lvsdb=None, ports=()):
     """The failing terms, the log's first (faults.py reads a log mismatch by
-    its leading words), then the device totals that differ."""
-    counts = " | ".join(diff)
+    its leading words), then the device totals and the port orders that differ."""
+    terms = [f"{head}: {' | '.join(d)}" for head, d in ((COUNT_MISMATCH, diff), (PORT_MISMATCH, ports)) if d]
+    tail = [t[0].lower() + t[1:] for t in terms]
     if said:
-        return f"{COUNT_MISMATCH}: {counts}" if diff else MATCH
+        return "; ".join(terms[:1] + tail[1:]) or MATCH
     if said is None:
         head = "LVS gave no verdict in its log (run failed)"
     else:
         detail = _xref_summary(lvsdb) if lvsdb is not None and Path(lvsdb).exists() else None
         head = MISMATCH + (": " + detail if detail else "")
-    return head + (f"; {COUNT_MISMATCH.lower()}: {counts}" if diff else "")
+    return "; ".join([head] + tail)
 
 
-def judge(run_dir, stem, cdl, top):
-    """(match, summary, log term, count differences) of a finished run in run_dir."""
-    run_dir = Path(run_dir)
-    text = (_read(run_dir / f"{stem}.log") or "") + (_read(run_dir / "lvs_run.log") or "")
-    match, said, diff = verdict(text, _read(run_dir / f"{stem}_extracted.cir"), _read(cdl), top)
-    words = summary(said, diff, run_dir / f"{stem}.lvsdb")
+def judge(run_dir, gds, cdl, top):
+    """(match, summary, log term, count differences, port differences) of a
+    finished run in run_dir of the layout `gds`, whose pin record and
+    ngspice netlist (where there is one) lie beside it."""
+    run_dir, gds = Path(run_dir), Path(gds)
+    text = (_read(run_dir / f"{gds.stem}.log") or "") + (_read(run_dir / "lvs_run.log") or "")
+    spice = gds.with_suffix(".spice")
+    # no ngspice netlist beside the GDS (a planted fault's) is no view to hold; an unreadable one fails
+    spice_text = (_read(spice) or "") if spice.exists() else None
+    match, said, diff, ports = verdict(text, _read(run_dir / f"{gds.stem}_extracted.cir"), _read(cdl), top,
+                                       _read(gds.with_suffix(".layout.json")), spice_text)
+    words = summary(said, diff, run_dir / f"{gds.stem}.lvsdb", ports)
     if said is None:
         words += "; see " + str(run_dir / "lvs_run.log")
-    return match, words, said, diff
+    return match, words, said, diff, ports
 
 
 def run(gds, cdl, top, run_dir):
-    """Compare `top` in `gds` against the CDL netlist `cdl`; outputs under run_dir."""
+    """Compare `top` in `gds` against the CDL netlist `cdl`, its ports against
+    the pin record beside the GDS; outputs under run_dir."""
     gds, cdl, run_dir = Path(gds).resolve(), Path(cdl).resolve(), Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     log, lvsdb, extracted = (run_dir / f"{gds.stem}{s}" for s in (".log", ".lvsdb", "_extracted.cir"))
@@ -270,9 +359,9 @@ def run(gds, cdl, top, run_dir):
     with open(run_dir / "lvs_run.log", "w") as f:
         subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, env=kit.env(), cwd=run_dir)
     seconds = time.monotonic() - t0
-    match, words, said, diff = judge(run_dir, gds.stem, cdl, top)
+    match, words, said, diff, ports = judge(run_dir, gds, cdl, top)
     return LvsResult(match, words, log, lvsdb if lvsdb.exists() else None,
-                     extracted if extracted.exists() else None, seconds, said, diff)
+                     extracted if extracted.exists() else None, seconds, said, diff, ports)
 
 
 def main(argv=None):
