@@ -14,11 +14,22 @@ unchanged, match their schematic (the core's variant "renamed"); drawn 5 nm off,
 not, and the extracted netlist holds the 5 nm. The core with every
 device-forming shape (Activ, GatPoly, MIM) deleted fails, and its summary
 names the device-count term for every model of the schematic.
+Every block of the default tile: its own cell as the build drew it matches an
+unchanged copy of the CDL the build wrote, and LVS alone refuses two damaged
+copies: one device's W 1 nm wider (the kit's deck sets no tolerance on MOS or
+cmim sizes, so KLayout compares them to its default, a relative 1e-6; 1 nm
+is far past that on any device there, parallel devices summed or not), and the
+first two ports of the .subckt line swapped (the port-order term). The shared
+case c-lvs-port-order (tests/fixtures/c-lvs-port-order, the same files as the
+shared copy beside the repository) is rebuilt from the CDL the build writes:
+A/B and OUTA/OUTB on the core, D0/D3 on the trim; each must mismatch.
 
 Needs the kit (nokit otherwise). The planted faults are the session's
 (conftest.layout_faults, planted once); the runs of this file's own (three DRC
-of a leaf, two LVS of the core) start together, one process per core.
+of a leaf, two LVS of the core; the damaged netlists' LVS) start together,
+one process per core.
 """
+import json
 import math
 import re
 import time
@@ -28,7 +39,7 @@ from pathlib import Path
 
 import pytest
 
-from egtam import description, kit, netlist, tiler
+from egtam import blocks, description, kit, netlist, tiler
 from egtam.blocks import ta_core
 from egtam.cells import assembly, devices, rules
 from egtam.cells.rules import GRID_NM
@@ -36,6 +47,14 @@ from egtam.signoff import drc, lvs
 
 ROOT = Path(__file__).resolve().parent.parent
 CORE = ROOT / "designs" / "core.toml"
+TILE_BLOCKS = description.load(CORE)["tile"]["blocks"]
+CASE = ROOT / "tests" / "fixtures" / "c-lvs-port-order"
+SHARED_CASE = ROOT.parent / "shared" / "cases" / "c-lvs-port-order"
+# the case's files: {stem: (block, the two ports swapped)}
+CASE_SWAPS = {"egtam_core_A_B_swapped": ("ta_core", "A", "B"),
+              "egtam_core_OUTA_OUTB_swapped": ("ta_core", "OUTA", "OUTB"),
+              "starve_bias_D0_D3_swapped": ("trim", "D0", "D3")}
+WIDER_NM = 1                     # on one device's W: past the deck's tolerance (see the docstring)
 M1_MIN_NM = 160                  # M1.a
 ANT_B_RATIO = 200                # Ant.b: cumulative metal over gate area, no diode on the net
 TOPVIA2, TOPMETAL2 = (133, 0), (134, 0)
@@ -110,6 +129,8 @@ def _lvs_without_devices(out):
             ly.clear_layer(idx)
     copy = gds.with_name(f"{gds.stem}_nodev.gds")
     ly.write(str(copy))
+    # the drawing's pin record goes with the copy: the devices alone are to fail it
+    copy.with_suffix(".layout.json").write_bytes(gds.with_suffix(".layout.json").read_bytes())
     cdl = gds.with_suffix(".cdl")
     return lvs.run(copy, cdl, gds.stem, out / "lvs_nodev"), cdl
 
@@ -194,9 +215,130 @@ def test_lvs_refuses_one_grid_step(layout_faults, variant):
 def test_lvs_refuses_the_core_without_devices(runs):
     """Both terms fail; the device-count term names every model of the schematic at zero."""
     r, cdl = runs["nodev"]
-    assert not r.match and r.summary.startswith(lvs.MISMATCH), r.summary
+    assert not r.match and r.summary.startswith(lvs.MISMATCH) and r.port_diff == [], r.summary
     assert lvs.COUNT_MISMATCH.lower() in r.summary, r.summary
     top = ta_core.fault_cell(description.load(CORE))
     for model, length in lvs.device_totals(cdl.read_text(), top):
         head = f"extracted {model} {length}".rstrip() + ": 0 devices"
         assert any(d.startswith(head) for d in r.count_diff), (head, r.count_diff)
+
+
+# ---------------------------------------------------------------- every block's LVS netlist damaged
+def own_cell(built, block):
+    """(name, GDS) of the block's own cell as the build signed it off (its cells' first)."""
+    name = next(iter(built["blocks"][block]["cells"]))
+    return name, Path(built["blocks"][block]["cells"][name]["gds"])
+
+
+def swapped(text, top, a, b):
+    """The netlist with ports a and b swapped on the .subckt line of `top`, nothing else changed."""
+    lines = text.split("\n")
+    i = next(k for k, s in enumerate(lines) if s.split()[:2] == [".subckt", top])
+    tok = lines[i].split()
+    ia, ib = tok.index(a, 2), tok.index(b, 2)
+    tok[ia], tok[ib] = b, a
+    lines[i] = " ".join(tok)
+    return "\n".join(lines)
+
+
+def wider(text):
+    """The netlist with its first MOS (else cmim) device's w WIDER_NM wider; (text, that device's line)."""
+    m = re.search(r"^(M\S* .* w=)([\d.]+)u", text, re.M) or re.search(r"^(C\S* .* w=)([\d.]+)u", text, re.M)
+    assert m, "no MOS or cmim device with a w in the netlist"
+    w = netlist.fmt_um(float(m.group(2)) + WIDER_NM / 1000)
+    return text[:m.start()] + m.group(1) + w + text[m.end():], m.group(0)
+
+
+def _lvs_copy(gds, text, top, run_dir):
+    """LVS of the build's layout against `text` written as a copy of its CDL in run_dir."""
+    run_dir.mkdir(parents=True)
+    cdl = run_dir / gds.with_suffix(".cdl").name
+    cdl.write_text(text)
+    return lvs.run(gds, cdl, top, run_dir / "lvs")
+
+
+@pytest.fixture(scope="module")
+def damaged(built, tmp_path_factory):
+    """{(block, case): LvsResult} of each block's own cell against copies of
+    its CDL: "unchanged", "wider" (one W), "swapped" (its first two ports)
+    and the shared case's swaps on their blocks; all runs side by side."""
+    out = tmp_path_factory.mktemp("damaged")
+    todo = {}
+    for b in TILE_BLOCKS:
+        top, gds = own_cell(built, b)
+        text = gds.with_suffix(".cdl").read_text()
+        todo[b, "unchanged"] = (gds, text, top)
+        todo[b, "wider"] = (gds, wider(text)[0], top)
+        todo[b, "swapped"] = (gds, swapped(text, top, *lvs.subckt_ports(text, top)[0][:2]), top)
+    for case, (b, x, y) in CASE_SWAPS.items():
+        gds, text, top = todo[b, "unchanged"]
+        todo[b, case] = (gds, swapped(text, top, x, y), top)
+    first = {}      # one run per distinct netlist: the core's first two ports are the case's A/B
+    for k, (gds, text, top) in todo.items():
+        first.setdefault((k[0], text), k)
+    with ThreadPoolExecutor(kit.cores()) as ex:
+        jobs = {k: ex.submit(_timed, f"LVS {k[0]} {k[1]}", _lvs_copy, gds, text, top, out / f"{k[0]}_{k[1]}")
+                for k, (gds, text, top) in todo.items() if first[k[0], text] == k}
+        return {k: jobs[first[k[0], text]].result() for k, (gds, text, top) in todo.items()}
+
+
+@pytest.mark.parametrize("block", TILE_BLOCKS)
+def test_lvs_passes_each_blocks_own_cell_against_its_netlist_unchanged(damaged, block):
+    r = damaged[block, "unchanged"]
+    assert r.match and r.port_diff == [] and r.count_diff == [], r.summary
+
+
+@pytest.mark.parametrize("block", TILE_BLOCKS)
+def test_lvs_refuses_one_device_a_nanometre_wider(damaged, built, block):
+    """The kit's deck itself refuses it (its log), and the device totals name that model."""
+    r = damaged[block, "wider"]
+    top, gds = own_cell(built, block)
+    line = wider(gds.with_suffix(".cdl").read_text())[1]
+    assert not r.match and r.log_match is False and r.port_diff == [], (line, r.summary)
+    model = re.search(r" (sg13_\w+|cap_cmim) ", line).group(1)
+    assert len(r.count_diff) == 1 and r.count_diff[0].startswith(f"extracted {model}"), (line, r.count_diff)
+
+
+@pytest.mark.parametrize("block", TILE_BLOCKS)
+def test_lvs_refuses_the_first_two_ports_swapped(damaged, built, block):
+    """The deck and the device totals pass it; the port-order term alone refuses it, naming the swap."""
+    r = damaged[block, "swapped"]
+    top, gds = own_cell(built, block)
+    a, b = lvs.subckt_ports(gds.with_suffix(".cdl").read_text(), top)[0][:2]
+    assert not r.match and r.log_match and r.count_diff == [], r.summary
+    assert len(r.port_diff) == 1 and r.port_diff[0].startswith(f"{top}: the layout's pins are ") \
+        and r.port_diff[0].endswith(f"({a} and {b} swapped)"), r.port_diff
+
+
+# ---------------------------------------------------------------- the shared case c-lvs-port-order
+def test_shared_case_is_the_committed_one():
+    """The shared copy beside the repository exists and holds the committed files, byte for byte."""
+    names = sorted(p.name for p in CASE.iterdir())
+    assert names == sorted(["README.md"] + [f"{c}.cdl" for c in CASE_SWAPS]), names
+    assert SHARED_CASE.is_dir(), f"no shared case at {SHARED_CASE}"
+    assert sorted(p.name for p in SHARED_CASE.iterdir()) == names
+    for n in names:
+        assert (SHARED_CASE / n).read_bytes() == (CASE / n).read_bytes(), n
+
+
+@pytest.mark.parametrize("case", CASE_SWAPS)
+def test_shared_case_fails_the_port_term_alone(case):
+    """Each of the case's netlists against the pins its block draws, in their order (no kit)."""
+    block, a, b = CASE_SWAPS[case]
+    sub = blocks.module(block).cells(description.load(CORE))[0]
+    record = json.dumps(dict(top=sub.name, pins=sub.pins))
+    diff = lvs.port_diff(record, [("schematic", (CASE / f"{case}.cdl").read_text())], sub.name)
+    assert len(diff) == 1 and diff[0].endswith(f"({a} and {b} swapped)"), diff
+
+
+@pytest.mark.parametrize("case", CASE_SWAPS)
+def test_shared_case_rebuilt_from_the_build_mismatches(damaged, built, case):
+    """The case's swap rebuilt from the CDL the build writes: its .subckt line is the
+    case's, and LVS says mismatch; the unchanged CDL matches."""
+    block, a, b = CASE_SWAPS[case]
+    top, gds = own_cell(built, block)
+    rebuilt = swapped(gds.with_suffix(".cdl").read_text(), top, a, b)
+    assert lvs.subckt_ports(rebuilt, top) == lvs.subckt_ports((CASE / f"{case}.cdl").read_text(), top)
+    r = damaged[block, case]
+    assert not r.match and r.port_diff and r.port_diff[0].endswith(f"({a} and {b} swapped)"), r.summary
+    assert damaged[block, "unchanged"].match, damaged[block, "unchanged"].summary
