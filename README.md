@@ -130,9 +130,10 @@ python3 -m egtam layout DESC [--block NAME]           # drawing and sign-off onl
 Every block is drawn and signed off before any bench runs: each block's
 cells by one KLayout run (each cell in a layout of its own, so its bytes do
 not depend on the others), then each cell's DRC (with the antenna rules),
-LVS (with sizes) and R+C extraction, all blocks' runs on one pool of
-workers, longest first. The first run that fails (a DRC rule, an LVS
-mismatch, an extraction short of R, C or a device) stops the build: that
+LVS (with sizes, and the ports in the drawn order) and R+C extraction, all
+blocks' runs on one pool of workers, longest first. The first run that
+fails (a DRC rule, an LVS mismatch, an extraction short of R, C or a
+device) stops the build: that
 cell is judged at once, the runs not yet started are cancelled (a cell
 left without its runs reads "not run", never signed off), and the build
 exits 1 naming the block, the cell and the verdict (the rule and its
@@ -148,7 +149,7 @@ Where a build puts each block (`build/<tile>/` unless `--out`):
 | path | what |
 |---|---|
 | `<tile>.toml` | the description as finally drawn (the core's centred T_off knob) |
-| `<block>/layout/<cell>.gds`, `.cdl`, `.spice`, `.layout.json` | each cell of the block, its netlists and its placement report |
+| `<block>/layout/<cell>.gds`, `.cdl`, `.spice`, `.layout.json` | each cell of the block, its netlists and its placement report (with the cell's pins in the order of the Subckt drawn, which LVS holds the netlists' `.subckt` line to) |
 | `<block>/layout/<cell>/drc/`, `lvs/`, `pex/` | its DRC reports, LVS run and R+C extraction (`pex/<cell>_pex.spice`) |
 | `ta_core/layout_centred<k>/` | the core redrawn by the centring, laid out alike (`layout_dir` in summary.json names the final one) |
 | `ta_core/bench_pre/`, `ta_core/<layout_dir>/bench_post/`, `ta_core/netlists/`, `ta_core/knob/`, `ta_core/faults_spec/` | the core's benches, its circuit variants, the centring's sensitivity and the circuit faults' Monte Carlo |
@@ -342,8 +343,8 @@ it that must fail, on each side and kind of limit:
 | worst column of a row | the smallest of a `min` row, the largest of a `max` row, the largest magnitude of `max_abs` (against numpy) | a miss at any column is the worst | tests/test_spec.py, tests/test_crosscheck.py |
 | DRC (kit deck, full: main tables, the maximal deck and the antenna rules, `--antenna --no_density`) | every cell of every block (the core, its leaf cells, every grid point): 0 | one Metal1 bar 5 nm under M1.a: exactly 1 (M1.a); a TopMetal2 plate of twice the Ant.b area on one inverter input: exactly Ant.b_TopMetal2 4 (one per gate); the spacing fault: exactly M3.b 1; two narrowed devices: Act.a 2 | tests/test_signoff_gates.py, tests/test_flow.py |
 | DRC verdict over its rules and reports (`drc.verdict`) | a report with no item | one item of one rule, named, also in the antenna part alone with main clean; an exit code that disagrees with the counts; a report without the antenna rules, truncated, or missing | tests/test_verdicts.py |
-| LVS (kit deck, deep): the log's verdict and the device count | the core; every leaf cell and every grid point; the core with the redrawn cells renamed | one nMOS finger 5 nm wider (4.005 µm); one cmim unit 5 nm longer; one cmim unit more; a wire opened; two tracks shorted; the core with its devices removed (Activ, GatPoly, MIM deleted: every model at 0 devices); in each leaf-cell block, the middle grid point with one device a grid step wider (a cmim: longer) | tests/test_signoff_gates.py, tests/test_flow.py, tests/test_leaves.py |
-| LVS verdict terms (`lvs.verdict`) | log match and equal totals; a pMOS drawn as eight fingers | one NAND pMOS 5 nm narrower (only that model and L named); one instance missing; a cmim missing or 5 nm longer; log mismatch with equal counts; no verdict; an empty or missing extracted netlist; totals 1.1e-6 apart (0.9e-6 passes) | tests/test_verdicts.py |
+| LVS (kit deck, deep): the log's verdict, the device count and the port order (the top cell's `.subckt` line in the CDL, and in the ngspice netlist beside the layout, lists the pins the drawing recorded, in the order of the Subckt drawn; the kit's deck matches top-level pins by name and never compares their order) | the core; every leaf cell and every grid point; the core with the redrawn cells renamed; each block's own cell against an unchanged copy of the CDL the build wrote | one nMOS finger 5 nm wider (4.005 µm); one cmim unit 5 nm longer; one cmim unit more; a wire opened; two tracks shorted; the core with its devices removed (Activ, GatPoly, MIM deleted: every model at 0 devices); in each leaf-cell block, the middle grid point with one device a grid step wider (a cmim: longer); in every block of the default tile, a copy of its own cell's CDL with one device's W 1 nm wider (the deck's own log refuses it: the deck sets no tolerance on MOS or cmim sizes, and KLayout's default is a relative 1e-6) and one with the first two ports of its `.subckt` line swapped (the port-order term alone refuses it, naming the swap); the shared case c-lvs-port-order rebuilt from the build's CDL (A/B and OUTA/OUTB on the core, D0/D3 on the starve bias: the trim code's bits reversed) | tests/test_signoff_gates.py, tests/test_flow.py, tests/test_leaves.py |
+| LVS verdict terms (`lvs.verdict`) | log match and equal totals; a pMOS drawn as eight fingers; the core's ports in the recorded order (also in lower case) | one NAND pMOS 5 nm narrower (only that model and L named); one instance missing; a cmim missing or 5 nm longer; log mismatch with equal counts; no verdict; an empty or missing extracted netlist; totals 1.1e-6 apart (0.9e-6 passes); the port-order term, each failing with the cell and both orders named: each of the 15 pairs of the core's ports swapped (named as a swap), a port missing, one extra, one repeated, a garbled name, a line without ports, no `.subckt` line of the top (or two), a pin record missing, not JSON, of another cell or without pins, the ngspice netlist's line swapped beside a right CDL; the shared case's three netlists against the pins each block draws | tests/test_verdicts.py, tests/test_signoff_gates.py |
 | block sign-off over its cells (`scope.block_misses`, `signoff.cells.signoff`) | every cell signed off; the default tile's 23 cells | one cell of several failing, each in turn: that cell alone named, the sign-off stopped, the cells after it "not run"; a term not run beside passing ones (never a pass); a block without cells; a description that cannot be laid out (exit 1, outputs kept as `<out>.failed`); a measure two blocks both give | tests/test_leaves.py, tests/test_blocks.py |
 | cmim sizes (`description.cmim_faults`, one rule for the description and the centring) | 1.14 × 1.145, 1.635, 1.645, 2.395, 2.405, 5.22, 6.155, 8.5, 8.505, oblong units and 75 µm: every coordinate on the 5 nm grid and one DRC of all of them clean; a tile of 1.14 × 1.145 and 2.405 × 1.145 units clean | a side one grid step under Mim.a (1.135), off grid, over 75 µm; an area under Mim.f (1.14 × 1.14) | tests/test_cmim_grid.py, tests/test_description.py, tests/test_centre.py |
 | extraction (`checks.extraction_misses`) | every extracted netlist of the build | each term alone, named: no R; no C; one MOS fewer or more at the same gate width (two fingers merged, one split); one finger 5 nm wider or narrower; a cmim fewer or more; other settings; a MOS without `pre_layout=0`; no settings line | tests/test_flow.py |
@@ -424,7 +425,7 @@ netlist then repeats byte for byte, which `tests/test_reproducible.py` holds.
 | `egtam/netlist.py` | the netlister: one Subckt model, the leaf cells' Subckts, ngspice and CDL writers |
 | `egtam/cells/` | leaf cells: inverter, NAND2 (n and p of their own size and length), Seitz half, cmim unit, current-starved inverter and DAC unit (`starved_inv.py`), rppd resistor (`rppd.py`); `rules.py` the kit's rule values with their rule names, `devices.py` the row template, drawer, rails and MOS PCells, `assembly.py` a static CMOS cell from its rows, `misdraw.py` a device drawn a grid step off |
 | `egtam/tiler.py`, `egtam/cmim_rows.py`, `egtam/layout_main.py` | what every block's layout uses (a row of abutted cells, left-edge routing, labels, rails, the mirror map), cmim units over a row, and the KLayout entry (`klayout -zz`) |
-| `egtam/signoff/` | DRC (kit deck with antenna rules), LVS (kit deck; the log's verdict and the device count) and Magic extraction (R+C, and C only for the mirrored-pair check); `cells.py` draws and signs off every cell of every block alone |
+| `egtam/signoff/` | DRC (kit deck with antenna rules), LVS (kit deck; the log's verdict, the device count and the port order) and Magic extraction (R+C, and C only for the mirrored-pair check); `cells.py` draws and signs off every cell of every block alone |
 | `benches/` | ngspice decks and control scripts (templates) |
 | `egtam/bench/` | deck writing, parallel runs, analysis (edges, per-latch delays, fit, current), Monte Carlo statistics, offset budget (`mismatch.py`), hand analysis (`hand.py`), large-signal model (`largesignal.py`), the trim sweep (`trimsweep.py`), the starve current per code (`starve.py`), plots |
 | `egtam/report.py`, `egtam/reportplots.py` | the characterisation report of a build (markdown, block by block), and its plots (PNG) |
