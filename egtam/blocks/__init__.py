@@ -11,7 +11,9 @@ nothing else of it:
                       cell first; every cell of a block is drawn on the row
                       template of all its MOS cells (devices.template_for)
   draw(layout, desc, name)
-                      (cell, report): one of its cells drawn (inside KLayout)
+                      (cell, report): one of its cells drawn (inside KLayout);
+                      the report's "pins" lists the pins of the Subckt drawn,
+                      in its order (the port order LVS holds the netlists to)
   benches(desc, signed, folder, workers, short, step, resign)
                       its benches, run once every block is signed off;
                       signed {cell: sign-off result}; resign(desc, folder)

@@ -14,7 +14,7 @@ def draw(cells, layout, name):
     from egtam import tiler
     from egtam.cells import devices
     sub, tpl = {c.name: c for c in cells}[name], devices.template_for(cells)
-    return tiler.draw_leaf(layout, sub, tpl), dict(top=name, template=dict(
+    return tiler.draw_leaf(layout, sub, tpl), dict(top=name, pins=list(sub.pins), template=dict(
         wn_max_um=tpl.wn_max / 1000, wp_max_um=tpl.wp_max / 1000, p_bus=tpl.p_bus))
 
 

@@ -324,7 +324,8 @@ def draw(layout, desc, name):
     subs = {c.name: c for c in cells(desc)}
     if name == schematic(laid_out(desc)).name:
         return _draw_core(layout, laid_out(desc))
-    return tiler.draw_leaf(layout, subs[name], devices.template_for(list(subs.values()))), dict(top=name)
+    return (tiler.draw_leaf(layout, subs[name], devices.template_for(list(subs.values()))),
+            dict(top=name, pins=list(subs[name].pins)))
 
 
 def _draw_core(layout, desc):
@@ -350,7 +351,7 @@ def _draw_core(layout, desc):
     tiler.draw_routes(d, routed, row_w, PIN_NETS, draw_twist)
     tiler.draw_ties(d, ties, tpl)
     bbox = top.bbox()
-    report = dict(top=top_sub.name, cell_height_um=h / 1000, row_length_um=row_w / 1000,
+    report = dict(top=top_sub.name, pins=list(top_sub.pins), cell_height_um=h / 1000, row_length_um=row_w / 1000,
                   tracks=n_tracks, template=dict(wn_max_um=tpl.wn_max / 1000, wp_max_um=tpl.wp_max / 1000),
                   bbox_um=(bbox.left / 1000, bbox.bottom / 1000, bbox.right / 1000, bbox.top / 1000),
                   area_um2=round(bbox.width() * bbox.height() / 1e6, 1),
