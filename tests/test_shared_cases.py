@@ -9,7 +9,8 @@ ROOT = Path(__file__).resolve().parent.parent
 SHARED = ROOT.parent / "shared" / "cases"
 FIXTURES = ROOT / "tests" / "fixtures"
 # each case and the tests that run it
-CASES = {"c-fault-judge": "tests/test_spec.py::test_case_fault_judge"}
+CASES = {"c-fault-judge": "tests/test_spec.py::test_case_fault_judge",
+         "c-lvs-port-order": "tests/test_signoff_gates.py: test_shared_case_*"}
 
 
 @pytest.mark.parametrize("case", sorted(CASES))

@@ -46,7 +46,6 @@ ROOT = Path(__file__).resolve().parent.parent
 CORE = ROOT / "designs" / "core.toml"
 TILE_BLOCKS = description.load(CORE)["tile"]["blocks"]
 CASE = ROOT / "tests" / "fixtures" / "c-lvs-port-order"
-SHARED_CASE = ROOT.parent / "shared" / "cases" / "c-lvs-port-order"
 # the case's files: {stem: (block, the two ports swapped)}
 CASE_SWAPS = {"egtam_core_A_B_swapped": ("ta_core", "A", "B"),
               "egtam_core_OUTA_OUTB_swapped": ("ta_core", "OUTA", "OUTB"),
@@ -276,16 +275,6 @@ def test_lvs_refuses_the_first_two_ports_swapped(damaged, built, block):
 
 
 # ---------------------------------------------------------------- the shared case c-lvs-port-order
-def test_shared_case_is_the_committed_one():
-    """The shared copy beside the repository exists and holds the committed files, byte for byte."""
-    names = sorted(p.name for p in CASE.iterdir())
-    assert names == sorted(["README.md"] + [f"{c}.cdl" for c in CASE_SWAPS]), names
-    assert SHARED_CASE.is_dir(), f"no shared case at {SHARED_CASE}"
-    assert sorted(p.name for p in SHARED_CASE.iterdir()) == names
-    for n in names:
-        assert (SHARED_CASE / n).read_bytes() == (CASE / n).read_bytes(), n
-
-
 @pytest.mark.parametrize("case", CASE_SWAPS)
 def test_shared_case_fails_the_port_term_alone(case):
     """Each of the case's netlists against the pins its block draws, in their order (no kit)."""
