@@ -6,6 +6,11 @@ for the area, numpy for the statistics). Each tolerance is tight enough to
 catch a factor of 2, a swapped edge or sign, and min taken for max; the
 mutation tests at the end inject those errors into the benches' own reading
 and the comparisons must then fail.
+
+The figure compared is the one the specification table judges and prints
+(the build's measurements.json at that column), and it is held to be the
+bench result it came from: a slip between the benches and the table is a
+miss too.
 """
 import copy
 from pathlib import Path
@@ -34,6 +39,24 @@ def sweep_of(results, tag, ck):
     return results[tag]["corners"][ck]["td"]["sweep"]
 
 
+def column(built, tag, ck):
+    """The table's column of corner ck, pre or post (the laid-out core's post tag)."""
+    return f"{ck}_{tag if tag == 'pre' else post_tag(built)}"
+
+
+def table(built, measure, tag, ck):
+    """The figure the specification table judges and prints (measurements.json):
+    what is reported is what the independent reading must agree with."""
+    return built["measurements"][measure].get(column(built, tag, ck))
+
+
+def tied(built, measure, tag, ck, bench):
+    """The table's figure is the bench result it came from, to the digit: with
+    the independent reading agreeing with the table, all three are one."""
+    fig = table(built, measure, tag, ck)
+    return [] if fig == bench else [f"{measure} {column(built, tag, ck)}: the table has {fig}, its bench {bench}"]
+
+
 def skew_dut(built, folder):
     """The design at tt/27 with one more cmim on latch 1's winning output: its
     offset and the two sides of its range move apart (a test DUT, not a design)."""
@@ -56,9 +79,8 @@ def skew(built):
     return duts["td"], res["corners"]["tt_27"]["td"]
 
 
-def range_t_in(s):
+def range_t_in(r):
     """T_in where the range is checked: +-R and +-(R + the cliff step), R the reported range."""
-    r = s["range_secant_ps"]
     return [sign * x for x in (r, r + xcheck.CLIFF_STEP_PS) for sign in (1, -1)]
 
 
@@ -79,7 +101,7 @@ def indep(built, results, skew):
             crn = decks.corner(ck)
             for t in (-5.0, 5.0) + ((-20.0, 20.0) if tag == "pre" else ()):
                 d.want(dut, top, crn, t)
-            for t in range_t_in(sweep_of(results, tag, ck)):
+            for t in range_t_in(table(built, "range_ps", tag, ck)):
                 d.want(dut, top, crn, t)
             # post-layout: two whole periods measured (a 100 ns extracted deck costs 70 CPU s)
             d.want_text(f"current_{top}_{ck}", xcheck.current_deck(dut, top, crn, cycles=5 if tag == "pre" else 3))
@@ -89,7 +111,7 @@ def indep(built, results, skew):
             d.want(*dut_of(built, "pre", ck), decks.corner(ck), t, seed=seed)
     sdut, b = skew
     sides = b["sweep"]["range_sides_ps"].values()
-    for t in [-5.0, 5.0] + [x for r in (min(sides), max(sides)) for x in range_t_in(dict(range_secant_ps=r))]:
+    for t in [-5.0, 5.0] + [x for r in (min(sides), max(sides)) for x in range_t_in(r)]:
         d.want(*sdut, decks.corner("tt_27"), t)
     d.run()
     return d
@@ -107,9 +129,10 @@ def t_out_at(indep, dut, ck, t_in, seed=None):
 @pytest.mark.parametrize("ck", CORNERS)
 def test_gain_against_a_two_point_meas_deck(built, results, indep, tag, ck):
     dut = dut_of(built, tag, ck)
-    g = sweep_of(results, tag, ck)["gain_ss"]
+    g = table(built, "gain", tag, ck)
     assert xcheck.gain_misses(g, t_out_at(indep, dut, ck, -5.0), t_out_at(indep, dut, ck, 5.0),
-                              f"gain {tag} {ck}") == []
+                              f"gain {column(built, tag, ck)}") \
+        + tied(built, "gain", tag, ck, sweep_of(results, tag, ck)["gain_ss"]) == []
 
 
 @pytest.mark.parametrize("tag", ["pre", "post"])
@@ -180,12 +203,11 @@ def test_hand_analysis_against_other_decks(results, hand_again, ck):
 
 
 # ---------------------------------------------------------------- range
-def range_errors(indep, dut, ck, s):
-    """Secant errors at +-R and +-(R + step) about the deck's own gain and zero."""
+def range_errors(indep, dut, ck, r):
+    """Secant errors at +-r and +-(r + step) about the deck's own gain and zero."""
     y5, ym5 = t_out_at(indep, dut, ck, 5.0), t_out_at(indep, dut, ck, -5.0)
     g = (y5 - ym5) / 10.0
     zero = -(y5 + ym5) / 2 / g
-    r = s["range_secant_ps"]
 
     def err(x):
         return xcheck.secant_error(x, t_out_at(indep, dut, ck, x), g, zero)
@@ -199,26 +221,41 @@ def range_errors(indep, dut, ck, s):
 def test_range_where_the_error_reaches_10_percent(built, results, indep, tag, ck):
     s = sweep_of(results, tag, ck)
     assert not core.range_at_edge(s), "the range must end inside the points read, not at their edge"
-    at, past = range_errors(indep, dut_of(built, tag, ck), ck, s)
-    assert xcheck.range_misses(s["range_secant_ps"], at, past, f"range {tag} {ck}") == [], (at, past)
+    r = table(built, "range_ps", tag, ck)
+    at, past = range_errors(indep, dut_of(built, tag, ck), ck, r)
+    assert xcheck.range_misses(r, at, past, f"range {column(built, tag, ck)}") \
+        + tied(built, "range_ps", tag, ck, s["range_secant_ps"]) == [], (at, past)
 
 
 def test_range_of_a_lopsided_core_is_its_smaller_side(indep, skew):
     dut, b = skew
     sides = b["sweep"]["range_sides_ps"]
     assert max(sides.values()) - min(sides.values()) > 5.0, sides      # the test DUT is lopsided enough
-    at, past = range_errors(indep, dut, "tt_27", b["sweep"])
+    at, past = range_errors(indep, dut, "tt_27", b["sweep"]["range_secant_ps"])
     assert xcheck.range_misses(b["sweep"]["range_secant_ps"], at, past, "range of the lopsided core") == [], (at, past)
 
 
 # ---------------------------------------------------------------- current, offset, area, statistics
+def indep_current_ua(built, indep, tag, ck):
+    """The average current the independent deck drew, in uA."""
+    return indep.done[f"current_{dut_of(built, tag, ck)[1]}_{ck}"]["meas"]["i_avg_a"] * 1e6
+
+
+def current_misses(m, built, indep, tag, ck, label=""):
+    """The current of table figures m (measurements.json's form) at corner ck
+    against the independent deck: the one comparison for the build's table
+    and for a planted copy's."""
+    col = column(built, tag, ck)
+    return xcheck.rel_misses(f"{label}i_avg_ua {col}", m["i_avg_ua"].get(col), indep_current_ua(built, indep, tag, ck),
+                             xcheck.CURRENT_REL)
+
+
 @pytest.mark.parametrize("tag", ["pre", "post"])
 @pytest.mark.parametrize("ck", CORNERS)
 def test_current_against_the_charge_over_whole_periods(built, results, indep, tag, ck):
-    top = dut_of(built, tag, ck)[1]
-    i_ua = indep.done[f"current_{top}_{ck}"]["meas"]["i_avg_a"] * 1e6
-    i_rep = results[tag]["corners"][ck]["td"]["current"]["i_avg_ua"]
-    assert xcheck.rel_misses(f"i_avg_ua {tag} {ck}", i_rep, i_ua, xcheck.CURRENT_REL) == []
+    i_bench = results[tag]["corners"][ck]["td"]["current"]["i_avg_ua"]
+    assert current_misses(built["measurements"], built, indep, tag, ck) \
+        + tied(built, "i_avg_ua", tag, ck, i_bench) == []
 
 
 @pytest.mark.parametrize("ck", CORNERS)
@@ -239,7 +276,7 @@ def test_offset_statistics_recomputed(built, results):
             assert o["n"] == len(x) and np.isclose(o["sigma_ps"], x.std(ddof=1), rtol=1e-9)
             assert np.isclose(o["mean_ps"], x.mean(), rtol=1e-9, atol=1e-12)
             assert np.isclose(o["rms_ps"], np.sqrt(np.mean(x ** 2)), rtol=1e-9)
-            assert m["offset_rms_ps"][f"{ck}_{tag if tag == 'pre' else post_tag(built)}"] == o["rms_ps"]
+            assert m["offset_rms_ps"][column(built, tag, ck)] == o["rms_ps"]
 
 
 def test_area_by_gdstk_against_klayout(built):
@@ -316,7 +353,7 @@ def test_mutation_current_doubled_is_caught(built, results, indep, monkeypatch):
     read = core.current_result
     monkeypatch.setattr(core, "current_result", lambda r: dict(read(r), i_avg_ua=2 * read(r)["i_avg_ua"]))
     i_mut = core.current_result(run)["i_avg_ua"]
-    i_ua = indep.done[f"current_{dut_of(built, 'pre', 'tt_27')[1]}_tt_27"]["meas"]["i_avg_a"] * 1e6
+    i_ua = indep_current_ua(built, indep, "pre", "tt_27")
     assert xcheck.rel_misses("mutation current x2: i_avg_ua", i_mut, i_ua, xcheck.CURRENT_REL)
 
 
@@ -326,6 +363,7 @@ def test_mutation_range_of_the_larger_side_is_caught(indep, skew, monkeypatch):
     mut = copy.deepcopy(b)
     core._range_update(mut)
     assert mut["sweep"]["range_secant_ps"] == pytest.approx(max(b["sweep"]["range_sides_ps"].values()))
-    at, past = range_errors(indep, dut, "tt_27", mut["sweep"])
+    at, past = range_errors(indep, dut, "tt_27", mut["sweep"]["range_secant_ps"])
     assert xcheck.range_misses(mut["sweep"]["range_secant_ps"], at, past, "mutation range of the larger side"), \
         (at, past)
+
