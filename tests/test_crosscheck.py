@@ -10,16 +10,22 @@ and the comparisons must then fail.
 The figure compared is the one the specification table judges and prints
 (the build's measurements.json at that column), and it is held to be the
 bench result it came from: a slip between the benches and the table is a
-miss too.
+miss too. A planted case (tests/fixtures/c-table-vs-reading: the table's
+pre-layout current halved, the benches untouched) is applied to a copy of
+the project, and the current's comparison must miss on the copy's table.
 """
 import copy
+import json
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 import xcheck
-from conftest import CORE, CORNERS, OUT, core_signoff, post_tag, pre_dut, pre_folder, trim_code
+from conftest import CORE, CORNERS, OUT, ROOT, core_signoff, post_tag, pre_dut, pre_folder, trim_code
 from egtam import description, kit, spec
 from egtam.blocks import ta_core
 from egtam.bench import analysis, core, decks, hand, runner
@@ -367,3 +373,78 @@ def test_mutation_range_of_the_larger_side_is_caught(indep, skew, monkeypatch):
     assert xcheck.range_misses(mut["sweep"]["range_secant_ps"], at, past, "mutation range of the larger side"), \
         (at, past)
 
+
+# ---------------------------------------------------------------- a planted slip between the benches and the table
+CASE = "c-table-vs-reading"
+PATCH = "halve_table_current.patch"
+FIXTURE = ROOT / "tests" / "fixtures" / CASE
+SHARED = ROOT.parent / "shared" / "cases" / CASE     # the shared cases lie beside the repository
+# the copy's own egtam, imported in a process of its own, computes the table
+# from the results fed on stdin and writes it to the file named
+TABLE_BY = """import json, sys
+sys.path.insert(0, sys.argv[1])
+from egtam.blocks import ta_core
+assert ta_core.__file__.startswith(sys.argv[1]), "not the copy's egtam: " + ta_core.__file__
+open(sys.argv[2], "w").write(json.dumps(ta_core.measurements(json.load(sys.stdin))))
+"""
+
+
+def test_the_planted_case_is_the_shared_one():
+    """The fixture is the shared case's file, byte for byte: one case, not two drifting apart."""
+    assert (FIXTURE / PATCH).is_file()
+    for f in FIXTURE.iterdir():
+        assert (SHARED / f.name).is_file(), f"no {f.name} in the shared case {CASE}"
+        assert (SHARED / f.name).read_bytes() == f.read_bytes(), f"{f.name} differs from the shared case's"
+
+
+@pytest.fixture(scope="module")
+def halved_copy(tmp_path_factory):
+    """The project's tracked files with the case's patch applied (a repository
+    of its own, so that git applies it there and nowhere else)."""
+    copy_root = tmp_path_factory.mktemp("planted") / "project"
+    tracked = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, capture_output=True, check=True).stdout
+    for f in filter(None, tracked.decode().split("\0")):
+        (copy_root / f).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(ROOT / f, copy_root / f)
+    subprocess.run(["git", "init", "-q"], cwd=copy_root, check=True)
+    p = subprocess.run(["git", "apply", str(FIXTURE / PATCH)], cwd=copy_root, capture_output=True, text=True)
+    assert p.returncode == 0, f"{PATCH} no longer applies to the project: {p.stderr.strip()}"
+    return copy_root
+
+
+def test_the_planted_patch_applies_to_a_copy(halved_copy):
+    """Without the build too: a patch gone stale fails here, naming why."""
+    assert "DELIBERATE TEST BUG" in (halved_copy / "egtam" / "blocks" / "ta_core.py").read_text()
+
+
+def saved_results(build):
+    """What ta_core.measurements() reads, as the build saved it: the benches'
+    results.json, the trim and the area from summary.json. No planted faults:
+    their columns are none of the design's."""
+    s = json.loads((build / "summary.json").read_text())["blocks"]["ta_core"]
+    core_dir = build / "ta_core"
+    a = s["area"]
+    return dict(pre=json.loads((core_dir / "bench_pre" / "results.json").read_text()),
+                layout=dict(post=json.loads((core_dir / s["layout_dir"] / "bench_post" / "results.json").read_text())),
+                trim=s.get("trim"), area=(a["um2"], a["w_um"], a["h_um"]))
+
+
+def table_by(code_root, saved, folder):
+    """The table's figures as the project at code_root computes them from `saved`."""
+    out = Path(folder) / "measurements.json"
+    p = subprocess.run([sys.executable, "-c", TABLE_BY, str(code_root), str(out)], input=json.dumps(saved),
+                       cwd=code_root, capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    return json.loads(out.read_text())
+
+
+def test_a_halved_table_current_is_caught(built, indep, halved_copy, tmp_path):
+    """Fed the results the build saved, the project's code gives the build's
+    current columns and the current's comparison misses nowhere; the patched
+    copy's table, its benches untouched, misses at every CI corner pre-layout."""
+    saved = saved_results(OUT / "core")
+    ours, halved = table_by(ROOT, saved, tmp_path), table_by(halved_copy, saved, tmp_path)
+    assert ours["i_avg_ua"] == {c: built["measurements"]["i_avg_ua"][c] for c in ours["i_avg_ua"]}
+    for ck in CORNERS:
+        assert current_misses(ours, built, indep, "pre", ck) + current_misses(ours, built, indep, "post", ck) == []
+        assert current_misses(halved, built, indep, "pre", ck, "planted halved table: "), ck
