@@ -358,11 +358,16 @@ it that must fail, on each side and kind of limit:
 Each reported figure is compared with a second reading: a deck written by
 `tests/xcheck.py` (PULSE sources, one event after one warm-up, ngspice
 `.meas`), not the benches' PWL train and Python edge parser; or another
-program. At the three CI corners, pre- and post-layout unless said:
+program. The figure compared is the one reported: for gain, range, current,
+offset RMS and area the specification table's (the build's
+measurements.json at that column: `<corner>_pre`, and the laid-out core's
+post column), held also to be the bench result it came from, to the digit,
+so that a slip between the benches and the table misses too. At the three
+CI corners, pre- and post-layout unless said:
 
 | figure | independent reading | tolerance |
 |---|---|---|
-| gain | (T_out(+5 ps) − T_out(−5 ps)) / 10 ps | 3 % |
+| gain (the table's) | (T_out(+5 ps) − T_out(−5 ps)) / 10 ps | 3 % |
 | T_out sign and edges | latch 1 decides for A (q1a falls), latch 2 for B (q2b falls), the losers stay above mid-supply, each output's decision follows its latch output, the outputs rest at the level the benches' decision edge leaves, T_out has T_in's sign; the benches' T_out at ±5 ps | 3 % |
 | T_off | `.meas trig a0 targ a_d` (and b) | 1 % |
 | τ of the log-law fit (pre) | τ from two points ±20 ps with the measured T_off | 10 % |
@@ -370,17 +375,28 @@ program. At the three CI corners, pre- and post-layout unless said:
 | starve current per code (tt/27, the bias before and after extraction) | a `.op` deck of the test's own, the code pins tied by the test (D0 least significant), codes 0, 1, 2, 8, 15 | 0.5 % (codes 1 and 8, a bit order apart, differ by 55 %) |
 | gain at tt/27's trim code | a transient deck of the test's own with the code tied by the test; also at the bit-reversed code (another gain, past the tolerance) and at codes 0 and 15 (the trim sweep's gains there, and the sense: 15 above 0 by 10 % at least) | 3 % |
 | gain error after trim, the starve step and spread | recomputed from the gains and the table's target, and by numpy from the currents | 1e-12 |
-| range | the secant error at ±R about the deck's own gain and zero | 10 % ± 2 % on the limiting side, ≤ 12 % on the other; at a cliff (ff/−40: 9 % → 15 % within 1 ps), past 10 % at R + 2 ps |
+| range (the table's) | the secant error at ±R about the deck's own gain and zero | 10 % ± 2 % on the limiting side, ≤ 12 % on the other; at a cliff (ff/−40: 9 % → 15 % within 1 ps), past 10 % at R + 2 ps |
 | range of a lopsided core (one more cmim on q1a: sides 64 and 77 ps) | as above | as above |
-| i_avg_ua | the charge drawn over 4 (post: 2) whole periods at T_in = −10 ps, integrated | 3 % |
+| i_avg_ua (the table's) | the charge drawn over 4 (post: 2) whole periods at T_in = −10 ps, integrated | 3 % |
 | offset (pre, the seed farthest from zero at each corner) | re-simulated 1 ps below and above its zero: T_out changes sign | — |
-| offset σ, mean, RMS | numpy over the seeds' offsets | 1e-9 |
-| area | gdstk's bounding box against KLayout's | 1e-6 |
+| offset σ, mean, RMS (RMS: the table's) | numpy over the seeds' offsets | 1e-9 |
+| area (the table's) | gdstk's bounding box against KLayout's | 1e-6 |
 | the same run twice | the tt/27 sweep decks run again; the layout, netlists and R+C extraction built twice | identical |
 
 Mutations injected into the benches' own reading must make these fail, and
 they do: OUTA and OUTB swapped (gain and T_out at +5 ps), the current scaled
 by 2, the range taken as the larger side (on the lopsided core).
+
+A planted slip between the benches and the table, the case
+c-table-vs-reading (tests/fixtures/c-table-vs-reading, the same file as the
+shared case of that name beside the repository, held identical by a test):
+a patch that halves the pre-layout current `measurements()` hands the table,
+the benches untouched, is applied to a copy of the project's tracked files.
+The copy's own code, fed the results the build saved (the benches'
+results.json, the trim and the area from summary.json), gives a table whose
+current the current's comparison above misses at each CI corner; the
+project's code, fed the same, misses nowhere. A patch that no longer
+applies fails, naming why (tests/test_crosscheck.py).
 
 ## Extraction
 
