@@ -103,12 +103,16 @@ def copy_project(dst):
             shutil.copy2(ROOT / rel, dst / rel)
 
 
-def apply(patch, dst):
+def apply(patch, dst, context=None):
     """Apply `patch` to the copy `dst` alone: git must not find the project's
-    own repository above it (it would apply there, or skip paths outside it)."""
-    env = dict(os.environ, GIT_CEILING_DIRECTORIES=str(dst.parent))
+    own repository above it (it would apply there, or skip paths outside it).
+    `context`: the lines of each hunk's context that must still match, for
+    a patch written against an older commit (default: all of them)."""
+    env = dict(os.environ, GIT_CEILING_DIRECTORIES=str(Path(dst).parent))
+    loose = [] if context is None else [f"-C{context}"]
     for args in (["--check"], []):
-        p = subprocess.run(["git", "apply", *args, str(patch)], cwd=dst, env=env, capture_output=True, text=True)
+        p = subprocess.run(["git", "apply", *loose, *args, str(patch)], cwd=dst, env=env, capture_output=True,
+                           text=True)
         if p.returncode:
             raise PlantError(f"{Path(patch).name} does not apply to a copy of the project: {p.stderr.strip()}")
 

@@ -16,7 +16,6 @@ the project, and the current's comparison must miss on the copy's table.
 """
 import copy
 import json
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -24,6 +23,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import plant
 import xcheck
 from conftest import CORE, CORNERS, OUT, ROOT, core_signoff, post_tag, pre_dut, pre_folder, trim_code
 from egtam import description, kit, spec
@@ -378,7 +378,6 @@ def test_mutation_range_of_the_larger_side_is_caught(indep, skew, monkeypatch):
 CASE = "c-table-vs-reading"
 PATCH = "halve_table_current.patch"
 FIXTURE = ROOT / "tests" / "fixtures" / CASE
-SHARED = ROOT.parent / "shared" / "cases" / CASE     # the shared cases lie beside the repository
 # the copy's own egtam, imported in a process of its own, computes the table
 # from the results fed on stdin and writes it to the file named
 TABLE_BY = """import json, sys
@@ -389,26 +388,14 @@ open(sys.argv[2], "w").write(json.dumps(ta_core.measurements(json.load(sys.stdin
 """
 
 
-def test_the_planted_case_is_the_shared_one():
-    """The fixture is the shared case's file, byte for byte: one case, not two drifting apart."""
-    assert (FIXTURE / PATCH).is_file()
-    for f in FIXTURE.iterdir():
-        assert (SHARED / f.name).is_file(), f"no {f.name} in the shared case {CASE}"
-        assert (SHARED / f.name).read_bytes() == f.read_bytes(), f"{f.name} differs from the shared case's"
-
-
 @pytest.fixture(scope="module")
 def halved_copy(tmp_path_factory):
-    """The project's tracked files with the case's patch applied (a repository
-    of its own, so that git applies it there and nowhere else)."""
+    """A copy of the project with the case's patch applied (tests/plant.py's
+    copy and apply; the case was written against an older commit, so two
+    lines of each hunk's context must still match, not all)."""
     copy_root = tmp_path_factory.mktemp("planted") / "project"
-    tracked = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, capture_output=True, check=True).stdout
-    for f in filter(None, tracked.decode().split("\0")):
-        (copy_root / f).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy2(ROOT / f, copy_root / f)
-    subprocess.run(["git", "init", "-q"], cwd=copy_root, check=True)
-    p = subprocess.run(["git", "apply", str(FIXTURE / PATCH)], cwd=copy_root, capture_output=True, text=True)
-    assert p.returncode == 0, f"{PATCH} no longer applies to the project: {p.stderr.strip()}"
+    plant.copy_project(copy_root)
+    plant.apply(FIXTURE / PATCH, copy_root, context=2)
     return copy_root
 
 

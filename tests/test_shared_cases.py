@@ -10,7 +10,8 @@ SHARED = ROOT.parent / "shared" / "cases"
 FIXTURES = ROOT / "tests" / "fixtures"
 # each case and the tests that run it
 CASES = {"c-fault-judge": "tests/test_spec.py::test_case_fault_judge",
-         "c-lvs-port-order": "tests/test_signoff_gates.py: test_shared_case_*"}
+         "c-lvs-port-order": "tests/test_signoff_gates.py: test_shared_case_*",
+         "c-table-vs-reading": "tests/test_crosscheck.py::test_a_halved_table_current_is_caught"}
 
 
 @pytest.mark.parametrize("case", sorted(CASES))
