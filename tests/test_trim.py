@@ -96,10 +96,13 @@ def test_the_trim_section_needs_its_block():
 
 
 # ---------------------------------------------------------------- the trim algorithm
-def test_the_code_nearest_the_target_is_picked():
-    sweeps = {"tt_27": [pt(6.0), pt(6.9), pt(7.3), pt(7.9)]}
+@pytest.mark.parametrize("gains,code", [([6.0, 6.9, 7.3, 7.9], 1), ([6.0, 6.7, 7.1, 7.9], 2)])
+def test_the_code_nearest_the_target_is_picked(gains, code):
+    """The nearest code below the target, then above it: a pick of the
+    highest code not above the target, or the lowest not below, fails one."""
+    sweeps = {"tt_27": [pt(g) for g in gains]}
     c = trimcode.choose(sweeps, 7.0)["tt_27"]
-    assert c["code"] == 1 and c["err_pct"] == pytest.approx(100 * (6.9 / 7 - 1))
+    assert c["code"] == code and c["err_pct"] == pytest.approx(100 * (gains[code] / 7 - 1))
 
 
 def test_a_code_unclean_at_one_corner_is_never_picked_anywhere():

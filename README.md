@@ -352,7 +352,7 @@ it that must fail, on each side and kind of limit:
 | the core's own gates (mirrored C, repeat, sweep span, offset, chain, gain readings, centring) | see egtam/checks.py | | tests/test_checks.py |
 | mirrored-pair capacitance over the 12 routed pairs of the extracted core | each pair in turn exactly 0.1 fF from its mirror | each pair in turn 0.1 fF·(1+1e-3) above or below its mirror, or unseen, the others as extracted: that pair alone named | tests/test_flow.py |
 | the range's side (`analysis.both_sides`, read by `analysis.fit` and `core._range_update`; `core.range_at_edge`) | two mirrored transfers, short side +50.9 ps and −50.9 ps, long side 100.4 ps (the case c-range-both-orders, its shared copy held identical): 50.9 ± 1 ps from both, the sides swapped; transfers flat past 30 ps on one side and 60 ps on the other, in both orders: the smaller side's 33.3 ps (the local gain's: 30 ps); the range at the sweep's edge read on the shorter side, either one | the larger side, or one side always, taken: one order misses | tests/test_range.py |
-| the trim's picks (`trimcode.choose`) | the code nearest the target among the clean ones; a range of exactly 25 ps | a code unclean at one corner of several (picked at none, reported); a range 0.001 ps short (not picked there, still picked elsewhere); no code left (said) | tests/test_trim.py |
+| the trim's picks (`trimcode.choose`) | the code nearest the target among the clean ones, below it and above it (target 7: 6.9 of 6.0, 6.9, 7.3, 7.9; 7.1 of 6.0, 6.7, 7.1, 7.9), so that the highest code not above the target, or the lowest not below, misses one; a range of exactly 25 ps | a code unclean at one corner of several (picked at none, reported); a range 0.001 ps short (not picked there, still picked elsewhere); no code left (said) | tests/test_trim.py |
 | row starve_monotonic (each code's starve current ≥ 1 % below the one before) | a 1.05 % step | a flat step; a rising one; one corner's −0.5 % among the others' 5 % (that column named) | tests/test_trim.py |
 | the trim's description fields | the default's 4 bits | 7 and 0 bits; an rppd 0.495 µm wide or a segment 20.005 µm long; a DAC unit under the kit minimum; a trim without a chain; the trim's section without its block | tests/test_trim.py |
 
