@@ -73,14 +73,17 @@ def test_unmet_list_logic(row):
     assert spec.check(met, {"nosuchrow": "x"}, False)
 
 
+@pytest.mark.parametrize("order", [1, -1], ids=["rising", "falling"])
 @pytest.mark.parametrize("row", ROWS, ids=lambda r: r["id"])
-def test_worst_column_is_the_one_nearest_its_limit(row):
+def test_worst_column_is_the_one_nearest_its_limit(row, order):
     """The worst over the corners, by an independent reading (numpy): the
     smallest of a min row, the largest of a max row, the largest magnitude of
-    a max_abs row; its verdict is the row's. A miss at any one column is the worst."""
+    a max_abs row; its verdict is the row's. A miss at any one column is the worst.
+    The values run both ways along the columns, so that the worst is not
+    always at one end."""
     import numpy as np
     kind, lim = spec.limit_of(row)
-    vals = dict(zip(row["at"] + ["x1", "x2"], np.linspace(-0.9, 0.8, len(row["at"]) + 2) * lim))
+    vals = dict(zip(row["at"] + ["x1", "x2"], np.linspace(-0.9, 0.8, len(row["at"]) + 2)[::order] * lim))
     if kind != "max_abs":
         vals = {c: abs(v) for c, v in vals.items()}
     x = np.array(list(vals.values()))

@@ -339,7 +339,7 @@ it that must fail, on each side and kind of limit:
 | scope list against the specification (scope.spec_misses) | every item of its lists (binding rows, leaf cells, blocks, views, benches, stretch rows, planted faults, Next) has an entry in its words | the list with any one entry dropped; an entry in words the specification does not hold | tests/test_scope.py |
 | unmet list against the build | the file's ids are the build's | one entry unlisted; one listed that the build proves; a block not signed off (every row of it unmet, the rule and count printed, exit 1) | tests/test_scope.py, tests/test_flow.py |
 | release | an empty list; rows marked out of reach with analysis and three dated attempts | any other entry at a release; two attempts; an attempt without a date; an analysis a character short; no best figure; a scope entry marked | tests/test_scope.py |
-| worst column of a row | the smallest of a `min` row, the largest of a `max` row, the largest magnitude of `max_abs` (against numpy) | a miss at any column is the worst | tests/test_spec.py, tests/test_crosscheck.py |
+| worst column of a row | the smallest of a `min` row, the largest of a `max` row, the largest magnitude of `max_abs` (against numpy), the values rising and falling along the columns | a miss at any column is the worst | tests/test_spec.py, tests/test_crosscheck.py |
 | DRC (kit deck, full: main tables, the maximal deck and the antenna rules, `--antenna --no_density`) | every cell of every block (the core, its leaf cells, every grid point): 0 | one Metal1 bar 5 nm under M1.a: exactly 1 (M1.a); a TopMetal2 plate of twice the Ant.b area on one inverter input: exactly Ant.b_TopMetal2 4 (one per gate); the spacing fault: exactly M3.b 1; two narrowed devices: Act.a 2 | tests/test_signoff_gates.py, tests/test_flow.py |
 | DRC verdict over its rules and reports (`drc.verdict`) | a report with no item | one item of one rule, named, also in the antenna part alone with main clean; an exit code that disagrees with the counts; a report without the antenna rules, truncated, or missing | tests/test_verdicts.py |
 | LVS (kit deck, deep): the log's verdict and the device count | the core; every leaf cell and every grid point; the core with the redrawn cells renamed | one nMOS finger 5 nm wider (4.005 µm); one cmim unit 5 nm longer; one cmim unit more; a wire opened; two tracks shorted; the core with its devices removed (Activ, GatPoly, MIM deleted: every model at 0 devices); in each leaf-cell block, the middle grid point with one device a grid step wider (a cmim: longer) | tests/test_signoff_gates.py, tests/test_flow.py, tests/test_leaves.py |
