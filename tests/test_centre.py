@@ -56,12 +56,15 @@ def test_choose_keeps_a_centred_knob():
     assert centre.choose(corners, 25.0)["side_um"] == 5.0
 
 
-def test_worst_corner_decides():
-    """Two corners pulling apart: the choice helps the worse one, within the other's plateau."""
+@pytest.mark.parametrize("t_off,sign", [(135.0, +1), (245.0, -1)])
+def test_worst_corner_decides(t_off, sign):
+    """Two corners pulling apart: the choice helps the worse one, within the
+    other's plateau; the worse one near the tie point, then near the cliff
+    (helping the better one moves the knob up in both)."""
     corners = {"tt_27": dict(points=points(), t_off_ps=200.0, b_ps_per_um2=2.0),
-               "ff_m40": dict(points=points(), t_off_ps=135.0, b_ps_per_um2=2.0)}
+               "ff_m40": dict(points=points(), t_off_ps=t_off, b_ps_per_um2=2.0)}
     c = centre.choose(corners, 25.0)
-    assert c["corners"]["ff_m40"]["shift_ps"] > 0
+    assert np.sign(c["corners"]["ff_m40"]["shift_ps"]) == sign
     assert c["score_after_ps"] >= c["score_before_ps"]
 
 
