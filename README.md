@@ -367,7 +367,7 @@ it that must fail, on each side and kind of limit:
 | scope list against the specification (scope.spec_misses) | every item of its lists (binding rows, leaf cells, blocks, views, benches, stretch rows, planted faults, Next) has an entry in its words | the list with any one entry dropped; an entry in words the specification does not hold | tests/test_scope.py |
 | unmet list against the build | the file's ids are the build's | one entry unlisted; one listed that the build proves; a block not signed off (every row of it unmet, the rule and count printed, exit 1) | tests/test_scope.py, tests/test_flow.py |
 | release | an empty list; rows marked out of reach with analysis and three dated attempts | any other entry at a release; two attempts; an attempt without a date; an analysis a character short; no best figure; a scope entry marked | tests/test_scope.py |
-| worst column of a row | the smallest of a `min` row, the largest of a `max` row, the largest magnitude of `max_abs` (against numpy) | a miss at any column is the worst | tests/test_spec.py, tests/test_crosscheck.py |
+| worst column of a row | the smallest of a `min` row, the largest of a `max` row, the largest magnitude of `max_abs` (against numpy), the values rising and falling along the columns | a miss at any column is the worst | tests/test_spec.py, tests/test_crosscheck.py |
 | the planted faults (`tests/plant.py`: each patch of `tests/faults/` applied to a copy) | the whole fixed list, every fault caught by the check its patch names and the control passed; a patch head read in full | a patch whose first line does not say it is a deliberate test bug, a key missing, out of place or garbled, a patch that does not apply: refused, named; a fault not caught or a control refused: a spec check problem, named; a fault's record missing, not run, or caught by another kind of check: its scope entry unproven; the product holding a fault switch (its names, a `variant` in a block's draw) | tests/test_faults.py, tests/test_scope.py |
 | a planted circuit fault against its row (`spec.fault_verdict`) | its own figure at the limit at every column it was measured at, whatever the design's own columns read (missing or failing) | its own figure one part in a thousand past the limit (each side, and NaN: its transfer failed) at one column, the others at the limit: caught; no figure of its own at a column of the row (none, None, another column): not caught, said; the case c-fault-judge (the design's figure, and 3.996 ps / gain 4.004: not caught; 4.004 ps / 3.996: caught) | tests/test_spec.py |
 | DRC (kit deck, full: main tables, the maximal deck and the antenna rules, `--antenna --no_density`) | every cell of every block (the core, its leaf cells, every grid point): 0 | one Metal1 bar 5 nm under M1.a: exactly 1 (M1.a); a TopMetal2 plate of twice the Ant.b area on one inverter input: exactly Ant.b_TopMetal2 4 (one per gate); the spacing fault: exactly M3.b 1; two narrowed devices: Act.a 2 (the planted faults) | tests/test_signoff_gates.py, tests/test_faults.py |
@@ -381,7 +381,8 @@ it that must fail, on each side and kind of limit:
 | kit and tools (`kit.check`) | the kit here | a kit folder named `nokit` with an empty libs.tech; each of ngspice, KLayout, Magic missing; a `$PYTHON_EXE` without klayout: exit 3, every missing part named, nothing written | tests/test_kit.py |
 | the core's own gates (mirrored C, repeat, sweep span, offset, chain, gain readings, centring) | see egtam/checks.py | | tests/test_checks.py |
 | mirrored-pair capacitance over the 12 routed pairs of the extracted core | each pair in turn exactly 0.1 fF from its mirror | each pair in turn 0.1 fF·(1+1e-3) above or below its mirror, or unseen, the others as extracted: that pair alone named | tests/test_flow.py |
-| the trim's picks (`trimcode.choose`) | the code nearest the target among the clean ones; a range of exactly 25 ps | a code unclean at one corner of several (picked at none, reported); a range 0.001 ps short (not picked there, still picked elsewhere); no code left (said) | tests/test_trim.py |
+| the range's side (`analysis.both_sides`, read by `analysis.fit` and `core._range_update`; `core.range_at_edge`) | two mirrored transfers, short side +50.9 ps and −50.9 ps, long side 100.4 ps (the case c-range-both-orders, its shared copy held identical): 50.9 ± 1 ps from both, the sides swapped; transfers flat past 30 ps on one side and 60 ps on the other, in both orders: the smaller side's 33.3 ps (the local gain's: 30 ps); the range at the sweep's edge read on the shorter side, either one | the larger side, or one side always, taken: one order misses | tests/test_range.py |
+| the trim's picks (`trimcode.choose`) | the code nearest the target among the clean ones, below it and above it (target 7: 6.9 of 6.0, 6.9, 7.3, 7.9; 7.1 of 6.0, 6.7, 7.1, 7.9), so that the highest code not above the target, or the lowest not below, misses one; a range of exactly 25 ps | a code unclean at one corner of several (picked at none, reported); a range 0.001 ps short (not picked there, still picked elsewhere); no code left (said) | tests/test_trim.py |
 | row starve_monotonic (each code's starve current ≥ 1 % below the one before) | a 1.05 % step | a flat step; a rising one; one corner's −0.5 % among the others' 5 % (that column named) | tests/test_trim.py |
 | the trim's description fields | the default's 4 bits | 7 and 0 bits; an rppd 0.495 µm wide or a segment 20.005 µm long; a DAC unit under the kit minimum; a trim without a chain; the trim's section without its block | tests/test_trim.py |
 
@@ -415,7 +416,8 @@ CI corners, pre- and post-layout unless said:
 
 Mutations injected into the benches' own reading must make these fail, and
 they do: OUTA and OUTB swapped (gain and T_out at +5 ps), the current scaled
-by 2, the range taken as the larger side (on the lopsided core).
+by 2, the range taken as the larger side (on the lopsided core; on the mirrored
+transfers of tests/test_range.py, in both orders, also one side always).
 
 A planted slip between the benches and the table, the case
 c-table-vs-reading (tests/fixtures/c-table-vs-reading, the same file as the
