@@ -712,8 +712,8 @@ def measurements(results):
         for ck, variants in res.get("corners", {}).items():
             for v, b in variants.items():
                 col = _col(ck, tag, v)
-                for k, v in sweep_figures(b.get("sweep", {})).items():
-                    m[k][col] = v
+                for k, x in sweep_figures(b.get("sweep", {})).items():
+                    m[k][col] = x
                 if "current" in b:
                     m["i_avg_ua"][col] = b["current"].get("i_avg_ua")
         for v, by_c in res.get("offset_mc", {}).items():
