@@ -80,3 +80,11 @@ def test_log_law_fit_leaves_out_points_past_t_off():
     r = analysis.fit_fixed_t_off([-80, -60, 0, 60, 80], [-1, -1, 0, 1, 1], 70.0)
     assert "tau_ps" in r
     assert "error" in analysis.fit_fixed_t_off([-80, 0, 80], [-1, 0, 1], 70.0)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["rising", "falling"])
+def test_the_residual_spread_names_its_lowest_and_highest_corner(order):
+    """report._spread over corners in both orders: min and max swapped, or an end taken, fails one."""
+    from egtam import report
+    pairs = [("tt_27", 1.0), ("ff_m40", -3.0), ("ss_125", 2.5), ("sf_27", None)][::order]
+    assert report._spread(pairs) == "-3.0 % (ff_m40) to +2.5 % (ss_125)"

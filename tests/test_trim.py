@@ -145,6 +145,22 @@ def test_the_starve_step_gate(currents, ok):
     assert spec._passes(row, v) is ok
 
 
+@pytest.mark.parametrize("currents,step", [([400, 300, 297, 200], 1.0), ([400, 396, 300, 200], 1.0),
+                                           ([400, 300, 200, 198], 1.0)])
+def test_the_smallest_starve_step_wherever_it_lies(currents, step):
+    """The smallest step first, in the middle and last: a reading that took
+    the largest step, or the first or last one, fails one of these."""
+    assert starve.step_min_pct(currents) == pytest.approx(step)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["rising", "falling"])
+def test_the_spread_per_code_is_the_largest_over_the_smallest_corner(order):
+    """Corners in both orders (the largest current first, then last), the
+    codes' spreads unequal: a swapped max and min, or one corner, fails."""
+    corners = dict(list({"a": [300.0, 120.0], "b": [200.0, 100.0], "c": [250.0, 110.0]}.items())[::order])
+    assert trim.spread(corners) == [50.0, 20.0]
+
+
 def test_one_corner_not_monotonic_fails_the_row_naming_it():
     row = next(r for r in spec.load_table() if r["id"] == "starve_monotonic")
     m = {"starve_step_min_pct": {c: 5.0 for c in row["at"]}}
