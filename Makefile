@@ -26,9 +26,9 @@ build: deps
 
 # unit tests, then the short form of the whole flow on the core, the
 # planted faults (tests/test_faults.py), and the spec table with the unmet list (printed even on a failure);
-# -s: the flow's progress lines show while it runs
+# the session's checks report goes to $(REPORT)/checks.md; -s: the flow's progress lines show while it runs
 test: deps
-	status=0; $(PYTHON) -m pytest -v -s --durations=25 tests || status=$$?; \
+	status=0; $(PYTHON) -m pytest -v -s --durations=25 tests --checks-report $(REPORT)/checks.md || status=$$?; \
 	$(PYTHON) -m egtam report build/ci/core || status=1; exit $$status
 
 clean:

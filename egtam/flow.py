@@ -26,6 +26,7 @@ Figures for the spec table are gathered in measurements.json as
 import dataclasses
 import json
 import shutil
+import subprocess
 import time
 from pathlib import Path
 
@@ -45,6 +46,24 @@ def _step(log, name, fn, *a, **kw):
     log[name] = round(log.get(name, 0) + time.monotonic() - t0, 1)
     print(f"[egtam] {name}: {round(time.monotonic() - t0, 1)} s", flush=True)
     return out
+
+
+def commit():
+    """The commit the build's code is at, for the reports that name their run:
+    its hash, and whether tracked files differ from it."""
+    def git(*a):
+        p = subprocess.run(["git", *a], cwd=ROOT, capture_output=True, text=True)
+        return p.stdout.strip() if p.returncode == 0 else None
+    head = git("rev-parse", "--short=12", "HEAD")
+    if head is None:
+        return "unknown (not a git checkout)"
+    return head + (" with uncommitted changes" if git("status", "--porcelain", "--untracked-files=no") else "")
+
+
+def _design(desc_path):
+    """The description's path as a report names it: relative to the repo when it lies in it."""
+    p = Path(desc_path).resolve()
+    return str(p.relative_to(ROOT)) if p.is_relative_to(ROOT) else p.name
 
 
 def block_names(desc, only=None):
@@ -113,7 +132,8 @@ def build(desc_path, out=None, workers=None, short=True, only=None, layout_only=
     print(f"[egtam] {tile}: blocks {', '.join(names)}; "
           f"{'layout and sign-off only' if layout_only else ('short' if short else 'full') + ' form'} "
           f"on {workers} workers", flush=True)
-    run = dict(tile=tile, form="layout" if layout_only else "short" if short else "full", times_s=times,
+    run = dict(tile=tile, design=_design(desc_path), commit=commit(),
+               form="layout" if layout_only else "short" if short else "full", times_s=times,
                blocks={b: dict(kind=b) for b in names}, only=only, kept=out.with_name(out.name + ".failed"))
     try:
         dpath = part / f"{tile}.toml"
@@ -230,7 +250,8 @@ def report(out):
         print(f"[egtam] no build in {out} (no summary.json): every row is unmeasured, nothing is built")
         return spec.report({}) + ["no build"]
     s = json.loads((out / "summary.json").read_text())
-    print(f"[egtam] {s['tile']} ({s['form']} form{', FAILED' if s.get('failed') else ''}): "
+    print(f"[egtam] {s['tile']} ({s['form']} form{', FAILED' if s.get('failed') else ''}, "
+          f"{s.get('design', 'an unnamed description')} at commit {s.get('commit', 'unknown')}): "
           f"blocks {', '.join(s['blocks'])}")
     for b, sb in s["blocks"].items():
         cells = sb.get("cells") or {}

@@ -245,8 +245,9 @@ def _write(build, out_dir):
     posts = list(post["corners"])
     figs = reportplots.all_figures(pre, post, out_dir)
     md = [f"# {s['tile']}: characterisation ({s['form']} form)\n",
-          "Written by `python3 -m egtam report <build> --write <dir>` from a build of "
-          "`python3 -m egtam build` (`make`: the full form). Corner names: MOS corner and "
+          f"Written by `python3 -m egtam report <build> --write <dir>` from a {s['form']}-form build of "
+          f"{s.get('design', 'an unnamed description')} (`python3 -m egtam build`; `make` runs the full form) "
+          f"at commit {s.get('commit', 'unknown: the build recorded none')}. Corner names: MOS corner and "
           "temperature; the cap corner goes with the MOS corner (tt, sf, fs: cap_typ; ff: cap_bcs; "
           "ss: cap_wcs) unless the name says otherwise (tt_27_bcs); a supply other than 1.2 V ends "
           "the name (tt_27_1v08). Gains in ps/ps, times in ps.\n",

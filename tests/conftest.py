@@ -22,20 +22,55 @@ CORNERS = ("tt_27", "ff_m40", "ss_125")
 _T0 = time.monotonic()
 
 
-def pytest_terminal_summary(terminalreporter):
-    """The whole session's ngspice CPU time against its wall time on every core."""
+def pytest_addoption(parser):
+    parser.addoption("--checks-report", metavar="MD", help="write the session's checks report there "
+                     "(make test: reports/core/checks.md)")
+
+
+def _agreement_line(what, rep, ind, tol):
+    if rep is None or ind is None or not ind:
+        return f"{what}" + ("" if tol is None else f": {rep} / {ind}")
+    return f"{what}: {rep:.6g} reported, {ind:.6g} independent, {100 * (rep / ind - 1):+.2f} % (tolerance {100 * tol:g} %)"
+
+
+def pytest_terminal_summary(terminalreporter, config):
+    """The whole session's ngspice CPU time against its wall time on every
+    core, and each comparison with an independent reading; with
+    --checks-report, all of it and the planted faults' verdicts as markdown."""
     from egtam.bench import runner
+    import xcheck
     cpu, n = runner.cpu_used()
     wall, cores = time.monotonic() - _T0, kit.cores()
-    terminalreporter.write_line(f"[egtam] test session: {wall:.0f} s wall on {cores} cores, {n} ngspice runs, "
-                                f"{cpu:.0f} ngspice CPU s, parallel efficiency {cpu / (wall * cores):.2f}")
-    import xcheck
-    for what, rep, ind, tol in xcheck.AGREEMENT:
-        if rep is None or ind is None or not ind:
-            terminalreporter.write_line(f"[egtam] cross-check {what}" + ("" if tol is None else f": {rep} / {ind}"))
-        else:
-            terminalreporter.write_line(f"[egtam] cross-check {what}: {rep:.6g} reported, {ind:.6g} independent, "
-                                        f"{100 * (rep / ind - 1):+.2f} % (tolerance {100 * tol:g} %)")
+    session = (f"{wall:.0f} s wall on {cores} cores, {n} ngspice runs, {cpu:.0f} ngspice CPU s, "
+               f"parallel efficiency {cpu / (wall * cores):.2f}")
+    terminalreporter.write_line(f"[egtam] test session: {session}")
+    for a in xcheck.AGREEMENT:
+        terminalreporter.write_line(f"[egtam] cross-check {_agreement_line(*a)}")
+    out = config.getoption("--checks-report")
+    if out:
+        counts = {k: len(terminalreporter.stats.get(k, [])) for k in ("passed", "failed", "error")}
+        Path(out).write_text(checks_markdown(OUT / "core", counts, session, xcheck.AGREEMENT))
+        terminalreporter.write_line(f"[egtam] checks report: {out}")
+
+
+def checks_markdown(build, counts, session, agreement):
+    """The checks report of a test session: its head names the commit, the
+    command and the design; then the tests' outcome, each figure against its
+    independent reading, and the planted faults' verdicts (build/faults.json)."""
+    s = json.loads((build / "summary.json").read_text()) if (build / "summary.json").is_file() else {}
+    faults = json.loads((build / "faults.json").read_text()) if (build / "faults.json").is_file() else None
+    head = (f"# Checks of the CI run\n\nWritten by `make test` (tests/conftest.py, at the end of the session) from "
+            f"the short-form build of {s.get('design', 'no build')} at commit {s.get('commit', 'unknown')} "
+            f"(`build/ci/core`). What each gate and reading is, and why its tolerance, is in the README "
+            f"(\"Gates and cross-checks\").\n")
+    out = [head, "## Outcome\n", f"{counts['passed']} passed, {counts['failed']} failed, {counts['error']} errors; "
+           f"session {session}.\n", "## Each figure against its independent reading\n",
+           "| comparison |", "|---|"] + [f"| {_agreement_line(*a)} |" for a in agreement]
+    out += ["", "## Planted faults (tests/faults/, each applied to a copy by tests/plant.py)\n"]
+    out += [f"- {n} ({v.get('check')}): {'caught' if v.get('caught') else 'passed'}"
+            f"{', as wanted' if v.get('ok') else ', NOT AS WANTED'}: {v.get('said')}" for n, v in (faults or {}).items()]
+    out += [] if faults is not None else ["- not run: no faults.json in the build folder"]
+    return "\n".join(out) + "\n"
 
 
 @pytest.fixture(scope="session")

@@ -9,21 +9,30 @@ on sg13_lv devices at 1.2 V with cap_cmim loads.
 
 From a tile description (TOML) that names its blocks, it writes each block's
 ngspice netlist and KLayout LVS netlist from one object model, draws its
-layout from our own leaf cells (inverter, NAND2, Seitz filter half, cmim unit)
-with klayout.db and the kit's SG13_dev PCells, signs off every cell of it alone
+layouts from our own leaf cells (inverter, NAND2, Seitz filter half, cmim unit,
+current-starved inverter, DAC unit, rppd resistor) with klayout.db and the kit's SG13_dev PCells, signs off every cell of it alone
 with the kit's own DRC and LVS decks and Magic R+C extraction, then simulates
 it before and after extraction (the core: centring T_off on the extracted
 latch), and holds every figure against the specification table. The default
-tile has five blocks: the TA core, and each leaf cell alone at a grid of its
-sizes (below, "Blocks").
+tile has seven blocks: the TA core, the starve trim's bias, and five leaf
+cells each alone at a grid of its sizes (below, "Blocks"). The counts of
+blocks and cells in this README are the build's: tests/test_readme.py holds
+each one against the build.
 
 ## Two commands
 
 ```
 make          # build the default tile (designs/core.toml) into build/egtam_core/, full form,
               # and write its characterisation report in reports/core/
-make test     # the tests: what CI (.ci/run) runs
+make test     # the tests: what CI (.ci/run) runs; writes the session's checks
+              # report (reports/core/checks.md: each figure against its independent
+              # reading, the planted faults' verdicts), its head naming the commit
 ```
+
+Every report under `reports/` names at its head the commit, the command and
+the design its figures belong to (tests/test_reports.py holds it); the two
+commands above rewrite characterisation.md and checks.md, each stamped with
+the commit the build recorded.
 
 Both first install the pinned Python packages of `requirements.txt`. They need
 the kit under `$PDK_ROOT/ihp-sg13g2` and ngspice 45, KLayout 0.30 and Magic 8.3
@@ -31,8 +40,9 @@ on PATH (`$PYTHON_EXE` for the kit's run_drc.py/run_lvs.py, else python3).
 A missing kit or tool fails with a message naming `nokit`.
 
 `make test` runs the short form: every block of the default tile drawn and
-signed off first (the core and its seven leaf cells, and the 15 points of
-the leaf-cell grids), then typical and the two extreme corners (tt/27 °C
+signed off first (32 cells of 7 blocks: the core and its seven leaf cells,
+the trim's bias and its two leaf cells, and the 21 points of the leaf-cell
+grids), then typical and the two extreme corners (tt/27 °C
 cap_typ, ff/−40 °C cap_bcs, ss/125 °C cap_wcs) before and after extraction, a
 fixed-seed Monte Carlo at all three (32/16/16 seeds pre-layout, 8 at tt post),
 the chain bypassed at the three corners, the planted faults (below),
@@ -179,7 +189,7 @@ Where a build puts each block (`build/<tile>/` unless `--out`):
 | `ta_core/trim_sweep/`, `ta_core/bench_pre/code<k>/`, `ta_core/bench_pre/netlists/` | the trim sweep (every code at every corner of the form, its plot), the trimmed core's benches at each corner's code, and its netlists at those codes (an untrimmed core's are in `ta_core/netlists/`) |
 | `trim/pre/`, `trim/post/`, `trim/res_*/` | the starve current per code of the bias, schematic and extracted, and at the rppd's corners |
 | `faults/<fault>/`, `faults.json` | each planted fault's patched copy of the project and its checks, and their verdicts (written by `tests/plant.py`) |
-| `summary.json`, `measurements.json`, `spec_table.md` | sign-off per block and cell, figures per row, the spec table and unmet list per block |
+| `summary.json`, `measurements.json`, `spec_table.md` | the commit and the description it was built from, sign-off per block and cell, figures per row, the spec table and unmet list per block |
 
 ### The leaf cells alone, at a grid of their sizes
 
@@ -374,7 +384,7 @@ it that must fail, on each side and kind of limit:
 | DRC verdict over its rules and reports (`drc.verdict`) | a report with no item | one item of one rule, named, also in the antenna part alone with main clean; an exit code that disagrees with the counts; a report without the antenna rules, truncated, or missing | tests/test_verdicts.py |
 | LVS (kit deck, deep): the log's verdict, the device count and the port order (the top cell's `.subckt` line in the CDL, and in the ngspice netlist beside the layout, lists the pins the drawing recorded, in the order of the Subckt drawn; the kit's deck matches top-level pins by name and never compares their order) | the core; every leaf cell and every grid point; the core with NAND 1a and one cmim on renamed twins (the control `ta_core_renamed`); each block's own cell against an unchanged copy of the CDL the build wrote | the planted faults: one nMOS finger 5 nm wider (4.005 µm) in the core and in the trim's bias; one cmim unit 5 nm longer; one cmim unit more; a wire opened; two tracks shorted; the core with its devices removed (Activ, GatPoly, MIM deleted: every model at 0 devices); in each leaf-cell block, the middle grid point with one device a grid step wider (a cmim: longer); in every block of the default tile, a copy of its own cell's CDL with one device's W 1 nm wider (the deck's own log refuses it: the deck sets no tolerance on MOS or cmim sizes, and KLayout's default is a relative 1e-6) and one with the first two ports of its `.subckt` line swapped (the port-order term alone refuses it, naming the swap); the shared case c-lvs-port-order rebuilt from the build's CDL (A/B and OUTA/OUTB on the core, D0/D3 on the starve bias: the trim code's bits reversed) | tests/test_signoff_gates.py, tests/test_faults.py, tests/test_leaves.py |
 | LVS verdict terms (`lvs.verdict`) | log match and equal totals; a pMOS drawn as eight fingers; the core's ports in the recorded order (also in lower case) | one NAND pMOS 5 nm narrower (only that model and L named); one instance missing; a cmim missing or 5 nm longer; log mismatch with equal counts; no verdict; an empty or missing extracted netlist; totals 1.1e-6 apart (0.9e-6 passes); the port-order term, each failing with the cell and both orders named: each of the 15 pairs of the core's ports swapped (named as a swap), a port missing, one extra, one repeated, a garbled name, a line without ports, no `.subckt` line of the top (or two), a pin record missing, not JSON, of another cell or without pins, the ngspice netlist's line swapped beside a right CDL; the shared case's three netlists against the pins each block draws | tests/test_verdicts.py, tests/test_signoff_gates.py |
-| block sign-off over its cells (`scope.block_misses`, `signoff.cells.signoff`) | every cell signed off; the default tile's 23 cells | one cell of several failing, each in turn: that cell alone named, the sign-off stopped, the cells after it "not run"; a term not run beside passing ones (never a pass); a block without cells; a description that cannot be laid out (exit 1, outputs kept as `<out>.failed`); a measure two blocks both give | tests/test_leaves.py, tests/test_blocks.py |
+| block sign-off over its cells (`scope.block_misses`, `signoff.cells.signoff`) | every cell signed off; the default tile's 32 cells | one cell of several failing, each in turn: that cell alone named, the sign-off stopped, the cells after it "not run"; a term not run beside passing ones (never a pass); a block without cells; a description that cannot be laid out (exit 1, outputs kept as `<out>.failed`); a measure two blocks both give | tests/test_leaves.py, tests/test_blocks.py |
 | cmim sizes (`description.cmim_faults`, one rule for the description and the centring) | 1.14 × 1.145, 1.635, 1.645, 2.395, 2.405, 5.22, 6.155, 8.5, 8.505, oblong units and 75 µm: every coordinate on the 5 nm grid and one DRC of all of them clean; a tile of 1.14 × 1.145 and 2.405 × 1.145 units clean | a side one grid step under Mim.a (1.135), off grid, over 75 µm; an area under Mim.f (1.14 × 1.14) | tests/test_cmim_grid.py, tests/test_description.py, tests/test_centre.py |
 | extraction (`checks.extraction_misses`) | every extracted netlist of the build | each term alone, named: no R; no C; one MOS fewer or more at the same gate width (two fingers merged, one split); one finger 5 nm wider or narrower; a cmim fewer or more; other settings; a MOS without `pre_layout=0`; no settings line | tests/test_flow.py |
 | description bounds | each count and size at its bound | one grid step or one count past it; 51 fuzzed descriptions (seed fixed): each names its field and value, writes nothing | tests/test_description.py |

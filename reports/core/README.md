@@ -1,17 +1,22 @@
 # Core (designs/core.toml): what was measured
 
-**The gates and cross-checks** (every gate's just-inside and just-past
-cases, each figure against an independent reading, the mutations, CI time
-and efficiency) are in [checks.md](checks.md).
+**The checks of the CI run** (the tests' outcome, each figure against its
+independent reading, the planted faults' verdicts), written by `make test`,
+are in [checks.md](checks.md); what each gate holds is in the README
+("Gates and cross-checks").
 
 **The characterisation at every corner** (15 corners and tt at both cap
 extremes, the supply at ±5/±10 %, Monte Carlo 120/60/60 and 32 post-layout,
 the offset budget, the hand analysis and the large-signal model against the
 measurement) is in [characterisation.md](characterisation.md), written by
 `make` (the full form). This page is the record of the release 0.1 core issue:
-its figures are the short form as it was then, at a 5 ps maximum time step
-(the benches now run at 10 ps, 20 ps for the Monte Carlo: gains within 0.3 %,
-offsets within 0.03 ps).
+its figures belong to the runs of commits 05a64f7 to 7924a58 (`make test`,
+the short form, and `make`, the full form, of designs/core.toml as it stood
+then: the untrimmed core, at a 5 ps maximum time step; the benches now run
+at 10 ps, 20 ps for the Monte Carlo: gains within 0.3 %, offsets within
+0.03 ps), its run-time table's later rows to the runs each names. Today's
+core carries the starve trim: its figures are in characterisation.md and
+checks.md, each naming its commit.
 
 Issue 5, release 0.1 core. Figures from the short form (`make test`, the same
 numbers as `python3 -m egtam build designs/core.toml`), at the three CI corners:

@@ -2,9 +2,11 @@
 
 Issue 2. The smallest time amplifier that runs every step of the flow. It is
 not sized to meet the table, and it does not meet it: see `spec/unmet.txt`.
-Figures come from `make test` (short form) and from `make` (full form, for the
-32-seed Monte Carlo and the offset budget). Regenerate with those two commands;
-the numbers below are the ones the runs printed.
+Figures come from the runs of commits 3754acc and b3a40c1 on designs/spine.toml
+(`make test`, the short form, and `make`, the full form, for the 32-seed Monte
+Carlo and the offset budget), with the flow as it stood then; the default
+tile has since moved to designs/core.toml, and no command of today rewrites
+this page.
 
 ## Sizes (um)
 
