@@ -33,7 +33,7 @@ import shutil
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -104,17 +104,26 @@ def copy_project(dst):
 
 
 def apply(patch, dst, context=None):
-    """Apply `patch` to the copy `dst` alone: git must not find the project's
-    own repository above it (it would apply there, or skip paths outside it).
-    `context`: the lines of each hunk's context that must still match, for
-    a patch written against an older commit (default: all of them)."""
-    env = dict(os.environ, GIT_CEILING_DIRECTORIES=str(Path(dst).parent))
+    """Apply `patch` to the copy `dst` alone, and check that it changed every
+    file it names. The copy is made a repository of its own first: run in a
+    folder of the project's own repository (a relative build folder), git
+    applies paths from that repository's top and skips, without a word, those
+    outside the folder. `context`: the lines of each hunk's context that must
+    still match, for a patch written against an older commit (default: all)."""
+    dst = Path(dst).resolve()
+    if not (dst / ".git").exists():
+        subprocess.run(["git", "init", "-q"], cwd=dst, check=True, capture_output=True)
     loose = [] if context is None else [f"-C{context}"]
+    names = re.findall(r"^\+\+\+ b/(\S+)", Path(patch).read_text(), re.M)
+    before = {n: (dst / n).read_bytes() if (dst / n).is_file() else None for n in names}
     for args in (["--check"], []):
-        p = subprocess.run(["git", "apply", *loose, *args, str(patch)], cwd=dst, env=env, capture_output=True,
-                           text=True)
+        p = subprocess.run(["git", "apply", *loose, *args, str(Path(patch).resolve())], cwd=dst,
+                           capture_output=True, text=True)
         if p.returncode:
             raise PlantError(f"{Path(patch).name} does not apply to a copy of the project: {p.stderr.strip()}")
+    same = [n for n in names if (dst / n).is_file() and (dst / n).read_bytes() == before[n]]
+    if not names or same:
+        raise PlantError(f"{Path(patch).name} changed nothing in the copy: {same or 'it names no file'}")
 
 
 # ---------------------------------------------------------------- the checks (run inside the copy)
@@ -230,7 +239,7 @@ def _codes(build):
 
 def run(build, workers=None):
     """Every fault of the fixed list, each on a copy of its own; {fault: record}, written to BUILD/faults.json."""
-    build = Path(build)
+    build = Path(build).resolve()
     workers = max(1, workers or os.cpu_count())
     heads = {p: header(p) for p in faults()}
     codes, jobs = _codes(build), []
@@ -247,12 +256,16 @@ def run(build, workers=None):
     t0 = time.monotonic()
     # the Monte Carlo faults first: the longest
     jobs.sort(key=lambda j: "measure" not in j[2])
+    results = {p: {} for p in heads}
     with ThreadPoolExecutor(workers) as ex:
-        futs = [(p, t, ex.submit(_job, p, build / "faults" / p.stem / "project",
-                                 build / "faults" / p.stem / t.replace("/", "_"), 1, **kw)) for p, t, kw in jobs]
-        results = {}
-        for p, t, f in futs:
-            results.setdefault(p, {})[t] = f.result()
+        futs = {ex.submit(_job, p, build / "faults" / p.stem / "project",
+                          build / "faults" / p.stem / t.replace("/", "_"), 1, **kw): (p, t) for p, t, kw in jobs}
+        for k, f in enumerate(as_completed(futs), 1):
+            p, t = futs[f]
+            results[p][t] = f.result()
+            print(f"[plant] {k}/{len(jobs)} checks done: {p.stem} {t} ({time.monotonic() - t0:.0f} s)", flush=True)
+    # each fault's targets in its patch's order, whatever order they ended in
+    results = {p: {t: results[p][t] for q, t, _ in jobs if q == p} for p in heads}
     records = {p.stem: _record(p, heads[p], results[p], codes) for p in heads}
     for n, v in records.items():
         mark = "as wanted" if v["ok"] else "NOT AS WANTED"

@@ -12,6 +12,7 @@ record (conftest.planted), every fault caught as its patch says.
 import inspect
 import json
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -96,6 +97,29 @@ def test_a_patch_that_does_not_apply_fails_naming_it(tmp_path):
     with pytest.raises(plant.PlantError, match="bad.patch does not apply"):
         plant.apply(p, tmp_path / "proj")
     assert (tmp_path / "proj" / "x.py").read_text() == "a = 1\n"
+
+
+def test_a_patch_lands_in_a_copy_inside_the_repository_given_a_relative_path(tmp_path, monkeypatch):
+    """A build folder given relative to the repository (make: build/egtam_core):
+    the copy inside it is patched, not passed over in silence."""
+    rel = Path("build") / "plant_test" / tmp_path.name / "project"
+    monkeypatch.chdir(ROOT)
+    try:
+        plant.copy_project(rel)
+        plant.apply(plant.FAULTS / "ta_core_cut.patch", rel)
+        assert "DELIBERATE TEST BUG (cut)" in (rel / "egtam" / "blocks" / "ta_core.py").read_text()
+    finally:
+        shutil.rmtree(ROOT / "build" / "plant_test" / tmp_path.name, ignore_errors=True)
+
+
+def test_a_patch_that_changes_nothing_fails_naming_it(tmp_path):
+    (tmp_path / "proj").mkdir()
+    (tmp_path / "proj" / "x.py").write_text("a = 1\n")
+    p = tmp_path / "noop.patch"
+    p.write_text(GOOD.split("diff --git")[0] + "diff --git a/x.py b/x.py\n--- a/x.py\n+++ b/x.py\n"
+                 "@@ -1 +1 @@\n-a = 1\n+a = 1\n")
+    with pytest.raises(plant.PlantError, match=r"noop.patch changed nothing in the copy: \['x.py'\]"):
+        plant.apply(p, tmp_path / "proj")
 
 
 def test_expected_drc_counts_are_read_exactly():
