@@ -1,6 +1,6 @@
 # egtam_core: characterisation (full form)
 
-Written by `python3 -m egtam report <build> --write <dir>` from a build of `python3 -m egtam build` (`make`: the full form). Corner names: MOS corner and temperature; the cap corner goes with the MOS corner (tt, sf, fs: cap_typ; ff: cap_bcs; ss: cap_wcs) unless the name says otherwise (tt_27_bcs); a supply other than 1.2 V ends the name (tt_27_1v08). Gains in ps/ps, times in ps.
+Written by `python3 -m egtam report <build> --write <dir>` from a full-form build of designs/core.toml (`python3 -m egtam build`; `make` runs the full form) at commit 19cad5a90659. Corner names: MOS corner and temperature; the cap corner goes with the MOS corner (tt, sf, fs: cap_typ; ff: cap_bcs; ss: cap_wcs) unless the name says otherwise (tt_27_bcs); a supply other than 1.2 V ends the name (tt_27_1v08). Gains in ps/ps, times in ps.
 
 ## Specification
 
@@ -9,10 +9,10 @@ Written by `python3 -m egtam report <build> --write <dir>` from a build of `pyth
 
 | block | row | what | the specification | limit | worst (column) | measured (column: value) | status |
 |---|---|---|---|---|---|---|---|
-| ta_core | gain_typ | Small-signal gain at typical | >= 4 | >= 4 | not measured (tt_27_post) | tt_27_pre: 7.63; tt_27_post: not measured (miss); info ss_m40_pre: 7.84; ss_m40_pre_notd: 1.42; ss_m40_pre_cut: failed; sf_m40_pre: 7.52; sf_m40_pre_notd: 1.56; sf_m40_pre_cut: failed; tt_m40_pre: 7.62; tt_m40_pre_notd: 1.51; tt_m40_pre_cut: failed; ss_27_pre: 7.55; ss_27_pre_notd: 1.6; ss_27_pre_cut: failed; fs_m40_pre: 7.6; fs_m40_pre_notd: 1.47; fs_m40_pre_cut: failed; ff_m40_pre: 7.66; ff_m40_pre_notd: 1.62; ff_m40_pre_cut: failed; ff_m40_1v08_pre: 8.24; ff_m40_1v14_pre: 7.9; ff_m40_1v26_pre: 7.48; ff_m40_1v32_pre: 7.36; tt_27_wcs_pre: 7.54; tt_27_wcs_pre_notd: 1.78; tt_27_wcs_pre_cut: failed; tt_27_pre_notd: 1.72; tt_27_pre_cut: failed; ff_27_pre: 7.54; ff_27_pre_notd: 1.84; ff_27_pre_cut: failed; sf_27_pre: 7.66; sf_27_pre_notd: 1.76; sf_27_pre_cut: failed; fs_27_pre: 7.66; fs_27_pre_notd: 1.68; fs_27_pre_cut: failed; tt_27_1v08_pre: 8.18; tt_27_1v14_pre: 7.85; tt_27_1v26_pre: 7.46; tt_27_1v32_pre: 7.36; tt_27_bcs_pre: 7.71; tt_27_bcs_pre_notd: 1.66; tt_27_bcs_pre_cut: failed; ff_125_pre: 7.61; ff_125_pre_notd: 2.18; ff_125_pre_cut: failed; ss_125_pre: 7.57; ss_125_pre_notd: 1.92; ss_125_pre_cut: 1.08; fs_125_pre: 7.61; fs_125_pre_notd: 2.02; fs_125_pre_cut: failed; tt_125_pre: 7.63; tt_125_pre_notd: 2.06; tt_125_pre_cut: failed; sf_125_pre: 7.48; sf_125_pre_notd: 2.09; sf_125_pre_cut: failed; tt_27_post_untrimmed: 6.23; ff_m40_post_untrimmed: 6.69; ss_125_post_untrimmed: 5.33 | UNMET |
-| ta_core | gain_trim | Gain within +-10 % of target at every corner after trim | +-10 % | |x| <= 10 % | 3.09 (ss_m40_pre) | tt_27_pre: 0.331; ff_m40_pre: 0.809; ss_125_pre: -0.403; tt_m40_pre: 0.204; tt_125_pre: 0.406; ff_27_pre: -0.833; ff_125_pre: 0.154; ss_m40_pre: 3.09; ss_27_pre: -0.623; sf_m40_pre: -1.03; sf_27_pre: 0.731; sf_125_pre: -1.55; fs_m40_pre: 0.018; fs_27_pre: 0.805; fs_125_pre: 0.13; tt_27_bcs_pre: 1.43; tt_27_wcs_pre: -0.787; info tt_27_1v08_pre: 7.66; tt_27_1v14_pre: 3.32; tt_27_1v26_pre: -1.82; tt_27_1v32_pre: -3.2; ff_m40_1v08_pre: 8.43; ff_m40_1v14_pre: 3.96; ff_m40_1v26_pre: -1.57; ff_m40_1v32_pre: -3.21 | met |
-| ta_core | range | Input range with gain error <= 10 % | +-25 ps | >= 25 ps | not measured (tt_27_post) | tt_27_pre: 126; ff_m40_pre: 92.3; ss_125_pre: 180; tt_27_post: not measured (miss); ff_m40_post: not measured (miss); ss_125_post: not measured (miss); tt_m40_pre: 107; tt_125_pre: 108; ff_27_pre: 109; ff_125_pre: 76; ss_m40_pre: 113; ss_27_pre: 143; sf_m40_pre: 104; sf_27_pre: 123; sf_125_pre: 102; fs_m40_pre: 109; fs_27_pre: 130; fs_125_pre: 163; tt_27_bcs_pre: 123; tt_27_wcs_pre: 129; info ss_m40_pre_notd: 59.1; ss_m40_pre_cut: failed; sf_m40_pre_notd: 53.2; sf_m40_pre_cut: failed; tt_m40_pre_notd: 51.8; tt_m40_pre_cut: failed; ss_27_pre_notd: 60; ss_27_pre_cut: failed; fs_m40_pre_notd: 51.6; fs_m40_pre_cut: failed; ff_m40_pre_notd: 47.9; ff_m40_pre_cut: failed; ff_m40_1v08_pre: 60; ff_m40_1v14_pre: 60; ff_m40_1v26_pre: 60; ff_m40_1v32_pre: 60; tt_27_wcs_pre_notd: 60; tt_27_wcs_pre_cut: failed; tt_27_pre_notd: 60; tt_27_pre_cut: failed; ff_27_pre_notd: 60; ff_27_pre_cut: failed; sf_27_pre_notd: 60; sf_27_pre_cut: failed; fs_27_pre_notd: 60; fs_27_pre_cut: failed; tt_27_1v08_pre: 60; tt_27_1v14_pre: 60; tt_27_1v26_pre: 60; tt_27_1v32_pre: 60; tt_27_bcs_pre_notd: 60; tt_27_bcs_pre_cut: failed; ff_125_pre_notd: 60; ff_125_pre_cut: failed; ss_125_pre_notd: 60; ss_125_pre_cut: 60; fs_125_pre_notd: 60; fs_125_pre_cut: failed; tt_125_pre_notd: 60; tt_125_pre_cut: failed; sf_125_pre_notd: 60; sf_125_pre_cut: failed; tt_27_post_untrimmed: 128; ff_m40_post_untrimmed: 103; ss_125_post_untrimmed: 149 | UNMET |
-| ta_core | offset | Input-referred offset sigma (Monte Carlo), held as the RMS about zero so a systematic offset counts | <= 4 ps | <= 4 ps | not measured (tt_27_post) | tt_27_pre: 2.46; ff_m40_pre: 1.89; ss_125_pre: 3.15; tt_27_post: not measured (miss); info tt_27_post_untrimmed: 2.1; tt_27_pre_nand_double: 42.6 | UNMET |
+| ta_core | gain_typ | Small-signal gain at typical | >= 4 | >= 4 | not measured (tt_27_post) | tt_27_pre: 7.63; tt_27_post: not measured (miss); info ss_m40_pre: 7.84; ss_m40_pre_notd: 1.42; sf_m40_pre: 7.52; sf_m40_pre_notd: 1.56; tt_m40_pre: 7.62; tt_m40_pre_notd: 1.51; ss_27_pre: 7.55; ss_27_pre_notd: 1.6; fs_m40_pre: 7.6; fs_m40_pre_notd: 1.47; ff_m40_pre: 7.66; ff_m40_pre_notd: 1.62; ff_m40_1v08_pre: 8.24; ff_m40_1v14_pre: 7.9; ff_m40_1v26_pre: 7.48; ff_m40_1v32_pre: 7.36; tt_27_wcs_pre: 7.54; tt_27_wcs_pre_notd: 1.78; tt_27_pre_notd: 1.72; ff_27_pre: 7.54; ff_27_pre_notd: 1.84; sf_27_pre: 7.66; sf_27_pre_notd: 1.76; fs_27_pre: 7.66; fs_27_pre_notd: 1.68; tt_27_1v08_pre: 8.18; tt_27_1v14_pre: 7.85; tt_27_1v26_pre: 7.46; tt_27_1v32_pre: 7.36; tt_27_bcs_pre: 7.71; tt_27_bcs_pre_notd: 1.66; ff_125_pre: 7.61; ff_125_pre_notd: 2.18; ss_125_pre: 7.57; ss_125_pre_notd: 1.92; fs_125_pre: 7.61; fs_125_pre_notd: 2.02; tt_125_pre: 7.63; tt_125_pre_notd: 2.06; sf_125_pre: 7.48; sf_125_pre_notd: 2.09; tt_27_post_untrimmed: 6.23; ff_m40_post_untrimmed: 6.69; ss_125_post_untrimmed: 5.33 | UNMET |
+| ta_core | gain_trim | Gain within +-10 % of target at every corner after trim | +-10 % | |x| <= 10 % | not measured (tt_27_post) | tt_27_pre: 0.331; ff_m40_pre: 0.809; ss_125_pre: -0.403; tt_27_post: not measured (miss); ff_m40_post: not measured (miss); ss_125_post: not measured (miss); tt_m40_pre: 0.204; tt_125_pre: 0.406; ff_27_pre: -0.833; ff_125_pre: 0.154; ss_m40_pre: 3.09; ss_27_pre: -0.623; sf_m40_pre: -1.03; sf_27_pre: 0.731; sf_125_pre: -1.55; fs_m40_pre: 0.018; fs_27_pre: 0.805; fs_125_pre: 0.13; tt_27_bcs_pre: 1.43; tt_27_wcs_pre: -0.787; info tt_27_1v08_pre: 7.66; tt_27_1v14_pre: 3.32; tt_27_1v26_pre: -1.82; tt_27_1v32_pre: -3.2; ff_m40_1v08_pre: 8.43; ff_m40_1v14_pre: 3.96; ff_m40_1v26_pre: -1.57; ff_m40_1v32_pre: -3.21 | UNMET |
+| ta_core | range | Input range with gain error <= 10 % | +-25 ps | >= 25 ps | not measured (tt_27_post) | tt_27_pre: 126; ff_m40_pre: 92.3; ss_125_pre: 180; tt_27_post: not measured (miss); ff_m40_post: not measured (miss); ss_125_post: not measured (miss); tt_m40_pre: 107; tt_125_pre: 108; ff_27_pre: 109; ff_125_pre: 76; ss_m40_pre: 113; ss_27_pre: 143; sf_m40_pre: 104; sf_27_pre: 123; sf_125_pre: 102; fs_m40_pre: 109; fs_27_pre: 130; fs_125_pre: 163; tt_27_bcs_pre: 123; tt_27_wcs_pre: 129; info ss_m40_pre_notd: 59.1; sf_m40_pre_notd: 53.2; tt_m40_pre_notd: 51.8; ss_27_pre_notd: 60; fs_m40_pre_notd: 51.6; ff_m40_pre_notd: 47.9; ff_m40_1v08_pre: 60; ff_m40_1v14_pre: 60; ff_m40_1v26_pre: 60; ff_m40_1v32_pre: 60; tt_27_wcs_pre_notd: 60; tt_27_pre_notd: 60; ff_27_pre_notd: 60; sf_27_pre_notd: 60; fs_27_pre_notd: 60; tt_27_1v08_pre: 60; tt_27_1v14_pre: 60; tt_27_1v26_pre: 60; tt_27_1v32_pre: 60; tt_27_bcs_pre_notd: 60; ff_125_pre_notd: 60; ss_125_pre_notd: 60; fs_125_pre_notd: 60; tt_125_pre_notd: 60; sf_125_pre_notd: 60; tt_27_post_untrimmed: 128; ff_m40_post_untrimmed: 103; ss_125_post_untrimmed: 149 | UNMET |
+| ta_core | offset | Input-referred offset sigma (Monte Carlo), held as the RMS about zero so a systematic offset counts | <= 4 ps | <= 4 ps | not measured (tt_27_post) | tt_27_pre: 2.46; ff_m40_pre: 1.89; ss_125_pre: 3.15; tt_27_post: not measured (miss); info tt_27_post_untrimmed: 2.1 | UNMET |
 | ta_core | current | Average current at 50 MHz edge pairs | <= 0.6 mA | <= 600 uA | not measured (tt_27_post) | tt_27_pre: 242; ff_m40_pre: 254; ss_125_pre: 241; tt_27_post: not measured (miss); ff_m40_post: not measured (miss); ss_125_post: not measured (miss); tt_m40_pre: 214; tt_125_pre: 268; ff_27_pre: 264; ff_125_pre: 287; ss_m40_pre: 96.3; ss_27_pre: 187; sf_m40_pre: 191; sf_27_pre: 231; sf_125_pre: 258; fs_m40_pre: 224; fs_27_pre: 253; fs_125_pre: 274; tt_27_bcs_pre: 246; tt_27_wcs_pre: 238; info ff_m40_1v08_pre: 213; ff_m40_1v14_pre: 234; ff_m40_1v26_pre: 275; ff_m40_1v32_pre: 297; tt_27_1v08_pre: 202; tt_27_1v14_pre: 222; tt_27_1v26_pre: 263; tt_27_1v32_pre: 284; tt_27_post_untrimmed: 69.6; ff_m40_post_untrimmed: 68.5; ss_125_post_untrimmed: 72 | UNMET |
 | ta_core | area | Core area (layout bounding box) | <= 0.004 mm2 | <= 4000 um2 | not measured (layout) | layout: not measured (miss); info layout_untrimmed: 1.08e+03 | UNMET |
 
@@ -60,25 +60,25 @@ codes unclean somewhere: none
 
 ## Every corner, pre-layout
 
-| corner | gain (chain in loop) | bypassed | cut | range_ps (secant) | range_ps (local) | t_off_ps | offset of the sweep (ps) | repeat Δ (ps) | i_avg_ua | clean |
-|---|---|---|---|---|---|---|---|---|---|---|
-| ss_m40 | 7.84 | 1.42 | rings (26) | 113.0 | 57.5 | 200.8 | 0.00 | 0.000 | 96.3 | yes |
-| sf_m40 | 7.52 | 1.56 | rings (26) | 104.2 | 39.0 | 164.9 | 0.00 | -0.000 | 191.2 | yes |
-| tt_m40 | 7.62 | 1.51 | rings (26) | 106.5 | 57.5 | 166.7 | -0.00 | 0.000 | 213.9 | yes |
-| ss_27 | 7.55 | 1.60 | rings (13) | 143.1 | 57.5 | 239.4 | -0.00 | 0.000 | 187.5 | yes |
-| fs_m40 | 7.60 | 1.47 | rings (13) | 109.4 | 57.5 | 169.8 | -0.00 | 0.000 | 224.3 | yes |
-| ff_m40 | 7.66 | 1.62 | rings (13) | 92.3 | 57.5 | 140.4 | -0.00 | -0.000 | 254.4 | yes |
-| tt_27_wcs | 7.54 | 1.78 | rings (26) | 129.3 | 57.5 | 206.2 | -0.00 | 0.000 | 237.6 | yes |
-| tt_27 | 7.63 | 1.72 | rings (26) | 126.5 | 48.2 | 199.4 | 0.00 | 0.000 | 242.3 | yes |
-| ff_27 | 7.54 | 1.84 | rings (26) | 109.4 | 38.9 | 168.9 | -0.00 | 0.000 | 264.1 | yes |
-| sf_27 | 7.66 | 1.76 | rings (26) | 123.1 | 42.2 | 196.3 | -0.00 | 0.000 | 231.4 | yes |
-| fs_27 | 7.66 | 1.68 | rings (13) | 130.4 | 54.5 | 204.2 | -0.00 | 0.000 | 252.9 | yes |
-| tt_27_bcs | 7.71 | 1.66 | rings (20) | 123.3 | 42.0 | 192.6 | -0.00 | 0.000 | 246.2 | yes |
-| ff_125 | 7.61 | 2.18 | rings (13) | 76.0 | 36.7 | 218.2 | 0.00 | 0.000 | 287.3 | yes |
-| ss_125 | 7.57 | 1.92 | 1.08 | 179.6 | 57.5 | 303.3 | 0.00 | 0.009 | 241.3 | yes |
-| fs_125 | 7.61 | 2.02 | rings (13) | 163.4 | 50.2 | 261.8 | 0.00 | 0.002 | 274.3 | yes |
-| tt_125 | 7.63 | 2.06 | rings (13) | 107.9 | 46.8 | 255.1 | 0.00 | 0.001 | 268.4 | yes |
-| sf_125 | 7.48 | 2.09 | rings (13) | 102.0 | 44.5 | 250.1 | 0.00 | 0.000 | 257.5 | yes |
+| corner | gain (chain in loop) | bypassed | range_ps (secant) | range_ps (local) | t_off_ps | offset of the sweep (ps) | repeat Δ (ps) | i_avg_ua | clean |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_m40 | 7.84 | 1.42 | 113.0 | 57.5 | 200.8 | 0.00 | 0.000 | 96.3 | yes |
+| sf_m40 | 7.52 | 1.56 | 104.2 | 39.0 | 164.9 | 0.00 | -0.000 | 191.2 | yes |
+| tt_m40 | 7.62 | 1.51 | 106.5 | 57.5 | 166.7 | -0.00 | 0.000 | 213.9 | yes |
+| ss_27 | 7.55 | 1.60 | 143.1 | 57.5 | 239.4 | -0.00 | 0.000 | 187.5 | yes |
+| fs_m40 | 7.60 | 1.47 | 109.4 | 57.5 | 169.8 | -0.00 | 0.000 | 224.3 | yes |
+| ff_m40 | 7.66 | 1.62 | 92.3 | 57.5 | 140.4 | -0.00 | -0.000 | 254.4 | yes |
+| tt_27_wcs | 7.54 | 1.78 | 129.3 | 57.5 | 206.2 | -0.00 | 0.000 | 237.6 | yes |
+| tt_27 | 7.63 | 1.72 | 126.5 | 48.2 | 199.4 | 0.00 | 0.000 | 242.3 | yes |
+| ff_27 | 7.54 | 1.84 | 109.4 | 38.9 | 168.9 | -0.00 | 0.000 | 264.1 | yes |
+| sf_27 | 7.66 | 1.76 | 123.1 | 42.2 | 196.3 | -0.00 | 0.000 | 231.4 | yes |
+| fs_27 | 7.66 | 1.68 | 130.4 | 54.5 | 204.2 | -0.00 | 0.000 | 252.9 | yes |
+| tt_27_bcs | 7.71 | 1.66 | 123.3 | 42.0 | 192.6 | -0.00 | 0.000 | 246.2 | yes |
+| ff_125 | 7.61 | 2.18 | 76.0 | 36.7 | 218.2 | 0.00 | 0.000 | 287.3 | yes |
+| ss_125 | 7.57 | 1.92 | 179.6 | 57.5 | 303.3 | 0.00 | 0.009 | 241.3 | yes |
+| fs_125 | 7.61 | 2.02 | 163.4 | 50.2 | 261.8 | 0.00 | 0.002 | 274.3 | yes |
+| tt_125 | 7.63 | 2.06 | 107.9 | 46.8 | 255.1 | 0.00 | 0.001 | 268.4 | yes |
+| sf_125 | 7.48 | 2.09 | 102.0 | 44.5 | 250.1 | 0.00 | 0.000 | 257.5 | yes |
 
 
 ![T_out against T_in](t_out_vs_t_in.png)
@@ -89,25 +89,25 @@ codes unclean somewhere: none
 
 ## Post-layout (Magic R+C extraction; the core as laid out: untrimmed)
 
-| corner | gain (chain in loop) | bypassed | cut | range_ps (secant) | range_ps (local) | t_off_ps | offset of the sweep (ps) | repeat Δ (ps) | i_avg_ua | clean |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt_27 | 6.23 | - | - | 127.6 | 57.5 | 245.5 | -0.08 | -0.000 | 69.6 | yes |
-| ff_m40 | 6.69 | - | - | 103.3 | 57.5 | 173.4 | -0.07 | 0.001 | 68.5 | yes |
-| ss_125 | 5.33 | - | - | 149.5 | 57.5 | 368.5 | -0.10 | 0.014 | 72.0 | yes |
+| corner | gain (chain in loop) | bypassed | range_ps (secant) | range_ps (local) | t_off_ps | offset of the sweep (ps) | repeat Δ (ps) | i_avg_ua | clean |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_27 | 6.23 | - | 127.6 | 57.5 | 245.5 | -0.08 | -0.000 | 69.6 | yes |
+| ff_m40 | 6.69 | - | 103.3 | 57.5 | 173.4 | -0.07 | 0.001 | 68.5 | yes |
+| ss_125 | 5.33 | - | 149.5 | 57.5 | 368.5 | -0.10 | 0.014 | 72.0 | yes |
 
 
 ## Supply
 
-| corner | gain (chain in loop) | bypassed | cut | range_ps (secant) | range_ps (local) | t_off_ps | offset of the sweep (ps) | repeat Δ (ps) | i_avg_ua | clean |
-|---|---|---|---|---|---|---|---|---|---|---|
-| ff_m40_1v08 | 8.24 | - | - | >= 60.0 | 29.8 | 165.5 | 0.00 | 0.000 | 213.1 | yes |
-| ff_m40_1v14 | 7.90 | - | - | >= 60.0 | 36.0 | 151.7 | -0.00 | -0.000 | 233.6 | yes |
-| ff_m40_1v26 | 7.48 | - | - | >= 60.0 | 57.5 | 131.0 | 0.00 | -0.000 | 275.4 | yes |
-| ff_m40_1v32 | 7.36 | - | - | >= 60.0 | 57.5 | 123.1 | -0.00 | -0.000 | 296.7 | yes |
-| tt_27_1v08 | 8.18 | - | - | >= 60.0 | 44.0 | 237.2 | 0.00 | 0.001 | 202.0 | yes |
-| tt_27_1v14 | 7.85 | - | - | >= 60.0 | 46.7 | 216.4 | 0.00 | 0.000 | 222.0 | yes |
-| tt_27_1v26 | 7.46 | - | - | >= 60.0 | 47.3 | 185.3 | -0.00 | 0.000 | 262.8 | yes |
-| tt_27_1v32 | 7.36 | - | - | >= 60.0 | 46.9 | 173.5 | 0.00 | 0.000 | 283.6 | yes |
+| corner | gain (chain in loop) | bypassed | range_ps (secant) | range_ps (local) | t_off_ps | offset of the sweep (ps) | repeat Δ (ps) | i_avg_ua | clean |
+|---|---|---|---|---|---|---|---|---|---|
+| ff_m40_1v08 | 8.24 | - | >= 60.0 | 29.8 | 165.5 | 0.00 | 0.000 | 213.1 | yes |
+| ff_m40_1v14 | 7.90 | - | >= 60.0 | 36.0 | 151.7 | -0.00 | -0.000 | 233.6 | yes |
+| ff_m40_1v26 | 7.48 | - | >= 60.0 | 57.5 | 131.0 | 0.00 | -0.000 | 275.4 | yes |
+| ff_m40_1v32 | 7.36 | - | >= 60.0 | 57.5 | 123.1 | -0.00 | -0.000 | 296.7 | yes |
+| tt_27_1v08 | 8.18 | - | >= 60.0 | 44.0 | 237.2 | 0.00 | 0.001 | 202.0 | yes |
+| tt_27_1v14 | 7.85 | - | >= 60.0 | 46.7 | 216.4 | 0.00 | 0.000 | 222.0 | yes |
+| tt_27_1v26 | 7.46 | - | >= 60.0 | 47.3 | 185.3 | -0.00 | 0.000 | 262.8 | yes |
+| tt_27_1v32 | 7.36 | - | >= 60.0 | 46.9 | 173.5 | 0.00 | 0.000 | 283.6 | yes |
 
 
 ![Supply](supply.png)
@@ -345,17 +345,15 @@ unequal lengths.
 
 ## Run time
 
-35.9 min wall on 6 workers; 1229 ngspice runs, 11271 CPU s; parallel efficiency 0.87 (ngspice CPU / (wall x workers))
+19.5 min wall on 6 workers; 1162 ngspice runs, 6191 CPU s; parallel efficiency 0.88 (ngspice CPU / (wall x workers))
 
 | step (overlapping: the sum exceeds the wall) | s |
 |---|---|
-| signoff | 178.9 |
-| pex_c | 1.2 |
-| faults_layout | 114.6 |
-| bench_post | 634.1 |
-| trim_sweep | 902.3 |
-| bench_pre | 1037.6 |
-| knob | 2.9 |
-| faults_spec ta_core | 15.7 |
-| starve_pre | 6.8 |
-| starve_post | 6.0 |
+| signoff | 104.0 |
+| pex_c | 0.3 |
+| bench_post | 333.2 |
+| trim_sweep | 503.3 |
+| bench_pre | 551.1 |
+| knob | 1.5 |
+| starve_pre | 3.8 |
+| starve_post | 2.5 |
