@@ -88,13 +88,15 @@ def test_a_garbled_patch_head_is_refused_naming_it(tmp_path, text, said):
         plant.header(p)
 
 
-def test_a_patch_that_does_not_apply_fails_naming_it(tmp_path):
+@pytest.mark.parametrize("name, hunk, said", [
+    ("bad", "-a = 2\n+a = 3\n", "bad.patch does not apply"),
+    ("noop", "-a = 1\n+a = 1\n", "noop.patch changed nothing in the copy: ['x.py']")])
+def test_a_patch_that_does_not_apply_or_changes_nothing_fails_naming_it(tmp_path, name, hunk, said):
     (tmp_path / "proj").mkdir()
     (tmp_path / "proj" / "x.py").write_text("a = 1\n")
-    p = tmp_path / "bad.patch"
-    p.write_text(GOOD.split("diff --git")[0] + "diff --git a/x.py b/x.py\n--- a/x.py\n+++ b/x.py\n"
-                 "@@ -1 +1 @@\n-a = 2\n+a = 3\n")
-    with pytest.raises(plant.PlantError, match="bad.patch does not apply"):
+    p = tmp_path / f"{name}.patch"
+    p.write_text(GOOD.split("diff --git")[0] + "diff --git a/x.py b/x.py\n--- a/x.py\n+++ b/x.py\n@@ -1 +1 @@\n" + hunk)
+    with pytest.raises(plant.PlantError, match=re.escape(said)):
         plant.apply(p, tmp_path / "proj")
     assert (tmp_path / "proj" / "x.py").read_text() == "a = 1\n"
 
@@ -110,16 +112,6 @@ def test_a_patch_lands_in_a_copy_inside_the_repository_given_a_relative_path(tmp
         assert "DELIBERATE TEST BUG (cut)" in (rel / "egtam" / "blocks" / "ta_core.py").read_text()
     finally:
         shutil.rmtree(ROOT / "build" / "plant_test" / tmp_path.name, ignore_errors=True)
-
-
-def test_a_patch_that_changes_nothing_fails_naming_it(tmp_path):
-    (tmp_path / "proj").mkdir()
-    (tmp_path / "proj" / "x.py").write_text("a = 1\n")
-    p = tmp_path / "noop.patch"
-    p.write_text(GOOD.split("diff --git")[0] + "diff --git a/x.py b/x.py\n--- a/x.py\n+++ b/x.py\n"
-                 "@@ -1 +1 @@\n-a = 1\n+a = 1\n")
-    with pytest.raises(plant.PlantError, match=r"noop.patch changed nothing in the copy: \['x.py'\]"):
-        plant.apply(p, tmp_path / "proj")
 
 
 def test_expected_drc_counts_are_read_exactly():
