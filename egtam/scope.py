@@ -2,7 +2,8 @@
 bench, view, stretch row, planted fault and "Next" item it names
 (spec/scope.toml), each proven or not by the build's own results.
 
-A proof is read from a build folder's summary.json and measurements.json,
+A proof is read from a build folder's summary.json and measurements.json
+(and a planted fault's from its faults.json, which tests/plant.py writes),
 never set by hand: an entry the build has no result for is "not built".
 """
 import json

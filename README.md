@@ -493,7 +493,7 @@ netlist then repeats byte for byte, which `tests/test_reproducible.py` holds.
 | `egtam/spec.py`, `egtam/scope.py` | the spec check, the unmet list and the release rule; each scope entry's proof read from a build |
 | `egtam/flow.py`, `egtam/cli.py` | the build: `python3 -m egtam build|layout|report|netlist` |
 | `reports/` | what was measured, per design |
-| `tests/` | tests; `tests/cases/` inputs we write, `tests/fixtures/` files from elsewhere; `tests/xcheck.py` the independent decks and readings of the cross-checks; `tests/conftest.py` the CI build, made once per session |
+| `tests/` | tests; `tests/cases/` inputs we write, `tests/fixtures/` files from elsewhere; `tests/xcheck.py` the independent decks and readings of the cross-checks; `tests/conftest.py` the CI build, made once per session, and the checks report; `tests/faults/` the planted faults, each a patch, and `tests/plant.py` which applies each to a copy of the project and checks it |
 
 ## The layout, in one paragraph
 

@@ -1,10 +1,10 @@
 # Checks of the CI run
 
-Written by `make test` (tests/conftest.py, at the end of the session) from the short-form build of designs/core.toml at commit 19cad5a90659 (`build/ci/core`). What each gate and reading is, and why its tolerance, is in the README ("Gates and cross-checks").
+Written by `make test` (tests/conftest.py, at the end of the session) from the short-form build of designs/core.toml at commit 1677ef6f3c38 (`build/ci/core`). What each gate and reading is, and why its tolerance, is in the README ("Gates and cross-checks").
 
 ## Outcome
 
-707 passed, 2 failed, 0 errors; session 1606 s wall on 2 cores, 297 ngspice runs, 2038 ngspice CPU s, parallel efficiency 0.63.
+711 passed, 0 failed, 0 errors; session 1688 s wall on 2 cores, 297 ngspice runs, 2138 ngspice CPU s, parallel efficiency 0.63.
 
 ## Each figure against its independent reading
 
