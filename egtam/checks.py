@@ -123,6 +123,25 @@ def mos_fingers(top):
     return n
 
 
+# extracting resistance splits a net and adds resistors; it adds no capacitance
+NET_C_REL = 0.01
+
+
+def capacitance_misses(rc_ff, c_only_ff, rel=NET_C_REL):
+    """Nets whose capacitance in the R+C netlist (pex.net_totals) differs from the
+    C-only extraction of the same layout (pex.net_caps) by more than `rel` of the
+    latter, or that one of the two lacks."""
+    out = []
+    for net in sorted(set(rc_ff) | set(c_only_ff)):
+        rc, c = rc_ff.get(net), c_only_ff.get(net)
+        if rc is None or c is None:
+            out.append(f"net {net}: {'in the C-only extraction alone' if rc is None else 'in the R+C netlist alone'}")
+        elif not abs(rc - c) <= rel * abs(c):
+            out.append(f"net {net}: {rc:.4g} fF in the R+C netlist, {c:.4g} fF in the C-only extraction "
+                       f"({100 * (rc / c - 1) if c else float('inf'):+.2f} %, limit {100 * rel:g} %)")
+    return out
+
+
 def extraction_misses(counts, top, settings):
     """What an extracted netlist (pex.read_counts) lacks against the schematic
     `top`: resistors, capacitors, one MOS per drawn finger, the gate width per

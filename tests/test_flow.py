@@ -49,7 +49,8 @@ def test_magic_ran_with_the_tables_extraction_settings(built):
         want = tomllib.load(f)["extraction"]
     assert pex.SETTINGS == want and want["mos_params"] == "pre_layout=0"
     lines = {f"extresist tolerance {want['extresist_tolerance']}", f"ext2spice cthresh {want['cthresh_ff']}",
-             f"ext2spice rthresh {want['rthresh_ohm']}", "extract do resistance", "flatten egtam_core_flat"}
+             f"ext2spice rthresh {want['rthresh_ohm']}", "extresist all", "ext2spice extresist on",
+             "flatten egtam_core_flat"}
     scripts = sorted((OUT / "core" / "ta_core").glob("layout*/egtam_core/pex/pex.tcl"))
     assert scripts
     for p in scripts:

@@ -4,10 +4,11 @@ against independent decks (a separate .op deck for the starve current, a
 separate transient deck for the gain at the chosen code)."""
 import re
 import tomllib
+from pathlib import Path
 
 import pytest
 
-from conftest import CORE, OUT
+from conftest import CORE, OUT, ROOT
 from egtam import description, netlist, spec, trimcode
 from egtam.bench import starve
 from egtam.blocks import ta_core, trim
@@ -169,6 +170,25 @@ def test_one_corner_not_monotonic_fails_the_row_naming_it():
     assert not res["met"] and "ss_125_post: -0.5" in res["why"]
 
 
+def test_a_singular_operating_point_is_no_reading(tmp_path):
+    """A bias whose netlist holds a node of capacitors alone (as Magic leaves an
+    rppd's body): without the deck's rshunt ngspice warns of a singular matrix and
+    the bench gives no current; with it (benches/starve_dc.cir) the reading stands."""
+    from egtam import kit
+    from egtam.bench import runner
+    kit.check()
+    net = ".subckt fb VBN VDD VSS\nR1 VDD VBN 5k\nR2 VBN VSS 5k\nC1 body VSS 1f\n.ends fb\n"
+    deck = "\n".join(["* floating body", "VDD vdd 0 1.2", "X1 vbn vdd 0 fb", "{opt}", net,
+                       ".control", "op", "let i0 = -i(vdd)", "print i0", ".endc", ".end", ""])
+    bare, shunt = (runner.run_one(deck.format(opt=o), tmp_path / n)
+                   for o, n in (("", "bare"), (".option rshunt=1e15", "shunt")))
+    assert starve.singular(Path(bare["folder"]) / "ngspice.log")
+    assert not starve.singular(Path(shunt["folder"]) / "ngspice.log")
+    assert shunt["meas"]["i0"] == pytest.approx(1.2 / 10e3, rel=1e-6)
+    assert starve.singular(tmp_path / "no_such.log")
+    assert ".option rshunt=1e15" in (ROOT / "benches" / "starve_dc.cir").read_text()
+
+
 # ---------------------------------------------------------------- against independent decks (need the build)
 STARVE_REL = 0.005      # the same circuit at one operating point: a reversed code or a factor 2 is far past it
 CODES_CHECKED = (0, 1, 2, 8, 15)      # 1 and 8 differ by bit order alone
@@ -187,9 +207,10 @@ def starve_op_deck(dut, top, crn, codes):
     """One .op deck: a bias per code, tied by this test, each sinking into a
     starve device like the core's held at mid-supply."""
     s = DESC["trim"]["starved"]
+    # rshunt: the extracted bias's rppd bodies are nodes of capacitors alone (benches/starve_dc.cir)
     lines = [f"* starve current, written by the test: {top} {crn['name']}",
              f".lib cornerMOSlv.lib {crn['mos']}", ".lib cornerRES.lib res_typ", f".include {dut}",
-             f".temp {crn['temp_c']}", f"VDD vdd 0 {crn['vdd']}"]
+             f".temp {crn['temp_c']}", ".option rshunt=1e15", f"VDD vdd 0 {crn['vdd']}"]
     for k in codes:
         lines += [f"XB{k} {_ties(k, DESC['trim']['bits'])} n{k} vdd 0 {top}",
                   f"XM{k} d{k} n{k} 0 0 sg13_lv_nmos w={s['wn_um']}u l={s['ls_um']}u ng=1 m=1",

@@ -33,9 +33,17 @@ def run(dut, top, bits, probe, corners, folder, workers, res=decks.RES):
     runs = runner.run_many(jobs, workers, f"{Path(folder).name}: starve current per code")
     out = {}
     for c, r in zip(crns, runs):
-        out[c["name"]] = [r["meas"][f"istarve{k}"] * 1e6 if f"istarve{k}" in r["meas"] else None
+        ok = not singular(Path(r["folder"]) / "ngspice.log")
+        out[c["name"]] = [r["meas"][f"istarve{k}"] * 1e6 if ok and f"istarve{k}" in r["meas"] else None
                           for k in range(2 ** bits)]
     return out
+
+
+def singular(log):
+    """An operating point ngspice found only past a singular matrix is no reading:
+    where gmin stepping lands depends on the path it took."""
+    text = Path(log).read_text(errors="replace") if Path(log).is_file() else "singular matrix: no log"
+    return "singular matrix" in text.lower()
 
 
 def step_min_pct(currents):

@@ -5,7 +5,8 @@ antenna rules) finds nothing on it, the kit's LVS matches it against its
 schematic (W and L exactly, cmim area and perimeter: a match is a match of
 sizes), and Magic extracts it with resistors and capacitors, one MOS per
 drawn finger and the schematic's gate width and cmim count
-(checks.extraction_misses). A block is signed off when every cell of it is
+(checks.extraction_misses), each net's capacitance within 1 % of a C-only
+extraction of the same layout (checks.capacitance_misses). A block is signed off when every cell of it is
 (egtam.blocks: cells(desc), the block's own cell first).
 
 Each block's cells are drawn by one KLayout run (tiler.build_layout), each
@@ -86,6 +87,12 @@ def run_pex(gds, sub, block_cells, run_dir):
                     misses=[str(e)] if counts["r"] and counts["c"] else [], netlist=None)
     top = sub if sub.insts else alone(sub, block_cells)
     misses = checks.extraction_misses(counts, top, pex.SETTINGS)
+    try:
+        c_only = pex.net_caps(gds, sub.name, Path(run_dir) / "c_only")
+        rc = pex.net_totals(path.read_text(), set(c_only))
+        misses += [f"capacitance: {m}" for m in checks.capacitance_misses(rc, c_only)]
+    except RuntimeError as e:
+        misses.append(f"capacitance: no C-only extraction to hold the netlist to ({e})")
     return dict(r=counts["r"], c=counts["c"], mos=counts["mos"], cmim=counts["cmim"],
                 misses=misses, netlist=str(path))
 

@@ -115,7 +115,7 @@ proof is read from the build folder (`egtam/scope.py`), never set by hand:
 | proof | built when the build's results show |
 |---|---|
 | `row` | the row of spec/table.toml met at every column of the form |
-| `leaf` | every cell of that kind the build drew, in any block (the core's own and the leaf-cell grids), signed off alone: DRC 0 with antenna rules, LVS match with sizes, Magic R+C extraction with R and C that matches the schematic (`egtam/signoff/cells.py`) |
+| `leaf` | every cell of that kind the build drew, in any block (the core's own and the leaf-cell grids), signed off alone: DRC 0 with antenna rules, LVS match with sizes, Magic R+C extraction with R and C that matches the schematic and holds each net's capacitance within 1 % of a C-only extraction (`egtam/signoff/cells.py`) |
 | `signoff` | the block signed off whole by the same three terms |
 | `bench` | a result of that bench at each column of its `at` |
 | `view` | the file in the build folder, written and checked |
@@ -386,6 +386,7 @@ it that must fail, on each side and kind of limit:
 | LVS verdict terms (`lvs.verdict`) | log match and equal totals; a pMOS drawn as eight fingers; the core's ports in the recorded order (also in lower case) | one NAND pMOS 5 nm narrower (only that model and L named); one instance missing; a cmim missing or 5 nm longer; log mismatch with equal counts; no verdict; an empty or missing extracted netlist; totals 1.1e-6 apart (0.9e-6 passes); the port-order term, each failing with the cell and both orders named: each of the 15 pairs of the core's ports swapped (named as a swap), a port missing, one extra, one repeated, a garbled name, a line without ports, no `.subckt` line of the top (or two), a pin record missing, not JSON, of another cell or without pins, the ngspice netlist's line swapped beside a right CDL; the shared case's three netlists against the pins each block draws | tests/test_verdicts.py, tests/test_signoff_gates.py |
 | block sign-off over its cells (`scope.block_misses`, `signoff.cells.signoff`) | every cell signed off; the default tile's 32 cells | one cell of several failing, each in turn: that cell alone named, the sign-off stopped, the cells after it "not run"; a term not run beside passing ones (never a pass); a block without cells; a description that cannot be laid out (exit 1, outputs kept as `<out>.failed`); a measure two blocks both give | tests/test_leaves.py, tests/test_blocks.py |
 | cmim sizes (`description.cmim_faults`, one rule for the description and the centring) | 1.14 × 1.145, 1.635, 1.645, 2.395, 2.405, 5.22, 6.155, 8.5, 8.505, oblong units and 75 µm: every coordinate on the 5 nm grid and one DRC of all of them clean; a tile of 1.14 × 1.145 and 2.405 × 1.145 units clean | a side one grid step under Mim.a (1.135), off grid, over 75 µm; an area under Mim.f (1.14 × 1.14) | tests/test_cmim_grid.py, tests/test_description.py, tests/test_centre.py |
+| each net's capacitance once (`checks.capacitance_misses`, a term of every cell's sign-off; the case c-extraction-total-c) | every net of every extracted cell of the build (32 cells) within 1 % of the C-only extraction of the same layout, read again by the test's own parser; a net 1 % × (1 − 1e-3) off on either side; the case's four nets at its C-only figures | one net 1 % × (1 + 1e-3) above or below, the others exact: that net alone named, on each side and for each net; a net one extraction lacks; one coupling capacitor of the core doubled (q1a–q1b: those two nets alone); Magic's own netlist of a hand-written cell (the coupling twice, a killed net's lost); a `.ext` or `.res.ext` missing, without scale line or substrate, a value garbled, a subnode of no net, a capacitor on a node the netlist lacks, no `.ends`, a capacitor line not read | tests/test_extraction_c.py |
 | extraction (`checks.extraction_misses`) | every extracted netlist of the build | each term alone, named: no R; no C; one MOS fewer or more at the same gate width (two fingers merged, one split); one finger 5 nm wider or narrower; a cmim fewer or more; other settings; a MOS without `pre_layout=0`; no settings line | tests/test_flow.py |
 | description bounds | each count and size at its bound | one grid step or one count past it; 51 fuzzed descriptions (seed fixed): each names its field and value, writes nothing | tests/test_description.py |
 | kit and tools (`kit.check`) | the kit here | a kit folder named `nokit` with an empty libs.tech; each of ngspice, KLayout, Magic missing; a `$PYTHON_EXE` without klayout: exit 3, every missing part named, nothing written | tests/test_kit.py |
@@ -455,6 +456,39 @@ and the flow refuses one that does not (`checks.extraction_misses`, which
 also holds it to the schematic: R and C present, one MOS per drawn finger,
 the gate width per model and L, the cmim count).
 
+Each capacitance once. Magic 8.3's `extresist` adds every coupling
+capacitor of a net to the net's own capacitance and spreads that over the
+subnodes of its resistor network; `ext2spice` writes the spread as
+capacitors to the substrate and keeps the coupling capacitors and the net's
+own substrate capacitor too (magic issue #550), and of a net whose name no
+subnode keeps it writes the spread alone, its coupling dropped. Until
+this was found, every post-layout figure rested on such netlists: the
+core's q1a carried 28.9 fF where the layout has 16.8, its substrate
+capacitance totalled 207 fF where Magic's `.ext` has 68, and the untrimmed
+core read gain 6.23 / 6.69 / 5.33, T_off 245.5 / 173.4 / 368.5 ps and
+69.6 / 68.5 / 72.0 µA at tt/27, ff/−40, ss/125 (the characterisation report
+at commit 19cad5a). `egtam/signoff/pex.py` (`capacitors_once`) now keeps
+Magic's resistors and devices and rebuilds every capacitor from the run's
+own `.ext`: each net's capacitance to the substrate spread over its subnodes
+as Magic spread it, each coupling capacitor once between the two nets'
+anchors (the node keeping the net's name, else its subnode of the largest
+share; the resistors are tens of ohms, so where a few fF sit along a net
+is a matter of fractions of a ps). It refuses a `.ext` or `.res.ext` that
+is missing or unread, a subnode of no net, and a capacitor on a node
+Magic's netlist lacks. The script no longer runs `extract do resistance`:
+with it Magic's substrate capacitances differed from the C-only run's of
+the same layout (the NAND's output 1.2 % above), with the same resistor
+network. The gate: every cell's sign-off also extracts it C only and holds
+each net's total in the R+C netlist (every capacitor on the net or one of
+its subnodes) within 1 % of the C-only total (`checks.capacitance_misses`;
+the largest difference in the build is 0.1 %, on the core's two
+`inv_n1_p2_l0p13` outputs). Magic leaves each rppd's body a node of
+capacitors alone (magic issue #559); the starve bias's operating point was
+singular and gmin stepping landed a few % apart from run to run (the
+step 14 → 15 at tt/27 post read 0.7 % once), so the DC decks set
+`.option rshunt=1e15` (1.2 pA at most) and a singular operating point is no
+reading (`bench.starve.singular`).
+
 Why `pre_layout=0`: the kit's sg13_lv models (`sg13g2_moslv_mod.lib`) take
 `pre_layout=1` by default, and in `sg13g2_moslv_parm.lib` it lengthens the
 gate overlap, `lov = 29.4 nm − (1 − pre_layout)·9 nm` (nMOS; pMOS 25.3 nm −
@@ -482,7 +516,7 @@ netlist then repeats byte for byte, which `tests/test_reproducible.py` holds.
 | `egtam/netlist.py` | the netlister: one Subckt model, the leaf cells' Subckts, ngspice and CDL writers |
 | `egtam/cells/` | leaf cells: inverter, NAND2 (n and p of their own size and length), Seitz half, cmim unit, current-starved inverter and DAC unit (`starved_inv.py`), rppd resistor (`rppd.py`); `rules.py` the kit's rule values with their rule names, `devices.py` the row template, drawer, rails and MOS PCells, `assembly.py` a static CMOS cell from its rows |
 | `egtam/tiler.py`, `egtam/cmim_rows.py`, `egtam/layout_main.py` | what every block's layout uses (a row of abutted cells, left-edge routing, labels, rails, the mirror map), cmim units over a row, and the KLayout entry (`klayout -zz`) |
-| `egtam/signoff/` | DRC (kit deck with antenna rules), LVS (kit deck; the log's verdict, the device count and the port order) and Magic extraction (R+C, and C only for the mirrored-pair check); `cells.py` draws and signs off every cell of every block alone |
+| `egtam/signoff/` | DRC (kit deck with antenna rules), LVS (kit deck; the log's verdict, the device count and the port order) and Magic extraction (R+C with each capacitance once, and C only for the per-net capacitance gate and the mirrored-pair check); `cells.py` draws and signs off every cell of every block alone |
 | `benches/` | ngspice decks and control scripts (templates) |
 | `egtam/bench/` | deck writing, parallel runs, analysis (edges, per-latch delays, fit, current), Monte Carlo statistics, offset budget (`mismatch.py`), hand analysis (`hand.py`), large-signal model (`largesignal.py`), the trim sweep (`trimsweep.py`), the starve current per code (`starve.py`), plots |
 | `egtam/report.py`, `egtam/reportplots.py` | the characterisation report of a build (markdown, block by block), and its plots (PNG) |
