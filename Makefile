@@ -17,11 +17,17 @@ REPORT ?= reports/core
 # netlists, layout, DRC, LVS, extraction, benches (full form), the planted
 # faults (tests/plant.py: each a patch applied to a copy of the project), spec
 # table, then the characterisation report (markdown and PNG) in $(REPORT).
-# The build's verdict is the last report's: the build's own report, printed
-# before the faults are planted, holds them as not run.
+# A build that did not finish (a refused description, a failed sign-off, a
+# crash, no kit) stops make with its own status: $(OUT) may still hold an
+# earlier build, which is neither planted nor reported in its name. A
+# finished one exits 0 or 4 (egtam.cli: its spec check lists problems, the
+# faults not yet run among them), and its verdict is then the last report's.
 build: deps
-	status=0; $(PYTHON) -m egtam build $(TILE) --out $(OUT) --workers $(WORKERS) --full; \
-	$(PYTHON) tests/plant.py $(OUT) --workers $(WORKERS) || status=1; \
+	status=0; $(PYTHON) -m egtam build $(TILE) --out $(OUT) --workers $(WORKERS) --full || status=$$?; \
+	if [ $$status -ne 0 ] && [ $$status -ne 4 ]; then \
+	  echo "make: the build of $(TILE) did not finish (exit $$status): no fault planted, no report written" >&2; \
+	  exit $$status; fi; \
+	status=0; $(PYTHON) tests/plant.py $(OUT) --workers $(WORKERS) || status=1; \
 	$(PYTHON) -m egtam report $(OUT) --write $(REPORT) || status=1; exit $$status
 
 # unit tests, then the short form of the whole flow on the core, the

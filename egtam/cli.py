@@ -6,6 +6,11 @@ from pathlib import Path
 from egtam import description, kit
 from egtam.flow import SignoffError as SignoffFailed
 
+# A build that finished, whose spec check lists problems (the planted faults
+# not yet run among them: make plants them next), exits with a status of its
+# own: 1, Python's status for a crash, and the others mean it did not finish.
+FINISHED_WITH_PROBLEMS = 4
+
 
 def _parser():
     ap = argparse.ArgumentParser(prog="egtam")
@@ -57,7 +62,8 @@ def _build(a):
     from egtam import flow
     flow.build(a.desc, a.out, a.workers, short=not getattr(a, "full", False), only=a.block,
                layout_only=a.cmd == "layout")
-    return 1 if flow.report(a.out or flow.ROOT / "build" / description.load(a.desc)["tile"]["name"]) else 0
+    problems = flow.report(a.out or flow.ROOT / "build" / description.load(a.desc)["tile"]["name"])
+    return FINISHED_WITH_PROBLEMS if problems else 0
 
 
 def main(argv):

@@ -29,6 +29,15 @@ make test     # the tests: what CI (.ci/run) runs; writes the session's checks
               # reading, the planted faults' verdicts), its head naming the commit
 ```
 
+`make` fails, plants no fault and writes no report when the build it asked
+for did not finish (a refused description, a failed sign-off, a crash, no
+kit): the build folder may still hold an earlier build, and that one is never
+planted or reported in the new one's name. `python3 -m egtam build` exits 0
+when the build finished and its spec check lists nothing, 4 when it finished
+and the check lists problems (alone, the planted faults not yet run are among
+them: `make` plants them next), 1 when a sign-off failed or it crashed, 2 on
+a refused description and 3 without the kit.
+
 Every report under `reports/` names at its head the commit, the command and
 the design its figures belong to (tests/test_reports.py holds it); the two
 commands above rewrite characterisation.md and checks.md, each stamped with
@@ -81,7 +90,7 @@ A fault is caught only by its own figure or its own check: a circuit fault
 whose figure meets its row is not caught, whatever the design's own columns
 read (`spec.fault_verdict`). `python3 -m egtam build` alone prints the
 faults as not run (no `faults.json` yet), which the spec check counts as
-unmet; `make` runs the faults and reports again.
+unmet (exit 4); `make` runs the faults on that finished build and reports again.
 
 `make` runs the full form and writes `reports/core/characterisation.md` with
 its plots (`python3 -m egtam report build/egtam_core --write reports/core`
@@ -175,7 +184,9 @@ count, the LVS difference, or why it could not be drawn, for example
 sizes (2459.2 um) do not fit over the 98.8 um row`), with no traceback. A build is made in `<out>.partial/` and
 renamed to `<out>/` only when it finished; a failed one is kept whole as
 `<out>.failed/` (its summary.json says why, and `egtam report` reads it),
-or removed when nothing of it was signed off.
+or removed when nothing of it was signed off. A failed build leaves an
+earlier finished one in `<out>/` as it was, which is why `make` stops at
+the build's own status (above, "Two commands").
 
 Where a build puts each block (`build/<tile>/` unless `--out`):
 
@@ -385,6 +396,7 @@ it that must fail, on each side and kind of limit:
 | LVS (kit deck, deep): the log's verdict, the device count and the port order (the top cell's `.subckt` line in the CDL, and in the ngspice netlist beside the layout, lists the pins the drawing recorded, in the order of the Subckt drawn; the kit's deck matches top-level pins by name and never compares their order) | the core; every leaf cell and every grid point; the core with NAND 1a and one cmim on renamed twins (the control `ta_core_renamed`); each block's own cell against an unchanged copy of the CDL the build wrote | the planted faults: one nMOS finger 5 nm wider (4.005 µm) in the core and in the trim's bias; one cmim unit 5 nm longer; one cmim unit more; a wire opened; two tracks shorted; the core with its devices removed (Activ, GatPoly, MIM deleted: every model at 0 devices); in each leaf-cell block, the middle grid point with one device a grid step wider (a cmim: longer); in every block of the default tile, a copy of its own cell's CDL with one device's W 1 nm wider (the deck's own log refuses it: the deck sets no tolerance on MOS or cmim sizes, and KLayout's default is a relative 1e-6) and one with the first two ports of its `.subckt` line swapped (the port-order term alone refuses it, naming the swap); the shared case c-lvs-port-order rebuilt from the build's CDL (A/B and OUTA/OUTB on the core, D0/D3 on the starve bias: the trim code's bits reversed) | tests/test_signoff_gates.py, tests/test_faults.py, tests/test_leaves.py |
 | LVS verdict terms (`lvs.verdict`) | log match and equal totals; a pMOS drawn as eight fingers; the core's ports in the recorded order (also in lower case) | one NAND pMOS 5 nm narrower (only that model and L named); one instance missing; a cmim missing or 5 nm longer; log mismatch with equal counts; no verdict; an empty or missing extracted netlist; totals 1.1e-6 apart (0.9e-6 passes); the port-order term, each failing with the cell and both orders named: each of the 15 pairs of the core's ports swapped (named as a swap), a port missing, one extra, one repeated, a garbled name, a line without ports, no `.subckt` line of the top (or two), a pin record missing, not JSON, of another cell or without pins, the ngspice netlist's line swapped beside a right CDL; the shared case's three netlists against the pins each block draws | tests/test_verdicts.py, tests/test_signoff_gates.py |
 | block sign-off over its cells (`scope.block_misses`, `signoff.cells.signoff`) | every cell signed off; the default tile's 32 cells | one cell of several failing, each in turn: that cell alone named, the sign-off stopped, the cells after it "not run"; a term not run beside passing ones (never a pass); a block without cells; a description that cannot be laid out (exit 1, outputs kept as `<out>.failed`); a measure two blocks both give | tests/test_leaves.py, tests/test_blocks.py |
+| `make` over its build's status (the Makefile, `egtam.cli`) | a finished build (exit 0, or 4: its spec check lists problems): the faults planted and the report written from it; make's status the last report's | a build that did not finish (exit 1, 2, 3, 5, 130, through the Makefile with a stand-in for Python): make fails with that status in its error line, plants nothing, reports nothing; the case c-make-failed-build (its shared copy held identical) on an earlier build folder: its refused description through the real Makefile (the earlier build and report unchanged), its failed sign-off at the build's failure path (exit 1, the earlier build unchanged, `<out>.failed` kept); a bench that crashes (Python's 1, never 4) | tests/test_make.py |
 | cmim sizes (`description.cmim_faults`, one rule for the description and the centring) | 1.14 × 1.145, 1.635, 1.645, 2.395, 2.405, 5.22, 6.155, 8.5, 8.505, oblong units and 75 µm: every coordinate on the 5 nm grid and one DRC of all of them clean; a tile of 1.14 × 1.145 and 2.405 × 1.145 units clean | a side one grid step under Mim.a (1.135), off grid, over 75 µm; an area under Mim.f (1.14 × 1.14) | tests/test_cmim_grid.py, tests/test_description.py, tests/test_centre.py |
 | extraction (`checks.extraction_misses`) | every extracted netlist of the build | each term alone, named: no R; no C; one MOS fewer or more at the same gate width (two fingers merged, one split); one finger 5 nm wider or narrower; a cmim fewer or more; other settings; a MOS without `pre_layout=0`; no settings line | tests/test_flow.py |
 | description bounds | each count and size at its bound | one grid step or one count past it; 51 fuzzed descriptions (seed fixed): each names its field and value, writes nothing | tests/test_description.py |
