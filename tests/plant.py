@@ -132,9 +132,15 @@ def _layout_in_copy(copy, block, cell, check, out):
     from egtam.signoff import drc, lvs
     gds = tiler.build_layout(copy / "designs" / "core.toml", out, block, [cell])[cell]
     if check == "lvs":
+        # LVS refuses a layout whose views are missing: a fault caught by that would be caught
+        # by the copy's drawing, not by the fault, so the copy must have drawn every one
+        missing = [f.name for f in [gds.with_suffix(".cdl"), *lvs.beside(gds).values()] if not f.is_file()]
+        if missing:
+            raise PlantError(f"{block}/{cell}: the copy's drawing wrote no {', '.join(missing)} beside its GDS")
         r = lvs.run(gds, gds.with_suffix(".cdl"), cell, out / "lvs")
         return dict(verdict=None if r.log_match is None else r.match, said=f"LVS: {r.summary}",
-                    log_match=r.log_match, count_diff=r.count_diff, extracted=str(r.extracted))
+                    log_match=r.log_match, count_diff=r.count_diff, port_diff=r.port_diff,
+                    extracted=str(r.extracted))
     r = drc.run(gds, cell, out / "drc")
     return dict(verdict=r.clean, said=r.summary(), violations=dict(r.violations))
 

@@ -114,6 +114,25 @@ def test_a_patch_lands_in_a_copy_inside_the_repository_given_a_relative_path(tmp
         shutil.rmtree(ROOT / "build" / "plant_test" / tmp_path.name, ignore_errors=True)
 
 
+@pytest.mark.parametrize("missing", [".spice", ".layout.json", ".cdl"])
+def test_a_copy_drawn_without_a_view_lvs_holds_is_refused_before_lvs(tmp_path, monkeypatch, missing):
+    """A copy's drawing that left out a view would have its fault caught by the missing view
+    (LVS refuses it), not by the fault: plant.py refuses it, naming the file, before LVS runs."""
+    from egtam import tiler
+    from egtam.signoff import lvs
+
+    def draw(desc, out, block, names):
+        gds = Path(out) / f"{names[0]}.gds"
+        for suffix in {".gds", ".cdl", ".spice", ".layout.json"} - {missing}:
+            gds.with_suffix(suffix).write_text("")
+        return {names[0]: gds}
+    monkeypatch.setattr(tiler, "build_layout", draw)
+    monkeypatch.setattr(lvs, "run", lambda *a: pytest.fail("LVS ran on a copy without its views"))
+    with pytest.raises(plant.PlantError, match=re.escape(f"ta_core/egtam_core: the copy's drawing wrote no "
+                                                         f"egtam_core{missing} beside its GDS")):
+        plant._layout_in_copy(ROOT, "ta_core", "egtam_core", "lvs", tmp_path)
+
+
 def test_expected_drc_counts_are_read_exactly():
     assert plant.expected_drc("M3.b 1, Act.a 2") == {"M3.b": 1, "Act.a": 2}
     with pytest.raises(plant.PlantError):
@@ -161,6 +180,14 @@ def test_each_fault_is_caught_by_its_check(planted, fault):
     else:
         assert v["caught"] is True, v["said"]
     assert v["check"] == (h["check"][0] if h["kind"] == "layout" else f"row {h['row'][0]}")
+
+
+@pytest.mark.parametrize("fault", [f for f in FAULTS if plant.header(plant.FAULTS / f"{f}.patch").get("check") == ["lvs"]])
+def test_an_lvs_fault_is_judged_with_every_view_and_not_caught_by_one(planted, fault):
+    """Each target's LVS held the copy's drawn views (schematic and ngspice netlist) and found their
+    ports in order: what refused it (or passed the control) was the layout, never a view."""
+    for target, r in planted[fault]["targets"].items():
+        assert r.get("port_diff") == [], (target, r.get("said"))
 
 
 @pytest.mark.parametrize("fault", ["ta_core_spacing", "ta_core_narrow"])

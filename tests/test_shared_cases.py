@@ -13,7 +13,8 @@ CASES = {"c-fault-judge": "tests/test_spec.py::test_case_fault_judge",
          "c-lvs-port-order": "tests/test_signoff_gates.py: test_shared_case_*",
          "c-table-vs-reading": "tests/test_crosscheck.py::test_a_halved_table_current_is_caught",
          "c-range-both-orders": "tests/test_range.py",
-         "c-make-failed-build": "tests/test_make.py"}
+         "c-make-failed-build": "tests/test_make.py",
+         "c-lvs-missing-view": "tests/test_signoff_gates.py: test_shared_case_missing_view_*"}
 
 
 @pytest.mark.parametrize("case", sorted(CASES))

@@ -21,14 +21,25 @@ first two ports of the .subckt line swapped (the port-order term). The shared
 case c-lvs-port-order (tests/fixtures/c-lvs-port-order, the same files as the
 shared copy beside the repository) is rebuilt from the CDL the build writes:
 A/B and OUTA/OUTB on the core, D0/D3 on the trim; each must mismatch.
+A view the port-order term holds is never passed by its absence (the shared
+case c-lvs-missing-view, tests/fixtures/c-lvs-missing-view): the core as the
+build drew it, copied without its ngspice netlist, fails the case's command
+(`python3 -m egtam.signoff.lvs`) naming that view; the same run judged with
+the netlist beside it, its first two ports swapped, fails naming the swap,
+and as the build wrote it, matches. Every cell of the build, its own LVS run
+judged again on a copy of its views without the ngspice netlist, fails alike.
 
 Needs the kit (nokit otherwise). The runs of this file (three DRC of a
-leaf, one LVS of the core; the damaged netlists' LVS) start together, one
+leaf, one LVS of the core; the damaged netlists' LVS and the case's copy
+of the core) start together, one
 process per core.
 """
 import json
 import math
 import re
+import shutil
+import subprocess
+import sys
 import time
 import xml.etree.ElementTree as ET
 from concurrent.futures import ThreadPoolExecutor
@@ -125,8 +136,9 @@ def _lvs_without_devices(out):
             ly.clear_layer(idx)
     copy = gds.with_name(f"{gds.stem}_nodev.gds")
     ly.write(str(copy))
-    # the drawing's pin record goes with the copy: the devices alone are to fail it
-    copy.with_suffix(".layout.json").write_bytes(gds.with_suffix(".layout.json").read_bytes())
+    # the drawing's views go with the copy (LVS holds them): the devices alone are to fail it
+    for key, view in lvs.beside(gds).items():
+        lvs.beside(copy)[key].write_bytes(view.read_bytes())
     cdl = gds.with_suffix(".cdl")
     return lvs.run(copy, cdl, gds.stem, out / "lvs_nodev"), cdl
 
@@ -225,7 +237,8 @@ def _lvs_copy(gds, text, top, run_dir):
 def damaged(built, tmp_path_factory):
     """{(block, case): LvsResult} of each block's own cell against copies of
     its CDL: "unchanged", "wider" (one W), "swapped" (its first two ports)
-    and the shared case's swaps on their blocks; all runs side by side."""
+    and the shared case's swaps on their blocks; and the case c-lvs-missing-view
+    on the core (_missing_view_case); all runs side by side."""
     out = tmp_path_factory.mktemp("damaged")
     todo = {}
     for b in TILE_BLOCKS:
@@ -240,10 +253,15 @@ def damaged(built, tmp_path_factory):
     first = {}      # one run per distinct netlist: the core's first two ports are the case's A/B
     for k, (gds, text, top) in todo.items():
         first.setdefault((k[0], text), k)
+    core, core_gds = own_cell(built, "ta_core")
     with ThreadPoolExecutor(kit.cores()) as ex:
+        case = ex.submit(_timed, "LVS ta_core without its ngspice netlist", _missing_view_case, core_gds, core,
+                         out / "missing_view")
         jobs = {k: ex.submit(_timed, f"LVS {k[0]} {k[1]}", _lvs_copy, gds, text, top, out / f"{k[0]}_{k[1]}")
                 for k, (gds, text, top) in todo.items() if first[k[0], text] == k}
-        return {k: jobs[first[k[0], text]].result() for k, (gds, text, top) in todo.items()}
+        res = {k: jobs[first[k[0], text]].result() for k, (gds, text, top) in todo.items()}
+        res["ta_core", "c-lvs-missing-view"] = case.result()
+        return res
 
 
 @pytest.mark.parametrize("block", TILE_BLOCKS)
@@ -296,3 +314,73 @@ def test_shared_case_rebuilt_from_the_build_mismatches(damaged, built, case):
     r = damaged[block, case]
     assert not r.match and r.port_diff and r.port_diff[0].endswith(f"({a} and {b} swapped)"), r.summary
     assert damaged[block, "unchanged"].match, damaged[block, "unchanged"].summary
+
+
+# ---------------------------------------------------------------- the shared case c-lvs-missing-view
+def _cell_copy(gds, folder):
+    """The build's layout of a cell copied into `folder` with its CDL and pin
+    record, without its ngspice netlist. Returns the copy's GDS and CDL."""
+    folder.mkdir(parents=True)
+    for f in (gds, gds.with_suffix(".cdl"), lvs.beside(gds)["record"]):
+        shutil.copy2(f, folder / f.name)
+    return folder / gds.name, folder / gds.with_suffix(".cdl").name
+
+
+def _missing_view_case(gds, top, out):
+    """The case's command on a copy of the cell without its ngspice netlist
+    (1), then that run judged again with the build's netlist beside it, its
+    first two ports swapped (2), and unchanged (the control).
+    {case: (exit status, output) for (1), and lvs.judge's answer for each}."""
+    copy, cdl = _cell_copy(gds, out)
+    p = subprocess.run([sys.executable, "-m", "egtam.signoff.lvs", str(copy), str(cdl), top, str(out / "lvs")],
+                       cwd=ROOT, capture_output=True, text=True)
+    said = dict(command=(p.returncode, p.stdout + p.stderr), missing=lvs.judge(out / "lvs", copy, cdl, top))
+    text = lvs.beside(gds)["spice"].read_text()
+    for case, spice in (("swapped", swapped(text, top, *lvs.subckt_ports(text, top)[0][:2])), ("unchanged", text)):
+        lvs.beside(copy)["spice"].write_text(spice)
+        said[case] = lvs.judge(out / "lvs", copy, cdl, top)
+    return said
+
+
+def _missing_words(top, gds):
+    pins = json.loads(lvs.beside(gds)["record"].read_text())["pins"]
+    return f"{top}: the ngspice netlist is missing or unreadable; the layout's pins are {' '.join(pins)}"
+
+
+def test_shared_case_missing_view_fails_the_command_naming_it(damaged, built):
+    """(1): the case's command exits 1, the kit's deck and the device totals passing, the view named."""
+    top, gds = own_cell(built, "ta_core")
+    case = damaged["ta_core", "c-lvs-missing-view"]
+    status, out = case["command"]
+    match, words, said, diff, ports = case["missing"]
+    assert status == 1 and "LVS MISMATCH: " in out and _missing_words(top, gds) in out, out
+    assert not match and said is True and diff == [] and ports == [_missing_words(top, gds)], words
+
+
+def test_shared_case_missing_view_swapped_and_unchanged(damaged, built):
+    """(2) the netlist beside the copy with its first two ports swapped: mismatch naming the swap; as the
+    build wrote it: match, so that (1) failed by the missing view alone."""
+    top, gds = own_cell(built, "ta_core")
+    a, b = lvs.subckt_ports(lvs.beside(gds)["spice"].read_text(), top)[0][:2]
+    case = damaged["ta_core", "c-lvs-missing-view"]
+    match, words, said, diff, ports = case["swapped"]
+    assert not match and said and diff == [] and len(ports) == 1, words
+    assert ports[0].startswith(f"{top}: the layout's pins are ") and "the ngspice netlist's .subckt line" in ports[0] \
+        and ports[0].endswith(f"({a} and {b} swapped)"), ports
+    assert case["unchanged"][0], case["unchanged"][1]
+
+
+def test_every_cell_of_the_build_fails_lvs_without_its_ngspice_netlist(built, tmp_path):
+    """Each cell's own LVS run in the build, judged again on a copy of its
+    views without the ngspice netlist: that view alone named; with the
+    build's netlist beside the copy again, it matches."""
+    cells = [(b, n, Path(c["gds"])) for b, sb in built["blocks"].items() for n, c in sb["cells"].items()]
+    assert cells
+    for block, name, gds in cells:
+        copy, cdl = _cell_copy(gds, tmp_path / block / name)
+        run_dir = gds.parent / name / "lvs"
+        match, words, said, diff, ports = lvs.judge(run_dir, copy, cdl, name)
+        assert not match and said and diff == [] and ports == [_missing_words(name, gds)], (name, words)
+        shutil.copy2(lvs.beside(gds)["spice"], lvs.beside(copy)["spice"])
+        match, words, *_ = lvs.judge(run_dir, copy, cdl, name)
+        assert match, (name, words)

@@ -11,13 +11,14 @@ rules missing, an unreadable report or none at all is refused.
 LVS: fake run folders. tests/cases/lvs_core.cdl is the default tile's
 schematic and lvs_core_layout.cir the netlist the kit's LVS extracted from
 its layout (MOS fingers already combined, so its device lines differ from the
-schematic's); beside the fake GDS lies the drawing's pin record, the core's
-pins in their order. With the log's match line, that netlist and that record
-the layout passes; each change below fails its term and names what differs.
-The port-order term alone: every pair of the core's ports swapped, a port
-missing, one extra, a garbled .subckt line, a missing or unreadable record,
-and the ngspice netlist's line swapped fail, each naming the cell and both
-orders; the same names in the same order (in any case) pass.
+schematic's); beside the fake GDS lie the drawing's pin record, the core's
+pins in their order, and its ngspice netlist's .subckt line. With the log's
+match line, that netlist, that record and that line the layout passes; each
+change below fails its term and names what differs. The port-order term
+alone: every pair of the core's ports swapped, a port missing, one extra, a
+garbled .subckt line, a missing or unreadable record, and the ngspice
+netlist's line swapped or the netlist missing fail, each naming the cell and
+the view; the same names in the same order (in any case) pass.
 """
 import itertools
 import json
@@ -37,6 +38,7 @@ LOG_MATCH = "INFO : " + lvs.MATCH
 LOG_MISMATCH = "ERROR : " + lvs.MISMATCH
 PINS = ["A", "B", "OUTA", "OUTB", "VDD", "VSS"]           # lvs_core.cdl's .subckt line of the core
 RECORD = json.dumps(dict(top=TOP, pins=PINS))           # as the drawing writes it beside the GDS
+SPICE = f".subckt {TOP} {' '.join(PINS)}\n.ends {TOP}\n"  # the ngspice netlist beside it: its line alone is held
 
 
 # ---------------------------------------------------------------- DRC
@@ -101,14 +103,16 @@ def test_drc_unreadable_or_missing_report_is_refused():
 
 
 # ---------------------------------------------------------------- LVS
-def _judge(tmp_path, log, extracted, cdl=CDL, record=RECORD):
-    """A run folder as the kit's LVS leaves it, the layout's pin record
-    beside its GDS; extracted or record None: none there."""
+def _judge(tmp_path, log, extracted, cdl=CDL, record=RECORD, spice=SPICE):
+    """A run folder as the kit's LVS leaves it, the layout's pin record and
+    ngspice netlist beside its GDS; extracted, record or spice None: none there."""
     (tmp_path / f"{TOP}.log").write_text(log + "\n")
     if extracted is not None:
         (tmp_path / f"{TOP}_extracted.cir").write_text(extracted)
     if record is not None:
         (tmp_path / f"{TOP}.layout.json").write_text(record)
+    if spice is not None:
+        (tmp_path / f"{TOP}.spice").write_text(spice)
     match, words, said, diff, ports = lvs.judge(tmp_path, tmp_path / f"{TOP}.gds", cdl, TOP)
     return match, words, diff
 
@@ -241,7 +245,7 @@ def test_spice_numbers(text, value):
 
 def test_unreadable_number_fails_the_count_term():
     match, said, diff, ports = lvs.verdict(LOG_MATCH, EXTRACTED.replace("W=8u", "W=eight", 1), CDL.read_text(),
-                                           TOP, RECORD)
+                                           TOP, RECORD, SPICE)
     assert not match and said and diff[0].startswith("a netlist is unreadable") and ports == [], diff
 
 
@@ -331,15 +335,30 @@ def test_lvs_swapped_ports_fail_though_log_and_counts_agree(tmp_path):
 
 
 def test_lvs_swapped_ngspice_netlist_beside_the_gds_fails(tmp_path):
-    (tmp_path / f"{TOP}.spice").write_text(_netlist("A B OUTA OUTB VSS VDD"))
-    match, words, _ = _judge(tmp_path, LOG_MATCH, EXTRACTED)
+    match, words, _ = _judge(tmp_path, LOG_MATCH, EXTRACTED, spice=_netlist("A B OUTA OUTB VSS VDD"))
     assert not match and words.startswith(lvs.PORT_MISMATCH) and "(VDD and VSS swapped)" in words, words
+
+
+def test_lvs_missing_ngspice_netlist_beside_the_gds_fails_naming_it(tmp_path):
+    """The case c-lvs-missing-view (1) on a fake run: a view the term holds is never passed by its absence."""
+    match, words, diff = _judge(tmp_path, LOG_MATCH, EXTRACTED, spice=None)
+    assert not match and diff == [] and words == f"{lvs.PORT_MISMATCH}: {TOP}: the ngspice netlist is missing " \
+        f"or unreadable; the layout's pins are {ORDER}", words
+
+
+@pytest.mark.parametrize("spice, said", [(None, "is missing or unreadable"), ("", "has no .subckt egtam_core line")],
+                         ids=["missing", "empty"])
+def test_lvs_verdict_without_the_ngspice_view_fails(spice, said):
+    match, log, diff, ports = lvs.verdict(LOG_MATCH, EXTRACTED, CDL.read_text(), TOP, RECORD, spice)
+    assert not match and log and diff == [] and ports == [f"{TOP}: the ngspice netlist {said}; the layout's "
+                                                          f"pins are {ORDER}"], ports
 
 
 def test_lvs_missing_pin_record_fails(tmp_path):
     match, words, _ = _judge(tmp_path, LOG_MATCH, EXTRACTED, record=None)
-    assert not match and words == f"{lvs.PORT_MISMATCH}: {TOP}: the layout's pin record is missing or " \
-        f"unreadable; the schematic's .subckt line lists {ORDER}", words
+    assert not match and words == f"{lvs.PORT_MISMATCH}: " + " | ".join(
+        f"{TOP}: the layout's pin record is missing or unreadable; the {what}'s .subckt line lists {ORDER}"
+        for what in ("schematic", "ngspice netlist")), words
 
 
 def test_lvs_summary_names_every_failing_term_the_logs_first(tmp_path):

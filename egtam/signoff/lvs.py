@@ -8,9 +8,11 @@ The verdict has three terms, and the layout matches only when all pass:
   hierarchy below the top cell, so that an empty or partial extraction cannot
   pass. A missing or unreadable extracted netlist, or one without the top
   cell, fails;
-- the port order: the .subckt line of the top cell in the schematic (and in
-  the ngspice netlist beside the GDS, <gds stem>.spice, where there is one)
-  must list the layout's pins, the same names in the same order. The kit's
+- the port order: the .subckt line of the top cell in the schematic and in
+  the ngspice netlist beside the GDS (<gds stem>.spice, which the drawing
+  writes with every cell: egtam.tiler.build_layout) must list the layout's
+  pins, the same names in the same order; a view missing fails, naming it,
+  as a swapped one does (a copy of a layout is checked with its views). The kit's
   deck matches top-level pins by name and never compares their order, yet
   the order is how every netlist that instantiates the cell connects it (two
   trim bits swapped reverse the code while the layout is unchanged). A
@@ -262,12 +264,12 @@ def log_verdict(text):
     return True if MATCH in text else None
 
 
-def verdict(log_text, extracted_text, schematic_text, top, record_text, spice_text=None):
+def verdict(log_text, extracted_text, schematic_text, top, record_text, spice_text):
     """(match, log term, count differences, port differences): the layout
     matches only when the log says so, every device total agrees and the
-    schematic's .subckt line of `top` (and the ngspice netlist's, when
-    spice_text is given) lists the pins of the layout's record in their
-    order. A None text (file missing or unreadable) fails its term."""
+    .subckt line of `top` in the schematic and in the ngspice netlist each
+    lists the pins of the layout's record in their order. A None text (file
+    missing or unreadable) fails its term."""
     said = log_verdict(log_text or "")
     if extracted_text is None:
         diff = ["the extracted netlist is missing or unreadable"]
@@ -278,8 +280,7 @@ def verdict(log_text, extracted_text, schematic_text, top, record_text, spice_te
             diff = count_diff(extracted_text, schematic_text, top)
         except ValueError as e:
             diff = [f"a netlist is unreadable: {e}"]
-    views = [("schematic", schematic_text)] + ([("ngspice netlist", spice_text)] if spice_text is not None else [])
-    ports = port_diff(record_text, views, top)
+    ports = port_diff(record_text, [("schematic", schematic_text), ("ngspice netlist", spice_text)], top)
     return bool(said) and not diff and not ports, said, diff, ports
 
 
@@ -327,17 +328,22 @@ def summary(said, diff, lvsdb=None, ports=()):
     return "; ".join([head] + tail)
 
 
+def beside(gds):
+    """The files beside the layout `gds` that the port-order term holds, besides
+    the schematic given: the drawing's pin record and its ngspice netlist."""
+    gds = Path(gds)
+    return dict(record=gds.with_suffix(".layout.json"), spice=gds.with_suffix(".spice"))
+
+
 def judge(run_dir, gds, cdl, top):
     """(match, summary, log term, count differences, port differences) of a
-    finished run in run_dir of the layout `gds`, whose pin record and
-    ngspice netlist (where there is one) lie beside it."""
+    finished run in run_dir of the layout `gds`, whose views (pin record and
+    ngspice netlist) lie beside it: one missing fails."""
     run_dir, gds = Path(run_dir), Path(gds)
     text = (_read(run_dir / f"{gds.stem}.log") or "") + (_read(run_dir / "lvs_run.log") or "")
-    spice = gds.with_suffix(".spice")
-    # no ngspice netlist beside the GDS (a planted fault's) is no view to hold; an unreadable one fails
-    spice_text = (_read(spice) or "") if spice.exists() else None
+    views = beside(gds)
     match, said, diff, ports = verdict(text, _read(run_dir / f"{gds.stem}_extracted.cir"), _read(cdl), top,
-                                       _read(gds.with_suffix(".layout.json")), spice_text)
+                                       _read(views["record"]), _read(views["spice"]))
     words = summary(said, diff, run_dir / f"{gds.stem}.lvsdb", ports)
     if said is None:
         words += "; see " + str(run_dir / "lvs_run.log")
@@ -346,7 +352,7 @@ def judge(run_dir, gds, cdl, top):
 
 def run(gds, cdl, top, run_dir):
     """Compare `top` in `gds` against the CDL netlist `cdl`, its ports against
-    the pin record beside the GDS; outputs under run_dir."""
+    the views beside the GDS (beside); outputs under run_dir."""
     gds, cdl, run_dir = Path(gds).resolve(), Path(cdl).resolve(), Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     log, lvsdb, extracted = (run_dir / f"{gds.stem}{s}" for s in (".log", ".lvsdb", "_extracted.cir"))

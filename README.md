@@ -65,7 +65,9 @@ whole distance").
 A planted fault is a patch under `tests/faults/`, never a switch of the
 compiler: `tests/plant.py BUILD` applies each one to a copy of the project
 of its own (`BUILD/faults/<fault>/project/`), then checks the copy as the
-flow checks the design, and writes the verdicts into the build folder
+flow checks the design (a layout fault's cell drawn by the copy with every
+view LVS holds: a copy without one is refused before LVS, so that no fault
+is caught by a missing file), and writes the verdicts into the build folder
 (`BUILD/faults.json`), where the spec check reads them. Each patch's first
 line says it is a deliberate test bug, the next ones what it breaks and its
 keys (the cells it is drawn in and the check that must catch it, or the
@@ -389,12 +391,12 @@ it that must fail, on each side and kind of limit:
 | unmet list against the build | the file's ids are the build's | one entry unlisted; one listed that the build proves; a block not signed off (every row of it unmet, the rule and count printed, exit 1) | tests/test_scope.py, tests/test_flow.py |
 | release | an empty list; rows marked out of reach with analysis and three dated attempts | any other entry at a release; two attempts; an attempt without a date; an analysis a character short; no best figure; a scope entry marked | tests/test_scope.py |
 | worst column of a row | the smallest of a `min` row, the largest of a `max` row, the largest magnitude of `max_abs` (against numpy), the values rising and falling along the columns | a miss at any column is the worst | tests/test_spec.py, tests/test_crosscheck.py |
-| the planted faults (`tests/plant.py`: each patch of `tests/faults/` applied to a copy) | the whole fixed list, every fault caught by the check its patch names and the control passed; a patch head read in full | a patch whose first line does not say it is a deliberate test bug, a key missing, out of place or garbled, a patch that does not apply: refused, named; a fault not caught or a control refused: a spec check problem, named; a fault's record missing, not run, or caught by another kind of check: its scope entry unproven; the product holding a fault switch (its names, a `variant` in a block's draw) | tests/test_faults.py, tests/test_scope.py |
+| the planted faults (`tests/plant.py`: each patch of `tests/faults/` applied to a copy) | the whole fixed list, every fault caught by the check its patch names and the control passed; a patch head read in full | a patch whose first line does not say it is a deliberate test bug, a key missing, out of place or garbled, a patch that does not apply: refused, named; a layout fault's copy drawn without a view LVS holds (its `.cdl`, `.spice` or pin record): refused before LVS, the file named; an LVS fault's target with a port-order difference (caught by a view, not by the layout); a fault not caught or a control refused: a spec check problem, named; a fault's record missing, not run, or caught by another kind of check: its scope entry unproven; the product holding a fault switch (its names, a `variant` in a block's draw) | tests/test_faults.py, tests/test_scope.py |
 | a planted circuit fault against its row (`spec.fault_verdict`) | its own figure at the limit at every column it was measured at, whatever the design's own columns read (missing or failing) | its own figure one part in a thousand past the limit (each side, and NaN: its transfer failed) at one column, the others at the limit: caught; no figure of its own at a column of the row (none, None, another column): not caught, said; the case c-fault-judge (the design's figure, and 3.996 ps / gain 4.004: not caught; 4.004 ps / 3.996: caught) | tests/test_spec.py |
 | DRC (kit deck, full: main tables, the maximal deck and the antenna rules, `--antenna --no_density`) | every cell of every block (the core, its leaf cells, every grid point): 0 | one Metal1 bar 5 nm under M1.a: exactly 1 (M1.a); a TopMetal2 plate of twice the Ant.b area on one inverter input: exactly Ant.b_TopMetal2 4 (one per gate); the spacing fault: exactly M3.b 1; two narrowed devices: Act.a 2 (the planted faults) | tests/test_signoff_gates.py, tests/test_faults.py |
 | DRC verdict over its rules and reports (`drc.verdict`) | a report with no item | one item of one rule, named, also in the antenna part alone with main clean; an exit code that disagrees with the counts; a report without the antenna rules, truncated, or missing | tests/test_verdicts.py |
-| LVS (kit deck, deep): the log's verdict, the device count and the port order (the top cell's `.subckt` line in the CDL, and in the ngspice netlist beside the layout, lists the pins the drawing recorded, in the order of the Subckt drawn; the kit's deck matches top-level pins by name and never compares their order) | the core; every leaf cell and every grid point; the core with NAND 1a and one cmim on renamed twins (the control `ta_core_renamed`); each block's own cell against an unchanged copy of the CDL the build wrote | the planted faults: one nMOS finger 5 nm wider (4.005 µm) in the core and in the trim's bias; one cmim unit 5 nm longer; one cmim unit more; a wire opened; two tracks shorted; the core with its devices removed (Activ, GatPoly, MIM deleted: every model at 0 devices); in each leaf-cell block, the middle grid point with one device a grid step wider (a cmim: longer); in every block of the default tile, a copy of its own cell's CDL with one device's W 1 nm wider (the deck's own log refuses it: the deck sets no tolerance on MOS or cmim sizes, and KLayout's default is a relative 1e-6) and one with the first two ports of its `.subckt` line swapped (the port-order term alone refuses it, naming the swap); the shared case c-lvs-port-order rebuilt from the build's CDL (A/B and OUTA/OUTB on the core, D0/D3 on the starve bias: the trim code's bits reversed) | tests/test_signoff_gates.py, tests/test_faults.py, tests/test_leaves.py |
-| LVS verdict terms (`lvs.verdict`) | log match and equal totals; a pMOS drawn as eight fingers; the core's ports in the recorded order (also in lower case) | one NAND pMOS 5 nm narrower (only that model and L named); one instance missing; a cmim missing or 5 nm longer; log mismatch with equal counts; no verdict; an empty or missing extracted netlist; totals 1.1e-6 apart (0.9e-6 passes); the port-order term, each failing with the cell and both orders named: each of the 15 pairs of the core's ports swapped (named as a swap), a port missing, one extra, one repeated, a garbled name, a line without ports, no `.subckt` line of the top (or two), a pin record missing, not JSON, of another cell or without pins, the ngspice netlist's line swapped beside a right CDL; the shared case's three netlists against the pins each block draws | tests/test_verdicts.py, tests/test_signoff_gates.py |
+| LVS (kit deck, deep): the log's verdict, the device count and the port order (the top cell's `.subckt` line in the CDL, and in the ngspice netlist beside the layout, lists the pins the drawing recorded, in the order of the Subckt drawn; the kit's deck matches top-level pins by name and never compares their order; the drawing writes the ngspice netlist with every cell, and one missing fails, naming it) | the core; every leaf cell and every grid point; the core with NAND 1a and one cmim on renamed twins (the control `ta_core_renamed`); each block's own cell against an unchanged copy of the CDL the build wrote | the planted faults: one nMOS finger 5 nm wider (4.005 µm) in the core and in the trim's bias; one cmim unit 5 nm longer; one cmim unit more; a wire opened; two tracks shorted; the core with its devices removed (Activ, GatPoly, MIM deleted: every model at 0 devices); in each leaf-cell block, the middle grid point with one device a grid step wider (a cmim: longer); in every block of the default tile, a copy of its own cell's CDL with one device's W 1 nm wider (the deck's own log refuses it: the deck sets no tolerance on MOS or cmim sizes, and KLayout's default is a relative 1e-6) and one with the first two ports of its `.subckt` line swapped (the port-order term alone refuses it, naming the swap); the shared case c-lvs-port-order rebuilt from the build's CDL (A/B and OUTA/OUTB on the core, D0/D3 on the starve bias: the trim code's bits reversed); the shared case c-lvs-missing-view (its copy held identical): the build's core copied without its ngspice netlist, through `python3 -m egtam.signoff.lvs` (exit 1, that view named, the log and the counts passing), then the same run with the netlist's first two ports swapped (the swap named) and unchanged (match); every cell of the build, its own LVS run judged again on a copy without its ngspice netlist (that view named) | tests/test_signoff_gates.py, tests/test_faults.py, tests/test_leaves.py |
+| LVS verdict terms (`lvs.verdict`) | log match and equal totals; a pMOS drawn as eight fingers; the core's ports in the recorded order (also in lower case) | one NAND pMOS 5 nm narrower (only that model and L named); one instance missing; a cmim missing or 5 nm longer; log mismatch with equal counts; no verdict; an empty or missing extracted netlist; totals 1.1e-6 apart (0.9e-6 passes); the port-order term, each failing with the cell and both orders named: each of the 15 pairs of the core's ports swapped (named as a swap), a port missing, one extra, one repeated, a garbled name, a line without ports, no `.subckt` line of the top (or two), a pin record missing, not JSON, of another cell or without pins, the ngspice netlist's line swapped beside a right CDL, or the ngspice netlist missing or empty; the shared case's three netlists against the pins each block draws | tests/test_verdicts.py, tests/test_signoff_gates.py |
 | block sign-off over its cells (`scope.block_misses`, `signoff.cells.signoff`) | every cell signed off; the default tile's 32 cells | one cell of several failing, each in turn: that cell alone named, the sign-off stopped, the cells after it "not run"; a term not run beside passing ones (never a pass); a block without cells; a description that cannot be laid out (exit 1, outputs kept as `<out>.failed`); a measure two blocks both give | tests/test_leaves.py, tests/test_blocks.py |
 | `make` over its build's status (the Makefile, `egtam.cli`) | a finished build (exit 0, or 4: its spec check lists problems): the faults planted and the report written from it; make's status the last report's | a build that did not finish (exit 1, 2, 3, 5, 130, through the Makefile with a stand-in for Python): make fails with that status in its error line, plants nothing, reports nothing; the case c-make-failed-build (its shared copy held identical) on an earlier build folder: its refused description through the real Makefile (the earlier build and report unchanged), its failed sign-off at the build's failure path (exit 1, the earlier build unchanged, `<out>.failed` kept); a bench that crashes (Python's 1, never 4) | tests/test_make.py |
 | cmim sizes (`description.cmim_faults`, one rule for the description and the centring) | 1.14 × 1.145, 1.635, 1.645, 2.395, 2.405, 5.22, 6.155, 8.5, 8.505, oblong units and 75 µm: every coordinate on the 5 nm grid and one DRC of all of them clean; a tile of 1.14 × 1.145 and 2.405 × 1.145 units clean | a side one grid step under Mim.a (1.135), off grid, over 75 µm; an area under Mim.f (1.14 × 1.14) | tests/test_cmim_grid.py, tests/test_description.py, tests/test_centre.py |
