@@ -51,6 +51,8 @@ def _snapshot(*folders):
 
 def _make(out, report, python=sys.executable, env=None, **vars):
     args = [f"{k}={v}" for k, v in dict(PYTHON=python, OUT=out, REPORT=report, WORKERS=1, **vars).items()]
+    # run under `make test`, the outer make's variables (its TILE, ...) must not reach this one
+    env = {k: v for k, v in (env or os.environ).items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     return subprocess.run(["make", "--no-print-directory", "-C", str(ROOT), "-o", "deps", "build", *args],
                           capture_output=True, text=True, env=env, timeout=300)
 
