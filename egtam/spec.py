@@ -296,20 +296,34 @@ def by_block(items, block_of, first=()):
     return [(b, v) for b, v in out.items() if v]
 
 
-def fault_verdict(row, own, fault):
+def fault_verdict(row, own, fault, design=None):
     """(caught, said) of a planted circuit fault by its own figures `own`
-    {column: value}: caught when one of them misses the row's limit (a failed
-    figure, NaN, misses as it does in the row). The design's figures say
-    nothing about the fault, so a column the fault has no figure at is left
-    out; caught is None when it has a figure at no column of the row (not
-    planted, or not measured)."""
+    {column: value}, each taken as the row takes it (the design's seeds and
+    deck at that column). `design` {column: (lo, hi)}: the fault-free design's
+    figure on those same seeds, as the interval its sampling spreads over (a
+    figure with no sampling: itself at both ends). A column decides only when
+    that whole interval meets the limit: else a figure past the limit, or
+    within it, may be the seed draw's and not the fault's, and the column is
+    undecided. caught: True when a decided column misses by the fault's own
+    figure (a failed one, NaN, misses as it does in the row); False when every
+    column with a figure is decided and met; None when the fault has a figure
+    at no column of the row, or a column is undecided and none is missed.
+    The design's own columns of the table say nothing about the fault."""
+    design = design or {}
     cols = {c: v for c, v in own.items() if c in columns(row, "full") and v is not None}
     if not cols:
         return None, f"no figure of the fault {fault} at a column of row {row['id']}"
-    misses = [c for c, v in cols.items() if not _passes(row, v)]
+    bounds = {c: tuple(design.get(c) or (None,)) for c in cols}
+    undecided = [c for c in cols if not all(_passes(row, x) for x in bounds[c])]
+    misses = [c for c in cols if c not in undecided and not _passes(row, cols[c])]
     vals = ", ".join(f"{c}: {_fmt(v)}" for c, v in cols.items())
-    return bool(misses), (f"row {row['id']} {'missed' if misses else 'met'} by the fault's own figures "
-                          f"({vals}; limit {limit_text(row)})")
+    base = "; ".join(f"{c}: {' to '.join(_fmt(x) for x in bounds[c])}" for c in undecided)
+    if misses or not undecided:
+        return bool(misses), (f"row {row['id']} {'missed' if misses else 'met'} by the fault's own figures "
+                              f"({vals}; limit {limit_text(row)})")
+    return None, (f"undecided, not caught: the fault-free design on the fault's own seeds is not within "
+                  f"row {row['id']}'s limit {limit_text(row)} by the margin its sampling needs ({base}), so "
+                  f"the fault's figures ({vals}) cannot tell the fault from the seed draw")
 
 
 def report(measurements, summary=None, out_md=None, form="short", build=None):

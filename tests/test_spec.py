@@ -276,6 +276,13 @@ def test_a_changed_limit_breaks_the_freeze(rid, kind, value):
 FAULT_ROWS = {r["id"]: r for r in ROWS}
 
 
+def at_limit(row):
+    """The design's interval on the fault's seeds at every column, both ends at the limit (for
+    |x| <= L: -L and L): the design meets the row by exactly the margin its sampling needs."""
+    kind, lim = spec.limit_of(row)
+    return {c: ((-lim if kind == "max_abs" else lim), lim) for c in spec.columns(row, "full")}
+
+
 @pytest.mark.parametrize("row", ROWS, ids=lambda r: r["id"])
 def test_a_fault_is_caught_by_its_own_figure_just_past_the_limit(row):
     """At each column of the row in turn (the others just inside), the fault's
@@ -285,7 +292,7 @@ def test_a_fault_is_caught_by_its_own_figure_just_past_the_limit(row):
         for value, ok in cases(row) + [(float("nan"), False)]:
             own = {c: spec.limit_of(row)[1] for c in spec.columns(row, "full")}
             own[col] = value
-            caught, said = spec.fault_verdict(row, own, "f")
+            caught, said = spec.fault_verdict(row, own, "f", at_limit(row))
             assert caught is (not ok), (row["id"], col, value, said)
 
 
@@ -294,12 +301,54 @@ def test_a_fault_with_no_figure_of_its_own_is_not_caught(row):
     """None (not planted or not measured), whatever the design misses: no
     figure, a figure only at a column the row does not hold, or None."""
     for own in ({}, {"nowhere_pre": -1e9}, {row["at"][0]: None}):
-        caught, said = spec.fault_verdict(row, own, "f")
+        caught, said = spec.fault_verdict(row, own, "f", at_limit(row))
         assert caught is None and "no figure" in said, own
+
+
+@pytest.mark.parametrize("row", ROWS, ids=lambda r: r["id"])
+def test_a_fault_is_undecided_when_the_design_on_its_seeds_lacks_the_margin(row):
+    """The design's interval on the fault's own seeds one part in a thousand
+    past the limit at one column, at either end (each side of a |x| row), or
+    missing, garbled (None, NaN, empty) or another column's: that column is
+    undecided, never caught, said so, whether the fault's figure there is past
+    the limit or inside it; the design at exactly the limit decides."""
+    kind, lim = spec.limit_of(row)
+    past = [p for p, ok in cases(row) if not ok]
+    for col in spec.columns(row, "full"):
+        for value, _ in cases(row):
+            own = {col: value}
+            bad = [dict(at_limit(row), **{col: (x, x)}) for x in past]
+            bad += [{c: b for c, b in at_limit(row).items() if c != col}, dict(at_limit(row), **{col: None}),
+                    dict(at_limit(row), **{col: (None, lim)}), dict(at_limit(row), **{col: (lim, float("nan"))}),
+                    dict(at_limit(row), **{col: ()}), {"nowhere_pre": at_limit(row)[col]}]
+            for design in bad:
+                caught, said = spec.fault_verdict(row, own, "f", design)
+                assert caught is None and said.startswith("undecided, not caught"), (row["id"], col, design, said)
+            assert spec.fault_verdict(row, own, "f", at_limit(row))[0] is not None
+
+
+def test_a_decided_miss_at_one_column_catches_beside_an_undecided_one():
+    """One column decided and missed by the fault: caught, whatever another column's design reads."""
+    row = dict(FAULT_ROWS["offset"], at=["tt_27_pre", "ss_125_pre"], at_full=[])
+    design = {"tt_27_pre": (1.9, 3.2), "ss_125_pre": (2.5, 7.2)}
+    assert spec.fault_verdict(row, {"tt_27_pre": 42.6, "ss_125_pre": 4.5}, "f", design)[0] is True
+    assert spec.fault_verdict(row, {"tt_27_pre": 3.3, "ss_125_pre": 4.5}, "f", design)[0] is None
+    assert spec.fault_verdict(row, {"tt_27_pre": 3.3, "ss_125_pre": 42.6}, "f", design)[0] is None
 
 
 # the case's faults (its columns <column>_<fault>) and the patches that plant them
 CASE_FAULTS = {"nand_double": "ta_core_nand_double", "cut": "ta_core_cut"}
+
+
+def case_design(m, row, col):
+    """The design's interval at `col` of a short-form measurements file, the
+    fault's own seeds being the design's: its RMS over the short form's seeds
+    there, with their 95 % interval; a sweep's figure (no seeds) at both ends."""
+    from egtam.bench import core, stats
+    v = m.get(row["measure"], {}).get(col)
+    if row["measure"] != "offset_rms_ps" or v is None:
+        return (v, v)
+    return stats.rms_interval_ps(v, core.SHORT["mc_seeds"][col.rsplit("_", 1)[0]])
 
 
 def case_verdicts(m):
@@ -310,7 +359,7 @@ def case_verdicts(m):
     for f, patch in CASE_FAULTS.items():
         row = FAULT_ROWS[plant.header(plant.FAULTS / f"{patch}.patch")["row"][0]]
         own = {c[: -len(f) - 1]: v for c, v in m.get(row["measure"], {}).items() if c.endswith(f"_{f}")}
-        out[f] = spec.fault_verdict(row, own, f)
+        out[f] = spec.fault_verdict(row, own, f, {c: case_design(m, row, c) for c in own})
     return out
 
 
@@ -321,7 +370,8 @@ def test_the_faults_columns_are_its_own_not_the_designs():
     assert case_verdicts(m)["nand_double"][0] is False
     m["offset_rms_ps"]["tt_27_pre_nand_double"] = 4.004
     assert case_verdicts(m)["nand_double"][0] is True
-    assert spec.fault_verdict(FAULT_ROWS["offset"], {"tt_27_pre": 2.4}, "nand_double")[0] is False
+    assert spec.fault_verdict(FAULT_ROWS["offset"], {"tt_27_pre": 2.4}, "nand_double",
+                              {"tt_27_pre": (1.9, 3.2)})[0] is False
 
 
 CASE_FAULT_JUDGE = {"null_fault.json": False, "just_past.json": True, "just_inside.json": False}

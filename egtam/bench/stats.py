@@ -30,6 +30,12 @@ def offset_stats(samples):
                sigma_lo_ps=sd * math.sqrt((n - 1) / st.chi2.ppf(0.975, n - 1)),
                sigma_hi_ps=sd * math.sqrt((n - 1) / st.chi2.ppf(0.025, n - 1)),
                mean_lo_ps=mean - half_t, mean_hi_ps=mean + half_t,
-               rms_lo_ps=rms * math.sqrt(n / st.chi2.ppf(0.975, n)),
-               rms_hi_ps=rms * math.sqrt(n / st.chi2.ppf(0.025, n)))
+               **dict(zip(("rms_lo_ps", "rms_hi_ps"), rms_interval_ps(rms, n))))
     return out
+
+
+def rms_interval_ps(rms_ps, n):
+    """(lo, hi) 95 % interval of the RMS about zero that `rms_ps` of n samples
+    estimates: n·rms²/RMS² is chi-square on n dof (exact for a zero mean; a
+    mean other than zero narrows the spread, so the interval is conservative)."""
+    return (rms_ps * math.sqrt(n / st.chi2.ppf(0.975, n)), rms_ps * math.sqrt(n / st.chi2.ppf(0.025, n)))
