@@ -67,7 +67,7 @@ def checks_markdown(build, counts, session, agreement):
            f"session {session}.\n", "## Each figure against its independent reading\n",
            "| comparison |", "|---|"] + [f"| {_agreement_line(*a)} |" for a in agreement]
     out += ["", "## Planted faults (tests/faults/, each applied to a copy by tests/plant.py)\n"]
-    out += [f"- {n} ({v.get('check')}): {'caught' if v.get('caught') else 'passed'}"
+    out += [f"- {n} ({v.get('check')}): {v.get('verdict') or ('caught' if v.get('caught') else 'passed')}"
             f"{', as wanted' if v.get('ok') else ', NOT AS WANTED'}: {v.get('said')}" for n, v in (faults or {}).items()]
     out += [] if faults is not None else ["- not run: no faults.json in the build folder"]
     return "\n".join(out) + "\n"

@@ -19,11 +19,19 @@ or
   at: COLUMN[, COLUMN]   where its own figure is measured (before extraction)
 
 python3 tests/plant.py BUILD [--workers N] applies every patch of
-tests/faults/ (one fixed list, all of it, every run) each to a copy of its
-own under BUILD/faults/, runs their checks side by side, prints a line per
-fault, writes BUILD/faults.json (egtam.scope reads it) and exits 1 unless
-every fault is caught and every control passes. A circuit fault is benched
-at the trim code the build's benches took at its corner (BUILD/summary.json).
+tests/faults/ (one fixed list, all of it, every run), and each circuit fault
+of INSIDE, each to a copy of its own under BUILD/faults/, runs their checks
+side by side, prints a line per fault, writes BUILD/faults.json (egtam.scope
+reads it) and exits 1 unless every fault is caught, every control passes and
+every fault of INSIDE is judged not caught.
+
+A circuit fault's figure is taken as its row takes the design's: at the trim
+code the build's benches took at its corner (BUILD/summary.json), in the
+build's form, on the same seeds as the design's own Monte Carlo there
+(BUILD/ta_core/bench_pre/results.json: 32 at tt/27 in the short form, 120 in
+the full one, egtam.bench.core's SHORT and FULL). The design's own offsets on
+those seeds give the interval its figure spreads over by sampling, which
+must lie within the row for the verdict to be decided (spec.fault_verdict).
 """
 import argparse
 import json
@@ -39,9 +47,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 FAULTS = ROOT / "tests" / "faults"
 LAYOUT_KEYS, CIRCUIT_KEYS = {"target", "check", "expect", "control"}, {"row", "at"}
-# the doubled NAND moves the offset tens of ps: 8 seeds tell that from the 4 ps limit
-MC_SEEDS = 8
 MC_MEASURES = {"offset_rms_ps": "rms_ps", "offset_sigma_ps": "sigma_ps", "offset_mean_ps": "mean_ps"}
+# circuit faults too small to break their row, judged as the planted ones and
+# wanted "not caught": the fault judge's case just inside its limit (a copy of
+# the shared case c-fault-too-small, held identical by tests/test_shared_cases.py)
+INSIDE = (ROOT / "tests" / "fixtures" / "c-fault-too-small" / "ta_core_nand_1p02.patch",)
 
 
 class PlantError(RuntimeError):
@@ -139,23 +149,28 @@ def _layout_in_copy(copy, block, cell, check, out):
     return dict(verdict=r.clean, said=r.summary(), violations=dict(r.violations))
 
 
-def _circuit_in_copy(copy, measure, col, code, out, workers):
-    """The copy's own figure `measure` at column `col` (before extraction), the core at `code`."""
+def _circuit_in_copy(copy, measure, col, code, out, workers, form, seeds):
+    """The copy's own figure `measure` at column `col` (before extraction), the
+    core at `code`, as the build's `form` takes the design's there: its sweep,
+    or its Monte Carlo on seeds 1 to `seeds` (the design's own count)."""
     from egtam import description
     from egtam.bench import core as bench, decks, netlists_from_description, runner
     from egtam.blocks import ta_core
     ck, tag = col.rsplit("_", 1)
     if tag != "pre":
         raise PlantError(f"{col}: a circuit fault is measured before extraction (a _pre column)")
+    if measure in MC_MEASURES and not seeds:
+        raise PlantError(f"{col}: the build's design has no Monte Carlo there: no seeds to take")
+    cfg = {"short": bench.SHORT, "full": bench.FULL}[form]
     desc = description.load(copy / "designs" / "core.toml")
     duts = netlists_from_description(desc, out / "netlists", {"td": None}, code=code)
     edge = ta_core.out_edge(desc)
     if measure in MC_MEASURES:
-        mc = bench.monte_carlo(duts, {ck: MC_SEEDS}, out, workers, edge, {"td": bench.probes_for(*duts["td"])})
+        mc = bench.monte_carlo(duts, {ck: seeds}, out, workers, edge, {"td": bench.probes_for(*duts["td"])})
         o = mc["td"][ck]
-        return dict(value=o[MC_MEASURES[measure]], how=f"{o['n']} seeds, {o['lost']} lost")
-    jobs, parts = bench.sweep_jobs(*duts["td"], decks.corner(ck), bench.SHORT["t_in_ps"], out / "sweep",
-                                   bench.SHORT["events_per_deck"], repeat_zero=True)
+        return dict(value=o[MC_MEASURES[measure]], seeds=o["seeds"], how=f"{o['n']} seeds, {o['lost']} lost")
+    jobs, parts = bench.sweep_jobs(*duts["td"], decks.corner(ck), cfg["t_in_ps"], out / "sweep",
+                                   cfg["events_per_deck"], repeat_zero=True)
     s = bench.sweep_result(parts, runner.run_many(jobs, workers), edge)
     fails = s["failures"]
     return dict(value=ta_core.sweep_figures(s)[measure],
@@ -177,7 +192,7 @@ def in_copy(a):
         block, cell = a.target.split("/")
         res = _layout_in_copy(copy, block, cell, a.check, out)
     else:
-        res = _circuit_in_copy(copy, a.measure, a.column, a.code, out, a.workers)
+        res = _circuit_in_copy(copy, a.measure, a.column, a.code, out, a.workers, a.form, a.seeds)
     (out / "verdict.json").write_text(json.dumps(res, default=str))
 
 
@@ -206,22 +221,56 @@ def _layout_verdict(h, res):
     return caught, caught is (h["expect"][0] == "mismatch")
 
 
-def _record(patch, h, results, codes):
-    """The fault's record from its targets' results."""
+def _design_at(measure, col, res, design):
+    """(lo, hi, figure) of the fault-free design on the fault's own seeds at
+    `col`: its figure and the 95 % interval its sampling spreads over
+    (egtam.bench.stats: chi-square for the RMS); a sweep's figure, with no
+    sampling, is both ends. None when the build lacks a seed the fault ran."""
+    from egtam.bench import stats
+    if measure not in MC_MEASURES:
+        v = design["figures"].get(measure, {}).get(col)
+        return (v, v, v)
+    samples = design["mc"].get(col.rsplit("_", 1)[0], {}).get("samples", {})
+    offs = [samples.get(str(k), {}).get("offset_ps") for k in res.get("seeds") or []]
+    if not offs or None in offs:
+        return None
+    key = MC_MEASURES[measure]
+    o = stats.offset_stats(offs)
+    return o[key.replace("_ps", "_lo_ps")], o[key.replace("_ps", "_hi_ps")], o[key]
+
+
+def _span(b):
+    """The design's figure and its interval, in words."""
+    if b is None or b[2] is None:
+        return "not measured"
+    return f"{b[2]:.3g}" + ("" if b[0] == b[1] else f" (95 %: {b[0]:.3g} to {b[1]:.3g})")
+
+
+def _circuit_record(name, h, results, design, inside):
+    """A circuit fault's record: its own figures against its row, the design's
+    on the same seeds beside them; wanted caught, or not caught when `inside`."""
     from egtam import spec
-    name = patch.stem
+    row = next((r for r in spec.load_table() if r["id"] == h["row"][0]), None)
+    if row is None:
+        return dict(check=f"row {h['row'][0]}", caught=False, ok=False, said=f"no row {h['row'][0]}")
+    errs = [r["error"] for r in results.values() if "error" in r]
+    good = {c: r for c, r in results.items() if "error" not in r}
+    own = {c: r.get("value") for c, r in good.items()}
+    base = {c: _design_at(row["measure"], c, r, design) for c, r in good.items()}
+    caught, said = spec.fault_verdict(row, own, name, {c: b and b[:2] for c, b in base.items()})
+    how = "; ".join(f"{c}: {r['how']} at trim code {design['codes'].get(c.rsplit('_', 1)[0])}, "
+                    f"the fault-free design alike {_span(base[c])}" for c, r in good.items())
+    verdict = "error" if errs else {True: "caught", False: "not caught"}.get(
+        caught, "no figure" if said.startswith("no figure") else "undecided")
+    return dict(check=f"row {row['id']}", caught=caught is True and not errs, verdict=verdict,
+                ok=verdict == ("not caught" if inside else "caught"), inside=inside,
+                said="; ".join(errs + [f"{said} ({how})"]), figures=own, design=base)
+
+
+def _record(patch, h, results, design):
+    """The fault's record from its targets' results."""
     if h["kind"] == "circuit":
-        row = next((r for r in spec.load_table() if r["id"] == h["row"][0]), None)
-        if row is None:
-            return dict(check=f"row {h['row'][0]}", caught=False, ok=False, said=f"no row {h['row'][0]}")
-        errs = [r["error"] for r in results.values() if "error" in r]
-        own = {c: r.get("value") for c, r in results.items() if "error" not in r}
-        caught, said = spec.fault_verdict(row, own, name)
-        how = "; ".join(f"{c}: {r['how']} at trim code {codes.get(c.rsplit('_', 1)[0])}"
-                        for c, r in results.items() if "error" not in r)
-        said = "; ".join(errs + [f"{said} ({how})"])
-        return dict(check=f"row {row['id']}", caught=caught is True and not errs, ok=caught is True and not errs,
-                    said=said, figures=own)
+        return _circuit_record(patch.stem, h, results, design, patch in INSIDE)
     verdicts = {t: _layout_verdict(h, r) for t, r in results.items()}
     said = "; ".join(f"{t}: {r.get('error') or r['said']}" for t, r in results.items())
     control = h.get("control", ["no"])[0] == "yes"
@@ -230,19 +279,38 @@ def _record(patch, h, results, codes):
                 said=said, targets=results)
 
 
-def _codes(build):
-    """{corner: trim code} the build's pre-layout benches ran at (none: an untrimmed core)."""
-    s = json.loads((Path(build) / "summary.json").read_text())
+def _design(build):
+    """What the build's design took before extraction, so that a circuit fault
+    is taken alike: its form, its trim code per corner (none: an untrimmed
+    core), its Monte Carlo per corner (the seeds and each one's offset) and
+    its figures per column."""
+    build = Path(build)
+    s = json.loads((build / "summary.json").read_text())
     tr = s["blocks"].get("ta_core", {}).get("trim") or {}
-    return {c: v["code"] for c, v in tr.get("chosen", {}).items()}
+    pre = json.loads((build / "ta_core" / "bench_pre" / "results.json").read_text())
+    return dict(form=pre["form"], codes={c: v["code"] for c, v in tr.get("chosen", {}).items()},
+                mc=pre.get("offset_mc", {}).get("td", {}),
+                figures=json.loads((build / "measurements.json").read_text()))
+
+
+def _circuit_jobs(p, h, design):
+    """One check per column of a circuit fault, each as the design was taken there."""
+    out = []
+    for c in (c.strip() for v in h["at"] for c in v.split(",")):
+        ck, measure = c.rsplit("_", 1)[0], _measure(h)
+        seeds = len(design["mc"].get(ck, {}).get("seeds", [])) if measure in MC_MEASURES else None
+        out.append((p, c, dict(measure=measure, column=c, code=design["codes"].get(ck), form=design["form"],
+                               seeds=seeds)))
+    return out
 
 
 def run(build, workers=None):
-    """Every fault of the fixed list, each on a copy of its own; {fault: record}, written to BUILD/faults.json."""
+    """Every fault of the fixed list and of INSIDE, each on a copy of its own; {fault: record}, written to
+    BUILD/faults.json."""
     build = Path(build).resolve()
     workers = max(1, workers or os.cpu_count())
-    heads = {p: header(p) for p in faults()}
-    codes, jobs = _codes(build), []
+    heads = {p: header(p) for p in faults() + list(INSIDE)}
+    design, jobs = _design(build), []
     for p, h in heads.items():
         copy = build / "faults" / p.stem / "project"
         copy_project(copy)
@@ -250,9 +318,7 @@ def run(build, workers=None):
         if h["kind"] == "layout":
             jobs += [(p, t, dict(target=t, check=h["check"][0])) for t in h["target"]]
         else:
-            cols = [c.strip() for v in h["at"] for c in v.split(",")]
-            jobs += [(p, c, dict(measure=_measure(h), column=c, code=codes.get(c.rsplit("_", 1)[0])))
-                     for c in cols]
+            jobs += _circuit_jobs(p, h, design)
     t0 = time.monotonic()
     # the Monte Carlo faults first: the longest
     jobs.sort(key=lambda j: "measure" not in j[2])
@@ -266,11 +332,11 @@ def run(build, workers=None):
             print(f"[plant] {k}/{len(jobs)} checks done: {p.stem} {t} ({time.monotonic() - t0:.0f} s)", flush=True)
     # each fault's targets in its patch's order, whatever order they ended in
     results = {p: {t: results[p][t] for q, t, _ in jobs if q == p} for p in heads}
-    records = {p.stem: _record(p, heads[p], results[p], codes) for p in heads}
+    records = {p.stem: _record(p, heads[p], results[p], design) for p in heads}
     for n, v in records.items():
         mark = "as wanted" if v["ok"] else "NOT AS WANTED"
-        print(f"[plant] {n}: {'caught' if v['caught'] else 'passed'} by {v['check']}, {mark}: {v['said']}",
-              flush=True)
+        said = v.get("verdict") or ("caught" if v["caught"] else "passed")
+        print(f"[plant] {n}: {said} by {v['check']}, {mark}: {v['said']}", flush=True)
     print(f"[plant] {len(records)} faults, {len(jobs)} checks in {time.monotonic() - t0:.0f} s on {workers} workers",
           flush=True)
     (build / "faults.json").write_text(json.dumps(records, indent=1, default=str))
@@ -289,9 +355,10 @@ def main(argv):
     ap = argparse.ArgumentParser(prog="tests/plant.py", description=__doc__.split("\n\n")[0])
     ap.add_argument("build", nargs="?")
     ap.add_argument("--workers", type=int)
-    for k in ("in-copy", "out", "target", "check", "measure", "column"):
+    for k in ("in-copy", "out", "target", "check", "measure", "column", "form"):
         ap.add_argument(f"--{k}")
     ap.add_argument("--code", type=int)
+    ap.add_argument("--seeds", type=int)
     a = ap.parse_args(argv)
     if a.in_copy:
         a.copy = a.in_copy

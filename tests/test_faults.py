@@ -11,12 +11,14 @@ record (conftest.planted), every fault caught as its patch says.
 """
 import inspect
 import json
+import math
 import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 import plant
@@ -124,30 +126,131 @@ def _in_copy(tmp_path, fault, code):
     """Run `code` (printing json) on a copy of the project with the fault's patch applied."""
     copy = tmp_path / fault / "project"
     plant.copy_project(copy)
-    plant.apply(plant.FAULTS / f"{fault}.patch", copy)
+    plant.apply(next(p for p in plant.faults() + list(plant.INSIDE) if p.stem == fault), copy)
     p = subprocess.run([sys.executable, "-c", f"import sys; sys.path.insert(0, {str(copy)!r})\n" + code],
                        cwd=copy, capture_output=True, text=True)
     assert p.returncode == 0, p.stderr
     return json.loads(p.stdout)
 
 
+NANDS = ("from egtam import description as d; from egtam.blocks import ta_core as t\n"
+         "c = {i.name: i.cell.params for i in t.schematic(d.load('designs/core.toml')).insts}\n"
+         "import json; print(json.dumps([c['nand1a'], c['nand1b']]))")
+
+
 @pytest.mark.parametrize("fault, code, want", [
-    ("ta_core_nand_double", "from egtam import description as d; from egtam.blocks import ta_core as t\n"
-     "c = {i.name: i.cell.params for i in t.schematic(d.load('designs/core.toml')).insts}\n"
-     "import json; print(json.dumps([c['nand1a'], c['nand1b']]))", "doubled"),
+    ("ta_core_nand_double", NANDS, 2.0),
+    ("ta_core_nand_1p02", NANDS, 1.02),
     ("ta_core_cut", "from egtam import description as d; from egtam.blocks import ta_core as t\n"
      "import json; print(json.dumps(sorted(i.name for i in t.schematic(d.load('designs/core.toml')).insts"
      " if '_drv' in i.name)))", ["td1a_drv0", "td2b_drv0"]),
 ])
 def test_a_circuit_fault_does_what_its_patch_says(tmp_path, fault, code, want):
     got = _in_copy(tmp_path, fault, code)
-    if want == "doubled":
-        assert got[0]["wn_um"] == 2 * got[1]["wn_um"] and got[0]["wp_um"] == 2 * got[1]["wp_um"], got
+    if isinstance(want, float):
+        assert got[0]["wn_um"] == want * got[1]["wn_um"] and got[0]["wp_um"] == want * got[1]["wp_um"], got
     else:
         assert got == want
     # the product itself is untouched
     d = description.load(CORE)
     assert sum("_drv" in i.name for i in ta_core.schematic(d).insts) == 2 * d["t_d_chain"]["stages"]
+
+
+# ---------------------------------------------------------------- a circuit fault's judge, kit-free
+# the design's offsets at tt/27 (ps): seeds 1-8 as the case c-fault-too-small gives them (RMS 3.75),
+# seeds 9-32 drawn here (fixed seed) so that the 32 read the table's column, 2.39 ps
+SEEDS_1_8_PS = [-1.20, -4.01, -4.84, 3.68, 6.29, -1.43, -1.84, -3.62]
+
+
+def _design_offsets():
+    rest = np.random.default_rng(44).standard_normal(24)
+    rest *= math.sqrt((32 * 2.39 ** 2 - sum(x * x for x in SEEDS_1_8_PS)) / float(np.sum(rest ** 2)))
+    return SEEDS_1_8_PS + rest.tolist()
+
+
+def _design(form="short", seeds=32):
+    offs = _design_offsets() + [0.0] * (seeds - 32)
+    mc = {"tt_27": dict(seeds=list(range(1, seeds + 1)),
+                        samples={str(k): dict(offset_ps=x) for k, x in enumerate(offs, 1)})}
+    return dict(form=form, codes={"tt_27": 9}, mc=mc, figures={})
+
+
+def _judge(patch, value, seeds, design=None):
+    design = design or _design()
+    res = {"tt_27_pre": dict(value=value, seeds=seeds, how=f"{len(seeds)} seeds, 0 lost")}
+    return plant._record(patch, plant.header(patch), res, design)
+
+
+SMALL, DOUBLE = plant.INSIDE[0], plant.FAULTS / "ta_core_nand_double.patch"
+
+
+def test_the_design_offsets_read_the_case_figures():
+    offs = np.array(_design_offsets())
+    assert math.isclose(np.sqrt(np.mean(offs[:8] ** 2)), 3.75, abs_tol=0.005)
+    assert math.isclose(np.sqrt(np.mean(offs ** 2)), 2.39, rel_tol=1e-9)
+
+
+@pytest.mark.parametrize("patch, value, seeds, verdict, ok", [
+    (SMALL, 3.31, range(1, 33), "not caught", True),       # the case over the column's 32 seeds
+    (DOUBLE, 42.6, range(1, 33), "caught", True),
+    (DOUBLE, 4.004, range(1, 33), "caught", True),          # just past the limit, the design 2.39 (to 3.16)
+    (SMALL, 4.004, range(1, 33), "caught", False),
+    (SMALL, 3.996, range(1, 33), "not caught", True),       # just inside
+    (SMALL, 4.54, range(1, 9), "undecided", False),         # the case over seeds 1-8: the design 3.75 (to 7.19)
+    (DOUBLE, 42.6, range(1, 9), "undecided", False),        # not caught either: the seeds cannot tell
+    (DOUBLE, 42.6, range(1, 34), "undecided", False),       # a seed the design never ran
+    (DOUBLE, None, range(1, 33), "no figure", False),       # a seed lost: no figure
+])
+def test_a_circuit_fault_is_judged_against_the_design_on_its_own_seeds(patch, value, seeds, verdict, ok):
+    v = _judge(patch, value, list(seeds))
+    assert (v["verdict"], v["ok"], v["caught"]) == (verdict, ok, verdict == "caught"), v["said"]
+    assert v["inside"] is (patch == SMALL)
+    if verdict == "undecided":
+        assert "undecided, not caught" in v["said"] and "cannot tell the fault from the seed draw" in v["said"]
+
+
+def test_the_margin_is_the_sampling_interval_of_the_design_on_those_seeds():
+    """32 seeds: the design's 2.39 ps spreads to 3.16 at most (95 %), within 4; 8 seeds: 3.75 to 7.19, past it."""
+    b32 = _judge(SMALL, 3.31, list(range(1, 33)))["design"]["tt_27_pre"]
+    b8 = _judge(SMALL, 4.54, list(range(1, 9)))["design"]["tt_27_pre"]
+    assert [round(x, 2) for x in b32] == [1.92, 3.16, 2.39] and [round(x, 2) for x in b8] == [2.53, 7.19, 3.75]
+
+
+@pytest.mark.parametrize("form, seeds", [("short", 32), ("full", 120)])
+def test_a_circuit_fault_runs_the_design_seed_count_of_the_build(tmp_path, form, seeds):
+    """The count is the build's own (its results), not one of plant.py's: a
+    Monte Carlo fault runs it, in the build's form, at the build's trim code."""
+    b = _fake_build(tmp_path, _design(form, seeds))
+    (job,) = plant._circuit_jobs(DOUBLE, plant.header(DOUBLE), plant._design(b))
+    assert job[2] == dict(measure="offset_rms_ps", column="tt_27_pre", code=9, form=form, seeds=seeds)
+    cut = plant.FAULTS / "ta_core_cut.patch"
+    (job,) = plant._circuit_jobs(cut, plant.header(cut), plant._design(b))
+    assert job[2]["seeds"] is None and job[2]["form"] == form
+
+
+def test_a_build_without_the_design_monte_carlo_gives_no_verdict(tmp_path):
+    d = _design()
+    d["mc"] = {}
+    b = _fake_build(tmp_path, d)
+    (job,) = plant._circuit_jobs(DOUBLE, plant.header(DOUBLE), plant._design(b))
+    assert job[2]["seeds"] == 0
+    with pytest.raises(plant.PlantError, match="no Monte Carlo there"):
+        plant._circuit_in_copy(ROOT, "offset_rms_ps", "tt_27_pre", 9, tmp_path, 1, "short", 0)
+    (b / "ta_core" / "bench_pre" / "results.json").unlink()
+    with pytest.raises(FileNotFoundError):
+        plant._design(b)
+
+
+def _fake_build(tmp_path, d):
+    """A build folder holding what plant._design reads, from a design of _design()."""
+    b = tmp_path / "build"
+    (b / "ta_core" / "bench_pre").mkdir(parents=True)
+    (b / "summary.json").write_text(json.dumps(
+        {"blocks": {"ta_core": {"trim": {"chosen": {c: {"code": k} for c, k in d["codes"].items()}}}}}))
+    (b / "ta_core" / "bench_pre" / "results.json").write_text(json.dumps(
+        dict(form=d["form"], offset_mc={"td": d["mc"]})))
+    (b / "measurements.json").write_text(json.dumps(d["figures"]))
+    return b
 
 
 # ---------------------------------------------------------------- the session's record (kit)
@@ -183,7 +286,19 @@ def test_lvs_refuses_one_grid_step_in_the_core(planted, fault, model, drawn):
 
 @pytest.mark.parametrize("fault", ["ta_core_nand_double", "ta_core_cut"])
 def test_a_circuit_fault_misses_its_row_by_its_own_figure(planted, fault):
-    """The copy's own figure, measured at the fault's column, is past the row's limit."""
+    """The copy's own figure, measured at the fault's column, is past the row's
+    limit, and the design's on the same seeds within it by its sampling's margin."""
     v = planted[fault]
     row = next(r for r in spec.load_table() if r["id"] == v["check"].split(" ", 1)[1])
-    assert v["figures"] and spec.fault_verdict(row, v["figures"], fault)[0] is True, v["said"]
+    design = {c: b[:2] for c, b in v["design"].items()}
+    assert v["figures"] and spec.fault_verdict(row, v["figures"], fault, design)[0] is True, v["said"]
+
+
+def test_a_fault_too_small_to_break_its_row_is_not_caught(planted):
+    """The case c-fault-too-small: latch NAND 1a 1.02 times as wide, judged as
+    the planted faults on the design's own seeds, is not caught (undecided is
+    not enough), while the specification's factor 2 is caught."""
+    small, double = planted["ta_core_nand_1p02"], planted["ta_core_nand_double"]
+    assert small["inside"] and small["verdict"] == "not caught" and small["ok"], small["said"]
+    assert double["verdict"] == "caught" and double["ok"], double["said"]
+    assert small["design"] == double["design"], (small["said"], double["said"])

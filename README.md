@@ -66,8 +66,8 @@ the full form):
 
 | patch | what it does to the copy | must be caught by |
 |---|---|---|
-| `ta_core_nand_double` | latch NAND 1a twice as wide, n and p (the specification's) | the offset row: its own RMS at tt/27 (8 seeds, tt's trim code) over 4 ps |
-| `ta_core_cut` | the in-loop chain cut to its first stage (the specification's) | the gain row: its own gain at tt/27 under 4, or its transfer failed |
+| `ta_core_nand_double` | latch NAND 1a twice as wide, n and p (the specification's) | the offset row: its own RMS at tt/27 over 4 ps, on the design's own seeds there (the form's: 32 short, 120 full) at tt's trim code |
+| `ta_core_cut` | the in-loop chain cut to its first stage (the specification's) | the gain row: its own gain at tt/27 under 4 (the form's sweep), or its transfer failed |
 | `ta_core_narrow` | two devices drawn 0.10 µm wide, under the kit's 0.15 µm (the specification's) | DRC: exactly Act.a 2 |
 | `ta_core_spacing` | one Metal3 track pulled to 0.09 µm of the one above | DRC: exactly M3.b 1 |
 | `missize` | one device a grid step off its schematic in every block: the core's latch NAND 1a nMOS 5 nm wider, the trim's top DAC unit likewise, every leaf-cell grid point (its middle one checked) with an nMOS finger 5 nm wider or a cmim unit 5 nm longer | LVS, in each of the seven blocks |
@@ -79,7 +79,32 @@ the full form):
 
 A fault is caught only by its own figure or its own check: a circuit fault
 whose figure meets its row is not caught, whatever the design's own columns
-read (`spec.fault_verdict`). `python3 -m egtam build` alone prints the
+read (`spec.fault_verdict`). Its figure is taken as the row takes the
+design's: in the build's form, at the corner's trim code, and a Monte Carlo
+on the same seeds as the design's own column there (the count is read from
+the build's pre-layout results: 32 at tt/27 in the short form, 120 in the
+full one). The verdict must follow the fault, not the seed draw: the
+fault-free design on the fault's own seeds must meet the row with the whole
+95 % interval of its figure, or that column is undecided, which is never
+caught and is printed as such. The interval is the sampling spread of the
+figure (egtam.bench.stats; for the RMS of n seeds, chi-square on n degrees
+of freedom, the one the table's offset row is confirmed with): up to 1.92
+times the figure at 8 seeds, 1.32 at 32, 1.15 at 120. While it reaches past
+the limit, the fault-free design alone could read past it on another draw,
+so a fault's figure past the limit, or inside it, does not say what the
+fault did. The case c-fault-too-small gives the figures (the short-form
+build at commit 5bc5321): on seeds 1-8, the ones the doubled NAND once ran
+alone, the design reads 3.75 ps (up to 7.19), and a NAND 1.02 times as wide
+read 4.54 ps and was judged caught; on the column's 32 seeds the design
+reads 2.39 ps (up to 3.16) and that copy 3.31 ps: not caught. A sweep's
+figure has no sampling: the design's own figure there must meet the row.
+
+`tests/plant.py` judges that case's patch too (`INSIDE`: the fault judge's
+case just inside its limit, `tests/fixtures/c-fault-too-small/`, the shared
+case held identical), on a copy of its own beside the fixed list, and
+writes its record into `faults.json`: it must read not caught (undecided or
+caught fails the spec check and tests/test_faults.py) while the doubled
+NAND's reads caught. `python3 -m egtam build` alone prints the
 faults as not run (no `faults.json` yet), which the spec check counts as
 unmet; `make` runs the faults and reports again.
 
@@ -378,8 +403,8 @@ it that must fail, on each side and kind of limit:
 | unmet list against the build | the file's ids are the build's | one entry unlisted; one listed that the build proves; a block not signed off (every row of it unmet, the rule and count printed, exit 1) | tests/test_scope.py, tests/test_flow.py |
 | release | an empty list; rows marked out of reach with analysis and three dated attempts | any other entry at a release; two attempts; an attempt without a date; an analysis a character short; no best figure; a scope entry marked | tests/test_scope.py |
 | worst column of a row | the smallest of a `min` row, the largest of a `max` row, the largest magnitude of `max_abs` (against numpy), the values rising and falling along the columns | a miss at any column is the worst | tests/test_spec.py, tests/test_crosscheck.py |
-| the planted faults (`tests/plant.py`: each patch of `tests/faults/` applied to a copy) | the whole fixed list, every fault caught by the check its patch names and the control passed; a patch head read in full | a patch whose first line does not say it is a deliberate test bug, a key missing, out of place or garbled, a patch that does not apply: refused, named; a fault not caught or a control refused: a spec check problem, named; a fault's record missing, not run, or caught by another kind of check: its scope entry unproven; the product holding a fault switch (its names, a `variant` in a block's draw) | tests/test_faults.py, tests/test_scope.py |
-| a planted circuit fault against its row (`spec.fault_verdict`) | its own figure at the limit at every column it was measured at, whatever the design's own columns read (missing or failing) | its own figure one part in a thousand past the limit (each side, and NaN: its transfer failed) at one column, the others at the limit: caught; no figure of its own at a column of the row (none, None, another column): not caught, said; the case c-fault-judge (the design's figure, and 3.996 ps / gain 4.004: not caught; 4.004 ps / 3.996: caught) | tests/test_spec.py |
+| the planted faults (`tests/plant.py`: each patch of `tests/faults/` applied to a copy) | the whole fixed list, every fault caught by the check its patch names and the control passed; the case c-fault-too-small (latch NAND 1a 1.02 times as wide) not caught beside the doubled NAND caught; a patch head read in full | a patch whose first line does not say it is a deliberate test bug, a key missing, out of place or garbled, a patch that does not apply: refused, named; a fault not caught or a control refused, the case c-fault-too-small caught or undecided: a spec check problem, named; a fault's record missing, not run, or caught by another kind of check: its scope entry unproven; the product holding a fault switch (its names, a `variant` in a block's draw) | tests/test_faults.py, tests/test_scope.py |
+| a planted circuit fault against its row (`spec.fault_verdict`, fed by `tests/plant.py` the fault's figure on the design's own seeds and the design's figure there with its 95 % interval) | its own figure at the limit at every column it was measured at, the design's interval on those seeds at the limit at both ends, whatever the design's own columns of the table read (missing or failing); a decided miss at one column beside an undecided one: caught | its own figure one part in a thousand past the limit (each side, and NaN: its transfer failed) at one column, the others at the limit: caught; no figure of its own at a column of the row (none, None, another column): not caught, said; the design's interval one part in a thousand past the limit at that column (each side), or missing, None, NaN, empty, another column's: undecided, never caught, said, the fault's figure past or inside; the case c-fault-judge (the design's figure over the short form's 32 seeds, and 3.996 ps / gain 4.004: not caught; 4.004 ps / 3.996: caught); the judge of tests/plant.py on the case c-fault-too-small's offsets (seeds 1-8 as the case gives them, 24 more drawn to the column's 2.39 ps): over seeds 1-8 (the design 3.75 ps, up to 7.19) 4.54 ps and 42.6 ps both undecided; over 32 (up to 3.16) 3.31 and 3.996 ps not caught, 4.004 and 42.6 ps caught; a seed the design never ran: undecided; a lost seed: no figure; the build's own seed count run (32 short, 120 full), and none: no verdict | tests/test_spec.py, tests/test_faults.py |
 | DRC (kit deck, full: main tables, the maximal deck and the antenna rules, `--antenna --no_density`) | every cell of every block (the core, its leaf cells, every grid point): 0 | one Metal1 bar 5 nm under M1.a: exactly 1 (M1.a); a TopMetal2 plate of twice the Ant.b area on one inverter input: exactly Ant.b_TopMetal2 4 (one per gate); the spacing fault: exactly M3.b 1; two narrowed devices: Act.a 2 (the planted faults) | tests/test_signoff_gates.py, tests/test_faults.py |
 | DRC verdict over its rules and reports (`drc.verdict`) | a report with no item | one item of one rule, named, also in the antenna part alone with main clean; an exit code that disagrees with the counts; a report without the antenna rules, truncated, or missing | tests/test_verdicts.py |
 | LVS (kit deck, deep): the log's verdict, the device count and the port order (the top cell's `.subckt` line in the CDL, and in the ngspice netlist beside the layout, lists the pins the drawing recorded, in the order of the Subckt drawn; the kit's deck matches top-level pins by name and never compares their order) | the core; every leaf cell and every grid point; the core with NAND 1a and one cmim on renamed twins (the control `ta_core_renamed`); each block's own cell against an unchanged copy of the CDL the build wrote | the planted faults: one nMOS finger 5 nm wider (4.005 µm) in the core and in the trim's bias; one cmim unit 5 nm longer; one cmim unit more; a wire opened; two tracks shorted; the core with its devices removed (Activ, GatPoly, MIM deleted: every model at 0 devices); in each leaf-cell block, the middle grid point with one device a grid step wider (a cmim: longer); in every block of the default tile, a copy of its own cell's CDL with one device's W 1 nm wider (the deck's own log refuses it: the deck sets no tolerance on MOS or cmim sizes, and KLayout's default is a relative 1e-6) and one with the first two ports of its `.subckt` line swapped (the port-order term alone refuses it, naming the swap); the shared case c-lvs-port-order rebuilt from the build's CDL (A/B and OUTA/OUTB on the core, D0/D3 on the starve bias: the trim code's bits reversed) | tests/test_signoff_gates.py, tests/test_faults.py, tests/test_leaves.py |
