@@ -15,7 +15,8 @@ CASES = {"c-fault-judge": "tests/test_spec.py::test_case_fault_judge",
          "c-range-both-orders": "tests/test_range.py",
          "c-extraction-total-c": "tests/test_extraction_c.py",
          "c-make-failed-build": "tests/test_make.py",
-         "c-lvs-missing-view": "tests/test_signoff_gates.py: test_shared_case_missing_view_*"}
+         "c-lvs-missing-view": "tests/test_signoff_gates.py: test_shared_case_missing_view_*",
+         "c-fault-too-small": "tests/test_faults.py::test_a_fault_too_small_to_break_its_row_is_not_caught"}
 
 
 @pytest.mark.parametrize("case", sorted(CASES))
