@@ -146,7 +146,7 @@ def choose(corners, area_um2, grid_um=GRID_UM):
         tie = p["tie_ps"] if p["tie_ps"] is not None else p.get("h_min_ps")
         out["corners"][c] = dict(
             tie_ps=p["tie_ps"], cliff_ps=p["cliff_ps"], centre_ps=p["centre_ps"], t_off_ps=v["t_off_ps"],
-            shift_ps=shift, tie_reached=p["tie_ps"] is not None,
+            t_off_ps_per_um2=v["b_ps_per_um2"], shift_ps=shift, tie_reached=p["tie_ps"] is not None,
             margin_tie_ps=None if tie is None else v["t_off_ps"] - tie,
             margin_cliff_ps=None if p["cliff_ps"] is None else p["cliff_ps"] - v["t_off_ps"],
             gain_pred=g0, range_sec_pred_ps=rs, range_loc_pred_ps=rl,

@@ -389,8 +389,18 @@ corner with their residuals; neither gates anything.
 
 ## Centring T_off after extraction
 
-The replica path moves with wiring (about 20 ps per fF on its ramp node), and
-so does the plateau. After extraction the flow reads d(h) off both latches of
+The replica path moves with wiring, and so does the plateau. T_off moves
+2.5 / 1.6 / 4.2 ps per µm² of ramp cmim at tt/27, ff/−40, ss/125, which is
+1.6 / 1.2 / 2.5 ps per fF of it at tt/27, ff/−40, ss/125 (the centring's
+own sensitivity deck: the schematic with the ramp cmim 5.22 → 5.95 µm, 30 %
+more area, in the short-form build of `make test` at commit 5bc5321; per
+fF through the kit's cmim model at each corner's cap corner, 1.51 / 1.36 /
+1.66 fF per µm² of that step). The build records these per corner
+(`t_off_ps_per_um2` of each centring step in summary.json) and
+tests/test_centre.py holds the figures here within 20 % of them (case
+c-ramp-sensitivity). The 20 ps per fF this paragraph gave before was the
+kit notes' figure for an earlier, one-sided design with lumped C on each
+node of its replica path, not a reading of this design. After extraction the flow reads d(h) off both latches of
 the extracted core at each CI corner (latch 1 sees h = T_off + T_in, latch 2
 h = T_off − T_in), predicts the range for any T_off from
 T_out = T_in + d(T_off − T_in) − d(T_off + T_in), and sets the ramp cmim so that
