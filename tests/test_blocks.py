@@ -117,8 +117,9 @@ def _untrimmed(col):
 def test_the_laid_out_cores_figures_are_those_before_the_trim(built, results):
     """The core is laid out as in release 0.1 (the trimmed core's layout is
     the next step): its post-layout gain, range, offset, current and T_off at
-    every column, and its area, equal the fixture taken before the trim, to
-    the digit. The pre-layout columns are the trimmed core's now."""
+    every column, and its area, equal the fixture to the digit (its post-layout
+    columns taken again when the extraction came to count each capacitance once:
+    the fixture's note). The pre-layout columns are the trimmed core's now."""
     want = json.loads(FIXTURE.read_text())["measurements"]
     t_off = {f"{c}_post" + ("" if v == "td" else f"_{v}"): r["sweep"]["t_off_ps"]
              for c, vs in results["post"]["corners"].items() for v, r in vs.items()}

@@ -191,7 +191,8 @@ def test_every_extracted_cell_holds_each_nets_capacitance_once(built):
     """Every cell the build extracted (the core, each leaf, each grid point, the
     trim's bias and its leaves): per net within 1 % of the C-only extraction."""
     cells = _extracted_cells()
-    assert len(cells) >= 32, [p.name for p, _ in cells]
+    summary = json.loads((BUILD / "summary.json").read_text())
+    assert len(cells) == sum(len(b["cells"]) for b in summary["blocks"].values()), [p.name for p, _ in cells]
     bad = {}
     for rc_path, c_path in cells:
         assert c_path.is_file(), f"no C-only extraction beside {rc_path}"
@@ -205,10 +206,10 @@ def test_every_extracted_cell_holds_each_nets_capacitance_once(built):
 def test_every_cells_signoff_held_its_capacitance(built):
     """The sign-off's own term ran on every cell and found nothing."""
     summary = json.loads((BUILD / "summary.json").read_text())
-    cells = {n: c for b in summary["blocks"].values() for n, c in b["cells"].items()}
-    assert len(cells) == 32
+    cells = {(b, n): c for b, block in summary["blocks"].items() for n, c in block["cells"].items()}
+    assert len(cells) == len(_extracted_cells())
     for name, c in cells.items():
-        assert not [m for m in c["pex"]["misses"] if m.startswith("capacitance")], name
+        assert c["signed_off"] and not [m for m in c["pex"]["misses"] if m.startswith("capacitance")], name
 
 
 def test_one_coupling_capacitor_doubled_in_the_core_fails_that_pair_alone(built, tmp_path):

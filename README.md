@@ -435,7 +435,7 @@ it that must fail, on each side and kind of limit:
 | block sign-off over its cells (`scope.block_misses`, `signoff.cells.signoff`) | every cell signed off; the default tile's 32 cells | one cell of several failing, each in turn: that cell alone named, the sign-off stopped, the cells after it "not run"; a term not run beside passing ones (never a pass); a block without cells; a description that cannot be laid out (exit 1, outputs kept as `<out>.failed`); a measure two blocks both give | tests/test_leaves.py, tests/test_blocks.py |
 | `make` over its build's status (the Makefile, `egtam.cli`) | a finished build (exit 0, or 4: its spec check lists problems): the faults planted and the report written from it; make's status the last report's | a build that did not finish (exit 1, 2, 3, 5, 130, through the Makefile with a stand-in for Python): make fails with that status in its error line, plants nothing, reports nothing; the case c-make-failed-build (its shared copy held identical) on an earlier build folder: its refused description through the real Makefile (the earlier build and report unchanged), its failed sign-off at the build's failure path (exit 1, the earlier build unchanged, `<out>.failed` kept); a bench that crashes (Python's 1, never 4) | tests/test_make.py |
 | cmim sizes (`description.cmim_faults`, one rule for the description and the centring) | 1.14 × 1.145, 1.635, 1.645, 2.395, 2.405, 5.22, 6.155, 8.5, 8.505, oblong units and 75 µm: every coordinate on the 5 nm grid and one DRC of all of them clean; a tile of 1.14 × 1.145 and 2.405 × 1.145 units clean | a side one grid step under Mim.a (1.135), off grid, over 75 µm; an area under Mim.f (1.14 × 1.14) | tests/test_cmim_grid.py, tests/test_description.py, tests/test_centre.py |
-| each net's capacitance once (`checks.capacitance_misses`, a term of every cell's sign-off; the case c-extraction-total-c) | every net of every extracted cell of the build (32 cells) within 1 % of the C-only extraction of the same layout, read again by the test's own parser; a net 1 % × (1 − 1e-3) off on either side; the case's four nets at its C-only figures | one net 1 % × (1 + 1e-3) above or below, the others exact: that net alone named, on each side and for each net; a net one extraction lacks; one coupling capacitor of the core doubled (q1a–q1b: those two nets alone); Magic's own netlist of a hand-written cell (the coupling twice, a killed net's lost); a `.ext` or `.res.ext` missing, without scale line or substrate, a value garbled, a subnode of no net, a capacitor on a node the netlist lacks, no `.ends`, a capacitor line not read | tests/test_extraction_c.py |
+| each net's capacitance once (`checks.capacitance_misses`, a term of every cell's sign-off; the case c-extraction-total-c) | every net of every extracted cell of the build within 1 % of the C-only extraction of the same layout, read again by the test's own parser; a net 1 % × (1 − 1e-3) off on either side; the case's four nets at its C-only figures | one net 1 % × (1 + 1e-3) above or below, the others exact: that net alone named, on each side and for each net; a net one extraction lacks; one coupling capacitor of the core doubled (q1a–q1b: those two nets alone); Magic's own netlist of a hand-written cell (the coupling twice, a killed net's lost); a `.ext` or `.res.ext` missing, without scale line or substrate, a value garbled, a subnode of no net, a capacitor on a node the netlist lacks, no `.ends`, a capacitor line not read | tests/test_extraction_c.py |
 | extraction (`checks.extraction_misses`) | every extracted netlist of the build | each term alone, named: no R; no C; one MOS fewer or more at the same gate width (two fingers merged, one split); one finger 5 nm wider or narrower; a cmim fewer or more; other settings; a MOS without `pre_layout=0`; no settings line | tests/test_flow.py |
 | description bounds | each count and size at its bound | one grid step or one count past it; 51 fuzzed descriptions (seed fixed): each names its field and value, writes nothing | tests/test_description.py |
 | kit and tools (`kit.check`) | the kit here | a kit folder named `nokit` with an empty libs.tech; each of ngspice, KLayout, Magic missing; a `$PYTHON_EXE` without klayout: exit 3, every missing part named, nothing written | tests/test_kit.py |
