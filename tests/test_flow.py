@@ -12,6 +12,7 @@ import pytest
 from egtam import checks, description, flow, netlist, spec
 from egtam.blocks import ta_core
 
+import report_check
 from conftest import CORE, CORNERS, OUT, ROOT, core_signoff, post_tag
 
 
@@ -287,17 +288,14 @@ def test_runtime_counts_the_ngspice_runs(built, results):
     assert 0 < r["efficiency"] <= 1.05
 
 
-def test_report_written_from_the_build(built, results, tmp_path):
+def test_report_written_from_the_build(built, tmp_path):
     """The characterisation report (what `make` writes in reports/core) from the
-    CI build: every figure file, and the figures of the tables as the benches gave them."""
+    CI build: every figure file, and every figure of its tables and lines as the
+    build gave them (tests/report_check.py; tests/test_report_check.py shows it refusing)."""
     from egtam import report
     md = report.write(OUT / "core", tmp_path / "rep").read_text()
     for png in ("t_out_vs_t_in", "gain_vs_t_in", "offset_hist", "model_vs_measured", "latch_plateau_tt"):
         assert (tmp_path / "rep" / f"{png}.png").stat().st_size > 10_000, png
         assert f"({png}.png)" in md
-    for tag, res in results.items():
-        for ck in CORNERS:
-            assert f"| {ck} | {res['corners'][ck]['td']['sweep']['gain_ss']:.2f} |" in md, (tag, ck)
-        o = res["offset_mc"]["td"]["tt_27"]
-        assert f"{o['rms_ps']:.2f} ({o['rms_lo_ps']:.2f} – {o['rms_hi_ps']:.2f})" in md, tag
+    assert report_check.misses(OUT / "core", md) == []   # every figure of every table, read back
     assert not list(tmp_path.glob(".rep.*"))          # no scratch folder left behind

@@ -12,7 +12,8 @@ FIXTURES = ROOT / "tests" / "fixtures"
 CASES = {"c-fault-judge": "tests/test_spec.py::test_case_fault_judge",
          "c-lvs-port-order": "tests/test_signoff_gates.py: test_shared_case_*",
          "c-table-vs-reading": "tests/test_crosscheck.py::test_a_halved_table_current_is_caught",
-         "c-range-both-orders": "tests/test_range.py"}
+         "c-range-both-orders": "tests/test_range.py",
+         "c-report-vs-table": "tests/test_report_check.py::test_a_report_printing_twice_the_current_is_refused"}
 
 
 @pytest.mark.parametrize("case", sorted(CASES))
