@@ -16,13 +16,15 @@ REPORT ?= reports/core
 
 # netlists, layout, DRC, LVS, extraction, benches (full form), the planted
 # faults (tests/plant.py: each a patch applied to a copy of the project), spec
-# table, then the characterisation report (markdown and PNG) in $(REPORT).
+# table, then the characterisation report (markdown and PNG) in $(REPORT),
+# every figure of it read back against the build (tests/report_check.py).
 # The build's verdict is the last report's: the build's own report, printed
 # before the faults are planted, holds them as not run.
 build: deps
 	status=0; $(PYTHON) -m egtam build $(TILE) --out $(OUT) --workers $(WORKERS) --full; \
 	$(PYTHON) tests/plant.py $(OUT) --workers $(WORKERS) || status=1; \
-	$(PYTHON) -m egtam report $(OUT) --write $(REPORT) || status=1; exit $$status
+	$(PYTHON) -m egtam report $(OUT) --write $(REPORT) || status=1; \
+	$(PYTHON) tests/report_check.py $(OUT) $(REPORT)/characterisation.md || status=1; exit $$status
 
 # unit tests, then the short form of the whole flow on the core, the
 # planted faults (tests/test_faults.py), and the spec table with the unmet list (printed even on a failure);

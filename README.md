@@ -23,7 +23,8 @@ each one against the build.
 
 ```
 make          # build the default tile (designs/core.toml) into build/egtam_core/, full form,
-              # and write its characterisation report in reports/core/
+              # and write its characterisation report in reports/core/, every figure
+              # of it read back against the build (tests/report_check.py)
 make test     # the tests: what CI (.ci/run) runs; writes the session's checks
               # report (reports/core/checks.md: each figure against its independent
               # reading, the planted faults' verdicts), its head naming the commit
@@ -394,6 +395,7 @@ it that must fail, on each side and kind of limit:
 | the range's side (`analysis.both_sides`, read by `analysis.fit` and `core._range_update`; `core.range_at_edge`) | two mirrored transfers, short side +50.9 ps and −50.9 ps, long side 100.4 ps (the case c-range-both-orders, its shared copy held identical): 50.9 ± 1 ps from both, the sides swapped; transfers flat past 30 ps on one side and 60 ps on the other, in both orders: the smaller side's 33.3 ps (the local gain's: 30 ps); the range at the sweep's edge read on the shorter side, either one | the larger side, or one side always, taken: one order misses | tests/test_range.py |
 | the trim's picks (`trimcode.choose`) | the code nearest the target among the clean ones, below it and above it (target 7: 6.9 of 6.0, 6.9, 7.3, 7.9; 7.1 of 6.0, 6.7, 7.1, 7.9), so that the highest code not above the target, or the lowest not below, misses one; a range of exactly 25 ps | a code unclean at one corner of several (picked at none, reported); a range 0.001 ps short (not picked there, still picked elsewhere); no code left (said) | tests/test_trim.py |
 | row starve_monotonic (each code's starve current ≥ 1 % below the one before) | a 1.05 % step | a flat step; a rising one; one corner's −0.5 % among the others' 5 % (that column named) | tests/test_trim.py |
+| the characterisation report against its build (`tests/report_check.py`) | the CI build's report (tests/test_flow.py); a build with a supply corner and an offset budget added, as the full form has them; a figure within half a unit of its last digit (242.25 read as 242.2 or 242.3), in any column order | in every table, in one row, each cell in turn one printed digit off (a text cell garbled); each figure of each line one digit off; a table removed, an unknown one, a column renamed, a row short of a cell, a row missing, extra or twice, two corners' names swapped, two columns' cells swapped, the residual's low and high swapped, another commit; a build that cannot be read; the case c-report-vs-table (twice the current) | tests/test_report_check.py |
 | the trim's description fields | the default's 4 bits | 7 and 0 bits; an rppd 0.495 µm wide or a segment 20.005 µm long; a DAC unit under the kit minimum; a trim without a chain; the trim's section without its block | tests/test_trim.py |
 
 Each reported figure is compared with a second reading: a deck written by
@@ -439,6 +441,30 @@ results.json, the trim and the area from summary.json), gives a table whose
 current the current's comparison above misses at each CI corner; the
 project's code, fed the same, misses nowhere. A patch that no longer
 applies fails, naming why (tests/test_crosscheck.py).
+
+The characterisation report is read back against the build it was written
+from (`tests/report_check.py BUILD REPORT.md`; `make` runs it on the report it
+writes, and CI on the CI build's report, tests/test_flow.py). It parses every
+markdown table of the report by its header names and holds each cell to the
+build's own records, read by their own paths and not through
+`egtam/report.py`: the specification tables to measurements.json and
+spec/table.toml (each column's value, the misses, the worst column, the
+status), the per-corner tables (pre-layout, post-layout, supply) and the hand
+analysis and large-signal model to the benches' results.json, the Monte
+Carlo and budget tables to their statistics, the trim code table, the leaf
+cells' sign-off and the starve current per code to summary.json, and the
+lines that carry figures (the head's commit, form and design, the layout's
+area and sign-off, the budget's root sum of squares, the model's residual
+spread, the unclean codes, the spread per code, the run time). A figure
+must lie within half a unit of its last printed digit; a text must be the
+build's. A table, column, row or line it cannot find or parse, one it does
+not know, and a build it cannot read are misses; it exits 1 on any. The case
+c-report-vs-table (tests/fixtures/c-report-vs-table, held identical to the
+shared case): a patch that makes the report writer print twice the current
+in the per-corner tables is applied to a copy of the project, the copy writes
+the CI build's report, and the check refuses it at the current of every CI
+corner, pre- and post-layout, while the project's own report reads back
+whole (tests/test_report_check.py).
 
 ## Extraction
 
@@ -493,7 +519,7 @@ netlist then repeats byte for byte, which `tests/test_reproducible.py` holds.
 | `egtam/spec.py`, `egtam/scope.py` | the spec check, the unmet list and the release rule; each scope entry's proof read from a build |
 | `egtam/flow.py`, `egtam/cli.py` | the build: `python3 -m egtam build|layout|report|netlist` |
 | `reports/` | what was measured, per design |
-| `tests/` | tests; `tests/cases/` inputs we write, `tests/fixtures/` files from elsewhere; `tests/xcheck.py` the independent decks and readings of the cross-checks; `tests/conftest.py` the CI build, made once per session, and the checks report; `tests/faults/` the planted faults, each a patch, and `tests/plant.py` which applies each to a copy of the project and checks it |
+| `tests/` | tests; `tests/cases/` inputs we write, `tests/fixtures/` files from elsewhere; `tests/xcheck.py` the independent decks and readings of the cross-checks; `tests/report_check.py` the characterisation report read back against its build; `tests/conftest.py` the CI build, made once per session, and the checks report; `tests/faults/` the planted faults, each a patch, and `tests/plant.py` which applies each to a copy of the project and checks it |
 
 ## The layout, in one paragraph
 
