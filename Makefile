@@ -16,7 +16,8 @@ REPORT ?= reports/core
 
 # netlists, layout, DRC, LVS, extraction, benches (full form), the planted
 # faults (tests/plant.py: each a patch applied to a copy of the project), spec
-# table, then the characterisation report (markdown and PNG) in $(REPORT).
+# table, then the characterisation report (markdown and PNG) in $(REPORT),
+# every figure of it read back against the build (tests/report_check.py).
 # A build that did not finish (a refused description, a failed sign-off, a
 # crash, no kit) stops make with its own status: $(OUT) may still hold an
 # earlier build, which is neither planted nor reported in its name. A
@@ -28,7 +29,8 @@ build: deps
 	  echo "make: the build of $(TILE) did not finish (exit $$status): no fault planted, no report written" >&2; \
 	  exit $$status; fi; \
 	status=0; $(PYTHON) tests/plant.py $(OUT) --workers $(WORKERS) || status=1; \
-	$(PYTHON) -m egtam report $(OUT) --write $(REPORT) || status=1; exit $$status
+	$(PYTHON) -m egtam report $(OUT) --write $(REPORT) || status=1; \
+	$(PYTHON) tests/report_check.py $(OUT) $(REPORT)/characterisation.md || status=1; exit $$status
 
 # unit tests, then the short form of the whole flow on the core, the
 # planted faults (tests/test_faults.py), and the spec table with the unmet list (printed even on a failure);

@@ -96,14 +96,17 @@ def test_make_stops_with_the_status_of_a_build_that_did_not_finish(tmp_path, sta
 def test_a_finished_build_is_planted_and_reported_and_the_last_report_decides(tmp_path, build_status,
                                                                              rest_status, want):
     """A finished build, whatever its own spec check said (the faults not yet run): the faults are
-    planted and the report written from it; a failing plant or report fails make."""
+    planted, the report written from it and read back against it; a failing plant, report or
+    read-back fails make."""
     out, report = _folders(tmp_path)
     py, env, calls = _stub(tmp_path, build_status, rest_status)
     p = _make(out, report, py, env)
     assert (p.returncode != 0) is bool(want) and (f"Error {want}" in p.stderr) is bool(want), p.stdout + p.stderr
     said = calls.read_text().splitlines()
-    assert [s.split()[:2] for s in said] == [["-m", "egtam"], ["tests/plant.py", str(out)], ["-m", "egtam"]]
+    assert [s.split()[:2] for s in said] == [["-m", "egtam"], ["tests/plant.py", str(out)], ["-m", "egtam"],
+                                             ["tests/report_check.py", str(out)]]
     assert said[2] == f"-m egtam report {out} --write {report}", said
+    assert said[3] == f"tests/report_check.py {out} {report}/characterisation.md", said
 
 
 # ---------------------------------------------------------------- the build's own exit status
