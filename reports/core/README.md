@@ -16,7 +16,12 @@ then: the untrimmed core, at a 5 ps maximum time step; the benches now run
 at 10 ps, 20 ps for the Monte Carlo: gains within 0.3 %, offsets within
 0.03 ps), its run-time table's later rows to the runs each names. Today's
 core carries the starve trim: its figures are in characterisation.md and
-checks.md, each naming its commit.
+checks.md, each naming its commit. Every post-layout figure on this page,
+and the centring it describes, rests on the R+C netlists of those runs,
+which counted each coupling capacitance twice (README, "Extraction"): with
+each capacitance once the same untrimmed core reads gain 6.05 / 6.56 / 5.14,
+T_off 222.8 / 157.3 / 335.5 ps and 63.9 / 62.8 / 66.3 µA at tt/27, ff/−40,
+ss/125 (characterisation.md), and the centring keeps the 5.22 µm knob.
 
 Issue 5, release 0.1 core. Figures from the short form (`make test`, the same
 numbers as `python3 -m egtam build designs/core.toml`), at the three CI corners:
