@@ -19,9 +19,10 @@ core carries the starve trim: its figures are in characterisation.md and
 checks.md, each naming its commit. Every post-layout figure on this page,
 and the centring it describes, rests on the R+C netlists of those runs,
 which counted each coupling capacitance twice (README, "Extraction"): with
-each capacitance once the same untrimmed core reads gain 6.05 / 6.56 / 5.14,
-T_off 222.8 / 157.3 / 335.5 ps and 63.9 / 62.8 / 66.3 µA at tt/27, ff/−40,
-ss/125 (characterisation.md), and the centring keeps the 5.22 µm knob.
+each capacitance once the same untrimmed core reads gain 6.05 / 6.57 / 5.14,
+T_off 222.8 / 157.4 / 335.5 ps and 63.9 / 62.8 / 66.3 µA at tt/27, ff/−40,
+ss/125 (characterisation.md, the full form at commit 8de7866), and the
+centring keeps the 5.22 µm knob.
 
 Issue 5, release 0.1 core. Figures from the short form (`make test`, the same
 numbers as `python3 -m egtam build designs/core.toml`), at the three CI corners:
@@ -151,7 +152,7 @@ buffers. The aim of 60 µA is missed by 2–12 µA.
 
 | fault | check | result |
 |---|---|---|
-| latch NAND 1a doubled in width | offset row | RMS 42.4 ps at tt (8 seeds): caught |
+| latch NAND 1a doubled in width | offset row | RMS 42.4 ps at tt (8 seeds): caught (8 seeds cannot decide a fault near the limit: the design alone read 3.75 ps on them; a fault is now judged on the design's own seeds, README, "The planted faults") |
 | in-loop chain cut to one stage | gain row | no clean transfer at tt: caught |
 | latch nMOS drawn 0.2 µm wider | LVS | mismatch: caught |
 | feedback stub of NAND 1a opened | LVS | mismatch: caught |

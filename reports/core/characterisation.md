@@ -1,6 +1,6 @@
 # egtam_core: characterisation (full form)
 
-Written by `python3 -m egtam report <build> --write <dir>` from a full-form build of designs/core.toml (`python3 -m egtam build`; `make` runs the full form) at commit 19cad5a90659. Corner names: MOS corner and temperature; the cap corner goes with the MOS corner (tt, sf, fs: cap_typ; ff: cap_bcs; ss: cap_wcs) unless the name says otherwise (tt_27_bcs); a supply other than 1.2 V ends the name (tt_27_1v08). Gains in ps/ps, times in ps.
+Written by `python3 -m egtam report <build> --write <dir>` from a full-form build of designs/core.toml (`python3 -m egtam build`; `make` runs the full form) at commit 8de78660efe2. Corner names: MOS corner and temperature; the cap corner goes with the MOS corner (tt, sf, fs: cap_typ; ff: cap_bcs; ss: cap_wcs) unless the name says otherwise (tt_27_bcs); a supply other than 1.2 V ends the name (tt_27_1v08). Gains in ps/ps, times in ps.
 
 ## Specification
 
@@ -9,11 +9,11 @@ Written by `python3 -m egtam report <build> --write <dir>` from a full-form buil
 
 | block | row | what | the specification | limit | worst (column) | measured (column: value) | status |
 |---|---|---|---|---|---|---|---|
-| ta_core | gain_typ | Small-signal gain at typical | >= 4 | >= 4 | not measured (tt_27_post) | tt_27_pre: 7.63; tt_27_post: not measured (miss); info ss_m40_pre: 7.84; ss_m40_pre_notd: 1.42; sf_m40_pre: 7.52; sf_m40_pre_notd: 1.56; tt_m40_pre: 7.62; tt_m40_pre_notd: 1.51; ss_27_pre: 7.55; ss_27_pre_notd: 1.6; fs_m40_pre: 7.6; fs_m40_pre_notd: 1.47; ff_m40_pre: 7.66; ff_m40_pre_notd: 1.62; ff_m40_1v08_pre: 8.24; ff_m40_1v14_pre: 7.9; ff_m40_1v26_pre: 7.48; ff_m40_1v32_pre: 7.36; tt_27_wcs_pre: 7.54; tt_27_wcs_pre_notd: 1.78; tt_27_pre_notd: 1.72; ff_27_pre: 7.54; ff_27_pre_notd: 1.84; sf_27_pre: 7.66; sf_27_pre_notd: 1.76; fs_27_pre: 7.66; fs_27_pre_notd: 1.68; tt_27_1v08_pre: 8.18; tt_27_1v14_pre: 7.85; tt_27_1v26_pre: 7.46; tt_27_1v32_pre: 7.36; tt_27_bcs_pre: 7.71; tt_27_bcs_pre_notd: 1.66; ff_125_pre: 7.61; ff_125_pre_notd: 2.18; ss_125_pre: 7.57; ss_125_pre_notd: 1.92; fs_125_pre: 7.61; fs_125_pre_notd: 2.02; tt_125_pre: 7.63; tt_125_pre_notd: 2.06; sf_125_pre: 7.48; sf_125_pre_notd: 2.09; tt_27_post_untrimmed: 6.23; ff_m40_post_untrimmed: 6.69; ss_125_post_untrimmed: 5.33 | UNMET |
+| ta_core | gain_typ | Small-signal gain at typical | >= 4 | >= 4 | not measured (tt_27_post) | tt_27_pre: 7.63; tt_27_post: not measured (miss); info ss_m40_pre: 7.84; ss_m40_pre_notd: 1.42; sf_m40_pre: 7.52; sf_m40_pre_notd: 1.56; tt_m40_pre: 7.62; tt_m40_pre_notd: 1.51; ss_27_pre: 7.55; ss_27_pre_notd: 1.6; fs_m40_pre: 7.6; fs_m40_pre_notd: 1.47; ff_m40_pre: 7.66; ff_m40_pre_notd: 1.62; ff_m40_1v08_pre: 8.24; ff_m40_1v14_pre: 7.9; ff_m40_1v26_pre: 7.48; ff_m40_1v32_pre: 7.36; tt_27_wcs_pre: 7.54; tt_27_wcs_pre_notd: 1.78; tt_27_pre_notd: 1.72; ff_27_pre: 7.54; ff_27_pre_notd: 1.84; sf_27_pre: 7.66; sf_27_pre_notd: 1.76; fs_27_pre: 7.66; fs_27_pre_notd: 1.68; tt_27_1v08_pre: 8.18; tt_27_1v14_pre: 7.85; tt_27_1v26_pre: 7.46; tt_27_1v32_pre: 7.36; tt_27_bcs_pre: 7.71; tt_27_bcs_pre_notd: 1.66; ff_125_pre: 7.61; ff_125_pre_notd: 2.18; ss_125_pre: 7.57; ss_125_pre_notd: 1.92; fs_125_pre: 7.61; fs_125_pre_notd: 2.02; tt_125_pre: 7.63; tt_125_pre_notd: 2.06; sf_125_pre: 7.48; sf_125_pre_notd: 2.09; tt_27_post_untrimmed: 6.05; ff_m40_post_untrimmed: 6.57; ss_125_post_untrimmed: 5.14 | UNMET |
 | ta_core | gain_trim | Gain within +-10 % of target at every corner after trim | +-10 % | |x| <= 10 % | not measured (tt_27_post) | tt_27_pre: 0.331; ff_m40_pre: 0.809; ss_125_pre: -0.403; tt_27_post: not measured (miss); ff_m40_post: not measured (miss); ss_125_post: not measured (miss); tt_m40_pre: 0.204; tt_125_pre: 0.406; ff_27_pre: -0.833; ff_125_pre: 0.154; ss_m40_pre: 3.09; ss_27_pre: -0.623; sf_m40_pre: -1.03; sf_27_pre: 0.731; sf_125_pre: -1.55; fs_m40_pre: 0.018; fs_27_pre: 0.805; fs_125_pre: 0.13; tt_27_bcs_pre: 1.43; tt_27_wcs_pre: -0.787; info tt_27_1v08_pre: 7.66; tt_27_1v14_pre: 3.32; tt_27_1v26_pre: -1.82; tt_27_1v32_pre: -3.2; ff_m40_1v08_pre: 8.43; ff_m40_1v14_pre: 3.96; ff_m40_1v26_pre: -1.57; ff_m40_1v32_pre: -3.21 | UNMET |
-| ta_core | range | Input range with gain error <= 10 % | +-25 ps | >= 25 ps | not measured (tt_27_post) | tt_27_pre: 126; ff_m40_pre: 92.3; ss_125_pre: 180; tt_27_post: not measured (miss); ff_m40_post: not measured (miss); ss_125_post: not measured (miss); tt_m40_pre: 107; tt_125_pre: 108; ff_27_pre: 109; ff_125_pre: 76; ss_m40_pre: 113; ss_27_pre: 143; sf_m40_pre: 104; sf_27_pre: 123; sf_125_pre: 102; fs_m40_pre: 109; fs_27_pre: 130; fs_125_pre: 163; tt_27_bcs_pre: 123; tt_27_wcs_pre: 129; info ss_m40_pre_notd: 59.1; sf_m40_pre_notd: 53.2; tt_m40_pre_notd: 51.8; ss_27_pre_notd: 60; fs_m40_pre_notd: 51.6; ff_m40_pre_notd: 47.9; ff_m40_1v08_pre: 60; ff_m40_1v14_pre: 60; ff_m40_1v26_pre: 60; ff_m40_1v32_pre: 60; tt_27_wcs_pre_notd: 60; tt_27_pre_notd: 60; ff_27_pre_notd: 60; sf_27_pre_notd: 60; fs_27_pre_notd: 60; tt_27_1v08_pre: 60; tt_27_1v14_pre: 60; tt_27_1v26_pre: 60; tt_27_1v32_pre: 60; tt_27_bcs_pre_notd: 60; ff_125_pre_notd: 60; ss_125_pre_notd: 60; fs_125_pre_notd: 60; tt_125_pre_notd: 60; sf_125_pre_notd: 60; tt_27_post_untrimmed: 128; ff_m40_post_untrimmed: 103; ss_125_post_untrimmed: 149 | UNMET |
-| ta_core | offset | Input-referred offset sigma (Monte Carlo), held as the RMS about zero so a systematic offset counts | <= 4 ps | <= 4 ps | not measured (tt_27_post) | tt_27_pre: 2.46; ff_m40_pre: 1.89; ss_125_pre: 3.15; tt_27_post: not measured (miss); info tt_27_post_untrimmed: 2.1 | UNMET |
-| ta_core | current | Average current at 50 MHz edge pairs | <= 0.6 mA | <= 600 uA | not measured (tt_27_post) | tt_27_pre: 242; ff_m40_pre: 254; ss_125_pre: 241; tt_27_post: not measured (miss); ff_m40_post: not measured (miss); ss_125_post: not measured (miss); tt_m40_pre: 214; tt_125_pre: 268; ff_27_pre: 264; ff_125_pre: 287; ss_m40_pre: 96.3; ss_27_pre: 187; sf_m40_pre: 191; sf_27_pre: 231; sf_125_pre: 258; fs_m40_pre: 224; fs_27_pre: 253; fs_125_pre: 274; tt_27_bcs_pre: 246; tt_27_wcs_pre: 238; info ff_m40_1v08_pre: 213; ff_m40_1v14_pre: 234; ff_m40_1v26_pre: 275; ff_m40_1v32_pre: 297; tt_27_1v08_pre: 202; tt_27_1v14_pre: 222; tt_27_1v26_pre: 263; tt_27_1v32_pre: 284; tt_27_post_untrimmed: 69.6; ff_m40_post_untrimmed: 68.5; ss_125_post_untrimmed: 72 | UNMET |
+| ta_core | range | Input range with gain error <= 10 % | +-25 ps | >= 25 ps | not measured (tt_27_post) | tt_27_pre: 126; ff_m40_pre: 92.3; ss_125_pre: 180; tt_27_post: not measured (miss); ff_m40_post: not measured (miss); ss_125_post: not measured (miss); tt_m40_pre: 107; tt_125_pre: 108; ff_27_pre: 109; ff_125_pre: 76; ss_m40_pre: 113; ss_27_pre: 143; sf_m40_pre: 104; sf_27_pre: 123; sf_125_pre: 102; fs_m40_pre: 109; fs_27_pre: 130; fs_125_pre: 163; tt_27_bcs_pre: 123; tt_27_wcs_pre: 129; info ss_m40_pre_notd: 59.1; sf_m40_pre_notd: 53.2; tt_m40_pre_notd: 51.8; ss_27_pre_notd: 60; fs_m40_pre_notd: 51.6; ff_m40_pre_notd: 47.9; ff_m40_1v08_pre: 60; ff_m40_1v14_pre: 60; ff_m40_1v26_pre: 60; ff_m40_1v32_pre: 60; tt_27_wcs_pre_notd: 60; tt_27_pre_notd: 60; ff_27_pre_notd: 60; sf_27_pre_notd: 60; fs_27_pre_notd: 60; tt_27_1v08_pre: 60; tt_27_1v14_pre: 60; tt_27_1v26_pre: 60; tt_27_1v32_pre: 60; tt_27_bcs_pre_notd: 60; ff_125_pre_notd: 60; ss_125_pre_notd: 60; fs_125_pre_notd: 60; tt_125_pre_notd: 60; sf_125_pre_notd: 60; tt_27_post_untrimmed: 113; ff_m40_post_untrimmed: 95.4; ss_125_post_untrimmed: 114 | UNMET |
+| ta_core | offset | Input-referred offset sigma (Monte Carlo), held as the RMS about zero so a systematic offset counts | <= 4 ps | <= 4 ps | not measured (tt_27_post) | tt_27_pre: 2.46; ff_m40_pre: 1.89; ss_125_pre: 3.15; tt_27_post: not measured (miss); info tt_27_post_untrimmed: 1.92 | UNMET |
+| ta_core | current | Average current at 50 MHz edge pairs | <= 0.6 mA | <= 600 uA | not measured (tt_27_post) | tt_27_pre: 242; ff_m40_pre: 254; ss_125_pre: 241; tt_27_post: not measured (miss); ff_m40_post: not measured (miss); ss_125_post: not measured (miss); tt_m40_pre: 214; tt_125_pre: 268; ff_27_pre: 264; ff_125_pre: 287; ss_m40_pre: 96.3; ss_27_pre: 187; sf_m40_pre: 191; sf_27_pre: 231; sf_125_pre: 258; fs_m40_pre: 224; fs_27_pre: 253; fs_125_pre: 274; tt_27_bcs_pre: 246; tt_27_wcs_pre: 238; info ff_m40_1v08_pre: 213; ff_m40_1v14_pre: 234; ff_m40_1v26_pre: 275; ff_m40_1v32_pre: 297; tt_27_1v08_pre: 202; tt_27_1v14_pre: 222; tt_27_1v26_pre: 263; tt_27_1v32_pre: 284; tt_27_post_untrimmed: 63.9; ff_m40_post_untrimmed: 62.8; ss_125_post_untrimmed: 66.3 | UNMET |
 | ta_core | area | Core area (layout bounding box) | <= 0.004 mm2 | <= 4000 um2 | not measured (layout) | layout: not measured (miss); info layout_untrimmed: 1.08e+03 | UNMET |
 
 ### Block trim
@@ -25,7 +25,7 @@ Written by `python3 -m egtam report <build> --write <dir>` from a full-form buil
 
 ## Block ta_core
 
-Layout 98.98 x 10.89 µm = 1078 µm²; DRC clean; LVS match; extraction 1522 R, 777 C; devices {'sg13_lv_pmos': 30, 'sg13_lv_nmos': 30, 'cap_cmim': 6}.
+Layout 98.98 x 10.89 µm = 1078 µm²; DRC clean; LVS match; extraction 1522 R, 825 C; devices {'sg13_lv_pmos': 30, 'sg13_lv_nmos': 30, 'cap_cmim': 6}.
 
 ## Trim: the code each corner takes
 
@@ -91,9 +91,9 @@ codes unclean somewhere: none
 
 | corner | gain (chain in loop) | bypassed | range_ps (secant) | range_ps (local) | t_off_ps | offset of the sweep (ps) | repeat Δ (ps) | i_avg_ua | clean |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_27 | 6.23 | - | 127.6 | 57.5 | 245.5 | -0.08 | -0.000 | 69.6 | yes |
-| ff_m40 | 6.69 | - | 103.3 | 57.5 | 173.4 | -0.07 | 0.001 | 68.5 | yes |
-| ss_125 | 5.33 | - | 149.5 | 57.5 | 368.5 | -0.10 | 0.014 | 72.0 | yes |
+| tt_27 | 6.05 | - | 112.9 | 57.5 | 222.8 | -0.07 | -0.000 | 63.9 | yes |
+| ff_m40 | 6.57 | - | 95.4 | 57.5 | 157.4 | -0.06 | 0.001 | 62.8 | yes |
+| ss_125 | 5.14 | - | 113.5 | 52.4 | 335.5 | -0.08 | 0.005 | 66.3 | yes |
 
 
 ## Supply
@@ -120,7 +120,7 @@ codes unclean somewhere: none
 | pre | ff_m40 | td | 60 | -0.14 (-0.63 – 0.35) | 1.90 (1.61 – 2.32) | 1.89 (1.61 – 2.31) | 0 |
 | pre | tt_27 | td | 120 | -0.05 (-0.50 – 0.39) | 2.47 (2.19 – 2.83) | 2.46 (2.18 – 2.81) | 0 |
 | pre | ss_125 | td | 60 | -0.11 (-0.93 – 0.71) | 3.17 (2.69 – 3.87) | 3.15 (2.67 – 3.83) | 0 |
-| post | tt_27 | td | 32 | -0.34 (-1.10 – 0.42) | 2.11 (1.69 – 2.80) | 2.10 (1.69 – 2.78) | 0 |
+| post | tt_27 | td | 32 | -0.31 (-1.00 – 0.39) | 1.92 (1.54 – 2.56) | 1.92 (1.54 – 2.54) | 0 |
 
 
 Offset budget: mismatch on one device group at a time (bench.mismatch.BUDGET).
@@ -128,10 +128,10 @@ Offset budget: mismatch on one device group at a time (bench.mismatch.BUDGET).
 
 | layout | corner | mismatch on | n | mean_ps (95 %) | sigma_ps (95 %) | RMS about zero, ps (95 %) | lost seeds |
 |---|---|---|---|---|---|---|---|
-| pre | tt_27 | only_rest | 40 | 0.15 (-0.01 – 0.31) | 0.50 (0.41 – 0.64) | 0.52 (0.43 – 0.66) | 0 |
 | pre | tt_27 | only_t_off_path | 40 | -0.56 (-1.14 – 0.01) | 1.79 (1.47 – 2.30) | 1.86 (1.53 – 2.38) | 0 |
-| pre | tt_27 | only_chain | 40 | 0.09 (-0.26 – 0.45) | 1.12 (0.91 – 1.43) | 1.11 (0.91 – 1.42) | 0 |
 | pre | tt_27 | only_nand | 40 | 0.03 (-0.38 – 0.44) | 1.28 (1.05 – 1.65) | 1.27 (1.04 – 1.62) | 0 |
+| pre | tt_27 | only_chain | 40 | 0.09 (-0.26 – 0.45) | 1.12 (0.91 – 1.43) | 1.11 (0.91 – 1.42) | 0 |
+| pre | tt_27 | only_rest | 40 | 0.15 (-0.01 – 0.31) | 0.50 (0.41 – 0.64) | 0.52 (0.43 – 0.66) | 0 |
 
 
 Root sum of squares of the groups: tt_27 2.52 ps against 2.47 ps all at once.
@@ -202,9 +202,9 @@ Post-layout:
 
 | corner | k_f (mV/ps): open-loop fall | k_f eff: dV_min/dh | tau_r (ps) | k_r (mV/ps): (VDD - V_min)/tau_r | k_r eff: dV_min/dd | dip to (V) | gain model 1 + 2 k_f/k_r (latch 1) | latch 2 | gain measured | residual % | tie_ps | t_off_ps | cliff_ps | T_off on the plateau |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_27 | 2.82 | 2.72 | 447 | 0.86 | 0.98 | 0.814 | 7.53 | 7.53 | 6.23 | 21.0 | - | 246 | 303 | yes |
-| ff_m40 | 4.13 | 4.02 | 320 | 1.22 | 1.33 | 0.809 | 7.76 | 7.76 | 6.69 | 16.0 | 67 | 173 | 207 | yes |
-| ss_125 | 1.76 | 1.70 | 627 | 0.60 | 0.73 | 0.824 | 6.86 | 6.86 | 5.33 | 28.7 | - | 369 | 484 | yes |
+| tt_27 | 3.07 | 2.93 | 411 | 0.95 | 1.07 | 0.812 | 7.48 | 7.48 | 6.05 | 23.6 | 99 | 223 | 255 | yes |
+| ff_m40 | 4.51 | 4.37 | 294 | 1.33 | 1.46 | 0.808 | 7.77 | 7.77 | 6.57 | 18.2 | 72 | 157 | 189 | yes |
+| ss_125 | 1.90 | 1.82 | 580 | 0.65 | 0.81 | 0.821 | 6.81 | 6.81 | 5.14 | 32.6 | - | 336 | 443 | yes |
 
 
 ![Model against measurement](model_vs_measured.png)
@@ -241,9 +241,9 @@ pins D0.. are static pins; VBN is a named pin the core's starved stages take.
 
 | cell | kind | sizes (um) | fingers | DRC | LVS | R | C | signed off |
 |---|---|---|---|---|---|---|---|---|
-| starve_bias | top | - | - | clean | match | 329 | 200 | yes |
+| starve_bias | top | - | - | clean | match | 329 | 252 | yes |
 | rppd_w0p5_l4p7_b0 | rppd | w_um 0.5, l_um 4.7, b 0 | - | clean | match | 3 | 12 | yes |
-| dacu_n0p33_l0p13_ls0p52 | dac_unit | wn_um 0.33, l_um 0.13, ls_um 0.52 | 1 | clean | match | 8 | 14 | yes |
+| dacu_n0p33_l0p13_ls0p52 | dac_unit | wn_um 0.33, l_um 0.13, ls_um 0.52 | 1 | clean | match | 8 | 18 | yes |
 
 starve current per code (uA), the starve device's drain at mid-supply:
 
@@ -291,12 +291,12 @@ at the smallest size the description allows (one finger), a middle size
 
 | cell | kind | sizes (um) | fingers | DRC | LVS | R | C | signed off |
 |---|---|---|---|---|---|---|---|---|
-| nand2_n0p15_p0p15_l0p13 | nand2 | wn_um 0.15, wp_um 0.15, ln_um 0.13, lp_um 0.13 | 1 | clean | match | 14 | 20 | yes |
-| nand2_n2_p4_l0p5 | nand2 | wn_um 2, wp_um 4, ln_um 0.5, lp_um 0.5 | 4 | clean | match | 64 | 44 | yes |
-| nand2_n10_p10_l2 | nand2 | wn_um 10, wp_um 10, ln_um 2, lp_um 2 | 10 | clean | match | 163 | 89 | yes |
-| nand2_n0p15_p0p15_ln2_lp0p13 | nand2 | wn_um 0.15, wp_um 0.15, ln_um 2, lp_um 0.13 | 1 | clean | match | 19 | 24 | yes |
-| nand2_n2_p4_ln0p5_lp0p13 | nand2 | wn_um 2, wp_um 4, ln_um 0.5, lp_um 0.13 | 4 | clean | match | 71 | 49 | yes |
-| nand2_n10_p10_ln2_lp0p13 | nand2 | wn_um 10, wp_um 10, ln_um 2, lp_um 0.13 | 10 | clean | match | 172 | 96 | yes |
+| nand2_n0p15_p0p15_l0p13 | nand2 | wn_um 0.15, wp_um 0.15, ln_um 0.13, lp_um 0.13 | 1 | clean | match | 14 | 24 | yes |
+| nand2_n2_p4_l0p5 | nand2 | wn_um 2, wp_um 4, ln_um 0.5, lp_um 0.5 | 4 | clean | match | 64 | 48 | yes |
+| nand2_n10_p10_l2 | nand2 | wn_um 10, wp_um 10, ln_um 2, lp_um 2 | 10 | clean | match | 163 | 93 | yes |
+| nand2_n0p15_p0p15_ln2_lp0p13 | nand2 | wn_um 0.15, wp_um 0.15, ln_um 2, lp_um 0.13 | 1 | clean | match | 19 | 27 | yes |
+| nand2_n2_p4_ln0p5_lp0p13 | nand2 | wn_um 2, wp_um 4, ln_um 0.5, lp_um 0.13 | 4 | clean | match | 71 | 53 | yes |
+| nand2_n10_p10_ln2_lp0p13 | nand2 | wn_um 10, wp_um 10, ln_um 2, lp_um 0.13 | 10 | clean | match | 172 | 100 | yes |
 
 
 ## Block seitz
@@ -335,25 +335,25 @@ unequal lengths.
 
 | cell | kind | sizes (um) | fingers | DRC | LVS | R | C | signed off |
 |---|---|---|---|---|---|---|---|---|
-| sinv_n0p15_p0p15_l0p13_ls0p13 | starved_inv | wn_um 0.15, wp_um 0.15, l_um 0.13, ls_um 0.13 | 1 | clean | match | 12 | 18 | yes |
-| sinv_n2_p4_l0p5_ls0p5 | starved_inv | wn_um 2, wp_um 4, l_um 0.5, ls_um 0.5 | 4 | clean | match | 55 | 36 | yes |
-| sinv_n10_p10_l2_ls2 | starved_inv | wn_um 10, wp_um 10, l_um 2, ls_um 2 | 10 | clean | match | 136 | 66 | yes |
-| sinv_n2_p1_l0p13_ls0p52 | starved_inv | wn_um 2, wp_um 1, l_um 0.13, ls_um 0.52 | 2 | clean | match | 27 | 25 | yes |
-| dacu_n0p15_l0p13_ls0p13 | dac_unit | wn_um 0.15, l_um 0.13, ls_um 0.13 | 1 | clean | match | 8 | 14 | yes |
-| dacu_n0p33_l0p13_ls0p52 | dac_unit | wn_um 0.33, l_um 0.13, ls_um 0.52 | 1 | clean | match | 8 | 14 | yes |
+| sinv_n0p15_p0p15_l0p13_ls0p13 | starved_inv | wn_um 0.15, wp_um 0.15, l_um 0.13, ls_um 0.13 | 1 | clean | match | 12 | 22 | yes |
+| sinv_n2_p4_l0p5_ls0p5 | starved_inv | wn_um 2, wp_um 4, l_um 0.5, ls_um 0.5 | 4 | clean | match | 55 | 40 | yes |
+| sinv_n10_p10_l2_ls2 | starved_inv | wn_um 10, wp_um 10, l_um 2, ls_um 2 | 10 | clean | match | 136 | 70 | yes |
+| sinv_n2_p1_l0p13_ls0p52 | starved_inv | wn_um 2, wp_um 1, l_um 0.13, ls_um 0.52 | 2 | clean | match | 27 | 29 | yes |
+| dacu_n0p15_l0p13_ls0p13 | dac_unit | wn_um 0.15, l_um 0.13, ls_um 0.13 | 1 | clean | match | 8 | 18 | yes |
+| dacu_n0p33_l0p13_ls0p52 | dac_unit | wn_um 0.33, l_um 0.13, ls_um 0.52 | 1 | clean | match | 8 | 18 | yes |
 
 
 ## Run time
 
-19.5 min wall on 6 workers; 1162 ngspice runs, 6191 CPU s; parallel efficiency 0.88 (ngspice CPU / (wall x workers))
+22.8 min wall on 6 workers; 1161 ngspice runs, 7293 CPU s; parallel efficiency 0.89 (ngspice CPU / (wall x workers))
 
 | step (overlapping: the sum exceeds the wall) | s |
 |---|---|
-| signoff | 104.0 |
-| pex_c | 0.3 |
-| bench_post | 333.2 |
-| trim_sweep | 503.3 |
-| bench_pre | 551.1 |
-| knob | 1.5 |
-| starve_pre | 3.8 |
-| starve_post | 2.5 |
+| signoff | 115.0 |
+| pex_c | 0.4 |
+| bench_post | 347.7 |
+| trim_sweep | 564.2 |
+| bench_pre | 677.8 |
+| knob | 2.6 |
+| starve_pre | 4.5 |
+| starve_post | 2.3 |
