@@ -614,12 +614,11 @@ def _merged(a, b):
 def post_layout(layout, workers, short, step):
     """The extracted core's benches at the CI corners (its wide sweep, for the
     centring, the short form's: a deck there costs 7x one pre-layout) and the
-    C of each routed net beside its mirror net."""
+    C of each routed net beside its mirror net (the sign-off's C-only extraction)."""
     from egtam.bench import core as bench
-    from egtam.signoff import pex
     desc, cell, folder = layout["desc"], layout["cell"], layout["folder"]
     name = schematic(desc).name
-    caps = step("pex_c", pex.net_caps, cell["gds"], name, folder / "pex_c")
+    caps = cell["pex"].get("net_c_ff") or {}
     post = step("bench_post", bench.run_all, {"td": (cell["pex"]["netlist"], f"{name}_pex")},
                 folder / "bench_post", workers, short=short, corners=POST_CORNERS,
                 mc=POST_MC[0 if short else 1], out_edge=out_edge(desc),

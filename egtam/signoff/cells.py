@@ -87,14 +87,16 @@ def run_pex(gds, sub, block_cells, run_dir):
                     misses=[str(e)] if counts["r"] and counts["c"] else [], netlist=None)
     top = sub if sub.insts else alone(sub, block_cells)
     misses = checks.extraction_misses(counts, top, pex.SETTINGS)
+    c_only = {}
     try:
         c_only = pex.net_caps(gds, sub.name, Path(run_dir) / "c_only")
         rc = pex.net_totals(path.read_text(), set(c_only))
         misses += [f"capacitance: {m}" for m in checks.capacitance_misses(rc, c_only)]
     except RuntimeError as e:
         misses.append(f"capacitance: no C-only extraction to hold the netlist to ({e})")
+    # net_c_ff: the C-only totals, which the core's mirrored-pair check reads too
     return dict(r=counts["r"], c=counts["c"], mos=counts["mos"], cmim=counts["cmim"],
-                misses=misses, netlist=str(path))
+                misses=misses, netlist=str(path), net_c_ff=c_only)
 
 
 def fingers(sub, block_cells):
