@@ -6,7 +6,8 @@ Every table of the report (egtam/report.py) is parsed by its header names and
 each cell held to the build's own results (summary.json, measurements.json,
 the core's pre- and post-layout results.json), read here by their own paths,
 not through report.py: a figure must lie within half a unit of its last
-printed digit of the build's value, a text must be the build's. A table,
+printed digit of the build's value (a value on the half unit as Python prints
+it, half to even), a text must be the build's. A table,
 column, row or line this check cannot find or parse is a miss, as is one it
 does not know; a source it cannot read makes the whole check one miss.
 """
@@ -52,7 +53,16 @@ class Fig:
             x = float(s)
         except ValueError:
             return f"'{s}' where the build has {v!r}"
-        return None if abs(x - v) <= self.half_unit() * (1 + 1e-9) else f"{s} where the build has {v:.6g}"
+        d, h = abs(x - v), self.half_unit()
+        # a build value on the half unit (1650.5 s of CPU) has two neighbours half a unit off:
+        # only the one Python prints (half to even) is it
+        if d < h * (1 - 1e-9) or (d <= h * (1 + 1e-9) and x == self.printed()):
+            return None
+        return f"{s} where the build has {v:.6g}"
+
+    def printed(self):
+        v = self.value
+        return float(f"{v:.{self.p}f}") if self.p is not None else float(f"{v:.{self.sig - 1}e}")
 
 
 def misread(got, parts):

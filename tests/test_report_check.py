@@ -21,7 +21,8 @@ from report_check import Fig
 
 # ---------------------------------------------------------------- a figure, tight to its printed digit
 @pytest.mark.parametrize("value, fig, printed", [
-    (242.3, dict(p=1), "242.3"), (242.25, dict(p=1), "242.2"), (242.25, dict(p=1), "242.3"),
+    (242.3, dict(p=1), "242.3"), (242.25, dict(p=1), "242.2"), (1650.5, dict(p=0), "1650"),
+    (1651.5, dict(p=0), "1652"), (0.125, dict(sig=2), "0.12"),
     (-0.001, dict(p=2), "-0.00"), (-0.001, dict(p=2), "0.00"), (7.63, dict(p=2), "+7.63"),
     (7.634, dict(sig=3), "7.63"), (1078.0, dict(sig=3), "1.08e+03"), (0.0, dict(sig=3), "0"),
     (None, dict(p=1), "-"), (float("nan"), dict(sig=3, nan="failed"), "failed"),
@@ -32,6 +33,9 @@ def test_a_figure_within_half_its_last_digit_is_read(value, fig, printed):
 
 @pytest.mark.parametrize("value, fig, printed", [
     (242.3, dict(p=1), "242.4"), (242.3, dict(p=1), "242.2"), (242.25, dict(p=1), "242.36"),
+    # a build value on the half unit: the neighbour Python does not print (half to even)
+    (242.25, dict(p=1), "242.3"), (1650.5, dict(p=0), "1651"), (1651.5, dict(p=0), "1651"),
+    (0.125, dict(sig=2), "0.13"),
     (242.3, dict(p=1), "484.5"), (242.3, dict(p=1), "-242.3"), (242.3, dict(p=1), "242"),
     (7.634, dict(sig=3), "7.64"), (1078.0, dict(sig=3), "1.09e+03"), (7.63, dict(p=2), "-"),
     (None, dict(p=1), "0.0"), (float("nan"), dict(sig=3, nan="failed"), "-"), (3.0, dict(p=0), "x")])

@@ -445,7 +445,7 @@ it that must fail, on each side and kind of limit:
 | the range's side (`analysis.both_sides`, read by `analysis.fit` and `core._range_update`; `core.range_at_edge`) | two mirrored transfers, short side +50.9 ps and −50.9 ps, long side 100.4 ps (the case c-range-both-orders, its shared copy held identical): 50.9 ± 1 ps from both, the sides swapped; transfers flat past 30 ps on one side and 60 ps on the other, in both orders: the smaller side's 33.3 ps (the local gain's: 30 ps); the range at the sweep's edge read on the shorter side, either one | the larger side, or one side always, taken: one order misses | tests/test_range.py |
 | the trim's picks (`trimcode.choose`) | the code nearest the target among the clean ones, below it and above it (target 7: 6.9 of 6.0, 6.9, 7.3, 7.9; 7.1 of 6.0, 6.7, 7.1, 7.9), so that the highest code not above the target, or the lowest not below, misses one; a range of exactly 25 ps | a code unclean at one corner of several (picked at none, reported); a range 0.001 ps short (not picked there, still picked elsewhere); no code left (said) | tests/test_trim.py |
 | row starve_monotonic (each code's starve current ≥ 1 % below the one before) | a 1.05 % step | a flat step; a rising one; one corner's −0.5 % among the others' 5 % (that column named) | tests/test_trim.py |
-| the characterisation report against its build (`tests/report_check.py`) | the CI build's report (tests/test_flow.py); a build with a supply corner and an offset budget added, as the full form has them; a figure within half a unit of its last digit (242.25 read as 242.2 or 242.3), in any column order | in every table, in one row, each cell in turn one printed digit off (a text cell garbled); each figure of each line one digit off; a table removed, an unknown one, a column renamed, a row short of a cell, a row missing, extra or twice, two corners' names swapped, two columns' cells swapped, the residual's low and high swapped, another commit; a build that cannot be read; the case c-report-vs-table (twice the current) | tests/test_report_check.py |
+| the characterisation report against its build (`tests/report_check.py`) | the CI build's report (tests/test_flow.py); a build with a supply corner and an offset budget added, as the full form has them; a figure within half a unit of its last digit (242.26 read as 242.3), a build value on the half unit read as Python prints it (242.25 as 242.2, 1650.5 as 1650), in any column order | in every table, in one row, each cell in turn one printed digit off (1651 for a build's 1650.5 CPU s: before, a value on the half unit let either neighbour pass) (a text cell garbled); each figure of each line one digit off; a table removed, an unknown one, a column renamed, a row short of a cell, a row missing, extra or twice, two corners' names swapped, two columns' cells swapped, the residual's low and high swapped, another commit; a build that cannot be read; the case c-report-vs-table (twice the current) | tests/test_report_check.py |
 | the trim's description fields | the default's 4 bits | 7 and 0 bits; an rppd 0.495 µm wide or a segment 20.005 µm long; a DAC unit under the kit minimum; a trim without a chain; the trim's section without its block | tests/test_trim.py |
 
 Each reported figure is compared with a second reading: a deck written by
@@ -506,8 +506,8 @@ cells' sign-off and the starve current per code to summary.json, and the
 lines that carry figures (the head's commit, form and design, the layout's
 area and sign-off, the budget's root sum of squares, the model's residual
 spread, the unclean codes, the spread per code, the run time). A figure
-must lie within half a unit of its last printed digit; a text must be the
-build's. A table, column, row or line it cannot find or parse, one it does
+must lie within half a unit of its last printed digit (a value on the half
+unit as Python prints it, half to even); a text must be the build's. A table, column, row or line it cannot find or parse, one it does
 not know, and a build it cannot read are misses; it exits 1 on any. The case
 c-report-vs-table (tests/fixtures/c-report-vs-table, held identical to the
 shared case): a patch that makes the report writer print twice the current
