@@ -1,10 +1,10 @@
 # Checks of the CI run
 
-Written by `make test` (tests/conftest.py, at the end of the session) from the short-form build of designs/core.toml at commit 8de78660efe2 (`build/ci/core`). What each gate and reading is, and why its tolerance, is in the README ("Gates and cross-checks").
+Written by `make test` (tests/conftest.py, at the end of the session) from the short-form build of designs/core.toml at commit 4681d6d8774d (`build/ci/core`). What each gate and reading is, and why its tolerance, is in the README ("Gates and cross-checks").
 
 ## Outcome
 
-857 passed, 0 failed, 0 errors; session 2054 s wall on 2 cores, 304 ngspice runs, 2297 ngspice CPU s, parallel efficiency 0.56.
+863 passed, 0 failed, 0 errors; session 1748 s wall on 2 cores, 304 ngspice runs, 2003 ngspice CPU s, parallel efficiency 0.57.
 
 ## Each figure against its independent reading
 
